@@ -1,0 +1,20 @@
+* usecapcheck charge @LABEL@
+* ----------------------------------------------------------------
+* charge.sp    pin driven by a ramp source through a sense source
+* ----------------------------------------------------------------
+
+* models
+@MODELS@
+.include @STD_NETLIST@
+@IO_NETLIST@
+@TEMP@
+
+* supplies
+vdd   vdd   0 @VDD@
+vss   vss   0 0
+
+* rise at t0, fall at t1, each over the full swing
+vdrive drive 0 pwl(0 0 @T0@ 0 @T0_END@ @VDD@ @T1@ @VDD@ @T1_END@ 0)
+vsense drive pin 0
+@DEVICE@
+.end

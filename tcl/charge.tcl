@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------
+# charge.tcl    Charge integration over the ramp of each edge
+# ------------------------------------------------------------------
+
+namespace eval usecap::charge {
+    # settled window and hold between edges, in ramp durations
+    variable settle 20
+}
+
+# Full-swing ramp durations from the ring's slews at n5, so that both
+# methods see the same edge rate.
+proc usecap::charge::ramps {corner slews} {
+    set thresholds [dict get $corner stdcell thresholds]
+    set ramps [dict create]
+    foreach edge {rise fall} {
+        set lower [dict get $thresholds slew_lower_threshold_pct_$edge]
+        set upper [dict get $thresholds slew_upper_threshold_pct_$edge]
+        set share [expr {($upper - $lower) / 100.0}]
+        if {$share <= 0} {
+            error "charge: slew thresholds $lower and $upper leave no swing for $edge"
+        }
+        set slew [dict get $slews $edge]
+        if {!([string is double -strict $slew] && $slew > 0)} {
+            error "charge: no $edge slew at n5 to set the ramp ($slew)"
+        }
+        dict set ramps $edge [expr {$slew / $share}]
+    }
+    return $ramps
+}
+
+proc usecap::charge::figures {windows vdd sessionVar} {
+    upvar 1 $sessionVar session
+    variable settle
+    set t0 [dict get $windows t0]
+    set t0_end [dict get $windows t0_end]
+    set t1 [dict get $windows t1]
+    set t1_end [dict get $windows t1_end]
+    set rise_settled [expr {$t0_end + $settle * ($t0_end - $t0)}]
+    set fall_settled [expr {$t1_end + $settle * ($t1_end - $t1)}]
+
+    set q_rise [usecap::ring::meas session qr [format "integ i(vsense) from=%.9g to=%.9g" $t0 $t0_end]]
+    set q_fall [usecap::ring::meas session qf [format "integ i(vsense) from=%.9g to=%.9g" $t1 $t1_end]]
+    set s_rise [usecap::ring::meas session qrs [format "integ i(vsense) from=%.9g to=%.9g" $t0 $rise_settled]]
+    set s_fall [usecap::ring::meas session qfs [format "integ i(vsense) from=%.9g to=%.9g" $t1 $fall_settled]]
+
+    set rise [expr {$q_rise / $vdd}]
+    set fall [expr {-$q_fall / $vdd}]
+    return [dict create \
+        rise         $rise \
+        fall         $fall \
+        capacitance  [expr {($rise + $fall) / 2.0}] \
+        settled_rise [expr {$s_rise / $vdd}] \
+        settled_fall [expr {-$s_fall / $vdd}]]
+}
+
+# One charge run for a device at the pin node. Returns the values with
+# the ramps, windows and solver settings that produced them.
+proc usecap::charge::run {sessionVar corner folder device name slews} {
+    upvar 1 $sessionVar session
+    variable settle
+    set ramps [ramps $corner $slews]
+    set windows [usecap::deck::charge $folder $corner $device $name $ramps $settle]
+    usecap::ngspice::load session charge:$name [dict get $windows deck]
+    usecap::ngspice::select session charge:$name
+    set base [dict create step [dict get $corner charge_step] stop [dict get $windows stop] \
+                  tstep [dict get $corner charge_step]]
+    set outcome [usecap::ngspice::run session $base \
+                     [list usecap::charge::figures $windows [dict get $corner vdd]]]
+    set result [dict get $outcome values]
+    dict set result settings [dict get $outcome settings]
+    dict set result ramps $ramps
+    dict set result windows $windows
+    return $result
+}

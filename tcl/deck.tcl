@@ -1,0 +1,270 @@
+# ------------------------------------------------------------------
+# deck.tcl    SPICE decks from the templates in spice/
+# ------------------------------------------------------------------
+
+namespace eval usecap::deck {
+    variable templates [file normalize [file join [file dirname [info script]] .. spice]]
+    variable stages 41
+
+    # diode cards whose transit time is set to zero in the run folder
+    variable diode_models {darea dperim dparea dpperim}
+
+    # signoff's model header, when the bench runs under signoff
+    variable header ""
+}
+
+# ------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------
+
+proc usecap::deck::prepare {folder corner} {
+    file mkdir $folder
+    set files [dict get $corner files]
+    file copy -force [dict get $files spiceinit] [file join $folder .spiceinit]
+    write [file join $folder diode_cards.lib] [diode_cards [dict get $files models]]
+    return $folder
+}
+
+# The kit's dantenna and dpantenna cards (tt 7e-7 s) abort ngspice-45
+# when a reverse bias falls through about 60 mV. Copies with tt=0 are
+# included ahead of the kit sections, and ngspice keeps the first
+# model of a name. tt only scales stored charge under forward bias.
+proc usecap::deck::diode_cards {models} {
+    variable diode_models
+    set path [file join $models diodes.lib]
+    set text [read_text $path]
+    set cards {}
+    foreach name $diode_models {
+        set pattern "(?in)^\\s*\\.model\\s+$name\\s+d\\s*\\(\[^)\]*\\)"
+        if {![regexp -- $pattern $text card]} {
+            error "deck: $path has no .MODEL $name"
+        }
+        set count [regsub -nocase -- {tt\s*=\s*[-+0-9.eE]+} $card {tt=0} card]
+        if {$count != 1} {
+            error "deck: .MODEL $name in $path has no single tt value"
+        }
+        lappend cards [string trim $card]
+    }
+    return "* kit diode cards with tt=0, ahead of the kit sections\n[join $cards \n]\n"
+}
+
+# ------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------
+
+proc usecap::deck::models {corner} {
+    variable header
+    set lines [list ".include diode_cards.lib"]
+    if {$header ne ""} {
+        lappend lines ".include \"$header\""
+        return [join $lines \n]
+    }
+    set dir [dict get $corner files models]
+    set sections [dict get $corner sections]
+    lappend lines ".lib \"[file join $dir cornerMOSlv.lib]\" [dict get $sections mos]"
+    lappend lines ".lib \"[file join $dir cornerMOShv.lib]\" [dict get $sections mos]"
+    lappend lines ".lib \"[file join $dir cornerRES.lib]\" [dict get $sections res]"
+    lappend lines ".lib \"[file join $dir cornerCAP.lib]\" [dict get $sections cap]"
+    lappend lines ".lib \"[file join $dir cornerDIO.lib]\" [dict get $sections dio]"
+    return [join $lines \n]
+}
+
+proc usecap::deck::temperature {corner} {
+    variable header
+    if {$header ne ""} {
+        return "* temperature from the signoff header"
+    }
+    return ".temp [dict get $corner temperature]"
+}
+
+proc usecap::deck::ring_lines {} {
+    variable stages
+    set lines {}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set in "n[expr {$stage - 1}]"
+        set out "n[expr {$stage % $stages}]"
+        lappend lines [format "x%-3d %-4s %-4s vdd vss sg13g2_inv_1" $stage $out $in]
+    }
+    return [join $lines \n]
+}
+
+proc usecap::deck::subckt_ports {netlist cell} {
+    variable port_cache
+    if {![info exists port_cache($netlist,$cell)]} {
+        set text [read_text $netlist]
+        if {![regexp -line -nocase -- "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+            error "deck: $netlist has no .subckt $cell"
+        }
+        set port_cache($netlist,$cell) [string trim $ports]
+    }
+    return $port_cache($netlist,$cell)
+}
+
+# Threshold in volts from a library's percentage attribute.
+proc usecap::deck::threshold {corner attribute} {
+    set thresholds [dict get $corner stdcell thresholds]
+    return [expr {[dict get $thresholds $attribute] / 100.0 * [dict get $corner vdd]}]
+}
+
+# ------------------------------------------------------------------
+# Devices at the pin node
+# ------------------------------------------------------------------
+
+# device: {kind pad CELL PIN CASE} for a pad pin in a bias case,
+#         {kind capacitor value FARADS} for a test capacitor,
+#         {kind inverter} for the sg13g2_inv_1 input with a fanout of one
+proc usecap::deck::device {corner device} {
+    switch -- [dict get $device kind] {
+        capacitor {
+            return [format "cpin  pin 0 %.6g" [dict get $device value]]
+        }
+        inverter {
+            return "xdut  out  pin vdd vss sg13g2_inv_1\nxload out2 out vdd vss sg13g2_inv_1"
+        }
+        pad {
+            return [pad_device $corner $device]
+        }
+        default {
+            error "deck: unknown device kind [dict get $device kind]"
+        }
+    }
+}
+
+proc usecap::deck::pad_device {corner device} {
+    set cell [dict get $device cell]
+    set pin [dict get $device pin]
+    set bias [dict get $device bias]
+    set netlist [dict get $corner files io_netlist]
+    set ports [subckt_ports $netlist $cell]
+    set lines [list "viovdd iovdd 0 [dict get $corner iovdd]" "viovss iovss 0 0"]
+
+    set nodes {}
+    foreach port $ports {
+        set lower [string tolower $port]
+        lappend nodes [expr {$lower eq [string tolower $pin] ? "pin" : $lower}]
+    }
+    if {"pin" ni $nodes} {
+        error "deck: $cell has no port $pin in $netlist"
+    }
+    lappend lines "xdut  [join $nodes { }] $cell"
+
+    # held inputs
+    dict for {input level} [dict get $bias held] {
+        if {[string tolower $input] ni $nodes} {
+            error "deck: $cell has no port $input to hold"
+        }
+        set volts [expr {$level ? [dict get $corner vdd] : 0}]
+        lappend lines "vhold_$input $input 0 $volts"
+    }
+
+    # pad: a load capacitor, or a source at its level before the edge
+    switch -- [dict get $bias pad mode] {
+        load {
+            lappend lines [format "cpad  pad 0 %.6g" [dict get $bias pad value]]
+        }
+        held {
+            lappend lines [format "vpad  pad 0 %.6g" [dict get $bias pad value]]
+        }
+        default {
+            error "deck: unknown pad mode [dict get $bias pad mode]"
+        }
+    }
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------
+
+proc usecap::deck::fill {template map} {
+    variable templates
+    set path [file join $templates $template]
+    set text [read_text $path]
+    set text [string map $map $text]
+    if {[regexp {@[A-Z0-9_]+@} $text left]} {
+        error "deck: $path leaves $left unfilled"
+    }
+    return $text
+}
+
+proc usecap::deck::common {corner label} {
+    return [list \
+        @LABEL@       $label \
+        @MODELS@      [models $corner] \
+        @STD_NETLIST@ "\"[dict get $corner files std_netlist]\"" \
+        @IO_NETLIST@  ".include \"[io_netlist $corner]\"" \
+        @TEMP@        [temperature $corner] \
+        @VDD@         [dict get $corner vdd] \
+        @VTH@         [format %.6g [threshold $corner input_threshold_pct_rise]]]
+}
+
+proc usecap::deck::io_netlist {corner} {
+    variable netlist
+    if {[info exists netlist] && $netlist ne ""} {
+        return $netlist
+    }
+    return [dict get $corner files io_netlist]
+}
+
+proc usecap::deck::ladder {folder corner} {
+    set label "[dict get $corner name]"
+    set map [common $corner $label]
+    lappend map @RING@ [ring_lines]
+    set path [file join $folder ladder.sp]
+    write $path [fill ladder.sp $map]
+    return $path
+}
+
+proc usecap::deck::ring {folder corner device name} {
+    set label "$name [dict get $corner name]"
+    set map [common $corner $label]
+    lappend map @RING@ [ring_lines] @DEVICE@ [device $corner $device]
+    set path [file join $folder "ring_[file_name $name].sp"]
+    write $path [fill ring.sp $map]
+    return $path
+}
+
+# ramps: {rise SECONDS fall SECONDS}, each the full-swing duration.
+# Returns the deck path and the windows of both edges.
+proc usecap::deck::charge {folder corner device name ramps settle} {
+    set rise [dict get $ramps rise]
+    set fall [dict get $ramps fall]
+    set t0 [expr {$settle * max($rise, $fall)}]
+    set t0_end [expr {$t0 + $rise}]
+    set t1 [expr {$t0_end + ($settle + 1) * $rise}]
+    set t1_end [expr {$t1 + $fall}]
+    set stop [expr {$t1_end + ($settle + 1) * $fall}]
+
+    set label "$name [dict get $corner name]"
+    set map [common $corner $label]
+    lappend map @DEVICE@ [device $corner $device] \
+        @T0@ [format %.6g $t0] @T0_END@ [format %.6g $t0_end] \
+        @T1@ [format %.6g $t1] @T1_END@ [format %.6g $t1_end]
+    set path [file join $folder "charge_[file_name $name].sp"]
+    write $path [fill charge.sp $map]
+    return [dict create deck $path t0 $t0 t0_end $t0_end t1 $t1 t1_end $t1_end stop $stop]
+}
+
+proc usecap::deck::file_name {name} {
+    return [regsub -all {[^A-Za-z0-9_.-]+} $name _]
+}
+
+# ------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------
+
+proc usecap::deck::read_text {path} {
+    if {![file readable $path]} {
+        error "deck: $path is missing"
+    }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc usecap::deck::write {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}

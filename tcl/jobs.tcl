@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------
+# jobs.tcl    Coroutine workers over the ngspice pipes
+# ------------------------------------------------------------------
+
+namespace eval usecap::jobs {
+    variable serial 0
+    variable state
+}
+
+proc usecap::jobs::cores {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
+}
+
+# Runs each task (a command prefix) in a coroutine, at most jobs at a
+# time, and returns a list of {status result} in task order. A task
+# that waits on a pipe yields, so the others go on.
+proc usecap::jobs::run {tasks jobs} {
+    variable state
+    if {$jobs < 1} {
+        error "jobs: -jobs must be at least 1"
+    }
+    array unset state
+    set state(queue) {}
+    set index 0
+    foreach task $tasks {
+        lappend state(queue) [list $index $task]
+        incr index
+    }
+    set state(total) $index
+    set state(done) 0
+    set state(outcomes) {}
+    for {set worker 0} {$worker < $jobs} {incr worker} {
+        launch
+    }
+    while {$state(done) < $state(total)} {
+        vwait ::usecap::jobs::state(done)
+    }
+    set results {}
+    set ordered [dict create]
+    foreach {index status result} $state(outcomes) {
+        dict set ordered $index [list $status $result]
+    }
+    for {set i 0} {$i < $state(total)} {incr i} {
+        lappend results [dict get $ordered $i]
+    }
+    return $results
+}
+
+proc usecap::jobs::launch {} {
+    variable state
+    variable serial
+    if {![llength $state(queue)]} {
+        return
+    }
+    set item [lindex $state(queue) 0]
+    set state(queue) [lrange $state(queue) 1 end]
+    coroutine ::usecap::jobs::worker[incr serial] usecap::jobs::wrap {*}$item
+}
+
+proc usecap::jobs::wrap {index task} {
+    variable state
+    set status [catch {uplevel #0 $task} result options]
+    if {$status == 1 && [info exists ::env(USECAP_TRACE)]} {
+        puts stderr [dict get $options -errorinfo]
+    }
+    lappend state(outcomes) $index [expr {$status == 1 ? "error" : "ok"}] $result
+    after idle usecap::jobs::launch
+    incr state(done)
+}

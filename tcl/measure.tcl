@@ -1,0 +1,461 @@
+# ------------------------------------------------------------------
+# measure.tcl    Pin measurement by the ring and charge methods
+# ------------------------------------------------------------------
+
+namespace eval usecap {
+    variable build [file join [pwd] build usecap]
+    variable ring_step 10e-12
+    variable charge_step 1e-12
+    variable calibrated
+    variable session
+    variable results
+}
+
+# ------------------------------------------------------------------
+# Cells, pins and bias cases
+# ------------------------------------------------------------------
+
+proc usecap::cell_kind {library cell} {
+    if {![dict exists $library cells $cell]} {
+        error "measure: cell $cell is not in [dict get $library file]"
+    }
+    set pins [dict get $library cells $cell pins]
+    if {![dict exists $pins pad]} {
+        return other
+    }
+    set direction [dict get $pins pad direction]
+    switch -- $direction {
+        output { return Out }
+        input  { return In }
+        inout  { return [expr {[dict exists $pins p2c] ? "InOut" : "TriOut"}] }
+    }
+    return other
+}
+
+# Core-side pins with a capacitance attribute.
+proc usecap::core_pins {library cell} {
+    set found {}
+    dict for {pin data} [dict get $library cells $cell pins] {
+        if {$pin eq "pad"} continue
+        if {[dict get $data direction] ni {input inout}} continue
+        if {[dict exists $data capacitance] || [dict exists $data rise_capacitance]} {
+            lappend found $pin
+        }
+    }
+    return [lsort $found]
+}
+
+# Bias cases of a pin: name, held inputs and the pad's load.
+proc usecap::bias_cases {library cell pin driver} {
+    set kind [cell_kind $library $cell]
+    usecap::liberty::pin $library $cell $pin
+    set load [usecap::liberty::first_load $library $cell pad]
+    set pad [dict create mode load value $load]
+    switch -- $kind/$pin {
+        Out/c2p {
+            if {$driver eq "off"} {
+                error "measure: $cell has no driver enable, so -driver_off does not apply to c2p"
+            }
+            return [list [dict create name switching held {} pad $pad]]
+        }
+        TriOut/c2p - InOut/c2p {
+            switch -- $driver {
+                off { return [list [dict create name c2p_en=0 held {c2p_en 0} pad $pad]] }
+                on  { return [list [dict create name c2p_en=1 held {c2p_en 1} pad $pad convention no]] }
+                default {
+                    error "measure: $cell/c2p is three-state, so give -driver_off (the Liberty convention) or -driver_on"
+                }
+            }
+        }
+        TriOut/c2p_en - InOut/c2p_en {
+            return [list \
+                [dict create name c2p=0 held {c2p 0} pad $pad] \
+                [dict create name c2p=1 held {c2p 1} pad $pad]]
+        }
+        default {
+            error "measure: $cell/$pin ($kind cell) has no core-side capacitance to measure"
+        }
+    }
+}
+
+# ------------------------------------------------------------------
+# Corner calibration
+# ------------------------------------------------------------------
+
+# Stop-time guard of the first ring run, from the stdcell Liberty's
+# sg13g2_inv_1 delay at its first table point. It only bounds the run;
+# every later bound comes from a measured period.
+proc usecap::period_estimate {corner} {
+    set library [usecap::liberty::read [dict get $corner stdcell_lib] -cells sg13g2_inv_1]
+    set scale [dict get $library header time_scale]
+    set sum 0.0
+    foreach table {cell_rise cell_fall} {
+        set found ""
+        foreach timing [dict get $library cells sg13g2_inv_1 pins Y timing] {
+            if {[dict exists $timing tables $table values]} {
+                set found [lindex [dict get $timing tables $table values] 0 0]
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "measure: [dict get $corner stdcell_lib] has no $table for sg13g2_inv_1"
+        }
+        set sum [expr {$sum + $found * $scale}]
+    }
+    return [expr {2 * $usecap::deck::stages * $sum / 2.0}]
+}
+
+proc usecap::corner_of {args} {
+    variable calibrated
+    set corner [usecap::corner::resolve {*}$args]
+    set name [dict get $corner name]
+    if {[info exists calibrated($name)] && [dict get $calibrated($name) state] eq "done"} {
+        return [dict get $calibrated($name) corner]
+    }
+    dict set corner ring_step $usecap::ring_step
+    dict set corner charge_step $usecap::charge_step
+    return $corner
+}
+
+# Rung 0 gives t_d and the slews at n5; the sg13g2_inv_1 input then
+# sets the rung step dC. Done once a corner, other workers wait.
+proc usecap::calibrate {sessionVar corner folder} {
+    upvar 1 $sessionVar session
+    variable calibrated
+    set name [dict get $corner name]
+    while {[info exists calibrated($name)] && [dict get $calibrated($name) state] eq "running"} {
+        if {[info coroutine] eq ""} {
+            error "measure: corner $name is being calibrated elsewhere"
+        }
+        dict lappend calibrated($name) waiting [info coroutine]
+        yield
+    }
+    if {[info exists calibrated($name)]} {
+        if {[dict get $calibrated($name) state] eq "failed"} {
+            error [dict get $calibrated($name) error]
+        }
+        return [dict get $calibrated($name) corner]
+    }
+    set calibrated($name) [dict create state running waiting {}]
+
+    set status [catch {
+        dict set corner period0 [period_estimate $corner]
+        dict set corner dC 0.0
+        set rung0 [usecap::ring::rung session $corner 0 0]
+        set period [dict get $rung0 period]
+        dict set corner period0 $period
+        dict set corner t_d [expr {$period / (2.0 * $usecap::deck::stages)}]
+        dict set corner rung0 $rung0
+
+        set slews [dict create rise [dict get $rung0 slew_rise] fall [dict get $rung0 slew_fall]]
+        set inverter [usecap::charge::run session $corner $folder {kind inverter} sg13g2_inv_1/A $slews]
+        set dC [expr {[dict get $inverter capacitance] / 8.0}]
+        if {!($dC > 0)} {
+            error "measure: sg13g2_inv_1 input capacitance is not positive at $name"
+        }
+        dict set corner inverter $inverter
+        dict set corner dC $dC
+        dict set corner top [usecap::ring::top_rung $dC]
+        set corner
+    } result options]
+
+    set waiting [dict get $calibrated($name) waiting]
+    if {$status} {
+        set calibrated($name) [dict create state failed error $result]
+    } else {
+        set calibrated($name) [dict create state done corner $result]
+    }
+    foreach coroutine $waiting {
+        after idle [list $coroutine]
+    }
+    if {$status} {
+        return -options $options $result
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------
+# Sessions
+# ------------------------------------------------------------------
+
+proc usecap::run_folder {corner cell} {
+    variable build
+    return [file join $build [dict get $corner name] $cell]
+}
+
+# One ngspice session a cell, holding the ladder deck and every pin
+# deck of that cell.
+proc usecap::open_session {corner cell} {
+    variable session
+    set folder [run_folder $corner $cell]
+    usecap::deck::prepare $folder $corner
+    set key "[dict get $corner name]/$cell"
+    set session($key) [usecap::ngspice::start $folder \
+                               [dict create kit [dict get $corner kit] cell $cell corner [dict get $corner name]]]
+    dict set session($key) runs 0
+    dict set session($key) ladder_runs 0
+    set name ::usecap::session($key)
+    usecap::ngspice::load $name ladder [usecap::deck::ladder $folder $corner]
+    return $name
+}
+
+proc usecap::close_session {sessionVar} {
+    usecap::ngspice::stop $sessionVar
+}
+
+# ------------------------------------------------------------------
+# One pin in one bias case
+# ------------------------------------------------------------------
+
+proc usecap::rung_figure {sessionVar corner attempt figure rung} {
+    set values [usecap::ring::rung $sessionVar $corner $rung $attempt]
+    return [dict get $values $figure]
+}
+
+proc usecap::attribute_figures {edge} {
+    switch -- $edge {
+        rise { return {rise_capacitance rise} }
+        fall { return {fall_capacitance fall} }
+        both { return {capacitance period rise_capacitance rise fall_capacitance fall} }
+    }
+    error "measure: -edge must be rise, fall or both, not $edge"
+}
+
+# device: the dict for usecap::deck::device. Returns the pin result.
+proc usecap::measure_device {sessionVar corner folder device name edge methods} {
+    variable results
+    set started [clock milliseconds]
+    set runs_before [dict get [set $sessionVar] runs]
+    set context [dict get [set $sessionVar] context]
+    dict set context pin $name
+    dict set $sessionVar context $context
+
+    set corner [calibrate $sessionVar $corner $folder]
+    set ring_deck [usecap::deck::ring $folder $corner $device $name]
+    usecap::ngspice::load $sessionVar ring:$name $ring_deck
+
+    # pin run, through the retry sequence
+    usecap::ngspice::select $sessionVar ring:$name
+    set outcome [usecap::ring::run $sessionVar $corner [dict get $corner period0] 1]
+    set pin [dict get $outcome values]
+    set settings [dict get $outcome settings]
+    set settle [dict get $pin settle]
+    if {[dict get $settle ratio] > $usecap::ring::settle_ratio} {
+        error [format "measure: %s has not settled before the next edge of n5: %.3g A left on the %s edge (%.1f%% of its peak) at %s" \
+                   $name [dict get $settle current] [dict get $settle edge] \
+                   [expr {100 * [dict get $settle ratio]}] [dict get $corner name]]
+    }
+
+    set result [dict create name $name corner [dict get $corner name] \
+                    dC [dict get $corner dC] t_d [dict get $corner t_d] top [dict get $corner top]]
+    if {"ring" in $methods} {
+        set attempts [usecap::ngspice::attempts]
+        while 1 {
+            set attempt [dict get $settings attempt]
+            set status [catch {match_figures $sessionVar $corner $attempt $pin $edge} matches]
+            if {!$status} break
+            if {![string match "ngspice:*" $matches] || $attempt + 1 >= $attempts} {
+                error $matches
+            }
+
+            # A rung failed at the pin's settings, so the pin and its
+            # rungs move on to the next settings together.
+            usecap::ngspice::select $sessionVar ring:$name
+            set outcome [usecap::ring::run $sessionVar $corner [dict get $corner period0] 1 \
+                             [expr {$attempt + 1}]]
+            set pin [dict get $outcome values]
+            set settings [dict get $outcome settings]
+        }
+        dict set result ring [dict create figures $pin settings $settings matches $matches]
+    }
+
+    if {"charge" in $methods} {
+        set slews [dict create rise [dict get $pin slew_rise] fall [dict get $pin slew_fall]]
+        dict set result charge [usecap::charge::run $sessionVar $corner $folder $device $name $slews]
+    }
+
+    dict set result runs [expr {[dict get [set $sessionVar] runs] - $runs_before}]
+    dict set result seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    return $result
+}
+
+proc usecap::match_figures {sessionVar corner attempt pin edge} {
+    set matches [dict create]
+    set t_d [dict get $corner t_d]
+    set rungs {}
+    foreach {attribute figure} [attribute_figures $edge] {
+        set value [dict get $pin $figure]
+        set what "$figure of [dict get [set $sessionVar] context pin]"
+        set bracket [usecap::ring::match $value \
+                         [list usecap::rung_figure $sessionVar $corner $attempt $figure] \
+                         [dict get $corner top] [dict get $corner dC] $what]
+        set step [expr {[dict get $bracket high] - [dict get $bracket low]}]
+        if {$figure eq "period"} {
+            # pair-delay share of a period step, as d_t = (1/f2 - 1/f1)/2
+            set step [expr {$step / 2.0}]
+            dict set bracket d_t [expr {($value - [dict get $bracket low]) / 2.0}]
+        }
+        dict set bracket step_td [expr {$step / $t_d}]
+        dict set bracket figure $figure
+        dict set bracket value $value
+        dict set matches $attribute $bracket
+    }
+    return $matches
+}
+
+# ------------------------------------------------------------------
+# Values of a result
+# ------------------------------------------------------------------
+
+proc usecap::value {result method attribute} {
+    switch -- $method {
+        ring {
+            if {![dict exists $result ring matches $attribute]} { return "" }
+            return [dict get $result ring matches $attribute capacitance]
+        }
+        charge {
+            set key [dict get {capacitance capacitance rise_capacitance rise fall_capacitance fall} $attribute]
+            if {![dict exists $result charge $key]} { return "" }
+            return [dict get $result charge $key]
+        }
+    }
+    error "measure: unknown method $method"
+}
+
+# abs(ring - charge) / max(0.05 * charge, 0.5 fF)
+proc usecap::gap_ratio {ring charge} {
+    return [expr {abs($ring - $charge) / max(0.05 * abs($charge), 0.5e-15)}]
+}
+
+# ------------------------------------------------------------------
+# usecap::measure
+# ------------------------------------------------------------------
+
+proc usecap::parse_options {spec arguments} {
+    set options $spec
+    set flags {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments key]
+        if {![dict exists $spec $key]} {
+            error "usecap: unknown option $key (known: [join [dict keys $spec] {, }])"
+        }
+        if {[dict get $spec $key] eq "flag"} {
+            dict set options $key 1
+            continue
+        }
+        if {![llength $arguments]} {
+            error "usecap: option $key needs a value"
+        }
+        set arguments [lassign $arguments value]
+        dict set options $key $value
+    }
+    dict for {key value} $options {
+        if {$value eq "flag"} { dict set options $key 0 }
+    }
+    return $options
+}
+
+proc usecap::measure {args} {
+    variable results
+    set options [parse_options {-cell "" -pin "" -edge both -method both -corner "" -lib ""
+                                -kit ihp-sg13g2 -driver_off flag -driver_on flag -quiet flag} $args]
+    foreach key {-cell -pin} {
+        if {[dict get $options $key] eq ""} {
+            error "usecap::measure: $key is required"
+        }
+    }
+    if {[dict get $options -driver_off] && [dict get $options -driver_on]} {
+        error "usecap::measure: -driver_off and -driver_on exclude each other"
+    }
+    set driver [expr {[dict get $options -driver_off] ? "off" : ([dict get $options -driver_on] ? "on" : "")}]
+    set method [dict get $options -method]
+    switch -- $method {
+        ring   { set methods ring }
+        charge { set methods charge }
+        both   { set methods {ring charge} }
+        default { error "usecap::measure: -method must be ring, charge or both, not $method" }
+    }
+    attribute_figures [dict get $options -edge]
+
+    if {[dict get $options -corner] eq "" && [dict get $options -lib] eq ""} {
+        dict set options -corner mos_tt
+    }
+    set corner [corner_of -kit [dict get $options -kit] -corner [dict get $options -corner] \
+                    -lib [dict get $options -lib]]
+    set cell [dict get $options -cell]
+    set pin [dict get $options -pin]
+    set library [dict get $corner library]
+    set cases [bias_cases $library $cell $pin $driver]
+
+    set sessionVar [open_session $corner $cell]
+    set folder [run_folder $corner $cell]
+    set measured {}
+    set status [catch {
+        foreach case $cases {
+            set device [dict create kind pad cell $cell pin $pin bias $case]
+            set name "$cell/$pin [dict get $case name]"
+            set result [measure_device $sessionVar $corner $folder $device $name \
+                            [dict get $options -edge] $methods]
+            dict set result cell $cell
+            dict set result pin $pin
+            dict set result case [dict get $case name]
+            if {[dict exists $case convention]} {
+                dict set result convention [dict get $case convention]
+            }
+            set results([dict get $corner name]/$cell/$pin/[dict get $case name]) $result
+            lappend measured $result
+        }
+    } message options_error]
+    close_session $sessionVar
+    if {$status} {
+        return -options $options_error $message
+    }
+    if {![dict get $options -quiet]} {
+        puts [table $measured]
+    }
+    return $measured
+}
+
+# ------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------
+
+proc usecap::fF {value} {
+    if {$value eq ""} { return "-" }
+    return [format %.3f [expr {$value * 1e15}]]
+}
+
+proc usecap::table {measured} {
+    set lines {}
+    foreach result $measured {
+        lappend lines "[dict get $result cell]/[dict get $result pin], case [dict get $result case], corner [dict get $result corner]"
+        if {[dict exists $result convention]} {
+            lappend lines "  driver on: not the Liberty convention for this pin"
+        }
+        lappend lines [format "  %-17s %10s %10s %9s %9s %9s" attribute "ring fF" "charge fF" "gap fF" "gap/lim" "step t_d"]
+        foreach attribute {capacitance rise_capacitance fall_capacitance} {
+            set ring [value $result ring $attribute]
+            set charge [value $result charge $attribute]
+            if {$ring eq "" && $charge eq ""} continue
+            set gap "-"
+            set ratio "-"
+            if {$ring ne "" && $charge ne ""} {
+                set gap [fF [expr {$ring - $charge}]]
+                set ratio [format %.3f [gap_ratio $ring $charge]]
+            }
+            set step "-"
+            if {[dict exists $result ring matches $attribute step_td]} {
+                set step [format %.4f [dict get $result ring matches $attribute step_td]]
+            }
+            lappend lines [format "  %-17s %10s %10s %9s %9s %9s" $attribute [fF $ring] [fF $charge] $gap $ratio $step]
+        }
+        if {[dict exists $result charge]} {
+            lappend lines [format "  settled charge: rise %s fF, fall %s fF" \
+                               [fF [dict get $result charge settled_rise]] [fF [dict get $result charge settled_fall]]]
+        }
+        lappend lines [format "  dC %s fF, t_d %.2f ps, top rung %d, ngspice runs %d, %.1f s" \
+                           [fF [dict get $result dC]] [expr {[dict get $result t_d] * 1e12}] \
+                           [dict get $result top] [dict get $result runs] [dict get $result seconds]]
+    }
+    return [join $lines \n]
+}

@@ -1,0 +1,293 @@
+# ------------------------------------------------------------------
+# ring.tcl    Ring figures, ladder and bisection matching
+# ------------------------------------------------------------------
+
+namespace eval usecap::ring {
+    # periods of start-up, periods averaged
+    variable startup 3
+    variable averaged 5
+
+    # ring run stops at the 10th rise of n0; the bound is only a guard
+    variable periods 10
+    variable bound_factor 3.0
+
+    variable ladder_span 64e-15
+    variable doublings 2
+    variable settle_ratio 0.01
+
+    # ladder runs of this process, by corner, rung and settings
+    variable ladder
+    variable waiting
+}
+
+# ------------------------------------------------------------------
+# Figures of one run
+# ------------------------------------------------------------------
+
+proc usecap::ring::meas {sessionVar name spec} {
+    upvar 1 $sessionVar session
+    set lines [usecap::ngspice::checked session "meas tran $name $spec"]
+    foreach line $lines {
+        if {[regexp {^\s*(\S+)\s+=\s+(\S+)} $line -> found value]
+            && $found eq $name && [string is double -strict $value]} {
+            return $value
+        }
+    }
+    error "ngspice: measure $name printed no value ([usecap::ngspice::where [dict get $session context]])"
+}
+
+# Called inside a transient: crossings after start-up, then the pair
+# delays and slews of each averaged period. With -settle the current
+# into the pin is checked at the start of each following edge.
+proc usecap::ring::figures {corner settle sessionVar} {
+    upvar 1 $sessionVar session
+    variable startup
+    variable averaged
+    variable periods
+
+    set vdd [dict get $corner vdd]
+    set thresholds [dict get $corner stdcell thresholds]
+    foreach key {input_threshold_pct_rise input_threshold_pct_fall
+                 output_threshold_pct_rise output_threshold_pct_fall
+                 slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise
+                 slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall} {
+        set v($key) [format %.6g [expr {[dict get $thresholds $key] / 100.0 * $vdd}]]
+    }
+
+    # reference crossings at n0
+    set first [expr {$startup + 1}]
+    set last [expr {$first + $averaged + 1}]
+    if {$last > $periods} {
+        error "ring: $last crossings needed but runs stop at $periods"
+    }
+    for {set k $first} {$k <= $last} {incr k} {
+        set t($k) [meas session t$k "when v(n0)=$v(input_threshold_pct_rise) rise=$k"]
+    }
+    set period [expr {($t([expr {$first + $averaged}]) - $t($first)) / $averaged}]
+    meas session t$periods "when v(n0)=$v(input_threshold_pct_rise) rise=$periods"
+
+    # pair delays and slews, one set per averaged period
+    set sums {rise 0.0 fall 0.0 slew_rise 0.0 slew_fall 0.0}
+    set edges {}
+    for {set j 0} {$j < $averaged} {incr j} {
+        set td [format %.9g $t([expr {$first + $j}])]
+        set rise [meas session dr$j "trig v(n4) val=$v(input_threshold_pct_fall) fall=1 td=$td\
+                   targ v(n6) val=$v(output_threshold_pct_fall) fall=1 td=$td"]
+        set fall [meas session df$j "trig v(n4) val=$v(input_threshold_pct_rise) rise=1 td=$td\
+                   targ v(n6) val=$v(output_threshold_pct_rise) rise=1 td=$td"]
+        set slew_rise [meas session sr$j "trig v(n5) val=$v(slew_lower_threshold_pct_rise) rise=1 td=$td\
+                   targ v(n5) val=$v(slew_upper_threshold_pct_rise) rise=1 td=$td"]
+        set slew_fall [meas session sf$j "trig v(n5) val=$v(slew_upper_threshold_pct_fall) fall=1 td=$td\
+                   targ v(n5) val=$v(slew_lower_threshold_pct_fall) fall=1 td=$td"]
+        foreach key {rise fall slew_rise slew_fall} {
+            dict set sums $key [expr {[dict get $sums $key] + [set $key]}]
+        }
+        if {$settle} {
+            set n1 [format %.9g $t([expr {$first + $j + 1}])]
+            lappend edges [dict create \
+                fall_from [meas session ar$j "when v(n4)=$v(input_threshold_pct_rise) rise=1 td=$td"] \
+                fall_to   [meas session br$j "when v(n2)=$v(input_threshold_pct_fall) fall=1 td=$td"] \
+                rise_from [meas session af$j "when v(n4)=$v(input_threshold_pct_fall) fall=1 td=$td"] \
+                rise_to   [meas session bf$j "when v(n2)=$v(input_threshold_pct_rise) rise=1 td=$n1"]]
+        }
+    }
+    set result [dict create period $period]
+    foreach key {rise fall slew_rise slew_fall} {
+        dict set result $key [expr {[dict get $sums $key] / $averaged}]
+    }
+
+    if {$settle} {
+        set t_d [expr {$period / (2.0 * $usecap::deck::stages)}]
+        dict set result settle [settle_check session $edges $t_d]
+    }
+    return $result
+}
+
+# n5 moves after each n4 crossing. The current into the pin must have
+# fallen below 1% of its edge peak when n2 launches the next edge. The
+# residual is read there, because by the n3 crossing stage 5's
+# gate-drain capacitance already kicks n5, and it is averaged over one
+# stage delay, because the trapezoidal rule makes the sense current
+# ring from step to step.
+proc usecap::ring::settle_check {sessionVar edges t_d} {
+    upvar 1 $sessionVar session
+    set result [dict create ratio 0.0 edge "" current 0.0]
+    set index 0
+    foreach edge $edges {
+        foreach {kind extreme} {fall min rise max} {
+            set from [format %.9g [dict get $edge ${kind}_from]]
+            set to [format %.9g [dict get $edge ${kind}_to]]
+            set before [format %.9g [expr {[dict get $edge ${kind}_to] - $t_d}]]
+            set peak [meas session pk$kind$index "$extreme i(vsense) from=$from to=$to"]
+            set left [meas session rs$kind$index "avg i(vsense) from=$before to=$to"]
+            set ratio [expr {$peak == 0 ? 0.0 : abs($left / $peak)}]
+            if {$ratio >= [dict get $result ratio]} {
+                set result [dict create ratio $ratio edge $kind current $left]
+            }
+        }
+        incr index
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------
+
+proc usecap::ring::stop_bound {expected} {
+    variable periods
+    variable bound_factor
+    return [expr {($periods + 2) * $expected * $bound_factor}]
+}
+
+# One ring run in the session's current circuit. attempt picks the
+# settings from the retry sequence; a list of two runs through it.
+proc usecap::ring::run {sessionVar corner expected settle {first 0} {last end}} {
+    upvar 1 $sessionVar session
+    set base [dict create step [dict get $corner ring_step] stop [stop_bound $expected] tstep 1e-12]
+    return [usecap::ngspice::run session $base \
+                [list usecap::ring::figures $corner $settle] $first $last]
+}
+
+# ------------------------------------------------------------------
+# Ladder
+# ------------------------------------------------------------------
+
+proc usecap::ring::ladder_key {corner rung attempt} {
+    return [list [dict get $corner name] $rung $attempt]
+}
+
+proc usecap::ring::ladder_reset {} {
+    variable ladder
+    variable waiting
+    array unset ladder
+    array unset waiting
+}
+
+# Figures of rung k at exactly the given settings. Runs are kept, and a
+# rung that another worker is running is waited for.
+proc usecap::ring::rung {sessionVar corner rung attempt} {
+    upvar 1 $sessionVar session
+    variable ladder
+    variable waiting
+    set key [ladder_key $corner $rung $attempt]
+    while {[info exists ladder($key)] && [dict get $ladder($key) state] eq "running"} {
+        if {[info coroutine] eq ""} {
+            error "ring: rung $rung is running elsewhere and this caller cannot wait"
+        }
+        lappend waiting($key) [info coroutine]
+        yield
+    }
+    if {[info exists ladder($key)]} {
+        set entry $ladder($key)
+        if {[dict get $entry state] eq "failed"} {
+            error [dict get $entry error]
+        }
+        return [dict get $entry result]
+    }
+
+    set ladder($key) [dict create state running]
+    set status [catch {
+        set dC [dict get $corner dC]
+        usecap::ngspice::select session ladder
+        usecap::ngspice::checked session [format "alter crung = %.6g" [expr {$rung * $dC}]]
+        set expected [dict get $corner period0]
+        set outcome [run session $corner $expected 0 $attempt $attempt]
+        set result [dict get $outcome values]
+        dict set result settings [dict get $outcome settings]
+        set result
+    } result options]
+    if {$status} {
+        set ladder($key) [dict create state failed error $result]
+    } else {
+        dict set result rung $rung
+        dict set result capacitance [expr {$rung * [dict get $corner dC]}]
+        set ladder($key) [dict create state done result $result]
+        dict incr session ladder_runs
+    }
+    if {[info exists waiting($key)]} {
+        foreach coroutine $waiting($key) {
+            after idle [list $coroutine]
+        }
+        unset waiting($key)
+    }
+    if {$status} {
+        return -options $options $result
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------
+# Bisection
+# ------------------------------------------------------------------
+
+# figure_of is called with a rung index and returns the figure there.
+# Returns {lo hi low high} with low <= value <= high, or {above TOP}
+# when the value lies above the top rung.
+proc usecap::ring::bisect {value figure_of top} {
+    set low [{*}$figure_of 0]
+    if {$value < $low} {
+        return [list below 0 $low]
+    }
+    set high [{*}$figure_of $top]
+    if {$value > $high} {
+        return [list above $top $high]
+    }
+    set lo 0
+    set hi $top
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        set figure [{*}$figure_of $mid]
+        if {$figure <= $value} {
+            set lo $mid
+            set low $figure
+        } else {
+            set hi $mid
+            set high $figure
+        }
+    }
+    return [list lo $lo hi $hi low $low high $high]
+}
+
+# Linear interpolation between the bracketing rungs.
+proc usecap::ring::interpolate {bracket value dC} {
+    set lo [dict get $bracket lo]
+    set low [dict get $bracket low]
+    set high [dict get $bracket high]
+    if {$high <= $low} {
+        error "ring: ladder is not monotonic between rungs $lo and [dict get $bracket hi] ($low, $high)"
+    }
+    return [expr {$dC * ($lo + ($value - $low) / ($high - $low))}]
+}
+
+# Match one figure over the ladder, doubling the span at most twice.
+proc usecap::ring::match {value figure_of top dC what} {
+    variable doublings
+    for {set doubled 0} {$doubled <= $doublings} {incr doubled} {
+        set bracket [bisect $value $figure_of $top]
+        switch -- [lindex $bracket 0] {
+            below {
+                error [format "ring: %s %.4g ps lies below rung 0 (%.4g ps)" \
+                           $what [expr {$value * 1e12}] [expr {[lindex $bracket 2] * 1e12}]]
+            }
+            above {
+                if {$doubled == $doublings} {
+                    error [format "ring: %s %.4g ps lies above the top rung %d (%.4g fF, %.4g ps) after %d doublings" \
+                               $what [expr {$value * 1e12}] $top [expr {$top * $dC * 1e15}] \
+                               [expr {[lindex $bracket 2] * 1e12}] $doublings]
+                }
+                set top [expr {2 * $top}]
+                continue
+            }
+        }
+        dict set bracket top $top
+        dict set bracket doubled $doubled
+        dict set bracket capacitance [interpolate $bracket $value $dC]
+        return $bracket
+    }
+}
+
+proc usecap::ring::top_rung {dC} {
+    variable ladder_span
+    return [expr {int(ceil($ladder_span / $dC - 1e-9))}]
+}

@@ -1,0 +1,14 @@
+# ------------------------------------------------------------------
+# usecap.tcl    Pad pin capacitance audit, sourced in sta
+# ------------------------------------------------------------------
+
+namespace eval usecap {
+    variable root [file dirname [file normalize [info script]]]
+}
+
+foreach part {liberty corner deck ngspice jobs ring charge measure} {
+    source [file join $usecap::root tcl $part.tcl]
+}
+unset part
+
+package provide usecap 0.1
