@@ -1,6 +1,116 @@
-foreach v {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_SEED SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_IOVDD} {
-  if {[info exists ::env($v)]} { puts "$v=$::env($v)" } else { puts "$v unset" }
+# ------------------------------------------------------------------
+# audit.tcl    Signoff bench of the pin capacitance audit
+# ------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] .. usecap.tcl]
+
+# ------------------------------------------------------------------
+# Fixed pin sets by corner
+# ------------------------------------------------------------------
+
+# A pin leaves a set only by an edit here that names it, with a row in
+# signoff/pending giving its measured error.
+set pin_sets {
+    typ_1p2V_3p3V_25C {
+        {sg13g2_IOPadOut30mA   c2p switching}
+        {sg13g2_IOPadInOut30mA c2p c2p_en=0}
+    }
+    typ_1p5V_3p3V_25C {
+        {sg13g2_IOPadOut30mA   c2p switching}
+        {sg13g2_IOPadInOut30mA c2p c2p_en=0}
+    }
 }
-if {[info exists ::env(SIGNOFF_HEADER)]} { set f [open $::env(SIGNOFF_HEADER)]; puts [read $f]; close $f }
-if {[info exists ::env(SIGNOFF_NETLIST)] && [file exists $::env(SIGNOFF_NETLIST)]} { set f [open $::env(SIGNOFF_NETLIST)]; puts [string range [read $f] 0 2000]; close $f }
-puts "audit.methods_gap_ratio = 0.5"
+
+proc fail {message} {
+    puts stderr "audit: $message"
+    exit 1
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set, so the bench must run under signoff"
+    }
+    return $::env($name)
+}
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc figure_name {result what} {
+    regsub -all {[^A-Za-z0-9]+} "[dict get $result cell]_[dict get $result pin]_[dict get $result case]_$what" _ name
+    return $name
+}
+
+# ------------------------------------------------------------------
+# Corner against signoff's
+# ------------------------------------------------------------------
+
+set corner_name [environment SIGNOFF_CORNER]
+if {![dict exists $pin_sets $corner_name]} {
+    fail "no pin set is written for corner $corner_name"
+}
+set items [dict get $pin_sets $corner_name]
+if {![llength $items]} {
+    fail "the pin set of $corner_name is empty"
+}
+
+if {[catch {usecap::corner_of -corner $corner_name} corner]} {
+    fail $corner
+}
+foreach {variable key} {SIGNOFF_VDD vdd SIGNOFF_IOVDD iovdd SIGNOFF_TEMP temperature} {
+    set value [environment $variable]
+    if {abs($value - [dict get $corner $key]) > 1e-9} {
+        fail "$variable is $value but the Liberty of $corner_name gives $key [dict get $corner $key]"
+    }
+}
+
+# signoff's models, after the project's diode cards
+set usecap::deck::header [environment SIGNOFF_HEADER]
+set usecap::deck::netlist [environment SIGNOFF_NETLIST]
+set usecap::build [file join [environment SIGNOFF_DIR] usecap]
+
+# ------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------
+
+set jobs [usecap::jobs::cores]
+if {[info exists ::env(USECAP_JOBS)]} {
+    set jobs $::env(USECAP_JOBS)
+}
+if {[catch {usecap::measure_set $corner $items $jobs} outcome]} {
+    fail $outcome
+}
+foreach message [dict get $outcome errors] {
+    puts stderr "audit: $message"
+}
+if {[llength [dict get $outcome errors]]} {
+    fail "[llength [dict get $outcome errors]] cells of the $corner_name set failed"
+}
+set results [dict get $outcome results]
+if {[llength $results] != [llength $items]} {
+    fail "[llength $results] results for [llength $items] pins of the $corner_name set"
+}
+
+# ------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------
+
+puts [usecap::table $results]
+foreach result $results {
+    foreach method {ring charge} {
+        foreach attribute {capacitance rise_capacitance fall_capacitance} {
+            figure [figure_name $result "${method}_${attribute}_ff"] \
+                [expr {[usecap::value $result $method $attribute] * 1e15}]
+        }
+    }
+    figure [figure_name $result gap_ratio] \
+        [usecap::gap_ratio [usecap::value $result ring capacitance] [usecap::value $result charge capacitance]]
+    figure [figure_name $result runs] [dict get $result runs]
+}
+
+if {[catch {usecap::worst_gap $results} worst]} {
+    fail $worst
+}
+puts "worst methods gap: [usecap::result_name [dict get $worst result]]"
+figure methods_gap_ratio [dict get $worst ratio]

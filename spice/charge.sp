@@ -13,6 +13,10 @@
 vdd   vdd   0 @VDD@
 vss   vss   0 0
 
+* substrate of the kit's pad resistors, named sub! as a CDL global
+.global sub!
+vsub  sub!  0 0
+
 * rise at t0, fall at t1, each over the full swing
 vdrive drive 0 pwl(0 0 @T0@ 0 @T0_END@ @VDD@ @T1@ @VDD@ @T1_END@ 0)
 vsense drive pin 0

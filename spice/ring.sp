@@ -13,6 +13,10 @@
 vdd   vdd   0 @VDD@
 vss   vss   0 0
 
+* substrate of the kit's pad resistors, named sub! as a CDL global
+.global sub!
+vsub  sub!  0 0
+
 * ring
 @RING@
 

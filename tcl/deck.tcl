@@ -161,6 +161,12 @@ proc usecap::deck::pad_device {corner device} {
     switch -- [dict get $bias pad mode] {
         load {
             lappend lines [format "cpad  pad 0 %.6g" [dict get $bias pad value]]
+
+            # A pad that floats has no operating point in the kit's
+            # diode cards, so it starts from its level instead.
+            if {[dict exists $bias pad initial]} {
+                lappend lines [format ".ic v(pad)=%.6g" [dict get $bias pad initial]]
+            }
         }
         held {
             lappend lines [format "vpad  pad 0 %.6g" [dict get $bias pad value]]

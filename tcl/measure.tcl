@@ -59,8 +59,9 @@ proc usecap::bias_cases {library cell pin driver} {
             return [list [dict create name switching held {} pad $pad]]
         }
         TriOut/c2p - InOut/c2p {
+            set floating [dict merge $pad {initial 0}]
             switch -- $driver {
-                off { return [list [dict create name c2p_en=0 held {c2p_en 0} pad $pad]] }
+                off { return [list [dict create name c2p_en=0 held {c2p_en 0} pad $floating]] }
                 on  { return [list [dict create name c2p_en=1 held {c2p_en 1} pad $pad convention no]] }
                 default {
                     error "measure: $cell/c2p is three-state, so give -driver_off (the Liberty convention) or -driver_on"
@@ -68,9 +69,11 @@ proc usecap::bias_cases {library cell pin driver} {
             }
         }
         TriOut/c2p_en - InOut/c2p_en {
+            # the pad floats at c2p's level between enables
+            set iovdd [dict get $library header voltage_map iovdd]
             return [list \
-                [dict create name c2p=0 held {c2p 0} pad $pad] \
-                [dict create name c2p=1 held {c2p 1} pad $pad]]
+                [dict create name c2p=0 held {c2p 0} pad [dict merge $pad {initial 0}]] \
+                [dict create name c2p=1 held {c2p 1} pad [dict merge $pad [list initial $iovdd]]]]
         }
         default {
             error "measure: $cell/$pin ($kind cell) has no core-side capacitance to measure"
@@ -458,4 +461,82 @@ proc usecap::table {measured} {
                            [dict get $result top] [dict get $result runs] [dict get $result seconds]]
     }
     return [join $lines \n]
+}
+
+# ------------------------------------------------------------------
+# Sets of pins, one worker a cell
+# ------------------------------------------------------------------
+
+proc usecap::bias_case {library cell pin name} {
+    set drivers {c2p_en=0 off c2p_en=1 on}
+    set driver [expr {[dict exists $drivers $name] ? [dict get $drivers $name] : ""}]
+    foreach case [bias_cases $library $cell $pin $driver] {
+        if {[dict get $case name] eq $name} {
+            return $case
+        }
+    }
+    error "measure: $cell/$pin has no bias case $name"
+}
+
+proc usecap::progress {text} {
+    puts "usecap: $text"
+    flush stdout
+}
+
+# items: {pin case} pairs of one cell, measured in one session
+proc usecap::measure_cell {corner cell items edge methods} {
+    variable results
+    set library [dict get $corner library]
+    set sessionVar [open_session $corner $cell]
+    set folder [run_folder $corner $cell]
+    set measured {}
+    set status [catch {
+        foreach item $items {
+            lassign $item pin name
+            set case [bias_case $library $cell $pin $name]
+            set device [dict create kind pad cell $cell pin $pin bias $case]
+            set result [measure_device $sessionVar $corner $folder $device "$cell/$pin $name" $edge $methods]
+            dict set result cell $cell
+            dict set result pin $pin
+            dict set result case $name
+            if {[dict exists $case convention]} {
+                dict set result convention [dict get $case convention]
+            }
+            set results([dict get $corner name]/$cell/$pin/$name) $result
+            progress [format "%s %s/%s %s: ring %s fF, charge %s fF, %d runs, %.1f s" \
+                          [dict get $corner name] $cell $pin $name \
+                          [fF [value $result ring capacitance]] [fF [value $result charge capacitance]] \
+                          [dict get $result runs] [dict get $result seconds]]
+            lappend measured $result
+        }
+    } message options]
+    close_session $sessionVar
+    if {$status} {
+        return -options $options $message
+    }
+    return $measured
+}
+
+# items: {cell pin case} triples. Returns {results RESULTS errors ERRORS}.
+proc usecap::measure_set {corner items jobs {edge both} {methods {ring charge}}} {
+    set cells [dict create]
+    foreach item $items {
+        lassign $item cell pin name
+        dict lappend cells $cell [list $pin $name]
+    }
+    set tasks {}
+    dict for {cell pins} $cells {
+        lappend tasks [list usecap::measure_cell $corner $cell $pins $edge $methods]
+    }
+    set measured {}
+    set errors {}
+    foreach outcome [usecap::jobs::run $tasks $jobs] cell [dict keys $cells] {
+        lassign $outcome status value
+        if {$status eq "ok"} {
+            lappend measured {*}$value
+        } else {
+            lappend errors "$cell: $value"
+        }
+    }
+    return [dict create results $measured errors $errors]
 }

@@ -4,6 +4,7 @@
 
 package require tcltest
 namespace import ::tcltest::*
+tcltest::configure -verbose {body error pass skip}
 
 set test_dir [file dirname [file normalize [info script]]]
 source [file join $test_dir .. tcl liberty.tcl]
@@ -385,8 +386,23 @@ test liberty-7.3 {missing pin} -body {
 } -result {liberty: FILE: cell usecap_PadOut has no pin c2p_en}
 
 test liberty-7.4 {unknown option} -body {
+    failure {usecap::liberty::read $good_lib -bogus} $good_lib
+} -result {liberty: unknown option '-bogus', expected -header_only or -cells}
+
+test liberty-7.5 {-cells without a list} -body {
     failure {usecap::liberty::read $good_lib -cells} $good_lib
-} -result {liberty: unknown option '-cells', expected -header_only}
+} -result {liberty: option -cells needs a list of cells}
+
+test liberty-7.6 {-cells keeps the listed cells with their tables} -body {
+    set lib [usecap::liberty::read [stdcell_path] -cells sg13g2_inv_1]
+    set timing [lindex [dict get $lib cells sg13g2_inv_1 pins Y timing] 0]
+    list [dict keys [dict get $lib cells]] [lindex [dict get $timing tables cell_rise values] 0 0] \
+        [llength [dict get $timing tables cell_rise values]]
+} -result {sg13g2_inv_1 0.0205647 7}
+
+test liberty-7.7 {-cells with a cell the file lacks} -body {
+    failure {usecap::liberty::read $good_lib -cells nocell} $good_lib
+} -match glob -result {liberty: *: no cell nocell}
 
 # ------------------------------------------------------------------
 # Garbled and truncated input

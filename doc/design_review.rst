@@ -1,0 +1,105 @@
+.. ------------------------------------------------------------------
+.. design_review.rst    Review findings and what covers them
+.. ------------------------------------------------------------------
+
+=====================================
+usecapcheck design review findings
+=====================================
+
+1. Findings of the first review
+===============================
+
+The first review worked concrete cases through the plan with short ngspice and OpenSTA probes at mos_tt, 1.2 V and 3.3 V, 25 C. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. The last column says whether the fix is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Built
+   * - R1
+     - OpenSTA keeps only the range bounds of rise_capacitance_range and fall_capacitance_range, so a per-edge cross-check failed every read and the delay shift started from a load that OpenSTA never uses (sg13g2_IOPadOut30mA/c2p loads 40.59 fF and 43.07 fF for setup, 34.17 fF for hold).
+     - high
+     - The reader keeps nominal values and ranges and compares the range bounds with OpenSTA's min and max. The delay shift is given as timed for setup and hold and as a physical ngspice shift.
+     - tests/liberty.test (pins with and without ranges, a changed bound fails naming the pin). The delay-shift test is not built yet.
+     - reader
+   * - R2
+     - A row computed over the pins that met it could never fail, and an empty set was no error.
+     - high
+     - Each row is computed over a fixed set written in bench/audit.tcl, and an empty set fails. A pin leaves a set only by a committed edit that names it, with a pending row that gives its measured error.
+     - tests/audit.test (a gap just past the limit, both orders, an empty set), and the audit bench under signoff.
+     - yes
+   * - R3
+     - The per-edge gap between the methods exceeded 5% on two pins (sg13g2_IOPadOut30mA/c2p rise: ring 34.8 fF, charge 37.4 fF) while the capacitance attributes agreed.
+     - high
+     - The methods row is judged per pin and bias case on the capacitance attribute. The per-edge gaps are printed by usecap::measure and by the bench. The charge windows were not retuned.
+     - The methods row of the audit bench. The histograms of the per-edge gaps are not built yet.
+     - row, table
+   * - R4
+     - The kit's stdcell tables lie 10% to 16% above ngspice at pad-pin loads, so dcalc could not meet 5% or 2 ps.
+     - high
+     - The project characterises sg13g2_inv_8 and sg13g2_buf_2 into its own Liberty on a finer load grid.
+     - Not built yet (release 2).
+     - no
+   * - R5
+     - Every release-1 pin had a finding on the clean audit, so a fault judged by findings could never turn a pass into a fail.
+     - high
+     - Each fault is judged against the committed clean baseline of its own pin.
+     - Not built yet (the four faults).
+     - no
+   * - R6
+     - The Miller part was zero by construction on most pins, and the first pad load was taken as 1 pF where sg13g2_IOPadOut30mA's table starts at 2 pF.
+     - medium
+     - The Miller part is measured only on c2p of the Out cells. The pad load is read from the pad pin's delay table.
+     - The pad load is read by usecap::liberty::first_load (tests/liberty.test, tests/deck.test). The Miller runs are not built yet.
+     - load only
+   * - R7
+     - The stdcell library measures slews at 20% and 80%, the pad library at 10% and 90%.
+     - medium
+     - Each node's slew uses the thresholds of the library that drives it. The reader reads the stdcell header.
+     - The ring uses the stdcell thresholds (tests/liberty.test, tests/corner.test). dcalc_check is not built yet.
+     - reader
+   * - R8
+     - A ladder sized from the shipped value would span 80 pF for a unit error, and cap a value ten times too small.
+     - medium
+     - The ladder spans 0 fF to 64 fF whatever the Liberty says and doubles at most twice.
+     - tests/ring.test (a pin above the top rung doubles, past two doublings it fails with its delays).
+     - yes
+   * - R9
+     - With the pin attached the ring's operating point failed, and charge decks aborted at the fall-ramp breakpoint with a 2 ps step.
+     - medium
+     - The ring starts from .ic, charge runs use 1 ps, and a fixed retry sequence halves the step twice and then switches to gear. Every result records its settings.
+     - tests/aborts.test and tests/ngspice.test.
+     - yes
+   * - R10
+     - The budgets did not count c2p_en's two bias cases.
+     - low
+     - Runs are counted per bias case. c2p_en has an 8-minute budget and the CI sample was cut.
+     - The CI run time, read from the CI log.
+     - yes
+
+2. Cases found while building
+=============================
+
+The cases below were found while the measurement core was built. Each is handled in the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Case
+     - What was seen
+     - Handling
+   * - Floating pad
+     - With the driver off the pad of sg13g2_IOPadInOut30mA floats, and the transient operating point fails with every node at nan in the kit's diode cards.
+     - The pad starts from .ic at its level before the first edge (0 V, or iovdd for c2p_en with c2p high).
+   * - Substrate node
+     - The kit's rppd resistor in sg13g2_SecondaryProtection has its body on sub!, a CDL global that ngspice treats as a local floating node.
+     - The ring and charge decks make sub! global and tie it to 0 V.
+   * - Settle check point
+     - At the n4 crossing n5 has begun its next edge, and at the n3 crossing stage 5's gate-drain capacitance already kicks n5, so a residual read there is part of the next edge.
+     - The residual is read at the n2 crossing that launches the next edge, averaged over one stage delay to remove the step-to-step ringing of the trapezoidal rule at 10 ps.

@@ -1,0 +1,9 @@
+* usecap test RC High
+* ----------------------------------------------------------------
+* rc_high.sp    2 kohm and 1 pF driven by a 100 ps ramp
+* ----------------------------------------------------------------
+
+vin  in  0   pwl(0 0 1n 0 1.1n 1)
+r1   in  out 2k
+c1   out 0   1p
+.end

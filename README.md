@@ -1,0 +1,35 @@
+# usecapcheck
+
+usecapcheck tells a pad-ring integrator whether the core-side pin capacitances in the IHP SG13G2 pad library (sg13g2_io) are right, and what an error costs in delay. It is a Tcl package sourced in OpenSTA (`sta`). Every pin is measured in ngspice on the kit's own netlists by two methods: a 41-stage inverter ring whose loaded node is matched against a ladder of known capacitors, and charge integration over the edge of an ideal ramp. The design is described in doc/datasheet.rst and the review findings in doc/design_review.rst.
+
+## Set-up on a fresh machine
+
+The machine must have `sta`, `ngspice` (ngspice-45), `signoff` and the ihp-sg13g2 kit in `$PDK_ROOT`. `.ci/install` adds the Debian packages that the project uses (tcl, tcllib) and checks the rest.
+
+Main job, which measures sg13g2_IOPadOut30mA/c2p at the typical 1.2 V corner by both methods and prints the table (about two minutes on one core):
+
+    .ci/install && echo 'source usecap.tcl; usecap::measure -cell sg13g2_IOPadOut30mA -pin c2p -corner typ_1p2V_3p3V_25C' | sta -no_init -no_splash -exit /dev/stdin
+
+Tests:
+
+    .ci/install && tests/run
+
+Run folders and logs go to `build/`.
+
+## Commands
+
+The commands are typed at the `sta` prompt after `source usecap.tcl`.
+
+| Command | Purpose |
+|---|---|
+| `usecap::measure -cell C -pin P ?-edge rise\|fall\|both? ?-method ring\|charge\|both? ?-corner NAME\|mos_tt? ?-lib FILE? ?-driver_off\|-driver_on?` | one pin at one corner |
+
+A corner is the pad Liberty's name without its prefix (typ_1p2V_3p3V_25C), a Liberty path given with `-lib`, or a MOS model section (`mos_tt` selects the typical 1.2 V file). c2p of a bidirectional cell needs `-driver_off`, which is the Liberty convention.
+
+## Sign-off
+
+`signoff` is a tool that the project needs. It runs the audit bench (bench/audit.tcl) at both typical corners and judges the figures against the locked limits in signoff/usecap.limits.toml:
+
+    signoff run signoff/usecap.toml
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists all that is not met or not built yet. `.ci/run` runs the tests and signoff, prints signoff/pending, and fails when either fails.
