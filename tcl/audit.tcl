@@ -28,3 +28,186 @@ proc usecap::worst_gap {results} {
 proc usecap::result_name {result} {
     return "[dict get $result cell]/[dict get $result pin] [dict get $result case]"
 }
+
+# ------------------------------------------------------------------
+# Bias cases of the audit
+# ------------------------------------------------------------------
+
+# c2p of a three-state cell is audited with the driver off, which is
+# the Liberty convention, and with it on, the only state in which a
+# core driver's edge reaches the pad.
+proc usecap::audit_cases {library cell pin} {
+    switch -- [cell_kind $library $cell]/$pin {
+        Out/c2p                      { return {switching} }
+        TriOut/c2p - InOut/c2p       { return {c2p_en=0 c2p_en=1} }
+        TriOut/c2p_en - InOut/c2p_en { return {c2p=0 c2p=1} }
+    }
+    error "audit: $cell/$pin has no core-side capacitance to audit"
+}
+
+# ------------------------------------------------------------------
+# Comparison with the shipped values
+# ------------------------------------------------------------------
+
+# A finding: shipped differs from the charge value by more than 5% or
+# 0.5 fF, whichever is larger.
+proc usecap::is_finding {shipped charge} {
+    return [expr {abs($shipped - $charge) > max(0.05 * abs($charge), 0.5e-15) ? 1 : 0}]
+}
+
+proc usecap::inside {value range} {
+    lassign $range low high
+    return [expr {$value >= $low && $value <= $high ? 1 : 0}]
+}
+
+# One row per attribute of a measured pin and bias case.
+proc usecap::compare {corner library result} {
+    set cell [dict get $result cell]
+    set pin [dict get $result pin]
+    set data [usecap::liberty::pin $library $cell $pin]
+    set rows {}
+    foreach attribute {capacitance rise_capacitance fall_capacitance} edge {"" rise fall} {
+        if {![dict exists $data $attribute]} {
+            error "audit: [dict get $library file]: $cell/$pin has no $attribute"
+        }
+        set shipped [dict get $data $attribute]
+        set ring [value $result ring $attribute]
+        set charge [value $result charge $attribute]
+        if {$ring eq "" || $charge eq ""} {
+            error "audit: [result_name $result] lacks a ring or charge $attribute"
+        }
+        set row [dict create \
+            corner       [dict get $corner name] \
+            cell         $cell \
+            pin          $pin \
+            case         [dict get $result case] \
+            attribute    $attribute \
+            convention   [expr {[dict exists $result convention] ? "no" : "yes"}] \
+            shipped      $shipped \
+            range_min    "" \
+            range_max    "" \
+            ring         $ring \
+            charge       $charge \
+            error_ring   [expr {($shipped - $ring) / $ring}] \
+            error_charge [expr {($shipped - $charge) / $charge}] \
+            inside_ring  "" \
+            inside_charge "" \
+            finding      [is_finding $shipped $charge] \
+            gap          [expr {$ring - $charge}] \
+            step_td      [dict get $result ring matches $attribute step_td] \
+            settled      "" \
+            miller       "" \
+            shift        ""]
+        if {$edge ne ""} {
+            if {![dict exists $data ${edge}_capacitance_range]} {
+                error "audit: [dict get $library file]: $cell/$pin has no ${edge}_capacitance_range"
+            }
+            set range [dict get $data ${edge}_capacitance_range]
+            dict set row range_min [lindex $range 0]
+            dict set row range_max [lindex $range 1]
+            dict set row inside_ring [inside $ring $range]
+            dict set row inside_charge [inside $charge $range]
+            dict set row settled [dict get $result charge settled_$edge]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# ------------------------------------------------------------------
+# usecap::audit
+# ------------------------------------------------------------------
+
+proc usecap::audit {args} {
+    variable build
+    variable audits
+    set options [parse_options [list -lib "" -cells "" -corner "" -kit ihp-sg13g2 \
+                                    -jobs [usecap::jobs::cores] -shift 1 -quiet flag] $args]
+    if {[dict get $options -corner] eq "" && [dict get $options -lib] eq ""} {
+        error "usecap::audit: give -lib or -corner"
+    }
+    set cells [dict get $options -cells]
+    if {![llength $cells]} {
+        error "usecap::audit: -cells lists no cell"
+    }
+    set corner [corner_of -kit [dict get $options -kit] -corner [dict get $options -corner] \
+                    -lib [dict get $options -lib]]
+    set library [dict get $corner library]
+
+    # pins and bias cases
+    set items {}
+    set notes {}
+    foreach cell $cells {
+        if {![dict exists $library cells $cell]} {
+            error "usecap::audit: cell $cell is not in [dict get $library file]"
+        }
+        set pins [core_pins $library $cell]
+        if {![llength $pins]} {
+            lappend notes "$cell has no core-side pin with a capacitance; its pad pin stands on the pending list"
+            continue
+        }
+        foreach pin $pins {
+            foreach name [audit_cases $library $cell $pin] {
+                lappend items [list $cell $pin $name]
+            }
+        }
+    }
+    foreach note $notes {
+        progress $note
+    }
+    if {![llength $items]} {
+        error "usecap::audit: the listed cells have no pin to audit"
+    }
+
+    # measurement, one worker a cell
+    set outcome [measure_set $corner $items [dict get $options -jobs]]
+    if {[llength [dict get $outcome errors]]} {
+        error "usecap::audit: [join [dict get $outcome errors] "\n"]"
+    }
+    set results [dict get $outcome results]
+
+    # comparison and delay shifts
+    set rows {}
+    foreach result $results {
+        lappend rows {*}[compare $corner $library $result]
+    }
+    if {[dict get $options -shift]} {
+        set rows [add_shifts $corner $rows]
+    }
+
+    set header [dict create \
+        corner  [dict get $corner name] \
+        lib     [dict get $corner lib] \
+        command "usecap::audit $args" \
+        commit  [commit_of] \
+        date    [clock format [clock seconds] -format %Y-%m-%d -gmt 1] \
+        tables  [expr {[dict get $options -shift] ? "kit stdcell" : ""}] \
+        notes   $notes]
+    set file [file join $build [dict get $corner name] audit.json]
+    usecap::findings::save $file $header $rows
+    set audits([dict get $corner name]) [dict create header $header rows $rows results $results]
+    if {![dict get $options -quiet]} {
+        progress "[llength $rows] rows, [llength [lsearch -all -index 1 [rows_flat $rows finding] 1]] findings, written to $file"
+    }
+    return $rows
+}
+
+proc usecap::rows_flat {rows key} {
+    set flat {}
+    foreach row $rows {
+        lappend flat [list [dict get $row cell]/[dict get $row pin] [dict get $row $key]]
+    }
+    return $flat
+}
+
+proc usecap::commit_of {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} commit]} {
+        return ""
+    }
+    if {![catch {exec git -C $root status --porcelain --untracked-files=no 2>/dev/null} changes]
+        && $changes ne ""} {
+        append commit "+changes"
+    }
+    return $commit
+}

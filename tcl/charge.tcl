@@ -19,7 +19,7 @@ proc usecap::charge::ramps {corner slews} {
         if {$share <= 0} {
             error "charge: slew thresholds $lower and $upper leave no swing for $edge"
         }
-        set slew [dict get $slews $edge]
+        set slew [expr {[dict exists $slews $edge] ? [dict get $slews $edge] : ""}]
         if {!([string is double -strict $slew] && $slew > 0)} {
             error "charge: no $edge slew at n5 to set the ramp ($slew)"
         }

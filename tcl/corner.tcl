@@ -104,6 +104,9 @@ proc usecap::corner::find_library {kit corner} {
         }
     }
     if {$word eq ""} {
+        if {[model_section $kit $corner]} {
+            error "corner: model section $corner has no shipped Liberty in kit $kit"
+        }
         error "corner: unknown corner $corner for kit $kit"
     }
     set best ""
@@ -122,6 +125,14 @@ proc usecap::corner::find_library {kit corner} {
         error "corner: model section $corner has no shipped Liberty in kit $kit"
     }
     return $best
+}
+
+proc usecap::corner::model_section {kit section} {
+    set path [file join [dict get [kit_files $kit] models] cornerMOSlv.lib]
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return [regexp -line -nocase -- "^\\s*\\.lib\\s+$section\\s*$" $text]
 }
 
 # Standard-cell Liberty of the same process, supply and temperature.

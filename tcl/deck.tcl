@@ -28,7 +28,9 @@ proc usecap::deck::prepare {folder corner} {
 # The kit's dantenna and dpantenna cards (tt 7e-7 s) abort ngspice-45
 # when a reverse bias falls through about 60 mV. Copies with tt=0 are
 # included ahead of the kit sections, and ngspice keeps the first
-# model of a name. tt only scales stored charge under forward bias.
+# model of a name. Note that ngspice-45 multiplies tt by the whole
+# junction current, soft breakdown included, so the kit cards also
+# store charge under reverse bias. On a pad pin's ramp both cards agree.
 proc usecap::deck::diode_cards {models} {
     variable diode_models
     set path [file join $models diodes.lib]

@@ -24,6 +24,9 @@ proc usecap::cell_kind {library cell} {
         return other
     }
     set direction [dict get $pins pad direction]
+    if {[dict get $pins pad three_state] ne ""} {
+        return [expr {[dict exists $pins p2c] ? "InOut" : "TriOut"}]
+    }
     switch -- $direction {
         output { return Out }
         input  { return In }
@@ -49,6 +52,9 @@ proc usecap::core_pins {library cell} {
 proc usecap::bias_cases {library cell pin driver} {
     set kind [cell_kind $library $cell]
     usecap::liberty::pin $library $cell $pin
+    if {"$kind/$pin" ni {Out/c2p TriOut/c2p InOut/c2p TriOut/c2p_en InOut/c2p_en}} {
+        error "measure: $cell/$pin ($kind cell) has no core-side capacitance to measure"
+    }
     set load [usecap::liberty::first_load $library $cell pad]
     set pad [dict create mode load value $load]
     switch -- $kind/$pin {

@@ -26,6 +26,7 @@ namespace eval usecap::ngspice {
         {[Cc]ould not find}
         {[Uu]nknown subckt}
         {[Uu]nable to find definition}
+        {[Cc]ommand '[^']*' failed}
     }
 
     variable serial 0
@@ -57,8 +58,13 @@ proc usecap::ngspice::start {folder context} {
     fconfigure $log -buffering line
     set session [dict create chan $chan folder $folder context $context log $log \
                      circuits {} deck ""]
-    usecap::ngspice::command session {set num_threads=1}
-    usecap::ngspice::command session {set norefvalue}
+    if {[catch {
+        usecap::ngspice::command session {set num_threads=1}
+        usecap::ngspice::command session {set norefvalue}
+    } message options]} {
+        stop session
+        return -options $options $message
+    }
     return $session
 }
 
@@ -126,6 +132,9 @@ proc usecap::ngspice::command {sessionVar text} {
             wait_readable $chan
             continue
         }
+        # After a failed command ngspice stops echoing input, and the
+        # output then follows one or more prompts on the same line.
+        regsub {^(?:ngspice \d+ -> )+} $line {} line
         if {[string trim $line] eq $marker} break
         puts $log $line
         lappend lines $line
@@ -140,6 +149,8 @@ proc usecap::ngspice::fatal_lines {lines} {
     variable fatal_patterns
     set found {}
     foreach line $lines {
+        # the echoed title of a circuit is no error
+        if {[regexp {^\s*Circuit:} $line]} continue
         foreach pattern $fatal_patterns {
             if {[regexp -- $pattern $line]} {
                 lappend found [string trim $line]
@@ -172,15 +183,15 @@ proc usecap::ngspice::load {sessionVar name deck} {
     }
     set text [read_file $deck]
     set title [string trim [lindex [split $text \n] 0]]
-    dict for {other circuit} [dict get $session circuits] {
-        if {[string equal -nocase [dict get $circuit title] $title]} {
-            error "ngspice: a circuit titled '$title' is loaded already as $other ([where [dict get $session context]])"
-        }
-    }
     set context [dict get $session context]
     dict set context deck $deck
     dict set session context $context
-    checked session "source [file tail $deck]"
+    dict for {other circuit} [dict get $session circuits] {
+        if {[string equal -nocase [dict get $circuit title] $title]} {
+            error "ngspice: a circuit titled '$title' is loaded already as $other ([where $context])"
+        }
+    }
+    checked session "source [file normalize $deck]"
     dict set session circuits $name [list title $title deck $deck]
     dict set session deck $deck
     return $title

@@ -229,6 +229,64 @@ test aborts-charge-1ps "the product's 1 ps step runs through" -body {
 } -result {1e-12 0 1}
 
 # ------------------------------------------------------------------
+# Kit cards against tt=0 cards on a pin
+# ------------------------------------------------------------------
+
+# The rise ramp of the sg13g2_IOPadOut30mA/c2p charge deck converges
+# with the kit's cards, so both sets are run to two ramps past its end.
+# After that the kit's cards crawl at steps of femtoseconds.
+proc rise_charge {cards} {
+    set corner [corner]
+    set session [session_in sg13g2_IOPadOut30mA_$cards]
+    set status [catch {
+        set folder [dict get $session folder]
+        set ramps [usecap::charge::ramps $corner $::pad_slews]
+        set windows [usecap::deck::charge $folder $corner $::pad_device c2p_$cards $ramps \
+                         $usecap::charge::settle]
+        set deck [dict get $windows deck]
+        if {$cards eq "kit"} {
+            set text [slurp $deck]
+            if {[regsub -line -- {^\.include diode_cards\.lib$} $text {* kit diode cards only} text] != 1} {
+                error "charge deck $deck has no single include of the tt=0 cards"
+            }
+            spill $deck $text
+        }
+        usecap::ngspice::load session charge $deck
+        set t0 [dict get $windows t0]
+        set t0_end [dict get $windows t0_end]
+        set stop [expr {$t0_end + 2 * ($t0_end - $t0)}]
+        set settings [dict create step [dict get $corner charge_step] method trap \
+                          stop $stop tstep [dict get $corner charge_step]]
+        usecap::ngspice::transient session $settings [list pin_rise $t0 $t0_end]
+    } result options]
+    usecap::ngspice::stop session
+    if {$status} {
+        return -options $options $result
+    }
+    return $result
+}
+
+proc pin_rise {t0 t0_end sessionVar} {
+    upvar 1 $sessionVar session
+    return [dict create \
+        ramp [usecap::ring::meas session qr [format "integ i(vsense) from=%.9g to=%.9g" $t0 $t0_end]]]
+}
+
+test aborts-cards-pin "kit and tt=0 cards agree within 0.1% on the rise of a pad pin" -body {
+    set kit [rise_charge kit]
+    set fixed [rise_charge fixed]
+    set gaps {}
+    foreach name {ramp} {
+        set a [dict get $kit $name]
+        set b [dict get $fixed $name]
+        if {abs($a - $b) > 0.001 * abs($b)} {
+            lappend gaps $name [format "kit %.6g, tt=0 %.6g" $a $b]
+        }
+    }
+    set gaps
+} -result {}
+
+# ------------------------------------------------------------------
 # Ring deck of sg13g2_IOPadOut30mA/c2p without .ic
 # ------------------------------------------------------------------
 

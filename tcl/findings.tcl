@@ -1,0 +1,1075 @@
+# ------------------------------------------------------------------
+# findings.tcl    Audit reports as text, csv, json and SVG
+# ------------------------------------------------------------------
+
+package require json
+package require json::write
+package require csv
+
+namespace eval usecap {}
+
+namespace eval usecap::findings {
+    variable header_keys {corner lib command commit date tables notes}
+    variable row_keys    {corner cell pin case attribute convention shipped range_min range_max
+                          ring charge error_ring error_charge inside_ring inside_charge finding
+                          gap step_td settled miller shift}
+    variable number_keys {shipped range_min range_max ring charge error_ring error_charge
+                          inside_ring inside_charge finding gap step_td settled miller}
+    variable text_keys   {corner cell pin case attribute convention}
+    variable positive    {shipped range_min range_max ring charge settled}
+    variable flags       {inside_ring inside_charge finding}
+    variable shift_keys  {setup hold physical}
+
+    variable attributes  {capacitance rise_capacitance fall_capacitance}
+    variable edges       {rise_capacitance rise fall_capacitance fall capacitance capacitance}
+    variable methods     {ring charge}
+
+    # Stored errors and gaps are recomputed on reading. These bounds let
+    # values rounded to four digits pass and still catch a percent stored
+    # as a fraction or an error of the wrong sign.
+    variable error_tolerance 1e-3
+    variable gap_tolerance   1e-3
+
+    # histogram bins: low, high, width, bins between axis labels
+    variable error_bins  {-50 50  5   5}
+    variable gap_bins    {-5  5   0.5 5}
+    variable miller_bins {-5  10  0.5 5}
+
+    # "On-Chip structures for Timing Measurement and Test", section 2
+    variable reference_step  0.125
+    variable reference_title "On-Chip structures for Timing Measurement and Test"
+
+    # SVG panel geometry in pixels
+    variable panel_width   380
+    variable panel_height  240
+    variable plot_left     48
+    variable plot_right    12
+    variable plot_top      34
+    variable plot_bottom   58
+    variable page_margin   20
+    variable page_title    40
+
+    variable colours {error_ring #4e79a7 error_charge #f28e2b gap #7f7f7f miller #59a14f}
+}
+
+# ------------------------------------------------------------------
+# Checks of a header and its rows
+# ------------------------------------------------------------------
+
+proc usecap::findings::row_name {index row} {
+    set parts {}
+    foreach key {cell pin} {
+        if {[catch {dict get $row $key} value] || $value eq ""} {
+            set value ?
+        }
+        lappend parts $value
+    }
+    set name "rows\[$index\] ([join $parts /]"
+    foreach key {case attribute} {
+        if {![catch {dict get $row $key} value] && $value ne ""} {
+            append name " $value"
+        }
+    }
+    return "$name)"
+}
+
+# Inf and NaN pass string is double but are no capacitance and have no
+# JSON form.
+proc usecap::findings::is_number {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    return [expr {![catch {expr {abs($value) < Inf}} finite] && $finite}]
+}
+
+proc usecap::findings::check_header {header} {
+    variable header_keys
+    if {[catch {dict size $header}]} {
+        error "the header is not an object"
+    }
+    foreach key [dict keys $header] {
+        if {$key ni $header_keys} {
+            error "the header has an unknown key $key"
+        }
+    }
+    foreach key $header_keys {
+        if {![dict exists $header $key]} {
+            error "the header lacks the key $key"
+        }
+    }
+    if {[dict get $header corner] eq ""} {
+        error "the header names no corner"
+    }
+    if {![string is list [dict get $header notes]]} {
+        error "the header's notes are not a list"
+    }
+}
+
+proc usecap::findings::check_row {index row corner} {
+    variable row_keys
+    variable number_keys
+    variable text_keys
+    variable positive
+    variable flags
+    variable shift_keys
+    variable attributes
+    variable methods
+    variable error_tolerance
+    variable gap_tolerance
+
+    if {[catch {dict size $row}]} {
+        error "rows\[$index\] is not an object"
+    }
+    set name [row_name $index $row]
+    foreach key [dict keys $row] {
+        if {$key ni $row_keys} {
+            error "$name has an unknown key $key"
+        }
+    }
+    foreach key $row_keys {
+        if {![dict exists $row $key]} {
+            error "$name lacks the key $key"
+        }
+    }
+
+    # names and kinds
+    foreach key $text_keys {
+        if {[dict get $row $key] eq ""} {
+            error "$name gives no $key"
+        }
+    }
+    if {[dict get $row corner] ne $corner} {
+        error "$name is of corner [dict get $row corner], but the header gives $corner"
+    }
+    if {[dict get $row attribute] ni $attributes} {
+        error "$name has the unknown attribute [dict get $row attribute]"
+    }
+    if {[dict get $row convention] ni {yes no}} {
+        error "$name gives convention [dict get $row convention], which is neither yes nor no"
+    }
+
+    # numbers
+    foreach key $number_keys {
+        set value [dict get $row $key]
+        if {$value ne "" && ![is_number $value]} {
+            error "$name gives $key as \"$value\", which is not a number"
+        }
+    }
+    foreach key $positive {
+        set value [dict get $row $key]
+        if {$value ne "" && $value <= 0} {
+            error "$name gives $key as $value, but a capacitance must be positive"
+        }
+    }
+    foreach key $flags {
+        if {[dict get $row $key] ni {"" 0 1}} {
+            error "$name gives $key as [dict get $row $key], which is neither 1 nor 0"
+        }
+    }
+    if {[dict get $row shipped] eq ""} {
+        error "$name gives no shipped value"
+    }
+    if {[dict get $row finding] eq ""} {
+        error "$name gives no finding flag"
+    }
+
+    # derived fields against the values they come from
+    set shipped [dict get $row shipped]
+    foreach method $methods {
+        set measured [dict get $row $method]
+        set given [dict get $row error_$method]
+        if {$measured eq ""} {
+            if {$given ne ""} {
+                error "$name gives error_$method but no $method value"
+            }
+            continue
+        }
+        set expected [expr {($shipped - $measured) / $measured}]
+        if {$given eq "" || abs($given - $expected) > $error_tolerance} {
+            error [format "%s gives error_%s as %s, but its values give %.6g" $name $method $given $expected]
+        }
+    }
+    set ring [dict get $row ring]
+    set charge [dict get $row charge]
+    set gap [dict get $row gap]
+    if {$ring ne "" && $charge ne ""} {
+        set bound [expr {$gap_tolerance * max(abs($ring), abs($charge))}]
+        if {$gap eq "" || abs($gap - ($ring - $charge)) > $bound} {
+            error [format "%s gives gap as %s, but ring - charge is %.6g" $name $gap [expr {$ring - $charge}]]
+        }
+    } elseif {$gap ne ""} {
+        error "$name gives a gap without both methods' values"
+    }
+
+    # shifts: driver -> setup, hold and physical
+    set shift [dict get $row shift]
+    if {$shift eq ""} {
+        return
+    }
+    if {[catch {dict size $shift}]} {
+        error "$name gives a shift that is not an object of drivers"
+    }
+    dict for {driver figures} $shift {
+        if {[catch {dict size $figures}] || [lsort [dict keys $figures]] ne [lsort $shift_keys]} {
+            error "$name gives shift of $driver without exactly the keys [join $shift_keys {, }]"
+        }
+        dict for {key value} $figures {
+            if {$value ne "" && ![is_number $value]} {
+                error "$name gives the $key shift of $driver as \"$value\", which is not a number"
+            }
+        }
+    }
+}
+
+proc usecap::findings::check {header rows} {
+    check_header $header
+    set index 0
+    foreach row $rows {
+        check_row $index $row [dict get $header corner]
+        incr index
+    }
+}
+
+# ------------------------------------------------------------------
+# JSON file
+# ------------------------------------------------------------------
+
+# A Tcl number that is not JSON grammar (0x1f, .5) is written as its
+# double, and a value with no JSON form (Inf, NaN) fails.
+proc usecap::findings::json_number {value} {
+    set grammar {^-?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][+-]?[0-9]+)?$}
+    if {$value eq ""} {
+        return null
+    }
+    if {[regexp $grammar $value]} {
+        return $value
+    }
+    if {[is_number $value]} {
+        set double [expr {double($value)}]
+        if {[regexp $grammar $double]} {
+            return $double
+        }
+    }
+    error "$value has no JSON number form"
+}
+
+proc usecap::findings::json_string {value} {
+    if {$value eq ""} {
+        return null
+    }
+    return [json::write string $value]
+}
+
+proc usecap::findings::json_row {row} {
+    variable row_keys
+    variable number_keys
+    variable shift_keys
+    set fields {}
+    foreach key $row_keys {
+        set value [dict get $row $key]
+        if {$key eq "shift"} {
+            if {$value eq ""} {
+                lappend fields $key null
+                continue
+            }
+            set drivers {}
+            dict for {driver figures} $value {
+                set items {}
+                foreach name $shift_keys {
+                    lappend items $name [json_number [dict get $figures $name]]
+                }
+                lappend drivers $driver [json::write object {*}$items]
+            }
+            lappend fields $key [json::write object {*}$drivers]
+        } elseif {$key in $number_keys} {
+            lappend fields $key [json_number $value]
+        } else {
+            lappend fields $key [json_string $value]
+        }
+    }
+    return [json::write object {*}$fields]
+}
+
+proc usecap::findings::json_audit {header rows} {
+    variable header_keys
+    set fields {}
+    foreach key $header_keys {
+        if {$key eq "notes"} {
+            set notes {}
+            foreach note [dict get $header notes] {
+                lappend notes [json::write string $note]
+            }
+            lappend fields notes [json::write array {*}$notes]
+        } else {
+            lappend fields $key [json_string [dict get $header $key]]
+        }
+    }
+    set items {}
+    foreach row $rows {
+        lappend items [json_row $row]
+    }
+    return [json::write object header [json::write object {*}$fields] \
+                rows [json::write array {*}$items]]
+}
+
+proc usecap::findings::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    fconfigure $channel -encoding utf-8
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc usecap::findings::save {file header rows} {
+    if {[catch {check $header $rows} message]} {
+        error "findings: cannot write $file, because $message"
+    }
+    write_file $file "[json_audit $header $rows]\n"
+    return $file
+}
+
+# json2dict reads JSON null as the word null, which stands for an
+# empty value in every field of this format.
+proc usecap::findings::empty_null {value} {
+    if {$value eq "null"} {
+        return ""
+    }
+    return $value
+}
+
+proc usecap::findings::load {file} {
+    variable header_keys
+    variable row_keys
+
+    if {![file exists $file]} {
+        error "findings: $file does not exist"
+    }
+    set channel [open $file r]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+
+    # json2dict accepts trailing text, so validate the whole file first
+    if {![json::validate $text] || [catch {json::json2dict $text} data]} {
+        error "findings: $file does not parse as JSON"
+    }
+    if {[catch {dict size $data}] || ![dict exists $data header] || ![dict exists $data rows]} {
+        error "findings: $file is not an object with a header and rows"
+    }
+
+    set given [dict get $data header]
+    if {[catch {dict size $given}]} {
+        error "findings: $file: the header is not an object"
+    }
+    set header [dict create]
+    dict for {key value} $given {
+        dict set header $key [empty_null $value]
+    }
+
+    set rows {}
+    set index 0
+    foreach given [dict get $data rows] {
+        if {[catch {dict size $given}]} {
+            error "findings: $file: rows\[$index\] is not an object"
+        }
+        set row [dict create]
+        dict for {key value} $given {
+            if {$key eq "shift" && $value ne "null" && ![catch {dict size $value}]} {
+                set shift [dict create]
+                dict for {driver figures} $value {
+                    if {[catch {dict size $figures}]} {
+                        dict set shift $driver $figures
+                        continue
+                    }
+                    dict for {name figure} $figures {
+                        dict set shift $driver $name [empty_null $figure]
+                    }
+                }
+                set value $shift
+            }
+            dict set row $key [empty_null $value]
+        }
+        lappend rows $row
+        incr index
+    }
+
+    if {[catch {check $header $rows} message]} {
+        error "findings: $file: $message"
+    }
+
+    # rows in the order of the format
+    set ordered {}
+    foreach row $rows {
+        set copy [dict create]
+        foreach key $row_keys {
+            dict set copy $key [dict get $row $key]
+        }
+        lappend ordered $copy
+    }
+    set copy [dict create]
+    foreach key $header_keys {
+        dict set copy $key [dict get $header $key]
+    }
+    return [list $copy $ordered]
+}
+
+# ------------------------------------------------------------------
+# Figures over rows
+# ------------------------------------------------------------------
+
+proc usecap::findings::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# Median of abs(shipped - measured) / measured in percent.
+proc usecap::findings::median_error {rows method} {
+    variable methods
+    if {$method ni $methods} {
+        error "findings: method must be ring or charge, not $method"
+    }
+    if {![llength $rows]} {
+        error "findings: no rows are given, so no median error against $method can be given"
+    }
+    set errors {}
+    set index 0
+    foreach row $rows {
+        foreach key [list shipped $method] {
+            if {![dict exists $row $key] || ![is_number [dict get $row $key]]} {
+                error "findings: [row_name $index $row] has no $key value, so no median error against $method can be given"
+            }
+        }
+        set shipped [dict get $row shipped]
+        set measured [dict get $row $method]
+        if {$measured <= 0} {
+            error "findings: [row_name $index $row] gives $method as $measured, which is not a capacitance"
+        }
+        lappend errors [expr {100.0 * abs($shipped - $measured) / $measured}]
+        incr index
+    }
+    return [median $errors]
+}
+
+proc usecap::findings::edge_of {row} {
+    variable edges
+    return [dict get $edges [dict get $row attribute]]
+}
+
+proc usecap::findings::rows_of {rows args} {
+    set found {}
+    foreach row $rows {
+        set match 1
+        foreach {key value} $args {
+            if {$key eq "edge"} {
+                set match [expr {[edge_of $row] eq $value}]
+            } elseif {[dict get $row $key] ne $value} {
+                set match 0
+            }
+            if {!$match} break
+        }
+        if {$match} {
+            lappend found $row
+        }
+    }
+    return $found
+}
+
+proc usecap::findings::values {rows key scale} {
+    set found {}
+    foreach row $rows {
+        set value [dict get $row $key]
+        if {$value ne ""} {
+            lappend found [expr {$value * $scale}]
+        }
+    }
+    return $found
+}
+
+proc usecap::findings::drivers {rows} {
+    set found {}
+    foreach row $rows {
+        set shift [dict get $row shift]
+        if {$shift ne ""} {
+            lappend found {*}[dict keys $shift]
+        }
+    }
+    return [lsort -unique $found]
+}
+
+proc usecap::findings::shift_of {row driver kind} {
+    set shift [dict get $row shift]
+    if {$shift eq "" || ![dict exists $shift $driver $kind]} {
+        return ""
+    }
+    return [dict get $shift $driver $kind]
+}
+
+# Counts of underflow, each regular bin and overflow. A value on a bin
+# edge goes to the upper bin, also when rounding leaves it just below.
+proc usecap::findings::histogram {values bins} {
+    lassign $bins low high width
+    set count [expr {int(round(($high - $low) / $width))}]
+    set counts [lrepeat [expr {$count + 2}] 0]
+    foreach value $values {
+        set position [expr {($value - $low) / $width + 1e-9}]
+        if {$position < 0} {
+            set index 0
+        } elseif {$position >= $count} {
+            set index [expr {$count + 1}]
+        } else {
+            set index [expr {1 + int(floor($position))}]
+        }
+        lset counts $index [expr {[lindex $counts $index] + 1}]
+    }
+    return $counts
+}
+
+proc usecap::findings::bin_label {bins index} {
+    lassign $bins low high width
+    set count [expr {int(round(($high - $low) / $width))}]
+    if {$index == 0} {
+        return "below [format %g $low]"
+    }
+    if {$index == $count + 1} {
+        return "[format %g $high] and above"
+    }
+    set from [expr {$low + ($index - 1) * $width}]
+    return "[format %g $from] to [format %g [expr {$from + $width}]]"
+}
+
+# ------------------------------------------------------------------
+# Number formats
+# ------------------------------------------------------------------
+
+proc usecap::findings::show {value format scale} {
+    if {$value eq ""} {
+        return -
+    }
+    return [format $format [expr {$value * $scale}]]
+}
+
+proc usecap::findings::csv_value {value scale} {
+    if {$value eq ""} {
+        return ""
+    }
+    return [format %.9g [expr {$value * $scale}]]
+}
+
+proc usecap::findings::yes_no {value} {
+    return [dict get {"" - 1 yes 0 no} $value]
+}
+
+proc usecap::findings::short_driver {driver} {
+    regsub {^sg13g2_} $driver {} short
+    return $short
+}
+
+# ------------------------------------------------------------------
+# Text report
+# ------------------------------------------------------------------
+
+# headings: {top bottom align} a column; rows: lists of cells
+proc usecap::findings::align {headings rows indent} {
+    set widths {}
+    foreach heading $headings {
+        lassign $heading top bottom
+        lappend widths [expr {max([string length $top], [string length $bottom])}]
+    }
+    foreach row $rows {
+        set column 0
+        foreach cell $row {
+            lset widths $column [expr {max([lindex $widths $column], [string length $cell])}]
+            incr column
+        }
+    }
+    set lines {}
+    foreach level {0 1} {
+        set cells {}
+        foreach heading $headings width $widths {
+            lappend cells [format %-*s $width [lindex $heading $level]]
+        }
+        lappend lines [string trimright "$indent[join $cells {  }]"]
+    }
+    foreach row $rows {
+        set cells {}
+        foreach cell $row heading $headings width $widths {
+            set flag [expr {[lindex $heading 2] eq "left" ? "-" : ""}]
+            lappend cells [format %${flag}*s $width $cell]
+        }
+        lappend lines [string trimright "$indent[join $cells {  }]"]
+    }
+    return $lines
+}
+
+proc usecap::findings::row_cells {row drivers} {
+    set case [dict get $row case]
+    if {[dict get $row convention] eq "no"} {
+        append case *
+    }
+    set inside -
+    if {[dict get $row inside_ring] ne "" || [dict get $row inside_charge] ne ""} {
+        set inside "[yes_no [dict get $row inside_ring]]/[yes_no [dict get $row inside_charge]]"
+    }
+    set cells [list [dict get $row cell] [dict get $row pin] $case [dict get $row attribute] \
+                   [show [dict get $row shipped] %.3f 1e15] \
+                   [show [dict get $row ring] %.3f 1e15] \
+                   [show [dict get $row charge] %.3f 1e15] \
+                   [show [dict get $row error_ring] %+.1f 100] \
+                   [show [dict get $row error_charge] %+.1f 100] \
+                   $inside \
+                   [expr {[dict get $row finding] ? "yes" : "no"}] \
+                   [show [dict get $row gap] %+.3f 1e15] \
+                   [show [dict get $row step_td] %.3f 1] \
+                   [show [dict get $row miller] %+.3f 1e15]]
+    foreach driver $drivers {
+        foreach kind {setup hold physical} {
+            lappend cells [show [shift_of $row $driver $kind] %+.2f 1e12]
+        }
+    }
+    return $cells
+}
+
+proc usecap::findings::text_table {rows} {
+    set drivers [drivers $rows]
+    set headings {
+        {cell       ""          left}
+        {pin        ""          left}
+        {case       ""          left}
+        {attribute  ""          left}
+        {shipped    fF          right}
+        {ring       fF          right}
+        {charge     fF          right}
+        {error      "ring %"    right}
+        {error      "charge %"  right}
+        {"in range" ring/charge left}
+        {finding    ""          left}
+        {gap        fF          right}
+        {step       t_d         right}
+        {Miller     fF          right}
+    }
+    foreach driver $drivers {
+        foreach kind {setup hold physical} {
+            lappend headings [list [short_driver $driver] "$kind ps" right]
+        }
+    }
+    set cells {}
+    foreach row $rows {
+        lappend cells [row_cells $row $drivers]
+    }
+    set lines [align $headings $cells "  "]
+    if {[llength [rows_of $rows convention no]]} {
+        lappend lines "  * measured in a bias that is not the Liberty convention"
+    }
+    return $lines
+}
+
+proc usecap::findings::summary {rows} {
+    variable methods
+    variable reference_step
+    variable reference_title
+
+    set lines [list Summary]
+    set items [list rows [llength $rows] findings [llength [rows_of $rows finding 1]]]
+
+    # medians over the rows in the Liberty convention
+    set convention [rows_of $rows convention yes]
+    foreach method $methods {
+        set measured {}
+        foreach row $convention {
+            if {[dict get $row $method] ne ""} {
+                lappend measured $row
+            }
+        }
+        if {[llength $measured]} {
+            set text [format "%.1f%% over %d shipped values in the Liberty convention" \
+                          [median_error $measured $method] [llength $measured]]
+        } else {
+            set text "none, no shipped value in the Liberty convention has a $method value"
+        }
+        lappend items "median abs error, $method" $text
+    }
+
+    # worst gap between the methods, per edge
+    foreach edge {rise fall capacitance} {
+        set worst ""
+        foreach row [rows_of $rows edge $edge] {
+            set gap [dict get $row gap]
+            if {$gap ne "" && ($worst eq "" || abs($gap) > abs([dict get $worst gap]))} {
+                set worst $row
+            }
+        }
+        if {$worst eq ""} {
+            set text "none, no $edge row has both methods' values"
+        } else {
+            set text [format "%+.3f fF (%+.1f%% of charge) at %s/%s %s" \
+                          [expr {[dict get $worst gap] * 1e15}] \
+                          [expr {100.0 * [dict get $worst gap] / [dict get $worst charge]}] \
+                          [dict get $worst cell] [dict get $worst pin] [dict get $worst case]]
+        }
+        lappend items "worst gap, $edge" $text
+    }
+
+    # ring step per rung, reported beside the reference's figure
+    foreach edge {rise fall capacitance} {
+        set steps [values [rows_of $rows edge $edge] step_td 1]
+        if {[llength $steps]} {
+            set mean [expr {[tcl::mathop::+ {*}$steps] / double([llength $steps])}]
+            set text [format "%.3f t_d over %d rows" $mean [llength $steps]]
+        } else {
+            set text "none, no $edge row has a ring step"
+        }
+        lappend items "mean step, $edge" $text
+    }
+    lappend items "reference step" \
+        [format "about %.3f t_d per capacitor step (\"%s\", section 2), reported and not judged" \
+             $reference_step $reference_title]
+
+    set width 0
+    foreach {key value} $items {
+        set width [expr {max($width, [string length $key])}]
+    }
+    foreach {key value} $items {
+        lappend lines [format "  %-*s  %s" $width $key $value]
+    }
+    return $lines
+}
+
+proc usecap::findings::text_histogram {title values bins} {
+    set lines [list $title]
+    set counts [histogram $values $bins]
+    set used {}
+    set index 0
+    foreach count $counts {
+        if {$count} {
+            lappend used $index
+        }
+        incr index
+    }
+    if {![llength $used]} {
+        lappend lines "  no values"
+        return $lines
+    }
+    set labels {}
+    for {set index [lindex $used 0]} {$index <= [lindex $used end]} {incr index} {
+        lappend labels [bin_label $bins $index]
+    }
+    set width [tcl::mathfunc::max {*}[lmap label $labels {string length $label}]]
+    foreach label $labels count [lrange $counts [lindex $used 0] [lindex $used end]] {
+        lappend lines [string trimright [format "  %-*s  %3d  %s" $width $label \
+                                             $count [string repeat # $count]]]
+    }
+    return $lines
+}
+
+proc usecap::findings::histogram_lines {rows} {
+    variable methods
+    variable error_bins
+    variable gap_bins
+    set lines {}
+    set convention [rows_of $rows convention yes]
+    foreach method $methods {
+        foreach edge {rise fall capacitance} {
+            set errors [values [rows_of $convention edge $edge] error_$method 100]
+            lappend lines "" {*}[text_histogram \
+                "Error of shipped $edge values against the $method method (%)" $errors $error_bins]
+        }
+    }
+    foreach edge {rise fall capacitance} {
+        set gaps [values [rows_of $rows edge $edge] gap 1e15]
+        lappend lines "" {*}[text_histogram "Gap ring - charge, $edge (fF)" $gaps $gap_bins]
+    }
+    return $lines
+}
+
+proc usecap::findings::text {header rows} {
+    set lines [list "Pin capacitance findings, [dict get $header corner]" ""]
+    set items {}
+    foreach {label key} {Liberty lib command command commit commit date date "shift tables" tables} {
+        set value [dict get $header $key]
+        if {$value eq ""} {
+            set value "not recorded"
+        }
+        lappend items $label $value
+    }
+    foreach note [dict get $header notes] {
+        lappend items note $note
+    }
+    set width [tcl::mathfunc::max {*}[lmap {label value} $items {string length $label}]]
+    foreach {label value} $items {
+        lappend lines [format "  %-*s  %s" $width $label $value]
+    }
+    lappend lines ""
+
+    if {[llength $rows]} {
+        lappend lines {*}[text_table $rows]
+    } else {
+        lappend lines "  The audit holds no rows."
+    }
+    lappend lines "" {*}[summary $rows] {*}[histogram_lines $rows]
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------
+# CSV
+# ------------------------------------------------------------------
+
+proc usecap::findings::csv_text {rows} {
+    set drivers [drivers $rows]
+    set columns {corner cell pin case attribute convention shipped_ff range_min_ff range_max_ff
+                 ring_ff charge_ff error_ring_pct error_charge_pct inside_ring inside_charge
+                 finding gap_ff step_td settled_ff miller_ff}
+    foreach driver $drivers {
+        foreach kind {setup hold physical} {
+            lappend columns ${kind}_shift_ps_$driver
+        }
+    }
+    set lines [list [csv::join $columns]]
+    foreach row $rows {
+        set cells {}
+        foreach key {corner cell pin case attribute convention} {
+            lappend cells [dict get $row $key]
+        }
+        foreach {key scale} {shipped 1e15 range_min 1e15 range_max 1e15 ring 1e15 charge 1e15
+                             error_ring 100 error_charge 100 inside_ring 1 inside_charge 1
+                             finding 1 gap 1e15 step_td 1 settled 1e15 miller 1e15} {
+            lappend cells [csv_value [dict get $row $key] $scale]
+        }
+        foreach driver $drivers {
+            foreach kind {setup hold physical} {
+                lappend cells [csv_value [shift_of $row $driver $kind] 1e12]
+            }
+        }
+        lappend lines [csv::join $cells]
+    }
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------
+# SVG histograms
+# ------------------------------------------------------------------
+
+proc usecap::findings::xml {text} {
+    return [string map {& &amp; < &lt; > &gt; \" &quot;} $text]
+}
+
+proc usecap::findings::svg_panel {id title axis values bins colour x y} {
+    variable panel_width
+    variable panel_height
+    variable plot_left
+    variable plot_right
+    variable plot_top
+    variable plot_bottom
+
+    lassign $bins low high width every
+    set counts [histogram $values $bins]
+    set slots [llength $counts]
+    set plot_width [expr {$panel_width - $plot_left - $plot_right}]
+    set plot_height [expr {$panel_height - $plot_top - $plot_bottom}]
+    set slot [expr {double($plot_width) / $slots}]
+    set base [expr {$plot_top + $plot_height}]
+
+    # count axis in whole steps
+    set most [tcl::mathfunc::max 0 {*}$counts]
+    set step [expr {max(1, int(ceil($most / 4.0)))}]
+    set top [expr {max($step, $step * int(ceil($most / double($step))))}]
+    set scale [expr {double($plot_height) / $top}]
+
+    set lines [list [format {<g class="panel" id="%s" transform="translate(%d,%d)">} $id $x $y]]
+    lappend lines [format {<text x="%d" y="16" font-size="12" font-weight="bold">%s</text>} \
+                       $plot_left [xml $title]]
+    lappend lines [format {<line x1="%d" y1="%d" x2="%d" y2="%d" stroke="black"/>} \
+                       $plot_left $base [expr {$plot_left + $plot_width}] $base]
+    lappend lines [format {<line x1="%d" y1="%d" x2="%d" y2="%d" stroke="black"/>} \
+                       $plot_left $plot_top $plot_left $base]
+
+    # count ticks
+    for {set tick 0} {$tick <= $top} {incr tick $step} {
+        set ty [expr {$base - $tick * $scale}]
+        lappend lines [format {<line x1="%d" y1="%.1f" x2="%d" y2="%.1f" stroke="black"/>} \
+                           [expr {$plot_left - 4}] $ty $plot_left $ty]
+        lappend lines [format {<text x="%d" y="%.1f" font-size="9" text-anchor="end">%d</text>} \
+                           [expr {$plot_left - 6}] [expr {$ty + 3}] $tick]
+    }
+    lappend lines [format {<text x="0" y="0" font-size="10" text-anchor="middle" transform="translate(14,%.1f) rotate(-90)">count</text>} \
+                       [expr {$plot_top + $plot_height / 2.0}]]
+
+    # bin edges, labelled every few bins, and the overflow bins
+    set regular [expr {$slots - 2}]
+    for {set edge 0} {$edge <= $regular} {incr edge $every} {
+        set ex [expr {$plot_left + ($edge + 1) * $slot}]
+        lappend lines [format {<line x1="%.1f" y1="%d" x2="%.1f" y2="%d" stroke="black"/>} \
+                           $ex $base $ex [expr {$base + 4}]]
+        lappend lines [format {<text x="%.1f" y="%d" font-size="9" text-anchor="middle">%s</text>} \
+                           $ex [expr {$base + 14}] [format %g [expr {$low + $edge * $width}]]]
+    }
+    foreach {index label} [list 0 under [expr {$slots - 1}] over] {
+        lappend lines [format {<text x="%.1f" y="%d" font-size="8" text-anchor="middle">%s</text>} \
+                           [expr {$plot_left + ($index + 0.5) * $slot}] [expr {$base + 26}] $label]
+    }
+    lappend lines [format {<text x="%.1f" y="%d" font-size="10" text-anchor="middle">%s</text>} \
+                       [expr {$plot_left + $plot_width / 2.0}] [expr {$base + 42}] [xml $axis]]
+
+    # one bar a non-empty bin
+    set index 0
+    foreach count $counts {
+        if {$count} {
+            set bx [expr {$plot_left + $index * $slot + 1}]
+            set height [expr {$count * $scale}]
+            lappend lines [format {<rect class="bar" x="%.1f" y="%.1f" width="%.1f" height="%.1f" fill="%s"><title>%s: %d</title></rect>} \
+                               $bx [expr {$base - $height}] [expr {$slot - 2}] $height $colour \
+                               [xml [bin_label $bins $index]] $count]
+            lappend lines [format {<text class="count" x="%.1f" y="%.1f" font-size="9" text-anchor="middle">%d</text>} \
+                               [expr {$bx + ($slot - 2) / 2.0}] [expr {$base - $height - 3}] $count]
+        }
+        incr index
+    }
+    if {![llength $values]} {
+        lappend lines [format {<text x="%.1f" y="%.1f" font-size="10" text-anchor="middle" fill="#7f7f7f">no values</text>} \
+                           [expr {$plot_left + $plot_width / 2.0}] [expr {$plot_top + $plot_height / 2.0}]]
+    }
+    lappend lines </g>
+    return $lines
+}
+
+proc usecap::findings::svg {header rows} {
+    variable methods
+    variable error_bins
+    variable gap_bins
+    variable miller_bins
+    variable colours
+    variable panel_width
+    variable panel_height
+    variable page_margin
+    variable page_title
+
+    # panel rows of rise, fall and capacitance columns
+    set convention [rows_of $rows convention yes]
+    set panels {}
+    foreach method $methods {
+        foreach edge {rise fall capacitance} {
+            lappend panels error_$method $edge "Shipped against $method, $edge" \
+                "error of shipped value (%)" \
+                [values [rows_of $convention edge $edge] error_$method 100] $error_bins
+        }
+    }
+    foreach edge {rise fall capacitance} {
+        lappend panels gap $edge "Ring less charge, $edge" "ring - charge (fF)" \
+            [values [rows_of $rows edge $edge] gap 1e15] $gap_bins
+    }
+    if {[llength [values $rows miller 1]]} {
+        foreach edge {rise fall capacitance} {
+            set parts [values [rows_of $rows edge $edge] miller 1e15]
+            if {[llength $parts]} {
+                lappend panels miller $edge "Miller part, $edge" "switching - held (fF)" $parts $miller_bins
+            }
+        }
+    }
+
+    set kinds {}
+    foreach {kind edge title axis values bins} $panels {
+        if {$kind ni $kinds} {
+            lappend kinds $kind
+        }
+    }
+    set width [expr {2 * $page_margin + 3 * $panel_width}]
+    set height [expr {2 * $page_margin + $page_title + [llength $kinds] * $panel_height}]
+
+    set lines [list {<?xml version="1.0" encoding="UTF-8"?>}]
+    lappend lines [format {<svg xmlns="http://www.w3.org/2000/svg" width="%d" height="%d" viewBox="0 0 %d %d" font-family="sans-serif">} \
+                       $width $height $width $height]
+    lappend lines [format {<rect x="0" y="0" width="%d" height="%d" fill="white"/>} $width $height]
+    lappend lines [format {<text x="%d" y="%d" font-size="16" font-weight="bold">Pin capacitance findings, %s</text>} \
+                       $page_margin [expr {$page_margin + 16}] [xml [dict get $header corner]]]
+    foreach {kind edge title axis values bins} $panels {
+        set x [expr {$page_margin + [lsearch {rise fall capacitance} $edge] * $panel_width}]
+        set y [expr {$page_margin + $page_title + [lsearch $kinds $kind] * $panel_height}]
+        lappend lines {*}[svg_panel ${kind}_$edge $title $axis $values $bins \
+                              [dict get $colours $kind] $x $y]
+    }
+    lappend lines </svg>
+    return "[join $lines \n]\n"
+}
+
+# ------------------------------------------------------------------
+# usecap::findings
+# ------------------------------------------------------------------
+
+proc usecap::findings::audit_files {corner file} {
+    if {$file ne ""} {
+        return [list $file]
+    }
+    if {$corner ne ""} {
+        return [list [file join $usecap::build $corner audit.json]]
+    }
+    set found [lsort [glob -nocomplain -types f -directory $usecap::build */audit.json]]
+    if {![llength $found]} {
+        error "findings: no audit is stored under $usecap::build, so run usecap::audit or give -file"
+    }
+    return $found
+}
+
+proc usecap::findings {args} {
+    set options [parse_options {-corner "" -file "" -format text -output "" -histogram ""} $args]
+    set format [dict get $options -format]
+    if {$format ni {text csv json}} {
+        error "findings: -format must be text, csv or json, not $format"
+    }
+    set corner [dict get $options -corner]
+
+    set audits {}
+    foreach file [findings::audit_files $corner [dict get $options -file]] {
+        set audit [findings::load $file]
+        set found [dict get [lindex $audit 0] corner]
+        if {$corner ne "" && $found ne $corner} {
+            error "findings: $file holds corner $found, not $corner"
+        }
+        lappend audits $audit
+    }
+
+    if {[dict get $options -histogram] ne ""} {
+        if {[llength $audits] != 1} {
+            error "findings: -histogram draws one corner, but [llength $audits] audits are found, so give -corner or -file"
+        }
+        lassign [lindex $audits 0] header rows
+        findings::write_file [dict get $options -histogram] [findings::svg $header $rows]
+    }
+
+    switch -- $format {
+        text {
+            set parts {}
+            foreach audit $audits {
+                lappend parts [findings::text {*}$audit]
+            }
+            set text [join $parts \n\n]
+        }
+        csv {
+            set rows {}
+            foreach audit $audits {
+                lappend rows {*}[lindex $audit 1]
+            }
+            set text [findings::csv_text $rows]
+        }
+        json {
+            set parts {}
+            foreach audit $audits {
+                lappend parts [findings::json_audit {*}$audit]
+            }
+            if {[llength $parts] == 1} {
+                set text [lindex $parts 0]
+            } else {
+                set text [json::write array {*}$parts]
+            }
+        }
+    }
+
+    if {[dict get $options -output] ne ""} {
+        findings::write_file [dict get $options -output] "$text\n"
+        return [dict get $options -output]
+    }
+    return $text
+}
