@@ -8,18 +8,30 @@ source [file join [file dirname [file normalize [info script]]] .. usecap.tcl]
 # Fixed pin sets by corner
 # ------------------------------------------------------------------
 
-# A pin leaves a set only by an edit here that names it, with a row in
-# signoff/pending giving its measured error.
-set pin_sets {
-    typ_1p2V_3p3V_25C {
-        {sg13g2_IOPadOut30mA   c2p switching}
-        {sg13g2_IOPadInOut30mA c2p c2p_en=0}
-    }
-    typ_1p5V_3p3V_25C {
-        {sg13g2_IOPadOut30mA   c2p switching}
-        {sg13g2_IOPadInOut30mA c2p c2p_en=0}
+# Every release-1 pin and bias case at both corners, less the cases
+# that bench/left_out.tcl names.
+set release_1 {
+    {sg13g2_IOPadOut4mA    c2p    switching}
+    {sg13g2_IOPadOut30mA   c2p    switching}
+    {sg13g2_IOPadInOut16mA c2p    c2p_en=0}
+    {sg13g2_IOPadInOut16mA c2p    c2p_en=1}
+    {sg13g2_IOPadInOut16mA c2p_en c2p=0}
+    {sg13g2_IOPadInOut16mA c2p_en c2p=1}
+    {sg13g2_IOPadInOut30mA c2p    c2p_en=0}
+    {sg13g2_IOPadInOut30mA c2p    c2p_en=1}
+    {sg13g2_IOPadInOut30mA c2p_en c2p=0}
+    {sg13g2_IOPadInOut30mA c2p_en c2p=1}
+}
+source [file join [file dirname [file normalize [info script]]] left_out.tcl]
+set kept {}
+foreach item $release_1 {
+    if {![is_left_out {*}$item]} {
+        lappend kept $item
     }
 }
+set pin_sets [dict create \
+    typ_1p2V_3p3V_25C $kept \
+    typ_1p5V_3p3V_25C $kept]
 
 proc fail {message} {
     puts stderr "audit: $message"
@@ -114,3 +126,22 @@ if {[catch {usecap::worst_gap $results} worst]} {
 }
 puts "worst methods gap: [usecap::result_name [dict get $worst result]]"
 figure methods_gap_ratio [dict get $worst ratio]
+
+# shipped nominal values against each method, Liberty convention only
+set rows {}
+foreach result $results {
+    if {[catch {usecap::compare $corner [dict get $corner library] $result} compared]} {
+        fail $compared
+    }
+    foreach row $compared {
+        if {[dict get $row convention] eq "yes"} {
+            lappend rows $row
+        }
+    }
+}
+foreach method {ring charge} {
+    if {[catch {usecap::findings::median_error $rows $method} median]} {
+        fail $median
+    }
+    figure shipped_median_${method}_pct $median
+}

@@ -108,6 +108,9 @@ proc usecap::compare {corner library result} {
             dict set row inside_ring [inside $ring $range]
             dict set row inside_charge [inside $charge $range]
             dict set row settled [dict get $result charge settled_$edge]
+            if {[dict exists $result miller charge $edge]} {
+                dict set row miller [dict get $result miller charge $edge]
+            }
         }
         lappend rows $row
     }
@@ -170,6 +173,12 @@ proc usecap::audit {args} {
     set rows {}
     foreach result $results {
         lappend rows {*}[compare $corner $library $result]
+        if {[dict exists $result still] && [dict get $result still] ne ""} {
+            lappend notes "[result_name $result]: [dict get $result still]"
+        }
+        if {[dict exists $result miller]} {
+            lappend notes [miller_note $result]
+        }
     }
     if {[dict get $options -shift]} {
         set rows [add_shifts $corner $rows]
@@ -210,4 +219,73 @@ proc usecap::commit_of {} {
         append commit "+changes"
     }
     return $commit
+}
+
+# ------------------------------------------------------------------
+# Delay shifts
+# ------------------------------------------------------------------
+
+# Both reference drivers into each pin and bias case, from the shipped
+# loads to the charge method's edge values.
+proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}}} {
+    set measured [dict create]
+    foreach row $rows {
+        set key [list [dict get $row cell] [dict get $row pin] [dict get $row case]]
+        switch -- [dict get $row attribute] {
+            rise_capacitance { dict set measured $key rise [dict get $row charge] }
+            fall_capacitance { dict set measured $key fall [dict get $row charge] }
+        }
+    }
+
+    set shifts [dict create]
+    set status [catch {
+        dict for {key loads} $measured {
+            lassign $key cell pin case
+            foreach driver $drivers {
+                dict set shifts $key $driver [usecap::dcalc::shift $corner $driver $cell $pin $loads]
+            }
+        }
+    } message options]
+    usecap::dcalc::close_session $corner
+    if {$status} {
+        return -options $options $message
+    }
+
+    set shifted {}
+    foreach row $rows {
+        set edge [dict get {capacitance "" rise_capacitance rise fall_capacitance fall} [dict get $row attribute]]
+        if {$edge ne ""} {
+            set key [list [dict get $row cell] [dict get $row pin] [dict get $row case]]
+            set shift [dict create]
+            foreach driver $drivers {
+                set result [dict get $shifts $key $driver]
+                dict set shift $driver [dict create \
+                    setup    [dict get $result timed $edge setup_shift] \
+                    hold     [dict get $result timed $edge hold_shift] \
+                    physical [dict get $result physical $edge shift]]
+            }
+            dict set row shift $shift
+        }
+        lappend shifted $row
+    }
+    return $shifted
+}
+
+proc usecap::miller_note {result} {
+    set miller [dict get $result miller]
+    set text "[result_name $result]: Miller part"
+    foreach method {ring charge} {
+        if {[dict exists $miller $method]} {
+            append text [format ", %s rise %.3f fF fall %.3f fF" $method \
+                             [expr {[dict get $miller $method rise] * 1e15}] [expr {[dict get $miller $method fall] * 1e15}]]
+        }
+    }
+    if {[dict exists $miller pad]} {
+        set pad [dict get $miller pad]
+        append text [format ", pad delay rise %.1f ps fall %.1f ps, pad settled %.1f/%.1f ps within windows of %.1f/%.1f ps" \
+                         [expr {[dict get $pad rise_delay] * 1e12}] [expr {[dict get $pad fall_delay] * 1e12}] \
+                         [expr {[dict get $pad rise_end] * 1e12}] [expr {[dict get $pad fall_end] * 1e12}] \
+                         [expr {[dict get $pad rise_window] * 1e12}] [expr {[dict get $pad fall_window] * 1e12}]]
+    }
+    return $text
 }

@@ -28,7 +28,7 @@ proc usecap::charge::ramps {corner slews} {
     return $ramps
 }
 
-proc usecap::charge::figures {windows vdd sessionVar} {
+proc usecap::charge::figures {windows vdd pad sessionVar} {
     upvar 1 $sessionVar session
     variable settle
     set t0 [dict get $windows t0]
@@ -45,12 +45,53 @@ proc usecap::charge::figures {windows vdd sessionVar} {
 
     set rise [expr {$q_rise / $vdd}]
     set fall [expr {-$q_fall / $vdd}]
-    return [dict create \
+    set result [dict create \
         rise         $rise \
         fall         $fall \
         capacitance  [expr {($rise + $fall) / 2.0}] \
         settled_rise [expr {$s_rise / $vdd}] \
         settled_fall [expr {-$s_fall / $vdd}]]
+    if {$pad ne ""} {
+        dict set result pad [pad_figures session $windows $pad $rise_settled $fall_settled]
+    }
+    return $result
+}
+
+# The pad follows c2p. Its delay is taken from c2p's threshold on the
+# ramp to the pad's, and its transition ends at the far slew threshold.
+proc usecap::charge::pad_figures {sessionVar windows pad rise_settled fall_settled} {
+    upvar 1 $sessionVar session
+    set iovdd [dict get $pad iovdd]
+    set result [dict create]
+    foreach edge {rise fall} start {t0 t1} end {t0_end t1_end} settled [list $rise_settled $fall_settled] {
+        set from [dict get $windows $start]
+        set ramp [expr {[dict get $windows $end] - $from}]
+        set input [expr {$from + [dict get $pad input_$edge] * $ramp}]
+        set td [format %.9g $from]
+        set middle [format %.6g [expr {[dict get $pad output_$edge] * $iovdd}]]
+        set far [format %.6g [expr {[dict get $pad far_$edge] * $iovdd}]]
+        set cross [usecap::ring::meas session pm$edge "when v(pad)=$middle $edge=1 td=$td"]
+        set done [usecap::ring::meas session pe$edge "when v(pad)=$far $edge=1 td=$td"]
+        dict set result ${edge}_delay [expr {$cross - $input}]
+        dict set result ${edge}_end [expr {$done - $from}]
+        dict set result ${edge}_window [expr {$settled - $from}]
+    }
+    return $result
+}
+
+# Thresholds of the pad's own move, from the stdcell (c2p) and pad
+# (pad) libraries.
+proc usecap::charge::pad_thresholds {corner} {
+    set core [dict get $corner stdcell thresholds]
+    set pad [dict get $corner library header thresholds]
+    return [dict create \
+        iovdd       [dict get $corner iovdd] \
+        input_rise  [expr {[dict get $core input_threshold_pct_rise] / 100.0}] \
+        input_fall  [expr {1.0 - [dict get $core input_threshold_pct_fall] / 100.0}] \
+        output_rise [expr {[dict get $pad output_threshold_pct_rise] / 100.0}] \
+        output_fall [expr {[dict get $pad output_threshold_pct_fall] / 100.0}] \
+        far_rise    [expr {[dict get $pad slew_upper_threshold_pct_rise] / 100.0}] \
+        far_fall    [expr {[dict get $pad slew_lower_threshold_pct_fall] / 100.0}]]
 }
 
 # One charge run for a device at the pin node. Returns the values with
@@ -59,13 +100,17 @@ proc usecap::charge::run {sessionVar corner folder device name slews} {
     upvar 1 $sessionVar session
     variable settle
     set ramps [ramps $corner $slews]
+    set pad ""
+    if {[dict exists $device pad_moves] && [dict get $device pad_moves]} {
+        set pad [pad_thresholds $corner]
+    }
     set windows [usecap::deck::charge $folder $corner $device $name $ramps $settle]
     usecap::ngspice::load session charge:$name [dict get $windows deck]
     usecap::ngspice::select session charge:$name
     set base [dict create step [dict get $corner charge_step] stop [dict get $windows stop] \
                   tstep [dict get $corner charge_step]]
     set outcome [usecap::ngspice::run session $base \
-                     [list usecap::charge::figures $windows [dict get $corner vdd]]]
+                     [list usecap::charge::figures $windows [dict get $corner vdd] $pad]]
     set result [dict get $outcome values]
     dict set result settings [dict get $outcome settings]
     dict set result ramps $ramps

@@ -512,7 +512,7 @@ proc usecap::dcalc::driver_deck {sessionVar corner reference slew} {
             [string tolower [dict get $reference output]] { lappend nodes out } \
             vdd { lappend nodes vdd } \
             vss { lappend nodes vss } \
-            default { error "dcalc: port $port of $driver in $netlist is not A, the output or a supply" }]
+            default { error "dcalc: port $port of $driver in $netlist is not the input, the output or a supply" }]
     }
 
     set label [format "%s %s slew %.4g ps" $driver [dict get $corner name] [expr {$slew * 1e12}]]

@@ -123,6 +123,9 @@ proc usecap::deck::device {corner device} {
         inverter {
             return "xdut  out  pin vdd vss sg13g2_inv_1\nxload out2 out vdd vss sg13g2_inv_1"
         }
+        miller {
+            return [miller_device $corner $device]
+        }
         pad {
             return [pad_device $corner $device]
         }
@@ -130,6 +133,25 @@ proc usecap::deck::device {corner device} {
             error "deck: unknown device kind [dict get $device kind]"
         }
     }
+}
+
+# A known capacitor from the pin to a node that swings against the pin
+# by a known amount, or is held at the level it has before the edge.
+proc usecap::deck::miller_device {corner device} {
+    set lines [list [format "cmiller pin far %.6g" [dict get $device value]]]
+    switch -- [dict get $device mode] {
+        switching {
+            lappend lines [format "bfar far 0 v = %.6g * (1 - v(pin) / %.6g)" \
+                               [dict get $device swing] [dict get $corner vdd]]
+        }
+        held {
+            lappend lines [format "vfar far 0 %.6g" [dict get $device level]]
+        }
+        default {
+            error "deck: unknown mode [dict get $device mode] of a Miller test device"
+        }
+    }
+    return [join $lines \n]
 }
 
 proc usecap::deck::pad_device {corner device} {

@@ -62,7 +62,7 @@ proc usecap::bias_cases {library cell pin driver} {
             if {$driver eq "off"} {
                 error "measure: $cell has no driver enable, so -driver_off does not apply to c2p"
             }
-            return [list [dict create name switching held {} pad $pad]]
+            return [list [dict create name switching held {} pad $pad moves 1]]
         }
         TriOut/c2p - InOut/c2p {
             set floating [dict merge $pad {initial 0}]
@@ -85,6 +85,73 @@ proc usecap::bias_cases {library cell pin driver} {
             error "measure: $cell/$pin ($kind cell) has no core-side capacitance to measure"
         }
     }
+}
+
+# Why a bias case has no Miller part.
+proc usecap::still_pad {case} {
+    switch -glob -- $case {
+        c2p_en=0 { return "the pad does not move: with c2p_en low, NOR(c2p, 1) and NAND(c2p, 0) hold the driver gates" }
+        c2p=*    { return "the pad does not move: it is driven to c2p's level at the first enable and floats there between enables" }
+        c2p_en=1 { return "the pad moves with c2p, and this case has no held run" }
+    }
+    return ""
+}
+
+# ------------------------------------------------------------------
+# Miller part
+# ------------------------------------------------------------------
+
+# Held runs of a pin whose pad moves with it: the pad is tied to a
+# source at the level it has before each edge, so the rise comes from a
+# run with the pad low and the fall from one with it at iovdd. The
+# Miller part is the switching value less the held one, per edge; the
+# charge method's is taken from the settled charge, whose window must
+# cover the pad's own transition.
+proc usecap::measure_miller {sessionVar corner folder device name switching edge methods} {
+    set levels [dict create rise 0.0 fall [dict get $corner iovdd]]
+    set held [dict create]
+    foreach side {rise fall} {
+        set bias [dict get $device bias]
+        dict set bias name held_$side
+        dict set bias pad [dict create mode held value [dict get $levels $side]]
+        dict unset bias moves
+        set held_device $device
+        dict set held_device bias $bias
+        dict unset held_device pad_moves
+        dict set held $side [measure_device $sessionVar $corner $folder $held_device \
+                                 "[lindex $name 0] held_$side" $edge $methods]
+    }
+    return [miller_of $switching $held]
+}
+
+# switching: the switching result; held: {rise RESULT fall RESULT}
+proc usecap::miller_of {switching held} {
+    set miller [dict create held $held]
+    if {[dict exists $switching ring]} {
+        foreach side {rise fall} {
+            set attribute ${side}_capacitance
+            dict set miller ring $side [expr {[value $switching ring $attribute]
+                                              - [value [dict get $held $side] ring $attribute]}]
+        }
+    }
+    if {[dict exists $switching charge]} {
+        foreach side {rise fall} {
+            dict set miller charge $side [expr {[dict get $switching charge settled_$side]
+                                                - [dict get $held $side charge settled_$side]}]
+        }
+        if {[dict exists $switching charge pad]} {
+            set pad [dict get $switching charge pad]
+            dict set miller pad $pad
+            foreach side {rise fall} {
+                if {[dict get $pad ${side}_end] > [dict get $pad ${side}_window]} {
+                    error [format "measure: the settled window of the %s edge ends %.1f ps after the edge,\
+                                   before the pad's transition at %.1f ps" $side \
+                               [expr {[dict get $pad ${side}_window] * 1e12}] [expr {[dict get $pad ${side}_end] * 1e12}]]
+                }
+            }
+        }
+    }
+    return $miller
 }
 
 # ------------------------------------------------------------------
@@ -258,24 +325,8 @@ proc usecap::measure_device {sessionVar corner folder device name edge methods} 
     set result [dict create name $name corner [dict get $corner name] \
                     dC [dict get $corner dC] t_d [dict get $corner t_d] top [dict get $corner top]]
     if {"ring" in $methods} {
-        set attempts [usecap::ngspice::attempts]
-        while 1 {
-            set attempt [dict get $settings attempt]
-            set status [catch {match_figures $sessionVar $corner $attempt $pin $edge} matches]
-            if {!$status} break
-            if {![string match "ngspice:*" $matches] || $attempt + 1 >= $attempts} {
-                error $matches
-            }
-
-            # A rung failed at the pin's settings, so the pin and its
-            # rungs move on to the next settings together.
-            usecap::ngspice::select $sessionVar ring:$name
-            set outcome [usecap::ring::run $sessionVar $corner [dict get $corner period0] 1 \
-                             [expr {$attempt + 1}]]
-            set pin [dict get $outcome values]
-            set settings [dict get $outcome settings]
-        }
-        dict set result ring [dict create figures $pin settings $settings matches $matches]
+        dict set result ring [ring_match $sessionVar $corner $name $pin $settings $edge]
+        set pin [dict get $result ring figures]
     }
 
     if {"charge" in $methods} {
@@ -286,6 +337,28 @@ proc usecap::measure_device {sessionVar corner folder device name edge methods} 
     dict set result runs [expr {[dict get [set $sessionVar] runs] - $runs_before}]
     dict set result seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     return $result
+}
+
+# A pin run is matched only against rungs run with its own maximum step
+# and integration method, because the solver's timing error over 41
+# stages is of the order of a rung. A rung that fails at the pin's
+# settings moves the pin and its rungs on to the next settings together.
+proc usecap::ring_match {sessionVar corner name pin settings edge} {
+    set attempts [usecap::ngspice::attempts]
+    while 1 {
+        set attempt [dict get $settings attempt]
+        set status [catch {match_figures $sessionVar $corner $attempt $pin $edge} matches]
+        if {!$status} break
+        if {![string match "ngspice:*" $matches] || $attempt + 1 >= $attempts} {
+            error $matches
+        }
+        usecap::ngspice::select $sessionVar ring:$name
+        set outcome [usecap::ring::run $sessionVar $corner [dict get $corner period0] 1 \
+                         [expr {$attempt + 1}]]
+        set pin [dict get $outcome values]
+        set settings [dict get $outcome settings]
+    }
+    return [dict create figures $pin settings $settings matches $matches]
 }
 
 proc usecap::match_figures {sessionVar corner attempt pin edge} {
@@ -401,16 +474,8 @@ proc usecap::measure {args} {
     set measured {}
     set status [catch {
         foreach case $cases {
-            set device [dict create kind pad cell $cell pin $pin bias $case]
-            set name "$cell/$pin [dict get $case name]"
-            set result [measure_device $sessionVar $corner $folder $device $name \
+            set result [measure_case $sessionVar $corner $folder $cell $pin $case \
                             [dict get $options -edge] $methods]
-            dict set result cell $cell
-            dict set result pin $pin
-            dict set result case [dict get $case name]
-            if {[dict exists $case convention]} {
-                dict set result convention [dict get $case convention]
-            }
             set results([dict get $corner name]/$cell/$pin/[dict get $case name]) $result
             lappend measured $result
         }
@@ -462,11 +527,51 @@ proc usecap::table {measured} {
             lappend lines [format "  settled charge: rise %s fF, fall %s fF" \
                                [fF [dict get $result charge settled_rise]] [fF [dict get $result charge settled_fall]]]
         }
+        if {[dict exists $result miller]} {
+            set miller [dict get $result miller]
+            foreach method {ring charge} {
+                if {[dict exists $miller $method]} {
+                    lappend lines [format "  Miller part, %s: rise %s fF, fall %s fF" $method \
+                                       [fF [dict get $miller $method rise]] [fF [dict get $miller $method fall]]]
+                }
+            }
+            if {[dict exists $miller pad]} {
+                set pad [dict get $miller pad]
+                lappend lines [format "  pad delay: rise %.1f ps, fall %.1f ps; pad settled %.1f ps and %.1f ps after the edge, windows end at %.1f ps and %.1f ps" \
+                                   [expr {[dict get $pad rise_delay] * 1e12}] [expr {[dict get $pad fall_delay] * 1e12}] \
+                                   [expr {[dict get $pad rise_end] * 1e12}] [expr {[dict get $pad fall_end] * 1e12}] \
+                                   [expr {[dict get $pad rise_window] * 1e12}] [expr {[dict get $pad fall_window] * 1e12}]]
+            }
+        } elseif {[dict exists $result still] && [dict get $result still] ne ""} {
+            lappend lines "  no Miller part: [dict get $result still]"
+        }
         lappend lines [format "  dC %s fF, t_d %.2f ps, top rung %d, ngspice runs %d, %.1f s" \
                            [fF [dict get $result dC]] [expr {[dict get $result t_d] * 1e12}] \
                            [dict get $result top] [dict get $result runs] [dict get $result seconds]]
     }
     return [join $lines \n]
+}
+
+# One pin in one bias case, with the held runs where the pad moves.
+proc usecap::measure_case {sessionVar corner folder cell pin case edge methods} {
+    set device [dict create kind pad cell $cell pin $pin bias $case]
+    if {[dict exists $case moves]} {
+        dict set device pad_moves 1
+    }
+    set name "$cell/$pin [dict get $case name]"
+    set result [measure_device $sessionVar $corner $folder $device $name $edge $methods]
+    dict set result cell $cell
+    dict set result pin $pin
+    dict set result case [dict get $case name]
+    if {[dict exists $case convention]} {
+        dict set result convention [dict get $case convention]
+    }
+    if {[dict exists $case moves] && $edge eq "both"} {
+        dict set result miller [measure_miller $sessionVar $corner $folder $device $name $result $edge $methods]
+    } else {
+        dict set result still [still_pad [dict get $case name]]
+    }
+    return $result
 }
 
 # ------------------------------------------------------------------
@@ -500,14 +605,7 @@ proc usecap::measure_cell {corner cell items edge methods} {
         foreach item $items {
             lassign $item pin name
             set case [bias_case $library $cell $pin $name]
-            set device [dict create kind pad cell $cell pin $pin bias $case]
-            set result [measure_device $sessionVar $corner $folder $device "$cell/$pin $name" $edge $methods]
-            dict set result cell $cell
-            dict set result pin $pin
-            dict set result case $name
-            if {[dict exists $case convention]} {
-                dict set result convention [dict get $case convention]
-            }
+            set result [measure_case $sessionVar $corner $folder $cell $pin $case $edge $methods]
             set results([dict get $corner name]/$cell/$pin/$name) $result
             progress [format "%s %s/%s %s: ring %s fF, charge %s fF, %d runs, %.1f s" \
                           [dict get $corner name] $cell $pin $name \

@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------
+# release.tcl    Release audit, reports and clean baseline
+# ------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] .. usecap.tcl]
+
+set cells {sg13g2_IOPadIn sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA}
+
+# sta takes no script arguments, so the corner comes by environment
+if {![info exists ::env(USECAP_CORNER)]} {
+    puts stderr "usage: USECAP_CORNER=NAME sta -no_init -no_splash -exit bench/release.tcl"
+    exit 2
+}
+set corner_name $::env(USECAP_CORNER)
+set command "USECAP_CORNER=$corner_name sta -no_init -no_splash -exit bench/release.tcl"
+set jobs [expr {[info exists ::env(USECAP_JOBS)] ? $::env(USECAP_JOBS) : [usecap::jobs::cores]}]
+
+source [file join [file dirname [file normalize [info script]]] left_out.tcl]
+
+if {[catch {
+    set started [clock seconds]
+    set all [usecap::audit -corner $corner_name -cells $cells -jobs $jobs]
+    set minutes [expr {([clock seconds] - $started) / 60.0}]
+    set commit [usecap::commit_of]
+    set reports [file join $usecap::root reports]
+
+    # cases left out of the reports, printed here for the pending list
+    set rows {}
+    foreach row $all {
+        if {[is_left_out [dict get $row cell] [dict get $row pin] [dict get $row case]]} {
+            puts [format "left out: %s/%s %s %s: ring %.3f fF, charge %.3f fF, gap ratio %.2f" \
+                      [dict get $row cell] [dict get $row pin] [dict get $row case] [dict get $row attribute] \
+                      [expr {[dict get $row ring] * 1e15}] [expr {[dict get $row charge] * 1e15}] \
+                      [usecap::gap_ratio [dict get $row ring] [dict get $row charge]]]
+        } else {
+            lappend rows $row
+        }
+    }
+    lassign [usecap::findings::load [file join $usecap::build $corner_name audit.json]] header
+    dict lappend header notes "Left out of this report by bench/left_out.tcl, and listed in signoff/pending: [join [lmap entry $left_out {lrange $entry 0 2}] {, }]"
+    set file [file join $usecap::build $corner_name report.json]
+    usecap::findings::save $file $header $rows
+
+    # findings, text and histograms
+    set text [usecap::findings -file $file -format text]
+    set f [open [file join $reports findings_$corner_name.txt] w]
+    puts $f "Made by `$command` at commit [expr {$commit eq "" ? "(none)" : $commit}], [format %.1f $minutes] minutes with $jobs workers."
+    puts $f ""
+    puts $f $text
+    close $f
+    usecap::findings -file $file -format text -histogram [file join $reports findings_$corner_name.svg]
+
+    # clean baseline of the planted faults
+    usecap::baseline::write [usecap::baseline::path $corner_name] $rows "$command at commit $commit"
+} message]} {
+    puts stderr "release: $message"
+    exit 1
+}
