@@ -90,7 +90,8 @@ set jobs [usecap::jobs::cores]
 if {[info exists ::env(USECAP_JOBS)]} {
     set jobs $::env(USECAP_JOBS)
 }
-if {[catch {usecap::measure_set $corner $items $jobs} outcome]} {
+# the rows need no held runs, so the Miller part is left to the release audit
+if {[catch {usecap::measure_set $corner $items $jobs both {ring charge} 0} outcome]} {
     fail $outcome
 }
 foreach message [dict get $outcome errors] {

@@ -17,7 +17,7 @@ proc against_baseline {lib cell pin case} {
     set corner [usecap::corner_of -lib $lib]
     set base [usecap::baseline::select \
                   [usecap::baseline::read [usecap::baseline::path [dict get $corner name]]] $cell $pin $case]
-    set outcome [usecap::measure_set $corner [list [list $cell $pin $case]] 1]
+    set outcome [usecap::measure_set $corner [list [list $cell $pin $case]] 1 both {ring charge} 0]
     if {[llength [dict get $outcome errors]]} {
         fail [join [dict get $outcome errors] \n]
     }

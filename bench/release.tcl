@@ -18,10 +18,10 @@ set jobs [expr {[info exists ::env(USECAP_JOBS)] ? $::env(USECAP_JOBS) : [usecap
 source [file join [file dirname [file normalize [info script]]] left_out.tcl]
 
 if {[catch {
+    set commit [usecap::commit_of]
     set started [clock seconds]
     set all [usecap::audit -corner $corner_name -cells $cells -jobs $jobs]
     set minutes [expr {([clock seconds] - $started) / 60.0}]
-    set commit [usecap::commit_of]
     set reports [file join $usecap::root reports]
 
     # cases left out of the reports, printed here for the pending list

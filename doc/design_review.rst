@@ -25,8 +25,8 @@ The first review worked concrete cases through the plan with short ngspice and O
      - OpenSTA keeps only the range bounds of rise_capacitance_range and fall_capacitance_range, so a per-edge cross-check failed every read and the delay shift started from a load that OpenSTA never uses (sg13g2_IOPadOut30mA/c2p loads 40.59 fF and 43.07 fF for setup, 34.17 fF for hold).
      - high
      - The reader keeps nominal values and ranges and compares the range bounds with OpenSTA's min and max. The delay shift is given as timed for setup and hold and as a physical ngspice shift.
-     - tests/liberty.test (pins with and without ranges, a changed bound fails naming the pin). The delay-shift test is not built yet.
-     - reader
+     - tests/liberty.test (pins with and without ranges, a changed bound fails naming the pin), tests/dcalc.test (setup loads the range maximum and hold the range minimum, the timed shift against a hand interpolation of the kit table).
+     - yes
    * - R2
      - A row computed over the pins that met it could never fail, and an empty set was no error.
      - high
@@ -37,8 +37,8 @@ The first review worked concrete cases through the plan with short ngspice and O
      - The per-edge gap between the methods exceeded 5% on two pins (sg13g2_IOPadOut30mA/c2p rise: ring 34.8 fF, charge 37.4 fF) while the capacitance attributes agreed.
      - high
      - The methods row is judged per pin and bias case on the capacitance attribute. The per-edge gaps are printed by usecap::measure and by the bench. The charge windows were not retuned.
-     - The methods row of the audit bench. The histograms of the per-edge gaps are not built yet.
-     - row, table
+     - The methods row of the audit bench, and the per-edge gap histograms of usecap::findings (tests/findings.test).
+     - yes
    * - R4
      - The kit's stdcell tables lie 10% to 16% above ngspice at pad-pin loads, so dcalc could not meet 5% or 2 ps.
      - high
@@ -49,14 +49,14 @@ The first review worked concrete cases through the plan with short ngspice and O
      - Every release-1 pin had a finding on the clean audit, so a fault judged by findings could never turn a pass into a fail.
      - high
      - Each fault is judged against the committed clean baseline of its own pin.
-     - Not built yet (the four faults).
-     - no
+     - The four faults of signoff/usecap.toml (swap_rise_fall, unit_pf, predriver_length, bias_swap), judged by bench/fault.tcl against reports/baseline.
+     - yes
    * - R6
      - The Miller part was zero by construction on most pins, and the first pad load was taken as 1 pF where sg13g2_IOPadOut30mA's table starts at 2 pF.
      - medium
      - The Miller part is measured only on c2p of the Out cells. The pad load is read from the pad pin's delay table.
-     - The pad load is read by usecap::liberty::first_load (tests/liberty.test, tests/deck.test). The Miller runs are not built yet.
-     - load only
+     - tests/miller.test (a known capacitor to a node swinging 2.4 V gives a Miller part of 20 fF within 5% by both methods, and a pad that settles after the window fails), and the held and switching runs of the release audit.
+     - yes
    * - R7
      - The stdcell library measures slews at 20% and 80%, the pad library at 10% and 90%.
      - medium
@@ -103,3 +103,33 @@ The cases below were found while the measurement core was built. Each is handled
    * - Settle check point
      - At the n4 crossing n5 has begun its next edge, and at the n3 crossing stage 5's gate-drain capacitance already kicks n5, so a residual read there is part of the next edge.
      - The residual is read at the n2 crossing that launches the next edge, averaged over one stage delay to remove the step-to-step ringing of the trapezoidal rule at 10 ps.
+
+3. Cases of the second review
+=============================
+
+The second review read the plan and the specification without simulating. Each case was run in the shortest simulation that shows it, and the table gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - 1
+     - set_load -subtract_pin_load cannot lower a net below its pins, so a measured value under the range maximum gave a setup shift of zero.
+     - Wrong for the OpenSTA on this machine (sta 3.1). set_load -subtract_pin_load 0.030 on the net of sg13g2_buf_2 into sg13g2_IOPadOut30mA/c2p gives a total load of 30 fF for max and min, and a rise delay of 201.5 ps against 219.3 ps at the range maximum, so the pin's load is dropped, not kept. The measured side is timed into an output port with set_load -pin_load all the same, because that net needs no pad pin at all.
+     - tests/dcalc.test (30 fF below the range gives a setup shift of -17.788 ps, the loads that OpenSTA reports, and one setup shift from the range maximum against ngspice, which stands as a listed miss).
+   * - 2
+     - c2p of a three-state or bidirectional cell was measured only with the driver off, where it never drives the pad.
+     - Held for the plan. c2p is measured and audited with c2p_en low and high. The driver-on case reads 28.96 fF by the ring and 31.62 fF by the charge method at typ 1.2 V, against 25.47 fF with the driver off. The two methods differ by 8% there, so that case is left out of the rows and reports and stands in signoff/pending. The planted fault is the swap of the two biases.
+     - The bias_swap fault, and the pending rows of the driver-on case.
+   * - 3
+     - The row sets held only a sample, so most released pins were never gated.
+     - Held for the plan. The audit bench measures every release-1 pin and bias case at both typical corners, sharing ladder runs between cells. Cases that miss the methods row are named in bench/left_out.tcl with their gaps.
+     - The audit bench under signoff.
+   * - 4
+     - A pin run that succeeded on a retry was matched against rungs made with other solver settings.
+     - Held for the plan, and built in. A pin run is matched only against rungs run at its own step and method, and a rung that fails at those settings moves the pin and its rungs on together.
+     - tests/match.test.

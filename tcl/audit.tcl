@@ -281,11 +281,7 @@ proc usecap::miller_note {result} {
         }
     }
     if {[dict exists $miller pad]} {
-        set pad [dict get $miller pad]
-        append text [format ", pad delay rise %.1f ps fall %.1f ps, pad settled %.1f/%.1f ps within windows of %.1f/%.1f ps" \
-                         [expr {[dict get $pad rise_delay] * 1e12}] [expr {[dict get $pad fall_delay] * 1e12}] \
-                         [expr {[dict get $pad rise_end] * 1e12}] [expr {[dict get $pad fall_end] * 1e12}] \
-                         [expr {[dict get $pad rise_window] * 1e12}] [expr {[dict get $pad fall_window] * 1e12}]]
+        append text "; [pad_text [dict get $miller pad]]"
     }
     return $text
 }

@@ -87,6 +87,14 @@ proc usecap::bias_cases {library cell pin driver} {
     }
 }
 
+proc usecap::pad_text {pad} {
+    set ps {}
+    foreach key {rise_delay fall_delay rise_end fall_end rise_window fall_window} {
+        lappend ps [expr {[dict get $pad $key] * 1e12}]
+    }
+    return [format "pad delay rise %.1f ps, fall %.1f ps; pad settled %.1f ps and %.1f ps after the edges, within windows of %.1f ps and %.1f ps" {*}$ps]
+}
+
 # Why a bias case has no Miller part.
 proc usecap::still_pad {case} {
     switch -glob -- $case {
@@ -536,11 +544,7 @@ proc usecap::table {measured} {
                 }
             }
             if {[dict exists $miller pad]} {
-                set pad [dict get $miller pad]
-                lappend lines [format "  pad delay: rise %.1f ps, fall %.1f ps; pad settled %.1f ps and %.1f ps after the edge, windows end at %.1f ps and %.1f ps" \
-                                   [expr {[dict get $pad rise_delay] * 1e12}] [expr {[dict get $pad fall_delay] * 1e12}] \
-                                   [expr {[dict get $pad rise_end] * 1e12}] [expr {[dict get $pad fall_end] * 1e12}] \
-                                   [expr {[dict get $pad rise_window] * 1e12}] [expr {[dict get $pad fall_window] * 1e12}]]
+                lappend lines "  [pad_text [dict get $miller pad]]"
             }
         } elseif {[dict exists $result still] && [dict get $result still] ne ""} {
             lappend lines "  no Miller part: [dict get $result still]"
@@ -553,7 +557,7 @@ proc usecap::table {measured} {
 }
 
 # One pin in one bias case, with the held runs where the pad moves.
-proc usecap::measure_case {sessionVar corner folder cell pin case edge methods} {
+proc usecap::measure_case {sessionVar corner folder cell pin case edge methods {miller 1}} {
     set device [dict create kind pad cell $cell pin $pin bias $case]
     if {[dict exists $case moves]} {
         dict set device pad_moves 1
@@ -566,7 +570,7 @@ proc usecap::measure_case {sessionVar corner folder cell pin case edge methods} 
     if {[dict exists $case convention]} {
         dict set result convention [dict get $case convention]
     }
-    if {[dict exists $case moves] && $edge eq "both"} {
+    if {[dict exists $case moves] && $edge eq "both" && $miller} {
         dict set result miller [measure_miller $sessionVar $corner $folder $device $name $result $edge $methods]
     } else {
         dict set result still [still_pad [dict get $case name]]
@@ -595,7 +599,7 @@ proc usecap::progress {text} {
 }
 
 # items: {pin case} pairs of one cell, measured in one session
-proc usecap::measure_cell {corner cell items edge methods} {
+proc usecap::measure_cell {corner cell items edge methods {miller 1}} {
     variable results
     set library [dict get $corner library]
     set sessionVar [open_session $corner $cell]
@@ -605,7 +609,7 @@ proc usecap::measure_cell {corner cell items edge methods} {
         foreach item $items {
             lassign $item pin name
             set case [bias_case $library $cell $pin $name]
-            set result [measure_case $sessionVar $corner $folder $cell $pin $case $edge $methods]
+            set result [measure_case $sessionVar $corner $folder $cell $pin $case $edge $methods $miller]
             set results([dict get $corner name]/$cell/$pin/$name) $result
             progress [format "%s %s/%s %s: ring %s fF, charge %s fF, %d runs, %.1f s" \
                           [dict get $corner name] $cell $pin $name \
@@ -622,7 +626,7 @@ proc usecap::measure_cell {corner cell items edge methods} {
 }
 
 # items: {cell pin case} triples. Returns {results RESULTS errors ERRORS}.
-proc usecap::measure_set {corner items jobs {edge both} {methods {ring charge}}} {
+proc usecap::measure_set {corner items jobs {edge both} {methods {ring charge}} {miller 1}} {
     set cells [dict create]
     foreach item $items {
         lassign $item cell pin name
@@ -630,7 +634,7 @@ proc usecap::measure_set {corner items jobs {edge both} {methods {ring charge}}}
     }
     set tasks {}
     dict for {cell pins} $cells {
-        lappend tasks [list usecap::measure_cell $corner $cell $pins $edge $methods]
+        lappend tasks [list usecap::measure_cell $corner $cell $pins $edge $methods $miller]
     }
     set measured {}
     set errors {}

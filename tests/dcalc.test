@@ -215,8 +215,6 @@ test dcalc-hand-other-table "the fall table misses the rise shift" -body {
     expr {abs($sta - $other) > [hand_tolerance $other]}
 } -result 1
 
-# -subtract_pin_load would leave the pin's load in place, so the shift
-# would come out zero.
 test dcalc-below-range "a value below the range gives a negative shift" -body {
     set timed [timed_of sg13g2_buf_2 $measured]
     set shift [dict get $timed rise setup_shift]

@@ -23,8 +23,14 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
 | Command | Purpose |
 |---|---|
 | `usecap::measure -cell C -pin P ?-edge rise\|fall\|both? ?-method ring\|charge\|both? ?-corner NAME\|mos_tt? ?-lib FILE? ?-driver_off\|-driver_on?` | one pin at one corner |
+| `usecap::audit -lib FILE\|-corner NAME -cells {...} ?-jobs N?` | every core-side pin and bias case of the cells, in parallel, with findings and delay shifts |
+| `usecap::findings ?-corner NAME\|-file F? -format text\|csv\|json ?-output F? ?-histogram F.svg?` | the report of the last audit, read from build/usecap/CORNER/audit.json |
 
-A corner is the pad Liberty's name without its prefix (typ_1p2V_3p3V_25C), a Liberty path given with `-lib`, or a MOS model section (`mos_tt` selects the typical 1.2 V file). c2p of a bidirectional cell needs `-driver_off`, which is the Liberty convention.
+A corner is the pad Liberty's name without its prefix (typ_1p2V_3p3V_25C), a Liberty path given with `-lib`, or a MOS model section (`mos_tt` selects the typical 1.2 V file). c2p of a bidirectional cell needs `-driver_off`, which is the Liberty convention, or `-driver_on`, whose value is marked as not the convention.
+
+The committed reports and baselines in reports/ are made by the release audit, one corner a run:
+
+    USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/release.tcl
 
 ## Sign-off
 
