@@ -24,9 +24,8 @@ proc against_baseline {lib cell pin case} {
     set rows [usecap::compare $corner [dict get $corner library] [lindex [dict get $outcome results] 0]]
     set moved [usecap::baseline::compare $base $rows]
     if {[llength $moved]} {
-        puts "moved from the baseline:"
         foreach line $moved {
-            puts "  $line"
+            puts "moved from the baseline: $line"
         }
         exit 1
     }
