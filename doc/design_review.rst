@@ -131,5 +131,5 @@ The second review read the plan and the specification without simulating. Each c
      - The audit bench under signoff.
    * - 4
      - A pin run that succeeded on a retry was matched against rungs made with other solver settings.
-     - Held for the plan, and built in. A pin run is matched only against rungs run at its own step and method, and a rung that fails at those settings moves the pin and its rungs on together.
+     - Held for the plan, and fixed. On sg13g2_IOPadInOut30mA/c2p with c2p_en low at typ 1.2 V, a pin run at 10 ps matched against 5 ps rungs gives 27.256 fF from the period, and a 5 ps pin run against 10 ps rungs 23.699 fF, where equal settings give 25.477 fF and 25.467 fF. The pair delays move by less than 0.07 fF. A pin run is now matched only against rungs run at its own step and method, and a rung that fails at those settings moves the pin and its rungs on together.
      - tests/match.test.

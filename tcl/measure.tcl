@@ -375,7 +375,8 @@ proc usecap::match_figures {sessionVar corner attempt pin edge} {
     set rungs {}
     foreach {attribute figure} [attribute_figures $edge] {
         set value [dict get $pin $figure]
-        set what "$figure of [dict get [set $sessionVar] context pin]"
+        set context [dict get [set $sessionVar] context]
+        set what "$figure of [dict get $context [expr {[dict exists $context pin] ? "pin" : "cell"}]]"
         set bracket [usecap::ring::match $value \
                          [list usecap::rung_figure $sessionVar $corner $attempt $figure] \
                          [dict get $corner top] [dict get $corner dC] $what]
