@@ -114,11 +114,16 @@ proc usecap::deck::threshold {corner attribute} {
 
 # device: {kind pad CELL PIN CASE} for a pad pin in a bias case,
 #         {kind capacitor value FARADS} for a test capacitor,
+#         {kind rc value FARADS resistance OHMS} for one behind a resistor,
 #         {kind inverter} for the sg13g2_inv_1 input with a fanout of one
 proc usecap::deck::device {corner device} {
     switch -- [dict get $device kind] {
         capacitor {
             return [format "cpin  pin 0 %.6g" [dict get $device value]]
+        }
+        rc {
+            return [format "rpin  pin tail %.6g\ncpin  tail 0 %.6g" \
+                        [dict get $device resistance] [dict get $device value]]
         }
         inverter {
             return "xdut  out  pin vdd vss sg13g2_inv_1\nxload out2 out vdd vss sg13g2_inv_1"

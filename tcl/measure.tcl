@@ -305,9 +305,17 @@ proc usecap::attribute_figures {edge} {
     error "measure: -edge must be rise, fall or both, not $edge"
 }
 
+proc usecap::check_settle {corner name pin} {
+    set settle [dict get $pin settle]
+    if {[dict get $settle ratio] > $usecap::ring::settle_ratio} {
+        error [format "measure: %s has not settled before the next edge of n5: %.3g A left on the %s edge (%.1f%% of its peak) at %s" \
+                   $name [dict get $settle current] [dict get $settle edge] \
+                   [expr {100 * [dict get $settle ratio]}] [dict get $corner name]]
+    }
+}
+
 # device: the dict for usecap::deck::device. Returns the pin result.
 proc usecap::measure_device {sessionVar corner folder device name edge methods} {
-    variable results
     set started [clock milliseconds]
     set runs_before [dict get [set $sessionVar] runs]
     set context [dict get [set $sessionVar] context]
@@ -323,12 +331,7 @@ proc usecap::measure_device {sessionVar corner folder device name edge methods} 
     set outcome [usecap::ring::run $sessionVar $corner [dict get $corner period0] 1]
     set pin [dict get $outcome values]
     set settings [dict get $outcome settings]
-    set settle [dict get $pin settle]
-    if {[dict get $settle ratio] > $usecap::ring::settle_ratio} {
-        error [format "measure: %s has not settled before the next edge of n5: %.3g A left on the %s edge (%.1f%% of its peak) at %s" \
-                   $name [dict get $settle current] [dict get $settle edge] \
-                   [expr {100 * [dict get $settle ratio]}] [dict get $corner name]]
-    }
+    check_settle $corner $name $pin
 
     set result [dict create name $name corner [dict get $corner name] \
                     dC [dict get $corner dC] t_d [dict get $corner t_d] top [dict get $corner top]]
@@ -365,6 +368,7 @@ proc usecap::ring_match {sessionVar corner name pin settings edge} {
                          [expr {$attempt + 1}]]
         set pin [dict get $outcome values]
         set settings [dict get $outcome settings]
+        check_settle $corner $name $pin
     }
     return [dict create figures $pin settings $settings matches $matches]
 }

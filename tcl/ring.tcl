@@ -37,8 +37,8 @@ proc usecap::ring::meas {sessionVar name spec} {
 }
 
 # Called inside a transient: crossings after start-up, then the pair
-# delays and slews of each averaged period. With -settle the current
-# into the pin is checked at the start of each following edge.
+# delays and slews of each averaged period. With settle set, the current
+# into the pin is checked before each following edge.
 proc usecap::ring::figures {corner settle sessionVar} {
     upvar 1 $sessionVar session
     variable startup
@@ -140,8 +140,8 @@ proc usecap::ring::stop_bound {expected} {
     return [expr {($periods + 2) * $expected * $bound_factor}]
 }
 
-# One ring run in the session's current circuit. attempt picks the
-# settings from the retry sequence; a list of two runs through it.
+# One ring run in the session's current circuit, through the retry
+# sequence from attempt first to attempt last.
 proc usecap::ring::run {sessionVar corner expected settle {first 0} {last end}} {
     upvar 1 $sessionVar session
     set base [dict create step [dict get $corner ring_step] stop [stop_bound $expected] tstep 1e-12]
@@ -155,13 +155,6 @@ proc usecap::ring::run {sessionVar corner expected settle {first 0} {last end}} 
 
 proc usecap::ring::ladder_key {corner rung attempt} {
     return [list [dict get $corner name] $rung $attempt]
-}
-
-proc usecap::ring::ladder_reset {} {
-    variable ladder
-    variable waiting
-    array unset ladder
-    array unset waiting
 }
 
 # Figures of rung k at exactly the given settings. Runs are kept, and a

@@ -9,7 +9,9 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 # rung, and the stand-in fails every rung at the attempts in failing.
 set corner [dict create name test dC 0.5e-15 top 64 t_d 27e-12 period0 2.2e-9]
 set session [dict create context {cell test pin test corner test}]
-set pin_figures {period 2.3e-9 rise 120.5e-12 fall 110.5e-12}
+set pin_figures {period 2.3e-9 rise 120.5e-12 fall 110.5e-12
+                 settle {ratio 0.001 edge rise current 1e-7}}
+set rerun_figures $pin_figures
 
 rename usecap::ring::rung real_rung
 rename usecap::ring::run real_run
@@ -26,7 +28,7 @@ proc usecap::ring::rung {sessionVar corner rung attempt} {
 
 proc usecap::ring::run {sessionVar corner expected settle {first 0} {last end}} {
     lappend ::reruns $first
-    return [dict create values $::pin_figures settings [dict create step 5e-12 method trap attempt $first]]
+    return [dict create values $::rerun_figures settings [dict create step 5e-12 method trap attempt $first]]
 }
 
 proc usecap::ngspice::select {sessionVar name} {}
@@ -58,6 +60,13 @@ test match-values "the match after a move uses the new settings' rungs" -body {
     set rise [dict get $result matches rise_capacitance capacitance]
     within $rise [expr {20.5 * 0.5e-15}] 1e-21
 } -result 1
+
+test match-rerun-settle "a pin run redone at new settings must settle too" -body {
+    set ::rerun_figures [dict replace $::pin_figures settle {ratio 0.02 edge fall current -4e-6}]
+    set status [catch {match_at 0 {0}} message]
+    set ::rerun_figures $::pin_figures
+    list $status $message
+} -match glob -result {1 {*test has not settled before the next edge of n5: -4e-06 A left on the fall edge (2.0% of its peak)*}}
 
 test match-exhausted "rungs failing at every settings fail the pin" -body {
     match_at 0 {0 1 2 3}

@@ -121,4 +121,18 @@ test ring-double-past "past two doublings the pin fails with its delays" -body {
 } -returnCodes error -match glob \
   -result "*fall of test 400 ps lies above the top rung 256 (256 fF, 356 ps) after 2 doublings*"
 
+# ------------------------------------------------------------------
+# Settle check of a pin run
+# ------------------------------------------------------------------
+
+set settle_corner {name typ_test}
+
+test ring-settle-above "1.01% of the peak left fails with the residual current" -body {
+    usecap::check_settle $settle_corner pin {settle {ratio 0.0101 edge rise current 2.02e-6}}
+} -returnCodes error -match glob -result "*pin has not settled before the next edge of n5: 2.02e-06 A left on the rise edge (1.0% of its peak) at typ_test*"
+
+test ring-settle-below "0.99% of the peak left passes" -body {
+    usecap::check_settle $settle_corner pin {settle {ratio 0.0099 edge fall current -1.98e-6}}
+} -result {}
+
 cleanupTests

@@ -73,4 +73,23 @@ test ring-capacitor-settings "the pin run names its settings" -body {
     list [dict get $settings step] [dict get $settings method]
 } -result {1e-11 trap}
 
+# ------------------------------------------------------------------
+# A pin that has not settled
+# ------------------------------------------------------------------
+
+# 20 fF behind 200 kOhm has a time constant of 4 ns, over three times
+# the 1.2 ns that n5 holds each level, so the current is still well
+# above 1% of its peak when the next edge starts.
+test ring-capacitor-unsettled "a slow pin fails with its residual current" -body {
+    set corner [usecap::corner_of -corner typ_1p2V_3p3V_25C]
+    set sessionVar [usecap::open_session $corner slow_pin]
+    set folder [usecap::run_folder $corner slow_pin]
+    set status [catch {
+        usecap::measure_device $sessionVar $corner $folder \
+            {kind rc value 20e-15 resistance 200e3} slow_pin both ring
+    } message]
+    usecap::close_session $sessionVar
+    list $status $message
+} -match regexp -result {^1 \{measure: slow_pin has not settled before the next edge of n5: -?[0-9.e-]+ A left on the (rise|fall) edge \([0-9.]+% of its peak\) at typ_1p2V_3p3V_25C\}$}
+
 cleanupTests
