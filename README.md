@@ -6,7 +6,7 @@ usecapcheck tells a pad-ring integrator whether the core-side pin capacitances i
 
 The machine must have `sta`, `ngspice` (ngspice-45), `signoff` and the ihp-sg13g2 kit in `$PDK_ROOT`. `.ci/install` adds the Debian packages that the project uses (tcl, tcllib) and checks the rest.
 
-Main job, which measures sg13g2_IOPadOut30mA/c2p at the typical 1.2 V corner by both methods and prints the table (about two minutes on one core):
+Main job, which measures sg13g2_IOPadOut30mA/c2p at the typical 1.2 V corner by both methods and prints the table, with the held runs of its Miller part (about four minutes on one core):
 
     .ci/install && echo 'source usecap.tcl; usecap::measure -cell sg13g2_IOPadOut30mA -pin c2p -corner typ_1p2V_3p3V_25C' | sta -no_init -no_splash -exit /dev/stdin
 
