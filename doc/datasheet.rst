@@ -134,7 +134,7 @@ Where the pad moves with the pin, which is c2p of the Out cells, the pin is run 
 
 Each cell has one `ngspice -p` session in its own run folder (build/usecap/CORNER/CELL), with the kit's .spiceinit, PDK=ihp-sg13g2 and one thread. Rungs are set with `alter`. Ring runs use a 10 ps maximum step and charge runs 1 ps. A failed run, a failed measure or a session that prints nothing goes through a fixed retry sequence by count: the step is halved, halved again, and then the method is changed to gear. Every result records its settings, and a run that fails after the sequence is an error naming the cell, pin, corner and deck.
 
-The kit's dantenna and dpantenna cards (tt 7e-7 s) abort ngspice-45 when a reverse bias falls through about 60 mV. Copies with tt=0 are included ahead of the kit sections. Note that ngspice-45 multiplies tt by the whole junction current, reverse breakdown included, so on a lone diode the two sets of cards differ even where both converge. On the ramp of a pad pin they agree within 0.1%.
+The kit's dantenna and dpantenna cards (tt 7e-7 s) abort ngspice-45 when a reverse bias falls through about 60 mV. Copies with tt=0 are included ahead of the kit sections. Note that ngspice-45 multiplies tt by the whole junction current, reverse breakdown included, so on a lone diode the two sets of cards differ even where both converge. On the rise ramp of sg13g2_IOPadOut30mA/c2p they agree within 0.1% (tests/aborts.test).
 
 8. Audit
 ========
@@ -187,3 +187,23 @@ The delay shift is given for sg13g2_buf_2 and sg13g2_inv_8 at the middle input s
      - at most 25%
 
 The set is every release-1 pin and bias case, less the cases named in bench/left_out.tcl. Those miss the methods row, are left out of the reports too, and stand in signoff/pending with their measured gaps. Four planted faults, each a `[[fault]]` entry with its own test (bench/fault.tcl), are judged on their own pin against the committed baseline in reports/baseline: a value that moves by more than 5% or 0.5 fF, or a read that fails naming the pin, is a catch.
+
+10. Results
+===========
+
+The committed reports hold the findings of every release-1 pin and bias case at both typical corners, less the cases named in bench/left_out.tcl. Each file names the command and the commit that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - File
+     - Contents
+   * - reports/findings_CORNER.txt
+     - rows, notes on the Miller part and the still pads, summary and text histograms
+   * - reports/findings_CORNER.svg
+     - histograms of the shipped errors, the per-edge gaps and the Miller part
+   * - reports/baseline/CORNER.csv
+     - the clean values that the planted faults are judged against
+
+They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`.

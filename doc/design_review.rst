@@ -119,11 +119,11 @@ The second review read the plan and the specification without simulating. Each c
      - Covered by
    * - 1
      - set_load -subtract_pin_load cannot lower a net below its pins, so a measured value under the range maximum gave a setup shift of zero.
-     - Wrong for the OpenSTA on this machine (sta 3.1). set_load -subtract_pin_load 0.030 on the net of sg13g2_buf_2 into sg13g2_IOPadOut30mA/c2p gives a total load of 30 fF for max and min, and a rise delay of 201.5 ps against 219.3 ps at the range maximum, so the pin's load is dropped, not kept. The measured side is timed into an output port with set_load -pin_load all the same, because that net needs no pad pin at all.
+     - Wrong for the OpenSTA on this machine (sta 3.1). In a probe run of sta with the typ 1.2 V stdcell and pad Liberty files, a netlist of sg13g2_buf_2 into sg13g2_IOPadOut30mA/c2p and an input transition of 0.3294 ns, set_load -subtract_pin_load 0.030 on the net gives a total load of 30 fF for max and min, and a rise delay of 201.5 ps against 219.3 ps at the range maximum, so the pin's load is dropped, not kept. The measured side is timed into an output port with set_load -pin_load all the same, because that net needs no pad pin at all.
      - tests/dcalc.test (30 fF below the range gives a setup shift of -17.788 ps, the loads that OpenSTA reports, and one setup shift from the range maximum against ngspice, which stands as a listed miss).
    * - 2
      - c2p of a three-state or bidirectional cell was measured only with the driver off, where it never drives the pad.
-     - Held for the plan. c2p is measured and audited with c2p_en low and high. The driver-on case reads 28.96 fF by the ring and 31.62 fF by the charge method at typ 1.2 V, against 25.47 fF with the driver off. The two methods differ by 8% there, so that case is left out of the rows and reports and stands in signoff/pending. The planted fault is the swap of the two biases.
+     - Held for the plan. c2p is measured and audited with c2p_en low and high. In the release audit at typ 1.2 V (bench/release.tcl at commit 586f8aa) the driver-on case reads 28.96 fF by the ring and 31.62 fF by the charge method, against 25.48 fF with the driver off. The two methods differ by 8% there, so that case is left out of the rows and reports and stands in signoff/pending. The planted fault is the swap of the two biases.
      - The bias_swap fault, and the pending rows of the driver-on case.
    * - 3
      - The row sets held only a sample, so most released pins were never gated.
@@ -131,5 +131,5 @@ The second review read the plan and the specification without simulating. Each c
      - The audit bench under signoff.
    * - 4
      - A pin run that succeeded on a retry was matched against rungs made with other solver settings.
-     - Held for the plan, and fixed. On sg13g2_IOPadInOut30mA/c2p with c2p_en low at typ 1.2 V, a pin run at 10 ps matched against 5 ps rungs gives 27.256 fF from the period, and a 5 ps pin run against 10 ps rungs 23.699 fF, where equal settings give 25.477 fF and 25.467 fF. The pair delays move by less than 0.07 fF. A pin run is now matched only against rungs run at its own step and method, and a rung that fails at those settings moves the pin and its rungs on together.
+     - Held for the plan, and fixed. In a probe session on sg13g2_IOPadInOut30mA/c2p with c2p_en low at typ 1.2 V, whose pin runs at 10 ps and 5 ps were each matched by usecap::match_figures against rungs at both steps, a pin run at 10 ps matched against 5 ps rungs gives 27.256 fF from the period, and a 5 ps pin run against 10 ps rungs 23.699 fF, where equal settings give 25.477 fF and 25.467 fF. The pair delays move by less than 0.07 fF. A pin run is now matched only against rungs run at its own step and method, and a rung that fails at those settings moves the pin and its rungs on together.
      - tests/match.test.
