@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# audit.tcl    Method agreement over a fixed pin set
+# audit.tcl    Audit of pins against the shipped Liberty
 # ------------------------------------------------------------------
 
 namespace eval usecap {}
@@ -196,17 +196,13 @@ proc usecap::audit {args} {
     usecap::findings::save $file $header $rows
     set audits([dict get $corner name]) [dict create header $header rows $rows results $results]
     if {![dict get $options -quiet]} {
-        progress "[llength $rows] rows, [llength [lsearch -all -index 1 [rows_flat $rows finding] 1]] findings, written to $file"
+        set findings 0
+        foreach row $rows {
+            incr findings [dict get $row finding]
+        }
+        progress "[llength $rows] rows, $findings findings, written to $file"
     }
     return $rows
-}
-
-proc usecap::rows_flat {rows key} {
-    set flat {}
-    foreach row $rows {
-        lappend flat [list [dict get $row cell]/[dict get $row pin] [dict get $row $key]]
-    }
-    return $flat
 }
 
 proc usecap::commit_of {} {

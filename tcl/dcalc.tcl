@@ -545,7 +545,7 @@ proc usecap::dcalc::figures {corner reference windows sessionVar} {
         set input [expr {$positive ? $edge : ($edge eq "rise" ? "fall" : "rise")}]
         set vin [format %.6g [expr {[dict get $thresholds input_threshold_pct_$input] / 100.0 * $vdd}]]
         set vout [format %.6g [expr {[dict get $thresholds output_threshold_pct_$edge] / 100.0 * $vdd}]]
-        set delay [usecap::ring::meas session d$edge \
+        set delay [usecap::ngspice::meas session d$edge \
                        "trig v(in) val=$vin $input=1 targ v(out) val=$vout $edge=1"]
         set window [expr {$hold * [dict get $windows ramp_$input]}]
         if {!($delay > 0 && $delay < $window)} {
@@ -559,7 +559,7 @@ proc usecap::dcalc::figures {corner reference windows sessionVar} {
     set first [expr {[dict get $windows t1] - [dict get $windows ramp_rise]}]
     set second [expr {[dict get $windows stop] - [dict get $windows ramp_fall]}]
     foreach {name at level} [list first $first $positive second $second [expr {!$positive}]] {
-        set value [usecap::ring::meas session level_$name [format "find v(out) at=%.9g" $at]]
+        set value [usecap::ngspice::meas session level_$name [format "find v(out) at=%.9g" $at]]
         set rail [expr {$level * $vdd}]
         if {abs($value - $rail) > $settled * $vdd} {
             error [format "dcalc: output of %s is at %.4g V at the end of the %s window, not within %.0f%% of %.4g V" \

@@ -181,7 +181,7 @@ proc usecap::ngspice::load {sessionVar name deck} {
     if {![file readable $deck]} {
         error "ngspice: deck $deck is missing ([where [dict get $session context]])"
     }
-    set text [read_file $deck]
+    set text [usecap::deck::read_text $deck]
     set title [string trim [lindex [split $text \n] 0]]
     set context [dict get $session context]
     dict set context deck $deck
@@ -222,16 +222,22 @@ proc usecap::ngspice::select {sessionVar name} {
     checked session "setcirc $index"
 }
 
-proc usecap::ngspice::read_file {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 # ------------------------------------------------------------------
 # Transient runs
 # ------------------------------------------------------------------
+
+# One measure of the current plot, by name.
+proc usecap::ngspice::meas {sessionVar name spec} {
+    upvar 1 $sessionVar session
+    set lines [checked session "meas tran $name $spec"]
+    foreach line $lines {
+        if {[regexp {^\s*(\S+)\s+=\s+(\S+)} $line -> found value]
+            && $found eq $name && [string is double -strict $value]} {
+            return $value
+        }
+    }
+    error "ngspice: measure $name printed no value ([where [dict get $session context]])"
+}
 
 # Runs one transient, then the measure callback, which is called with
 # the session variable's name and returns a dict of figures.

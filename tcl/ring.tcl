@@ -24,18 +24,6 @@ namespace eval usecap::ring {
 # Figures of one run
 # ------------------------------------------------------------------
 
-proc usecap::ring::meas {sessionVar name spec} {
-    upvar 1 $sessionVar session
-    set lines [usecap::ngspice::checked session "meas tran $name $spec"]
-    foreach line $lines {
-        if {[regexp {^\s*(\S+)\s+=\s+(\S+)} $line -> found value]
-            && $found eq $name && [string is double -strict $value]} {
-            return $value
-        }
-    }
-    error "ngspice: measure $name printed no value ([usecap::ngspice::where [dict get $session context]])"
-}
-
 # Called inside a transient: crossings after start-up, then the pair
 # delays and slews of each averaged period. With settle set, the current
 # into the pin is checked before each following edge.
@@ -61,23 +49,23 @@ proc usecap::ring::figures {corner settle sessionVar} {
         error "ring: $last crossings needed but runs stop at $periods"
     }
     for {set k $first} {$k <= $last} {incr k} {
-        set t($k) [meas session t$k "when v(n0)=$v(input_threshold_pct_rise) rise=$k"]
+        set t($k) [usecap::ngspice::meas session t$k "when v(n0)=$v(input_threshold_pct_rise) rise=$k"]
     }
     set period [expr {($t([expr {$first + $averaged}]) - $t($first)) / $averaged}]
-    meas session t$periods "when v(n0)=$v(input_threshold_pct_rise) rise=$periods"
+    usecap::ngspice::meas session t$periods "when v(n0)=$v(input_threshold_pct_rise) rise=$periods"
 
     # pair delays and slews, one set per averaged period
     set sums {rise 0.0 fall 0.0 slew_rise 0.0 slew_fall 0.0}
     set edges {}
     for {set j 0} {$j < $averaged} {incr j} {
         set td [format %.9g $t([expr {$first + $j}])]
-        set rise [meas session dr$j "trig v(n4) val=$v(input_threshold_pct_fall) fall=1 td=$td\
+        set rise [usecap::ngspice::meas session dr$j "trig v(n4) val=$v(input_threshold_pct_fall) fall=1 td=$td\
                    targ v(n6) val=$v(output_threshold_pct_fall) fall=1 td=$td"]
-        set fall [meas session df$j "trig v(n4) val=$v(input_threshold_pct_rise) rise=1 td=$td\
+        set fall [usecap::ngspice::meas session df$j "trig v(n4) val=$v(input_threshold_pct_rise) rise=1 td=$td\
                    targ v(n6) val=$v(output_threshold_pct_rise) rise=1 td=$td"]
-        set slew_rise [meas session sr$j "trig v(n5) val=$v(slew_lower_threshold_pct_rise) rise=1 td=$td\
+        set slew_rise [usecap::ngspice::meas session sr$j "trig v(n5) val=$v(slew_lower_threshold_pct_rise) rise=1 td=$td\
                    targ v(n5) val=$v(slew_upper_threshold_pct_rise) rise=1 td=$td"]
-        set slew_fall [meas session sf$j "trig v(n5) val=$v(slew_upper_threshold_pct_fall) fall=1 td=$td\
+        set slew_fall [usecap::ngspice::meas session sf$j "trig v(n5) val=$v(slew_upper_threshold_pct_fall) fall=1 td=$td\
                    targ v(n5) val=$v(slew_lower_threshold_pct_fall) fall=1 td=$td"]
         foreach key {rise fall slew_rise slew_fall} {
             dict set sums $key [expr {[dict get $sums $key] + [set $key]}]
@@ -85,10 +73,10 @@ proc usecap::ring::figures {corner settle sessionVar} {
         if {$settle} {
             set n1 [format %.9g $t([expr {$first + $j + 1}])]
             lappend edges [dict create \
-                fall_from [meas session ar$j "when v(n4)=$v(input_threshold_pct_rise) rise=1 td=$td"] \
-                fall_to   [meas session br$j "when v(n2)=$v(input_threshold_pct_fall) fall=1 td=$td"] \
-                rise_from [meas session af$j "when v(n4)=$v(input_threshold_pct_fall) fall=1 td=$td"] \
-                rise_to   [meas session bf$j "when v(n2)=$v(input_threshold_pct_rise) rise=1 td=$n1"]]
+                fall_from [usecap::ngspice::meas session ar$j "when v(n4)=$v(input_threshold_pct_rise) rise=1 td=$td"] \
+                fall_to   [usecap::ngspice::meas session br$j "when v(n2)=$v(input_threshold_pct_fall) fall=1 td=$td"] \
+                rise_from [usecap::ngspice::meas session af$j "when v(n4)=$v(input_threshold_pct_fall) fall=1 td=$td"] \
+                rise_to   [usecap::ngspice::meas session bf$j "when v(n2)=$v(input_threshold_pct_rise) rise=1 td=$n1"]]
         }
     }
     set result [dict create period $period]
@@ -118,8 +106,8 @@ proc usecap::ring::settle_check {sessionVar edges t_d} {
             set from [format %.9g [dict get $edge ${kind}_from]]
             set to [format %.9g [dict get $edge ${kind}_to]]
             set before [format %.9g [expr {[dict get $edge ${kind}_to] - $t_d}]]
-            set peak [meas session pk$kind$index "$extreme i(vsense) from=$from to=$to"]
-            set left [meas session rs$kind$index "avg i(vsense) from=$before to=$to"]
+            set peak [usecap::ngspice::meas session pk$kind$index "$extreme i(vsense) from=$from to=$to"]
+            set left [usecap::ngspice::meas session rs$kind$index "avg i(vsense) from=$before to=$to"]
             set ratio [expr {$peak == 0 ? 0.0 : abs($left / $peak)}]
             if {$ratio >= [dict get $result ratio]} {
                 set result [dict create ratio $ratio edge $kind current $left]

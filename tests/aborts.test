@@ -97,7 +97,7 @@ proc run_diode {deck {measures {}}} {
         set values [dict create]
         if {![llength [usecap::ngspice::fatal_lines $lines]]} {
             foreach {name spec} $measures {
-                dict set values $name [usecap::ring::meas session $name $spec]
+                dict set values $name [usecap::ngspice::meas session $name $spec]
             }
         }
         list $lines $values
@@ -269,7 +269,7 @@ proc rise_charge {cards} {
 proc pin_rise {t0 t0_end sessionVar} {
     upvar 1 $sessionVar session
     return [dict create \
-        ramp [usecap::ring::meas session qr [format "integ i(vsense) from=%.9g to=%.9g" $t0 $t0_end]]]
+        ramp [usecap::ngspice::meas session qr [format "integ i(vsense) from=%.9g to=%.9g" $t0 $t0_end]]]
 }
 
 test aborts-cards-pin "kit and tt=0 cards agree within 0.1% on the rise of a pad pin" -body {

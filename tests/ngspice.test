@@ -52,7 +52,7 @@ proc rc_delay {tau} {
 
 proc rc_crossing {level sessionVar} {
     upvar 1 $sessionVar session
-    return [usecap::ring::meas session t50 "when v(out)=$level rise=1"]
+    return [usecap::ngspice::meas session t50 "when v(out)=$level rise=1"]
 }
 
 # The callback is given only the session variable's name, so the
