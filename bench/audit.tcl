@@ -79,7 +79,6 @@ foreach {variable key} {SIGNOFF_VDD vdd SIGNOFF_IOVDD iovdd SIGNOFF_TEMP tempera
 
 # signoff's models, after the project's diode cards
 set usecap::deck::header [environment SIGNOFF_HEADER]
-set usecap::deck::netlist [environment SIGNOFF_NETLIST]
 set usecap::build [file join [environment SIGNOFF_DIR] usecap]
 
 # ------------------------------------------------------------------

@@ -31,6 +31,8 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
    * - usecap::findings
      - the report of an audit as text, csv or json, and SVG histograms
 
+The project driver Liberty (section 9) is written by the bench bench/drivers.tcl.
+
 2. Cells, pins and bias cases
 =============================
 
@@ -164,10 +166,63 @@ The delay shift is given for sg13g2_buf_2 and sg13g2_inv_8 at the middle input s
      - measured edge value
      - ngspice, the driver's kit netlist into each capacitor
 
-9. Sign-off
-===========
+9. Driver Liberty
+=================
 
-`signoff run signoff/usecap.toml` runs the audit bench (bench/audit.tcl) at both typical corners. The bench measures a fixed set of pins and bias cases written in the bench, checks that signoff's vdd, iovdd and temperature equal the Liberty header's, includes signoff's model header after the tt=0 diode cards, and prints its figures.
+The project characterises the two reference drivers, sg13g2_inv_8 and sg13g2_buf_2, from the kit's stdcell netlist into a Liberty of its own at each corner, because the kit's tables are too coarse at pad-pin loads to time a driver into a pad within 5% or 2 ps. The models are those of the audit (section 3), with the tt=0 diode cards. Rails, temperature, units, thresholds and slew derating come from the header of the corner's stdcell Liberty (sg13g2_stdcell_typ_1p20V_25C, sg13g2_stdcell_typ_1p50V_25C). That header states no normalized_driver_waveform, so the input is a straight ramp over the full swing, lasting the slew divided by the 20% to 80% share.
+
+One deck (spice/arcs.sp) is run a slew. It holds one instance a load, each with its own supply source, input sense source and load capacitor, all driven by one input source that rises and then falls. The window after each ramp starts at 20 ramps of the fastest slew and is doubled, at most six times, until every output lies within 1% of vdd of its rail at the end of both windows. Later slews start from the window that settled. The runs use reltol=1e-5 and a maximum step of a tenth of the ramp, between 2 ps and 20 ps. At the fastest slew of sg13g2_inv_8 at typ 1.2 V these settings gave the delays of a run at a 0.62 ps step and the default reltol within 0.02 ps, the slews within 0.1 ps and the energies within 0.5%, in a twentieth of the time. The input levels are run once more at DC (spice/leakage.sp) for leakage, function and sense.
+
+The tables are indexed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Index
+     - Points
+   * - index_1, input slew
+     - the kit's seven slews of the cell (18.6 ps to 2507.4 ps), each interval split in two, 13 points
+   * - index_2, load
+     - every 8 fF from 8 fF to 64 fF, then steps of 1.5 and 4/3 in turn up to the kit's max_capacitance of the cell: 19 points to 2.4 pF (sg13g2_inv_8), 15 points to 0.6 pF (sg13g2_buf_2)
+
+The slew axis was split after a probe at typ 1.2 V (the midpoint of every interval of both axes simulated, against the mean of the four grid entries around it). With the kit's seven slews alone, sg13g2_inv_8 fall_transition missed by 1.40 times the 5% or 2 ps tolerance at 57.6 ps and 80 fF. With each interval split, the worst was 0.62 times (sg13g2_inv_8 rise_transition at 38.1 ps and 44 fF), and 0.18 times for sg13g2_buf_2.
+
+Each entry of the library is defined below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Entry
+     - Definition
+   * - cell_rise, cell_fall
+     - input threshold to output threshold (50% and 50%), by the output's edge
+   * - rise_transition, fall_transition
+     - time between the slew thresholds (20% and 80%) of the output, divided by slew_derate_from_library
+   * - rise_power, fall_power
+     - energy from the VDD source from the input edge to the next edge, less the leakage of the state after the edge over that window. An output rise also gives up the load's C vdd^2.
+   * - rise_capacitance, fall_capacitance
+     - charge of the input sense source over the edge's window, over vdd, at the first slew and load. capacitance is their mean.
+   * - leakage_power
+     - power of every source at the DC operating point of each input level, the input's gate current included. cell_leakage_power is the mean of the two.
+   * - function, timing_sense
+     - from the output level at each input level, checked against the kit's function
+   * - area, max_capacitance
+     - the SIZE of the cell's macro in the kit's LEF, and the kit Liberty's limit
+
+Note that fall_power of sg13g2_inv_8 is negative at its fastest slews (-10.2 fJ at 18.6 ps and 8 fF at typ 1.2 V), because the rising input pushes charge through the p-channel gate capacitance back into VDD. Libraries share such energy between the edges in different ways, and the sum of the two edges is what the second run of tests/drivers.test and signoff compare.
+
+A run that fails after the retry sequence of section 7, or an output that has not settled after the last doubling, is an error that names the cell, the arc, the slew, the load and the corner. No entry is ever filled in.
+
+`sta -no_init -no_splash -exit bench/drivers.tcl` characterises both cells at both corners, one worker a cell and corner, and writes build/liberty/usecap_drivers_typ_1p20V_25C.lib and usecap_drivers_typ_1p50V_25C.lib. CI runs it ahead of the tests and signoff, so signoff judges what was just written, and prints its time. The committed samples in liberty/generated are copies of those files, and signoff's rebuilt check holds them equal to the fresh ones. `USECAP_DRIVERS_SAVED=1` writes the files again from the results that the last run kept in build/liberty/data, without ngspice.
+
+ABC refuses a library of fewer than three cell classes, so tests/yosys.test maps its chain (tests/cases/chain.v) with Yosys's techmap for the inverter and insbuf for the buffer, each cell found by its function in the written library. OpenSTA then times the mapped chain with the same library.
+
+10. Sign-off
+============
+
+`signoff run signoff/usecap.toml` judges the driver Liberty of section 9 as a model library (its checks liberty, logic, arcs and reference simulate the cells again and compare the tables with the kit's) and runs the audit bench (bench/audit.tcl) at both typical corners. The bench measures a fixed set of pins and bias cases written in the bench, checks that signoff's vdd, iovdd and temperature equal the Liberty header's, includes signoff's model header after the tt=0 diode cards, and prints its figures.
 
 .. list-table::
    :header-rows: 1
@@ -186,9 +241,9 @@ The delay shift is given for sg13g2_buf_2 and sg13g2_inv_8 at the middle input s
      - the same against the charge method
      - at most 25%
 
-The set is every release-1 pin and bias case, less the cases named in bench/left_out.tcl. Those miss the methods row, are left out of the reports too, and stand in signoff/pending with their measured gaps. Four planted faults, each a `[[fault]]` entry with its own test (bench/fault.tcl), are judged on their own pin against the committed baseline in reports/baseline: a value that moves by more than 5% or 0.5 fF, or a read that fails naming the pin, is a catch.
+The set is every release-1 pin and bias case, less the cases named in bench/left_out.tcl. Those miss the methods row, are left out of the reports too, and stand in signoff/pending with their measured gaps. Four planted faults, each a `[[fault]]` entry with its own test (bench/fault.tcl), are judged on their own pin against the committed baseline in reports/baseline: a value that moves by more than 5% or 0.5 fF, or a read that fails naming the pin, is a catch. A fifth, load_unit_ff, writes the driver Liberty's load axis in fF under a capacitive_load_unit of pF, and signoff's arcs check must fail on sg13g2_inv_8.
 
-10. Results
+11. Results
 ===========
 
 The committed reports hold the findings of every release-1 pin and bias case at both typical corners, less the cases named in bench/left_out.tcl. Each file names the command and the commit that made it.

@@ -42,9 +42,9 @@ The first review worked concrete cases through the plan with short ngspice and O
    * - R4
      - The kit's stdcell tables lie 10% to 16% above ngspice at pad-pin loads, so dcalc could not meet 5% or 2 ps.
      - high
-     - The project characterises sg13g2_inv_8 and sg13g2_buf_2 into its own Liberty on a finer load grid.
-     - Not built yet (release 2).
-     - no
+     - The project characterises sg13g2_inv_8 and sg13g2_buf_2 into its own Liberty on a finer load grid, with every interval of the kit's slews split in two.
+     - Signoff's liberty, logic, arcs and reference checks on the Liberty that CI writes (bench/drivers.tcl), tests/drivers.test, tests/libwrite.test and tests/yosys.test, and the load_unit_ff fault. The dcalc row waits for usecap::dcalc_check.
+     - Liberty
    * - R5
      - Every release-1 pin had a finding on the clean audit, so a fault judged by findings could never turn a pass into a fail.
      - high

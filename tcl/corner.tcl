@@ -40,6 +40,7 @@ proc usecap::corner::kit_files {kit} {
         spiceinit   [file join $root libs.tech ngspice .spiceinit] \
         io_netlist  [file join $root libs.ref sg13g2_io spice sg13g2_io.spi] \
         std_netlist [file join $root libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] \
+        std_lef     [file join $root libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef] \
         io_libs     [file join $root libs.ref sg13g2_io lib] \
         std_libs    [file join $root libs.ref sg13g2_stdcell lib]]
     dict for {key path} $files {

@@ -30,6 +30,13 @@ namespace eval usecap::liberty {
         v   1.0
         mv  1e-3
     }
+    variable power_units {
+        w   1.0
+        mw  1e-3
+        uw  1e-6
+        nw  1e-9
+        pw  1e-12
+    }
 
     # Relative tolerance against OpenSTA, which keeps capacitances as floats.
     variable cross_tolerance 1e-6
@@ -319,6 +326,7 @@ proc usecap::liberty::Header {path library} {
     variable cap_units
     variable time_units
     variable voltage_units
+    variable power_units
 
     lassign $library - - arguments library_line items
     set library_name [lindex $arguments 0]
@@ -451,6 +459,30 @@ proc usecap::liberty::Header {path library} {
     }
     dict set header thresholds $thresholds
 
+    # slews as stated, and the input edge
+    dict set header slew_derate_from_library 1.0
+    if {[dict exists $simple slew_derate_from_library]} {
+        lassign [dict get $simple slew_derate_from_library] text line
+        set derate [Number $path $line slew_derate_from_library $text]
+        if {!($derate > 0)} {
+            Fail $path $line "slew_derate_from_library $text is not positive"
+        }
+        dict set header slew_derate_from_library $derate
+    }
+    dict set header leakage_scale ""
+    if {[dict exists $simple leakage_power_unit]} {
+        lassign [dict get $simple leakage_power_unit] text line
+        dict set header leakage_power_unit $text
+        dict set header leakage_scale [UnitScale $path $line leakage_power_unit $text $power_units]
+    }
+    set waveforms {}
+    foreach item $items {
+        if {[lindex $item 0] eq "G" && [lindex $item 1] eq "normalized_driver_waveform"} {
+            lappend waveforms [lindex $item 3]
+        }
+    }
+    dict set header driver_waveforms $waveforms
+
     return $header
 }
 
@@ -522,12 +554,12 @@ proc usecap::liberty::Table {path templates name arguments line items} {
 }
 
 proc usecap::liberty::Timing {path templates line items} {
-    set timing [dict create line $line related_pin "" timing_type "" tables {}]
+    set timing [dict create line $line related_pin "" timing_type "" timing_sense "" tables {}]
     foreach item $items {
         lassign $item kind name value item_line sub
         switch -- $kind {
             A {
-                if {$name eq "related_pin" || $name eq "timing_type"} {
+                if {$name in {related_pin timing_type timing_sense}} {
                     dict set timing $name $value
                 }
             }
@@ -554,10 +586,10 @@ proc usecap::liberty::Pin {path scale templates cell_name pin_name line items} {
     foreach item $items {
         lassign $item kind name value item_line sub
         switch -- $kind/$name {
-            A/direction - A/three_state {
+            A/direction - A/three_state - A/function {
                 dict set pin $name $value
             }
-            A/capacitance - A/rise_capacitance - A/fall_capacitance {
+            A/capacitance - A/rise_capacitance - A/fall_capacitance - A/max_capacitance {
                 dict set pin $name [Convert [Number $path $item_line $name $value] $scale]
             }
             C/rise_capacitance_range - C/fall_capacitance_range {

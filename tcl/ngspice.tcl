@@ -241,7 +241,8 @@ proc usecap::ngspice::meas {sessionVar name spec} {
 
 # Runs one transient, then the measure callback, which is called with
 # the session variable's name and returns a dict of figures.
-# settings: step (max step, s), method (trap or gear), stop (s), tstep (s)
+# settings: step (max step, s), method (trap or gear), stop (s), tstep (s),
+# options (more option words, optional)
 proc usecap::ngspice::transient {sessionVar settings measure} {
     upvar 1 $sessionVar session
     variable runs
@@ -250,8 +251,11 @@ proc usecap::ngspice::transient {sessionVar settings measure} {
     set method [dict get $settings method]
     set ngmethod [expr {$method eq "gear" ? "gear" : "trapezoidal"}]
     checked session "option method=$ngmethod"
+    if {[dict exists $settings options]} {
+        checked session "option [dict get $settings options]"
+    }
     set tstep [expr {[dict exists $settings tstep] ? [dict get $settings tstep] : 1e-12}]
-    checked session [format "tran %g %g 0 %g" $tstep [dict get $settings stop] [dict get $settings step]]
+    checked session [format "tran %.6g %.12g 0 %.6g" $tstep [dict get $settings stop] [dict get $settings step]]
     set values [{*}$measure session]
     command session "destroy all"
     return $values

@@ -4,7 +4,7 @@ usecapcheck tells a pad-ring integrator whether the core-side pin capacitances i
 
 ## Set-up on a fresh machine
 
-The machine must have `sta`, `ngspice` (ngspice-45), `signoff` and the ihp-sg13g2 kit in `$PDK_ROOT`. `.ci/install` adds the Debian packages that the project uses (tcl, tcllib) and checks the rest.
+The machine must have `sta`, `ngspice` (ngspice-45), `yosys`, `signoff` and the ihp-sg13g2 kit in `$PDK_ROOT`. `.ci/install` adds the Debian packages that the project uses (tcl, tcllib) and checks the rest.
 
 Main job, which measures sg13g2_IOPadOut30mA/c2p at the typical 1.2 V corner by both methods and prints the table, with the held runs of its Miller part (about four minutes on one core):
 
@@ -28,14 +28,20 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
 
 A corner is the pad Liberty's name without its prefix (typ_1p2V_3p3V_25C), a Liberty path given with `-lib`, or a MOS model section (`mos_tt` selects the typical 1.2 V file). c2p of a bidirectional cell needs `-driver_off`, which is the Liberty convention, or `-driver_on`, whose value is marked as not the convention.
 
+The project driver Liberty of sg13g2_inv_8 and sg13g2_buf_2 at both typical corners is characterised in ngspice and written to build/liberty/ by
+
+    sta -no_init -no_splash -exit bench/drivers.tcl
+
+The committed copies in liberty/generated/ are samples of those files.
+
 The committed reports and baselines in reports/ are made by the release audit, one corner a run:
 
     USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/release.tcl
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. It runs the audit bench (bench/audit.tcl) at both typical corners and judges the figures against the locked limits in signoff/usecap.limits.toml:
+`signoff` is a tool that the project needs. It judges the driver Liberty as a model library, simulating its cells again, and runs the audit bench (bench/audit.tcl) at both typical corners, whose figures it judges against the locked limits in signoff/usecap.limits.toml:
 
     signoff run signoff/usecap.toml
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists all that is not met or not built yet. `.ci/run` runs the tests and signoff, prints signoff/pending, and fails when either fails.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists all that is not met or not built yet. `.ci/run` writes the driver Liberty, runs the tests and signoff, prints signoff/pending, and fails when any of them fails.
