@@ -121,10 +121,13 @@ proc usecap::compare {corner library result} {
 # usecap::audit
 # ------------------------------------------------------------------
 
+usecap::define_command usecap::audit \
+    {-lib liberty_file|-corner corner -cells cells [-kit kit] [-jobs count] [-shift 0|1] [-quiet]}
+
 proc usecap::audit {args} {
     variable build
     variable audits
-    set options [parse_options [list -lib "" -cells "" -corner "" -kit ihp-sg13g2 \
+    set options [parse_options usecap::audit [list -lib "" -cells "" -corner "" -kit ihp-sg13g2 \
                                     -jobs [usecap::jobs::cores] -shift 1 -quiet flag] $args]
     if {[dict get $options -corner] eq "" && [dict get $options -lib] eq ""} {
         error "usecap::audit: give -lib or -corner"

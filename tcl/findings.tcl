@@ -1013,8 +1013,11 @@ proc usecap::findings::audit_files {corner file} {
     return $found
 }
 
+usecap::define_command usecap::findings \
+    {[-corner corner|-file audit_json] [-format text|csv|json] [-output file] [-histogram file.svg]}
+
 proc usecap::findings {args} {
-    set options [parse_options {-corner "" -file "" -format text -output "" -histogram ""} $args]
+    set options [parse_options usecap::findings {-corner "" -file "" -format text -output "" -histogram ""} $args]
     set format [dict get $options -format]
     if {$format ni {text csv json}} {
         error "findings: -format must be text, csv or json, not $format"

@@ -206,3 +206,81 @@ proc usecap::libwrite::library {header kit_name cells} {
     lappend lines "\}"
     return "[join $lines \n]\n"
 }
+
+# ------------------------------------------------------------------
+# usecap::characterise
+# ------------------------------------------------------------------
+
+usecap::define_command usecap::characterise \
+    {[-corners corners] [-cells cells] [-output folder] [-jobs count] [-saved]}
+
+proc usecap::saved_path {output corner cell} {
+    return [file join $output data $corner $cell.dict]
+}
+
+# Characterises the cells at each corner, one worker a cell and corner,
+# and writes one Liberty a corner. The results are kept beside the
+# Liberty, so that -saved writes the files again without ngspice.
+# Returns the paths written.
+proc usecap::characterise {args} {
+    set options [parse_options usecap::characterise [list \
+        -corners {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C} \
+        -cells   $usecap::characterise::cells \
+        -output  [file join [pwd] build liberty] \
+        -jobs    [usecap::jobs::cores] \
+        -saved   flag] $args]
+    set output [file normalize [dict get $options -output]]
+    set saved [dict get $options -saved]
+    set started [clock milliseconds]
+
+    set tasks {}
+    set keys {}
+    foreach name [dict get $options -corners] {
+        set corner [corner_of -corner $name]
+        set corner_of($name) $corner
+        foreach cell [dict get $options -cells] {
+            if {$saved} {
+                lappend tasks [list usecap::deck::read_text [saved_path $output $name $cell]]
+            } else {
+                lappend tasks [list usecap::characterise::cell $corner $cell]
+            }
+            lappend keys [list $name $cell]
+        }
+    }
+    set errors {}
+    foreach outcome [usecap::jobs::run $tasks [dict get $options -jobs]] key $keys {
+        lassign $outcome status value
+        lassign $key name cell
+        if {$status ne "ok"} {
+            lappend errors $value
+            continue
+        }
+        lappend results($name) $value
+        if {!$saved} {
+            file mkdir [file dirname [saved_path $output $name $cell]]
+            usecap::deck::write [saved_path $output $name $cell] $value
+        }
+        progress [format "%s %s, %d slews by %d loads, %d ngspice runs, %.1f s" $name $cell \
+                      [llength [dict get $value slews]] [llength [dict get $value loads]] \
+                      [dict get $value runs] [dict get $value seconds]]
+    }
+    if {[llength $errors]} {
+        error "usecap::characterise: [llength $errors] of [llength $tasks] cells failed, so no Liberty is written:\n[join $errors \n]"
+    }
+
+    file mkdir $output
+    set written {}
+    foreach name [dict get $options -corners] {
+        set corner $corner_of($name)
+        set kit_name [file rootname [file tail [dict get $corner stdcell_lib]]]
+        set text [usecap::libwrite::library [dict get $corner stdcell] $kit_name $results($name)]
+        set path [file join $output [usecap::libwrite::library_name $kit_name].lib]
+        usecap::deck::write $path $text
+        progress "wrote $path"
+        lappend written $path
+    }
+    progress [format "%d cells at %d corners characterised in %.1f s with %d workers" \
+                  [llength [dict get $options -cells]] [llength [dict get $options -corners]] \
+                  [expr {([clock milliseconds] - $started) / 1000.0}] [dict get $options -jobs]]
+    return $written
+}

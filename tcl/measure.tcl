@@ -426,33 +426,49 @@ proc usecap::gap_ratio {ring charge} {
 # usecap::measure
 # ------------------------------------------------------------------
 
-proc usecap::parse_options {spec arguments} {
-    set options $spec
-    set flags {}
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments key]
-        if {![dict exists $spec $key]} {
-            error "usecap: unknown option $key (known: [join [dict keys $spec] {, }])"
-        }
-        if {[dict get $spec $key] eq "flag"} {
-            dict set options $key 1
-            continue
-        }
-        if {![llength $arguments]} {
-            error "usecap: option $key needs a value"
-        }
-        set arguments [lassign $arguments value]
-        dict set options $key $value
+# The commands keep OpenSTA's conventions: their arguments are listed
+# for help, and sta's own parser reads them. define_cmd_args exports
+# the name from sta's namespace, which Tcl refuses for a qualified name
+# once the arguments are kept, so that refusal alone is let pass.
+proc usecap::define_command {command arguments} {
+    if {[catch {sta::define_cmd_args $command $arguments} message]
+        && ![string match "invalid export pattern*" $message]} {
+        error $message
     }
-    dict for {key value} $options {
-        if {$value eq "flag"} { dict set options $key 0 }
+}
+
+# spec: each option with its default, or "flag". Returns the options
+# with flags as 0 or 1.
+proc usecap::parse_options {command spec arguments} {
+    set keys {}
+    set flags {}
+    dict for {key value} $spec {
+        if {$value eq "flag"} {
+            lappend flags $key
+        } else {
+            lappend keys $key
+        }
+    }
+    sta::parse_key_args $command arguments given_keys $keys given_flags $flags
+    sta::check_argc_eq0 $command $arguments
+    set options $spec
+    foreach key $keys {
+        if {[info exists given_keys($key)]} {
+            dict set options $key $given_keys($key)
+        }
+    }
+    foreach key $flags {
+        dict set options $key [info exists given_flags($key)]
     }
     return $options
 }
 
+usecap::define_command usecap::measure \
+    {-cell cell -pin pin [-edge rise|fall|both] [-method ring|charge|both] [-corner corner|mos_tt] [-lib liberty_file] [-kit kit] [-driver_off|-driver_on] [-quiet]}
+
 proc usecap::measure {args} {
     variable results
-    set options [parse_options {-cell "" -pin "" -edge both -method both -corner "" -lib ""
+    set options [parse_options usecap::measure {-cell "" -pin "" -edge both -method both -corner "" -lib ""
                                 -kit ihp-sg13g2 -driver_off flag -driver_on flag -quiet flag} $args]
     foreach key {-cell -pin} {
         if {[dict get $options $key] eq ""} {

@@ -296,7 +296,7 @@ proc refused {args} {
 
 test ngspice-measure-option "an unknown option" -body {
     refused -cell sg13g2_IOPadOut30mA -pin c2p -step 1e-12
-} -match glob -result {1 0 {usecap: unknown option -step (known: -cell, -pin, *)}}
+} -match glob -result {1 0 {*usecap::measure -step is not a known keyword or flag.}}
 
 test ngspice-measure-cell "no -cell" -body {
     refused -pin c2p

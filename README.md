@@ -25,10 +25,13 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
 | `usecap::measure -cell C -pin P ?-edge rise\|fall\|both? ?-method ring\|charge\|both? ?-corner NAME\|mos_tt? ?-lib FILE? ?-driver_off\|-driver_on?` | one pin at one corner |
 | `usecap::audit -lib FILE\|-corner NAME -cells {...} ?-jobs N?` | every core-side pin and bias case of the cells, in parallel, with findings and delay shifts |
 | `usecap::findings ?-corner NAME\|-file F? -format text\|csv\|json ?-output F? ?-histogram F.svg?` | the report of the last audit, read from build/usecap/CORNER/audit.json |
+| `usecap::characterise ?-corners {...}? ?-cells {...}? ?-output DIR? ?-jobs N? ?-saved?` | the project driver Liberty of each corner, characterised in ngspice |
+
+`help usecap::*` at the `sta` prompt lists the commands with their arguments.
 
 A corner is the pad Liberty's name without its prefix (typ_1p2V_3p3V_25C), a Liberty path given with `-lib`, or a MOS model section (`mos_tt` selects the typical 1.2 V file). c2p of a bidirectional cell needs `-driver_off`, which is the Liberty convention, or `-driver_on`, whose value is marked as not the convention.
 
-The project driver Liberty of sg13g2_inv_8 and sg13g2_buf_2 at both typical corners is characterised in ngspice and written to build/liberty/ by
+The project driver Liberty of sg13g2_inv_8 and sg13g2_buf_2 at both typical corners is characterised in ngspice and written to build/liberty/ by `usecap::characterise`, which CI runs as
 
     sta -no_init -no_splash -exit bench/drivers.tcl
 
