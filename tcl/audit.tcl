@@ -238,10 +238,11 @@ proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}}} {
 
     set shifts [dict create]
     set status [catch {
+        set library [driver_library $corner]
         dict for {key loads} $measured {
             lassign $key cell pin case
             foreach driver $drivers {
-                dict set shifts $key $driver [usecap::dcalc::shift $corner $driver $cell $pin $loads]
+                dict set shifts $key $driver [usecap::dcalc::shift $corner $driver $cell $pin $loads $library]
             }
         }
     } message options]
@@ -259,9 +260,11 @@ proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}}} {
             foreach driver $drivers {
                 set result [dict get $shifts $key $driver]
                 dict set shift $driver [dict create \
-                    setup    [dict get $result timed $edge setup_shift] \
-                    hold     [dict get $result timed $edge hold_shift] \
-                    physical [dict get $result physical $edge shift]]
+                    setup     [dict get $result timed $edge setup_shift] \
+                    hold      [dict get $result timed $edge hold_shift] \
+                    kit_setup [dict get $result kit $edge setup_shift] \
+                    kit_hold  [dict get $result kit $edge hold_shift] \
+                    physical  [dict get $result physical $edge shift]]
             }
             dict set row shift $shift
         }

@@ -46,12 +46,17 @@ proc usecap::dcalc::require {corner} {
 # Pins, arc sense and the middle slew of the delay table (index_1), in
 # the stdcell Liberty's units and in seconds.
 proc usecap::dcalc::reference {corner name} {
+    return [reference_of [dict get $corner stdcell_lib] $name]
+}
+
+# The same from any Liberty that holds the driver, such as the
+# project's driver Liberty.
+proc usecap::dcalc::reference_of {path name} {
     variable drivers
     variable reference_cache
     if {![dict exists $drivers $name]} {
         error "dcalc: unknown driver $name (known: [join [dict keys $drivers] {, }])"
     }
-    set path [dict get $corner stdcell_lib]
     if {[info exists reference_cache($path,$name)]} {
         return $reference_cache($path,$name)
     }
@@ -180,16 +185,16 @@ proc usecap::dcalc::netlist {reference cell pin} {
 }
 
 # OpenSTA takes set_input_transition at the slew thresholds of the
-# first library read, so the stdcell Liberty is read ahead of the pad
+# first library read, so the driver's Liberty is read ahead of the pad
 # Liberty. Read the other way, 20-80% slews are scaled as 10-90% ones.
-proc usecap::dcalc::script {corner reference verilog loads} {
+proc usecap::dcalc::script {corner reference verilog loads library} {
     variable digits
     set scale [dict get $reference cap_scale]
     set input [dict get $reference input]
     set output [dict get $reference output]
     set lines [list \
         "# usecapcheck: [dict get $reference name] at [dict get $corner name]" \
-        [list read_liberty [dict get $corner stdcell_lib]] \
+        [list read_liberty $library] \
         [list read_liberty [dict get $corner lib]] \
         [list read_verilog $verilog] \
         "link_design usecap_dcalc" \
@@ -365,7 +370,8 @@ proc usecap::dcalc::finish_arc {arc source} {
         to_edge    [dict get $arc to_edge] \
         delay      [dict get $arc delay] \
         transition [dict get $lookup input_net_transition] \
-        load       [dict get $lookup total_output_net_capacitance]]
+        load       [dict get $lookup total_output_net_capacitance] \
+        slew       [expr {[dict exists $arc slew] ? [dict get $arc slew] : ""}]]
 }
 
 # The arc of one report that ends in the given output edge, checked
@@ -404,25 +410,29 @@ proc usecap::dcalc::arc_of {arcs reference edge what {load ""}} {
 # ------------------------------------------------------------------
 
 # loads: measured edge values {rise F fall F}
-proc usecap::dcalc::timed {corner driver cell pin loads} {
+# library: the driver's Liberty, by default the kit's stdcell Liberty
+proc usecap::dcalc::timed {corner driver cell pin loads {library ""}} {
     require $corner
-    set reference [reference $corner $driver]
+    if {$library eq ""} {
+        set library [dict get $corner stdcell_lib]
+    }
+    set reference [reference_of $library $driver]
     pad_pin $corner $cell $pin
     edge_values "measured load of $cell/$pin" $loads
 
     set folder [usecap::run_folder $corner dcalc]
     file mkdir $folder
-    set name [usecap::deck::file_name "timed_${driver}_${cell}_$pin"]
+    set name [usecap::deck::file_name "timed_${driver}_${cell}_${pin}_[file rootname [file tail $library]]"]
     set verilog [file join $folder $name.v]
     set script [file join $folder $name.tcl]
     usecap::deck::write $verilog [netlist $reference $cell $pin]
-    usecap::deck::write $script [script $corner $reference $verilog $loads]
+    usecap::deck::write $script [script $corner $reference $verilog $loads $library]
     set sections [parse_output [run_sta $script] "OpenSTA output of $script"]
 
     set time_scale [dict get $reference time_scale]
     set cap_scale [dict get $reference cap_scale]
     set result [dict create corner [dict get $corner name] driver $driver cell $cell pin $pin \
-                    slew [dict get $reference slew] script $script]
+                    slew [dict get $reference slew] script $script library $library]
     foreach edge {rise fall} {
         set measured_load [expr {[dict get $loads $edge] / $cap_scale}]
         set values [dict create]
@@ -635,10 +645,15 @@ proc usecap::dcalc::physical_shift {sessionVar corner driver slew shipped measur
 # One pin and one driver
 # ------------------------------------------------------------------
 
-# Both shifts of one pin. Without a session variable the corner's own
-# dcalc session is used, and close_session ends it.
-proc usecap::dcalc::shift {corner driver cell pin measured {sessionVar ""}} {
-    set timed [timed $corner $driver $cell $pin $measured]
+# Both shifts of one pin, timed on the project's driver Liberty with the
+# kit's beside it. Without a session variable the corner's own dcalc
+# session is used, and close_session ends it.
+proc usecap::dcalc::shift {corner driver cell pin measured library {sessionVar ""}} {
+    set timed [timed $corner $driver $cell $pin $measured $library]
+    set kit [timed $corner $driver $cell $pin $measured]
+    if {abs([dict get $timed slew] - [dict get $kit slew]) > 1e-3 * [dict get $kit slew]} {
+        error "dcalc: the middle slews of $driver differ between $library and the kit's Liberty"
+    }
     set nominal [nominal $corner $cell $pin]
     if {$sessionVar eq ""} {
         set sessionVar [session $corner]
@@ -646,5 +661,5 @@ proc usecap::dcalc::shift {corner driver cell pin measured {sessionVar ""}} {
     set physical [physical_shift $sessionVar $corner $driver [dict get $timed slew] $nominal $measured]
     return [dict create corner [dict get $corner name] driver $driver cell $cell pin $pin \
                 slew [dict get $timed slew] nominal $nominal measured $measured \
-                timed $timed physical $physical]
+                timed $timed kit $kit physical $physical]
 }

@@ -167,12 +167,18 @@ proc usecap::deck::pad_device {corner device} {
     set ports [subckt_ports $netlist $cell]
     set lines [list "viovdd iovdd 0 [dict get $corner iovdd]" "viovss iovss 0 0"]
 
+    # a deck of its own names the pin node and feeds the core rails
+    set node [expr {[dict exists $device node] ? [dict get $device node] : "pin"}]
+    if {[dict exists $device supplies] && [dict get $device supplies]} {
+        lappend lines "vvdd  vdd 0 [dict get $corner vdd]" "vvss  vss 0 0"
+    }
+
     set nodes {}
     foreach port $ports {
         set lower [string tolower $port]
-        lappend nodes [expr {$lower eq [string tolower $pin] ? "pin" : $lower}]
+        lappend nodes [expr {$lower eq [string tolower $pin] ? $node : $lower}]
     }
-    if {"pin" ni $nodes} {
+    if {$node ni $nodes} {
         error "deck: $cell has no port $pin in $netlist"
     }
     lappend lines "xdut  [join $nodes { }] $cell"

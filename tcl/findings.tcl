@@ -18,7 +18,7 @@ namespace eval usecap::findings {
     variable text_keys   {corner cell pin case attribute convention}
     variable positive    {shipped range_min range_max ring charge settled}
     variable flags       {inside_ring inside_charge finding}
-    variable shift_keys  {setup hold physical}
+    variable shift_keys  {setup hold kit_setup kit_hold physical}
 
     variable attributes  {capacitance rise_capacitance fall_capacitance}
     variable edges       {rise_capacitance rise fall_capacitance fall capacitance capacitance}
@@ -201,7 +201,7 @@ proc usecap::findings::check_row {index row corner} {
         error "$name gives a gap without both methods' values"
     }
 
-    # shifts: driver -> setup, hold and physical
+    # shifts: driver -> setup, hold, the kit's setup and hold, physical
     set shift [dict get $row shift]
     if {$shift eq ""} {
         return
@@ -627,7 +627,7 @@ proc usecap::findings::row_cells {row drivers} {
                    [show [dict get $row step_td] %.3f 1] \
                    [show [dict get $row miller] %+.3f 1e15]]
     foreach driver $drivers {
-        foreach kind {setup hold physical} {
+        foreach kind $usecap::findings::shift_keys {
             lappend cells [show [shift_of $row $driver $kind] %+.2f 1e12]
         }
     }
@@ -653,7 +653,7 @@ proc usecap::findings::text_table {rows} {
         {Miller     fF          right}
     }
     foreach driver $drivers {
-        foreach kind {setup hold physical} {
+        foreach kind $usecap::findings::shift_keys {
             lappend headings [list [short_driver $driver] "$kind ps" right]
         }
     }
@@ -824,7 +824,7 @@ proc usecap::findings::csv_text {rows} {
                  ring_ff charge_ff error_ring_pct error_charge_pct inside_ring inside_charge
                  finding gap_ff step_td settled_ff miller_ff}
     foreach driver $drivers {
-        foreach kind {setup hold physical} {
+        foreach kind $usecap::findings::shift_keys {
             lappend columns ${kind}_shift_ps_$driver
         }
     }
@@ -840,7 +840,7 @@ proc usecap::findings::csv_text {rows} {
             lappend cells [csv_value [dict get $row $key] $scale]
         }
         foreach driver $drivers {
-            foreach kind {setup hold physical} {
+            foreach kind $usecap::findings::shift_keys {
                 lappend cells [csv_value [shift_of $row $driver $kind] 1e12]
             }
         }
@@ -999,6 +999,166 @@ proc usecap::findings::svg {header rows} {
 # usecap::findings
 # ------------------------------------------------------------------
 
+# ------------------------------------------------------------------
+# dcalc table
+# ------------------------------------------------------------------
+
+namespace eval usecap::findings {
+    variable dcalc_keys {
+        corner driver cell pin case slew edge
+        kit_load charge_load ring_load
+        kit_delay project_delay netlist_delay capacitor_delay ring_delay nearer
+        kit_slew project_slew netlist_slew capacitor_slew netlist_slew_other
+        delay_ratio playback_ratio kit_ratio slew_ratio playback_slew_ratio deck
+    }
+}
+
+# A value of a row, or "" where the row has none (ring_delay and
+# nearer exist only where the methods differ on that edge).
+proc usecap::findings::dcalc_value {row key} {
+    if {[dict exists $row $key]} {
+        return [dict get $row $key]
+    }
+    if {$key in {ring_delay nearer}} {
+        return ""
+    }
+    error "findings: a dcalc row has no $key"
+}
+
+proc usecap::findings::dcalc_text {rows} {
+    set headings {
+        {driver  ""           left}
+        {cell    ""           left}
+        {pin     ""           left}
+        {case    ""           left}
+        {slew    (ps)}
+        {edge    ""           left}
+        {load    kit/charge}
+        {delay   kit}
+        {delay   project}
+        {delay   netlist}
+        {delay   capacitor}
+        {ratio   dcalc}
+        {ratio   playback}
+        {ratio   kit}
+        {slew    project}
+        {slew    netlist}
+        {ratio   slew}
+        {ring    delay}
+        {nearer  ""           left}
+    }
+    set lines {}
+    foreach row $rows {
+        set ring [dcalc_value $row ring_delay]
+        lappend lines [list [short_driver [dict get $row driver]] [dict get $row cell] [dict get $row pin] \
+            [dict get $row case] [show [dict get $row slew] %.1f 1e12] [dict get $row edge] \
+            "[show [dict get $row kit_load] %.2f 1e15]/[show [dict get $row charge_load] %.2f 1e15]" \
+            [show [dict get $row kit_delay] %.2f 1e12] [show [dict get $row project_delay] %.2f 1e12] \
+            [show [dict get $row netlist_delay] %.2f 1e12] [show [dict get $row capacitor_delay] %.2f 1e12] \
+            [show [dict get $row delay_ratio] %.3f 1] [show [dict get $row playback_ratio] %.3f 1] \
+            [show [dict get $row kit_ratio] %.3f 1] \
+            [show [dict get $row project_slew] %.2f 1e12] [show [dict get $row netlist_slew] %.2f 1e12] \
+            [show [dict get $row slew_ratio] %.3f 1] \
+            [show $ring %.2f 1e12] [expr {$ring eq "" ? "-" : [dict get $row nearer]}]]
+    }
+    set text [list "Driver into pad pin: OpenSTA against ngspice on the written path" \
+                  "(delays and slews in ps, loads in fF; ratio is abs(value - netlist) / max(5% of netlist, 2 ps))" ""]
+    return [join [concat $text [align $headings $lines "  "]] \n]
+}
+
+proc usecap::findings::dcalc_csv {rows} {
+    variable dcalc_keys
+    set lines [list [join $dcalc_keys ,]]
+    foreach row $rows {
+        set cells {}
+        foreach key $dcalc_keys {
+            set value [dcalc_value $row $key]
+            lappend cells [expr {[is_number $value] ? [format %.9g $value] : $value}]
+        }
+        lappend lines [join $cells ,]
+    }
+    return [join $lines \n]
+}
+
+proc usecap::findings::dcalc_json {rows} {
+    variable dcalc_keys
+    set objects {}
+    foreach row $rows {
+        set fields {}
+        foreach key $dcalc_keys {
+            set value [dcalc_value $row $key]
+            if {$value eq ""} {
+                lappend fields $key null
+            } elseif {[is_number $value]} {
+                lappend fields $key [format %.9g $value]
+            } else {
+                lappend fields $key [json::write string $value]
+            }
+        }
+        lappend objects [json::write object {*}$fields]
+    }
+    return [json::write array {*}$objects]
+}
+
+proc usecap::findings::dcalc_file {corner} {
+    return [file join $usecap::build $corner dcalc.json]
+}
+
+# Rows are kept by corner, driver, pin, case, slew and edge, and a new
+# row replaces the stored one of the same key.
+proc usecap::findings::save_dcalc {rows} {
+    set by_corner [dict create]
+    foreach row $rows {
+        dict lappend by_corner [dict get $row corner] $row
+    }
+    dict for {corner new} $by_corner {
+        set path [dcalc_file $corner]
+        set kept [dict create]
+        if {[file exists $path]} {
+            foreach row [load_dcalc $path] {
+                dict set kept [usecap::row_key $row] $row
+            }
+        }
+        foreach row $new {
+            dict set kept [usecap::row_key $row] $row
+        }
+        file mkdir [file dirname $path]
+        write_file $path "[dcalc_json [dict values $kept]]\n"
+    }
+}
+
+proc usecap::findings::load_dcalc {path} {
+    variable dcalc_keys
+    if {![file readable $path]} {
+        error "findings: dcalc rows $path are missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {json::json2dict $text} objects]} {
+        error "findings: $path is no JSON: $objects"
+    }
+    set rows {}
+    foreach object $objects {
+        set row [dict create]
+        foreach key $dcalc_keys {
+            if {![dict exists $object $key]} {
+                error "findings: a row of $path has no $key"
+            }
+            set value [dict get $object $key]
+            if {$value eq "null"} {
+                if {$key ni {ring_delay nearer}} {
+                    error "findings: a row of $path has no value of $key"
+                }
+                continue
+            }
+            dict set row $key $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 proc usecap::findings::audit_files {corner file} {
     if {$file ne ""} {
         return [list $file]
@@ -1014,15 +1174,24 @@ proc usecap::findings::audit_files {corner file} {
 }
 
 usecap::define_command usecap::findings \
-    {[-corner corner|-file audit_json] [-format text|csv|json] [-output file] [-histogram file.svg]}
+    {[-corner corner|-file audit_json] [-table audit|dcalc] [-format text|csv|json] [-output file] [-histogram file.svg]}
 
 proc usecap::findings {args} {
-    set options [parse_options usecap::findings {-corner "" -file "" -format text -output "" -histogram ""} $args]
+    set options [parse_options usecap::findings {-corner "" -file "" -table audit -format text -output "" -histogram ""} $args]
     set format [dict get $options -format]
     if {$format ni {text csv json}} {
         error "findings: -format must be text, csv or json, not $format"
     }
     set corner [dict get $options -corner]
+    switch -- [dict get $options -table] {
+        audit {}
+        dcalc {
+            return [findings::dcalc_report $corner [dict get $options -file] $format [dict get $options -output]]
+        }
+        default {
+            error "findings: -table must be audit or dcalc, not [dict get $options -table]"
+        }
+    }
 
     set audits {}
     foreach file [findings::audit_files $corner [dict get $options -file]] {
@@ -1073,6 +1242,34 @@ proc usecap::findings {args} {
     if {[dict get $options -output] ne ""} {
         findings::write_file [dict get $options -output] "$text\n"
         return [dict get $options -output]
+    }
+    return $text
+}
+
+# The dcalc table of one corner, or of every corner stored.
+proc usecap::findings::dcalc_report {corner file format output} {
+    if {$file ne ""} {
+        set files [list $file]
+    } elseif {$corner ne ""} {
+        set files [list [dcalc_file $corner]]
+    } else {
+        set files [lsort [glob -nocomplain -types f -directory $usecap::build */dcalc.json]]
+        if {![llength $files]} {
+            error "findings: no dcalc rows are stored under $usecap::build, so run usecap::dcalc_check or give -file"
+        }
+    }
+    set rows {}
+    foreach path $files {
+        lappend rows {*}[load_dcalc $path]
+    }
+    switch -- $format {
+        text { set text [dcalc_text $rows] }
+        csv  { set text [dcalc_csv $rows] }
+        json { set text [dcalc_json $rows] }
+    }
+    if {$output ne ""} {
+        write_file $output "$text\n"
+        return $output
     }
     return $text
 }

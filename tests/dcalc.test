@@ -32,12 +32,16 @@ proc session {} {
     return [usecap::dcalc::session [corner]]
 }
 
-proc timed_of {driver loads} {
-    set key [list $driver $loads]
+proc timed_of {driver loads {library ""}} {
+    set key [list $driver $loads $library]
     if {![info exists ::timed_cache($key)]} {
-        set ::timed_cache($key) [usecap::dcalc::timed [corner] $driver $::cell $::pin $loads]
+        set ::timed_cache($key) [usecap::dcalc::timed [corner] $driver $::cell $::pin $loads $library]
     }
     return $::timed_cache($key)
+}
+
+proc project_lib {} {
+    return [usecap::driver_library [corner]]
 }
 
 proc slurp {path} {
@@ -298,12 +302,13 @@ test dcalc-physical-columns "rise and fall shifts each in their own column" -bod
 # Timed against physical at one point
 # ------------------------------------------------------------------
 
-# buf_2 rise, from the range maximum to 30 fF. The design puts the kit
-# slope 25% to 47% below ngspice's, a ratio of 0.53 to 0.75, so the
-# band 0.45 to 1.0 leaves out a factor of 2 either way from anywhere
-# in that range. A swapped edge turns the sign (fall goes to 50 fF).
+# buf_2 rise, from the range maximum to 30 fF, timed on the project's
+# driver Liberty. The band 0.45 to 1.0 was fixed before the first run,
+# when the design put the kit slope 25% to 47% below ngspice's, and it
+# leaves out a factor of 2 either way. A swapped edge turns the sign
+# (fall goes to 50 fF).
 test dcalc-timed-physical "setup shift against ngspice from the range maximum" -body {
-    set timed [timed_of sg13g2_buf_2 $measured]
+    set timed [timed_of sg13g2_buf_2 $measured [project_lib]]
     set shipped [dict create rise [dict get $timed rise setup_shipped_load] \
                      fall [dict get $timed fall setup_shipped_load]]
     set physical [usecap::dcalc::physical_shift [session] [corner] sg13g2_buf_2 \
@@ -326,19 +331,21 @@ test dcalc-timed-physical "setup shift against ngspice from the range maximum" -
 # ------------------------------------------------------------------
 
 test dcalc-shift "timed and physical shifts of inv_8 into c2p" -body {
-    set result [usecap::dcalc::shift [corner] sg13g2_inv_8 $cell $pin $measured]
+    set result [usecap::dcalc::shift [corner] sg13g2_inv_8 $cell $pin $measured [project_lib]]
     foreach edge {rise fall} {
-        note [format "inv_8 %s: setup %s ps, hold %s ps, physical %s ps" $edge \
+        note [format "inv_8 %s: setup %s ps, hold %s ps, kit setup %s ps, physical %s ps" $edge \
                   [ps [dict get $result timed $edge setup_shift]] \
                   [ps [dict get $result timed $edge hold_shift]] \
+                  [ps [dict get $result kit $edge setup_shift]] \
                   [ps [dict get $result physical $edge shift]]]
     }
     list [ps [dict get $result slew]] \
         [fF [dict get $result physical rise shipped_load]] [fF [dict get $result physical fall shipped_load]] \
         [fF [dict get $result physical rise measured_load]] [fF [dict get $result physical fall measured_load]] \
         [expr {[dict get $result physical rise shift] < 0}] [expr {[dict get $result physical fall shift] > 0}] \
-        [expr {[dict get $result timed rise setup_shift] < 0}] [expr {[dict get $result timed fall setup_shift] > 0}]
-} -result {329.400 38.07 40.37 30.00 50.00 1 1 1 1}
+        [expr {[dict get $result timed rise setup_shift] < 0}] [expr {[dict get $result timed fall setup_shift] > 0}] \
+        [file tail [dict get $result timed library]] [file tail [dict get $result kit library]]
+} -result {329.400 38.07 40.37 30.00 50.00 1 1 1 1 usecap_drivers_typ_1p20V_25C.lib sg13g2_stdcell_typ_1p20V_25C.lib}
 
 # ------------------------------------------------------------------
 # Errors

@@ -41,7 +41,7 @@ proc row {cell pin case attribute shipped ring charge args} {
     }
     set shift {}
     dict for {driver figures} [dict get $options shift] {
-        foreach kind {setup hold physical} value $figures {
+        foreach kind {setup hold kit_setup kit_hold physical} value $figures {
             dict set shift $driver $kind [expr {$value eq "" ? "" : "${value}e-12"}]
         }
     }
@@ -56,10 +56,10 @@ set rows [list \
     [row $out c2p switching capacitance 39.218 37.4 37.0 finding 1 step 0.041] \
     [row $out c2p switching rise_capacitance 36.0 34.8 35.2 range $range_out inside {1 1} \
          step 0.048 settled 36.1 miller 1.2 \
-         shift {sg13g2_buf_2 {3.1 -0.4 0.8} sg13g2_inv_8 {1.5 -0.2 {}}}] \
+         shift {sg13g2_buf_2 {3.1 -0.4 3.6 -0.7 0.8} sg13g2_inv_8 {1.5 -0.2 1.9 -0.5 {}}}] \
     [row $out c2p switching fall_capacitance 38.5 38.9 38.8 range $range_out inside {1 1} \
          step 0.036 settled 39.0 miller 0.9 \
-         shift {sg13g2_buf_2 {-0.6 -2.5 0.1} sg13g2_inv_8 {-0.3 -1.1 {}}}] \
+         shift {sg13g2_buf_2 {-0.6 -2.5 -0.9 -2.8 0.1} sg13g2_inv_8 {-0.3 -1.1 -0.4 -1.3 {}}}] \
     [row $inout c2p_en c2p=0 capacitance 24.6 24.3 24.9 step 0.045] \
     [row $inout c2p_en c2p=0 rise_capacitance 24.2 24.9 24.2 range {23.0 25.5} inside {1 1} \
          step 0.050 settled 24.4] \
@@ -257,15 +257,15 @@ test findings-text-header "the header names corner, Liberty, command and commit"
 
 test findings-text-finding "the finding row: shipped, methods, errors, mark and gap" -body {
     text_row $text $out switching capacitance
-} -result {sg13g2_IOPadOut30mA c2p switching capacitance 39.218 37.400 37.000 +4.9 +6.0 - yes +0.400 0.041 - - - - - - -}
+} -result {sg13g2_IOPadOut30mA c2p switching capacitance 39.218 37.400 37.000 +4.9 +6.0 - yes +0.400 0.041 - - - - - - - - - - -}
 
 test findings-text-shift "an edge row with range, Miller part and shifts" -body {
     text_row $text $out switching rise_capacitance
-} -result {sg13g2_IOPadOut30mA c2p switching rise_capacitance 36.000 34.800 35.200 +3.4 +2.3 yes/yes no -0.400 0.048 +1.200 +3.10 -0.40 +0.80 +1.50 -0.20 -}
+} -result {sg13g2_IOPadOut30mA c2p switching rise_capacitance 36.000 34.800 35.200 +3.4 +2.3 yes/yes no -0.400 0.048 +1.200 +3.10 -0.40 +3.60 -0.70 +0.80 +1.50 -0.20 +1.90 -0.50 -}
 
 test findings-text-outside "the row outside its range reads no for the ring" -body {
     text_row $text $inout c2p=0 fall_capacitance
-} -result {sg13g2_IOPadInOut30mA c2p_en c2p=0 fall_capacitance 25.000 23.600 25.600 +5.9 -2.3 no/yes no -2.000 0.038 - - - - - - -}
+} -result {sg13g2_IOPadInOut30mA c2p_en c2p=0 fall_capacitance 25.000 23.600 25.600 +5.9 -2.3 no/yes no -2.000 0.038 - - - - - - - - - - -}
 
 test findings-text-every-row "each row has its own line" -body {
     set found 0
@@ -343,8 +343,8 @@ test findings-csv-lines "a header line and one line a row" -body {
 
 test findings-csv-header "columns carry their units and the drivers" -body {
     set columns [lindex $csv_lines 0]
-    list [lrange $columns 0 10] [lrange $columns end-5 end]
-} -result {{corner cell pin case attribute convention shipped_ff range_min_ff range_max_ff ring_ff charge_ff} {setup_shift_ps_sg13g2_buf_2 hold_shift_ps_sg13g2_buf_2 physical_shift_ps_sg13g2_buf_2 setup_shift_ps_sg13g2_inv_8 hold_shift_ps_sg13g2_inv_8 physical_shift_ps_sg13g2_inv_8}}
+    list [lrange $columns 0 10] [lrange $columns end-9 end]
+} -result {{corner cell pin case attribute convention shipped_ff range_min_ff range_max_ff ring_ff charge_ff} {setup_shift_ps_sg13g2_buf_2 hold_shift_ps_sg13g2_buf_2 kit_setup_shift_ps_sg13g2_buf_2 kit_hold_shift_ps_sg13g2_buf_2 physical_shift_ps_sg13g2_buf_2 setup_shift_ps_sg13g2_inv_8 hold_shift_ps_sg13g2_inv_8 kit_setup_shift_ps_sg13g2_inv_8 kit_hold_shift_ps_sg13g2_inv_8 physical_shift_ps_sg13g2_inv_8}}
 
 test findings-csv-values "values in fF, % and ps, empty where none applies" -body {
     set columns [lindex $csv_lines 0]

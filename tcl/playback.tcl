@@ -1,0 +1,522 @@
+# ------------------------------------------------------------------
+# playback.tcl    Driver into a pad pin, OpenSTA against ngspice
+# ------------------------------------------------------------------
+
+namespace eval usecap::playback {
+    # ngspice max step, and the stop as a count of write_path_spice's
+    # own stop; autostop ends each run at its last crossing
+    variable step       1e-12
+    variable stop_count 10
+
+    # autostop: the run ends this many percent of vdd past the farthest
+    # slew threshold of either library
+    variable beyond 5
+
+    # input slews of the fixed list, in seconds
+    variable slews {96.6e-12 640.8e-12}
+
+    # a ring value is played back where it differs from the charge
+    # value by more than this share or floor
+    variable apart_share 0.05
+    variable apart_floor 0.5e-15
+
+    # ratio floor and share of the dcalc and playback figures
+    variable ratio_share 0.05
+    variable ratio_floor 2e-12
+}
+
+# ------------------------------------------------------------------
+# Files for write_path_spice
+# ------------------------------------------------------------------
+
+# write_path_spice takes the last word of every X line as a subcircuit
+# name, so it stops on the kit's netlists (error 1605). It is given
+# copies that hold the port lines alone.
+proc usecap::playback::port_file {path corner driver cell} {
+    set lines [list "* port-only copies of the kit's subcircuits, for write_path_spice"]
+    foreach {name netlist} [list $driver [dict get $corner files std_netlist] \
+                                $cell [usecap::deck::io_netlist $corner]] {
+        lappend lines ".subckt $name [usecap::deck::subckt_ports $netlist $name]" ".ends"
+    }
+    usecap::deck::write $path "[join $lines \n]\n"
+}
+
+proc usecap::playback::model_file {path corner} {
+    usecap::deck::write $path [join [list "* models of [dict get $corner name]" \
+        [usecap::deck::models $corner] [usecap::deck::temperature $corner] ""] \n]
+}
+
+# ------------------------------------------------------------------
+# OpenSTA sessions
+# ------------------------------------------------------------------
+
+proc usecap::playback::kit_verilog {reference cell pin} {
+    return [join [list \
+        "// usecapcheck: [dict get $reference name] into $cell/$pin" \
+        "module usecap_playback (a);" \
+        "  input a;" \
+        "  wire  load;" \
+        "" \
+        "  [dict get $reference name] drv (.[dict get $reference input](a), .[dict get $reference output](load));" \
+        "  $cell pad (.$pin\(load));" \
+        "endmodule" ""] \n]
+}
+
+proc usecap::playback::project_verilog {reference} {
+    return [join [list \
+        "// usecapcheck: [dict get $reference name] into an output port" \
+        "module usecap_project (a, y);" \
+        "  input  a;" \
+        "  output y;" \
+        "" \
+        "  [dict get $reference name] drv (.[dict get $reference input](a), .[dict get $reference output](y));" \
+        "endmodule" ""] \n]
+}
+
+proc usecap::playback::dcalc_lines {reference slew name} {
+    return [list \
+        "set_input_transition [format %.10g [expr {$slew / [dict get $reference time_scale]}]] \[get_ports a\]" \
+        "puts {@@usecap $name}" \
+        "report_dcalc -from drv/[dict get $reference input] -to drv/[dict get $reference output] -max -digits 8"]
+}
+
+# The kit session reads the stdcell Liberty first, so set_input_transition
+# and the ramp of each written deck follow its thresholds and vdd. The
+# pad pin's own arcs are cut, so that it is an endpoint.
+proc usecap::playback::kit_script {corner reference cell pin slews folder} {
+    set lines [list \
+        "# usecapcheck: kit tables and path decks at [dict get $corner name]" \
+        [list read_liberty [dict get $corner stdcell_lib]] \
+        [list read_liberty [dict get $corner lib]] \
+        [list read_verilog [file join $folder kit.v]] \
+        "link_design usecap_playback" \
+        "set_disable_timing -from $pin \[get_cells pad\]"]
+    foreach slew $slews {
+        lappend lines {*}[dcalc_lines $reference $slew "kit $slew"]
+        foreach edge {rise fall} {
+            lappend lines [list write_path_spice \
+                -path_args [list -${edge}_from a -to pad/$pin -unconstrained] \
+                -spice_file [written_prefix $folder $slew $edge] \
+                -lib_subckt_file [file join $folder ports.subckt] \
+                -model_file [file join $folder models.sp] \
+                -power [dict get $reference power] -ground [dict get $reference ground]]
+        }
+    }
+    lappend lines "puts {@@usecap end}" ""
+    return [join $lines \n]
+}
+
+# loads: {rise F fall F}, by the edge of the pad pin
+proc usecap::playback::project_script {reference library loads slews folder} {
+    set lines [list \
+        "# usecapcheck: project driver tables into the measured pin" \
+        [list read_liberty $library] \
+        [list read_verilog [file join $folder project.v]] \
+        "link_design usecap_project"]
+    foreach edge {rise fall} {
+        lappend lines [format "set_load -%s -pin_load %.10g \[get_ports y\]" \
+                           $edge [expr {[dict get $loads $edge] / [dict get $reference cap_scale]}]]
+    }
+    foreach slew $slews {
+        lappend lines {*}[dcalc_lines $reference $slew "project $slew"]
+    }
+    lappend lines "puts {@@usecap end}" ""
+    return [join $lines \n]
+}
+
+proc usecap::playback::written_prefix {folder slew edge} {
+    return [file join $folder [format "written_%.0ffs_%s" [expr {$slew * 1e15}] $edge]]
+}
+
+# Delay and slew of the arc into one edge of the driver's output, in
+# seconds, from one report of the parsed output.
+proc usecap::playback::arc {sections name reference edge slew source} {
+    if {![dict exists $sections $name]} {
+        error "playback: $source has no report $name"
+    }
+    set found {}
+    foreach arc [dict get $sections $name] {
+        if {[dict get $arc to_edge] eq $edge} {
+            lappend found $arc
+        }
+    }
+    if {[llength $found] != 1} {
+        error "playback: report $name of $source has [llength $found] arcs into a $edge edge, not 1"
+    }
+    set arc [lindex $found 0]
+    if {[dict get $arc cell] ne [dict get $reference name]} {
+        error "playback: report $name of $source times [dict get $arc cell], not [dict get $reference name]"
+    }
+    set scale [dict get $reference time_scale]
+    if {abs([dict get $arc transition] * $scale - $slew) > 1e-3 * $slew} {
+        error "playback: report $name of $source has an input slew of [dict get $arc transition], not [expr {$slew / $scale}]"
+    }
+    if {[dict get $arc slew] eq ""} {
+        error "playback: report $name of $source gives no output slew"
+    }
+    return [dict create \
+        delay [expr {[dict get $arc delay] * $scale}] \
+        slew  [expr {[dict get $arc slew] * $scale}] \
+        load  [expr {[dict get $arc load] * [dict get $reference cap_scale]}]]
+}
+
+# ------------------------------------------------------------------
+# Written decks
+# ------------------------------------------------------------------
+
+# The parts of a write_path_spice deck that the run deck needs. A deck
+# that lacks any of them is no written path deck and fails by name.
+proc usecap::playback::read_written {path} {
+    if {![file readable $path]} {
+        error "playback: written deck $path is missing"
+    }
+    set lines [split [string trimright [usecap::deck::read_text $path]] \n]
+    set edges {^ rise v fall}
+    if {![regexp {^\* Path from (\S+) ([\^v]) to (\S+) ([\^v])$} [lindex $lines 0] -> start start_edge end end_edge]} {
+        error "playback: written deck $path has no path title: '[lindex $lines 0]'"
+    }
+    if {[lindex $lines end] ne ".end"} {
+        error "playback: written deck $path is cut short: it does not end in .end"
+    }
+    set includes [lsearch -all -regexp $lines {^\.include "[^"]*\.subckt"$}]
+    if {[llength $includes] != 1} {
+        error "playback: written deck $path has [llength $includes] subcircuit includes, not 1"
+    }
+    set trans [lsearch -all -inline -regexp $lines {^\.tran \S+ \S+$}]
+    if {[llength $trans] != 1} {
+        error "playback: written deck $path has [llength $trans] .tran lines, not 1"
+    }
+    set stop [lindex [lindex $trans 0] 2]
+    if {!([string is double -strict $stop] && $stop > 0)} {
+        error "playback: written deck $path stops at '$stop'"
+    }
+    if {[lsearch -regexp $lines "^v\\S+ [regsub -all {\W} $start {\\&}] 0 pwl\\("] < 0} {
+        error "playback: written deck $path has no source at its start node $start"
+    }
+    return [dict create path $path lines $lines start $start end $end stop $stop \
+                start_edge [dict get $edges $start_edge] end_edge [dict get $edges $end_edge]]
+}
+
+# The run deck: the written deck with the kit's netlists in place of
+# the port-only copies, its print line out, and the load, the substrate
+# tie and the stop added. load: lines that load the end node.
+proc usecap::playback::run_deck {written path corner label load threshold_sets} {
+    variable beyond
+    set vdd [dict get $corner vdd]
+    set edge [dict get $written end_edge]
+    set far {}
+    foreach set $threshold_sets {
+        lappend far [dict get $set [expr {$edge eq "rise" ? "slew_upper_threshold_pct_rise" : "slew_lower_threshold_pct_fall"}]]
+    }
+    set far [expr {$edge eq "rise" ? min(99.0, [tcl::mathfunc::max {*}$far] + $beyond)
+                                   : max(1.0, [tcl::mathfunc::min {*}$far] - $beyond)}]
+    set lines [list "* usecapcheck playback $label" \
+                   "* written by write_path_spice as [file tail [dict get $written path]]"]
+    foreach line [lrange [dict get $written lines] 1 end-1] {
+        if {[regexp {^\.include "[^"]*\.subckt"$} $line]} {
+            lappend lines "* kit netlists in place of the port-only copies" \
+                ".include \"[dict get $corner files std_netlist]\"" \
+                ".include \"[usecap::deck::io_netlist $corner]\""
+        } elseif {[regexp {^\.print } $line]} {
+            lappend lines "* $line"
+        } else {
+            lappend lines $line
+        }
+    }
+    lappend lines "" \
+        "* substrate of the kit's pad resistors, named sub! as a CDL global" \
+        ".global sub!" "vsub sub! 0 0" "" \
+        "* load of the path's end" {*}$load "" \
+        "* stop past the far slew threshold of the end" \
+        ".options autostop" \
+        [format ".meas tran usecap_done when v(%s)=%.6g %s=1" [dict get $written end] [expr {$far / 100.0 * $vdd}] $edge] \
+        ".end"
+    usecap::deck::write $path "[join $lines \n]\n"
+    return $path
+}
+
+# Called inside a transient: delay from the start node to the end node
+# at the input and output thresholds, and the end's slew at the slew
+# thresholds given and at the other library's.
+proc usecap::playback::figures {written vdd thresholds other derate sessionVar} {
+    upvar 1 $sessionVar session
+    set start [dict get $written start]
+    set end [dict get $written end]
+    set start_edge [dict get $written start_edge]
+    set edge [dict get $written end_edge]
+    set vin [format %.6g [expr {[dict get $thresholds input_threshold_pct_$start_edge] / 100.0 * $vdd}]]
+    set vout [format %.6g [expr {[dict get $thresholds output_threshold_pct_$edge] / 100.0 * $vdd}]]
+    set result [dict create delay [usecap::ngspice::meas session delay \
+        "trig v($start) val=$vin $start_edge=1 targ v($end) val=$vout $edge=1"]]
+    foreach {key set} [list slew $thresholds slew_other $other] {
+        set lower [format %.6g [expr {[dict get $set slew_lower_threshold_pct_$edge] / 100.0 * $vdd}]]
+        set upper [format %.6g [expr {[dict get $set slew_upper_threshold_pct_$edge] / 100.0 * $vdd}]]
+        if {$edge eq "rise"} {
+            set span [usecap::ngspice::meas session $key "trig v($end) val=$lower rise=1 targ v($end) val=$upper rise=1"]
+        } else {
+            set span [usecap::ngspice::meas session $key "trig v($end) val=$upper fall=1 targ v($end) val=$lower fall=1"]
+        }
+        dict set result $key [expr {$span / $derate}]
+    }
+    return $result
+}
+
+proc usecap::playback::simulate {sessionVar name deck written corner thresholds other derate} {
+    upvar 1 $sessionVar session
+    variable step
+    variable stop_count
+    usecap::ngspice::load session $name $deck
+    usecap::ngspice::select session $name
+    set base [dict create step $step tstep $step stop [expr {$stop_count * [dict get $written stop]}]]
+    set measure [list usecap::playback::figures $written [dict get $corner vdd] $thresholds $other $derate]
+    if {[catch {usecap::ngspice::run session $base $measure} outcome]} {
+        error "playback: deck $deck failed: $outcome"
+    }
+    return [dict get $outcome values]
+}
+
+# ------------------------------------------------------------------
+# Figures of a row
+# ------------------------------------------------------------------
+
+# abs(value - netlist) / max(share * netlist, floor)
+proc usecap::playback::ratio {value netlist} {
+    variable ratio_share
+    variable ratio_floor
+    foreach number [list $value $netlist] {
+        if {![string is double -strict $number]} {
+            error "playback: '$number' is no delay"
+        }
+    }
+    return [expr {abs($value - $netlist) / max($ratio_share * abs($netlist), $ratio_floor)}]
+}
+
+# The row with the largest ratio of a key; an empty set fails.
+proc usecap::playback::worst {rows key} {
+    if {![llength $rows]} {
+        error "playback: the set holds no row, so no $key can be given"
+    }
+    set worst ""
+    foreach row $rows {
+        if {![dict exists $row $key]} {
+            error "playback: a row has no $key"
+        }
+        if {$worst eq "" || [dict get $row $key] > [dict get $worst $key]} {
+            set worst $row
+        }
+    }
+    return $worst
+}
+
+proc usecap::playback::apart {ring charge} {
+    variable apart_share
+    variable apart_floor
+    return [expr {abs($ring - $charge) > max($apart_share * $charge, $apart_floor)}]
+}
+
+# ------------------------------------------------------------------
+# One driver into one pad pin in one bias case
+# ------------------------------------------------------------------
+
+# measured: a result of usecap::measure_case, by both methods.
+# Returns one row a slew and edge of the pad pin.
+proc usecap::playback::check {corner driver library measured slews} {
+    set cell [dict get $measured cell]
+    set pin [dict get $measured pin]
+    set name [dict get $measured case]
+    set reference [usecap::dcalc::reference $corner $driver]
+    set kit [usecap::characterise::kit_cell $corner $driver]
+    foreach port [dict get $kit ports] {
+        switch -- [string toupper $port] {
+            VDD { dict set reference power $port }
+            VSS { dict set reference ground $port }
+        }
+    }
+    set charge [dict create rise [usecap::value $measured charge rise_capacitance] \
+                    fall [usecap::value $measured charge fall_capacitance]]
+    set ring [dict create rise [usecap::value $measured ring rise_capacitance] \
+                  fall [usecap::value $measured ring fall_capacitance]]
+    usecap::dcalc::edge_values "charge value of $cell/$pin $name" $charge
+
+    set folder [file join [usecap::run_folder $corner playback] \
+                    [usecap::deck::file_name "${driver}_${cell}_${pin}_$name"]]
+    file delete -force $folder
+    usecap::deck::prepare $folder $corner
+    port_file [file join $folder ports.subckt] $corner $driver $cell
+    model_file [file join $folder models.sp] $corner
+    usecap::deck::write [file join $folder kit.v] [kit_verilog $reference $cell $pin]
+    usecap::deck::write [file join $folder project.v] [project_verilog $reference]
+
+    # OpenSTA: kit tables with the shipped pin, project tables with the
+    # measured one, and the path decks
+    set kit_script [file join $folder kit.tcl]
+    usecap::deck::write $kit_script [kit_script $corner $reference $cell $pin $slews $folder]
+    set kit_sections [usecap::dcalc::parse_output [usecap::dcalc::run_sta $kit_script] "OpenSTA output of $kit_script"]
+    set project_script [file join $folder project.tcl]
+    set project_reference [usecap::dcalc::reference_of $library $driver]
+    usecap::deck::write $project_script [project_script $project_reference $library $charge $slews $folder]
+    set project_sections [usecap::dcalc::parse_output [usecap::dcalc::run_sta $project_script] \
+                              "OpenSTA output of $project_script"]
+
+    # ngspice: the written decks with the pad's transistors, and with
+    # the measured capacitor in its place
+    set header [dict get $corner stdcell]
+    set thresholds [dict get $header thresholds]
+    set other [dict get $corner library header thresholds]
+    set derate [dict get $header slew_derate_from_library]
+    set device [dict create kind pad cell $cell pin $pin node pad/$pin \
+                    bias [usecap::bias_case [dict get $corner library] $cell $pin $name] supplies 1]
+    set session [usecap::ngspice::start $folder [dict create kit [dict get $corner kit] \
+                     cell "$driver into $cell" pin "$pin $name" corner [dict get $corner name]]]
+    set rows {}
+    set status [catch {
+        foreach slew $slews {
+            foreach input_edge {rise fall} {
+                set written [read_written "[written_prefix $folder $slew $input_edge]_1.sp"]
+                set edge [dict get $written end_edge]
+                set end [dict get $written end]
+                set label [format "%s into %s/%s %s at %s, slew %.4g ps, %s" $driver $cell $pin $name \
+                               [dict get $corner name] [expr {$slew * 1e12}] $edge]
+                set stem [file rootname [dict get $written path]]
+
+                set deck [run_deck $written ${stem}_netlist.sp $corner "$label, netlist" \
+                              [split [usecap::deck::device $corner $device] \n] [list $thresholds $other]]
+                set netlist [simulate session netlist:$slew:$edge $deck $written $corner $thresholds $other $derate]
+
+                set load [dict get $charge $edge]
+                set deck [run_deck $written ${stem}_capacitor.sp $corner "$label, capacitor" \
+                              [list [format "cload %s 0 %.9g" $end $load]] [list $thresholds $other]]
+                set capacitor [simulate session capacitor:$slew:$edge $deck $written $corner $thresholds $other $derate]
+
+                set kit_arc [arc $kit_sections "kit $slew" $reference $edge $slew $kit_script]
+                set project_arc [arc $project_sections "project $slew" $project_reference $edge $slew $project_script]
+                set row [dict create \
+                    corner [dict get $corner name] driver $driver cell $cell pin $pin case $name \
+                    slew $slew edge $edge \
+                    kit_load [dict get $kit_arc load] charge_load $load ring_load [dict get $ring $edge] \
+                    kit_delay [dict get $kit_arc delay] project_delay [dict get $project_arc delay] \
+                    netlist_delay [dict get $netlist delay] capacitor_delay [dict get $capacitor delay] \
+                    kit_slew [dict get $kit_arc slew] project_slew [dict get $project_arc slew] \
+                    netlist_slew [dict get $netlist slew] capacitor_slew [dict get $capacitor slew] \
+                    netlist_slew_other [dict get $netlist slew_other] \
+                    deck [dict get $written path]]
+                dict set row delay_ratio [ratio [dict get $row project_delay] [dict get $row netlist_delay]]
+                dict set row playback_ratio [ratio [dict get $row capacitor_delay] [dict get $row netlist_delay]]
+                dict set row kit_ratio [ratio [dict get $row kit_delay] [dict get $row netlist_delay]]
+                dict set row slew_ratio [ratio [dict get $row project_slew] [dict get $row netlist_slew]]
+                dict set row playback_slew_ratio [ratio [dict get $row capacitor_slew] [dict get $row netlist_slew]]
+
+                # the ring value too, where the methods differ on this edge
+                set ring_load [dict get $ring $edge]
+                if {[string is double -strict $ring_load] && [apart $ring_load $load]} {
+                    set deck [run_deck $written ${stem}_ring.sp $corner "$label, ring capacitor" \
+                                  [list [format "cload %s 0 %.9g" $end $ring_load]] [list $thresholds $other]]
+                    set ring_run [simulate session ring:$slew:$edge $deck $written $corner $thresholds $other $derate]
+                    dict set row ring_delay [dict get $ring_run delay]
+                    set netlist_delay [dict get $row netlist_delay]
+                    dict set row nearer [expr {abs([dict get $ring_run delay] - $netlist_delay)
+                                               < abs([dict get $row capacitor_delay] - $netlist_delay) ? "ring" : "charge"}]
+                }
+                lappend rows $row
+            }
+        }
+    } message options]
+    usecap::ngspice::stop session
+    if {$status} {
+        return -options $options $message
+    }
+    return $rows
+}
+
+# ------------------------------------------------------------------
+# usecap::dcalc_check
+# ------------------------------------------------------------------
+
+usecap::define_command usecap::dcalc_check \
+    {-driver sg13g2_inv_8|sg13g2_buf_2 -load pin_path [-case case] [-corner corner] [-slew slews] [-driver_lib liberty_file] [-kit kit] [-quiet]}
+
+# The project driver Liberty of a corner: the committed sample, which
+# signoff's rebuilt check holds equal to the file that CI writes.
+proc usecap::driver_library {corner {folder ""}} {
+    variable root
+    if {$folder eq ""} {
+        set folder [file join $root liberty generated]
+    }
+    set kit_name [file rootname [file tail [dict get $corner stdcell_lib]]]
+    set path [file join $folder [usecap::libwrite::library_name $kit_name].lib]
+    if {![file readable $path]} {
+        error "the project driver Liberty $path is missing, so run usecap::characterise"
+    }
+    return $path
+}
+
+# Slews within the project table's index_1, in seconds.
+proc usecap::check_slews {slews library driver} {
+    set reference [usecap::dcalc::reference_of $library $driver]
+    set table [dict get [usecap::liberty::read $library -cells [list $driver]] cells $driver \
+                   pins [dict get $reference output] timing]
+    set index [dict get [lindex $table 0] tables cell_rise index_1]
+    set scale [dict get $reference time_scale]
+    set low [expr {[lindex $index 0] * $scale}]
+    set high [expr {[lindex $index end] * $scale}]
+    if {![llength $slews]} {
+        error "usecap::dcalc_check: -slew lists no slew"
+    }
+    foreach slew $slews {
+        if {!([string is double -strict $slew] && $slew >= $low * (1 - 1e-9) && $slew <= $high * (1 + 1e-9))} {
+            error [format "usecap::dcalc_check: slew '%s' is not a slew in seconds within the driver table's %.4g ps to %.4g ps" \
+                       $slew [expr {$low * 1e12}] [expr {$high * 1e12}]]
+        }
+    }
+    return $slews
+}
+
+proc usecap::dcalc_check {args} {
+    variable results
+    set options [parse_options usecap::dcalc_check [list -driver "" -load "" -case "" \
+        -corner typ_1p2V_3p3V_25C -slew $usecap::playback::slews -driver_lib "" \
+        -kit ihp-sg13g2 -quiet flag] $args]
+    set driver [dict get $options -driver]
+    if {![dict exists $usecap::dcalc::drivers $driver]} {
+        error "usecap::dcalc_check: unknown driver '$driver' (known: [join [dict keys $usecap::dcalc::drivers] {, }])"
+    }
+    if {![regexp {^([^/\s]+)/([^/\s]+)$} [dict get $options -load] -> cell pin]} {
+        error "usecap::dcalc_check: -load must be CELL/PIN, not '[dict get $options -load]'"
+    }
+    set corner [corner_of -kit [dict get $options -kit] -corner [dict get $options -corner]]
+    set library [dict get $corner library]
+    usecap::dcalc::pad_pin $corner $cell $pin
+    set cases [audit_cases $library $cell $pin]
+    set name [dict get $options -case]
+    if {$name eq ""} {
+        set name [lindex $cases 0]
+    }
+    if {$name ni $cases} {
+        error "usecap::dcalc_check: $cell/$pin has no bias case $name (cases: [join $cases {, }])"
+    }
+    set driver_lib [dict get $options -driver_lib]
+    if {$driver_lib eq ""} {
+        set driver_lib [driver_library $corner]
+    }
+    set slews [check_slews [dict get $options -slew] $driver_lib $driver]
+
+    # the pin by both methods, measured here unless this session has it
+    set key [dict get $corner name]/$cell/$pin/$name
+    if {![info exists results($key)] || [value $results($key) ring rise_capacitance] eq ""} {
+        measure_cell $corner $cell [list [list $pin $name]] both {ring charge} 0
+    }
+    set rows [usecap::playback::check $corner $driver $driver_lib $results($key) $slews]
+    usecap::findings::save_dcalc $rows
+    if {![dict get $options -quiet]} {
+        puts [usecap::findings::dcalc_text $rows]
+    }
+    return $rows
+}
+
+proc usecap::row_key {row} {
+    set parts {}
+    foreach key {corner driver cell pin case slew edge} {
+        lappend parts [dict get $row $key]
+    }
+    return [join $parts /]
+}

@@ -1,0 +1,341 @@
+# ------------------------------------------------------------------
+# playback.test    dcalc_check: OpenSTA against the written path
+# ------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+file mkdir $usecap::build
+
+set corner_name typ_1p2V_3p3V_25C
+set slew 96.6e-12
+
+# Made-up pin values near the measured ones of sg13g2_IOPadOut30mA/c2p
+# at typ 1.2 V. The ring values differ from the charge values by more
+# than 5% on the rise edge only, so one edge is played back twice.
+set measured [dict create cell sg13g2_IOPadOut30mA pin c2p case switching \
+    charge {rise 37.36e-15 fall 36.21e-15} \
+    ring {matches {rise_capacitance {capacitance 34.75e-15} fall_capacitance {capacitance 35.80e-15}}}]
+
+# ------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------
+
+proc corner {} {
+    if {![info exists ::corner_cache]} {
+        set ::corner_cache [usecap::corner_of -corner $::corner_name]
+    }
+    return $::corner_cache
+}
+
+proc project_lib {} {
+    return [usecap::driver_library [corner]]
+}
+
+proc rows_of {driver} {
+    if {![info exists ::rows_cache($driver)]} {
+        set ::rows_cache($driver) [usecap::playback::check [corner] $driver [project_lib] $::measured [list $::slew]]
+    }
+    return $::rows_cache($driver)
+}
+
+proc row_of {driver edge} {
+    foreach row [rows_of $driver] {
+        if {[dict get $row edge] eq $edge} {
+            return $row
+        }
+    }
+    error "no $edge row of $driver"
+}
+
+proc ps {value} {
+    return [format %.2f [expr {$value * 1e12}]]
+}
+
+proc note {text} {
+    puts "playback: $text"
+}
+
+# A written deck from tests/cases in a run folder with its models.
+proc case_deck {name} {
+    set folder [file join $usecap::build cases]
+    usecap::deck::prepare $folder [corner]
+    usecap::playback::model_file [file join $folder models.sp] [corner]
+    file copy -force [case_file $name] [file join $folder $name]
+    return [file join $folder $name]
+}
+
+# Bilinear interpolation of a table on its axes, in the test only.
+proc bilinear {index_1 index_2 values x y} {
+    foreach axis {1 2} value [list $x $y] {
+        set index [set index_$axis]
+        set k [expr {[llength $index] - 2}]
+        for {set i 0} {$i < [llength $index] - 1} {incr i} {
+            if {$value <= [lindex $index $i+1]} {
+                set k $i
+                break
+            }
+        }
+        set at($axis) $k
+        set share($axis) [expr {($value - [lindex $index $k]) / double([lindex $index $k+1] - [lindex $index $k])}]
+    }
+    set low [expr {[lindex $values $at(1) $at(2)] + $share(2) * ([lindex $values $at(1) $at(2)+1] - [lindex $values $at(1) $at(2)])}]
+    set high [expr {[lindex $values $at(1)+1 $at(2)] + $share(2) * ([lindex $values $at(1)+1 $at(2)+1] - [lindex $values $at(1)+1 $at(2)])}]
+    return [expr {$low + $share(1) * ($high - $low)}]
+}
+
+# ------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------
+
+test playback-ratio-inside "5% of 100 ps less a hair is inside" -body {
+    format %.4f [usecap::playback::ratio 104.99e-12 100e-12]
+} -result 0.9980
+
+test playback-ratio-past "5% of 100 ps and a hair is past the limit" -body {
+    format %.4f [usecap::playback::ratio 94.99e-12 100e-12]
+} -result 1.0020
+
+test playback-ratio-floor "the 2 ps floor holds below 40 ps" -body {
+    list [format %.4f [usecap::playback::ratio 21.99e-12 20e-12]] [format %.4f [usecap::playback::ratio 17.99e-12 20e-12]]
+} -result {0.9950 1.0050}
+
+test playback-worst-order "the worst row, given in both orders" -body {
+    set low [dict create name low delay_ratio 0.4]
+    set high [dict create name high delay_ratio 1.3]
+    list [dict get [usecap::playback::worst [list $low $high] delay_ratio] name] \
+        [dict get [usecap::playback::worst [list $high $low] delay_ratio] name]
+} -result {high high}
+
+test playback-worst-empty "an empty set fails" -body {
+    usecap::playback::worst {} delay_ratio
+} -returnCodes error -match glob -result {*holds no row*}
+
+test playback-apart "ring values apart from the charge value by 5% or 0.5 fF" -body {
+    list [usecap::playback::apart 34.75e-15 37.36e-15] [usecap::playback::apart 35.80e-15 36.21e-15] \
+        [usecap::playback::apart 9.4e-15 10.0e-15] [usecap::playback::apart 9.6e-15 10.0e-15]
+} -result {1 0 1 0}
+
+# ------------------------------------------------------------------
+# Written decks
+# ------------------------------------------------------------------
+
+test playback-read-written "a written deck's start, end, edges and stop" -body {
+    set written [usecap::playback::read_written [case_file written_inv_8_rise.sp]]
+    list [dict get $written start] [dict get $written start_edge] [dict get $written end] \
+        [dict get $written end_edge] [dict get $written stop]
+} -result {a rise pad/c2p fall 3.22e-10}
+
+test playback-written-missing "a missing written deck fails naming it" -body {
+    usecap::playback::read_written [file join [pwd] written_none_1.sp]
+} -returnCodes error -match glob -result {playback: written deck */written_none_1.sp is missing}
+
+test playback-written-garbled "a deck without its path title fails naming it" -body {
+    usecap::playback::read_written [case_file written_no_title.sp]
+} -returnCodes error -match glob -result {playback: written deck */written_no_title.sp has no path title*}
+
+test playback-written-cut "a deck cut short fails naming it" -body {
+    usecap::playback::read_written [case_file written_cut.sp]
+} -returnCodes error -match glob -result {playback: written deck */written_cut.sp is cut short*}
+
+test playback-written-no-include "a deck without its subcircuit include fails naming it" -body {
+    usecap::playback::read_written [case_file written_no_include.sp]
+} -returnCodes error -match glob -result {playback: written deck */written_no_include.sp has 0 subcircuit includes, not 1}
+
+test playback-run-deck "the run deck takes the kit's netlists, drops the print and stops past the far threshold" -body {
+    set written [usecap::playback::read_written [case_deck written_inv_8_rise.sp]]
+    set path [file join $usecap::build cases run_deck.sp]
+    set header [dict get [corner] stdcell]
+    usecap::playback::run_deck $written $path [corner] test {{cload pad/c2p 0 36f}} \
+        [list [dict get $header thresholds] [dict get [corner] library header thresholds]]
+    set text [usecap::deck::read_text $path]
+    list [regexp {\.subckt"} $text] [regexp {\.include "[^"]*sg13g2_stdcell\.spice"} $text] \
+        [regexp {\.include "[^"]*sg13g2_io\.spi"} $text] [regexp {(?n)^\* \.print tran} $text] \
+        [regexp {(?n)^\.meas tran usecap_done when v\(pad/c2p\)=0\.06 fall=1$} $text] \
+        [regexp {(?n)^cload pad/c2p 0 36f$} $text]
+} -result {0 1 1 1 1 1}
+
+test playback-run-failed "a run that fails names its deck" -body {
+    set written [usecap::playback::read_written [case_deck written_inv_8_rise.sp]]
+    set folder [file join $usecap::build cases]
+    set header [dict get [corner] stdcell]
+    set thresholds [dict get $header thresholds]
+    set other [dict get [corner] library header thresholds]
+    set deck [usecap::playback::run_deck $written [file join $folder heavy.sp] [corner] heavy \
+                  {{cload pad/c2p 0 1e-6}} [list $thresholds $other]]
+    set session [usecap::ngspice::start $folder {kit ihp-sg13g2 cell heavy}]
+    set status [catch {usecap::playback::simulate session heavy $deck $written [corner] $thresholds $other 1.0} message]
+    usecap::ngspice::stop session
+    list $status $message
+} -match glob -result {1 {playback: deck */heavy.sp failed:*}}
+
+test playback-unknown-cell "a deck on a cell that the kit lacks fails naming the deck" -body {
+    set written [usecap::playback::read_written [case_deck written_unknown_cell.sp]]
+    set folder [file join $usecap::build cases]
+    set header [dict get [corner] stdcell]
+    set thresholds [dict get $header thresholds]
+    set other [dict get [corner] library header thresholds]
+    set deck [usecap::playback::run_deck $written [file join $folder unknown.sp] [corner] unknown \
+                  {{cload pad/c2p 0 36f}} [list $thresholds $other]]
+    set session [usecap::ngspice::start $folder {kit ihp-sg13g2 cell unknown}]
+    set status [catch {usecap::playback::simulate session unknown $deck $written [corner] $thresholds $other 1.0} message]
+    usecap::ngspice::stop session
+    list $status $message
+} -match glob -result {1 {*sg13g2_nocell_8*deck */unknown.sp*}}
+
+# ------------------------------------------------------------------
+# One driver into sg13g2_IOPadOut30mA/c2p
+# ------------------------------------------------------------------
+
+test playback-rows "both edges of inv_8 at one slew, the ring played back where it differs" -body {
+    set rows [rows_of sg13g2_inv_8]
+    foreach row $rows {
+        note [format "inv_8 %s: kit %s, project %s, netlist %s, capacitor %s ps; ratios dcalc %.3f, playback %.3f, kit %.3f" \
+                  [dict get $row edge] [ps [dict get $row kit_delay]] [ps [dict get $row project_delay]] \
+                  [ps [dict get $row netlist_delay]] [ps [dict get $row capacitor_delay]] \
+                  [dict get $row delay_ratio] [dict get $row playback_ratio] [dict get $row kit_ratio]]
+    }
+    lmap row $rows {list [dict get $row edge] [format %.2f [expr {[dict get $row charge_load] * 1e15}]] \
+                        [dict exists $row ring_delay]}
+} -result {{fall 36.21 0} {rise 37.36 1}}
+
+test playback-kit-load "the kit column loads the shipped range maximum of each edge" -body {
+    lmap edge {rise fall} {format %.2f [expr {[dict get [row_of sg13g2_inv_8 $edge] kit_load] * 1e15}]}
+} -result {40.59 43.07}
+
+# The project column is OpenSTA on the driver Liberty at a grid slew and
+# a load between grid points, so it is the table's linear interpolation
+# in load at that slew's row.
+test playback-project-by-hand "the project column against the driver Liberty's own table" -body {
+    set row [row_of sg13g2_inv_8 rise]
+    set timing [lindex [dict get [usecap::liberty::read [project_lib] -cells sg13g2_inv_8] \
+                            cells sg13g2_inv_8 pins Y timing] 0]
+    set table [dict get $timing tables cell_rise]
+    set hand [bilinear [dict get $table index_1] [dict get $table index_2] [dict get $table values] \
+                  [expr {$::slew * 1e9}] [expr {[dict get $row charge_load] * 1e12}]]
+    note "inv_8 rise by hand [format %.3f [expr {$hand * 1e3}]] ps, OpenSTA [ps [dict get $row project_delay]] ps"
+    expr {abs($hand * 1e-9 - [dict get $row project_delay]) < 0.01e-12 ? "ok" : "hand $hand ns"}
+} -result ok
+
+test playback-capacitor-characterised "the capacitor column against the characterisation deck" -body {
+    set row [row_of sg13g2_inv_8 fall]
+    set point [usecap::characterise::cell [corner] sg13g2_inv_8 -slews [list $::slew] \
+                   -loads [list [dict get $row charge_load]]]
+    set characterised [lindex [dict get $point tables cell_fall] 0 0]
+    note "inv_8 fall into [format %.2f [expr {[dict get $row charge_load] * 1e15}]] fF: characterised [ps $characterised] ps, capacitor column [ps [dict get $row capacitor_delay]] ps"
+    expr {abs($characterised - [dict get $row capacitor_delay]) <= max(0.005 * $characterised, 0.2e-12) ? "ok" : "apart"}
+} -result ok
+
+# Each node's slew is taken at the thresholds of the library of the cell
+# that drives it (20% and 80% for c2p). Taken at the pad library's 10%
+# and 90% the same edge is about 4/3 as long, and no swap can hide.
+test playback-slew-thresholds "the c2p slew at 20-80% against a second measure at 10-90%" -body {
+    set row [row_of sg13g2_buf_2 rise]
+    set share [expr {[dict get $row netlist_slew_other] / [dict get $row netlist_slew]}]
+    note [format "buf_2 rise at c2p: %s ps at 20-80%%, %s ps at 10-90%%, %.3f" \
+              [ps [dict get $row netlist_slew]] [ps [dict get $row netlist_slew_other]] $share]
+    expr {$share > 1.2 && $share < 1.5 ? "ok" : [format %.3f $share]}
+} -result ok
+
+# ------------------------------------------------------------------
+# Hand interpolation of the test, on a table whose corners all differ
+# ------------------------------------------------------------------
+
+set grid_1 {1.0 2.0 4.0}
+set grid_2 {10.0 20.0 40.0}
+set grid {{1.0 2.0 5.0} {3.0 7.0 11.0} {13.0 17.0 29.0}}
+
+test playback-bilinear-off-grid "off the grid in both axes" -body {
+    format %.4f [bilinear $grid_1 $grid_2 $grid 1.5 15.0]
+} -result 3.2500
+
+test playback-bilinear-last "in the last interval of both axes" -body {
+    format %.4f [bilinear $grid_1 $grid_2 $grid 3.0 30.0]
+} -result 16.0000
+
+test playback-bilinear-grid "on a grid point it gives the entry" -body {
+    format %.4f [bilinear $grid_1 $grid_2 $grid 2.0 40.0]
+} -result 11.0000
+
+# ------------------------------------------------------------------
+# The command
+# ------------------------------------------------------------------
+
+test playback-help "help lists the five commands" -body {
+    set text [sta::with_output_to_variable output {help usecap::*}]
+    lmap line [split [string trim $output] \n] {
+        if {![regexp {^(usecap::\S+)} $line -> name]} continue
+        set name
+    }
+} -result {usecap::audit usecap::characterise usecap::dcalc_check usecap::findings usecap::measure}
+
+test playback-unknown-option "an unknown option is sta's usual error" -body {
+    usecap::dcalc_check -driver sg13g2_inv_8 -load sg13g2_IOPadOut30mA/c2p -bogus 1
+} -returnCodes error -match glob -result {*usecap::dcalc_check -bogus is not a known keyword or flag.}
+
+test playback-bad-driver "an unknown driver fails" -body {
+    usecap::dcalc_check -driver sg13g2_buf_16 -load sg13g2_IOPadOut30mA/c2p
+} -returnCodes error -match glob -result {*unknown driver 'sg13g2_buf_16'*}
+
+test playback-bad-load "a load that is no CELL/PIN fails" -body {
+    usecap::dcalc_check -driver sg13g2_inv_8 -load sg13g2_IOPadOut30mA
+} -returnCodes error -match glob -result {*-load must be CELL/PIN, not 'sg13g2_IOPadOut30mA'*}
+
+test playback-bad-cell "a cell that the pad Liberty lacks fails" -body {
+    usecap::dcalc_check -driver sg13g2_inv_8 -load sg13g2_IOPadOut99mA/c2p
+} -returnCodes error -match glob -result {*has no cell sg13g2_IOPadOut99mA*}
+
+test playback-bad-pin "a pin that the cell lacks fails" -body {
+    usecap::dcalc_check -driver sg13g2_inv_8 -load sg13g2_IOPadOut30mA/c2p_en
+} -returnCodes error -match glob -result {*cell sg13g2_IOPadOut30mA in * has no pin c2p_en*}
+
+test playback-bad-case "a bias case that the pin lacks fails" -body {
+    usecap::dcalc_check -driver sg13g2_inv_8 -load sg13g2_IOPadInOut30mA/c2p -case c2p=1
+} -returnCodes error -match glob -result {*has no bias case c2p=1*}
+
+test playback-bad-corner "a corner that matches no Liberty fails" -body {
+    usecap::dcalc_check -driver sg13g2_inv_8 -load sg13g2_IOPadOut30mA/c2p -corner typ_9p9V_3p3V_25C
+} -returnCodes error -match glob -result {*unknown corner typ_9p9V_3p3V_25C*}
+
+test playback-nokit "a kit that is not on the machine fails" -body {
+    usecap::dcalc_check -driver sg13g2_inv_8 -load sg13g2_IOPadOut30mA/c2p -kit nokit
+} -returnCodes error -match glob -result {*unknown kit nokit*}
+
+test playback-bad-slew "a slew outside the driver table fails naming it" -body {
+    list [catch {usecap::dcalc_check -driver sg13g2_inv_8 -load sg13g2_IOPadOut30mA/c2p -slew 5e-9} one] $one \
+        [catch {usecap::dcalc_check -driver sg13g2_inv_8 -load sg13g2_IOPadOut30mA/c2p -slew fast} two] $two
+} -match glob -result {1 {*slew '5e-9' is not a slew in seconds within the driver table's 18.6 ps to 2507 ps} 1 {*slew 'fast' is not*}}
+
+# ------------------------------------------------------------------
+# The dcalc table of usecap::findings
+# ------------------------------------------------------------------
+
+test playback-findings-text "the dcalc table in text, one line a row" -body {
+    set file [file join $usecap::build findings dcalc.json]
+    file mkdir [file dirname $file]
+    usecap::findings::write_file $file [usecap::findings::dcalc_json [rows_of sg13g2_inv_8]]
+    set text [usecap::findings -table dcalc -file $file]
+    regexp -all -line {^\s+inv_8\s+sg13g2_IOPadOut30mA\s+c2p\s+switching\s+96\.6\s+(rise|fall)\s} $text
+} -result 2
+
+test playback-findings-csv-json "csv and json carry the same rows" -body {
+    set file [file join $usecap::build findings dcalc.json]
+    set csv [split [usecap::findings -table dcalc -file $file -format csv] \n]
+    set json [json::json2dict [usecap::findings -table dcalc -file $file -format json]]
+    set columns [split [lindex $csv 0] ,]
+    set line [split [lindex $csv 2] ,]
+    list [llength $csv] [llength $json] \
+        [expr {abs([lindex $line [lsearch $columns netlist_delay]] - [dict get [lindex $json 1] netlist_delay]) < 1e-18}] \
+        [dict get [lindex $json 0] ring_delay]
+} -result {3 2 1 null}
+
+test playback-findings-garbled "a dcalc file that is no JSON fails naming it" -body {
+    usecap::findings -table dcalc -file [case_file dcalc_garbled.json]
+} -returnCodes error -match glob -result {findings: */dcalc_garbled.json is no JSON*}
+
+test playback-findings-missing-key "a dcalc row without a column fails" -body {
+    set file [file join $usecap::build findings short.json]
+    usecap::findings::write_file $file {[{"corner": "typ_1p2V_3p3V_25C"}]}
+    usecap::findings -table dcalc -file $file
+} -returnCodes error -match glob -result {findings: a row of */short.json has no driver}
+
+cleanupTests
