@@ -2,7 +2,10 @@
 # audit.tcl    Signoff bench of the pin capacitance audit
 # ------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] .. usecap.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. usecap.tcl]
+source [file join $here common.tcl]
+set bench_name audit
 
 # ------------------------------------------------------------------
 # Fixed pin sets by corner
@@ -22,7 +25,7 @@ set release_1 {
     {sg13g2_IOPadInOut30mA c2p_en c2p=0}
     {sg13g2_IOPadInOut30mA c2p_en c2p=1}
 }
-source [file join [file dirname [file normalize [info script]]] left_out.tcl]
+source [file join $here left_out.tcl]
 set kept {}
 foreach item $release_1 {
     if {![is_left_out {*}$item]} {
@@ -33,32 +36,17 @@ set pin_sets [dict create \
     typ_1p2V_3p3V_25C $kept \
     typ_1p5V_3p3V_25C $kept]
 
-proc fail {message} {
-    puts stderr "audit: $message"
-    exit 1
-}
-
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set, so the bench must run under signoff"
-    }
-    return $::env($name)
-}
-
-proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
 proc figure_name {result what} {
     regsub -all {[^A-Za-z0-9]+} "[dict get $result cell]_[dict get $result pin]_[dict get $result case]_$what" _ name
     return $name
 }
 
 # ------------------------------------------------------------------
-# Corner against signoff's
+# Corner against signoff's, and the pins
 # ------------------------------------------------------------------
 
-set corner_name [environment SIGNOFF_CORNER]
+set corner [signoff_corner]
+set corner_name [dict get $corner name]
 if {![dict exists $pin_sets $corner_name]} {
     fail "no pin set is written for corner $corner_name"
 }
@@ -66,43 +54,7 @@ set items [dict get $pin_sets $corner_name]
 if {![llength $items]} {
     fail "the pin set of $corner_name is empty"
 }
-
-if {[catch {usecap::corner_of -corner $corner_name} corner]} {
-    fail $corner
-}
-foreach {variable key} {SIGNOFF_VDD vdd SIGNOFF_IOVDD iovdd SIGNOFF_TEMP temperature} {
-    set value [environment $variable]
-    if {abs($value - [dict get $corner $key]) > 1e-9} {
-        fail "$variable is $value but the Liberty of $corner_name gives $key [dict get $corner $key]"
-    }
-}
-
-# signoff's models, after the project's diode cards
-set usecap::deck::header [environment SIGNOFF_HEADER]
-set usecap::build [file join [environment SIGNOFF_DIR] usecap]
-
-# ------------------------------------------------------------------
-# Measurement
-# ------------------------------------------------------------------
-
-set jobs [usecap::jobs::cores]
-if {[info exists ::env(USECAP_JOBS)]} {
-    set jobs $::env(USECAP_JOBS)
-}
-# the rows need no held runs, so the Miller part is left to the release audit
-if {[catch {usecap::measure_set $corner $items $jobs both {ring charge} 0} outcome]} {
-    fail $outcome
-}
-foreach message [dict get $outcome errors] {
-    puts stderr "audit: $message"
-}
-if {[llength [dict get $outcome errors]]} {
-    fail "[llength [dict get $outcome errors]] cells of the $corner_name set failed"
-}
-set results [dict get $outcome results]
-if {[llength $results] != [llength $items]} {
-    fail "[llength $results] results for [llength $items] pins of the $corner_name set"
-}
+set results [measure_pins $corner $items]
 
 # ------------------------------------------------------------------
 # Figures

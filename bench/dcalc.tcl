@@ -4,6 +4,8 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. usecap.tcl]
+source [file join $here common.tcl]
+set bench_name dcalc
 
 # ------------------------------------------------------------------
 # Fixed sets by corner
@@ -34,27 +36,12 @@ set sets [dict create \
 # rows that a committed edit has taken out of a set, with their reasons
 source [file join $here dcalc_left_out.tcl]
 
-proc fail {message} {
-    puts stderr "dcalc: $message"
-    exit 1
-}
-
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set, so the bench must run under signoff"
-    }
-    return $::env($name)
-}
-
-proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-
 # ------------------------------------------------------------------
-# Corner against signoff's
+# Corner against signoff's, the pins, then each driver into each pin
 # ------------------------------------------------------------------
 
-set corner_name [environment SIGNOFF_CORNER]
+set corner [signoff_corner]
+set corner_name [dict get $corner name]
 if {![dict exists $sets $corner_name]} {
     fail "no set is written for corner $corner_name"
 }
@@ -63,45 +50,11 @@ if {![llength $items] || ![llength $drivers] || ![llength $slews]} {
     fail "the set of $corner_name is empty"
 }
 
-if {[catch {usecap::corner_of -corner $corner_name} corner]} {
-    fail $corner
-}
-foreach {variable key} {SIGNOFF_VDD vdd SIGNOFF_IOVDD iovdd SIGNOFF_TEMP temperature} {
-    set value [environment $variable]
-    if {abs($value - [dict get $corner $key]) > 1e-9} {
-        fail "$variable is $value but the Liberty of $corner_name gives $key [dict get $corner $key]"
-    }
-}
-
-set usecap::deck::header [environment SIGNOFF_HEADER]
-set usecap::build [file join [environment SIGNOFF_DIR] usecap]
-
 # the driver Liberty that CI has just written for signoff to judge
 if {[catch {usecap::driver_library $corner [file join [pwd] build liberty]} library]} {
     fail $library
 }
-
-# ------------------------------------------------------------------
-# Pins by both methods, then each driver into each pin
-# ------------------------------------------------------------------
-
-set jobs [usecap::jobs::cores]
-if {[info exists ::env(USECAP_JOBS)]} {
-    set jobs $::env(USECAP_JOBS)
-}
-if {[catch {usecap::measure_set $corner $items $jobs both {ring charge} 0} outcome]} {
-    fail $outcome
-}
-foreach message [dict get $outcome errors] {
-    puts stderr "dcalc: $message"
-}
-if {[llength [dict get $outcome errors]]} {
-    fail "[llength [dict get $outcome errors]] cells of the $corner_name set failed"
-}
-set results [dict get $outcome results]
-if {[llength $results] != [llength $items]} {
-    fail "[llength $results] results for [llength $items] pins of the $corner_name set"
-}
+set results [measure_pins $corner $items]
 
 set tasks {}
 foreach result $results {
@@ -110,7 +63,7 @@ foreach result $results {
     }
 }
 set rows {}
-foreach outcome [usecap::jobs::run $tasks $jobs] {
+foreach outcome [usecap::jobs::run $tasks [bench_jobs]] {
     lassign $outcome status value
     if {$status ne "ok"} {
         fail $value

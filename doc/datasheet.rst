@@ -28,10 +28,14 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
      - one pin at one corner by one or both methods, with the table of values, gaps and delay steps
    * - usecap::audit
      - every core-side pin and bias case of the listed cells, with findings and delay shifts, written to build/usecap/CORNER/audit.json
+   * - usecap::dcalc_check
+     - a stdcell driver into a pad pin: OpenSTA with the kit's and the project's tables against ngspice on the written path (section 10)
    * - usecap::findings
-     - the report of an audit as text, csv or json, and SVG histograms
+     - the report of an audit or of the dcalc rows as text, csv or json, and SVG histograms
+   * - usecap::characterise
+     - the project driver Liberty of each corner (section 9)
 
-The project driver Liberty (section 9) is written by the bench bench/drivers.tcl.
+`help usecap::*` lists the commands with their arguments, and an unknown option is OpenSTA's usual error.
 
 2. Cells, pins and bias cases
 =============================
@@ -156,11 +160,11 @@ The delay shift is given for sg13g2_buf_2 and sg13g2_inv_8 at the middle input s
    * - setup
      - range maximum, on the pad pin
      - output port with set_load -pin_load
-     - OpenSTA report_dcalc, kit stdcell tables
+     - OpenSTA report_dcalc, project driver Liberty (section 9), and the kit's stdcell tables beside it
    * - hold
      - range minimum, on the pad pin
      - the same, with -min
-     - OpenSTA report_dcalc, kit stdcell tables
+     - OpenSTA report_dcalc, project driver Liberty, and the kit's stdcell tables beside it
    * - physical
      - nominal edge value
      - measured edge value
@@ -219,7 +223,40 @@ A run that fails after the retry sequence of section 7, or an output that has no
 
 ABC refuses a library of fewer than three cell classes, so tests/yosys.test maps its chain (tests/cases/chain.v) with Yosys's techmap for the inverter and insbuf for the buffer, each cell found by its function in the written library. OpenSTA then times the mapped chain with the same library.
 
-10. Sign-off
+10. dcalc_check and playback
+============================
+
+`usecap::dcalc_check -driver sg13g2_inv_8 -load sg13g2_IOPadOut30mA/c2p` times a stdcell driver into a pad pin in OpenSTA and in ngspice, and prints the figures of both side by side. `-corner` defaults to typ_1p2V_3p3V_25C, `-slew` to 96.6 ps and 640.8 ps, and `-case` to the first bias case of the audit. The pin is measured by both methods in that bias case, unless the session holds it already.
+
+The driver's input port drives the driver, whose output net goes to the pad pin. Two OpenSTA sessions run in their own sta processes, and each reads its driver Liberty first, so that set_input_transition and the written ramp follow the stdcell thresholds. The pad pin's own arcs are cut with set_disable_timing, which makes it an endpoint. `write_path_spice` writes one deck an input edge from port-only copies of the driver's and the pad's subcircuits, because it stops with error 1605 on the kit's netlists. Each written deck is kept in the run folder (build/usecap/CORNER/playback/DRIVER_CELL_PIN_CASE), and its run decks are copies in which the include of the port-only copies is replaced by the kit's netlists, the print line is commented out, and the load and `.options autostop` are added. Each run stops 5% of vdd past the farthest slew threshold of the pin.
+
+The four columns of a row are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Column
+     - Driver model
+     - Pad pin load
+   * - kit
+     - the kit's stdcell Liberty, report_dcalc -max
+     - the shipped pin, as OpenSTA loads it (the range maximum of the edge)
+   * - project
+     - the project driver Liberty, report_dcalc -max
+     - the charge method's edge value on an output port (set_load -pin_load)
+   * - netlist
+     - the written deck in ngspice
+     - the pad's transistors in the bias case of the measurement
+   * - capacitor
+     - the written deck in ngspice
+     - a capacitor of the charge method's edge value
+
+Delays run from the input port's 50% to the pad pin's 50%. The pin's slew is taken between the thresholds of the library of the cell that drives it, the stdcell library's 20% and 80%. Each ratio is abs(value - netlist) / max(0.05 * netlist, 2 ps). Where the ring and charge edge values differ by more than 5% or 0.5 fF, the edge is played back once more with the ring value, and the row says which of the two capacitors comes nearer the netlist.
+
+The kit column's ratio is a finding about the kit's tables, which load the range maximum and interpolate over a load grid of 1 fF to 187 fF (sg13g2_inv_8). It is printed and never gated.
+
+11. Sign-off
 ============
 
 `signoff run signoff/usecap.toml` judges the driver Liberty of section 9 as a model library (its checks liberty, logic, arcs and reference simulate the cells again and compare the tables with the kit's) and runs the audit bench (bench/audit.tcl) at both typical corners. The bench measures a fixed set of pins and bias cases written in the bench, checks that signoff's vdd, iovdd and temperature equal the Liberty header's, includes signoff's model header after the tt=0 diode cards, and prints its figures.
@@ -240,10 +277,18 @@ ABC refuses a library of fewer than three cell classes, so tests/yosys.test maps
    * - shipped_charge
      - the same against the charge method
      - at most 25%
+   * - dcalc
+     - largest ratio of the project column against the netlist column, over the dcalc set
+     - at most 1
+   * - playback
+     - largest ratio of the capacitor column against the netlist column, over the playback set
+     - at most 1
 
-The set is every release-1 pin and bias case, less the cases named in bench/left_out.tcl. Those miss the methods row, are left out of the reports too, and stand in signoff/pending with their measured gaps. Four planted faults, each a `[[fault]]` entry with its own test (bench/fault.tcl), are judged on their own pin against the committed baseline in reports/baseline: a value that moves by more than 5% or 0.5 fF, or a read that fails naming the pin, is a catch. A fifth, load_unit_ff, writes the driver Liberty's load axis in fF under a capacitive_load_unit of pF, and signoff's arcs check must fail on sg13g2_inv_8.
+The dcalc bench (bench/dcalc.tcl) measures every release-1 pin and bias case by both methods, the cases that bench/left_out.tcl keeps out of the methods set among them, and times both drivers into each at both edges and at 96.6 ps and 640.8 ps, slews that the pin measurement never uses. It reads the driver Liberty that CI has just written. A row leaves the dcalc or the playback set only by an entry in bench/dcalc_left_out.tcl, with its measured ratio, and its pin and bias case stand in signoff/pending.
 
-11. Results
+The audit's set is every release-1 pin and bias case, less the cases named in bench/left_out.tcl. Those miss the methods row, are left out of the reports too, and stand in signoff/pending with their measured gaps. Four planted faults, each a `[[fault]]` entry with its own test (bench/fault.tcl), are judged on their own pin against the committed baseline in reports/baseline: a value that moves by more than 5% or 0.5 fF, or a read that fails naming the pin, is a catch. A fifth, load_unit_ff, writes the driver Liberty's load axis in fF under a capacitive_load_unit of pF, and signoff's arcs check must fail on sg13g2_inv_8.
+
+12. Results
 ===========
 
 The committed reports hold the findings of every release-1 pin and bias case at both typical corners, less the cases named in bench/left_out.tcl. Each file names the command and the commit that made it.

@@ -43,8 +43,8 @@ The first review worked concrete cases through the plan with short ngspice and O
      - The kit's stdcell tables lie 10% to 16% above ngspice at pad-pin loads, so dcalc could not meet 5% or 2 ps.
      - high
      - The project characterises sg13g2_inv_8 and sg13g2_buf_2 into its own Liberty on a finer load grid, with every interval of the kit's slews split in two.
-     - Signoff's liberty, logic, arcs and reference checks on the Liberty that CI writes (bench/drivers.tcl), tests/drivers.test, tests/libwrite.test and tests/yosys.test, and the load_unit_ff fault. The dcalc row waits for usecap::dcalc_check.
-     - Liberty
+     - Signoff's liberty, logic, arcs and reference checks on the Liberty that CI writes (bench/drivers.tcl), tests/drivers.test, tests/libwrite.test and tests/yosys.test, the load_unit_ff fault, and the dcalc row of the dcalc bench (bench/dcalc.tcl).
+     - yes
    * - R5
      - Every release-1 pin had a finding on the clean audit, so a fault judged by findings could never turn a pass into a fail.
      - high
@@ -61,8 +61,8 @@ The first review worked concrete cases through the plan with short ngspice and O
      - The stdcell library measures slews at 20% and 80%, the pad library at 10% and 90%.
      - medium
      - Each node's slew uses the thresholds of the library that drives it. The reader reads the stdcell header.
-     - The ring uses the stdcell thresholds (tests/liberty.test, tests/corner.test). dcalc_check is not built yet.
-     - reader
+     - The ring uses the stdcell thresholds (tests/liberty.test, tests/corner.test). dcalc_check takes the pad pin's slew at the stdcell library's 20% and 80%, and tests/playback.test compares it with a second measure at the pad library's 10% and 90% (1.343 times as long on sg13g2_buf_2 rise into sg13g2_IOPadOut30mA/c2p).
+     - yes
    * - R8
      - A ladder sized from the shipped value would span 80 pF for a unit error, and cap a value ten times too small.
      - medium
@@ -133,3 +133,24 @@ The second review read the plan and the specification without simulating. Each c
      - A pin run that succeeded on a retry was matched against rungs made with other solver settings.
      - Held for the plan, and fixed. In a probe session on sg13g2_IOPadInOut30mA/c2p with c2p_en low at typ 1.2 V, whose pin runs at 10 ps and 5 ps were each matched by usecap::match_figures against rungs at both steps, a pin run at 10 ps matched against 5 ps rungs gives 27.256 fF from the period, and a 5 ps pin run against 10 ps rungs 23.699 fF, where equal settings give 25.477 fF and 25.467 fF. The pair delays move by less than 0.07 fF. A pin run is now matched only against rungs run at its own step and method, and a rung that fails at those settings moves the pin and its rungs on together.
      - tests/match.test.
+
+4. Review of the release-2 plan
+===============================
+
+The release-2 plan was reviewed by reading, with figures from the kit's Liberty files. The rows below are those whose fixes are built so far, with what covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - Sets taken from the methods set would drop every case left out of it, among them c2p with the driver on, the only state in which a core edge reaches the pad.
+     - medium
+     - The dcalc and playback sets are written on their own in bench/dcalc.tcl, hold every release-1 pin and bias case, and use the charge method's edge value. A row leaves only by an entry in bench/dcalc_left_out.tcl with its own pending row.
+     - The sets of bench/dcalc.tcl and the left_out:dcalc and left_out:playback rows of signoff/pending.
+

@@ -193,7 +193,7 @@ proc usecap::audit {args} {
         command "usecap::audit $args" \
         commit  [commit_of] \
         date    [clock format [clock seconds] -format %Y-%m-%d -gmt 1] \
-        tables  [expr {[dict get $options -shift] ? "kit stdcell" : ""}] \
+        tables  [expr {[dict get $options -shift] ? "[file tail [driver_library $corner]], kit stdcell beside" : ""}] \
         notes   $notes]
     set file [file join $build [dict get $corner name] audit.json]
     usecap::findings::save $file $header $rows

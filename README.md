@@ -24,7 +24,8 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
 |---|---|
 | `usecap::measure -cell C -pin P ?-edge rise\|fall\|both? ?-method ring\|charge\|both? ?-corner NAME\|mos_tt? ?-lib FILE? ?-driver_off\|-driver_on?` | one pin at one corner |
 | `usecap::audit -lib FILE\|-corner NAME -cells {...} ?-jobs N?` | every core-side pin and bias case of the cells, in parallel, with findings and delay shifts |
-| `usecap::findings ?-corner NAME\|-file F? -format text\|csv\|json ?-output F? ?-histogram F.svg?` | the report of the last audit, read from build/usecap/CORNER/audit.json |
+| `usecap::findings ?-corner NAME\|-file F? ?-table audit\|dcalc? -format text\|csv\|json ?-output F? ?-histogram F.svg?` | the report of the last audit or of the dcalc rows, read from build/usecap/CORNER/audit.json or dcalc.json |
+| `usecap::dcalc_check -driver sg13g2_inv_8\|sg13g2_buf_2 -load CELL/PIN ?-case NAME? ?-corner NAME? ?-slew {SECONDS ...}? ?-driver_lib FILE?` | OpenSTA's delay and slew of the driver into the pad pin, with the kit's and the project's tables, against ngspice on the deck that write_path_spice writes |
 | `usecap::characterise ?-corners {...}? ?-cells {...}? ?-output DIR? ?-jobs N? ?-saved?` | the project driver Liberty of each corner, characterised in ngspice |
 
 `help usecap::*` at the `sta` prompt lists the commands with their arguments.
@@ -43,7 +44,7 @@ The committed reports and baselines in reports/ are made by the release audit, o
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. It judges the driver Liberty as a model library, simulating its cells again, and runs the audit bench (bench/audit.tcl) at both typical corners, whose figures it judges against the locked limits in signoff/usecap.limits.toml:
+`signoff` is a tool that the project needs. It judges the driver Liberty as a model library, simulating its cells again, and runs the audit bench (bench/audit.tcl) and the dcalc bench (bench/dcalc.tcl) at both typical corners, whose figures it judges against the limits in signoff/usecap.limits.toml and signoff/usecap.toml:
 
     signoff run signoff/usecap.toml
 
