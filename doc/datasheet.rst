@@ -256,6 +256,36 @@ Delays run from the input port's 50% to the pad pin's 50%. The pin's slew is tak
 
 The kit column's ratio is a finding about the kit's tables, which load the range maximum and interpolate over a load grid of 1 fF to 187 fF (sg13g2_inv_8). It is printed and never gated.
 
+The figures of the driver Liberty and of the dcalc bench below come from the CI run on a clean clone at commit b605d03, on two cores (`taskset -c 0,1`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - typ_1p2V_3p3V_25C
+     - typ_1p5V_3p3V_25C
+   * - arcs of the driver Liberty, signoff
+     - 26 of 26 items
+     - 26 of 26 items
+   * - median error of the driver Liberty against the kit's tables
+     - 5.4%
+     - 4.3%
+   * - dcalc.delay_ratio, worst kept row
+     - 0.936
+     - 0.983
+   * - dcalc.playback_ratio, worst kept row
+     - 0.954
+     - 0.997
+   * - rows kept in the dcalc set, of 80
+     - 28
+     - 34
+   * - kit column ratio against the netlist, reported
+     - 0.42 to 5.42
+     - 0.15 to 4.89
+
+The project column agrees with the capacitor column within 0.3 ps on every row, so the driver Liberty matches ngspice into a capacitor. Where the gates behind the pin switch with it (c2p of the Out cells, c2p with the driver on, c2p_en) the pad's transistors load a fast driver less than the charge value does, because their Miller charge reaches the driver after its 50% point. For sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at typ 1.2 V and 96.6 ps, a probe that swept the capacitor of the capacitor deck matched the netlist's delay at 26.5 fF (rise) and 27.5 fF (fall), where the charge method gives 37.4 fF and 36.2 fF. Those rows miss both rows by up to 3.06 times and are listed in bench/dcalc_left_out.tcl and signoff/pending. The ring value comes nearer the netlist on every edge where it differs from the charge value (48 of 48 at each corner), but it misses too. With the driver off (c2p_en=0) every row lies within 0.47. The pad pin's slew in the netlist is slower than with the capacitor, by up to 3.4 times the tolerance, because the same Miller charge draws out its tail.
+
 11. Sign-off
 ============
 
@@ -307,3 +337,36 @@ The committed reports hold the findings of every release-1 pin and bias case at 
      - the clean values that the planted faults are judged against
 
 They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`.
+
+13. Budget
+==========
+
+CI must end within 60 minutes on two cores. The run at commit b605d03 on a clean clone (`taskset -c 0,1`) took 29 minutes: 52 s for the driver Liberty, about 10 minutes of tests, and 19 minutes of signoff, whose spec check (the audit and dcalc benches at both typical corners) took 1134 s and the five faults 453 s, side by side.
+
+The release-2 plan adds four corners, five cells and the mos_sf and mos_fs sections. Its budget is one sum over corners and benches at the rates of slow_1p08V_3p0V_125C, the slowest corner, measured there on two cores at commit 0b41812 with the commands below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Item
+     - Measured at slow_1p08V_3p0V_125C
+     - Release 2, one sum
+   * - pins by both methods, five distinct cases (sg13g2_IOPadOut30mA/c2p, sg13g2_IOPadInOut30mA/c2p in both cases and c2p_en in both cases), usecap::measure_set with two workers
+     - 537 s
+     - audit bench at eight corners, 71.6 min
+   * - the same pins for the dcalc bench, and both drivers into each at two slews, usecap::playback::check (12.5 s and 16.9 s a case on one core)
+     - 537 s and 74 s
+     - dcalc bench at six corners, 61.1 min
+   * - driver Liberty, usecap::characterise with two workers
+     - 39.5 s
+     - six corners, 4.0 min
+   * - faults (typical corner) and tests
+     - 453 s and about 10 min in CI
+     - 17.6 min
+   * - CI whole
+     -
+     - 154 min
+
+The five cases assume that the cells whose core-side netlists are identical are measured once a corner, which no test proves yet, and the audit bench alone comes to 71.6 minutes at these rates. The sum therefore exceeds 60 minutes even with ladder rungs shared between the benches, so release 2 is not gated in CI as planned. The every-pin rule stands, and no sample is taken in its place.
+
