@@ -1152,6 +1152,9 @@ proc usecap::findings::load_dcalc {path} {
                 }
                 continue
             }
+            if {$key ni {corner driver cell pin case edge nearer deck} && ![is_number $value]} {
+                error "findings: a row of $path gives $key as \"$value\", which is not a number"
+            }
             dict set row $key $value
         }
         lappend rows $row

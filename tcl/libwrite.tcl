@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# libwrite.tcl    Liberty text of characterised driver cells
+# libwrite.tcl    Driver Liberty writer and usecap::characterise
 # ------------------------------------------------------------------
 
 namespace eval usecap::libwrite {

@@ -325,11 +325,16 @@ proc usecap::playback::check {corner driver library measured slews} {
     set pin [dict get $measured pin]
     set name [dict get $measured case]
     set reference [usecap::dcalc::reference $corner $driver]
-    set kit [usecap::characterise::kit_cell $corner $driver]
-    foreach port [dict get $kit ports] {
+    set netlist [dict get $corner files std_netlist]
+    foreach port [usecap::deck::subckt_ports $netlist $driver] {
         switch -- [string toupper $port] {
             VDD { dict set reference power $port }
             VSS { dict set reference ground $port }
+        }
+    }
+    foreach key {power ground} {
+        if {![dict exists $reference $key]} {
+            error "playback: $driver in $netlist has no [dict get {power VDD ground VSS} $key] port"
         }
     }
     set charge [dict create rise [usecap::value $measured charge rise_capacitance] \

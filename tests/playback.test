@@ -332,6 +332,16 @@ test playback-findings-garbled "a dcalc file that is no JSON fails naming it" -b
     usecap::findings -table dcalc -file [case_file dcalc_garbled.json]
 } -returnCodes error -match glob -result {findings: */dcalc_garbled.json is no JSON*}
 
+test playback-findings-garbled-value "a dcalc row with a delay that is no number fails" -body {
+    set file [file join $usecap::build findings dcalc.json]
+    set rows [json::json2dict [usecap::deck::read_text $file]]
+    set row [lindex $rows 0]
+    dict set row netlist_delay fast
+    set bad [file join $usecap::build findings bad_value.json]
+    usecap::findings::write_file $bad [usecap::findings::dcalc_json [list $row]]
+    usecap::findings -table dcalc -file $bad
+} -returnCodes error -match glob -result {findings: a row of */bad_value.json gives netlist_delay as "fast", which is not a number}
+
 test playback-findings-missing-key "a dcalc row without a column fails" -body {
     set file [file join $usecap::build findings short.json]
     usecap::findings::write_file $file {[{"corner": "typ_1p2V_3p3V_25C"}]}
