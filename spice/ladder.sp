@@ -21,5 +21,5 @@ crung n5 0 0
 * start and stop
 .ic v(n0)=0
 .options autostop
-.meas tran stop10 when v(n0)=@VTH@ rise=10
+.meas tran stop when v(n0)=@VTH@ rise=@PERIODS@
 .end

@@ -27,5 +27,5 @@ vsense n5 pin 0
 * start and stop
 .ic v(n0)=0
 .options autostop
-.meas tran stop10 when v(n0)=@VTH@ rise=10
+.meas tran stop when v(n0)=@VTH@ rise=@PERIODS@
 .end

@@ -95,8 +95,9 @@ proc usecap::charge::pad_thresholds {corner} {
 }
 
 # One charge run for a device at the pin node. Returns the values with
-# the ramps, windows and solver settings that produced them.
-proc usecap::charge::run {sessionVar corner folder device name slews} {
+# the ramps, windows and solver settings that produced them. With keep
+# set, the run is kept in the build's rung store (the calibration).
+proc usecap::charge::run {sessionVar corner folder device name slews {keep 0}} {
     upvar 1 $sessionVar session
     variable settle
     set ramps [ramps $corner $slews]
@@ -104,16 +105,35 @@ proc usecap::charge::run {sessionVar corner folder device name slews} {
     if {[dict exists $device pad_moves] && [dict get $device pad_moves]} {
         set pad [pad_thresholds $corner]
     }
-    set windows [usecap::deck::charge $folder $corner $device $name $ramps $settle]
+    set settings [dict get $corner settings]
+    set windows [usecap::deck::charge $folder $corner $device $name $ramps $settle \
+                     [dict get $settings charge_lead]]
+    set step [usecap::step_of [dict get $settings charge_step] \
+                  [expr {min([dict get $ramps rise], [dict get $ramps fall])}]]
+    set base [dict create step $step stop [dict get $windows stop] tstep $step \
+                  options "reltol=[dict get $settings charge_reltol]"]
+    set measure [list usecap::charge::figures $windows [dict get $corner vdd] $pad]
+
+    if {$keep} {
+        set commands [usecap::ngspice::commands [dict merge $base {method trap}]]
+        set extra [list vdd [dict get $corner vdd] windows $windows pad $pad]
+        set key [usecap::store::key [dict get $windows deck] $commands $extra]
+        set path [usecap::store::path [dict get $corner name] [usecap::deck::file_name charge_$name] $key]
+        set result [usecap::store::get $path $key]
+        if {$result ne ""} {
+            return $result
+        }
+    }
+
     usecap::ngspice::load session charge:$name [dict get $windows deck]
     usecap::ngspice::select session charge:$name
-    set base [dict create step [dict get $corner charge_step] stop [dict get $windows stop] \
-                  tstep [dict get $corner charge_step]]
-    set outcome [usecap::ngspice::run session $base \
-                     [list usecap::charge::figures $windows [dict get $corner vdd] $pad]]
+    set outcome [usecap::ngspice::run session $base $measure]
     set result [dict get $outcome values]
     dict set result settings [dict get $outcome settings]
     dict set result ramps $ramps
     dict set result windows $windows
+    if {$keep} {
+        usecap::store::put $path $key $result
+    }
     return $result
 }

@@ -250,7 +250,7 @@ proc usecap::deck::io_netlist {corner} {
 proc usecap::deck::ladder {folder corner} {
     set label "[dict get $corner name]"
     set map [common $corner $label]
-    lappend map @RING@ [ring_lines]
+    lappend map @RING@ [ring_lines] @PERIODS@ [usecap::ring::periods $corner]
     set path [file join $folder ladder.sp]
     write $path [fill ladder.sp $map]
     return $path
@@ -259,18 +259,23 @@ proc usecap::deck::ladder {folder corner} {
 proc usecap::deck::ring {folder corner device name} {
     set label "$name [dict get $corner name]"
     set map [common $corner $label]
-    lappend map @RING@ [ring_lines] @DEVICE@ [device $corner $device]
+    lappend map @RING@ [ring_lines] @DEVICE@ [device $corner $device] @PERIODS@ [usecap::ring::periods $corner]
     set path [file join $folder "ring_[file_name $name].sp"]
     write $path [fill ring.sp $map]
     return $path
 }
 
-# ramps: {rise SECONDS fall SECONDS}, each the full-swing duration.
-# Returns the deck path and the windows of both edges.
-proc usecap::deck::charge {folder corner device name ramps settle} {
+# ramps: {rise SECONDS fall SECONDS}, each the full-swing duration;
+# settle: the settled window and hold after each edge, and lead: the
+# start before the first edge, both in ramps. Returns the deck path and
+# the windows of both edges.
+proc usecap::deck::charge {folder corner device name ramps settle {lead ""}} {
+    if {$lead eq ""} {
+        set lead $settle
+    }
     set rise [dict get $ramps rise]
     set fall [dict get $ramps fall]
-    set t0 [expr {$settle * max($rise, $fall)}]
+    set t0 [expr {$lead * max($rise, $fall)}]
     set t0_end [expr {$t0 + $rise}]
     set t1 [expr {$t0_end + ($settle + 1) * $rise}]
     set t1_end [expr {$t1 + $fall}]

@@ -70,3 +70,24 @@ proc usecap::jobs::wrap {index task} {
     after idle usecap::jobs::launch
     incr state(done)
 }
+
+# Runs a command as a child process with its output in a log file, and
+# yields while it runs when called from a worker. A child that exits
+# non-zero fails with the last line of its log.
+proc usecap::jobs::child {command log} {
+    file mkdir [file dirname $log]
+    set chan [open |[list {*}$command 2>@1] r]
+    set out [open $log w]
+    fconfigure $chan -blocking 0
+    while {![eof $chan]} {
+        usecap::ngspice::wait_readable $chan
+        puts -nonewline $out [read $chan]
+    }
+    close $out
+    fconfigure $chan -blocking 1
+    if {[catch {close $chan}]} {
+        set lines [split [string trim [usecap::deck::read_text $log]] \n]
+        error "[lindex $command end] failed (log $log): [lindex $lines end]"
+    }
+    return $log
+}

@@ -4,9 +4,32 @@
 
 namespace eval usecap {
     variable build [file join [pwd] build usecap]
-    variable ring_step 10e-12
-    variable charge_step 1e-12
+
+    # solver settings of the ring, ladder and charge decks; a step is a
+    # share of t_d or of the shorter charge ramp, or a time in seconds
+    variable settings {
+        ring_step     {0.25 t_d}
+        ring_reltol   1e-3
+        startup       3
+        averaged      5
+        charge_step   {0.05 ramp}
+        charge_reltol 1e-3
+        charge_lead   20
+    }
+
+    # release 1, for the benchmark
+    variable release_1 {
+        ring_step     {10e-12 s}
+        ring_reltol   1e-3
+        startup       3
+        averaged      5
+        charge_step   {1e-12 s}
+        charge_reltol 1e-3
+        charge_lead   20
+    }
+
     variable calibrated
+    variable estimates
     variable session
     variable results
 }
@@ -166,11 +189,73 @@ proc usecap::miller_of {switching held} {
 # Corner calibration
 # ------------------------------------------------------------------
 
-# Stop-time guard of the first ring run, from the stdcell Liberty's
-# sg13g2_inv_1 delay at its first table point. It only bounds the run;
-# every later bound comes from a measured period.
+# Settings with each key present and each value of its kind.
+proc usecap::check_settings {settings} {
+    set kinds {
+        ring_step     {step t_d}
+        ring_reltol   positive
+        startup       count
+        averaged      count
+        charge_step   {step ramp}
+        charge_reltol positive
+        charge_lead   positive
+    }
+    if {[catch {dict size $settings}]} {
+        error "measure: settings '$settings' are not a dict"
+    }
+    dict for {key kind} $kinds {
+        if {![dict exists $settings $key]} {
+            error "measure: settings have no $key"
+        }
+        set value [dict get $settings $key]
+        switch -- [lindex $kind 0] {
+            step {
+                lassign $value number unit
+                if {[llength $value] != 2 || !([string is double -strict $number] && $number > 0)
+                    || $unit ni [list s [lindex $kind 1]]} {
+                    error "measure: $key '$value' is not a positive share of [lindex $kind 1] or a time in s"
+                }
+            }
+            positive {
+                if {!([string is double -strict $value] && $value > 0)} {
+                    error "measure: $key '$value' is not a positive number"
+                }
+            }
+            count {
+                if {!([string is integer -strict $value] && $value >= 1)} {
+                    error "measure: $key '$value' is not a count of at least 1"
+                }
+            }
+        }
+    }
+    foreach key [dict keys $settings] {
+        if {![dict exists $kinds $key]} {
+            error "measure: settings have an unknown key $key"
+        }
+    }
+    return $settings
+}
+
+# A step in seconds: a time as given, or a share of the base (t_d or
+# the shorter ramp).
+proc usecap::step_of {spec base} {
+    lassign $spec value unit
+    if {$unit eq "s"} {
+        return $value
+    }
+    return [expr {$value * $base}]
+}
+
+# Stop-time guard of every ring run of a corner, and the base of the
+# first rung's step, from the stdcell Liberty's sg13g2_inv_1 delay at
+# its first table point. It decides no figure.
 proc usecap::period_estimate {corner} {
-    set library [usecap::liberty::read [dict get $corner stdcell_lib] -cells sg13g2_inv_1]
+    variable estimates
+    set path [dict get $corner stdcell_lib]
+    if {[info exists estimates($path)]} {
+        return $estimates($path)
+    }
+    set library [usecap::liberty::read $path -cells sg13g2_inv_1]
     set scale [dict get $library header time_scale]
     set sum 0.0
     foreach table {cell_rise cell_fall} {
@@ -182,49 +267,63 @@ proc usecap::period_estimate {corner} {
             }
         }
         if {$found eq ""} {
-            error "measure: [dict get $corner stdcell_lib] has no $table for sg13g2_inv_1"
+            error "measure: $path has no $table for sg13g2_inv_1"
         }
         set sum [expr {$sum + $found * $scale}]
     }
-    return [expr {2 * $usecap::deck::stages * $sum / 2.0}]
+    set estimates($path) [expr {2 * $usecap::deck::stages * $sum / 2.0}]
+    return $estimates($path)
+}
+
+proc usecap::calibration_key {corner} {
+    return [list [dict get $corner name] [dict get $corner settings] $usecap::deck::header]
 }
 
 proc usecap::corner_of {args} {
     variable calibrated
+    variable settings
     set corner [usecap::corner::resolve {*}$args]
-    set name [dict get $corner name]
-    if {[info exists calibrated($name)] && [dict get $calibrated($name) state] eq "done"} {
-        return [dict get $calibrated($name) corner]
+    dict set corner settings [check_settings $settings]
+    set key [calibration_key $corner]
+    if {[info exists calibrated($key)] && [dict get $calibrated($key) state] eq "done"} {
+        return [dict get $calibrated($key) corner]
     }
-    dict set corner ring_step $usecap::ring_step
-    dict set corner charge_step $usecap::charge_step
+    set guard [period_estimate $corner]
+    dict set corner guard $guard
+    dict set corner ring_step [step_of [dict get $corner settings ring_step] \
+                                   [expr {$guard / (2.0 * $usecap::deck::stages)}]]
     return $corner
 }
 
 # Rung 0 gives t_d and the slews at n5; the sg13g2_inv_1 input then
-# sets the rung step dC. Done once a corner, other workers wait.
+# sets the rung step dC. Done once a corner and settings, other workers
+# wait. A step given as a share of t_d is first taken from the estimate
+# and then from the t_d of that first run, and rung 0 is run again at it.
 proc usecap::calibrate {sessionVar corner folder} {
     upvar 1 $sessionVar session
     variable calibrated
     set name [dict get $corner name]
-    while {[info exists calibrated($name)] && [dict get $calibrated($name) state] eq "running"} {
+    set key [calibration_key $corner]
+    while {[info exists calibrated($key)] && [dict get $calibrated($key) state] eq "running"} {
         if {[info coroutine] eq ""} {
             error "measure: corner $name is being calibrated elsewhere"
         }
-        dict lappend calibrated($name) waiting [info coroutine]
+        dict lappend calibrated($key) waiting [info coroutine]
         yield
     }
-    if {[info exists calibrated($name)]} {
-        if {[dict get $calibrated($name) state] eq "failed"} {
-            error [dict get $calibrated($name) error]
+    if {[info exists calibrated($key)]} {
+        if {[dict get $calibrated($key) state] eq "failed"} {
+            error [dict get $calibrated($key) error]
         }
-        return [dict get $calibrated($name) corner]
+        return [dict get $calibrated($key) corner]
     }
-    set calibrated($name) [dict create state running waiting {}]
+    set calibrated($key) [dict create state running waiting {}]
 
     set status [catch {
-        dict set corner period0 [period_estimate $corner]
         dict set corner dC 0.0
+        set first [usecap::ring::rung session $corner 0 0]
+        dict set corner ring_step [step_of [dict get $corner settings ring_step] \
+                                       [expr {[dict get $first period] / (2.0 * $usecap::deck::stages)}]]
         set rung0 [usecap::ring::rung session $corner 0 0]
         set period [dict get $rung0 period]
         dict set corner period0 $period
@@ -232,7 +331,7 @@ proc usecap::calibrate {sessionVar corner folder} {
         dict set corner rung0 $rung0
 
         set slews [dict create rise [dict get $rung0 slew_rise] fall [dict get $rung0 slew_fall]]
-        set inverter [usecap::charge::run session $corner $folder {kind inverter} sg13g2_inv_1/A $slews]
+        set inverter [usecap::charge::run session $corner $folder {kind inverter} sg13g2_inv_1/A $slews 1]
         set dC [expr {[dict get $inverter capacitance] / 8.0}]
         if {!($dC > 0)} {
             error "measure: sg13g2_inv_1 input capacitance is not positive at $name"
@@ -243,11 +342,11 @@ proc usecap::calibrate {sessionVar corner folder} {
         set corner
     } result options]
 
-    set waiting [dict get $calibrated($name) waiting]
+    set waiting [dict get $calibrated($key) waiting]
     if {$status} {
-        set calibrated($name) [dict create state failed error $result]
+        set calibrated($key) [dict create state failed error $result]
     } else {
-        set calibrated($name) [dict create state done corner $result]
+        set calibrated($key) [dict create state done corner $result]
     }
     foreach coroutine $waiting {
         after idle [list $coroutine]
@@ -328,7 +427,7 @@ proc usecap::measure_device {sessionVar corner folder device name edge methods} 
 
     # pin run, through the retry sequence
     usecap::ngspice::select $sessionVar ring:$name
-    set outcome [usecap::ring::run $sessionVar $corner [dict get $corner period0] 1]
+    set outcome [usecap::ring::run $sessionVar $corner 1]
     set pin [dict get $outcome values]
     set settings [dict get $outcome settings]
     check_settle $corner $name $pin
@@ -364,8 +463,7 @@ proc usecap::ring_match {sessionVar corner name pin settings edge} {
             error $matches
         }
         usecap::ngspice::select $sessionVar ring:$name
-        set outcome [usecap::ring::run $sessionVar $corner [dict get $corner period0] 1 \
-                         [expr {$attempt + 1}]]
+        set outcome [usecap::ring::run $sessionVar $corner 1 [expr {$attempt + 1}]]
         set pin [dict get $outcome values]
         set settings [dict get $outcome settings]
         check_settle $corner $name $pin
@@ -577,12 +675,19 @@ proc usecap::table {measured} {
     return [join $lines \n]
 }
 
-# One pin in one bias case, with the held runs where the pad moves.
-proc usecap::measure_case {sessionVar corner folder cell pin case edge methods {miller 1}} {
+proc usecap::case_device {cell pin case} {
     set device [dict create kind pad cell $cell pin $pin bias $case]
     if {[dict exists $case moves]} {
         dict set device pad_moves 1
     }
+    return $device
+}
+
+# One pin in one bias case, with the held runs where the pad moves. A
+# result by both methods on both edges is kept in the run folder for a
+# later dcalc_check.
+proc usecap::measure_case {sessionVar corner folder cell pin case edge methods {miller 1}} {
+    set device [case_device $cell $pin $case]
     set name "$cell/$pin [dict get $case name]"
     set result [measure_device $sessionVar $corner $folder $device $name $edge $methods]
     dict set result cell $cell
@@ -596,7 +701,42 @@ proc usecap::measure_case {sessionVar corner folder cell pin case edge methods {
     } else {
         dict set result still [still_pad [dict get $case name]]
     }
+    if {$edge eq "both" && "ring" in $methods && "charge" in $methods} {
+        lassign [measurement_place $corner $cell $pin $case] path key
+        usecap::store::put $path $key $result
+    }
     return $result
+}
+
+# ------------------------------------------------------------------
+# Kept measurements
+# ------------------------------------------------------------------
+
+# File and key of a kept measurement: the pin's ring deck and the
+# ladder deck as written, the charge template, the corner's settings
+# and thresholds. The decks are written here, which costs no run.
+proc usecap::measurement_place {corner cell pin case} {
+    set folder [run_folder $corner $cell]
+    usecap::deck::prepare $folder $corner
+    set name "$cell/$pin [dict get $case name]"
+    set ring [usecap::deck::ring $folder $corner [case_device $cell $pin $case] $name]
+    set ladder [usecap::deck::ladder $folder $corner]
+    set template [usecap::deck::read_text [file join $usecap::deck::templates charge.sp]]
+    set extra [list ladder [usecap::store::deck_text $ladder] charge $template \
+                   settings [dict get $corner settings] vdd [dict get $corner vdd] \
+                   thresholds [dict get $corner stdcell thresholds]]
+    set key [usecap::store::key $ring {} $extra]
+    set path [file join $usecap::build [dict get $corner name] measured \
+                  [usecap::deck::file_name "${cell}_${pin}_[dict get $case name]"].txt]
+    return [list $path $key]
+}
+
+# The kept measurement of a pin and bias case, or "" when there is none
+# or its key differs.
+proc usecap::kept_measurement {corner cell pin name} {
+    set case [bias_case [dict get $corner library] $cell $pin $name]
+    lassign [measurement_place $corner $cell $pin $case] path key
+    return [usecap::store::get $path $key]
 }
 
 # ------------------------------------------------------------------

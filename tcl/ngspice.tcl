@@ -239,26 +239,46 @@ proc usecap::ngspice::meas {sessionVar name spec} {
     error "ngspice: measure $name printed no value ([where [dict get $session context]])"
 }
 
+# Commands of one transient. settings: step (max step, s), method (trap
+# or gear), stop (s), tstep (s), options (more option words, optional)
+proc usecap::ngspice::commands {settings} {
+    set method [expr {[dict get $settings method] eq "gear" ? "gear" : "trapezoidal"}]
+    set lines [list "option method=$method"]
+    if {[dict exists $settings options] && [dict get $settings options] ne ""} {
+        lappend lines "option [dict get $settings options]"
+    }
+    set tstep [expr {[dict exists $settings tstep] ? [dict get $settings tstep] : 1e-12}]
+    lappend lines [format "tran %.6g %.12g 0 %.6g" $tstep [dict get $settings stop] [dict get $settings step]]
+    return $lines
+}
+
 # Runs one transient, then the measure callback, which is called with
 # the session variable's name and returns a dict of figures.
-# settings: step (max step, s), method (trap or gear), stop (s), tstep (s),
-# options (more option words, optional)
 proc usecap::ngspice::transient {sessionVar settings measure} {
     upvar 1 $sessionVar session
     variable runs
     incr runs
     dict incr session runs
-    set method [dict get $settings method]
-    set ngmethod [expr {$method eq "gear" ? "gear" : "trapezoidal"}]
-    checked session "option method=$ngmethod"
-    if {[dict exists $settings options]} {
-        checked session "option [dict get $settings options]"
+    foreach line [commands $settings] {
+        checked session $line
     }
-    set tstep [expr {[dict exists $settings tstep] ? [dict get $settings tstep] : 1e-12}]
-    checked session [format "tran %.6g %.12g 0 %.6g" $tstep [dict get $settings stop] [dict get $settings step]]
     set values [{*}$measure session]
     command session "destroy all"
     return $values
+}
+
+# Settings of attempt index of the retry sequence, from the base.
+proc usecap::ngspice::attempt_settings {base index} {
+    variable sequence
+    set attempt [lindex $sequence $index]
+    if {$attempt eq ""} {
+        error "ngspice: the retry sequence has no attempt $index"
+    }
+    set settings $base
+    dict set settings step [expr {[dict get $base step] * [dict get $attempt scale]}]
+    dict set settings method [dict get $attempt method]
+    dict set settings attempt $index
+    return $settings
 }
 
 # Runs a transient through the retry sequence. A run that fails after
@@ -269,16 +289,14 @@ proc usecap::ngspice::run {sessionVar base measure {first 0} {last end}} {
     upvar 1 $sessionVar session
     variable sequence
     set errors {}
-    set index $first
-    foreach attempt [lrange $sequence $first $last] {
-        set settings $base
-        dict set settings step [expr {[dict get $base step] * [dict get $attempt scale]}]
-        dict set settings method [dict get $attempt method]
-        dict set settings attempt $index
+    if {$last eq "end"} {
+        set last [expr {[llength $sequence] - 1}]
+    }
+    for {set index $first} {$index <= $last} {incr index} {
+        set settings [attempt_settings $base $index]
         if {[catch {transient session $settings $measure} result]} {
             lappend errors $result
             usecap::ngspice::command session "destroy all"
-            incr index
             continue
         }
         return [list settings $settings values $result]

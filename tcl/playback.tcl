@@ -477,7 +477,6 @@ proc usecap::check_slews {slews library driver} {
 }
 
 proc usecap::dcalc_check {args} {
-    variable results
     set options [parse_options usecap::dcalc_check [list -driver "" -load "" -case "" \
         -corner typ_1p2V_3p3V_25C -slew $usecap::playback::slews -driver_lib "" \
         -kit ihp-sg13g2 -quiet flag] $args]
@@ -505,12 +504,15 @@ proc usecap::dcalc_check {args} {
     }
     set slews [check_slews [dict get $options -slew] $driver_lib $driver]
 
-    # the pin by both methods, measured here unless this session has it
-    set key [dict get $corner name]/$cell/$pin/$name
-    if {![info exists results($key)] || [value $results($key) ring rise_capacitance] eq ""} {
-        measure_cell $corner $cell [list [list $pin $name]] both {ring charge} 0
+    # the pin by both methods, measured here unless build/usecap keeps it
+    # under the same key
+    set measured [kept_measurement $corner $cell $pin $name]
+    if {$measured eq ""} {
+        set measured [lindex [measure_cell $corner $cell [list [list $pin $name]] both {ring charge} 0] 0]
+    } else {
+        progress "$cell/$pin $name: measurement kept in $usecap::build is used"
     }
-    set rows [usecap::playback::check $corner $driver $driver_lib $results($key) $slews]
+    set rows [usecap::playback::check $corner $driver $driver_lib $measured $slews]
     usecap::findings::save_dcalc $rows
     if {![dict get $options -quiet]} {
         puts [usecap::findings::dcalc_text $rows]

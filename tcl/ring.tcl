@@ -3,12 +3,7 @@
 # ------------------------------------------------------------------
 
 namespace eval usecap::ring {
-    # periods of start-up, periods averaged
-    variable startup 3
-    variable averaged 5
-
-    # ring run stops at the 10th rise of n0; the bound is only a guard
-    variable periods 10
+    # the stop time only guards a run, which autostop ends
     variable bound_factor 3.0
 
     variable ladder_span 64e-15
@@ -29,9 +24,9 @@ namespace eval usecap::ring {
 # into the pin is checked before each following edge.
 proc usecap::ring::figures {corner settle sessionVar} {
     upvar 1 $sessionVar session
-    variable startup
-    variable averaged
-    variable periods
+    set startup [dict get $corner settings startup]
+    set averaged [dict get $corner settings averaged]
+    set periods [periods $corner]
 
     set vdd [dict get $corner vdd]
     set thresholds [dict get $corner stdcell thresholds]
@@ -122,18 +117,30 @@ proc usecap::ring::settle_check {sessionVar edges t_d} {
 # Runs
 # ------------------------------------------------------------------
 
-proc usecap::ring::stop_bound {expected} {
-    variable periods
+# Rises of n0 a run needs: start-up, the averaged periods and the two
+# crossings that close them.
+proc usecap::ring::periods {corner} {
+    return [expr {[dict get $corner settings startup] + [dict get $corner settings averaged] + 2}]
+}
+
+proc usecap::ring::stop_bound {corner expected} {
     variable bound_factor
-    return [expr {($periods + 2) * $expected * $bound_factor}]
+    return [expr {([periods $corner] + 2) * $expected * $bound_factor}]
+}
+
+# Settings of the first attempt of a ring or ladder run. The stop is
+# guarded by the corner's period estimate, so that a rung asked for by
+# calibration and later by a match has one key.
+proc usecap::ring::base {corner} {
+    return [dict create step [dict get $corner ring_step] stop [stop_bound $corner [dict get $corner guard]] \
+                tstep 1e-12 options "reltol=[dict get $corner settings ring_reltol]"]
 }
 
 # One ring run in the session's current circuit, through the retry
 # sequence from attempt first to attempt last.
-proc usecap::ring::run {sessionVar corner expected settle {first 0} {last end}} {
+proc usecap::ring::run {sessionVar corner settle {first 0} {last end}} {
     upvar 1 $sessionVar session
-    set base [dict create step [dict get $corner ring_step] stop [stop_bound $expected] tstep 1e-12]
-    return [usecap::ngspice::run session $base \
+    return [usecap::ngspice::run session [base $corner] \
                 [list usecap::ring::figures $corner $settle] $first $last]
 }
 
@@ -141,17 +148,30 @@ proc usecap::ring::run {sessionVar corner expected settle {first 0} {last end}} 
 # Ladder
 # ------------------------------------------------------------------
 
-proc usecap::ring::ladder_key {corner rung attempt} {
-    return [list [dict get $corner name] $rung $attempt]
+# Key of rung k at one attempt: the ladder deck as sent with the rung's
+# alter, and the thresholds and counts that make its figures.
+proc usecap::ring::rung_key {sessionVar corner rung attempt} {
+    upvar 1 $sessionVar session
+    set settings [usecap::ngspice::attempt_settings [base $corner] $attempt]
+    dict unset settings attempt
+    set commands [list [alter_command $corner $rung] {*}[usecap::ngspice::commands $settings]]
+    set extra [list vdd [dict get $corner vdd] thresholds [dict get $corner stdcell thresholds] \
+                   startup [dict get $corner settings startup] averaged [dict get $corner settings averaged]]
+    return [usecap::store::key [dict get $session circuits ladder deck] $commands $extra]
 }
 
-# Figures of rung k at exactly the given settings. Runs are kept, and a
-# rung that another worker is running is waited for.
+proc usecap::ring::alter_command {corner rung} {
+    return [format "alter crung = %.6g" [expr {$rung * [dict get $corner dC]}]]
+}
+
+# Figures of rung k at exactly the given settings. Runs are kept in this
+# process and in the build's rung store, and a rung that another worker
+# is running is waited for.
 proc usecap::ring::rung {sessionVar corner rung attempt} {
     upvar 1 $sessionVar session
     variable ladder
     variable waiting
-    set key [ladder_key $corner $rung $attempt]
+    set key [rung_key session $corner $rung $attempt]
     while {[info exists ladder($key)] && [dict get $ladder($key) state] eq "running"} {
         if {[info coroutine] eq ""} {
             error "ring: rung $rung is running elsewhere and this caller cannot wait"
@@ -168,23 +188,26 @@ proc usecap::ring::rung {sessionVar corner rung attempt} {
     }
 
     set ladder($key) [dict create state running]
+    set path [usecap::store::path [dict get $corner name] rung_$rung $key]
     set status [catch {
-        set dC [dict get $corner dC]
-        usecap::ngspice::select session ladder
-        usecap::ngspice::checked session [format "alter crung = %.6g" [expr {$rung * $dC}]]
-        set expected [dict get $corner period0]
-        set outcome [run session $corner $expected 0 $attempt $attempt]
-        set result [dict get $outcome values]
-        dict set result settings [dict get $outcome settings]
+        set result [usecap::store::get $path $key]
+        if {$result eq ""} {
+            usecap::ngspice::select session ladder
+            usecap::ngspice::checked session [alter_command $corner $rung]
+            set outcome [run session $corner 0 $attempt $attempt]
+            set result [dict get $outcome values]
+            dict set result settings [dict get $outcome settings]
+            dict set result rung $rung
+            dict set result capacitance [expr {$rung * [dict get $corner dC]}]
+            usecap::store::put $path $key $result
+            dict incr session ladder_runs
+        }
         set result
     } result options]
     if {$status} {
         set ladder($key) [dict create state failed error $result]
     } else {
-        dict set result rung $rung
-        dict set result capacitance [expr {$rung * [dict get $corner dC]}]
         set ladder($key) [dict create state done result $result]
-        dict incr session ladder_runs
     }
     if {[info exists waiting($key)]} {
         foreach coroutine $waiting($key) {

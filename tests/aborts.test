@@ -182,12 +182,12 @@ proc charge_session {} {
 }
 
 # Runs the charge deck at one maximum step, which is also the print
-# step as in the product's charge runs.
-proc charge_at {step} {
+# step as in the product's charge runs, and at the given options.
+proc charge_at {step {options ""}} {
     set cache [charge_session]
     set session [dict get $cache session]
     set windows [dict get $cache windows]
-    set settings [dict create step $step method trap stop [dict get $windows stop] tstep $step]
+    set settings [dict create step $step method trap stop [dict get $windows stop] tstep $step options $options]
     set measure [list usecap::charge::figures $windows [dict get [corner] vdd] ""]
     set status [catch {usecap::ngspice::transient session $settings $measure} result]
     if {$status} {
@@ -195,6 +195,13 @@ proc charge_at {step} {
     }
     dict set ::charge_cache session $session
     return [list $status $result]
+}
+
+# The product's charge step, a share of the shorter ramp.
+proc product_charge_step {} {
+    set ramps [usecap::charge::ramps [corner] $::pad_slews]
+    return [usecap::step_of [dict get [corner] settings charge_step] \
+                [expr {min([dict get $ramps rise], [dict get $ramps fall])}]]
 }
 
 # Names the fall-ramp breakpoint (t1 or t1_end) that an abort lies
@@ -222,11 +229,11 @@ test aborts-charge-2ps "a 2 ps step aborts at the fall-ramp breakpoint" -body {
     fall_abort [charge_at 2e-12] 2e-12
 } -match regexp -result {^Timestep too small at (t1|t1_end)$}
 
-test aborts-charge-1ps "the product's 1 ps step runs through" -body {
-    set step [dict get [corner] charge_step]
-    lassign [charge_at $step] status result
-    list $step $status [expr {$status ? $result : [string is double -strict [dict get $result fall]]}]
-} -result {1e-12 0 1}
+test aborts-charge-product "the product's charge settings run through" -body {
+    set step [product_charge_step]
+    lassign [charge_at $step "reltol=[dict get [corner] settings charge_reltol]"] status result
+    list $status [expr {$status ? $result : [string is double -strict [dict get $result fall]]}]
+} -result {0 1}
 
 # ------------------------------------------------------------------
 # Kit cards against tt=0 cards on a pin
@@ -255,8 +262,9 @@ proc rise_charge {cards} {
         set t0 [dict get $windows t0]
         set t0_end [dict get $windows t0_end]
         set stop [expr {$t0_end + 2 * ($t0_end - $t0)}]
-        set settings [dict create step [dict get $corner charge_step] method trap \
-                          stop $stop tstep [dict get $corner charge_step]]
+        set step [product_charge_step]
+        set settings [dict create step $step method trap stop $stop tstep $step \
+                          options "reltol=[dict get $corner settings charge_reltol]"]
         usecap::ngspice::transient session $settings [list pin_rise $t0 $t0_end]
     } result options]
     usecap::ngspice::stop session

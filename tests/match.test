@@ -26,7 +26,7 @@ proc usecap::ring::rung {sessionVar corner rung attempt} {
                 rise [expr {100e-12 + 1e-12 * $rung}] fall [expr {90e-12 + 1e-12 * $rung}]]
 }
 
-proc usecap::ring::run {sessionVar corner expected settle {first 0} {last end}} {
+proc usecap::ring::run {sessionVar corner settle {first 0} {last end}} {
     lappend ::reruns $first
     return [dict create values $::rerun_figures settings [dict create step 5e-12 method trap attempt $first]]
 }

@@ -1,0 +1,189 @@
+# ------------------------------------------------------------------
+# settings.tcl    Solver settings study of the ring and charge decks
+# ------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. usecap.tcl]
+
+# ------------------------------------------------------------------
+# Corners, cases and settings
+# ------------------------------------------------------------------
+
+set corners {typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C}
+
+# the switching case brings its held runs and the Miller part
+set cases {
+    {sg13g2_IOPadOut30mA   c2p    switching}
+    {sg13g2_IOPadInOut30mA c2p_en c2p=0}
+}
+
+# a quarter of the release-1 steps, at reltol 1e-5
+set reference {
+    ring_step {2.5e-12 s} ring_reltol 1e-5 startup 3 averaged 5
+    charge_step {0.25e-12 s} charge_reltol 1e-5 charge_lead 20
+}
+
+set candidates [dict create release_1 $usecap::release_1]
+foreach {name ring_step startup averaged ring_reltol charge_step charge_reltol charge_lead} {
+    r8_c80_3_5      0.125 3 5 1e-3 0.0125 1e-3 20
+    r4_c40_3_5      0.25  3 5 1e-3 0.025  1e-3 20
+    r2_c20_3_5      0.5   3 5 1e-3 0.05   1e-3 20
+    r1_c10_3_5      1.0   3 5 1e-3 0.1    1e-3 20
+    r4_c40_2_3      0.25  2 3 1e-3 0.025  1e-3 20
+    r4_c40_1_2      0.25  1 2 1e-3 0.025  1e-3 20
+    r2_c20_2_3      0.5   2 3 1e-3 0.05   1e-3 20
+    r2_c20_1_2      0.5   1 2 1e-3 0.05   1e-3 20
+    r2_c20_2_3_t4   0.5   2 3 1e-4 0.05   1e-4 20
+    r1_c10_2_3_t4   1.0   2 3 1e-4 0.1    1e-4 20
+    r2_c20_2_3_l5   0.5   2 3 1e-3 0.05   1e-3 5
+} {
+    dict set candidates $name [dict create \
+        ring_step [list $ring_step t_d] ring_reltol $ring_reltol startup $startup averaged $averaged \
+        charge_step [list $charge_step ramp] charge_reltol $charge_reltol charge_lead $charge_lead]
+}
+
+set folder [file join [pwd] build settings]
+set script [file normalize [info script]]
+
+proc fail {message} {
+    puts stderr "settings: $message"
+    exit 1
+}
+
+proc result_path {corner name} {
+    return [file join $::folder $corner $name.txt]
+}
+
+# ------------------------------------------------------------------
+# One corner and one set of settings, in a process of its own
+# ------------------------------------------------------------------
+
+proc measure_one {corner name settings} {
+    set usecap::settings $settings
+    set run [file join $::folder $corner $name]
+    file delete -force $run
+    set usecap::build [file join $run usecap]
+    set usecap::store::folder [file join $run rungs]
+
+    set started [usecap::study::cpu_seconds]
+    set corner_dict [usecap::corner_of -corner $corner]
+    set outcome [usecap::measure_set $corner_dict $::cases 2 both {ring charge} 1]
+    if {[llength [dict get $outcome errors]]} {
+        fail [join [dict get $outcome errors] \n]
+    }
+    set cpu [expr {[usecap::study::cpu_seconds] - $started}]
+
+    set figures [dict create]
+    set runs 0
+    foreach result [dict get $outcome results] {
+        set figures [dict merge $figures [usecap::study::figures $result]]
+        incr runs [dict get $result runs]
+        if {[dict exists $result miller]} {
+            foreach side {rise fall} {
+                incr runs [dict get $result miller held $side runs]
+            }
+        }
+        set t_d [dict get $result t_d]
+        set dC [dict get $result dC]
+    }
+    set f [open [result_path $corner $name] w]
+    puts $f [list corner $corner name $name settings $settings cpu $cpu runs $runs \
+                 t_d $t_d dC $dC figures $figures]
+    close $f
+    puts [format "%s %s: %.1f CPU-seconds, %d runs" $corner $name $cpu $runs]
+}
+
+if {[info exists ::env(USECAP_STUDY_RUN)]} {
+    lassign $::env(USECAP_STUDY_RUN) corner name
+    if {$name eq "reference"} {
+        set settings $reference
+    } elseif {[dict exists $candidates $name]} {
+        set settings [dict get $candidates $name]
+    } else {
+        fail "no settings are named $name"
+    }
+    if {[catch {measure_one $corner $name $settings} message]} {
+        fail "$corner $name: $message"
+    }
+    exit 0
+}
+
+# ------------------------------------------------------------------
+# Every corner and settings, two workers a process
+# ------------------------------------------------------------------
+
+proc child {corner name} {
+    usecap::jobs::child [list env USECAP_STUDY_RUN=[list $corner $name] sta -no_init -no_splash -exit $::script] \
+        [file join $::folder $corner $name.log]
+    return [result_path $corner $name]
+}
+
+set reuse [expr {[info exists ::env(USECAP_STUDY_REUSE)] && $::env(USECAP_STUDY_REUSE) eq "1"}]
+set jobs [expr {max(1, [usecap::jobs::cores] / 2)}]
+if {[info exists ::env(USECAP_JOBS)]} {
+    set jobs $::env(USECAP_JOBS)
+}
+set started [clock seconds]
+set tasks {}
+foreach corner $corners {
+    foreach name [list reference {*}[dict keys $candidates]] {
+        if {$reuse && [file exists [result_path $corner $name]]} continue
+        lappend tasks [list child $corner $name]
+    }
+}
+foreach outcome [usecap::jobs::run $tasks $jobs] task $tasks {
+    lassign $outcome status value
+    if {$status ne "ok"} {
+        fail $value
+    }
+}
+
+# ------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------
+
+proc read_result {corner name} {
+    set path [result_path $corner $name]
+    if {[catch {usecap::deck::read_text $path} text] || [catch {dict size $text}]
+        || ![dict exists $text figures] || ![dict exists $text cpu]} {
+        fail "$path is missing or garbled"
+    }
+    return $text
+}
+
+set lines {}
+set totals [dict create]
+foreach corner $corners {
+    set base [read_result $corner reference]
+    lappend lines "" "$corner: reference [format %.0f [dict get $base cpu]] CPU-seconds,\
+        t_d [format %.2f [expr {[dict get $base t_d] * 1e12}]] ps, dC [format %.4f [expr {[dict get $base dC] * 1e15}]] fF"
+    lappend lines [format "  %-16s %8s %5s %7s  %s" settings CPU-s runs worst "figure (reference, candidate fF)"]
+    dict for {name settings} $candidates {
+        set result [read_result $corner $name]
+        set worst [usecap::study::compare [dict get $base figures] [dict get $result figures]]
+        lappend lines [format "  %-16s %8.1f %5d %7.3f  %s (%.3f, %.3f)" $name [dict get $result cpu] \
+                           [dict get $result runs] [dict get $worst ratio] [dict get $worst figure] \
+                           [expr {[dict get $worst reference] * 1e15}] [expr {[dict get $worst candidate] * 1e15}]]
+        dict set totals $name cpu [expr {[expr {[dict exists $totals $name cpu] ? [dict get $totals $name cpu] : 0.0}] + [dict get $result cpu]}]
+        dict set totals $name worst [expr {max([expr {[dict exists $totals $name worst] ? [dict get $totals $name worst] : 0.0}], [dict get $worst ratio])}]
+    }
+}
+set chosen [usecap::study::cheapest $totals]
+
+set report {}
+lappend report "Made by `sta -no_init -no_splash -exit bench/settings.tcl` at commit [usecap::commit_of],\
+    [expr {([clock seconds] - $started) / 60}] minutes with $jobs processes of two workers."
+lappend report "" "Every figure of each case is compared with the reference run; worst is the largest\
+    abs(candidate - reference) / max(0.05 fF, 0.2% of the reference). CPU-s is the process's own\
+    and its ngspice sessions' time with an empty rung store."
+lappend report "" "reference: $reference"
+dict for {name settings} $candidates {
+    lappend report "$name: $settings"
+}
+lappend report {*}$lines
+lappend report "" "cheapest within the bound at every corner: $chosen ([dict get $candidates $chosen])"
+set text [join $report \n]
+puts $text
+set f [open [file join $folder settings.txt] w]
+puts $f $text
+close $f

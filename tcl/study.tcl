@@ -1,0 +1,137 @@
+# ------------------------------------------------------------------
+# study.tcl    Solver settings against a reference, and CPU time
+# ------------------------------------------------------------------
+
+namespace eval usecap::study {
+    # a figure may move from the reference by the larger of these
+    variable floor 0.05e-15
+    variable share 0.002
+}
+
+# ------------------------------------------------------------------
+# CPU time
+# ------------------------------------------------------------------
+
+# User and system time of this process and of its children that have
+# ended, such as closed ngspice sessions, in seconds.
+proc usecap::study::cpu_seconds {} {
+    variable tick
+    if {![info exists tick]} {
+        if {[catch {exec getconf CLK_TCK} tick] || ![string is integer -strict $tick] || $tick <= 0} {
+            error "study: getconf CLK_TCK gives no clock rate ($tick)"
+        }
+    }
+    set f [open /proc/self/stat r]
+    set text [read $f]
+    close $f
+    # the command name may hold spaces, so fields count from its ')'
+    set fields [split [string trim [string range $text [string last ")" $text]+2 end]]]
+    set ticks 0
+    foreach index {11 12 13 14} {
+        set value [lindex $fields $index]
+        if {![string is integer -strict $value]} {
+            error "study: /proc/self/stat has no time at field [expr {$index + 3}]: '$value'"
+        }
+        incr ticks $value
+    }
+    return [expr {double($ticks) / $tick}]
+}
+
+# ------------------------------------------------------------------
+# Figures of a measured case
+# ------------------------------------------------------------------
+
+# Every capacitance of a result that the settings can move, in farads:
+# each method's three attributes, the settled charges, and with held
+# runs the held values and the Miller part.
+proc usecap::study::figures {result} {
+    set figures [dict create]
+    set prefix "[dict get $result cell]/[dict get $result pin] [dict get $result case]"
+    foreach method {ring charge} {
+        foreach attribute {capacitance rise_capacitance fall_capacitance} {
+            dict set figures "$prefix $method $attribute" [usecap::value $result $method $attribute]
+        }
+    }
+    foreach edge {rise fall} {
+        dict set figures "$prefix charge settled_$edge" [dict get $result charge settled_$edge]
+    }
+    if {[dict exists $result miller]} {
+        set miller [dict get $result miller]
+        foreach side {rise fall} {
+            set held [dict get $miller held $side]
+            foreach method {ring charge} {
+                foreach attribute {capacitance rise_capacitance fall_capacitance} {
+                    dict set figures "$prefix held_$side $method $attribute" [usecap::value $held $method $attribute]
+                }
+            }
+            dict set figures "$prefix held_$side charge settled_$side" [dict get $held charge settled_$side]
+            foreach method {ring charge} {
+                dict set figures "$prefix Miller $method $side" [dict get $miller $method $side]
+            }
+        }
+    }
+    return $figures
+}
+
+# ------------------------------------------------------------------
+# Comparison
+# ------------------------------------------------------------------
+
+proc usecap::study::bound {reference} {
+    variable floor
+    variable share
+    return [expr {max($floor, $share * abs($reference))}]
+}
+
+# Each figure of the reference against the candidate's. Returns the
+# worst {ratio R figure NAME reference V candidate V}, where a ratio of
+# 1 is the bound. A figure missing from either side, or one that is no
+# number, fails.
+proc usecap::study::compare {reference candidate} {
+    if {![dict size $reference]} {
+        error "study: the reference holds no figure"
+    }
+    set worst ""
+    dict for {name value} $reference {
+        if {![dict exists $candidate $name]} {
+            error "study: the candidate has no figure '$name'"
+        }
+        set other [dict get $candidate $name]
+        foreach number [list $value $other] {
+            if {![string is double -strict $number]} {
+                error "study: figure '$name' is '$number', not a number"
+            }
+        }
+        set ratio [expr {abs($other - $value) / [bound $value]}]
+        if {$worst eq "" || $ratio > [dict get $worst ratio]} {
+            set worst [dict create ratio $ratio figure $name reference $value candidate $other]
+        }
+    }
+    foreach name [dict keys $candidate] {
+        if {![dict exists $reference $name]} {
+            error "study: the reference has no figure '$name'"
+        }
+    }
+    return $worst
+}
+
+# candidates: {name {cpu SECONDS worst RATIO} ...}. The cheapest whose
+# worst ratio is at most 1; none passing fails.
+proc usecap::study::cheapest {candidates} {
+    set best ""
+    dict for {name entry} $candidates {
+        foreach key {cpu worst} {
+            if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
+                error "study: candidate $name has no number for $key"
+            }
+        }
+        if {[dict get $entry worst] > 1} continue
+        if {$best eq "" || [dict get $entry cpu] < [dict get $candidates $best cpu]} {
+            set best $name
+        }
+    }
+    if {$best eq ""} {
+        error "study: no candidate keeps every figure within the bound"
+    }
+    return $best
+}
