@@ -6,7 +6,7 @@ namespace eval usecap {
     variable root [file dirname [file normalize [info script]]]
 }
 
-foreach part {liberty corner deck ngspice jobs ring charge measure audit findings dcalc baseline characterise libwrite playback} {
+foreach part {liberty corner deck ngspice jobs ring charge measure audit findings dcalc baseline characterise libwrite left_out playback} {
     source [file join $usecap::root tcl $part.tcl]
 }
 unset part

@@ -25,16 +25,19 @@ set release_1 {
     {sg13g2_IOPadInOut30mA c2p_en c2p=0}
     {sg13g2_IOPadInOut30mA c2p_en c2p=1}
 }
-source [file join $here left_out.tcl]
-set kept {}
-foreach item $release_1 {
-    if {![is_left_out {*}$item]} {
-        lappend kept $item
+set pin_sets [dict create]
+foreach typical {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C} {
+    set kept {}
+    foreach item $release_1 {
+        if {[catch {usecap::left_out::methods_key $typical {*}$item} key]} {
+            fail $key
+        }
+        if {$key eq ""} {
+            lappend kept $item
+        }
     }
+    dict set pin_sets $typical $kept
 }
-set pin_sets [dict create \
-    typ_1p2V_3p3V_25C $kept \
-    typ_1p5V_3p3V_25C $kept]
 
 proc figure_name {result what} {
     regsub -all {[^A-Za-z0-9]+} "[dict get $result cell]_[dict get $result pin]_[dict get $result case]_$what" _ name

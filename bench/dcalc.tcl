@@ -33,8 +33,10 @@ set sets [dict create \
     typ_1p2V_3p3V_25C [list $cases $drivers $slews] \
     typ_1p5V_3p3V_25C [list $cases $drivers $slews]]
 
-# rows that a committed edit has taken out of a set, with their reasons
-source [file join $here dcalc_left_out.tcl]
+# rows that a committed edit has taken out of a set (bench/dcalc_left_out.tcl)
+if {[catch {usecap::left_out::rows} message]} {
+    fail $message
+}
 
 # ------------------------------------------------------------------
 # Corner against signoff's, the pins, then each driver into each pin
@@ -88,8 +90,9 @@ proc row_name {row} {
 foreach {row_set key figure_name} {dcalc delay_ratio delay_ratio playback playback_ratio playback_ratio} {
     set kept {}
     foreach row $rows {
-        if {[is_left_out $row_set $row]} {
-            puts "dcalc: [row_name $row] is left out of the $row_set set, [format %.3f [dict get $row $key]]"
+        set pending [usecap::left_out::row_key $row_set $row]
+        if {$pending ne ""} {
+            puts "dcalc: [row_name $row] is left out of the $row_set set as $pending, [format %.3f [dict get $row $key]]"
         } else {
             lappend kept $row
         }

@@ -5,7 +5,10 @@
 # Each entry names a row set (dcalc or playback), a corner, a driver,
 # a pad pin and bias case, a slew (s) and the pad pin's edge, with the
 # measured ratio. Such a row misses its set's limit, is left out of the
-# set, and stands in signoff/pending. Only an edit here brings one back.
+# set, and stands in signoff/pending under the key
+# left_out:SET:CORNER/DRIVER/CELL/PIN/CASE. Only an edit here brings one
+# back. The package reads the list into usecap::left_out, which marks
+# each such row with its key.
 #
 # Every entry is a bias case in which the gates behind the pin switch
 # with it: c2p of the Out cells, c2p with the driver on, and c2p_en. The
@@ -210,16 +213,4 @@ set dcalc_left_out {
     {playback typ_1p5V_3p3V_25C sg13g2_inv_8 sg13g2_IOPadOut4mA    c2p    switching 9.66e-11 rise 3.009}
     {playback typ_1p5V_3p3V_25C sg13g2_inv_8 sg13g2_IOPadOut4mA    c2p    switching 6.408e-10 fall 1.535}
     {playback typ_1p5V_3p3V_25C sg13g2_inv_8 sg13g2_IOPadOut4mA    c2p    switching 6.408e-10 rise 2.665}
-}
-
-proc is_left_out {row_set row} {
-    foreach entry $::dcalc_left_out {
-        lassign $entry name corner driver cell pin case slew edge
-        if {$name eq $row_set && $corner eq [dict get $row corner] && $driver eq [dict get $row driver]
-            && $cell eq [dict get $row cell] && $pin eq [dict get $row pin] && $case eq [dict get $row case]
-            && abs($slew - [dict get $row slew]) <= 1e-3 * $slew && $edge eq [dict get $row edge]} {
-            return 1
-        }
-    }
-    return 0
 }

@@ -15,8 +15,6 @@ set corner_name $::env(USECAP_CORNER)
 set command "USECAP_CORNER=$corner_name sta -no_init -no_splash -exit bench/release.tcl"
 set jobs [expr {[info exists ::env(USECAP_JOBS)] ? $::env(USECAP_JOBS) : [usecap::jobs::cores]}]
 
-source [file join [file dirname [file normalize [info script]]] left_out.tcl]
-
 if {[catch {
     set commit [usecap::commit_of]
     set started [clock seconds]
@@ -27,9 +25,10 @@ if {[catch {
     # cases left out of the reports, printed here for the pending list
     set rows {}
     foreach row $all {
-        if {[is_left_out [dict get $row cell] [dict get $row pin] [dict get $row case]]} {
-            puts [format "left out: %s/%s %s %s: ring %.3f fF, charge %.3f fF, gap ratio %.2f" \
-                      [dict get $row cell] [dict get $row pin] [dict get $row case] [dict get $row attribute] \
+        set key [usecap::left_out::methods_key $corner_name [dict get $row cell] [dict get $row pin] [dict get $row case]]
+        if {$key ne ""} {
+            puts [format "%s, %s: ring %.3f fF, charge %.3f fF, gap ratio %.2f" \
+                      $key [dict get $row attribute] \
                       [expr {[dict get $row ring] * 1e15}] [expr {[dict get $row charge] * 1e15}] \
                       [usecap::gap_ratio [dict get $row ring] [dict get $row charge]]]
         } else {
@@ -37,7 +36,7 @@ if {[catch {
         }
     }
     lassign [usecap::findings::load [file join $usecap::build $corner_name audit.json]] header
-    dict lappend header notes "Left out of this report by bench/left_out.tcl, and listed in signoff/pending: [join [lmap entry $left_out {lrange $entry 0 2}] {, }]"
+    dict lappend header notes "Left out of this report by bench/left_out.tcl, and listed in signoff/pending: [join [lmap entry [usecap::left_out::methods] {lrange $entry 0 2}] {, }]"
     set file [file join $usecap::build $corner_name report.json]
     usecap::findings::save $file $header $rows
 

@@ -254,6 +254,8 @@ The four columns of a row are listed below.
 
 Delays run from the input port's 50% to the pad pin's 50%. The pin's slew is taken between the thresholds of the library of the cell that drives it, the stdcell library's 20% and 80%. Each ratio is abs(value - netlist) / max(0.05 * netlist, 2 ps). Where the ring and charge edge values differ by more than 5% or 0.5 fF, the edge is played back once more with the ring value, and the row says which of the two capacitors comes nearer the netlist.
 
+A row that bench/dcalc_left_out.tcl leaves out of the dcalc or the playback set carries the key of its row in signoff/pending, left_out:dcalc:CORNER/DRIVER/CELL/PIN/CASE or left_out:playback:CORNER/DRIVER/CELL/PIN/CASE. The text shows the keys in its last column (a dash for a kept row), and the csv and json files hold them in the field left_out, which is empty for a kept row.
+
 The kit column's ratio is a finding about the kit's tables, which load the range maximum and interpolate over a load grid of 1 fF to 187 fF (sg13g2_inv_8). It is printed and never gated.
 
 The figures of the driver Liberty and of the dcalc bench below come from the CI run on a clean clone at commit b605d03, on two cores (`taskset -c 0,1`).

@@ -1009,8 +1009,9 @@ namespace eval usecap::findings {
         kit_load charge_load ring_load
         kit_delay project_delay netlist_delay capacitor_delay ring_delay nearer
         kit_slew project_slew netlist_slew capacitor_slew netlist_slew_other
-        delay_ratio playback_ratio kit_ratio slew_ratio playback_slew_ratio deck
+        delay_ratio playback_ratio kit_ratio slew_ratio playback_slew_ratio deck left_out
     }
+    variable dcalc_key_pattern {^left_out:(dcalc|playback):[^/\s]+(/[^/\s]+){4}$}
 }
 
 # A value of a row, or "" where the row has none (ring_delay and
@@ -1046,10 +1047,12 @@ proc usecap::findings::dcalc_text {rows} {
         {ratio   slew}
         {ring    delay}
         {nearer  ""           left}
+        {"left out" "pending key" left}
     }
     set lines {}
     foreach row $rows {
         set ring [dcalc_value $row ring_delay]
+        set pending [dcalc_value $row left_out]
         lappend lines [list [short_driver [dict get $row driver]] [dict get $row cell] [dict get $row pin] \
             [dict get $row case] [show [dict get $row slew] %.1f 1e12] [dict get $row edge] \
             "[show [dict get $row kit_load] %.2f 1e15]/[show [dict get $row charge_load] %.2f 1e15]" \
@@ -1059,7 +1062,8 @@ proc usecap::findings::dcalc_text {rows} {
             [show [dict get $row kit_ratio] %.3f 1] \
             [show [dict get $row project_slew] %.2f 1e12] [show [dict get $row netlist_slew] %.2f 1e12] \
             [show [dict get $row slew_ratio] %.3f 1] \
-            [show $ring %.2f 1e12] [expr {$ring eq "" ? "-" : [dict get $row nearer]}]]
+            [show $ring %.2f 1e12] [expr {$ring eq "" ? "-" : [dict get $row nearer]}] \
+            [expr {[llength $pending] ? [join $pending ", "] : "-"}]]
     }
     set text [list "Driver into pad pin: OpenSTA against ngspice on the written path" \
                   "(delays and slews in ps, loads in fF; ratio is abs(value - netlist) / max(5% of netlist, 2 ps))" ""]
@@ -1073,7 +1077,11 @@ proc usecap::findings::dcalc_csv {rows} {
         set cells {}
         foreach key $dcalc_keys {
             set value [dcalc_value $row $key]
-            lappend cells [expr {[is_number $value] ? [format %.9g $value] : $value}]
+            if {$key eq "left_out"} {
+                lappend cells [join $value " "]
+            } else {
+                lappend cells [expr {[is_number $value] ? [format %.9g $value] : $value}]
+            }
         }
         lappend lines [join $cells ,]
     }
@@ -1087,7 +1095,9 @@ proc usecap::findings::dcalc_json {rows} {
         set fields {}
         foreach key $dcalc_keys {
             set value [dcalc_value $row $key]
-            if {$value eq ""} {
+            if {$key eq "left_out"} {
+                lappend fields $key [json::write array {*}[lmap pending $value {json::write string $pending}]]
+            } elseif {$value eq ""} {
                 lappend fields $key null
             } elseif {[is_number $value]} {
                 lappend fields $key [format %.9g $value]
@@ -1129,6 +1139,7 @@ proc usecap::findings::save_dcalc {rows} {
 
 proc usecap::findings::load_dcalc {path} {
     variable dcalc_keys
+    variable dcalc_key_pattern
     if {![file readable $path]} {
         error "findings: dcalc rows $path are missing"
     }
@@ -1146,6 +1157,18 @@ proc usecap::findings::load_dcalc {path} {
                 error "findings: a row of $path has no $key"
             }
             set value [dict get $object $key]
+            if {$key eq "left_out"} {
+                if {$value eq "null"} {
+                    set value {}
+                }
+                foreach pending $value {
+                    if {![regexp $dcalc_key_pattern $pending]} {
+                        error "findings: a row of $path gives the left-out key \"$pending\", which is no dcalc or playback pending key"
+                    }
+                }
+                dict set row $key $value
+                continue
+            }
             if {$value eq "null"} {
                 if {$key ni {ring_delay nearer}} {
                     error "findings: a row of $path has no value of $key"

@@ -40,6 +40,14 @@ proc timed_of {driver loads {library ""}} {
     return $::timed_cache($key)
 }
 
+proc physical_of {driver slew shipped measured} {
+    set key [list $driver $slew $shipped $measured]
+    if {![info exists ::physical_cache($key)]} {
+        set ::physical_cache($key) [usecap::dcalc::physical_shift [session] [corner] $driver $slew $shipped $measured]
+    }
+    return $::physical_cache($key)
+}
+
 proc project_lib {} {
     return [usecap::driver_library [corner]]
 }
@@ -311,8 +319,7 @@ test dcalc-timed-physical "setup shift against ngspice from the range maximum" -
     set timed [timed_of sg13g2_buf_2 $measured [project_lib]]
     set shipped [dict create rise [dict get $timed rise setup_shipped_load] \
                      fall [dict get $timed fall setup_shipped_load]]
-    set physical [usecap::dcalc::physical_shift [session] [corner] sg13g2_buf_2 \
-                      [dict get $timed slew] $shipped $measured]
+    set physical [physical_of sg13g2_buf_2 [dict get $timed slew] $shipped $measured]
     set sta [dict get $timed rise setup_shift]
     set spice [dict get $physical rise shift]
     set ratio [expr {$sta / $spice}]
@@ -325,6 +332,27 @@ test dcalc-timed-physical "setup shift against ngspice from the range maximum" -
               [expr {[dict get $timed fall setup_shift] / [dict get $physical fall shift]}]]
     expr {$ratio >= 0.45 && $ratio <= 1.0 ? "ok" : [format "ratio %.3f" $ratio]}
 } -result ok
+
+# The same setup held to the dcalc rows' tolerance, 5% of the ngspice
+# shift or 2 ps, on both edges.
+test dcalc-timed-physical-tolerance "setup shift within 5% or 2 ps of ngspice, rise and fall" -body {
+    set timed [timed_of sg13g2_buf_2 $measured [project_lib]]
+    set shipped [dict create rise [dict get $timed rise setup_shipped_load] \
+                     fall [dict get $timed fall setup_shipped_load]]
+    set physical [physical_of sg13g2_buf_2 [dict get $timed slew] $shipped $measured]
+    set result {}
+    foreach edge {rise fall} {
+        set sta [dict get $timed $edge setup_shift]
+        set spice [dict get $physical $edge shift]
+        set apart [expr {abs($sta - $spice)}]
+        set bound [expr {max(0.05 * abs($spice), 2e-12)}]
+        note [format "buf_2 %s %s to %s fF: OpenSTA %s ps, ngspice %s ps, apart %s ps, bound %s ps" $edge \
+                  [fF [dict get $shipped $edge]] [fF [dict get $measured $edge]] [ps $sta] [ps $spice] \
+                  [ps $apart] [ps $bound]]
+        lappend result [expr {$apart <= $bound ? "ok" : "$edge apart [ps $apart] ps"}]
+    }
+    set result
+} -result {ok ok}
 
 # ------------------------------------------------------------------
 # One pin, one driver

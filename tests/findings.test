@@ -554,4 +554,76 @@ test findings-output "-output writes the report and returns its path" -body {
     list [expr {$returned eq $path}] [expr {[read_text $path] eq "$text\n"}]
 } -result {1 1}
 
+# ------------------------------------------------------------------
+# dcalc table and its left-out marks
+# ------------------------------------------------------------------
+
+set pending_dcalc left_out:dcalc:typ_1p2V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut30mA/c2p/switching
+set pending_playback left_out:playback:typ_1p2V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut30mA/c2p/switching
+
+# sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p, made-up figures in s and F
+proc dcalc_row {slew edge left_out} {
+    return [dict create corner $::corner driver sg13g2_inv_8 cell sg13g2_IOPadOut30mA pin c2p case switching \
+                slew $slew edge $edge kit_load 40.59e-15 charge_load 37.36e-15 ring_load 34.75e-15 \
+                kit_delay 61.2e-12 project_delay 58.1e-12 netlist_delay 45.3e-12 capacitor_delay 58.0e-12 \
+                ring_delay 55.4e-12 nearer ring \
+                kit_slew 80.4e-12 project_slew 77.9e-12 netlist_slew 96.2e-12 capacitor_slew 77.5e-12 \
+                netlist_slew_other 128.3e-12 delay_ratio 5.651 playback_ratio 5.607 kit_ratio 6.976 \
+                slew_ratio 3.805 playback_slew_ratio 3.888 deck /build/written_96600fs_rise_1.sp left_out $left_out]
+}
+
+set dcalc_rows [list \
+    [dcalc_row 96.6e-12 rise [list $pending_dcalc $pending_playback]] \
+    [dcalc_row 96.6e-12 fall [list $pending_dcalc]] \
+    [dict remove [dcalc_row 640.8e-12 fall {}] ring_delay nearer]]
+
+proc marks_of {rows} {
+    lmap row $rows {dict get $row left_out}
+}
+
+test findings-dcalc-marks-text "each left-out row shows its keys, a kept row a dash" -body {
+    set lines [lrange [split [usecap::findings::dcalc_text $dcalc_rows] \n] 5 end]
+    set fields [lmap line $lines {regexp -all -inline {\S+} $line}]
+    list [llength $lines] [lrange [lindex $fields 0] end-1 end] [lindex $fields 1 end] [lrange [lindex $fields 2] end-2 end]
+} -result [list 3 [list "$pending_dcalc," $pending_playback] $pending_dcalc {- - -}]
+
+test findings-dcalc-marks-heading "the last column is headed left out, pending key" -body {
+    set lines [split [usecap::findings::dcalc_text $dcalc_rows] \n]
+    list [lrange [lindex $lines 3] end-1 end] [lrange [lindex $lines 4] end-1 end]
+} -result {{left out} {pending key}}
+
+test findings-dcalc-marks-round-trip "save_dcalc and load_dcalc keep the marks" -body {
+    usecap::findings::save_dcalc $dcalc_rows
+    set loaded [usecap::findings::load_dcalc [usecap::findings::dcalc_file $corner]]
+    list [llength $loaded] [expr {[marks_of $loaded] eq [marks_of $dcalc_rows]}]
+} -result {3 1}
+
+test findings-dcalc-marks-json "-format json carries the marks as arrays and reads back" -body {
+    set path [file join $scratch dcalc_copy.json]
+    usecap::findings -table dcalc -corner $corner -format json -output $path
+    set text [read_text $path]
+    list [regexp -all {"left_out"\s*:\s*\[\]} $text] [regexp -all {"left_out"\s*:\s*\["left_out:dcalc:} $text] \
+        [expr {[marks_of [usecap::findings::load_dcalc $path]] eq [marks_of $dcalc_rows]}]
+} -result {1 2 1}
+
+test findings-dcalc-marks-csv "-format csv carries the marks in its last column" -body {
+    set lines [split [usecap::findings -table dcalc -corner $corner -format csv] \n]
+    lmap line $lines {lindex [split $line ,] end}
+} -result [list left_out "$pending_dcalc $pending_playback" $pending_dcalc {}]
+
+test findings-dcalc-marks-garbled "a left-out mark that is no pending key fails naming the file" -body {
+    set path [file join $scratch dcalc_bad_mark.json]
+    usecap::findings::write_file $path [usecap::findings::dcalc_json [list [dcalc_row 96.6e-12 rise {left_out:dcalc:typ_1p2V_3p3V_25C}]]]
+    usecap::findings -table dcalc -file $path
+} -returnCodes error -match glob \
+    -result {findings: a row of */dcalc_bad_mark.json gives the left-out key "left_out:dcalc:typ_1p2V_3p3V_25C", which is no dcalc or playback pending key}
+
+test findings-dcalc-marks-absent "a row without its left_out field fails, in memory and in a file" -body {
+    set row [dict remove [dcalc_row 96.6e-12 rise {}] left_out]
+    set path [file join $scratch dcalc_no_mark.json]
+    write_text $path [regsub {,\s*"left_out"\s*:\s*\[\]} [usecap::findings::dcalc_json [list [dcalc_row 96.6e-12 rise {}]]] {}]
+    list [catch {usecap::findings::dcalc_text [list $row]} one] $one \
+        [catch {usecap::findings::load_dcalc $path} two] [string match "findings: a row of */dcalc_no_mark.json has no left_out" $two]
+} -result {1 {findings: a dcalc row has no left_out} 1 1}
+
 cleanupTests

@@ -236,6 +236,15 @@ test playback-slew-thresholds "the c2p slew at 20-80% against a second measure a
     expr {$share > 1.2 && $share < 1.5 ? "ok" : [format %.3f $share]}
 } -result ok
 
+# Both edges of inv_8 at 96.6 ps into this pin stand in both left-out
+# lists at typ 1.2 V.
+test playback-left-out "each row carries the pending keys of its sets" -body {
+    set stem typ_1p2V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut30mA/c2p/switching
+    lmap row [rows_of sg13g2_inv_8] {
+        expr {[dict get $row left_out] eq [list left_out:dcalc:$stem left_out:playback:$stem] ? "both" : [dict get $row left_out]}
+    }
+} -result {both both}
+
 # ------------------------------------------------------------------
 # Hand interpolation of the test, on a table whose corners all differ
 # ------------------------------------------------------------------

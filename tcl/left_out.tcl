@@ -1,0 +1,167 @@
+# ------------------------------------------------------------------
+# left_out.tcl    Left-out cases and rows by pending key
+# ------------------------------------------------------------------
+
+namespace eval usecap::left_out {
+    variable methods_file [file join $usecap::root bench left_out.tcl]
+    variable rows_file    [file join $usecap::root bench dcalc_left_out.tcl]
+    variable row_sets     {dcalc playback}
+
+    # lists as read, by file
+    variable lists
+}
+
+# ------------------------------------------------------------------
+# Bench files
+# ------------------------------------------------------------------
+
+# Each bench file is evaluated in a safe interpreter of its own, so that
+# nothing it defines besides its list reaches the package or the bench.
+proc usecap::left_out::read_list {path name} {
+    if {![file readable $path]} {
+        error "left_out: $path is missing"
+    }
+    set text [usecap::deck::read_text $path]
+    set child [interp create -safe]
+    set status [catch {$child eval $text} message]
+    if {!$status} {
+        set status [catch {$child eval [list set $name]} message]
+        if {$status} {
+            set message "it sets no list $name"
+        }
+    }
+    interp delete $child
+    if {$status} {
+        error "left_out: $path cannot be read, because $message"
+    }
+    if {![string is list $message]} {
+        error "left_out: $path gives $name as no Tcl list"
+    }
+    return $message
+}
+
+proc usecap::left_out::entry_name {path index entry} {
+    return "left_out: $path entry [expr {$index + 1}] ($entry)"
+}
+
+# {cell pin case reason} an entry
+proc usecap::left_out::read_methods {path} {
+    set entries [read_list $path left_out]
+    set index 0
+    foreach entry $entries {
+        set name [entry_name $path $index $entry]
+        if {![string is list $entry] || [llength $entry] != 4} {
+            error "$name does not hold the 4 fields cell, pin, case and reason"
+        }
+        foreach field $entry key {cell pin case reason} {
+            if {$field eq "" || ($key ne "reason" && [llength $field] != 1)} {
+                error "$name gives no single word as its $key"
+            }
+        }
+        incr index
+    }
+    return $entries
+}
+
+# {set corner driver cell pin case slew edge ratio} an entry
+proc usecap::left_out::read_rows {path} {
+    variable row_sets
+    set entries [read_list $path dcalc_left_out]
+    set index 0
+    foreach entry $entries {
+        set name [entry_name $path $index $entry]
+        if {![string is list $entry] || [llength $entry] != 9} {
+            error "$name does not hold the 9 fields set, corner, driver, cell, pin, case, slew, edge and ratio"
+        }
+        lassign $entry row_set corner driver cell pin case slew edge ratio
+        if {$row_set ni $row_sets} {
+            error "$name names the set '$row_set', not [join $row_sets { or }]"
+        }
+        foreach key {corner driver cell pin case} {
+            if {[llength [set $key]] != 1} {
+                error "$name gives no single word as its $key"
+            }
+        }
+        if {!([string is double -strict $slew] && $slew > 0)} {
+            error "$name gives the slew '$slew', which is not a slew in seconds"
+        }
+        if {$edge ni {rise fall}} {
+            error "$name gives the edge '$edge', not rise or fall"
+        }
+        if {![string is double -strict $ratio]} {
+            error "$name gives the ratio '$ratio', which is not a number"
+        }
+        incr index
+    }
+    return $entries
+}
+
+proc usecap::left_out::methods {} {
+    variable methods_file
+    variable lists
+    if {![info exists lists($methods_file)]} {
+        set lists($methods_file) [read_methods $methods_file]
+    }
+    return $lists($methods_file)
+}
+
+proc usecap::left_out::rows {} {
+    variable rows_file
+    variable lists
+    if {![info exists lists($rows_file)]} {
+        set lists($rows_file) [read_rows $rows_file]
+    }
+    return $lists($rows_file)
+}
+
+# ------------------------------------------------------------------
+# Pending keys
+# ------------------------------------------------------------------
+
+# The methods list names no corner, so a case is left out at every corner.
+proc usecap::left_out::methods_key {corner cell pin case} {
+    foreach entry [methods] {
+        if {[lrange $entry 0 2] eq [list $cell $pin $case]} {
+            return "left_out:$corner/$cell/$pin/$case"
+        }
+    }
+    return ""
+}
+
+# The key of a dcalc row in one set, or "" where the row is kept.
+proc usecap::left_out::row_key {row_set row} {
+    variable row_sets
+    if {$row_set ni $row_sets} {
+        error "left_out: no row set $row_set (sets: [join $row_sets {, }])"
+    }
+    foreach key {corner driver cell pin case slew edge} {
+        if {![dict exists $row $key]} {
+            error "left_out: a dcalc row has no $key"
+        }
+    }
+    set slew [dict get $row slew]
+    if {![string is double -strict $slew]} {
+        error "left_out: a dcalc row gives the slew '$slew', which is not a number"
+    }
+    set wanted [lmap key {corner driver cell pin case edge} {dict get $row $key}]
+    foreach entry [rows] {
+        lassign $entry name corner driver cell pin case entry_slew edge
+        if {$name eq $row_set && [list $corner $driver $cell $pin $case $edge] eq $wanted
+            && abs($entry_slew - $slew) <= 1e-3 * $entry_slew} {
+            return "left_out:$row_set:$corner/$driver/$cell/$pin/$case"
+        }
+    }
+    return ""
+}
+
+proc usecap::left_out::row_keys {row} {
+    variable row_sets
+    set keys {}
+    foreach row_set $row_sets {
+        set key [row_key $row_set $row]
+        if {$key ne ""} {
+            lappend keys $key
+        }
+    }
+    return $keys
+}

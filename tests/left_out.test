@@ -1,0 +1,218 @@
+# ------------------------------------------------------------------
+# left_out.test    Left-out lists and their pending keys
+# ------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+set committed [list $usecap::left_out::methods_file $usecap::left_out::rows_file]
+
+# the corners of the audit bench's pin sets
+set typical {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C}
+
+# ------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------
+
+proc use_lists {methods rows} {
+    set usecap::left_out::methods_file $methods
+    set usecap::left_out::rows_file $rows
+}
+
+proc use_cases {} {
+    use_lists [case_file left_out_cases.tcl] [case_file dcalc_left_out_rows.tcl]
+}
+
+proc use_committed {} {
+    use_lists {*}$::committed
+}
+
+# sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at typ 1.2 V, 96.6 ps fall
+proc dcalc_row {args} {
+    return [dict merge [dict create corner typ_1p2V_3p3V_25C driver sg13g2_inv_8 cell sg13g2_IOPadOut30mA \
+                            pin c2p case switching slew 96.6e-12 edge fall] [dict create {*}$args]]
+}
+
+# key -> text of every left_out row of signoff/pending
+proc pending_rows {} {
+    set rows [dict create]
+    foreach line [split [usecap::deck::read_text [file join $::project_root signoff pending]] \n] {
+        if {[regexp {^(left_out:\S+)\s+(.*)$} $line -> key text]} {
+            dict set rows $key $text
+        }
+    }
+    return $rows
+}
+
+# entry -> row of the dcalc table that it names
+proc entry_row {entry} {
+    lassign $entry row_set corner driver cell pin case slew edge
+    return [dict create corner $corner driver $driver cell $cell pin $pin case $case slew $slew edge $edge]
+}
+
+# ------------------------------------------------------------------
+# Keys of the hand-made lists
+# ------------------------------------------------------------------
+
+test left-out-methods-key "a case on the methods list gets its key at any corner, a kept case none" -setup use_cases -body {
+    list [usecap::left_out::methods_key typ_1p2V_3p3V_25C sg13g2_IOPadInOut30mA c2p c2p_en=1] \
+        [usecap::left_out::methods_key typ_1p5V_3p3V_25C sg13g2_IOPadInOut30mA c2p_en c2p=1] \
+        [usecap::left_out::methods_key typ_1p2V_3p3V_25C sg13g2_IOPadInOut30mA c2p c2p_en=0] \
+        [usecap::left_out::methods_key typ_1p2V_3p3V_25C sg13g2_IOPadInOut16mA c2p c2p_en=1]
+} -cleanup use_committed -result {left_out:typ_1p2V_3p3V_25C/sg13g2_IOPadInOut30mA/c2p/c2p_en=1 left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadInOut30mA/c2p_en/c2p=1 {} {}}
+
+test left-out-row-dcalc "a row on the dcalc list alone gets the dcalc key alone" -setup use_cases -body {
+    usecap::left_out::row_keys [dcalc_row edge fall]
+} -cleanup use_committed -result {left_out:dcalc:typ_1p2V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut30mA/c2p/switching}
+
+test left-out-row-playback "a row on the playback list alone gets the playback key alone" -setup use_cases -body {
+    usecap::left_out::row_keys [dcalc_row edge rise]
+} -cleanup use_committed -result {left_out:playback:typ_1p2V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut30mA/c2p/switching}
+
+test left-out-row-both "a row on both lists gets both keys" -setup use_cases -body {
+    usecap::left_out::row_keys [dcalc_row slew 640.8e-12 edge rise]
+} -cleanup use_committed -result {left_out:dcalc:typ_1p2V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut30mA/c2p/switching left_out:playback:typ_1p2V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut30mA/c2p/switching}
+
+test left-out-row-kept "rows that differ in slew, edge, corner, driver or cell get no key" -setup use_cases -body {
+    lmap change {{slew 97.0e-12} {slew 640.8e-12 edge fall} {corner typ_1p5V_3p3V_25C}
+                 {driver sg13g2_buf_2} {cell sg13g2_IOPadOut4mA}} {
+        llength [usecap::left_out::row_keys [dcalc_row {*}$change]]
+    }
+} -cleanup use_committed -result {0 0 0 0 0}
+
+test left-out-row-set "one set's key, and an unknown set fails" -setup use_cases -body {
+    list [usecap::left_out::row_key playback [dcalc_row edge fall]] \
+        [catch {usecap::left_out::row_key methods [dcalc_row]} message] $message
+} -cleanup use_committed -result {{} 1 {left_out: no row set methods (sets: dcalc, playback)}}
+
+test left-out-no-globals "reading the lists leaves no proc or variable in the global namespace" -body {
+    usecap::left_out::methods
+    usecap::left_out::rows
+    list [info procs ::is_left_out] [info exists ::left_out] [info exists ::dcalc_left_out]
+} -result {{} 0 0}
+
+# ------------------------------------------------------------------
+# Broken lists
+# ------------------------------------------------------------------
+
+test left-out-missing "a missing list fails naming it" -body {
+    usecap::left_out::read_rows [case_file dcalc_left_out_none.tcl]
+} -returnCodes error -match glob -result {left_out: */dcalc_left_out_none.tcl is missing}
+
+test left-out-short-row "a row entry of 8 fields fails naming the entry" -body {
+    usecap::left_out::read_rows [case_file dcalc_left_out_short.tcl]
+} -returnCodes error -match glob \
+    -result {left_out: */dcalc_left_out_short.tcl entry 2 (dcalc * 9.66e-11 2.879) does not hold the 9 fields set, corner, driver, cell, pin, case, slew, edge and ratio}
+
+test left-out-slew "a slew that is no number fails naming the entry" -body {
+    usecap::left_out::read_rows [case_file dcalc_left_out_slew.tcl]
+} -returnCodes error -match glob \
+    -result {left_out: */dcalc_left_out_slew.tcl entry 1 (*) gives the slew '96.6ps', which is not a slew in seconds}
+
+test left-out-short-case "a methods entry without its reason fails naming the entry" -body {
+    usecap::left_out::read_methods [case_file left_out_cases_short.tcl]
+} -returnCodes error -match glob \
+    -result {left_out: */left_out_cases_short.tcl entry 2 (sg13g2_IOPadInOut30mA c2p_en c2p=1) does not hold the 4 fields cell, pin, case and reason}
+
+test left-out-wrong-list "a file that sets the other list fails" -body {
+    usecap::left_out::read_rows [case_file left_out_cases.tcl]
+} -returnCodes error -match glob -result {left_out: */left_out_cases.tcl cannot be read, because it sets no list dcalc_left_out}
+
+test left-out-garbled-in-use "a garbled list fails when a row is marked" -setup {
+    use_lists [case_file left_out_cases.tcl] [case_file dcalc_left_out_slew.tcl]
+} -body {
+    usecap::left_out::row_keys [dcalc_row]
+} -cleanup use_committed -returnCodes error -match glob -result {left_out: */dcalc_left_out_slew.tcl entry 1 *}
+
+# ------------------------------------------------------------------
+# Committed lists against signoff/pending
+# ------------------------------------------------------------------
+
+test left-out-pending-entries "every entry of both lists has its key in signoff/pending" -body {
+    set pending [pending_rows]
+    set absent {}
+    foreach entry [usecap::left_out::methods] {
+        foreach corner $typical {
+            set key [usecap::left_out::methods_key $corner {*}[lrange $entry 0 2]]
+            if {![dict exists $pending $key]} {
+                lappend absent $key
+            }
+        }
+    }
+    foreach entry [usecap::left_out::rows] {
+        set key [usecap::left_out::row_key [lindex $entry 0] [entry_row $entry]]
+        if {![dict exists $pending $key]} {
+            lappend absent $key
+        }
+    }
+    lsort -unique $absent
+} -result {}
+
+test left-out-pending-rows "every left_out row of signoff/pending matches an entry" -body {
+    set unmatched {}
+    dict for {key text} [pending_rows] {
+        set parts [split [string range $key [string length left_out:] end] /]
+        if {[regexp {^left_out:(dcalc|playback):([^/]+)/([^/]+)/([^/]+)/([^/]+)/([^/]+)$} $key \
+                 -> row_set corner driver cell pin case]} {
+            set found 0
+            foreach entry [usecap::left_out::rows] {
+                if {[lrange $entry 0 5] eq [list $row_set $corner $driver $cell $pin $case]} {
+                    set found 1
+                    break
+                }
+            }
+        } elseif {[llength $parts] == 4} {
+            set found [expr {[usecap::left_out::methods_key {*}$parts] eq $key}]
+        } else {
+            set found 0
+        }
+        if {!$found} {
+            lappend unmatched $key
+        }
+    }
+    set unmatched
+} -result {}
+
+# Each dcalc and playback row of signoff/pending lists every slew and
+# edge of its entries once, and their ratios to two places. The bound
+# is half the last place of each.
+test left-out-pending-ratios "pending rows list exactly the slews, edges and ratios of their entries" -body {
+    set listed [dict create]
+    foreach entry [usecap::left_out::rows] {
+        lassign $entry row_set corner driver cell pin case slew edge ratio
+        dict lappend listed "left_out:$row_set:$corner/$driver/$cell/$pin/$case" \
+            [list [format %.1f [expr {$slew * 1e12}]] $edge $ratio]
+    }
+    set differ {}
+    dict for {key text} [pending_rows] {
+        if {![dict exists $listed $key]} continue
+        if {![regexp {ratio by slew and edge: (.*)$} $text -> items]} {
+            lappend differ "$key lists no ratios"
+            continue
+        }
+        set given [dict create]
+        foreach item [split $items ,] {
+            if {![regexp {^\s*([0-9.]+) ps (rise|fall) ([0-9.]+)$} $item -> slew edge ratio]} {
+                lappend differ "$key: '$item'"
+                continue
+            }
+            dict set given "$slew $edge" $ratio
+        }
+        set entries [dict create]
+        foreach item [dict get $listed $key] {
+            lassign $item slew edge ratio
+            dict set entries "$slew $edge" $ratio
+        }
+        if {[lsort [dict keys $given]] ne [lsort [dict keys $entries]]} {
+            lappend differ "$key lists [lsort [dict keys $given]], the entries [lsort [dict keys $entries]]"
+            continue
+        }
+        dict for {point ratio} $entries {
+            if {abs([dict get $given $point] - $ratio) > 0.0055} {
+                lappend differ "$key $point: [dict get $given $point] against $ratio"
+            }
+        }
+    }
+    set differ
+} -result {}
+
+cleanupTests
