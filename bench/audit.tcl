@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# audit.tcl    Signoff bench of the pin capacitance audit
+# audit.tcl    Signoff bench of the audit, dcalc and playback rows
 # ------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
@@ -8,11 +8,9 @@ source [file join $here common.tcl]
 set bench_name audit
 
 # ------------------------------------------------------------------
-# Fixed pin sets by corner
+# Fixed sets by corner
 # ------------------------------------------------------------------
 
-# Every release-1 pin and bias case at both corners, less the cases
-# that bench/left_out.tcl names.
 set release_1 {
     {sg13g2_IOPadOut4mA    c2p    switching}
     {sg13g2_IOPadOut30mA   c2p    switching}
@@ -25,7 +23,17 @@ set release_1 {
     {sg13g2_IOPadInOut30mA c2p_en c2p=0}
     {sg13g2_IOPadInOut30mA c2p_en c2p=1}
 }
-set pin_sets [dict create]
+
+# The methods and shipped rows take every release-1 pin and bias case
+# less those that bench/left_out.tcl names. The dcalc and playback sets
+# are written on their own and take every case, both drivers, both
+# edges and two input slews that the pin measurement never uses (its
+# ramps come from the ring's slews at n5); a row leaves them only by an
+# entry in bench/dcalc_left_out.tcl.
+set drivers {sg13g2_inv_8 sg13g2_buf_2}
+set slews   {96.6e-12 640.8e-12}
+
+set sets [dict create]
 foreach typical {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C} {
     set kept {}
     foreach item $release_1 {
@@ -36,7 +44,10 @@ foreach typical {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C} {
             lappend kept $item
         }
     }
-    dict set pin_sets $typical $kept
+    dict set sets $typical [dict create methods $kept dcalc $release_1 drivers $drivers slews $slews]
+}
+if {[catch {usecap::left_out::rows} message]} {
+    fail $message
 }
 
 proc figure_name {result what} {
@@ -44,26 +55,65 @@ proc figure_name {result what} {
     return $name
 }
 
+proc row_name {row} {
+    return [format "%s into %s/%s %s, slew %.4g ps, %s" [dict get $row driver] [dict get $row cell] \
+                [dict get $row pin] [dict get $row case] [expr {[dict get $row slew] * 1e12}] [dict get $row edge]]
+}
+
 # ------------------------------------------------------------------
-# Corner against signoff's, and the pins
+# Corner against signoff's, and one measurement of every case
 # ------------------------------------------------------------------
 
+# signoff starts the bench at every corner side by side, so this one
+# process measures the union of the corner's sets and gives every row.
 set corner [signoff_corner]
 set corner_name [dict get $corner name]
-if {![dict exists $pin_sets $corner_name]} {
-    fail "no pin set is written for corner $corner_name"
+if {![dict exists $sets $corner_name]} {
+    fail "no set is written for corner $corner_name"
 }
-set items [dict get $pin_sets $corner_name]
-if {![llength $items]} {
-    fail "the pin set of $corner_name is empty"
+set set [dict get $sets $corner_name]
+foreach name {methods dcalc drivers slews} {
+    if {![llength [dict get $set $name]]} {
+        fail "the $name set of $corner_name is empty"
+    }
 }
-set results [measure_pins $corner $items]
+set union [dict get $set methods]
+foreach item [dict get $set dcalc] {
+    if {$item ni $union} {
+        lappend union $item
+    }
+}
+
+# the driver Liberty that CI has just written for signoff to judge
+if {[catch {usecap::driver_library $corner [file join [pwd] build liberty]} library]} {
+    fail $library
+}
+set measured [measure_pins $corner $union]
+puts [usecap::table $measured]
+
+proc results_of {measured items} {
+    set found {}
+    foreach item $items {
+        lassign $item cell pin case
+        set match {}
+        foreach result $measured {
+            if {[list [dict get $result cell] [dict get $result pin] [dict get $result case]] eq $item} {
+                lappend match $result
+            }
+        }
+        if {[llength $match] != 1} {
+            fail "[llength $match] results for $cell/$pin $case"
+        }
+        lappend found [lindex $match 0]
+    }
+    return $found
+}
 
 # ------------------------------------------------------------------
-# Figures
+# Methods and shipped rows
 # ------------------------------------------------------------------
 
-puts [usecap::table $results]
+set results [results_of $measured [dict get $set methods]]
 foreach result $results {
     foreach method {ring charge} {
         foreach attribute {capacitance rise_capacitance fall_capacitance} {
@@ -99,4 +149,59 @@ foreach method {ring charge} {
         fail $median
     }
     figure shipped_median_${method}_pct $median
+}
+
+# ------------------------------------------------------------------
+# dcalc and playback rows
+# ------------------------------------------------------------------
+
+set drivers [dict get $set drivers]
+set slews [dict get $set slews]
+set tasks {}
+foreach result [results_of $measured [dict get $set dcalc]] {
+    foreach driver $drivers {
+        lappend tasks [list usecap::playback::check $corner $driver $library $result $slews]
+    }
+}
+set rows {}
+foreach outcome [usecap::jobs::run $tasks [bench_jobs]] {
+    lassign $outcome status value
+    if {$status ne "ok"} {
+        fail $value
+    }
+    lappend rows {*}$value
+}
+if {[llength $rows] != 2 * [llength $tasks] * [llength $slews]} {
+    fail "[llength $rows] dcalc rows for [llength $tasks] drivers and pins and [llength $slews] slews"
+}
+usecap::findings::save_dcalc $rows
+puts [usecap::findings::dcalc_text $rows]
+
+foreach {row_set key} {dcalc delay_ratio playback playback_ratio} {
+    set kept {}
+    foreach row $rows {
+        set pending [usecap::left_out::row_key $row_set $row]
+        if {$pending ne ""} {
+            puts "audit: [row_name $row] is left out of the $row_set set as $pending, [format %.3f [dict get $row $key]]"
+        } else {
+            lappend kept $row
+        }
+    }
+    if {[catch {usecap::playback::worst $kept $key} worst]} {
+        fail $worst
+    }
+    puts "audit: worst of the $row_set set is [row_name $worst]"
+    figure $key [dict get $worst $key]
+}
+
+# reported, not gated
+figure kit_ratio [dict get [usecap::playback::worst $rows kit_ratio] kit_ratio]
+figure slew_ratio [dict get [usecap::playback::worst $rows slew_ratio] slew_ratio]
+foreach row $rows {
+    if {[dict exists $row nearer]} {
+        puts [format "audit: %s: netlist %.2f ps, charge capacitor %.2f ps, ring capacitor %.2f ps, %s nearer" \
+                  [row_name $row] [expr {[dict get $row netlist_delay] * 1e12}] \
+                  [expr {[dict get $row capacitor_delay] * 1e12}] [expr {[dict get $row ring_delay] * 1e12}] \
+                  [dict get $row nearer]]
+    }
 }
