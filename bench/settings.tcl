@@ -36,6 +36,13 @@ foreach {name ring_step startup averaged ring_reltol charge_step charge_reltol c
     r2_c20_2_3_t4   0.5   2 3 1e-4 0.05   1e-4 20
     r1_c10_2_3_t4   1.0   2 3 1e-4 0.1    1e-4 20
     r2_c20_2_3_l5   0.5   2 3 1e-3 0.05   1e-3 5
+    r4_c80_1_2      0.25  1 2 1e-3 0.0125 1e-3 20
+    r4_c80_2_3      0.25  2 3 1e-3 0.0125 1e-3 20
+    r4_c80_1_1      0.25  1 1 1e-3 0.0125 1e-3 20
+    r3_c80_1_2      0.33  1 2 1e-3 0.0125 1e-3 20
+    r4_c60_1_2      0.25  1 2 1e-3 0.0167 1e-3 20
+    r4_c80_1_2_l5   0.25  1 2 1e-3 0.0125 1e-3 5
+    r4_c80_1_2_t3   0.25  1 2 3e-3 0.0125 3e-3 20
 } {
     dict set candidates $name [dict create \
         ring_step [list $ring_step t_d] ring_reltol $ring_reltol startup $startup averaged $averaged \

@@ -481,7 +481,7 @@ proc usecap::match_figures {sessionVar corner attempt pin edge} {
         set what "$figure of [dict get $context [expr {[dict exists $context pin] ? "pin" : "cell"}]]"
         set bracket [usecap::ring::match $value \
                          [list usecap::rung_figure $sessionVar $corner $attempt $figure] \
-                         [dict get $corner top] [dict get $corner dC] $what]
+                         [dict get $corner top] [dict get $corner dC] $what [usecap::ring::known $corner $attempt]]
         set step [expr {[dict get $bracket high] - [dict get $bracket low]}]
         if {$figure eq "period"} {
             # pair-delay share of a period step, as d_t = (1/f2 - 1/f1)/2

@@ -10,9 +10,10 @@ namespace eval usecap::ring {
     variable doublings 2
     variable settle_ratio 0.01
 
-    # ladder runs of this process, by corner, rung and settings
+    # ladder runs of this process by key, and the rungs done by ladder
     variable ladder
     variable waiting
+    variable done
 }
 
 # ------------------------------------------------------------------
@@ -160,6 +161,19 @@ proc usecap::ring::rung_key {sessionVar corner rung attempt} {
     return [usecap::store::key [dict get $session circuits ladder deck] $commands $extra]
 }
 
+# A ladder of one corner, settings, rung step and attempt, within this
+# process, and the rungs of it that are done.
+proc usecap::ring::ladder_id {corner attempt} {
+    return [list [dict get $corner name] [dict get $corner settings] [dict get $corner ring_step] \
+                [dict get $corner dC] $attempt $usecap::deck::header]
+}
+
+proc usecap::ring::known {corner attempt} {
+    variable done
+    set id [ladder_id $corner $attempt]
+    return [expr {[info exists done($id)] ? $done($id) : {}}]
+}
+
 proc usecap::ring::alter_command {corner rung} {
     return [format "alter crung = %.6g" [expr {$rung * [dict get $corner dC]}]]
 }
@@ -208,6 +222,7 @@ proc usecap::ring::rung {sessionVar corner rung attempt} {
         set ladder($key) [dict create state failed error $result]
     } else {
         set ladder($key) [dict create state done result $result]
+        lappend done([ladder_id $corner $attempt]) $rung
     }
     if {[info exists waiting($key)]} {
         foreach coroutine $waiting($key) {
@@ -227,8 +242,15 @@ proc usecap::ring::rung {sessionVar corner rung attempt} {
 
 # figure_of is called with a rung index and returns the figure there.
 # Returns {lo hi low high} with low <= value <= high, or {above TOP}
-# when the value lies above the top rung.
-proc usecap::ring::bisect {value figure_of top} {
+# when the value lies above the top rung. Rungs in known, already run,
+# narrow the bracket first at no cost. Each round then guesses the lower
+# rung of the bracketing pair and runs it and the rung above: the first
+# guess interpolates between the bracket's figures, and later ones
+# extrapolate the slope of the last pair, since a rung's figure is
+# nearly linear in its capacitance near the pin but not from rung 0. A
+# second round in a row that leaves more than half of the bracket is
+# followed by a midpoint.
+proc usecap::ring::bisect {value figure_of top {known {}}} {
     set low [{*}$figure_of 0]
     if {$value < $low} {
         return [list below 0 $low]
@@ -239,16 +261,54 @@ proc usecap::ring::bisect {value figure_of top} {
     }
     set lo 0
     set hi $top
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        set figure [{*}$figure_of $mid]
+    foreach rung [lsort -integer -unique $known] {
+        if {$rung <= $lo || $rung >= $hi} continue
+        set figure [{*}$figure_of $rung]
         if {$figure <= $value} {
-            set lo $mid
+            set lo $rung
             set low $figure
         } else {
-            set hi $mid
+            set hi $rung
             set high $figure
         }
+    }
+
+    set pair {}
+    set poor 0
+    while {$hi - $lo > 1} {
+        set width [expr {$hi - $lo}]
+        if {$poor >= 2} {
+            set guess [expr {($lo + $hi) / 2}]
+            set poor 0
+        } elseif {[llength $pair] == 3 && [lindex $pair 2] > 0} {
+            lassign $pair rung figure slope
+            set guess [expr {$rung + int(floor(($value - $figure) / $slope))}]
+        } elseif {$high > $low} {
+            set guess [expr {$lo + int(floor(($value - $low) / ($high - $low) * $width))}]
+        } else {
+            set guess [expr {($lo + $hi) / 2}]
+        }
+        set guess [expr {min(max($guess, $lo), $hi - 1)}]
+
+        set pair {}
+        set figures {}
+        foreach rung [list $guess [expr {$guess + 1}]] {
+            if {$rung <= $lo || $rung >= $hi} {
+                set figure [expr {$rung == $lo ? $low : $high}]
+            } else {
+                set figure [{*}$figure_of $rung]
+                if {$figure <= $value} {
+                    set lo $rung
+                    set low $figure
+                } else {
+                    set hi $rung
+                    set high $figure
+                }
+            }
+            lappend figures $figure
+        }
+        set pair [list $guess [lindex $figures 0] [expr {[lindex $figures 1] - [lindex $figures 0]}]]
+        set poor [expr {2 * ($hi - $lo) > $width ? $poor + 1 : 0}]
     }
     return [list lo $lo hi $hi low $low high $high]
 }
@@ -265,10 +325,10 @@ proc usecap::ring::interpolate {bracket value dC} {
 }
 
 # Match one figure over the ladder, doubling the span at most twice.
-proc usecap::ring::match {value figure_of top dC what} {
+proc usecap::ring::match {value figure_of top dC what {known {}}} {
     variable doublings
     for {set doubled 0} {$doubled <= $doublings} {incr doubled} {
-        set bracket [bisect $value $figure_of $top]
+        set bracket [bisect $value $figure_of $top $known]
         switch -- [lindex $bracket 0] {
             below {
                 error [format "ring: %s %.4g ps lies below rung 0 (%.4g ps)" \

@@ -7,7 +7,8 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 # The ladder and the pin run are replaced by stand-ins that log the
 # settings each rung is asked at. Rung k's pair delays grow by 1 ps a
 # rung, and the stand-in fails every rung at the attempts in failing.
-set corner [dict create name test dC 0.5e-15 top 64 t_d 27e-12 period0 2.2e-9]
+set corner [dict create name test dC 0.5e-15 top 64 t_d 27e-12 period0 2.2e-9 \
+                settings $usecap::settings ring_step 10e-12]
 set session [dict create context {cell test pin test corner test}]
 set pin_figures {period 2.3e-9 rise 120.5e-12 fall 110.5e-12
                  settle {ratio 0.001 edge rise current 1e-7}}

@@ -68,6 +68,29 @@ test ring-bisect-count "rungs visited stay within ceil(log2) plus the ends" -bod
     expr {[llength [lsort -unique $::visited]] <= 2 + 8}
 } -result 1
 
+test ring-bisect-linear "a linear ladder takes the ends and two rungs" -body {
+    set value [expr {100e-12 + 1.2e-12 * 117.3}]
+    set ::visited {}
+    set bracket [usecap::ring::bisect $value {linear_ladder 100e-12 1.2e-12} 183]
+    list [dict get $bracket lo] [dict get $bracket hi] [lsort -integer -unique $::visited]
+} -result {117 118 {0 117 118 183}}
+
+test ring-bisect-curved "a curved ladder still brackets its value" -body {
+    set rungs {}
+    foreach k {1 37 90 117 182} {
+        set bracket [usecap::ring::bisect [expr {[curved_ladder $k] + 0.3e-12}] curved_ladder 183]
+        lappend rungs [list [dict get $bracket lo] [dict get $bracket hi]]
+    }
+    set rungs
+} -result {{1 2} {37 38} {90 91} {117 118} {182 183}}
+
+test ring-bisect-known "rungs already run narrow the bracket first" -body {
+    set value [expr {100e-12 + 1.2e-12 * 117.3}]
+    set ::visited {}
+    set bracket [usecap::ring::bisect $value {linear_ladder 100e-12 1.2e-12} 183 {116 119 40}]
+    list [dict get $bracket lo] [dict get $bracket hi] [lsort -integer -unique $::visited]
+} -result {117 118 {0 40 116 117 118 119 183}}
+
 test ring-bisect-exact "a value on a rung brackets from that rung" -body {
     set bracket [usecap::ring::bisect [curved_ladder 20] curved_ladder 64]
     list [dict get $bracket lo] [dict get $bracket hi]
