@@ -344,7 +344,7 @@ test aborts-ring-no-ic "the ring without .ic fails its operating point" -body {
     expr {$failure eq "" ? "no op failure, [abort_of $lines]" : $failure}
 } -match glob -result {*Transient op failed*}
 
-# The deck's stop10 measure cannot find ten periods in so short a run,
+# The deck's stop measure cannot find its periods in so short a run,
 # so the run is judged by its data rows and the absence of an abort.
 test aborts-ring-ic "the same ring with .ic finds its operating point" -body {
     set lines [ring_start 1]

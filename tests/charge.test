@@ -137,9 +137,13 @@ test charge-capacitor-swapped "slews given the other way round" -body {
 } -result {ok ok}
 
 test charge-capacitor-settings "a result names the settings that made it" -body {
-    set settings [dict get [charge_of cap20 $rung0_slews] settings]
-    list [dict get $settings step] [dict get $settings method] [dict get $settings attempt]
-} -result {1e-12 trap 0}
+    set result [charge_of cap20 $rung0_slews]
+    set settings [dict get $result settings]
+    set ramp [expr {min([dict get $result ramps rise], [dict get $result ramps fall])}]
+    set expected [usecap::step_of [dict get $usecap::settings charge_step] $ramp]
+    list [within [dict get $settings step] $expected 1e-18] [dict get $settings method] [dict get $settings attempt] \
+        [dict get $settings options]
+} -result [list 1 trap 0 "reltol=[dict get $usecap::settings charge_reltol]"]
 
 # ------------------------------------------------------------------
 # Cleanup

@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 set corner     [usecap::corner::resolve -corner mos_tt]
+dict set corner settings $usecap::settings
 set library    [dict get $corner library]
 set models     [file join [kit_root] libs.tech ngspice models]
 set io_netlist [file join [kit_root] libs.ref sg13g2_io spice sg13g2_io.spi]

@@ -68,10 +68,15 @@ test ring-capacitor-fall "fall pair delay gives fall_capacitance" -body {
     check_match fall_capacitance
 } -result ok
 
+# The step is a share of the t_d of a first rung-0 run, so it is held
+# to the share of the final t_d within 1%.
 test ring-capacitor-settings "the pin run names its settings" -body {
-    set settings [dict get [ring_result] ring settings]
-    list [dict get $settings step] [dict get $settings method]
-} -result {1e-11 trap}
+    set result [ring_result]
+    set settings [dict get $result ring settings]
+    set expected [usecap::step_of [dict get $usecap::settings ring_step] [dict get $result t_d]]
+    list [expr {abs([dict get $settings step] / $expected - 1) < 0.01}] [dict get $settings method] \
+        [dict get $settings options]
+} -result [list 1 trap "reltol=[dict get $usecap::settings ring_reltol]"]
 
 # ------------------------------------------------------------------
 # A pin that has not settled
