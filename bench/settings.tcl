@@ -20,33 +20,35 @@ set cases {
 # a quarter of the release-1 steps, at reltol 1e-5
 set reference {
     ring_step {2.5e-12 s} ring_reltol 1e-5 startup 3 averaged 5
-    charge_step {0.25e-12 s} charge_reltol 1e-5 charge_lead 20
+    charge_step {0.25e-12 s} charge_window_step {0.25e-12 s} charge_reltol 1e-5 charge_lead 20
 }
 
+# Ring and ladder step as a share of t_d, periods of start-up and
+# averaged, reltol; charge ramp pieces and maximum step in the window
+# as shares of the ramp, reltol, and the start before the first edge in
+# ramps.
 set candidates [dict create release_1 $usecap::release_1]
-foreach {name ring_step startup averaged ring_reltol charge_step charge_reltol charge_lead} {
-    r8_c80_3_5      0.125 3 5 1e-3 0.0125 1e-3 20
-    r4_c40_3_5      0.25  3 5 1e-3 0.025  1e-3 20
-    r2_c20_3_5      0.5   3 5 1e-3 0.05   1e-3 20
-    r1_c10_3_5      1.0   3 5 1e-3 0.1    1e-3 20
-    r4_c40_2_3      0.25  2 3 1e-3 0.025  1e-3 20
-    r4_c40_1_2      0.25  1 2 1e-3 0.025  1e-3 20
-    r2_c20_2_3      0.5   2 3 1e-3 0.05   1e-3 20
-    r2_c20_1_2      0.5   1 2 1e-3 0.05   1e-3 20
-    r2_c20_2_3_t4   0.5   2 3 1e-4 0.05   1e-4 20
-    r1_c10_2_3_t4   1.0   2 3 1e-4 0.1    1e-4 20
-    r2_c20_2_3_l5   0.5   2 3 1e-3 0.05   1e-3 5
-    r4_c80_1_2      0.25  1 2 1e-3 0.0125 1e-3 20
-    r4_c80_2_3      0.25  2 3 1e-3 0.0125 1e-3 20
-    r4_c80_1_1      0.25  1 1 1e-3 0.0125 1e-3 20
-    r3_c80_1_2      0.33  1 2 1e-3 0.0125 1e-3 20
-    r4_c60_1_2      0.25  1 2 1e-3 0.0167 1e-3 20
-    r4_c80_1_2_l5   0.25  1 2 1e-3 0.0125 1e-3 5
-    r4_c80_1_2_t3   0.25  1 2 3e-3 0.0125 3e-3 20
+foreach {name ring_step startup averaged ring_reltol charge_step window_step charge_reltol charge_lead} {
+    r8_3_5_c80_w80    0.125 3 5 1e-3 0.0125 0.0125 1e-3 20
+    r4_3_5_c40_w40    0.25  3 5 1e-3 0.025  0.025  1e-3 20
+    r4_2_3_c40_w8     0.25  2 3 1e-3 0.025  0.125  1e-3 20
+    r4_1_2_c40_w8     0.25  1 2 1e-3 0.025  0.125  1e-3 20
+    r4_1_1_c40_w8     0.25  1 1 1e-3 0.025  0.125  1e-3 20
+    r4_1_1_c40_w4     0.25  1 1 1e-3 0.025  0.25   1e-3 20
+    r4_1_1_c40_w16    0.25  1 1 1e-3 0.025  0.0625 1e-3 20
+    r4_1_1_c20_w8     0.25  1 1 1e-3 0.05   0.125  1e-3 20
+    r4_1_1_c80_w8     0.25  1 1 1e-3 0.0125 0.125  1e-3 20
+    r4_1_1_c40_w8_l5  0.25  1 1 1e-3 0.025  0.125  1e-3 5
+    r4_1_1_c40_w8_t2  0.25  1 1 2e-3 0.025  0.125  2e-3 20
+    r4_1_1_c40_w8_t4  0.25  1 1 1e-4 0.025  0.125  1e-4 20
+    r5_1_1_c40_w8     0.2   1 1 1e-3 0.025  0.125  1e-3 20
+    r3_1_1_c40_w8     0.33  1 1 1e-3 0.025  0.125  1e-3 20
+    r2_1_1_c40_w8     0.5   1 1 1e-3 0.025  0.125  1e-3 20
 } {
     dict set candidates $name [dict create \
         ring_step [list $ring_step t_d] ring_reltol $ring_reltol startup $startup averaged $averaged \
-        charge_step [list $charge_step ramp] charge_reltol $charge_reltol charge_lead $charge_lead]
+        charge_step [list $charge_step ramp] charge_window_step [list $window_step ramp] \
+        charge_reltol $charge_reltol charge_lead $charge_lead]
 }
 
 set folder [file join [pwd] build settings]

@@ -17,8 +17,8 @@ vss   vss   0 0
 .global sub!
 vsub  sub!  0 0
 
-* rise at t0, fall at t1, each over the full swing
-vdrive drive 0 pwl(0 0 @T0@ 0 @T0_END@ @VDD@ @T1@ @VDD@ @T1_END@ 0)
+* rise at t0, fall at t1, each over the full swing in equal pieces
+vdrive drive 0 pwl(@DRIVE@)
 vsense drive pin 0
 @DEVICE@
 .end

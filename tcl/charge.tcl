@@ -105,12 +105,20 @@ proc usecap::charge::run {sessionVar corner folder device name slews {keep 0}} {
     if {[dict exists $device pad_moves] && [dict get $device pad_moves]} {
         set pad [pad_thresholds $corner]
     }
+    # A step given as a share of the ramp draws each ramp in pieces of
+    # that length, whose corners hold the run to it on the ramp, and the
+    # window takes the longer maximum step.
     set settings [dict get $corner settings]
+    set shorter [expr {min([dict get $ramps rise], [dict get $ramps fall])}]
+    set segments 1
+    if {[lindex [dict get $settings charge_step] 1] eq "ramp"} {
+        set segments [expr {int(ceil(1.0 / [lindex [dict get $settings charge_step] 0] - 1e-9))}]
+    }
     set windows [usecap::deck::charge $folder $corner $device $name $ramps $settle \
-                     [dict get $settings charge_lead]]
-    set step [usecap::step_of [dict get $settings charge_step] \
-                  [expr {min([dict get $ramps rise], [dict get $ramps fall])}]]
-    set base [dict create step $step stop [dict get $windows stop] tstep $step \
+                     [dict get $settings charge_lead] $segments]
+    set step [usecap::step_of [dict get $settings charge_window_step] $shorter]
+    set tstep [usecap::step_of [dict get $settings charge_step] $shorter]
+    set base [dict create step $step stop [dict get $windows stop] tstep $tstep \
                   options "reltol=[dict get $settings charge_reltol]"]
     set measure [list usecap::charge::figures $windows [dict get $corner vdd] $pad]
 

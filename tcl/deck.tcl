@@ -267,11 +267,15 @@ proc usecap::deck::ring {folder corner device name} {
 
 # ramps: {rise SECONDS fall SECONDS}, each the full-swing duration;
 # settle: the settled window and hold after each edge, and lead: the
-# start before the first edge, both in ramps. Returns the deck path and
-# the windows of both edges.
-proc usecap::deck::charge {folder corner device name ramps settle {lead ""}} {
+# start before the first edge, both in ramps; segments: straight pieces
+# of equal slope a ramp is drawn with, each corner a breakpoint of the
+# run. Returns the deck path and the windows of both edges.
+proc usecap::deck::charge {folder corner device name ramps settle {lead ""} {segments 1}} {
     if {$lead eq ""} {
         set lead $settle
+    }
+    if {!([string is integer -strict $segments] && $segments >= 1)} {
+        error "deck: a ramp needs a whole count of segments, not '$segments'"
     }
     set rise [dict get $ramps rise]
     set fall [dict get $ramps fall]
@@ -281,11 +285,20 @@ proc usecap::deck::charge {folder corner device name ramps settle {lead ""}} {
     set t1_end [expr {$t1 + $fall}]
     set stop [expr {$t1_end + ($settle + 1) * $fall}]
 
+    set vdd [dict get $corner vdd]
+    set points [list 0 0]
+    for {set i 0} {$i <= $segments} {incr i} {
+        lappend points [format %.9g [expr {$t0 + $rise * $i / $segments}]] \
+            [format %.6g [expr {$vdd * $i / $segments}]]
+    }
+    for {set i 0} {$i <= $segments} {incr i} {
+        lappend points [format %.9g [expr {$t1 + $fall * $i / $segments}]] \
+            [format %.6g [expr {$vdd * ($segments - $i) / $segments}]]
+    }
+
     set label "$name [dict get $corner name]"
     set map [common $corner $label]
-    lappend map @DEVICE@ [device $corner $device] \
-        @T0@ [format %.6g $t0] @T0_END@ [format %.6g $t0_end] \
-        @T1@ [format %.6g $t1] @T1_END@ [format %.6g $t1_end]
+    lappend map @DEVICE@ [device $corner $device] @DRIVE@ [join $points " "]
     set path [file join $folder "charge_[file_name $name].sp"]
     write $path [fill charge.sp $map]
     return [dict create deck $path t0 $t0 t0_end $t0_end t1 $t1 t1_end $t1_end stop $stop]

@@ -12,9 +12,10 @@ namespace eval usecap {
         ring_reltol   1e-3
         startup       3
         averaged      5
-        charge_step   {0.05 ramp}
-        charge_reltol 1e-3
-        charge_lead   20
+        charge_step        {0.025 ramp}
+        charge_window_step {0.125 ramp}
+        charge_reltol      1e-3
+        charge_lead        20
     }
 
     # release 1, for the benchmark
@@ -23,9 +24,10 @@ namespace eval usecap {
         ring_reltol   1e-3
         startup       3
         averaged      5
-        charge_step   {1e-12 s}
-        charge_reltol 1e-3
-        charge_lead   20
+        charge_step        {1e-12 s}
+        charge_window_step {1e-12 s}
+        charge_reltol      1e-3
+        charge_lead        20
     }
 
     variable calibrated
@@ -197,6 +199,7 @@ proc usecap::check_settings {settings} {
         startup       count
         averaged      count
         charge_step   {step ramp}
+        charge_window_step {step ramp}
         charge_reltol positive
         charge_lead   positive
     }

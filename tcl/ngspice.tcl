@@ -259,11 +259,13 @@ proc usecap::ngspice::transient {sessionVar settings measure} {
     variable runs
     incr runs
     dict incr session runs
+    set started [clock milliseconds]
     foreach line [commands $settings] {
         checked session $line
     }
     set values [{*}$measure session]
     command session "destroy all"
+    puts [dict get $session log] [format "* run took %.2f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $values
 }
 

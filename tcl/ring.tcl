@@ -243,13 +243,14 @@ proc usecap::ring::rung {sessionVar corner rung attempt} {
 # figure_of is called with a rung index and returns the figure there.
 # Returns {lo hi low high} with low <= value <= high, or {above TOP}
 # when the value lies above the top rung. Rungs in known, already run,
-# narrow the bracket first at no cost. Each round then guesses the lower
-# rung of the bracketing pair and runs it and the rung above: the first
-# guess interpolates between the bracket's figures, and later ones
-# extrapolate the slope of the last pair, since a rung's figure is
-# nearly linear in its capacitance near the pin but not from rung 0. A
-# second round in a row that leaves more than half of the bracket is
-# followed by a midpoint.
+# narrow the bracket first at no cost. Each round guesses the lower
+# rung of the bracketing pair and runs it, then its neighbour on the
+# side of the value. A guess extrapolates the slope of the run pair of
+# neighbours nearest the value, or without one interpolates between the
+# bracket's figures: a rung's figure is nearly linear in its
+# capacitance near the pin, but not from rung 0. A second round in a
+# row that leaves more than half of the bracket is followed by a
+# midpoint, which bounds a curved ladder.
 proc usecap::ring::bisect {value figure_of top {known {}}} {
     set low [{*}$figure_of 0]
     if {$value < $low} {
@@ -261,26 +262,31 @@ proc usecap::ring::bisect {value figure_of top {known {}}} {
     }
     set lo 0
     set hi $top
+    set seen [dict create 0 $low $top $high]
     foreach rung [lsort -integer -unique $known] {
         if {$rung <= $lo || $rung >= $hi} continue
-        set figure [{*}$figure_of $rung]
-        if {$figure <= $value} {
-            set lo $rung
-            set low $figure
-        } else {
-            set hi $rung
-            set high $figure
+        dict set seen $rung [{*}$figure_of $rung]
+    }
+    dict for {rung figure} $seen {
+        if {$rung > $lo && $rung < $hi} {
+            if {$figure <= $value} {
+                set lo $rung
+                set low $figure
+            } else {
+                set hi $rung
+                set high $figure
+            }
         }
     }
 
-    set pair {}
     set poor 0
     while {$hi - $lo > 1} {
         set width [expr {$hi - $lo}]
+        set pair [nearest_pair $seen $value]
         if {$poor >= 2} {
             set guess [expr {($lo + $hi) / 2}]
             set poor 0
-        } elseif {[llength $pair] == 3 && [lindex $pair 2] > 0} {
+        } elseif {$pair ne ""} {
             lassign $pair rung figure slope
             set guess [expr {$rung + int(floor(($value - $figure) / $slope))}]
         } elseif {$high > $low} {
@@ -288,29 +294,44 @@ proc usecap::ring::bisect {value figure_of top {known {}}} {
         } else {
             set guess [expr {($lo + $hi) / 2}]
         }
-        set guess [expr {min(max($guess, $lo), $hi - 1)}]
-
-        set pair {}
-        set figures {}
-        foreach rung [list $guess [expr {$guess + 1}]] {
-            if {$rung <= $lo || $rung >= $hi} {
-                set figure [expr {$rung == $lo ? $low : $high}]
+        set rung [expr {min(max($guess, $lo + 1), $hi - 1)}]
+        foreach probe {guess neighbour} {
+            set figure [{*}$figure_of $rung]
+            dict set seen $rung $figure
+            if {$figure <= $value} {
+                set lo $rung
+                set low $figure
+                set next [expr {$rung + 1}]
             } else {
-                set figure [{*}$figure_of $rung]
-                if {$figure <= $value} {
-                    set lo $rung
-                    set low $figure
-                } else {
-                    set hi $rung
-                    set high $figure
-                }
+                set hi $rung
+                set high $figure
+                set next [expr {$rung - 1}]
             }
-            lappend figures $figure
+            if {$next <= $lo || $next >= $hi || [dict exists $seen $next]} break
+            set rung $next
         }
-        set pair [list $guess [lindex $figures 0] [expr {[lindex $figures 1] - [lindex $figures 0]}]]
         set poor [expr {2 * ($hi - $lo) > $width ? $poor + 1 : 0}]
     }
     return [list lo $lo hi $hi low $low high $high]
+}
+
+# The pair of neighbouring rungs already run whose figures lie nearest
+# the value, as {rung figure slope}, or "" when there is none.
+proc usecap::ring::nearest_pair {seen value} {
+    set best ""
+    set distance ""
+    dict for {rung figure} $seen {
+        set next [expr {$rung + 1}]
+        if {![dict exists $seen $next]} continue
+        set slope [expr {[dict get $seen $next] - $figure}]
+        if {!($slope > 0)} continue
+        set gap [expr {abs(($figure + [dict get $seen $next]) / 2.0 - $value)}]
+        if {$distance eq "" || $gap < $distance} {
+            set best [list $rung $figure $slope]
+            set distance $gap
+        }
+    }
+    return $best
 }
 
 # Linear interpolation between the bracketing rungs.

@@ -140,7 +140,7 @@ test charge-capacitor-settings "a result names the settings that made it" -body 
     set result [charge_of cap20 $rung0_slews]
     set settings [dict get $result settings]
     set ramp [expr {min([dict get $result ramps rise], [dict get $result ramps fall])}]
-    set expected [usecap::step_of [dict get $usecap::settings charge_step] $ramp]
+    set expected [usecap::step_of [dict get $usecap::settings charge_window_step] $ramp]
     list [within [dict get $settings step] $expected 1e-18] [dict get $settings method] [dict get $settings attempt] \
         [dict get $settings options]
 } -result [list 1 trap 0 "reltol=[dict get $usecap::settings charge_reltol]"]

@@ -300,6 +300,30 @@ test deck-charge-source "the drive source follows the windows" -body {
     set result
 } -result {1 1 1 1 1 1 1 1 1 1}
 
+# 4 pieces a ramp: each corner on the straight line of its edge, with
+# the lead of 5 ramps
+test deck-charge-pieces "a ramp drawn in equal pieces" -body {
+    set pieces [usecap::deck::charge $folder $corner [pad_device sg13g2_IOPadInOut30mA c2p off] \
+                    ${inout_name}_pieces $ramps $usecap::charge::settle 5 4]
+    set text [slurp [dict get $pieces deck]]
+    regexp -line {^vdrive\s+drive\s+0\s+pwl\(([^)]*)\)\s*$} $text -> points
+    set result [list [llength $points] [within [dict get $pieces t0] 0.5e-9 1e-15]]
+    foreach {time volts} [lrange $points 2 end] {
+        if {$time <= [dict get $pieces t0_end] + 1e-15} {
+            set line [expr {1.2 * ($time - [dict get $pieces t0]) / 100e-12}]
+        } else {
+            set line [expr {1.2 * (1 - ($time - [dict get $pieces t1]) / 80e-12)}]
+        }
+        lappend result [within $volts $line 1e-6]
+    }
+    set result
+} -result {22 1 1 1 1 1 1 1 1 1 1 1}
+
+test deck-charge-pieces-bad "a count of pieces that is no whole number fails" -body {
+    usecap::deck::charge $folder $corner [pad_device sg13g2_IOPadInOut30mA c2p off] \
+        ${inout_name}_bad $ramps $usecap::charge::settle 5 2.5
+} -returnCodes error -result "deck: a ramp needs a whole count of segments, not '2.5'"
+
 test deck-charge-settle "20 ramp durations of settling" -body {
     set usecap::charge::settle
 } -result 20
