@@ -133,9 +133,10 @@ if {[info exists ::env(USECAP_JOBS)]} {
     set jobs $::env(USECAP_JOBS)
 }
 set started [clock seconds]
+# the references take longest, so they start first
 set tasks {}
-foreach corner $corners {
-    foreach name [list reference {*}[dict keys $candidates]] {
+foreach name [list reference {*}[dict keys $candidates]] {
+    foreach corner $corners {
         if {$reuse && [file exists [result_path $corner $name]]} continue
         lappend tasks [list child $corner $name]
     }
