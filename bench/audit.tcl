@@ -205,3 +205,6 @@ foreach row $rows {
                   [dict get $row nearer]]
     }
 }
+
+# this process's and its children's CPU time, for the budget
+figure cpu_seconds [usecap::study::cpu_seconds]

@@ -23,6 +23,7 @@ proc against_baseline {lib cell pin case} {
     }
     set rows [usecap::compare $corner [dict get $corner library] [lindex [dict get $outcome results] 0]]
     set moved [usecap::baseline::compare $base $rows]
+    puts [format "fault: %.1f CPU-seconds" [usecap::study::cpu_seconds]]
     if {[llength $moved]} {
         foreach line $moved {
             puts "moved from the baseline: $line"
