@@ -99,7 +99,7 @@ A corner is named by its pad Liberty without the library prefix. Its model secti
 
 The ring has 41 sg13g2_inv_1 stages from the kit's stdcell netlist and starts from `.ic v(n0)=0`. The pin is tied through a sense source to n5, the output of stage 5 and the input of stage 6. In a ladder run n5 carries rung k, a capacitor of k times dC, where dC is one eighth of the sg13g2_inv_1 input capacitance measured by the charge method at the same corner. The ladder spans 0 fF to 64 fF and doubles at most twice when a pin lies above its top.
 
-A run stops at the tenth rise of n0 (`.options autostop`). Its figures are averaged over periods 4 to 8, with crossings at the stdcell library's thresholds.
+A run stops at the rise of n0 that closes its last averaged period (`.options autostop`). The periods of start-up and the periods averaged are solver settings (section 7), and crossings are taken at the stdcell library's thresholds.
 
 .. list-table::
    :header-rows: 1
@@ -121,14 +121,14 @@ A run stops at the tenth rise of n0 (`.options autostop`). Its figures are avera
      - 20% to 80% of vdd, per edge
      - ramps of the charge method
 
-Each figure is matched by bisection over the rung indices, and the value is interpolated linearly between the bracketing rungs. Each match also gives the delay step of its rung pair in units of t_d (rung 0's period over 82). Rung runs are kept and shared between the bisections and between the cells of a corner, but a pin run is matched only against rungs run at its own step and integration method.
+Each figure is matched over the rung indices of the whole ladder, with no start value from the other method or from the Liberty. The search keeps the rung pair (k, k+1) whose figures bracket the pin's figure, and the value is interpolated linearly between them. Rungs that are already run narrow the bracket first. Each round then guesses the lower rung of the pair and runs it and its neighbour on the side of the figure. The first guess interpolates between the bracket's figures, and later ones extrapolate the slope of the pair of neighbouring rungs whose figures lie nearest, because a rung's figure is nearly linear in its capacitance near the pin but bends near rung 0. Two rounds in a row that each leave more than half of the bracket are followed by a midpoint. On a monotonic ladder the bracketing pair is unique, so the search ends on the pair that bisection would find, in fewer runs because its guesses land near the pin. Each match also gives the delay step of its rung pair in units of t_d (rung 0's period over 82). Rung runs are kept and shared between the figures, the cells and the processes of a corner (section 7), but a pin run is matched only against rungs run at its own settings.
 
 A pin run must settle: the current into the pin, averaged over one stage delay ending where n2 launches the next edge of n5, must be below 1% of the peak of its edge. The residual is not read later, because by the n3 crossing stage 5's gate-drain capacitance already kicks n5.
 
 5. Charge method
 ================
 
-An ideal ramp drives the pin through a 0 V sense source. Each edge is a linear ramp over the full swing whose duration is the pin run's 20% to 80% slew at n5 divided by 0.6. The value of an edge is the charge over its ramp divided by vdd. The settled value integrates until 20 ramp durations after the ramp, and the capacitance attribute is the mean of the two edge values.
+An ideal ramp drives the pin through a 0 V sense source. Each edge is a linear ramp over the full swing whose duration is the pin run's 20% to 80% slew at n5 divided by 0.6. The ramp is drawn in equal straight pieces, whose corners are breakpoints that hold the solver to the piece length on the ramp, while the settled window runs at a longer maximum step (section 7). The value of an edge is the charge over its ramp divided by vdd. The settled value integrates until 20 ramp durations after the ramp, and the capacitance attribute is the mean of the two edge values.
 
 6. Miller part
 ==============
@@ -138,7 +138,13 @@ Where the pad moves with the pin, which is c2p of the Out cells, the pin is run 
 7. Simulator sessions
 =====================
 
-Each cell has one `ngspice -p` session in its own run folder (build/usecap/CORNER/CELL), with the kit's .spiceinit, PDK=ihp-sg13g2 and one thread. Rungs are set with `alter`. Ring runs use a 10 ps maximum step and charge runs 1 ps. A failed run, a failed measure or a session that prints nothing goes through a fixed retry sequence by count: the step is halved, halved again, and then the method is changed to gear. Every result records its settings, and a run that fails after the sequence is an error naming the cell, pin, corner and deck.
+Each cell has one `ngspice -p` session in its own run folder (build/usecap/CORNER/CELL), with the kit's .spiceinit, PDK=ihp-sg13g2 and one thread. Rungs are set with `alter`. A failed run, a failed measure or a session that prints nothing goes through a fixed retry sequence by count, which starts from the settings below: the step is halved, halved again, and then the method is changed to gear. Every result records its settings, and a run that fails after the sequence is an error naming the cell, pin, corner and deck.
+
+@SETTINGS@
+
+Each corner's ladder rungs, and the sg13g2_inv_1 charge run that sets dC, are written once to a rung store in the build folder (build/usecap/rungs/CORNER), a file a run. A file is keyed by a SHA-256 hash of the deck as ngspice reads it, with the text of every included file outside the kit (the tt=0 diode cards, signoff's model header), the session's .spiceinit, every command sent (options, the rung's `alter`, the `tran` line) and the thresholds and period counts that make the figures. A file is written under a name of its own process and then renamed, so a reader never sees half a file and two processes that write one rung both succeed. A file that holds another key is not used, and one whose checksum or header does not match fails by name. Every later process of the same build reads the store: the audit benches, the planted faults, the release run and later `usecap::measure` calls. Signoff's benches start in the project's root, so they share the project's store.
+
+A measurement by both methods on both edges is also kept in build/usecap/CORNER/measured, keyed by the pin's ring deck, the ladder deck, the charge template, the settings and the thresholds. `usecap::dcalc_check` uses a kept measurement of the same pin, case and corner whose key matches, and measures again when it differs.
 
 The kit's dantenna and dpantenna cards (tt 7e-7 s) abort ngspice-45 when a reverse bias falls through about 60 mV. Copies with tt=0 are included ahead of the kit sections. Note that ngspice-45 multiplies tt by the whole junction current, reverse breakdown included, so on a lone diode the two sets of cards differ even where both converge. On the rise ramp of sg13g2_IOPadOut30mA/c2p they agree within 0.1% (tests/aborts.test).
 
@@ -226,7 +232,7 @@ ABC refuses a library of fewer than three cell classes, so tests/yosys.test maps
 10. dcalc_check and playback
 ============================
 
-`usecap::dcalc_check -driver sg13g2_inv_8 -load sg13g2_IOPadOut30mA/c2p` times a stdcell driver into a pad pin in OpenSTA and in ngspice, and prints the figures of both side by side. `-corner` defaults to typ_1p2V_3p3V_25C, `-slew` to 96.6 ps and 640.8 ps, and `-case` to the first bias case of the audit. The pin is measured by both methods in that bias case, unless the session holds it already.
+`usecap::dcalc_check -driver sg13g2_inv_8 -load sg13g2_IOPadOut30mA/c2p` times a stdcell driver into a pad pin in OpenSTA and in ngspice, and prints the figures of both side by side. `-corner` defaults to typ_1p2V_3p3V_25C, `-slew` to 96.6 ps and 640.8 ps, and `-case` to the first bias case of the audit. The pin is measured by both methods in that bias case, unless build/usecap keeps a measurement of it under the same key (section 7).
 
 The driver's input port drives the driver, whose output net goes to the pad pin. Two OpenSTA sessions run in their own sta processes, and each reads its driver Liberty first, so that set_input_transition and the written ramp follow the stdcell thresholds. The pad pin's own arcs are cut with set_disable_timing, which makes it an endpoint. `write_path_spice` writes one deck an input edge from port-only copies of the driver's and the pad's subcircuits, because it stops with error 1605 on the kit's netlists. Each written deck is kept in the run folder (build/usecap/CORNER/playback/DRIVER_CELL_PIN_CASE), and its run decks are copies in which the include of the port-only copies is replaced by the kit's netlists, the print line is commented out, and the load and `.options autostop` are added. Each run stops 5% of vdd past the farthest slew threshold of the pin.
 
@@ -291,7 +297,7 @@ The project column agrees with the capacitor column within 0.3 ps on every row, 
 11. Sign-off
 ============
 
-`signoff run signoff/usecap.toml` judges the driver Liberty of section 9 as a model library (its checks liberty, logic, arcs and reference simulate the cells again and compare the tables with the kit's) and runs the audit bench (bench/audit.tcl) at both typical corners. The bench measures a fixed set of pins and bias cases written in the bench, checks that signoff's vdd, iovdd and temperature equal the Liberty header's, includes signoff's model header after the tt=0 diode cards, and prints its figures.
+`signoff run signoff/usecap.toml` judges the driver Liberty of section 9 as a model library (its checks liberty, logic, arcs and reference simulate the cells again and compare the tables with the kit's) and runs the audit bench (bench/audit.tcl) at both typical corners. Signoff starts the bench at every corner side by side, so one process a corner measures every pin and bias case of its sets once, the union of the methods set and the dcalc set, and prints the figures of every row. The bench checks that signoff's vdd, iovdd and temperature equal the Liberty header's, includes signoff's model header after the tt=0 diode cards, and prints its figures and its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -309,14 +315,14 @@ The project column agrees with the capacitor column within 0.3 ps on every row, 
    * - shipped_charge
      - the same against the charge method
      - at most 25%
-   * - dcalc
-     - largest ratio of the project column against the netlist column, over the dcalc set
+   * - dcalc (audit.delay_ratio)
+     - largest ratio of the project column against the netlist column, over the dcalc set, at the typical corners
      - at most 1
-   * - playback
-     - largest ratio of the capacitor column against the netlist column, over the playback set
+   * - playback (audit.playback_ratio)
+     - largest ratio of the capacitor column against the netlist column, over the playback set, at the typical corners
      - at most 1
 
-The dcalc bench (bench/dcalc.tcl) measures every release-1 pin and bias case by both methods, the cases that bench/left_out.tcl keeps out of the methods set among them, and times both drivers into each at both edges and at 96.6 ps and 640.8 ps, slews that the pin measurement never uses. It reads the driver Liberty that CI has just written. A row leaves the dcalc or the playback set only by an entry in bench/dcalc_left_out.tcl, with its measured ratio, and its pin and bias case stand in signoff/pending.
+The dcalc set is written on its own. It holds every release-1 pin and bias case, the cases that bench/left_out.tcl keeps out of the methods set among them, and times both drivers into each at both edges and at 96.6 ps and 640.8 ps, slews that the pin measurement never uses. The bench reads the driver Liberty that CI has just written. A row leaves the dcalc or the playback set only by an entry in bench/dcalc_left_out.tcl, with its measured ratio, and its pin and bias case stand in signoff/pending.
 
 The audit's set is every release-1 pin and bias case, less the cases named in bench/left_out.tcl. Those miss the methods row, are left out of the reports too, and stand in signoff/pending with their measured gaps. Four planted faults, each a `[[fault]]` entry with its own test (bench/fault.tcl), are judged on their own pin against the committed baseline in reports/baseline: a value that moves by more than 5% or 0.5 fF, or a read that fails naming the pin, is a catch. A fifth, load_unit_ff, writes the driver Liberty's load axis in fF under a capacitive_load_unit of pF, and signoff's arcs check must fail on sg13g2_inv_8.
 

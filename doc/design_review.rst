@@ -154,3 +154,28 @@ The release-2 plan was reviewed by reading, with figures from the kit's Liberty 
      - The dcalc and playback sets are written on their own in bench/dcalc.tcl, hold every release-1 pin and bias case, and use the charge method's edge value. A row leaves only by an entry in bench/dcalc_left_out.tcl with its own pending row.
      - The sets of bench/dcalc.tcl and the left_out:dcalc and left_out:playback rows of signoff/pending.
 
+
+5. Review of the release-2 re-plan
+==================================
+
+Release 2 was blocked on its budget, and the re-plan cuts the cost of the method itself. It was reviewed by reading the plan, the project and signoff's own pages, with figures measured at the review. The rows below are those whose fixes are built so far, with what covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The budget did not add up. With the plan's own caps and the items the first table left out (tests, signoff's logic and arcs on the driver Liberty, the faults), CI came to about 74 minutes on two cores, and a per-case cost ratio could be met by a warm rung store while every CI corner starts empty.
+     - high
+     - The budget is one sum over every item of both configurations, at the rates of slow_1p08V_3p0V_125C, within 55 minutes. The cost ratio of a pin case is measured with an empty rung store, side by side with the release-1 settings in one run.
+     - bench/cost.tcl (CPU time per distinct pin case at both settings, each with an empty store), and the budget table of the datasheet, from the CI run on two cores that it names.
+   * - R18
+     - signoff starts every bench at every corner side by side, so a dcalc bench that waited for the audit bench's values would depend on the finishing order, and the dcalc bench measured its pins again. Two processes writing the first rungs could leave a half-written file that the other refuses.
+     - high
+     - One bench a corner (bench/audit.tcl) measures the union of the audit and dcalc sets once and prints the methods, shipped, audit.delay_ratio and audit.playback_ratio figures. Rung files are keyed by a hash of the ladder deck as sent, written under a name of their own and renamed.
+     - tests/store.test (two processes that write one rung at once both succeed and leave one file, a later process reads it and runs nothing, a file of another key is not used, a garbled file fails by name), and the audit bench's log, which prints one measurement line a case.
