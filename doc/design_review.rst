@@ -43,7 +43,7 @@ The first review worked concrete cases through the plan with short ngspice and O
      - The kit's stdcell tables lie 10% to 16% above ngspice at pad-pin loads, so dcalc could not meet 5% or 2 ps.
      - high
      - The project characterises sg13g2_inv_8 and sg13g2_buf_2 into its own Liberty on a finer load grid, with every interval of the kit's slews split in two.
-     - Signoff's liberty, logic, arcs and reference checks on the Liberty that CI writes (bench/drivers.tcl), tests/drivers.test, tests/libwrite.test and tests/yosys.test, the load_unit_ff fault, and the dcalc row of the dcalc bench (bench/dcalc.tcl).
+     - Signoff's liberty, logic, arcs and reference checks on the Liberty that CI writes (bench/drivers.tcl), tests/drivers.test, tests/libwrite.test and tests/yosys.test, the load_unit_ff fault, and the dcalc row of the audit bench (bench/audit.tcl).
      - yes
    * - R5
      - Every release-1 pin had a finding on the clean audit, so a fault judged by findings could never turn a pass into a fail.
@@ -151,8 +151,8 @@ The release-2 plan was reviewed by reading, with figures from the kit's Liberty 
    * - R15
      - Sets taken from the methods set would drop every case left out of it, among them c2p with the driver on, the only state in which a core edge reaches the pad.
      - medium
-     - The dcalc and playback sets are written on their own in bench/dcalc.tcl, hold every release-1 pin and bias case, and use the charge method's edge value. A row leaves only by an entry in bench/dcalc_left_out.tcl with its own pending row.
-     - The sets of bench/dcalc.tcl and the left_out:dcalc and left_out:playback rows of signoff/pending.
+     - The dcalc and playback sets are written on their own in bench/audit.tcl, hold every release-1 pin and bias case, and use the charge method's edge value. A row leaves only by an entry in bench/dcalc_left_out.tcl with its own pending row.
+     - The sets of bench/audit.tcl, the left_out:dcalc and left_out:playback rows of signoff/pending, and tests/left_out.test, which holds the left-out lists and those rows equal.
 
 
 5. Review of the release-2 re-plan
