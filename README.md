@@ -44,7 +44,7 @@ The committed reports and baselines in reports/ are made by the release audit, o
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. It judges the driver Liberty as a model library, simulating its cells again, and runs the audit bench (bench/audit.tcl) and the dcalc bench (bench/dcalc.tcl) at both typical corners, whose figures it judges against the limits in signoff/usecap.limits.toml and signoff/usecap.toml:
+`signoff` is a tool that the project needs. It judges the driver Liberty as a model library, simulating its cells again, and runs the audit bench (bench/audit.tcl) at both typical corners. The bench measures each pin and bias case once and prints the figures of every row, which signoff judges against the limits in signoff/usecap.limits.toml:
 
     signoff run signoff/usecap.toml
 
