@@ -96,7 +96,7 @@ proc measure_one {corner name settings} {
     }
     set f [open [result_path $corner $name] w]
     puts $f [list corner $corner name $name settings $settings cpu $cpu runs $runs \
-                 t_d $t_d dC $dC figures $figures]
+                 t_d $t_d dC $dC commit [usecap::commit_of] figures $figures]
     close $f
     puts [format "%s %s: %.1f CPU-seconds, %d runs" $corner $name $cpu $runs]
 }
@@ -179,9 +179,30 @@ foreach corner $corners {
 }
 set chosen [usecap::study::cheapest $totals]
 
+# the chosen settings against release 1
+foreach corner $corners {
+    set worst [usecap::study::compare [dict get [read_result $corner release_1] figures] \
+                   [dict get [read_result $corner $chosen] figures]]
+    lappend lines "" [format "%s: %s against release_1, worst %.3f on %s (%.3f fF, %.3f fF)" $corner $chosen \
+                          [dict get $worst ratio] [dict get $worst figure] \
+                          [expr {[dict get $worst reference] * 1e15}] [expr {[dict get $worst candidate] * 1e15}]]
+}
+
+# results kept from an earlier run name their own commit
+set commits {}
+foreach corner $corners {
+    foreach name [list reference {*}[dict keys $candidates]] {
+        set result [read_result $corner $name]
+        if {[dict exists $result commit] && [dict get $result commit] ni $commits} {
+            lappend commits [dict get $result commit]
+        }
+    }
+}
+
 set report {}
 lappend report "Made by `sta -no_init -no_splash -exit bench/settings.tcl` at commit [usecap::commit_of],\
-    [expr {([clock seconds] - $started) / 60}] minutes with $jobs processes of two workers."
+    [expr {([clock seconds] - $started) / 60}] minutes with $jobs processes of two workers;\
+    the runs were made at commit [join $commits {, }]."
 lappend report "" "Every figure of each case is compared with the reference run; worst is the largest\
     abs(candidate - reference) / max(0.05 fF, 0.2% of the reference). CPU-s is the process's own\
     and its ngspice sessions' time with an empty rung store."
