@@ -5,25 +5,26 @@
 namespace eval usecap {
     variable build [file join [pwd] build usecap]
 
-    # solver settings of the ring, ladder and charge decks; a step is a
-    # share of t_d or of the shorter charge ramp, or a time in seconds
+    # solver settings of the ring, ladder and charge decks, chosen by
+    # bench/settings.tcl; a step is a share of t_d or of the shorter
+    # charge ramp, or a time in seconds
     variable settings {
-        ring_step     {0.25 t_d}
-        ring_reltol   1e-3
-        startup       3
-        averaged      5
-        charge_step        {0.025 ramp}
-        charge_window_step {0.125 ramp}
+        ring_step          {0.33 t_d}
+        ring_reltol        1e-3
+        startup            1
+        averaged           1
+        charge_step        {0.0125 ramp}
+        charge_window_step {0.0625 ramp}
         charge_reltol      1e-3
         charge_lead        20
     }
 
     # release 1, for the benchmark
     variable release_1 {
-        ring_step     {10e-12 s}
-        ring_reltol   1e-3
-        startup       3
-        averaged      5
+        ring_step          {10e-12 s}
+        ring_reltol        1e-3
+        startup            3
+        averaged           5
         charge_step        {1e-12 s}
         charge_window_step {1e-12 s}
         charge_reltol      1e-3
