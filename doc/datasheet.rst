@@ -140,7 +140,38 @@ Where the pad moves with the pin, which is c2p of the Out cells, the pin is run 
 
 Each cell has one `ngspice -p` session in its own run folder (build/usecap/CORNER/CELL), with the kit's .spiceinit, PDK=ihp-sg13g2 and one thread. Rungs are set with `alter`. A failed run, a failed measure or a session that prints nothing goes through a fixed retry sequence by count, which starts from the settings below: the step is halved, halved again, and then the method is changed to gear. Every result records its settings, and a run that fails after the sequence is an error naming the cell, pin, corner and deck.
 
-@SETTINGS@
+The solver settings below were chosen by a study (`sta -no_init -no_splash -exit bench/settings.tcl`, report in reports/settings.txt, run at commit acde860). It measured sg13g2_IOPadOut30mA/c2p with its held runs and sg13g2_IOPadInOut30mA/c2p_en with c2p low at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, at a reference (a quarter of the release-1 steps, 2.5 ps and 0.25 ps, and reltol 1e-5) and at 15 candidates. Every matched capacitance, per edge and on the capacitance attribute, every settled charge and every Miller part of each candidate was compared with the reference, and the bound was fixed before any run: 0.05 fF or 0.2% of the reference, whichever is larger. The cheapest candidate within the bound at both corners was taken. A ring run and the rungs it is matched against always share their settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Setting
+     - Value
+     - Reason
+   * - ring and ladder maximum step
+     - 0.33 t_d (8.74 ps at typ 1.2 V, 13.82 ps at slow 1.08 V)
+     - At 0.5 t_d the matched capacitance of sg13g2_IOPadInOut30mA/c2p_en moved by 0.78 fF (14.8 times the bound), because the pin's edge and a rung's are not sampled alike. At 0.33 t_d the worst ring figure is 0.51 times the bound. The t_d is that of a first run of rung 0 at 0.33 times the t_d estimated from the stdcell Liberty, and rung 0 is run again at the step that follows.
+   * - periods of start-up and averaged
+     - 1 and 1
+     - The ring starts from `.ic` in its steady oscillation, so 3 and 5 periods (0.64 and 0.44 times the bound) or 1 and 2 (0.40 and 0.45) came no nearer the reference than 1 and 1 (0.51 and 0.53), at up to 2.6 times the time.
+   * - ring reltol
+     - 1e-3, ngspice's default
+     - 1e-4 cost 20% more and left a ring figure at 1.01 times the bound at typ 1.2 V, and 2e-3 gave no saving, since the maximum step sets the time points.
+   * - charge ramp pieces
+     - 80 a ramp
+     - With 40 pieces the ramp charges lay at 0.93 and 0.98 times the bound.
+   * - charge maximum step in the window
+     - the ramp / 16
+     - At the ramp / 8 the Miller part lay at 0.83 and 0.71 times the bound, where the settled window's tail is sampled too coarsely.
+   * - charge reltol
+     - 1e-3
+     - As for the ring.
+   * - lead before the first edge
+     - 20 ramps
+     - 5 ramps saved no time and moved a settled charge to 0.59 times the bound.
+
+The chosen settings lie within the bound of the reference at 0.51 (typ 1.2 V) and 0.53 (slow 1.08 V) times it, and within the bound of the release-1 settings at 0.47 and 0.49 times it, the largest moves being sg13g2_IOPadOut30mA/c2p fall_capacitance by the ring (34.706 fF to 34.739 fF at typ 1.2 V) and its charge Miller part on the rise edge (-0.001 fF to -0.026 fF at slow 1.08 V). The release-1 settings lay at 0.60 and 0.15 times the bound of the reference. A process took 82 and 88 CPU-seconds for both cases with the chosen settings, against 331 and 509 with the release-1 settings, each with an empty rung store.
 
 Each corner's ladder rungs, and the sg13g2_inv_1 charge run that sets dC, are written once to a rung store in the build folder (build/usecap/rungs/CORNER), a file a run. A file is keyed by a SHA-256 hash of the deck as ngspice reads it, with the text of every included file outside the kit (the tt=0 diode cards, signoff's model header), the session's .spiceinit, every command sent (options, the rung's `alter`, the `tran` line) and the thresholds and period counts that make the figures. A file is written under a name of its own process and then renamed, so a reader never sees half a file and two processes that write one rung both succeed. A file that holds another key is not used, and one whose checksum or header does not match fails by name. Every later process of the same build reads the store: the audit benches, the planted faults, the release run and later `usecap::measure` calls. Signoff's benches start in the project's root, so they share the project's store.
 
