@@ -375,7 +375,31 @@ The committed reports hold the findings of every release-1 pin and bias case at 
    * - reports/baseline/CORNER.csv
      - the clean values that the planted faults are judged against
 
-They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`.
+They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made at commit 9fe752a with the settings of section 7.
+
+Against the release-1 files (made at commit 586f8aa with 10 ps and 1 ps steps), every shipped, ring, charge, settled and Miller value of the baseline at typ_1p2V_3p3V_25C stays within 0.05 fF or 0.2%, the largest move being 0.63 times that bound (sg13g2_IOPadInOut16mA/c2p with c2p_en low, capacitance by the ring, 25.477 fF to 25.509 fF). At typ_1p5V_3p3V_25C three values move further, all toward a reference run at that corner (bench/settings.tcl's reference settings, run at commit acde860 for the two cases of the study).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Value, typ_1p5V_3p3V_25C
+     - release 1 (fF)
+     - now (fF)
+     - reference (fF)
+     - move in bounds
+   * - sg13g2_IOPadInOut16mA/c2p_en and sg13g2_IOPadInOut30mA/c2p_en, c2p low, fall_capacitance by the ring
+     - 24.263
+     - 24.180
+     - 24.186
+     - 1.65
+   * - sg13g2_IOPadOut4mA/c2p, capacitance by the ring
+     - 38.200
+     - 38.278
+     - 38.310 (sg13g2_IOPadOut30mA)
+     - 1.02
+
+The release-1 ring step of 10 ps is 0.55 t_d at 1.5 V (t_d is 18.1 ps there), coarser than the 0.5 t_d that the study found too coarse. At that corner the release-1 settings lie 1.58 times the bound from the reference and the chosen ones 0.76 times.
 
 13. Budget
 ==========
