@@ -396,10 +396,10 @@ Against the release-1 files (made at commit 586f8aa with 10 ps and 1 ps steps), 
    * - sg13g2_IOPadOut4mA/c2p, capacitance by the ring
      - 38.200
      - 38.278
-     - 38.310 (sg13g2_IOPadOut30mA)
+     - 38.310 (sg13g2_IOPadOut30mA, which moved from 38.188 fF to 38.265 fF)
      - 1.02
 
-The release-1 ring step of 10 ps is 0.55 t_d at 1.5 V (t_d is 18.1 ps there), coarser than the 0.5 t_d that the study found too coarse. At that corner the release-1 settings lie 1.58 times the bound from the reference and the chosen ones 0.76 times.
+The release-1 ring step of 10 ps is 0.56 t_d at 1.5 V (t_d is 17.8 ps there), coarser than the 0.5 t_d that the study found too coarse. At that corner the release-1 settings lie 1.58 times the bound from the reference and the chosen ones 0.76 times.
 
 13. Budget
 ==========
