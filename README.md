@@ -6,7 +6,7 @@ usecapcheck tells a pad-ring integrator whether the core-side pin capacitances i
 
 The machine must have `sta`, `ngspice` (ngspice-45), `yosys`, `signoff` and the ihp-sg13g2 kit in `$PDK_ROOT`. `.ci/install` adds the Debian packages that the project uses (tcl, tcllib) and checks the rest.
 
-Main job, which measures sg13g2_IOPadOut30mA/c2p at the typical 1.2 V corner by both methods and prints the table, with the held runs of its Miller part (about four minutes on one core):
+Main job, which measures sg13g2_IOPadOut30mA/c2p at the typical 1.2 V corner by both methods and prints the table, with the held runs of its Miller part (about a minute on one core with an empty rung store; the run is named in doc/datasheet.rst, section 13):
 
     .ci/install && echo 'source usecap.tcl; usecap::measure -cell sg13g2_IOPadOut30mA -pin c2p -corner typ_1p2V_3p3V_25C' | sta -no_init -no_splash -exit /dev/stdin
 
@@ -14,7 +14,12 @@ Tests:
 
     .ci/install && tests/run
 
-Run folders and logs go to `build/`.
+Run folders and logs go to `build/`. Ladder rungs are kept in build/usecap/rungs and read by every later run of the same build.
+
+The solver settings come from a study, and a benchmark compares their cost with the release-1 settings. Neither is a test, and CI runs neither:
+
+    sta -no_init -no_splash -exit bench/settings.tcl
+    sta -no_init -no_splash -exit bench/cost.tcl
 
 ## Commands
 
