@@ -77,11 +77,8 @@ foreach name {methods dcalc drivers slews} {
         fail "the $name set of $corner_name is empty"
     }
 }
-set union [dict get $set methods]
-foreach item [dict get $set dcalc] {
-    if {$item ni $union} {
-        lappend union $item
-    }
+if {[catch {usecap::union_of [dict get $set methods] [dict get $set dcalc]} union]} {
+    fail $union
 }
 
 # the driver Liberty that CI has just written for signoff to judge
@@ -92,19 +89,8 @@ set measured [measure_pins $corner $union]
 puts [usecap::table $measured]
 
 proc results_of {measured items} {
-    set found {}
-    foreach item $items {
-        lassign $item cell pin case
-        set match {}
-        foreach result $measured {
-            if {[list [dict get $result cell] [dict get $result pin] [dict get $result case]] eq $item} {
-                lappend match $result
-            }
-        }
-        if {[llength $match] != 1} {
-            fail "[llength $match] results for $cell/$pin $case"
-        }
-        lappend found [lindex $match 0]
+    if {[catch {usecap::results_for $measured $items} found]} {
+        fail $found
     }
     return $found
 }

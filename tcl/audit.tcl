@@ -25,6 +25,45 @@ proc usecap::worst_gap {results} {
     return $worst
 }
 
+# Items {cell pin case} of several sets, each once, in the order first
+# given.
+proc usecap::union_of {args} {
+    set union {}
+    foreach items $args {
+        foreach item $items {
+            set item [list {*}$item]
+            if {[llength $item] != 3} {
+                error "audit: '$item' is not a cell, a pin and a bias case"
+            }
+            if {$item ni $union} {
+                lappend union $item
+            }
+        }
+    }
+    return $union
+}
+
+# The result of each item, in the items' order. An item with no result
+# or with two fails by name.
+proc usecap::results_for {results items} {
+    set found {}
+    foreach item $items {
+        lassign $item cell pin case
+        set match {}
+        foreach result $results {
+            if {[dict get $result cell] eq $cell && [dict get $result pin] eq $pin
+                && [dict get $result case] eq $case} {
+                lappend match $result
+            }
+        }
+        if {[llength $match] != 1} {
+            error "audit: [llength $match] results for $cell/$pin $case, not 1"
+        }
+        lappend found [lindex $match 0]
+    }
+    return $found
+}
+
 proc usecap::result_name {result} {
     return "[dict get $result cell]/[dict get $result pin] [dict get $result case]"
 }

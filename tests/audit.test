@@ -64,4 +64,46 @@ test audit-worst-missing "a result without a charge value fails" -body {
     usecap::worst_gap [list $broken]
 } -returnCodes error -match glob -result "*A/c2p test lacks a ring or charge capacitance*"
 
+# ------------------------------------------------------------------
+# One measurement of the union of a bench's sets
+# ------------------------------------------------------------------
+
+# the sets as the bench writes them, with columns aligned by spaces
+set methods_set {
+    {sg13g2_IOPadOut30mA   c2p    switching}
+    {sg13g2_IOPadInOut30mA c2p    c2p_en=0}
+}
+set dcalc_set {
+    {sg13g2_IOPadOut30mA   c2p    switching}
+    {sg13g2_IOPadInOut30mA c2p    c2p_en=0}
+    {sg13g2_IOPadInOut30mA c2p    c2p_en=1}
+}
+
+proc case_result {cell pin case} {
+    return [dict create cell $cell pin $pin case $case]
+}
+
+test audit-union "the union takes each case once, in the order first given" -body {
+    list [usecap::union_of $methods_set $dcalc_set] [usecap::union_of $dcalc_set $methods_set]
+} -result {{{sg13g2_IOPadOut30mA c2p switching} {sg13g2_IOPadInOut30mA c2p c2p_en=0} {sg13g2_IOPadInOut30mA c2p c2p_en=1}} {{sg13g2_IOPadOut30mA c2p switching} {sg13g2_IOPadInOut30mA c2p c2p_en=0} {sg13g2_IOPadInOut30mA c2p c2p_en=1}}}
+
+test audit-union-garbled "an item that is not a cell, a pin and a case fails" -body {
+    usecap::union_of {{sg13g2_IOPadOut30mA c2p}}
+} -returnCodes error -result "audit: 'sg13g2_IOPadOut30mA c2p' is not a cell, a pin and a bias case"
+
+test audit-results-spaced "results are found for items written with spaces" -body {
+    set results [list [case_result sg13g2_IOPadInOut30mA c2p c2p_en=1] [case_result sg13g2_IOPadOut30mA c2p switching] \
+                     [case_result sg13g2_IOPadInOut30mA c2p c2p_en=0]]
+    lmap result [usecap::results_for $results $methods_set] {dict get $result case}
+} -result {switching c2p_en=0}
+
+test audit-results-missing "an item without a result fails by name" -body {
+    usecap::results_for [list [case_result sg13g2_IOPadOut30mA c2p switching]] $methods_set
+} -returnCodes error -result "audit: 0 results for sg13g2_IOPadInOut30mA/c2p c2p_en=0, not 1"
+
+test audit-results-twice "an item with two results fails by name" -body {
+    usecap::results_for [list [case_result sg13g2_IOPadOut30mA c2p switching] \
+                             [case_result sg13g2_IOPadOut30mA c2p switching]] [lrange $methods_set 0 0]
+} -returnCodes error -result "audit: 2 results for sg13g2_IOPadOut30mA/c2p switching, not 1"
+
 cleanupTests
