@@ -295,7 +295,7 @@ A row that bench/dcalc_left_out.tcl leaves out of the dcalc or the playback set 
 
 The kit column's ratio is a finding about the kit's tables, which load the range maximum and interpolate over a load grid of 1 fF to 187 fF (sg13g2_inv_8). It is printed and never gated.
 
-The figures of the driver Liberty and of the dcalc bench below come from the CI run on a clean clone at commit b605d03, on two cores (`taskset -c 0,1`).
+The figures below come from the CI run on a clean clone at commit 9746a7e, on two cores (`taskset -c 0,1`), whose audit bench measured each pin with the settings of section 7. The dcalc and playback figures equal those of release 1 (commit b605d03) within 0.002.
 
 .. list-table::
    :header-rows: 1
@@ -310,11 +310,11 @@ The figures of the driver Liberty and of the dcalc bench below come from the CI 
    * - median error of the driver Liberty against the kit's tables
      - 5.4%
      - 4.3%
-   * - dcalc.delay_ratio, worst kept row
-     - 0.936
-     - 0.983
-   * - dcalc.playback_ratio, worst kept row
-     - 0.954
+   * - audit.delay_ratio, worst kept row
+     - 0.935
+     - 0.982
+   * - audit.playback_ratio, worst kept row
+     - 0.952
      - 0.997
    * - rows kept in the dcalc set, of 80
      - 28
@@ -323,7 +323,7 @@ The figures of the driver Liberty and of the dcalc bench below come from the CI 
      - 0.42 to 5.42
      - 0.15 to 4.89
 
-The project column agrees with the capacitor column within 0.3 ps on every row, so the driver Liberty matches ngspice into a capacitor. Where the gates behind the pin switch with it (c2p of the Out cells, c2p with the driver on, c2p_en) the pad's transistors load a fast driver less than the charge value does, because their Miller charge reaches the driver after its 50% point. For sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at typ 1.2 V and 96.6 ps, a probe that swept the capacitor of the capacitor deck matched the netlist's delay at 26.5 fF (rise) and 27.5 fF (fall), where the charge method gives 37.4 fF and 36.2 fF. Those rows miss both rows by up to 3.06 times and are listed in bench/dcalc_left_out.tcl and signoff/pending. The ring value comes nearer the netlist on every edge where it differs from the charge value (48 of 48 at each corner), but it misses too. With the driver off (c2p_en=0) every row lies within 0.47. The pad pin's slew in the netlist is slower than with the capacitor, by up to 3.4 times the tolerance, because the same Miller charge draws out its tail.
+The project column agrees with the capacitor column within 0.26 ps on every row, so the driver Liberty matches ngspice into a capacitor. Where the gates behind the pin switch with it (c2p of the Out cells, c2p with the driver on, c2p_en) the pad's transistors load a fast driver less than the charge value does, because their Miller charge reaches the driver after its 50% point. For sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at typ 1.2 V and 96.6 ps, a probe that swept the capacitor of the capacitor deck matched the netlist's delay at 26.5 fF (rise) and 27.5 fF (fall), where the charge method gives 37.4 fF and 36.2 fF. Those rows miss both rows by up to 3.06 times and are listed in bench/dcalc_left_out.tcl and signoff/pending. The ring value comes nearer the netlist on every edge where it differs from the charge value (48 of 48 at each corner), but it misses too. With the driver off (c2p_en=0) every row lies within 0.47, and every row that bench/dcalc_left_out.tcl leaves out still misses, the nearest by 1.016 times the tolerance. The pad pin's slew in the netlist is slower than with the capacitor, by up to 3.4 times the tolerance, because the same Miller charge draws out its tail.
 
 11. Sign-off
 ============
@@ -404,32 +404,62 @@ The release-1 ring step of 10 ps is 0.56 t_d at 1.5 V (t_d is 17.8 ps there), co
 13. Budget
 ==========
 
-CI must end within 60 minutes on two cores. The run at commit b605d03 on a clean clone (`taskset -c 0,1`) took 29 minutes: 52 s for the driver Liberty, about 10 minutes of tests, and 19 minutes of signoff, whose spec check (the audit and dcalc benches at both typical corners) took 1134 s and the five faults 453 s, side by side.
-
-The release-2 plan adds four corners, five cells and the mos_sf and mos_fs sections. Its budget is one sum over corners and benches at the rates of slow_1p08V_3p0V_125C, the slowest corner, measured there on two cores at commit 0b41812 with the commands below.
+CI must end within 60 minutes on two cores. The run at commit 9746a7e on a clean clone with an empty HOME (`taskset -c 0,1 bash .ci/run`) took 15 minutes, against 29 minutes at release 1, item by item as below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 35 25
+   :widths: 50 25 25
 
    * - Item
-     - Measured at slow_1p08V_3p0V_125C
-     - Release 2, one sum
-   * - pins by both methods, five distinct cases (sg13g2_IOPadOut30mA/c2p, sg13g2_IOPadInOut30mA/c2p in both cases and c2p_en in both cases), usecap::measure_set with two workers
-     - 537 s
-     - audit bench at eight corners, 71.6 min
-   * - the same pins for the dcalc bench, and both drivers into each at two slews, usecap::playback::check (12.5 s and 16.9 s a case on one core)
-     - 537 s and 74 s
-     - dcalc bench at six corners, 61.1 min
-   * - driver Liberty, usecap::characterise with two workers
-     - 39.5 s
-     - six corners, 4.0 min
-   * - faults (typical corner) and tests
-     - 453 s and about 10 min in CI
-     - 17.6 min
-   * - CI whole
+     - Time on two cores
+     - Budget
+   * - install and driver Liberty (two cells, two corners)
+     - 84 s
+     - 2 minutes
+   * - tests
+     - 140 s
+     - 8 minutes
+   * - signoff's liberty, logic, arcs and reference checks on the driver Liberty, side by side with the spec check (the audit bench at both typical corners)
+     - 488 s
      -
-     - 154 min
+   * - the audit bench at each typical corner, audit and dcalc sets with playback
+     - 484 and 469 CPU-seconds
+     - 600 CPU-seconds
+   * - faults, five
+     - 204 s (45 to 62 CPU-seconds each where the bench prints it)
+     - 100 CPU-seconds each
+   * - CI whole
+     - 15 minutes
+     - 55 minutes
 
-The five cases assume that the cells whose core-side netlists are identical are measured once a corner, which no test proves yet, and the audit bench alone comes to 71.6 minutes at these rates. The sum therefore exceeds 60 minutes even with ladder rungs shared between the benches, so release 2 is not gated in CI as planned. The every-pin rule stands, and no sample is taken in its place.
+Signoff sets nproc to 1 for its benches, so each audit bench runs one worker, and the two corners run side by side. A second run of signoff's model checks on an unchanged Liberty took 6 s, because signoff keeps their results, so their own CPU time is not known apart from the 488 s that they shared with the spec check.
 
+The cost of one distinct pin case was measured at slow_1p08V_3p0V_125C by `sta -no_init -no_splash -exit bench/cost.tcl` at commit 9fe752a. It ran the five distinct release-1 cases (sg13g2_IOPadOut30mA/c2p with its held runs, and sg13g2_IOPadInOut30mA/c2p and c2p_en in both cases each) at the release-1 settings and at the settings of section 7, one worker and an empty rung store each, side by side. The release-1 settings took 788.0 CPU-seconds (157.6 a case) and the chosen ones 187.6 (37.5 a case), a ratio of 0.238 against the target of a quarter. Both runs use the ladder search of section 4, so the ratio counts the settings alone. The README's main job (sg13g2_IOPadOut30mA/c2p at typ_1p2V_3p3V_25C with its held runs, on a clean clone at commit c9a2580, one core, empty rung store) took 62.7 s, of which 39.9 s were its 14 ngspice runs.
+
+The release-2 sum below adds, at the rates above, what the corners, the receiver path and the remaining cells bring. The audit bench at a slow, fast, sf or fs corner is taken as the five distinct cases of the benchmark, which assumes the merge of identical core-side netlists that the corners issue builds. The path bench is not built and is counted at its cap, and the sign-off of the sg13g2_IOPadIn Liberty is not counted because nothing of it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Item
+     - Measured or capped
+     - Release 2, minutes on two cores
+   * - install, driver Liberty and tests
+     - 224 s
+     - 3.7
+   * - model checks with the audit bench at both typical corners
+     - 488 s
+     - 8.1
+   * - audit bench at the four slow and fast corners and at sf and fs
+     - 187.6 CPU-seconds each
+     - 9.4
+   * - path bench at both typical corners
+     - 150 CPU-seconds each (cap)
+     - 2.5
+   * - faults, six with the one of the cells issue
+     - 204 s for five
+     - 4.1
+   * - whole, less the sg13g2_IOPadIn Liberty's sign-off
+     -
+     - 27.8
