@@ -399,9 +399,9 @@ Against the release-1 files (made at commit 586f8aa with 10 ps and 1 ps steps), 
      - 38.310 (sg13g2_IOPadOut30mA, which moved from 38.188 fF to 38.265 fF)
      - 1.02
 
-The spec figures of the CI run at commit 9746a7e moved as little. The methods figure is 0.413 at 1.2 V and 0.467 at 1.5 V (0.432 and 0.491 at release 1), and the shipped medians are 7.60% (ring) and 7.82% (charge) at 1.2 V and 8.84% and 7.06% at 1.5 V (7.59%, 7.81%, 8.84% and 7.06%).
-
 The release-1 ring step of 10 ps is 0.56 t_d at 1.5 V (t_d is 17.8 ps there), coarser than the 0.5 t_d that the study found too coarse. At that corner the release-1 settings lie 1.58 times the bound from the reference and the chosen ones 0.76 times.
+
+The spec figures of the CI run at commit 9746a7e moved little. The methods figure is 0.413 at 1.2 V and 0.467 at 1.5 V (0.432 and 0.491 at release 1), and the shipped medians are 7.60% (ring) and 7.82% (charge) at 1.2 V and 8.84% and 7.06% at 1.5 V (7.59%, 7.81%, 8.84% and 7.06%). The dcalc and playback figures are given in section 10.
 
 13. Budget
 ==========

@@ -72,7 +72,7 @@ The first review worked concrete cases through the plan with short ngspice and O
    * - R9
      - With the pin attached the ring's operating point failed, and charge decks aborted at the fall-ramp breakpoint with a 2 ps step.
      - medium
-     - The ring starts from .ic, charge runs use 1 ps, and a fixed retry sequence halves the step twice and then switches to gear. Every result records its settings.
+     - The ring starts from .ic, and a fixed retry sequence halves the step twice and then switches to gear. Every result records its settings. Charge runs used 1 ps at release 1; their steps now come from the settings study, and the chosen settings ran the study's cases at both of its corners and every case of the audit bench in CI at commit 9746a7e without a retry.
      - tests/aborts.test and tests/ngspice.test.
      - yes
    * - R10
