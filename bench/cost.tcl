@@ -30,35 +30,15 @@ proc fail {message} {
 if {[info exists ::env(USECAP_COST_RUN)]} {
     set name $::env(USECAP_COST_RUN)
     switch -- $name {
-        release_1 { set usecap::settings $usecap::release_1 }
-        now       {}
+        release_1 { set settings $usecap::release_1 }
+        now       { set settings $usecap::settings }
         default   { fail "no settings are named $name" }
     }
-    set run [file join $folder $name]
-    file delete -force $run
-    set usecap::build [file join $run usecap]
-    set usecap::store::folder [file join $run rungs]
-    set started [usecap::study::cpu_seconds]
-    if {[catch {
-        set corner [usecap::corner_of -corner $corner_name]
-        set outcome [usecap::measure_set $corner $cases 1 both {ring charge} 1]
-    } message]} {
-        fail $message
+    if {[catch {usecap::study::measure_cold $corner_name $cases $settings [file join $folder $name] 1} run]} {
+        fail $run
     }
-    if {[llength [dict get $outcome errors]]} {
-        fail [join [dict get $outcome errors] \n]
-    }
-    set cpu [expr {[usecap::study::cpu_seconds] - $started}]
-    set runs 0
-    foreach result [dict get $outcome results] {
-        incr runs [dict get $result runs]
-        if {[dict exists $result miller]} {
-            foreach side {rise fall} {
-                incr runs [dict get $result miller held $side runs]
-            }
-        }
-    }
-    puts [format "cost: %s %.1f CPU-seconds %d runs %d cases" $name $cpu $runs [llength $cases]]
+    puts [format "cost: %s %.1f CPU-seconds %d runs %d cases" $name [dict get $run cpu] [dict get $run runs] \
+              [llength $cases]]
     exit 0
 }
 

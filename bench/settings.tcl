@@ -67,38 +67,18 @@ proc result_path {corner name} {
 # ------------------------------------------------------------------
 
 proc measure_one {corner name settings} {
-    set usecap::settings $settings
-    set run [file join $::folder $corner $name]
-    file delete -force $run
-    set usecap::build [file join $run usecap]
-    set usecap::store::folder [file join $run rungs]
-
-    set started [usecap::study::cpu_seconds]
-    set corner_dict [usecap::corner_of -corner $corner]
-    set outcome [usecap::measure_set $corner_dict $::cases 2 both {ring charge} 1]
-    if {[llength [dict get $outcome errors]]} {
-        fail [join [dict get $outcome errors] \n]
-    }
-    set cpu [expr {[usecap::study::cpu_seconds] - $started}]
-
+    set run [usecap::study::measure_cold $corner $::cases $settings [file join $::folder $corner $name] 2]
     set figures [dict create]
-    set runs 0
-    foreach result [dict get $outcome results] {
+    foreach result [dict get $run results] {
         set figures [dict merge $figures [usecap::study::figures $result]]
-        incr runs [dict get $result runs]
-        if {[dict exists $result miller]} {
-            foreach side {rise fall} {
-                incr runs [dict get $result miller held $side runs]
-            }
-        }
         set t_d [dict get $result t_d]
         set dC [dict get $result dC]
     }
     set f [open [result_path $corner $name] w]
-    puts $f [list corner $corner name $name settings $settings cpu $cpu runs $runs \
+    puts $f [list corner $corner name $name settings $settings cpu [dict get $run cpu] runs [dict get $run runs] \
                  t_d $t_d dC $dC commit [usecap::commit_of] figures $figures]
     close $f
-    puts [format "%s %s: %.1f CPU-seconds, %d runs" $corner $name $cpu $runs]
+    puts [format "%s %s: %.1f CPU-seconds, %d runs" $corner $name [dict get $run cpu] [dict get $run runs]]
 }
 
 if {[info exists ::env(USECAP_STUDY_RUN)]} {

@@ -96,22 +96,23 @@ proc usecap::left_out::read_rows {path} {
     return $entries
 }
 
+# Each list is read once a process.
+proc usecap::left_out::cached {path reader} {
+    variable lists
+    if {![info exists lists($path)]} {
+        set lists($path) [$reader $path]
+    }
+    return $lists($path)
+}
+
 proc usecap::left_out::methods {} {
     variable methods_file
-    variable lists
-    if {![info exists lists($methods_file)]} {
-        set lists($methods_file) [read_methods $methods_file]
-    }
-    return $lists($methods_file)
+    return [cached $methods_file read_methods]
 }
 
 proc usecap::left_out::rows {} {
     variable rows_file
-    variable lists
-    if {![info exists lists($rows_file)]} {
-        set lists($rows_file) [read_rows $rows_file]
-    }
-    return $lists($rows_file)
+    return [cached $rows_file read_rows]
 }
 
 # ------------------------------------------------------------------

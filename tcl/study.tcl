@@ -38,6 +38,44 @@ proc usecap::study::cpu_seconds {} {
 }
 
 # ------------------------------------------------------------------
+# A measurement from an empty rung store
+# ------------------------------------------------------------------
+
+# ngspice runs of a set of results, the held runs of the Miller part
+# included.
+proc usecap::study::runs_of {results} {
+    set runs 0
+    foreach result $results {
+        incr runs [dict get $result runs]
+        if {[dict exists $result miller]} {
+            foreach side {rise fall} {
+                incr runs [dict get $result miller held $side runs]
+            }
+        }
+    }
+    return $runs
+}
+
+# Measures the cases {cell pin case} at a corner with the given
+# settings, with the Miller part, in an empty run folder and rung store
+# of their own. Returns {results RESULTS cpu SECONDS runs COUNT}.
+proc usecap::study::measure_cold {corner_name cases settings folder jobs} {
+    set usecap::settings $settings
+    file delete -force $folder
+    set usecap::build [file join $folder usecap]
+    set usecap::store::folder [file join $folder rungs]
+
+    set started [cpu_seconds]
+    set corner [usecap::corner_of -corner $corner_name]
+    set outcome [usecap::measure_set $corner $cases $jobs both {ring charge} 1]
+    if {[llength [dict get $outcome errors]]} {
+        error [join [dict get $outcome errors] \n]
+    }
+    set results [dict get $outcome results]
+    return [dict create results $results cpu [expr {[cpu_seconds] - $started}] runs [runs_of $results]]
+}
+
+# ------------------------------------------------------------------
 # Figures of a measured case
 # ------------------------------------------------------------------
 

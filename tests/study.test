@@ -126,4 +126,15 @@ test study-cpu "children's CPU time agrees with /usr/bin/time" -constraints unix
     expr {$child > 0.5 && abs($measured - $child) <= 0.1 * $child + 0.05}
 } -result 1
 
+# ------------------------------------------------------------------
+# Runs of a set of results
+# ------------------------------------------------------------------
+
+test study-runs "runs add up, the held runs of a Miller part included" -body {
+    set plain {runs 9}
+    set switching [dict create runs 16 miller [dict create held [dict create rise {runs 3} fall {runs 4}]]]
+    list [usecap::study::runs_of [list $plain $switching]] [usecap::study::runs_of [list $switching $plain]] \
+        [usecap::study::runs_of {}]
+} -result {32 32 0}
+
 cleanupTests
