@@ -5,11 +5,25 @@
 namespace eval usecap::corner {
     variable kits {ihp-sg13g2}
 
-    # model sections by the process word of the Liberty name
+    # model sections by the process word of the corner name
     variable sections {
         typ  {mos mos_tt res res_typ cap cap_typ dio dio_tt}
         slow {mos mos_ss res res_wcs cap cap_wcs dio dio_ss}
         fast {mos mos_ff res res_bcs cap cap_bcs dio dio_ff}
+        sf   {mos mos_sf res res_typ cap cap_typ dio dio_tt}
+        fs   {mos mos_fs res res_typ cap cap_typ dio dio_tt}
+    }
+
+    # The kit ships no Liberty for the skewed sections, so these corners
+    # borrow the headers of the typical files and have no audit column.
+    variable borrows {sf typ fs typ}
+
+    # corner files that hold each kind of section
+    variable section_files {
+        mos {cornerMOSlv.lib cornerMOShv.lib}
+        res {cornerRES.lib}
+        cap {cornerCAP.lib}
+        dio {cornerDIO.lib}
     }
 }
 
@@ -79,25 +93,67 @@ proc usecap::corner::process_word {name} {
     return ""
 }
 
+# The name of a borrowing corner: the lender's short name with its
+# process word replaced.
+proc usecap::corner::borrowed_name {word lender} {
+    variable borrows
+    set name [short_name $lender]
+    regsub "^[dict get $borrows $word]_" $name "${word}_" name
+    return $name
+}
+
 # ------------------------------------------------------------------
 # Corner selection
 # ------------------------------------------------------------------
 
-# Accepts a Liberty path, a corner name (the Liberty's own name) or a
-# MOS model section. A section alone selects the file of that process
-# with the lowest vdd, which is the core's nominal supply.
+proc usecap::corner::vdd_of {path} {
+    set header [dict get [usecap::liberty::read $path -header_only] header]
+    return [dict get $header voltage_map vdd]
+}
+
+# The file of a process with the lowest vdd, which is the core's
+# nominal supply.
+proc usecap::corner::lowest_vdd {libs word} {
+    set best ""
+    set best_vdd ""
+    foreach path $libs {
+        if {[process_word [file rootname [file tail $path]]] ne $word} continue
+        set vdd [vdd_of $path]
+        if {$best eq "" || $vdd < $best_vdd} {
+            set best $path
+            set best_vdd $vdd
+        }
+    }
+    return $best
+}
+
+# Accepts a Liberty path, a corner name (the Liberty's own name, or a
+# borrowing corner's) or a MOS model section, and returns the pad
+# Liberty and the process word. A section alone selects the file of
+# that process with the lowest vdd.
 proc usecap::corner::find_library {kit corner} {
     variable sections
+    variable borrows
     if {[file isfile $corner]} {
-        return [file normalize $corner]
+        set path [file normalize $corner]
+        return [list $path [process_word [file rootname [file tail $path]]]]
     }
     set libs [pad_libraries $kit]
     foreach path $libs {
         set name [file rootname [file tail $path]]
         if {$name eq $corner || [short_name $name] eq $corner} {
-            return $path
+            return [list $path [process_word $name]]
         }
     }
+    dict for {word lender} $borrows {
+        foreach path $libs {
+            set name [file rootname [file tail $path]]
+            if {[process_word $name] eq $lender && [borrowed_name $word $name] eq $corner} {
+                return [list $path $word]
+            }
+        }
+    }
+
     set word ""
     dict for {key value} $sections {
         if {[dict get $value mos] eq $corner} {
@@ -105,35 +161,42 @@ proc usecap::corner::find_library {kit corner} {
         }
     }
     if {$word eq ""} {
-        if {[model_section $kit $corner]} {
-            error "corner: model section $corner has no shipped Liberty in kit $kit"
-        }
-        error "corner: unknown corner $corner for kit $kit"
+        error "corner: unknown corner $corner for kit $kit (pad Liberty files: [join [lmap path $libs {short_name [file rootname [file tail $path]]}] {, }])"
     }
-    set best ""
-    set best_vdd ""
-    foreach path $libs {
-        set name [file rootname [file tail $path]]
-        if {[process_word $name] ne $word} continue
-        set header [dict get [usecap::liberty::read $path -header_only] header]
-        set vdd [dict get $header voltage_map vdd]
-        if {$best eq "" || $vdd < $best_vdd} {
-            set best $path
-            set best_vdd $vdd
-        }
-    }
+    set lender [expr {[dict exists $borrows $word] ? [dict get $borrows $word] : $word}]
+    set best [lowest_vdd $libs $lender]
     if {$best eq ""} {
         error "corner: model section $corner has no shipped Liberty in kit $kit"
     }
-    return $best
+    return [list $best $word]
+}
+
+proc usecap::corner::has_section {path section} {
+    set text [usecap::deck::read_text $path]
+    return [regexp -line -nocase -- "^\\s*\\.lib\\s+[string map {. \\.} $section]\\s*$" $text]
 }
 
 proc usecap::corner::model_section {kit section} {
     set path [file join [dict get [kit_files $kit] models] cornerMOSlv.lib]
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return [regexp -line -nocase -- "^\\s*\\.lib\\s+$section\\s*$" $text]
+    return [has_section $path $section]
+}
+
+# Every section of a corner in each of its kit corner files.
+proc usecap::corner::check_sections {kit name chosen} {
+    variable section_files
+    set models [dict get [kit_files $kit] models]
+    dict for {kind files} $section_files {
+        set section [dict get $chosen $kind]
+        foreach file $files {
+            set path [file join $models $file]
+            if {![file readable $path]} {
+                error "corner: kit $kit has no corner file $path, which corner $name needs"
+            }
+            if {![has_section $path $section]} {
+                error "corner: kit $kit has no section $section in $file, which corner $name needs"
+            }
+        }
+    }
 }
 
 # Standard-cell Liberty of the same process, supply and temperature.
@@ -150,40 +213,49 @@ proc usecap::corner::stdcell_library {kit word vdd temperature} {
             lappend found $path
         }
     }
-    if {[llength $found] != 1} {
-        error "corner: [llength $found] stdcell Liberty files match $word, $vdd V, $temperature C in kit $kit"
+    if {![llength $found]} {
+        error "corner: kit $kit has no stdcell Liberty of process $word at $vdd V and $temperature C in $dir"
+    }
+    if {[llength $found] > 1} {
+        error "corner: [llength $found] stdcell Liberty files of kit $kit match $word, $vdd V, $temperature C: [join [lmap path $found {file tail $path}] {, }]"
     }
     return [lindex $found 0]
 }
 
 proc usecap::corner::resolve {args} {
     variable sections
+    variable borrows
     set options [dict merge {-kit ihp-sg13g2 -corner "" -lib ""} $args]
     set kit [dict get $options -kit]
     set files [kit_files $kit]
+    set asked [dict get $options -corner]
     if {[dict get $options -lib] ne ""} {
         set path [dict get $options -lib]
         if {![file isfile $path]} {
             error "corner: Liberty file $path is missing"
         }
         set path [file normalize $path]
-    } elseif {[dict get $options -corner] ne ""} {
-        set path [find_library $kit [dict get $options -corner]]
+        set word ""
+    } elseif {$asked ne ""} {
+        lassign [find_library $kit $asked] path word
     } else {
         error "corner: give -corner or -lib"
     }
 
     set library [usecap::liberty::read $path]
-    set name [dict get $library library]
-    set word [process_word $name]
-    if {$word eq ""} {
-        error "corner: library $name in $path names no process (typ, slow or fast)"
+    set liberty [dict get $library library]
+    set lender [process_word $liberty]
+    if {$lender eq "" || [dict exists $borrows $lender]} {
+        error "corner: library $liberty in $path names no process (typ, slow or fast)"
     }
-    if {[dict get $options -corner] ne "" && [dict get $options -lib] ne ""} {
-        set asked [dict get $options -corner]
+    if {$word eq ""} {
+        set word $lender
+    }
+    set name [expr {$word eq $lender ? [short_name $liberty] : [borrowed_name $word $liberty]}]
+    if {$asked ne "" && [dict get $options -lib] ne ""} {
         set mos [dict get $sections $word mos]
-        if {$asked ni [list $name [short_name $name] $mos]} {
-            error "corner: -corner $asked does not match the Liberty $name"
+        if {$asked ni [list $liberty [short_name $liberty] $mos]} {
+            error "corner: -corner $asked does not match the Liberty $liberty"
         }
     }
 
@@ -196,17 +268,27 @@ proc usecap::corner::resolve {args} {
     }
     set temperature [dict get $header operating_conditions temperature]
     set vdd [dict get $rails vdd]
-    set stdcell [stdcell_library $kit $word $vdd $temperature]
+    set stdcell [stdcell_library $kit $lender $vdd $temperature]
     set std_header [dict get [usecap::liberty::read $stdcell -header_only] header]
+    set chosen [dict get $sections $word]
+    check_sections $kit $name $chosen
+
+    # a borrowing corner names its lender's files and has no audit column
+    set borrowed {}
+    if {$word ne $lender} {
+        set borrowed [list $liberty [file rootname [file tail $stdcell]]]
+    }
 
     return [dict create \
         kit         $kit \
-        name        [short_name $name] \
-        liberty     $name \
+        name        $name \
+        liberty     $liberty \
         lib         $path \
         library     $library \
         process     $word \
-        sections    [dict get $sections $word] \
+        sections    $chosen \
+        borrowed    $borrowed \
+        audit       [expr {$borrowed eq "" ? 1 : 0}] \
         rails       $rails \
         vdd         $vdd \
         iovdd       [dict get $rails iovdd] \
