@@ -25,26 +25,38 @@ set release_1 {
 }
 
 # The methods and shipped rows take every release-1 pin and bias case
-# less those that bench/left_out.tcl names. The dcalc and playback sets
-# are written on their own and take every case, both drivers, both
-# edges and two input slews that the pin measurement never uses (its
-# ramps come from the ring's slews at n5); a row leaves them only by an
-# entry in bench/dcalc_left_out.tcl.
-set drivers {sg13g2_inv_8 sg13g2_buf_2}
-set slews   {96.6e-12 640.8e-12}
+# less those that bench/left_out.tcl names at the corner. The dcalc and
+# playback sets hold at the typical corners, where the project driver
+# Liberty is written. They are written on their own and take every case,
+# both drivers, both edges and two input slews that the pin measurement
+# never uses (its ramps come from the ring's slews at n5); a row leaves
+# them only by an entry in bench/dcalc_left_out.tcl. The skewed corners
+# have no shipped Liberty, so they hold the methods row alone.
+set typical  {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C}
+set shipped  {slow_1p08V_3p0V_125C slow_1p35V_3p0V_125C fast_1p32V_3p6V_m40C fast_1p65V_3p6V_m40C}
+set skewed   {sf_1p2V_3p3V_25C fs_1p2V_3p3V_25C}
+set drivers  {sg13g2_inv_8 sg13g2_buf_2}
+set slews    {96.6e-12 640.8e-12}
 
 set sets [dict create]
-foreach typical {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C} {
+foreach corner_name [concat $typical $shipped $skewed] {
     set kept {}
     foreach item $release_1 {
-        if {[catch {usecap::left_out::methods_key $typical {*}$item} key]} {
+        if {[catch {usecap::left_out::methods_key $corner_name {*}$item} key]} {
             fail $key
         }
         if {$key eq ""} {
             lappend kept $item
         }
     }
-    dict set sets $typical [dict create methods $kept dcalc $release_1 drivers $drivers slews $slews]
+    set rows [expr {$corner_name in $skewed ? {methods} : {methods shipped}}]
+    dict set sets $corner_name [dict create rows $rows methods $kept]
+    if {$corner_name in $typical} {
+        dict set sets $corner_name rows {methods shipped dcalc playback}
+        dict set sets $corner_name dcalc $release_1
+        dict set sets $corner_name drivers $drivers
+        dict set sets $corner_name slews $slews
+    }
 }
 if {[catch {usecap::left_out::rows} message]} {
     fail $message
@@ -72,18 +84,34 @@ if {![dict exists $sets $corner_name]} {
     fail "no set is written for corner $corner_name"
 }
 set set [dict get $sets $corner_name]
-foreach name {methods dcalc drivers slews} {
+set row_names [dict get $set rows]
+set needed methods
+if {"dcalc" in $row_names} {
+    lappend needed dcalc drivers slews
+}
+foreach name $needed {
     if {![llength [dict get $set $name]]} {
         fail "the $name set of $corner_name is empty"
     }
 }
-if {[catch {usecap::union_of [dict get $set methods] [dict get $set dcalc]} union]} {
-    fail $union
+if {"shipped" in $row_names && ![dict get $corner audit]} {
+    fail "$corner_name has shipped rows, but its Liberty headers are borrowed"
+}
+if {[llength [dict get $corner borrowed]]} {
+    puts "audit: $corner_name has no shipped Liberty, so it borrows the headers of [join [dict get $corner borrowed] { and }] and has no audit column"
+}
+set union [dict get $set methods]
+if {"dcalc" in $row_names} {
+    if {[catch {usecap::union_of [dict get $set methods] [dict get $set dcalc]} union]} {
+        fail $union
+    }
 }
 
 # the driver Liberty that CI has just written for signoff to judge
-if {[catch {usecap::driver_library $corner [file join [pwd] build liberty]} library]} {
-    fail $library
+if {"dcalc" in $row_names} {
+    if {[catch {usecap::driver_library $corner [file join [pwd] build liberty]} library]} {
+        fail $library
+    }
 }
 set measured [measure_pins $corner $union]
 puts [usecap::table $measured]
@@ -119,6 +147,10 @@ puts "worst methods gap: [usecap::result_name [dict get $worst result]]"
 figure methods_gap_ratio [dict get $worst ratio]
 
 # shipped nominal values against each method, Liberty convention only
+if {"shipped" ni $row_names} {
+    figure cpu_seconds [usecap::study::cpu_seconds]
+    exit 0
+}
 set rows {}
 foreach result $results {
     if {[catch {usecap::compare $corner [dict get $corner library] $result} compared]} {
@@ -140,6 +172,11 @@ foreach method {ring charge} {
 # ------------------------------------------------------------------
 # dcalc and playback rows
 # ------------------------------------------------------------------
+
+if {"dcalc" ni $row_names} {
+    figure cpu_seconds [usecap::study::cpu_seconds]
+    exit 0
+}
 
 set drivers [dict get $set drivers]
 set slews [dict get $set slews]

@@ -32,9 +32,32 @@ proc signoff_corner {} {
             fail "$variable is $value but the Liberty of $name gives $key [dict get $corner $key]"
         }
     }
-    set usecap::deck::header [environment SIGNOFF_HEADER]
+    set header [environment SIGNOFF_HEADER]
+    check_sections $corner $header
+    set usecap::deck::header $header
     set usecap::build [file join [environment SIGNOFF_DIR] usecap]
     return $corner
+}
+
+# signoff's model header must take the sections that the corner's own
+# decks would, or the bench and the release run measure different models
+proc check_sections {corner header} {
+    if {[catch {usecap::deck::read_text $header} text]} {
+        fail $text
+    }
+    set found [dict create]
+    foreach {line file section} [regexp -all -inline -line -nocase {^\s*\.lib\s+"?([^\s"]+)"?\s+(\S+)\s*$} $text] {
+        dict set found [file tail $file] [string tolower $section]
+    }
+    foreach {file kind} {cornerMOSlv.lib mos cornerMOShv.lib mos cornerRES.lib res cornerCAP.lib cap cornerDIO.lib dio} {
+        set wanted [dict get $corner sections $kind]
+        if {![dict exists $found $file]} {
+            fail "the signoff header $header takes no section of $file"
+        }
+        if {[dict get $found $file] ne $wanted} {
+            fail "the signoff header takes [dict get $found $file] from $file, but corner [dict get $corner name] needs $wanted"
+        }
+    }
 }
 
 proc bench_jobs {} {

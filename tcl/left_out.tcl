@@ -44,19 +44,23 @@ proc usecap::left_out::entry_name {path index entry} {
     return "left_out: $path entry [expr {$index + 1}] ($entry)"
 }
 
-# {cell pin case reason} an entry
+# {corner cell pin case ratio} an entry
 proc usecap::left_out::read_methods {path} {
     set entries [read_list $path left_out]
     set index 0
     foreach entry $entries {
         set name [entry_name $path $index $entry]
-        if {![string is list $entry] || [llength $entry] != 4} {
-            error "$name does not hold the 4 fields cell, pin, case and reason"
+        if {![string is list $entry] || [llength $entry] != 5} {
+            error "$name does not hold the 5 fields corner, cell, pin, case and ratio"
         }
-        foreach field $entry key {cell pin case reason} {
-            if {$field eq "" || ($key ne "reason" && [llength $field] != 1)} {
+        foreach field [lrange $entry 0 3] key {corner cell pin case} {
+            if {$field eq "" || [llength $field] != 1} {
                 error "$name gives no single word as its $key"
             }
+        }
+        set ratio [lindex $entry 4]
+        if {!([string is double -strict $ratio] && $ratio > 1)} {
+            error "$name gives the ratio '$ratio', which is no methods gap ratio above 1"
         }
         incr index
     }
@@ -119,14 +123,26 @@ proc usecap::left_out::rows {} {
 # Pending keys
 # ------------------------------------------------------------------
 
-# The methods list names no corner, so a case is left out at every corner.
+# The key of a case on the methods list at its corner, or "" where the
+# case is kept.
 proc usecap::left_out::methods_key {corner cell pin case} {
     foreach entry [methods] {
-        if {[lrange $entry 0 2] eq [list $cell $pin $case]} {
+        if {[lrange $entry 0 3] eq [list $corner $cell $pin $case]} {
             return "left_out:$corner/$cell/$pin/$case"
         }
     }
     return ""
+}
+
+# The methods entries of one corner.
+proc usecap::left_out::methods_at {corner} {
+    set found {}
+    foreach entry [methods] {
+        if {[lindex $entry 0] eq $corner} {
+            lappend found $entry
+        }
+    }
+    return $found
 }
 
 # The key of a dcalc row in one set, or "" where the row is kept.

@@ -6,9 +6,6 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 set committed [list $usecap::left_out::methods_file $usecap::left_out::rows_file]
 
-# the corners of the audit bench's pin sets
-set typical {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C}
-
 # ------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------
@@ -53,12 +50,20 @@ proc entry_row {entry} {
 # Keys of the hand-made lists
 # ------------------------------------------------------------------
 
-test left-out-methods-key "a case on the methods list gets its key at any corner, a kept case none" -setup use_cases -body {
+test left-out-methods-key "a case on the methods list gets its key at its own corner alone" -setup use_cases -body {
     list [usecap::left_out::methods_key typ_1p2V_3p3V_25C sg13g2_IOPadInOut30mA c2p c2p_en=1] \
         [usecap::left_out::methods_key typ_1p5V_3p3V_25C sg13g2_IOPadInOut30mA c2p_en c2p=1] \
+        [usecap::left_out::methods_key slow_1p08V_3p0V_125C sg13g2_IOPadInOut30mA c2p_en c2p=1] \
+        [usecap::left_out::methods_key typ_1p5V_3p3V_25C sg13g2_IOPadInOut30mA c2p c2p_en=1] \
         [usecap::left_out::methods_key typ_1p2V_3p3V_25C sg13g2_IOPadInOut30mA c2p c2p_en=0] \
         [usecap::left_out::methods_key typ_1p2V_3p3V_25C sg13g2_IOPadInOut16mA c2p c2p_en=1]
-} -cleanup use_committed -result {left_out:typ_1p2V_3p3V_25C/sg13g2_IOPadInOut30mA/c2p/c2p_en=1 left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadInOut30mA/c2p_en/c2p=1 {} {}}
+} -cleanup use_committed -result {left_out:typ_1p2V_3p3V_25C/sg13g2_IOPadInOut30mA/c2p/c2p_en=1 left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadInOut30mA/c2p_en/c2p=1 left_out:slow_1p08V_3p0V_125C/sg13g2_IOPadInOut30mA/c2p_en/c2p=1 {} {} {}}
+
+test left-out-methods-at "the entries of one corner" -setup use_cases -body {
+    list [llength [usecap::left_out::methods_at typ_1p2V_3p3V_25C]] \
+        [lindex [usecap::left_out::methods_at slow_1p08V_3p0V_125C] 0 4] \
+        [llength [usecap::left_out::methods_at fast_1p65V_3p6V_m40C]]
+} -cleanup use_committed -result {1 1.54 0}
 
 test left-out-row-dcalc "a row on the dcalc list alone gets the dcalc key alone" -setup use_cases -body {
     usecap::left_out::row_keys [dcalc_row edge fall]
@@ -108,10 +113,15 @@ test left-out-slew "a slew that is no number fails naming the entry" -body {
 } -returnCodes error -match glob \
     -result {left_out: */dcalc_left_out_slew.tcl entry 1 (*) gives the slew '96.6ps', which is not a slew in seconds}
 
-test left-out-short-case "a methods entry without its reason fails naming the entry" -body {
+test left-out-short-case "a methods entry without its ratio fails naming the entry" -body {
     usecap::left_out::read_methods [case_file left_out_cases_short.tcl]
 } -returnCodes error -match glob \
-    -result {left_out: */left_out_cases_short.tcl entry 2 (sg13g2_IOPadInOut30mA c2p_en c2p=1) does not hold the 4 fields cell, pin, case and reason}
+    -result {left_out: */left_out_cases_short.tcl entry 2 (typ_1p2V_3p3V_25C sg13g2_IOPadInOut30mA c2p_en c2p=1) does not hold the 5 fields corner, cell, pin, case and ratio}
+
+test left-out-met-case "a methods entry whose ratio meets the row fails" -body {
+    usecap::left_out::read_methods [case_file left_out_cases_ratio.tcl]
+} -returnCodes error -match glob \
+    -result {left_out: */left_out_cases_ratio.tcl entry 1 (*) gives the ratio '0.10', which is no methods gap ratio above 1}
 
 test left-out-wrong-list "a file that sets the other list fails" -body {
     usecap::left_out::read_rows [case_file left_out_cases.tcl]
@@ -131,11 +141,9 @@ test left-out-pending-entries "every entry of both lists has its key in signoff/
     set pending [pending_rows]
     set absent {}
     foreach entry [usecap::left_out::methods] {
-        foreach corner $typical {
-            set key [usecap::left_out::methods_key $corner {*}[lrange $entry 0 2]]
-            if {![dict exists $pending $key]} {
-                lappend absent $key
-            }
+        set key [usecap::left_out::methods_key {*}[lrange $entry 0 3]]
+        if {![dict exists $pending $key]} {
+            lappend absent $key
         }
     }
     foreach entry [usecap::left_out::rows] {
@@ -170,6 +178,23 @@ test left-out-pending-rows "every left_out row of signoff/pending matches an ent
         }
     }
     set unmatched
+} -result {}
+
+# Each methods row of signoff/pending gives its entry's gap ratio to two
+# places.
+test left-out-pending-gaps "pending methods rows give the gap ratio of their entries" -body {
+    set pending [pending_rows]
+    set differ {}
+    foreach entry [usecap::left_out::methods] {
+        set key [usecap::left_out::methods_key {*}[lrange $entry 0 3]]
+        if {![dict exists $pending $key]} continue
+        if {![regexp {gap ratio ([0-9.]+)} [dict get $pending $key] -> given]} {
+            lappend differ "$key gives no gap ratio"
+        } elseif {abs($given - [lindex $entry 4]) > 0.0055} {
+            lappend differ "$key: $given against [lindex $entry 4]"
+        }
+    }
+    set differ
 } -result {}
 
 # Each dcalc and playback row of signoff/pending lists every slew and
