@@ -12,6 +12,9 @@ if {![info exists ::env(USECAP_CORNER)]} {
     exit 2
 }
 set corner_name $::env(USECAP_CORNER)
+
+# the corner at which merged cells are measured in full as well
+set full_corner typ_1p2V_3p3V_25C
 set command "USECAP_CORNER=$corner_name sta -no_init -no_splash -exit bench/release.tcl"
 set jobs [expr {[info exists ::env(USECAP_JOBS)] ? $::env(USECAP_JOBS) : [usecap::jobs::cores]}]
 
@@ -19,8 +22,49 @@ if {[catch {
     set commit [usecap::commit_of]
     set started [clock seconds]
     set all [usecap::audit -corner $corner_name -cells $cells -jobs $jobs]
-    set minutes [expr {([clock seconds] - $started) / 60.0}]
     set reports [file join $usecap::root reports]
+
+    # Each cell that shares its representative's core-side netlist is
+    # measured once more in full here, and every figure must agree.
+    set merge_notes {}
+    if {$corner_name eq $full_corner} {
+        set audit [set usecap::audits($corner_name)]
+        set corner [usecap::corner_of -corner $corner_name]
+        set items [lmap result [dict get $audit results] {
+            list [dict get $result cell] [dict get $result pin] [dict get $result case]
+        }]
+        set members {}
+        foreach result [dict get $audit results] {
+            if {[dict exists $result measured_as]} {
+                lappend members [list [dict get $result cell] [dict get $result pin] [dict get $result case]]
+            }
+        }
+        if {![llength $members]} {
+            error "no cell of the release set is merged at $corner_name, so the merge proof has nothing to check"
+        }
+        set outcome [usecap::measure_set $corner $members $jobs both {ring charge} 1 0]
+        if {[llength [dict get $outcome errors]]} {
+            error [join [dict get $outcome errors] \n]
+        }
+        set failed {}
+        foreach full [dict get $outcome results] {
+            set merged [lindex [usecap::results_for [dict get $audit results] \
+                                    [list [list [dict get $full cell] [dict get $full pin] [dict get $full case]]]] 0]
+            set representative [dict merge $merged [dict create cell [dict get $merged measured_as]]]
+            set compared [usecap::merge_differences $representative $full]
+            lappend failed {*}[dict get $compared lines]
+            lappend merge_notes [format "%s measured in full: every figure within %.2f times 0.05 fF of %s (largest: %s)" \
+                                     [usecap::result_name $full] [dict get $compared worst] \
+                                     [dict get $merged measured_as] [dict get $compared figure]]
+        }
+        foreach note $merge_notes {
+            puts $note
+        }
+        if {[llength $failed]} {
+            error "merged cells differ from their representatives:\n[join $failed \n]"
+        }
+    }
+    set minutes [expr {([clock seconds] - $started) / 60.0}]
 
     # cases left out of the reports, printed here for the pending list
     set rows {}
@@ -36,7 +80,13 @@ if {[catch {
         }
     }
     lassign [usecap::findings::load [file join $usecap::build $corner_name audit.json]] header
-    dict lappend header notes "Left out of this report by bench/left_out.tcl, and listed in signoff/pending: [join [lmap entry [usecap::left_out::methods] {lrange $entry 0 2}] {, }]"
+    set left_out [lmap entry [usecap::left_out::methods_at $corner_name] {lrange $entry 1 3}]
+    if {[llength $left_out]} {
+        dict lappend header notes "Left out of this report by bench/left_out.tcl, and listed in signoff/pending: [join $left_out {, }]"
+    }
+    foreach note $merge_notes {
+        dict lappend header notes $note
+    }
     set file [file join $usecap::build $corner_name report.json]
     usecap::findings::save $file $header $rows
 

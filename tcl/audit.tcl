@@ -221,6 +221,9 @@ proc usecap::audit {args} {
         if {[dict exists $result miller]} {
             lappend notes [miller_note $result]
         }
+        if {[dict exists $result measured_as]} {
+            lappend notes "[result_name $result]: measured as [dict get $result measured_as], whose core-side netlist is identical"
+        }
     }
     if {[dict get $options -shift]} {
         set rows [add_shifts $corner $rows]

@@ -790,26 +790,115 @@ proc usecap::measure_cell {corner cell items edge methods {miller 1}} {
     return $measured
 }
 
-# items: {cell pin case} triples. Returns {results RESULTS errors ERRORS}.
-proc usecap::measure_set {corner items jobs {edge both} {methods {ring charge}} {miller 1}} {
+# A member's result is its representative's, under its own cell name.
+proc usecap::merged_result {result cell} {
+    if {$cell ne [dict get $result cell]} {
+        dict set result measured_as [dict get $result cell]
+        dict set result cell $cell
+    }
+    return $result
+}
+
+# items: {cell pin case} triples. Cells whose core-side subcircuits of
+# the pin are identical (usecap::netlist) are measured once a case, as
+# the first of them in the list, unless merge is 0. Returns {results
+# RESULTS errors ERRORS groups GROUPS}, the results in the order of the
+# items.
+proc usecap::measure_set {corner items jobs {edge both} {methods {ring charge}} {miller 1} {merge 1}} {
+    # items written with aligned spaces are matched as lists
+    set items [lmap item $items {list {*}$item}]
+    if {$merge} {
+        set groups [usecap::netlist::groups [usecap::deck::io_netlist $corner] $items]
+    } else {
+        set groups [lmap item $items {dict create representative $item members [list $item] reason ""}]
+    }
     set cells [dict create]
-    foreach item $items {
-        lassign $item cell pin name
+    foreach group $groups {
+        lassign [dict get $group representative] cell pin name
         dict lappend cells $cell [list $pin $name]
+        foreach member [dict get $group members] {
+            if {$member ne [dict get $group representative]} {
+                progress "[dict get $corner name] [join [lrange $member 0 1] /] [lindex $member 2]: measured as [lindex [dict get $group representative] 0], whose core-side netlist is identical"
+            }
+        }
     }
     set tasks {}
     dict for {cell pins} $cells {
         lappend tasks [list usecap::measure_cell $corner $cell $pins $edge $methods $miller]
     }
-    set measured {}
+    set measured [dict create]
     set errors {}
     foreach outcome [usecap::jobs::run $tasks $jobs] cell [dict keys $cells] {
         lassign $outcome status value
         if {$status eq "ok"} {
-            lappend measured {*}$value
+            foreach result $value {
+                dict set measured [list [dict get $result cell] [dict get $result pin] [dict get $result case]] $result
+            }
         } else {
             lappend errors "$cell: $value"
         }
     }
-    return [dict create results $measured errors $errors]
+
+    set results {}
+    foreach group $groups {
+        set representative [dict get $group representative]
+        if {![dict exists $measured $representative]} continue
+        foreach member [dict get $group members] {
+            lappend results [list [lsearch -exact $items $member] \
+                                 [merged_result [dict get $measured $representative] [lindex $member 0]]]
+        }
+    }
+    set results [lmap pair [lsort -integer -index 0 $results] {lindex $pair 1}]
+    return [dict create results $results errors $errors groups $groups]
+}
+
+# ------------------------------------------------------------------
+# Merged cells measured in full
+# ------------------------------------------------------------------
+
+proc usecap::merge_figures {result} {
+    set figures [dict create]
+    foreach method {ring charge} {
+        foreach attribute {capacitance rise_capacitance fall_capacitance} {
+            dict set figures "$method $attribute" [value $result $method $attribute]
+        }
+    }
+    foreach edge {rise fall} {
+        dict set figures "settled $edge" [dict get $result charge settled_$edge]
+        foreach method {ring charge} {
+            if {[dict exists $result miller $method $edge]} {
+                dict set figures "Miller $method $edge" [dict get $result miller $method $edge]
+            }
+        }
+    }
+    return $figures
+}
+
+# A member measured in full against its representative: every figure
+# within bound (0.05 fF). Returns {worst RATIO figure NAME lines LINES},
+# a line a figure beyond the bound or missing on one side.
+proc usecap::merge_differences {representative member {bound 0.05e-15}} {
+    set name "[result_name $member] against [dict get $representative cell]"
+    set ours [merge_figures $member]
+    set theirs [merge_figures $representative]
+    set worst 0.0
+    set worst_figure ""
+    set lines {}
+    foreach figure [lsort -unique [concat [dict keys $ours] [dict keys $theirs]]] {
+        if {![dict exists $ours $figure] || ![dict exists $theirs $figure]
+            || [dict get $ours $figure] eq "" || [dict get $theirs $figure] eq ""} {
+            lappend lines "$name: $figure is measured on one side only"
+            continue
+        }
+        set ratio [expr {abs([dict get $ours $figure] - [dict get $theirs $figure]) / $bound}]
+        if {$ratio > $worst} {
+            set worst $ratio
+            set worst_figure $figure
+        }
+        if {$ratio > 1} {
+            lappend lines [format "%s: %s differs by %.4f fF, beyond %.2f fF" $name $figure \
+                               [expr {([dict get $ours $figure] - [dict get $theirs $figure]) * 1e15}] [expr {$bound * 1e15}]]
+        }
+    }
+    return [dict create worst $worst figure $worst_figure lines $lines]
 }
