@@ -99,56 +99,72 @@ proc usecap::inside {value range} {
     return [expr {$value >= $low && $value <= $high ? 1 : 0}]
 }
 
-# One row per attribute of a measured pin and bias case.
+# One row per attribute of a measured pin and bias case. A corner that
+# borrows its headers keeps the audit columns empty and never reads the
+# lender's capacitances, because they are not the values of that corner.
 proc usecap::compare {corner library result} {
+    if {![dict exists $corner audit]} {
+        error "audit: corner [dict get $corner name] does not say whether it has an audit column"
+    }
+    set audit [dict get $corner audit]
     set cell [dict get $result cell]
     set pin [dict get $result pin]
     set data [usecap::liberty::pin $library $cell $pin]
     set rows {}
     foreach attribute {capacitance rise_capacitance fall_capacitance} edge {"" rise fall} {
-        if {![dict exists $data $attribute]} {
+        if {$audit && ![dict exists $data $attribute]} {
             error "audit: [dict get $library file]: $cell/$pin has no $attribute"
         }
-        set shipped [dict get $data $attribute]
         set ring [value $result ring $attribute]
         set charge [value $result charge $attribute]
         if {$ring eq "" || $charge eq ""} {
             error "audit: [result_name $result] lacks a ring or charge $attribute"
         }
         set row [dict create \
-            corner       [dict get $corner name] \
-            cell         $cell \
-            pin          $pin \
-            case         [dict get $result case] \
-            attribute    $attribute \
-            convention   [expr {[dict exists $result convention] ? "no" : "yes"}] \
-            shipped      $shipped \
-            range_min    "" \
-            range_max    "" \
-            ring         $ring \
-            charge       $charge \
-            error_ring   [expr {($shipped - $ring) / $ring}] \
-            error_charge [expr {($shipped - $charge) / $charge}] \
-            inside_ring  "" \
+            corner        [dict get $corner name] \
+            cell          $cell \
+            pin           $pin \
+            case          [dict get $result case] \
+            attribute     $attribute \
+            convention    [expr {[dict exists $result convention] ? "no" : "yes"}] \
+            shipped       "" \
+            range_min     "" \
+            range_max     "" \
+            ring          $ring \
+            charge        $charge \
+            error_ring    "" \
+            error_charge  "" \
+            inside_ring   "" \
             inside_charge "" \
-            finding      [is_finding $shipped $charge] \
-            gap          [expr {$ring - $charge}] \
-            step_td      [dict get $result ring matches $attribute step_td] \
-            settled      "" \
-            miller       "" \
-            shift        ""]
+            finding       "" \
+            gap           [expr {$ring - $charge}] \
+            step_td       [dict get $result ring matches $attribute step_td] \
+            settled       "" \
+            miller        "" \
+            shift         ""]
         if {$edge ne ""} {
-            if {![dict exists $data ${edge}_capacitance_range]} {
-                error "audit: [dict get $library file]: $cell/$pin has no ${edge}_capacitance_range"
-            }
-            set range [dict get $data ${edge}_capacitance_range]
-            dict set row range_min [lindex $range 0]
-            dict set row range_max [lindex $range 1]
-            dict set row inside_ring [inside $ring $range]
-            dict set row inside_charge [inside $charge $range]
             dict set row settled [dict get $result charge settled_$edge]
             if {[dict exists $result miller charge $edge]} {
                 dict set row miller [dict get $result miller charge $edge]
+            }
+        }
+
+        # audit column
+        if {$audit} {
+            set shipped [dict get $data $attribute]
+            dict set row shipped $shipped
+            dict set row error_ring [expr {($shipped - $ring) / $ring}]
+            dict set row error_charge [expr {($shipped - $charge) / $charge}]
+            dict set row finding [is_finding $shipped $charge]
+            if {$edge ne ""} {
+                if {![dict exists $data ${edge}_capacitance_range]} {
+                    error "audit: [dict get $library file]: $cell/$pin has no ${edge}_capacitance_range"
+                }
+                set range [dict get $data ${edge}_capacitance_range]
+                dict set row range_min [lindex $range 0]
+                dict set row range_max [lindex $range 1]
+                dict set row inside_ring [inside $ring $range]
+                dict set row inside_charge [inside $charge $range]
             }
         }
         lappend rows $row
@@ -222,27 +238,37 @@ proc usecap::audit {args} {
             lappend notes [miller_note $result]
         }
     }
-    if {[dict get $options -shift]} {
+    set audit [dict get $corner audit]
+    set tables ""
+    if {[dict get $options -shift] && $audit} {
+        set tables [dict get [shift_tables $corner] text]
         set rows [add_shifts $corner $rows]
+    } elseif {[dict get $options -shift]} {
+        lappend notes "No delay shift is given, because a shift starts from the shipped load and [dict get $corner name] has no shipped Liberty"
     }
 
     set header [dict create \
-        corner  [dict get $corner name] \
-        lib     [dict get $corner lib] \
-        command "usecap::audit $args" \
-        commit  [commit_of] \
-        date    [clock format [clock seconds] -format %Y-%m-%d -gmt 1] \
-        tables  [expr {[dict get $options -shift] ? "[file tail [driver_library $corner]], kit stdcell beside" : ""}] \
-        notes   $notes]
+        corner   [dict get $corner name] \
+        lib      [dict get $corner lib] \
+        borrowed [dict get $corner borrowed] \
+        command  "usecap::audit $args" \
+        commit   [commit_of] \
+        date     [clock format [clock seconds] -format %Y-%m-%d -gmt 1] \
+        tables   $tables \
+        notes    $notes]
     set file [file join $build [dict get $corner name] audit.json]
     usecap::findings::save $file $header $rows
     set audits([dict get $corner name]) [dict create header $header rows $rows results $results]
     if {![dict get $options -quiet]} {
-        set findings 0
-        foreach row $rows {
-            incr findings [dict get $row finding]
+        if {$audit} {
+            set findings 0
+            foreach row $rows {
+                incr findings [dict get $row finding]
+            }
+            progress "[llength $rows] rows, $findings findings, written to $file"
+        } else {
+            progress "[llength $rows] rows, no audit column at this corner, written to $file"
         }
-        progress "[llength $rows] rows, $findings findings, written to $file"
     }
     return $rows
 }
@@ -263,8 +289,27 @@ proc usecap::commit_of {} {
 # Delay shifts
 # ------------------------------------------------------------------
 
+# Tables that time the shift: {project PATH text TEXT}. The project
+# driver Liberty exists at the corners that usecap::characterise writes,
+# and there a missing file fails. Every other shipped corner is timed on
+# the kit's stdcell Liberty alone, with project empty.
+proc usecap::shift_tables {corner} {
+    set name [dict get $corner name]
+    if {![dict get $corner audit]} {
+        error "audit: $name has no shipped Liberty, so there is no shipped load to shift from"
+    }
+    if {$name in $usecap::characterise::corners} {
+        set project [driver_library $corner]
+        return [dict create project $project text "[file tail $project], kit stdcell beside"]
+    }
+    set kit [file tail [dict get $corner stdcell_lib]]
+    return [dict create project "" \
+                text "kit stdcell $kit, as the project driver Liberty at this corner follows with release 3"]
+}
+
 # Both reference drivers into each pin and bias case, from the shipped
-# loads to the charge method's edge values.
+# loads to the charge method's edge values. The setup and hold columns
+# stay empty where the project has no driver Liberty.
 proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}}} {
     set measured [dict create]
     foreach row $rows {
@@ -277,7 +322,7 @@ proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}}} {
 
     set shifts [dict create]
     set status [catch {
-        set library [driver_library $corner]
+        set library [dict get [shift_tables $corner] project]
         dict for {key loads} $measured {
             lassign $key cell pin case
             foreach driver $drivers {
@@ -298,9 +343,10 @@ proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}}} {
             set shift [dict create]
             foreach driver $drivers {
                 set result [dict get $shifts $key $driver]
+                set timed [dict get $result timed]
                 dict set shift $driver [dict create \
-                    setup     [dict get $result timed $edge setup_shift] \
-                    hold      [dict get $result timed $edge hold_shift] \
+                    setup     [expr {$timed eq "" ? "" : [dict get $timed $edge setup_shift]}] \
+                    hold      [expr {$timed eq "" ? "" : [dict get $timed $edge hold_shift]}] \
                     kit_setup [dict get $result kit $edge setup_shift] \
                     kit_hold  [dict get $result kit $edge hold_shift] \
                     physical  [dict get $result physical $edge shift]]

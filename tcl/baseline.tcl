@@ -80,6 +80,17 @@ proc usecap::baseline::read {file} {
     if {![llength $rows]} {
         error "baseline: $file has no rows"
     }
+
+    # shipped values on every row, or on none at a borrowing corner
+    set empty 0
+    foreach row $rows {
+        if {[dict get $row shipped_ff] eq ""} {
+            incr empty
+        }
+    }
+    if {$empty && $empty != [llength $rows]} {
+        error "baseline: $file gives shipped_ff on [expr {[llength $rows] - $empty}] of [llength $rows] rows, not on every row or none"
+    }
     return $rows
 }
 
@@ -103,7 +114,8 @@ proc usecap::baseline::moved {base value} {
 }
 
 # Compares the rows of a fresh audit with the baseline of the same pin
-# and case. Returns a list of lines, one for every value that moved.
+# and case. Returns a list of lines, one for every value that moved. A
+# shipped value empty on both sides is of a borrowing corner and skipped.
 proc usecap::baseline::compare {base_rows rows {keys {shipped_ff ring_ff charge_ff}}} {
     set moved {}
     foreach row $rows {
@@ -121,6 +133,15 @@ proc usecap::baseline::compare {base_rows rows {keys {shipped_ff ring_ff charge_
             set field [string map {_ff ""} $key]
             set value [femto [dict get $row $field]]
             set old [dict get $base $key]
+            if {$key eq "shipped_ff" && $value eq "" && $old eq ""} {
+                continue
+            }
+            if {$key eq "shipped_ff" && $old eq ""} {
+                error "baseline: $name has a shipped value now but none in the baseline"
+            }
+            if {$key eq "shipped_ff" && $value eq ""} {
+                error "baseline: $name has a shipped value in the baseline but none now"
+            }
             if {$value eq "" || $old eq ""} {
                 error "baseline: $name has no $key to compare"
             }
@@ -143,6 +164,9 @@ proc usecap::baseline::rise_fall_apart {rows} {
     set found {}
     dict for {key values} $shipped {
         if {![dict exists $values rise_capacitance] || ![dict exists $values fall_capacitance]} continue
+        if {[dict get $values rise_capacitance] eq "" || [dict get $values fall_capacitance] eq ""} {
+            error "baseline: [join $key /] has no shipped rise and fall values, as at a corner without an audit column"
+        }
         if {[moved [dict get $values rise_capacitance] [dict get $values fall_capacitance]]} {
             lappend found $key
         }

@@ -646,20 +646,24 @@ proc usecap::dcalc::physical_shift {sessionVar corner driver slew shipped measur
 # ------------------------------------------------------------------
 
 # Both shifts of one pin, timed on the project's driver Liberty with the
-# kit's beside it. Without a session variable the corner's own dcalc
-# session is used, and close_session ends it.
+# kit's beside it. An empty library leaves timed empty, for a corner
+# where the project has no driver Liberty. Without a session variable
+# the corner's own dcalc session is used, and close_session ends it.
 proc usecap::dcalc::shift {corner driver cell pin measured library {sessionVar ""}} {
-    set timed [timed $corner $driver $cell $pin $measured $library]
+    set timed ""
+    if {$library ne ""} {
+        set timed [timed $corner $driver $cell $pin $measured $library]
+    }
     set kit [timed $corner $driver $cell $pin $measured]
-    if {abs([dict get $timed slew] - [dict get $kit slew]) > 1e-3 * [dict get $kit slew]} {
+    if {$timed ne "" && abs([dict get $timed slew] - [dict get $kit slew]) > 1e-3 * [dict get $kit slew]} {
         error "dcalc: the middle slews of $driver differ between $library and the kit's Liberty"
     }
     set nominal [nominal $corner $cell $pin]
     if {$sessionVar eq ""} {
         set sessionVar [session $corner]
     }
-    set physical [physical_shift $sessionVar $corner $driver [dict get $timed slew] $nominal $measured]
+    set physical [physical_shift $sessionVar $corner $driver [dict get $kit slew] $nominal $measured]
     return [dict create corner [dict get $corner name] driver $driver cell $cell pin $pin \
-                slew [dict get $timed slew] nominal $nominal measured $measured \
+                slew [dict get $kit slew] nominal $nominal measured $measured \
                 timed $timed kit $kit physical $physical]
 }

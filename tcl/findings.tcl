@@ -9,7 +9,7 @@ package require csv
 namespace eval usecap {}
 
 namespace eval usecap::findings {
-    variable header_keys {corner lib command commit date tables notes}
+    variable header_keys {corner lib borrowed command commit date tables notes}
     variable row_keys    {corner cell pin case attribute convention shipped range_min range_max
                           ring charge error_ring error_charge inside_ring inside_charge finding
                           gap step_td settled miller shift}
@@ -19,6 +19,8 @@ namespace eval usecap::findings {
     variable positive    {shipped range_min range_max ring charge settled}
     variable flags       {inside_ring inside_charge finding}
     variable shift_keys  {setup hold kit_setup kit_hold physical}
+    variable audit_keys  {shipped range_min range_max error_ring error_charge
+                          inside_ring inside_charge finding}
 
     variable attributes  {capacitance rise_capacitance fall_capacitance}
     variable edges       {rise_capacitance rise fall_capacitance fall capacitance capacitance}
@@ -94,24 +96,41 @@ proc usecap::findings::check_header {header} {
     }
     foreach key $header_keys {
         if {![dict exists $header $key]} {
+            if {$key eq "borrowed"} {
+                error "the header lacks the key borrowed, which files written before corners could borrow headers do not have, so run usecap::audit again"
+            }
             error "the header lacks the key $key"
         }
     }
     if {[dict get $header corner] eq ""} {
         error "the header names no corner"
     }
-    if {![string is list [dict get $header notes]]} {
-        error "the header's notes are not a list"
+    foreach key {notes borrowed} {
+        if {![string is list [dict get $header $key]]} {
+            error "the header's $key are not a list"
+        }
+    }
+
+    # a borrowing corner names its lent pad and stdcell headers
+    set borrowed [dict get $header borrowed]
+    foreach name $borrowed {
+        if {![regexp {^\S+$} $name]} {
+            error "the header's borrowed list holds \"$name\", which is no Liberty name"
+        }
+    }
+    if {[llength $borrowed] && [dict get $header tables] ne ""} {
+        error "the header gives shift tables, but a corner that borrows [join $borrowed { and }] has no shipped load to shift from"
     }
 }
 
-proc usecap::findings::check_row {index row corner} {
+proc usecap::findings::check_row {index row corner borrowed} {
     variable row_keys
     variable number_keys
     variable text_keys
     variable positive
     variable flags
     variable shift_keys
+    variable audit_keys
     variable attributes
     variable methods
     variable error_tolerance
@@ -166,11 +185,24 @@ proc usecap::findings::check_row {index row corner} {
             error "$name gives $key as [dict get $row $key], which is neither 1 nor 0"
         }
     }
-    if {[dict get $row shipped] eq ""} {
-        error "$name gives no shipped value"
-    }
-    if {[dict get $row finding] eq ""} {
-        error "$name gives no finding flag"
+
+    # audit column, which a borrowing corner has none of
+    if {[llength $borrowed]} {
+        foreach key $audit_keys {
+            if {[dict get $row $key] ne ""} {
+                error "$name gives $key, but its corner borrows the headers of [join $borrowed { and }] and has no audit column"
+            }
+        }
+        if {[dict get $row shift] ne ""} {
+            error "$name gives a delay shift, but its corner has no shipped load to shift from"
+        }
+    } else {
+        if {[dict get $row shipped] eq ""} {
+            error "$name gives no shipped value"
+        }
+        if {[dict get $row finding] eq ""} {
+            error "$name gives no finding flag"
+        }
     }
 
     # derived fields against the values they come from
@@ -178,7 +210,7 @@ proc usecap::findings::check_row {index row corner} {
     foreach method $methods {
         set measured [dict get $row $method]
         set given [dict get $row error_$method]
-        if {$measured eq ""} {
+        if {$measured eq "" || $shipped eq ""} {
             if {$given ne ""} {
                 error "$name gives error_$method but no $method value"
             }
@@ -218,6 +250,11 @@ proc usecap::findings::check_row {index row corner} {
                 error "$name gives the $key shift of $driver as \"$value\", which is not a number"
             }
         }
+        foreach {setup hold} {setup hold kit_setup kit_hold} {
+            if {([dict get $figures $setup] eq "") != ([dict get $figures $hold] eq "")} {
+                error "$name gives only one of the $setup and $hold shifts of $driver"
+            }
+        }
     }
 }
 
@@ -225,7 +262,7 @@ proc usecap::findings::check {header rows} {
     check_header $header
     set index 0
     foreach row $rows {
-        check_row $index $row [dict get $header corner]
+        check_row $index $row [dict get $header corner] [dict get $header borrowed]
         incr index
     }
 }
@@ -294,12 +331,12 @@ proc usecap::findings::json_audit {header rows} {
     variable header_keys
     set fields {}
     foreach key $header_keys {
-        if {$key eq "notes"} {
-            set notes {}
-            foreach note [dict get $header notes] {
-                lappend notes [json::write string $note]
+        if {$key in {notes borrowed}} {
+            set items {}
+            foreach item [dict get $header $key] {
+                lappend items [json::write string $item]
             }
-            lappend fields notes [json::write array {*}$notes]
+            lappend fields $key [json::write array {*}$items]
         } else {
             lappend fields $key [json_string [dict get $header $key]]
         }
@@ -439,6 +476,9 @@ proc usecap::findings::median_error {rows method} {
     set errors {}
     set index 0
     foreach row $rows {
+        if {[dict exists $row shipped] && [dict get $row shipped] eq ""} {
+            error "findings: [row_name $index $row] has no shipped value, as a corner without an audit column has none, so no median error against $method can be given"
+        }
         foreach key [list shipped $method] {
             if {![dict exists $row $key] || ![is_number [dict get $row $key]]} {
                 error "findings: [row_name $index $row] has no $key value, so no median error against $method can be given"
@@ -622,7 +662,7 @@ proc usecap::findings::row_cells {row drivers} {
                    [show [dict get $row error_ring] %+.1f 100] \
                    [show [dict get $row error_charge] %+.1f 100] \
                    $inside \
-                   [expr {[dict get $row finding] ? "yes" : "no"}] \
+                   [yes_no [dict get $row finding]] \
                    [show [dict get $row gap] %+.3f 1e15] \
                    [show [dict get $row step_td] %.3f 1] \
                    [show [dict get $row miller] %+.3f 1e15]]
@@ -634,20 +674,21 @@ proc usecap::findings::row_cells {row drivers} {
     return $cells
 }
 
-proc usecap::findings::text_table {rows} {
+# Without an audit column the columns marked audit are dropped.
+proc usecap::findings::text_table {rows {audit 1}} {
     set drivers [drivers $rows]
     set headings {
         {cell       ""          left}
         {pin        ""          left}
         {case       ""          left}
         {attribute  ""          left}
-        {shipped    fF          right}
+        {shipped    fF          right  audit}
         {ring       fF          right}
         {charge     fF          right}
-        {error      "ring %"    right}
-        {error      "charge %"  right}
-        {"in range" ring/charge left}
-        {finding    ""          left}
+        {error      "ring %"    right  audit}
+        {error      "charge %"  right  audit}
+        {"in range" ring/charge left   audit}
+        {finding    ""          left   audit}
         {gap        fF          right}
         {step       t_d         right}
         {Miller     fF          right}
@@ -661,20 +702,51 @@ proc usecap::findings::text_table {rows} {
     foreach row $rows {
         lappend cells [row_cells $row $drivers]
     }
+    if {!$audit} {
+        set kept {}
+        set column 0
+        foreach heading $headings {
+            if {[lindex $heading 3] ne "audit"} {
+                lappend kept $column
+            }
+            incr column
+        }
+        set headings [lmap column $kept {lindex $headings $column}]
+        set cells [lmap line $cells {lmap column $kept {lindex $line $column}}]
+    }
     set lines [align $headings $cells "  "]
     if {[llength [rows_of $rows convention no]]} {
         lappend lines "  * measured in a bias that is not the Liberty convention"
     }
+    if {[kit_only $rows]} {
+        lappend lines "  setup and hold are empty where no project driver Liberty is written, and kit_setup and kit_hold time the kit's stdcell tables"
+    }
     return $lines
 }
 
-proc usecap::findings::summary {rows} {
+# Whether some shift was timed on the kit's tables alone.
+proc usecap::findings::kit_only {rows} {
+    foreach row $rows {
+        set shift [dict get $row shift]
+        if {$shift eq ""} continue
+        dict for {driver figures} $shift {
+            if {[dict get $figures setup] eq "" && [dict get $figures kit_setup] ne ""} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+proc usecap::findings::summary {rows {audit 1}} {
     variable methods
     variable reference_step
     variable reference_title
 
     set lines [list Summary]
-    set items [list rows [llength $rows] findings [llength [rows_of $rows finding 1]]]
+    set none "none, no audit column at this corner"
+    set items [list rows [llength $rows] \
+                   findings [expr {$audit ? [llength [rows_of $rows finding 1]] : $none}]]
 
     # medians over the rows in the Liberty convention
     set convention [rows_of $rows convention yes]
@@ -685,7 +757,9 @@ proc usecap::findings::summary {rows} {
                 lappend measured $row
             }
         }
-        if {[llength $measured]} {
+        if {!$audit} {
+            set text $none
+        } elseif {[llength $measured]} {
             set text [format "%.1f%% over %d shipped values in the Liberty convention" \
                           [median_error $measured $method] [llength $measured]]
         } else {
@@ -766,18 +840,22 @@ proc usecap::findings::text_histogram {title values bins} {
     return $lines
 }
 
-proc usecap::findings::histogram_lines {rows} {
+proc usecap::findings::histogram_lines {rows {audit 1}} {
     variable methods
     variable error_bins
     variable gap_bins
     set lines {}
     set convention [rows_of $rows convention yes]
-    foreach method $methods {
-        foreach edge {rise fall capacitance} {
-            set errors [values [rows_of $convention edge $edge] error_$method 100]
-            lappend lines "" {*}[text_histogram \
-                "Error of shipped $edge values against the $method method (%)" $errors $error_bins]
+    if {$audit} {
+        foreach method $methods {
+            foreach edge {rise fall capacitance} {
+                set errors [values [rows_of $convention edge $edge] error_$method 100]
+                lappend lines "" {*}[text_histogram \
+                    "Error of shipped $edge values against the $method method (%)" $errors $error_bins]
+            }
         }
+    } else {
+        lappend lines "" "Error histograms are left out, because this corner has no audit column."
     }
     foreach edge {rise fall capacitance} {
         set gaps [values [rows_of $rows edge $edge] gap 1e15]
@@ -787,12 +865,17 @@ proc usecap::findings::histogram_lines {rows} {
 }
 
 proc usecap::findings::text {header rows} {
+    set borrowed [dict get $header borrowed]
+    set audit [expr {[llength $borrowed] ? 0 : 1}]
     set lines [list "Pin capacitance findings, [dict get $header corner]" ""]
-    set items {}
-    foreach {label key} {Liberty lib command command commit commit date date "shift tables" tables} {
+    set items [list Liberty [dict get $header lib]]
+    if {!$audit} {
+        lappend items "borrowed headers" [join $borrowed ", "]
+    }
+    foreach {label key} {command command commit commit date date "shift tables" tables} {
         set value [dict get $header $key]
         if {$value eq ""} {
-            set value "not recorded"
+            set value [expr {$key eq "tables" && !$audit ? "none" : "not recorded"}]
         }
         lappend items $label $value
     }
@@ -803,14 +886,18 @@ proc usecap::findings::text {header rows} {
     foreach {label value} $items {
         lappend lines [format "  %-*s  %s" $width $label $value]
     }
+    if {!$audit} {
+        lappend lines "" [format "  This corner has no shipped Liberty, so there is no audit column. Rails, thresholds and units are those of %s." \
+                              [join $borrowed " and "]]
+    }
     lappend lines ""
 
     if {[llength $rows]} {
-        lappend lines {*}[text_table $rows]
+        lappend lines {*}[text_table $rows $audit]
     } else {
         lappend lines "  The audit holds no rows."
     }
-    lappend lines "" {*}[summary $rows] {*}[histogram_lines $rows]
+    lappend lines "" {*}[summary $rows $audit] {*}[histogram_lines $rows $audit]
     return [join $lines \n]
 }
 
@@ -948,13 +1035,16 @@ proc usecap::findings::svg {header rows} {
     variable page_title
 
     # panel rows of rise, fall and capacitance columns
+    set audit [expr {[llength [dict get $header borrowed]] ? 0 : 1}]
     set convention [rows_of $rows convention yes]
     set panels {}
-    foreach method $methods {
-        foreach edge {rise fall capacitance} {
-            lappend panels error_$method $edge "Shipped against $method, $edge" \
-                "error of shipped value (%)" \
-                [values [rows_of $convention edge $edge] error_$method 100] $error_bins
+    if {$audit} {
+        foreach method $methods {
+            foreach edge {rise fall capacitance} {
+                lappend panels error_$method $edge "Shipped against $method, $edge" \
+                    "error of shipped value (%)" \
+                    [values [rows_of $convention edge $edge] error_$method 100] $error_bins
+            }
         }
     }
     foreach edge {rise fall capacitance} {
@@ -985,6 +1075,10 @@ proc usecap::findings::svg {header rows} {
     lappend lines [format {<rect x="0" y="0" width="%d" height="%d" fill="white"/>} $width $height]
     lappend lines [format {<text x="%d" y="%d" font-size="16" font-weight="bold">Pin capacitance findings, %s</text>} \
                        $page_margin [expr {$page_margin + 16}] [xml [dict get $header corner]]]
+    if {!$audit} {
+        lappend lines [format {<text x="%d" y="%d" font-size="11">%s</text>} $page_margin [expr {$page_margin + 32}] \
+                           [xml "Error histograms are left out, because this corner has no shipped Liberty and so no audit column."]]
+    }
     foreach {kind edge title axis values bins} $panels {
         set x [expr {$page_margin + [lsearch {rise fall capacitance} $edge] * $panel_width}]
         set y [expr {$page_margin + $page_title + [lsearch $kinds $kind] * $panel_height}]

@@ -224,7 +224,7 @@ proc usecap::saved_path {output corner cell} {
 # Returns the paths written.
 proc usecap::characterise {args} {
     set options [parse_options usecap::characterise [list \
-        -corners {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C} \
+        -corners $usecap::characterise::corners \
         -cells   $usecap::characterise::cells \
         -output  [file join [pwd] build liberty] \
         -jobs    [usecap::jobs::cores] \

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# audit.test    Method gap figure over a pin set
+# audit.test    Method gap, comparison and shift tables
 # ------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
@@ -105,5 +105,153 @@ test audit-results-twice "an item with two results fails by name" -body {
     usecap::results_for [list [case_result sg13g2_IOPadOut30mA c2p switching] \
                              [case_result sg13g2_IOPadOut30mA c2p switching]] [lrange $methods_set 0 0]
 } -returnCodes error -result "audit: 2 results for sg13g2_IOPadOut30mA/c2p switching, not 1"
+
+# ------------------------------------------------------------------
+# Comparison with and without an audit column
+# ------------------------------------------------------------------
+
+# a measured pin with both edges, its ring steps and a Miller part
+proc measured {cell pin} {
+    set matches [dict create]
+    foreach attribute {capacitance rise_capacitance fall_capacitance} ring {37.4e-15 34.8e-15 38.9e-15} \
+        step {0.041 0.048 0.036} {
+        dict set matches $attribute [dict create capacitance $ring step_td $step]
+    }
+    return [dict create cell $cell pin $pin case switching ring [dict create matches $matches] \
+                charge [dict create capacitance 37.0e-15 rise 35.2e-15 fall 38.8e-15 \
+                            settled_rise 36.1e-15 settled_fall 39.0e-15] \
+                miller [dict create charge [dict create rise 1.2e-15 fall 0.9e-15]]]
+}
+
+proc pad_library {pin_data} {
+    return [dict create file lent.lib cells [dict create sg13g2_IOPadOut30mA \
+                                                 [dict create pins [dict create c2p $pin_data]]]]
+}
+
+set shipped_pin [dict create direction input capacitance 39.218e-15 \
+                     rise_capacitance 36.0e-15 fall_capacitance 38.5e-15 \
+                     rise_capacitance_range {34.17e-15 43.07e-15} fall_capacitance_range {34.17e-15 43.07e-15}]
+set audit_keys {shipped range_min range_max error_ring error_charge inside_ring inside_charge finding}
+
+proc columns {rows keys} {
+    lmap row $rows {lmap key $keys {dict get $row $key}}
+}
+
+test audit-compare-shipped "a shipped corner fills the audit column from the Liberty" -body {
+    set rows [usecap::compare {name typ_1p2V_3p3V_25C audit 1} [pad_library $shipped_pin] \
+                  [measured sg13g2_IOPadOut30mA c2p]]
+    list [columns $rows {shipped finding inside_charge}] \
+        [format %.4f [dict get [lindex $rows 0] error_charge]]
+} -result {{{39.218e-15 1 {}} {36.0e-15 0 1} {38.5e-15 0 1}} 0.0599}
+
+test audit-compare-borrowed "a borrowing corner reads no shipped value and keeps its measured ones" -body {
+    set rows [usecap::compare {name sf_1p2V_3p3V_25C audit 0} [pad_library {direction input}] \
+                  [measured sg13g2_IOPadOut30mA c2p]]
+    list [lsort -unique [concat {*}[columns $rows $audit_keys]]] \
+        [columns $rows {corner attribute ring charge settled miller}] \
+        [lmap row $rows {format %.3f [expr {[dict get $row gap] * 1e15}]}]
+} -result {{{}} {{sf_1p2V_3p3V_25C capacitance 37.4e-15 37.0e-15 {} {}} {sf_1p2V_3p3V_25C rise_capacitance 34.8e-15 35.2e-15 36.1e-15 1.2e-15} {sf_1p2V_3p3V_25C fall_capacitance 38.9e-15 38.8e-15 39.0e-15 0.9e-15}} {0.400 -0.400 0.100}}
+
+test audit-compare-borrowed-lent "a borrowing corner leaves the lender's values unread" -body {
+    set rows [usecap::compare {name sf_1p2V_3p3V_25C audit 0} [pad_library $shipped_pin] \
+                  [measured sg13g2_IOPadOut30mA c2p]]
+    lsort -unique [concat {*}[columns $rows $audit_keys]]
+} -result {{}}
+
+test audit-compare-no-flag "a corner that does not say whether it audits fails" -body {
+    usecap::compare {name typ_1p2V_3p3V_25C} [pad_library $shipped_pin] [measured sg13g2_IOPadOut30mA c2p]
+} -returnCodes error -result "audit: corner typ_1p2V_3p3V_25C does not say whether it has an audit column"
+
+test audit-compare-shipped-missing "a shipped corner whose pin lacks a value still fails" -body {
+    usecap::compare {name typ_1p2V_3p3V_25C audit 1} [pad_library {direction input}] \
+        [measured sg13g2_IOPadOut30mA c2p]
+} -returnCodes error -result "audit: lent.lib: sg13g2_IOPadOut30mA/c2p has no capacitance"
+
+# ------------------------------------------------------------------
+# Tables that time the delay shift
+# ------------------------------------------------------------------
+
+set slow [usecap::corner::resolve -corner slow_1p08V_3p0V_125C]
+set typical [usecap::corner::resolve -corner typ_1p2V_3p3V_25C]
+
+test audit-tables-slow "a slow corner is timed on the kit's stdcell Liberty" -body {
+    usecap::shift_tables $slow
+} -result {project {} text {kit stdcell sg13g2_stdcell_slow_1p08V_125C.lib, as the project driver Liberty at this corner follows with release 3}}
+
+test audit-tables-fast "so is a fast corner" -body {
+    dict get [usecap::shift_tables [usecap::corner::resolve -corner fast_1p65V_3p6V_m40C]] text
+} -result {kit stdcell sg13g2_stdcell_fast_1p65V_m40C.lib, as the project driver Liberty at this corner follows with release 3}
+
+test audit-tables-typical "a typical corner is timed on the project driver Liberty" -body {
+    set tables [usecap::shift_tables $typical]
+    list [file tail [dict get $tables project]] [dict get $tables text]
+} -result {usecap_drivers_typ_1p20V_25C.lib {usecap_drivers_typ_1p20V_25C.lib, kit stdcell beside}}
+
+test audit-tables-typical-missing "a typical corner without its driver Liberty fails" -body {
+    set saved $usecap::root
+    set usecap::root [file join [pwd] empty_root]
+    set status [catch {usecap::shift_tables $typical} message]
+    set usecap::root $saved
+    list $status $message
+} -match glob -result {1 {the project driver Liberty */empty_root/liberty/generated/usecap_drivers_typ_1p20V_25C.lib is missing, so run usecap::characterise}}
+
+test audit-tables-borrowed "a borrowing corner has no shift" -body {
+    usecap::shift_tables [dict create name sf_1p2V_3p3V_25C audit 0]
+} -returnCodes error -result "audit: sf_1p2V_3p3V_25C has no shipped Liberty, so there is no shipped load to shift from"
+
+# dcalc::shift stands in for OpenSTA and ngspice, with made-up figures
+proc fake_shift {corner driver cell pin loads library} {
+    lappend ::libraries $library
+    set kit [dict create rise {setup_shift 3.6e-12 hold_shift -0.7e-12} fall {setup_shift -0.9e-12 hold_shift -2.8e-12}]
+    set timed [expr {$library eq "" ? "" : $kit}]
+    return [dict create timed $timed kit $kit physical {rise {shift 0.8e-12} fall {shift 0.1e-12}}]
+}
+
+# shifts of one driver in ps, a dash where none is given
+proc shifts_ps {row driver} {
+    lmap kind {setup hold kit_setup kit_hold physical} {
+        set value [dict get $row shift $driver $kind]
+        if {$value eq ""} {
+            string cat -
+        } else {
+            format %.2f [expr {$value * 1e12}]
+        }
+    }
+}
+
+test audit-shifts-slow "at a slow corner the kit columns are filled and setup and hold are empty" -setup {
+    rename usecap::dcalc::shift real_shift
+    rename fake_shift usecap::dcalc::shift
+    set ::libraries {}
+} -body {
+    set rows [usecap::compare $slow [pad_library $shipped_pin] \
+                  [measured sg13g2_IOPadOut30mA c2p]]
+    set rows [usecap::add_shifts $slow $rows sg13g2_buf_2]
+    list $::libraries [dict get [lindex $rows 0] shift] [shifts_ps [lindex $rows 1] sg13g2_buf_2]
+} -cleanup {
+    rename usecap::dcalc::shift fake_shift
+    rename real_shift usecap::dcalc::shift
+} -result {{{}} {} {- - 3.60 -0.70 0.80}}
+
+test audit-shifts-typical "at a typical corner both pairs are filled from the project Liberty and the kit's" -setup {
+    rename usecap::dcalc::shift real_shift
+    rename fake_shift usecap::dcalc::shift
+    set ::libraries {}
+} -body {
+    set rows [usecap::compare $typical [pad_library $shipped_pin] [measured sg13g2_IOPadOut30mA c2p]]
+    set rows [usecap::add_shifts $typical $rows sg13g2_buf_2]
+    list [lmap library $::libraries {file tail $library}] [shifts_ps [lindex $rows 2] sg13g2_buf_2]
+} -cleanup {
+    rename usecap::dcalc::shift fake_shift
+    rename real_shift usecap::dcalc::shift
+} -result {usecap_drivers_typ_1p20V_25C.lib {-0.90 -2.80 -0.90 -2.80 0.10}}
+
+test audit-shift-slow-run "at a slow corner OpenSTA times the kit's tables and ngspice the physical shift" -body {
+    set result [usecap::dcalc::shift $slow sg13g2_buf_2 sg13g2_IOPadOut30mA c2p {rise 30e-15 fall 50e-15} ""]
+    usecap::dcalc::close_session $slow
+    list [dict get $result timed] [file tail [dict get $result kit library]] \
+        [expr {[dict get $result kit rise setup_shift] < 0}] [expr {[dict get $result kit fall setup_shift] > 0}] \
+        [expr {[dict get $result physical rise shift] < 0}] [expr {[dict get $result physical fall shift] > 0}]
+} -result {{} sg13g2_stdcell_slow_1p08V_125C.lib 1 1 1 1}
 
 cleanupTests

@@ -67,7 +67,7 @@ set rows [list \
          step 0.038 settled 25.9]]
 
 set header [dict create corner $corner \
-                lib /kit/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib \
+                lib /kit/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib borrowed "" \
                 command "usecap::audit -corner typ_1p2V_3p3V_25C" commit "" \
                 date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S] tables "kit stdcell" \
                 notes [list "sg13g2_IOPadIn has no core-side capacitance"]]
@@ -625,5 +625,136 @@ test findings-dcalc-marks-absent "a row without its left_out field fails, in mem
     list [catch {usecap::findings::dcalc_text [list $row]} one] $one \
         [catch {usecap::findings::load_dcalc $path} two] [string match "findings: a row of */dcalc_no_mark.json has no left_out" $two]
 } -result {1 {findings: a dcalc row has no left_out} 1 1}
+
+# ------------------------------------------------------------------
+# Corner without an audit column
+# ------------------------------------------------------------------
+
+set lent {sg13g2_io_typ_1p2V_3p3V_25C sg13g2_stdcell_typ_1p20V_25C}
+set sf_header [dict replace $header corner sf_1p2V_3p3V_25C borrowed $lent tables "" \
+                   command "usecap::audit -corner sf_1p2V_3p3V_25C"]
+
+# the hand-made rows as measured at sf, with the audit column empty
+proc borrowing {row} {
+    foreach key {shipped range_min range_max error_ring error_charge inside_ring inside_charge finding shift} {
+        dict set row $key ""
+    }
+    return [dict replace $row corner sf_1p2V_3p3V_25C]
+}
+set sf_rows [lmap row $rows {borrowing $row}]
+set sf_file [file join $scratch sf_audit.json]
+
+test findings-borrowed-check "rows of a borrowing corner pass and come back unchanged" -body {
+    usecap::findings::save $sf_file $sf_header $sf_rows
+    lassign [usecap::findings::load $sf_file] loaded_header loaded_rows
+    list [same_rows $sf_rows $loaded_rows] [dict get $loaded_header borrowed] \
+        [regexp {"borrowed"\s*:\s*\[\s*"sg13g2_io_typ_1p2V_3p3V_25C",\s*"sg13g2_stdcell_typ_1p20V_25C"\s*\]} [read_text $sf_file]] \
+        [regexp {"borrowed"\s*:\s*\[\s*\]} [read_text $audit_file]]
+} -result [list 1 $lent 1 1]
+
+test findings-borrowed-shipped "a shipped value at a borrowing corner fails" -body {
+    set bad [lreplace $sf_rows 1 1 [dict replace [lindex $sf_rows 1] shipped 36.0e-15]]
+    usecap::findings::check $sf_header $bad
+} -returnCodes error \
+    -result "rows\[1\] (sg13g2_IOPadOut30mA/c2p switching rise_capacitance) gives shipped, but its corner borrows the headers of sg13g2_io_typ_1p2V_3p3V_25C and sg13g2_stdcell_typ_1p20V_25C and has no audit column"
+
+test findings-borrowed-finding "a finding flag at a borrowing corner fails" -body {
+    set bad [lreplace $sf_rows 0 0 [dict replace [lindex $sf_rows 0] finding 0]]
+    usecap::findings::check $sf_header $bad
+} -returnCodes error -match glob -result "rows\\\[0\\\] (*) gives finding, but its corner borrows *"
+
+test findings-borrowed-shift "a delay shift or its tables at a borrowing corner fail" -body {
+    set shifted [lreplace $sf_rows 1 1 [dict replace [lindex $sf_rows 1] shift [dict get [lindex $rows 1] shift]]]
+    list [catch {usecap::findings::check $sf_header $shifted} one] $one \
+        [catch {usecap::findings::check [dict replace $sf_header tables "kit stdcell"] $sf_rows} two] $two
+} -result {1 {rows[1] (sg13g2_IOPadOut30mA/c2p switching rise_capacitance) gives a delay shift, but its corner has no shipped load to shift from} 1 {the header gives shift tables, but a corner that borrows sg13g2_io_typ_1p2V_3p3V_25C and sg13g2_stdcell_typ_1p20V_25C has no shipped load to shift from}}
+
+test findings-shipped-empty "a shipped corner's row without its shipped value or finding fails" -body {
+    set row [lindex $rows 3]
+    set no_shipped [dict replace $row shipped "" error_ring "" error_charge ""]
+    list [catch {usecap::findings::check $header [list $no_shipped]} one] $one \
+        [catch {usecap::findings::check $header [list [dict replace $row finding ""]]} two] $two
+} -result {1 {rows[0] (sg13g2_IOPadInOut30mA/c2p_en c2p=0 capacitance) gives no shipped value} 1 {rows[0] (sg13g2_IOPadInOut30mA/c2p_en c2p=0 capacitance) gives no finding flag}}
+
+test findings-borrowed-old-file "a file written before the borrowed key fails and says why" -body {
+    set path [file join $scratch no_borrowed.json]
+    write_text $path [regsub {\n\s*"borrowed"[^\n]*} [read_text $audit_file] {}]
+    usecap::findings::load $path
+} -returnCodes error -match glob \
+    -result "findings: */no_borrowed.json: the header lacks the key borrowed, which files written before corners could borrow headers do not have, so run usecap::audit again"
+
+set sf_text [usecap::findings -file $sf_file]
+
+test findings-borrowed-text-header "the text names the lent headers and says there is no audit column" -body {
+    list [regexp {\n\s+borrowed headers\s+sg13g2_io_typ_1p2V_3p3V_25C, sg13g2_stdcell_typ_1p20V_25C\n} $sf_text] \
+        [regexp {\n  This corner has no shipped Liberty, so there is no audit column\. Rails, thresholds and units are those of sg13g2_io_typ_1p2V_3p3V_25C and sg13g2_stdcell_typ_1p20V_25C\.\n} $sf_text] \
+        [regexp {\n\s+shift tables\s+none\n} $sf_text] \
+        [regexp {borrowed headers} $text]
+} -result {1 1 1 0}
+
+test findings-borrowed-text-row "the rows leave out the audit columns" -body {
+    list [text_row $sf_text $out switching rise_capacitance] \
+        [lrange [regexp -all -inline {\S+} [lindex [split $sf_text \n] [lsearch -regexp [split $sf_text \n] {^\s+cell\s}]]] 0 end]
+} -result {{sg13g2_IOPadOut30mA c2p switching rise_capacitance 34.800 35.200 -0.400 0.048 +1.200} {cell pin case attribute ring charge gap step Miller}}
+
+test findings-borrowed-text-summary "the summary says no audit column instead of counts and medians" -body {
+    set lines {}
+    foreach line [split $sf_text \n] {
+        if {[regexp {^  (rows|findings|median abs error)} $line]} {
+            lappend lines [regsub -all {\s+} [string trim $line] " "]
+        }
+    }
+    list $lines [regexp {Error histograms are left out, because this corner has no audit column\.} $sf_text] \
+        [regexp {Error of shipped} $sf_text] [regexp {Gap ring - charge, fall \(fF\)} $sf_text]
+} -result {{{rows 6} {findings none, no audit column at this corner} {median abs error, ring none, no audit column at this corner} {median abs error, charge none, no audit column at this corner}} 1 0 1}
+
+test findings-borrowed-csv "CSV of a borrowing corner has empty audit cells" -body {
+    set lines [lmap line [split [usecap::findings -file $sf_file -format csv] \n] {csv::split $line}]
+    set columns [lindex $lines 0]
+    lmap column {corner shipped_ff range_min_ff error_ring_pct error_charge_pct inside_ring finding ring_ff} {
+        lindex $lines 2 [lsearch -exact $columns $column]
+    }
+} -result {sf_1p2V_3p3V_25C {} {} {} {} {} {} 34.8}
+
+test findings-borrowed-svg "the SVG leaves out the error panels, says why and keeps the gaps" -body {
+    set drawn [file join $scratch sf.svg]
+    usecap::findings -file $sf_file -histogram $drawn
+    set picture [read_text $drawn]
+    set names [xml_elements $picture]
+    list [llength [lsearch -all $names g]] [panel_bars $picture error_ring_rise] \
+        [panel_bars $picture gap_fall] [panel_bars $picture miller_rise] \
+        [regexp {>Error histograms are left out, because this corner has no shipped Liberty and so no audit column\.</text>} $picture]
+} -result {5 absent {{-2 to -1.5} 1 {0 to 0.5} 1} {{1 to 1.5} 1} 1}
+
+test findings-median-borrowed "the median error of rows without shipped values fails" -body {
+    usecap::findings::median_error $sf_rows charge
+} -returnCodes error \
+    -result "findings: rows\[0\] (sg13g2_IOPadOut30mA/c2p switching capacitance) has no shipped value, as a corner without an audit column has none, so no median error against charge can be given"
+
+# ------------------------------------------------------------------
+# Shifts timed on the kit's tables alone
+# ------------------------------------------------------------------
+
+set slow_header [dict replace $header corner slow_1p08V_3p0V_125C \
+                     tables "kit stdcell sg13g2_stdcell_slow_1p08V_125C.lib, as the project driver Liberty at this corner follows with release 3"]
+set slow_rows [lmap row $rows {dict replace $row corner slow_1p08V_3p0V_125C shift ""}]
+lset slow_rows 1 [dict replace [lindex $slow_rows 1] shift \
+                      [dict create sg13g2_buf_2 {setup "" hold "" kit_setup 3.6e-12 kit_hold -0.7e-12 physical 0.8e-12}]]
+
+test findings-kit-only-text "setup and hold are dashes and a line says why" -body {
+    set path [file join $scratch slow_audit.json]
+    usecap::findings::save $path $slow_header $slow_rows
+    set report [usecap::findings -file $path]
+    list [lrange [text_row $report $out switching rise_capacitance] end-4 end] \
+        [regexp {\n\s+shift tables\s+kit stdcell sg13g2_stdcell_slow_1p08V_125C\.lib, as the project driver Liberty at this corner follows with release 3\n} $report] \
+        [regexp {\n  setup and hold are empty where no project driver Liberty is written, and kit_setup and kit_hold time the kit's stdcell tables\n} $report] \
+        [regexp {setup and hold are empty} $text]
+} -result {{- - +3.60 -0.70 +0.80} 1 1 0}
+
+test findings-kit-only-half "a setup shift without its hold fails" -body {
+    set bad [lreplace $slow_rows 1 1 [dict replace [lindex $slow_rows 1] shift \
+                 [dict create sg13g2_buf_2 {setup 3.1e-12 hold "" kit_setup 3.6e-12 kit_hold -0.7e-12 physical 0.8e-12}]]]
+    usecap::findings::check $slow_header $bad
+} -returnCodes error -match glob -result "rows\\\[1\\\] (*) gives only one of the setup and hold shifts of sg13g2_buf_2"
 
 cleanupTests
