@@ -69,14 +69,52 @@ The audited pins and their bias cases are listed below. A three-state or bidirec
 
 A pad that floats has no operating point in the kit's diode cards, so it starts from `.ic` at its level before the first edge. The body of the kit's rppd resistor is the CDL global sub!, which the decks tie to 0 V.
 
-3. Corners
-==========
+2.1 Cells with one core-side netlist
+------------------------------------
 
-A corner is named by its pad Liberty without the library prefix. Its model sections follow the Liberty's process word, and its rails, temperature, thresholds and units come from the Liberty headers of the pad library and of the matching stdcell library. `-corner mos_tt` selects the typical file with the lowest vdd.
+The core-side subcircuit of a pin is the one subcircuit instance of the cell that the pin's net connects to, flattened down to its devices. The pin must connect to nothing else in the cell, and every other port of the cell on that instance must be a rail or another core-side pin that also connects to nothing else. The instance's remaining nets (ngate and pgate) are where the pad side begins. Two cells share a core side when the flattened devices (instance path, model, parameters and nets, with the instance's ports standing for the nets they take) and the roles of the instance's ports are equal. usecap::netlist compares them by content, so a renamed copy of a subcircuit still matches and a copy that differs by one device does not (tests/netlist.test, tests/merge.test).
+
+Cells that share the core side of a pin are measured once a corner and bias case, as the first of them in the bench's list, and the value is reported for each cell with a note that names the cell it was measured as. The merges of the audited cells are given below, with the reason why the pad side cannot reach the pin.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 12 12 12
+   :widths: 26 22 14 38
+
+   * - Cells
+     - Core side
+     - Cases
+     - Why the pad side does not reach the pin
+   * - sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA (c2p)
+     - sg13g2_GateLevelUpInv, 16 devices
+     - switching
+     - The pad moves, but it meets the pin only through ngate and pgate, the outputs of the level shifters in the iovdd domain, and from there through two gate-drain overlaps in series inside the latch. The Miller part of the pad's edge is within 0.015 fF at typ 1.2 V (section 6).
+   * - sg13g2_IOPadInOut16mA, sg13g2_IOPadInOut30mA (c2p)
+     - sg13g2_GateDecode, 26 devices
+     - c2p_en=0
+     - The pad does not move. NOR(c2p, 1) and NAND(c2p, 0) hold both driver gates, so neither level shifter switches.
+   * - the same (c2p)
+     - the same
+     - c2p_en=1
+     - The pad moves with c2p. As for the Out cells, it meets the pin only through the level shifters' outputs.
+   * - the same (c2p_en)
+     - the same
+     - c2p=0, c2p=1
+     - The pad does not move. It is driven to c2p's level at the first enable and floats there between enables. One level shifter switches, and its output meets the pin only through the latch.
+
+The clamp gates load ngate and pgate differently in each cell, and that load is outside the comparison. The release run at typ_1p2V_3p3V_25C therefore measures every merged cell once more in full, and fails by name when any figure (each method on the capacitance attribute and both edges, the settled charges and the Miller parts) differs from its representative's by more than 0.05 fF.
+
+3. Corners
+==========
+
+A corner is named by its pad Liberty without the library prefix. Its model sections follow the Liberty's process word in the kit's corner files (cornerMOSlv.lib, cornerMOShv.lib, cornerRES.lib, cornerCAP.lib and cornerDIO.lib), and its rails, temperature, thresholds and units come from the Liberty headers of the pad library and of the stdcell library of the same process, vdd and temperature. `-corner mos_tt` selects the typical file with the lowest vdd, and likewise for mos_ss and mos_ff. A corner whose stdcell Liberty or whose section in any corner file is missing from the kit fails by name.
+
+The kit ships no Liberty for the mos_sf and mos_fs sections. Their corners borrow the headers of the typical 1.2 V files (sg13g2_io_typ_1p2V_3p3V_25C and sg13g2_stdcell_typ_1p20V_25C) for rails, thresholds and units, and take the typical RES, CAP and DIO sections, as signoff does for these processes. They are measured and reported without an audit column, because the borrowed file's capacitances are not theirs, and every report of them names the borrowed files. `-corner mos_sf` selects sf_1p2V_3p3V_25C.
+
+The corners are listed below, with the values read from the headers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 32 10 10 14
 
    * - Corner
      - Sections
@@ -93,6 +131,38 @@ A corner is named by its pad Liberty without the library prefix. Its model secti
      - 1.5
      - 3.3
      - 25
+   * - slow_1p08V_3p0V_125C
+     - mos_ss, res_wcs, cap_wcs, dio_ss
+     - 1.08
+     - 3.0
+     - 125
+   * - slow_1p35V_3p0V_125C
+     - mos_ss, res_wcs, cap_wcs, dio_ss
+     - 1.35
+     - 3.0
+     - 125
+   * - fast_1p32V_3p6V_m40C
+     - mos_ff, res_bcs, cap_bcs, dio_ff
+     - 1.32
+     - 3.6
+     - -40
+   * - fast_1p65V_3p6V_m40C
+     - mos_ff, res_bcs, cap_bcs, dio_ff
+     - 1.65
+     - 3.6
+     - -40
+   * - sf_1p2V_3p3V_25C
+     - mos_sf, res_typ, cap_typ, dio_tt
+     - 1.2
+     - 3.3
+     - 25
+   * - fs_1p2V_3p3V_25C
+     - mos_fs, res_typ, cap_typ, dio_tt
+     - 1.2
+     - 3.3
+     - 25
+
+Under signoff the bench includes signoff's model header instead of the sections above, and checks that its .lib lines take exactly these sections and that signoff's vdd, iovdd and temperature equal the (possibly borrowed) header's.
 
 4. Ring method
 ==============
