@@ -12,14 +12,14 @@
 # and the charge window count their Miller charge differently. The
 # package reads the list into usecap::left_out.
 set left_out {
-    {typ_1p2V_3p3V_25C     sg13g2_IOPadInOut16mA c2p    c2p_en=1 1.68}
+    {typ_1p2V_3p3V_25C     sg13g2_IOPadInOut16mA c2p    c2p_en=1 1.71}
     {typ_1p2V_3p3V_25C     sg13g2_IOPadInOut16mA c2p_en c2p=1    1.51}
-    {typ_1p2V_3p3V_25C     sg13g2_IOPadInOut30mA c2p    c2p_en=1 1.68}
+    {typ_1p2V_3p3V_25C     sg13g2_IOPadInOut30mA c2p    c2p_en=1 1.71}
     {typ_1p2V_3p3V_25C     sg13g2_IOPadInOut30mA c2p_en c2p=1    1.51}
-    {typ_1p5V_3p3V_25C     sg13g2_IOPadInOut16mA c2p    c2p_en=1 1.68}
-    {typ_1p5V_3p3V_25C     sg13g2_IOPadInOut16mA c2p_en c2p=1    1.66}
-    {typ_1p5V_3p3V_25C     sg13g2_IOPadInOut30mA c2p    c2p_en=1 1.68}
-    {typ_1p5V_3p3V_25C     sg13g2_IOPadInOut30mA c2p_en c2p=1    1.66}
+    {typ_1p5V_3p3V_25C     sg13g2_IOPadInOut16mA c2p    c2p_en=1 1.66}
+    {typ_1p5V_3p3V_25C     sg13g2_IOPadInOut16mA c2p_en c2p=1    1.60}
+    {typ_1p5V_3p3V_25C     sg13g2_IOPadInOut30mA c2p    c2p_en=1 1.66}
+    {typ_1p5V_3p3V_25C     sg13g2_IOPadInOut30mA c2p_en c2p=1    1.60}
     {slow_1p08V_3p0V_125C  sg13g2_IOPadInOut16mA c2p    c2p_en=1 1.67}
     {slow_1p08V_3p0V_125C  sg13g2_IOPadInOut16mA c2p_en c2p=1    1.54}
     {slow_1p08V_3p0V_125C  sg13g2_IOPadInOut30mA c2p    c2p_en=1 1.67}

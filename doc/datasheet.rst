@@ -277,6 +277,8 @@ The delay shift is given for sg13g2_buf_2 and sg13g2_inv_8 at the middle input s
      - measured edge value
      - ngspice, the driver's kit netlist into each capacitor
 
+The project driver Liberty is written at the typical corners only (release 3 adds the slow and fast corners). At the four slow and fast corners the setup and hold shifts are therefore timed on the kit's stdcell tables of that corner alone, the project's columns are left empty, and the findings report's shift-tables line names the kit file and says so. The physical shift is run at every shipped corner. The sf and fs corners have no audit column, so they have no findings and no delay shift, and their reports give the measured values, the gaps between the methods and the Miller parts.
+
 9. Driver Liberty
 =================
 
@@ -398,7 +400,11 @@ The project column agrees with the capacitor column within 0.26 ps on every row,
 11. Sign-off
 ============
 
-`signoff run signoff/usecap.toml` judges the driver Liberty of section 9 as a model library (its checks liberty, logic, arcs and reference simulate the cells again and compare the tables with the kit's) and runs the audit bench (bench/audit.tcl) at both typical corners. Signoff starts the bench at every corner side by side, so one process a corner measures every pin and bias case of its sets once, the union of the methods set and the dcalc set, and prints the figures of every row. The bench checks that signoff's vdd, iovdd and temperature equal the Liberty header's, includes signoff's model header after the tt=0 diode cards, and prints its figures and its CPU time.
+CI runs two signoff configurations whole, and fails when either fails. `signoff run signoff/usecap.toml` includes the locked usecap.limits.toml and holds the six pad Liberty corners. It judges the driver Liberty of section 9 as a model library at the two typical corners (its checks liberty, logic, arcs and reference simulate the cells again and compare the tables with the kit's), and runs the audit bench (bench/audit.tcl) at all six. The four slow and fast corners carry no driver Liberty, which signoff notes, and each stands in signoff/pending as a release-3 design row. `signoff run signoff/corners.toml` includes the locked corners.limits.toml, holds sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C with `no_liberty` and its reason, and runs the same bench for the methods row alone.
+
+Signoff starts the bench at every corner side by side, so one process a corner measures every pin and bias case of its sets once (the union of the methods set and, at the typical corners, the dcalc set) and prints the figures of every row that holds there. Cells with one core-side netlist are measured once (section 2.1). The bench checks that signoff's vdd, iovdd and temperature equal the Liberty header's (the borrowed one at sf and fs) and that signoff's model header takes the corner's sections, includes that header after the tt=0 diode cards, and prints its figures and its CPU time.
+
+The rows and the corners at which they hold are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -408,10 +414,10 @@ The project column agrees with the capacitor column within 0.26 ps on every row,
      - Figure
      - Limit
    * - methods
-     - largest abs(ring - charge) / max(0.05 * charge, 0.5 fF) on the capacitance attribute, per pin and bias case
+     - largest abs(ring - charge) / max(0.05 * charge, 0.5 fF) on the capacitance attribute, per pin and bias case, at all eight corners
      - at most 1
    * - shipped_ring
-     - median abs error of the shipped nominal values against the ring method, Liberty convention only
+     - median abs error of the shipped nominal values against the ring method, Liberty convention only, at the six pad Liberty corners
      - at most 25%
    * - shipped_charge
      - the same against the charge method
@@ -425,12 +431,12 @@ The project column agrees with the capacitor column within 0.26 ps on every row,
 
 The dcalc set is written on its own. It holds every release-1 pin and bias case, the cases that bench/left_out.tcl keeps out of the methods set among them, and times both drivers into each at both edges and at 96.6 ps and 640.8 ps, slews that the pin measurement never uses. The bench reads the driver Liberty that CI has just written. A row leaves the dcalc or the playback set only by an entry in bench/dcalc_left_out.tcl, with its measured ratio, and its pin and bias case stand in signoff/pending.
 
-The audit's set is every release-1 pin and bias case, less the cases named in bench/left_out.tcl. Those miss the methods row, are left out of the reports too, and stand in signoff/pending with their measured gaps. Four planted faults, each a `[[fault]]` entry with its own test (bench/fault.tcl), are judged on their own pin against the committed baseline in reports/baseline: a value that moves by more than 5% or 0.5 fF, or a read that fails naming the pin, is a catch. A fifth, load_unit_ff, writes the driver Liberty's load axis in fF under a capacitive_load_unit of pF, and signoff's arcs check must fail on sg13g2_inv_8.
+The audit's set at each corner is every release-1 pin and bias case, less the cases that bench/left_out.tcl names at that corner. Those miss the methods row there, are left out of that corner's reports too, and stand in signoff/pending with their measured gaps. The same four cases of each bidirectional cell miss at every corner (c2p with the driver on and c2p_en with c2p high, gap ratios 1.22 to 1.99). Four planted faults, each a `[[fault]]` entry with its own test (bench/fault.tcl), are judged on their own pin against the committed baseline in reports/baseline: a value that moves by more than 5% or 0.5 fF, or a read that fails naming the pin, is a catch. A fifth, load_unit_ff, writes the driver Liberty's load axis in fF under a capacitive_load_unit of pF, and signoff's arcs check must fail on sg13g2_inv_8.
 
 12. Results
 ===========
 
-The committed reports hold the findings of every release-1 pin and bias case at both typical corners, less the cases named in bench/left_out.tcl. Each file names the command and the commit that made it.
+The committed reports hold the findings of every release-1 pin and bias case at all eight corners, less the cases that bench/left_out.tcl names at each corner. Each file names the command and the commit that made it.
 
 .. list-table::
    :header-rows: 1
@@ -439,15 +445,82 @@ The committed reports hold the findings of every release-1 pin and bias case at 
    * - File
      - Contents
    * - reports/findings_CORNER.txt
-     - rows, notes on the Miller part and the still pads, summary and text histograms
+     - rows, notes on the Miller part, the still pads and the merged cells, summary and text histograms
    * - reports/findings_CORNER.svg
      - histograms of the shipped errors, the per-edge gaps and the Miller part
    * - reports/baseline/CORNER.csv
      - the clean values that the planted faults are judged against
 
-They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made at commit 9fe752a with the settings of section 7.
+They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made at commit 5dacf4c with the settings of section 7, two workers each and eight corners side by side. At typ_1p2V_3p3V_25C the run measured the five merged cases once more in full, and every figure lay within 0.90 times the 0.05 fF bound of its representative's. The largest were the settled fall charge of sg13g2_IOPadInOut30mA/c2p with the driver on (0.90) and the ring's fall value of sg13g2_IOPadOut30mA/c2p (0.87).
 
-Against the release-1 files (made at commit 586f8aa with 10 ps and 1 ps steps), every shipped, ring, charge, settled and Miller value of the baseline at typ_1p2V_3p3V_25C stays within 0.05 fF or 0.2%, the largest move being 0.63 times that bound (sg13g2_IOPadInOut16mA/c2p with c2p_en low, capacitance by the ring, 25.477 fF to 25.509 fF). At typ_1p5V_3p3V_25C three values move further, all toward a reference run at that corner (bench/settings.tcl's reference settings, run at commit acde860 for the two cases of the study).
+The figures of each corner are summarised below. The methods ratio is the largest over the corner's set, and the minutes are those of the release run, each with two workers while seven other runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14 12 12
+
+   * - Corner
+     - methods ratio
+     - shipped median, ring (%)
+     - shipped median, charge (%)
+     - findings
+     - minutes
+   * - typ_1p2V_3p3V_25C
+     - 0.413
+     - 7.6
+     - 7.8
+     - 14
+     - 3.0
+   * - typ_1p5V_3p3V_25C
+     - 0.460
+     - 8.8
+     - 7.1
+     - 12
+     - 2.5
+   * - slow_1p08V_3p0V_125C
+     - 0.478
+     - 5.7
+     - 5.5
+     - 12
+     - 2.4
+   * - slow_1p35V_3p0V_125C
+     - 0.543
+     - 6.3
+     - 6.8
+     - 12
+     - 2.5
+   * - fast_1p32V_3p6V_m40C
+     - 0.541
+     - 8.9
+     - 7.7
+     - 12
+     - 2.5
+   * - fast_1p65V_3p6V_m40C
+     - 0.543
+     - 9.9
+     - 6.7
+     - 12
+     - 2.3
+   * - sf_1p2V_3p3V_25C
+     - 0.661
+     - -
+     - -
+     - -
+     - 1.6
+   * - fs_1p2V_3p3V_25C
+     - 0.119
+     - -
+     - -
+     - -
+     - 1.7
+
+The worst methods ratio is sg13g2_IOPadInOut16mA/c2p_en with c2p low at every corner (and sg13g2_IOPadInOut30mA with it, which shares its measurement). sf and fs have no audit column. At every corner the same four cases of each bidirectional cell are left out, and their gaps stand in signoff/pending.
+
+The capacitance attribute of every reported pin and case by corner is given below, with the shipped value and its error (shipped - measured) / measured against each method.
+
+.. include:: cross_corner.rst
+
+The typical-corner files that the settings study brought (commit 9fe752a) were compared with the release-1 files (commit 586f8aa, 10 ps and 1 ps steps). Every shipped, ring, charge, settled and Miller value of the baseline at typ_1p2V_3p3V_25C stayed within 0.05 fF or 0.2%, the largest move being 0.63 times that bound (sg13g2_IOPadInOut16mA/c2p with c2p_en low, capacitance by the ring, 25.477 fF to 25.509 fF). At typ_1p5V_3p3V_25C three values moved further, all toward a reference run at that corner (bench/settings.tcl's reference settings, run at commit acde860 for the two cases of the study).
 
 .. list-table::
    :header-rows: 1

@@ -148,6 +148,16 @@ The release-2 plan was reviewed by reading, with figures from the kit's Liberty 
      - Severity
      - Fix
      - Covered by
+   * - R11
+     - mos_sf and mos_fs have no pad or stdcell Liberty, so at those corners the shipped rows had an empty set and the bench had no header to check, and the dcalc and path sets, written for the typical corners, would fail the first slow corner by construction.
+     - high
+     - sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C go into signoff/corners.toml with `no_liberty` and the methods row alone. The dcalc and playback rows hold at the typical corners (locked `corners` with their reason), and their slow and fast corners stand in signoff/pending as release-3 design rows with the driver Liberty of those corners. bench/audit.tcl writes each corner's rows and sets, and an empty set fails.
+     - CI running both configurations whole, and the audit bench at all eight corners.
+   * - R12
+     - Scaling the release-1 times to eight corners gave 71 to 91 minutes of CI on two cores before the tests.
+     - high
+     - One sum over corners and benches (superseded by R16), the rung store (R18), and one measurement per distinct core-side netlist: usecap::netlist compares the flattened core-side subcircuits of the cells by content, and cells that match are measured once a corner and bias case. The release run at typ_1p2V_3p3V_25C measures every merged cell in full and fails by name beyond 0.05 fF.
+     - tests/netlist.test (the kit's Out and GateDecode cells match, an edited copy that differs by one core-side device does not, a pad-side change does), tests/merge.test, the release run's full comparison, and the budget table of the datasheet.
    * - R15
      - Sets taken from the methods set would drop every case left out of it, among them c2p with the driver on, the only state in which a core edge reaches the pad.
      - medium
@@ -179,3 +189,13 @@ Release 2 was blocked on its budget, and the re-plan cuts the cost of the method
      - high
      - One bench a corner (bench/audit.tcl) measures the union of the audit and dcalc sets once and prints the methods, shipped, audit.delay_ratio and audit.playback_ratio figures. Rung files are keyed by a hash of the ladder deck as sent, written under a name of their own and renamed.
      - tests/store.test (two processes that write one rung at once both succeed and leave one file, a later process reads it and runs nothing, a file of another key is not used, a garbled file fails by name), and the audit bench's log, which prints one measurement line a case.
+   * - R19
+     - A second configuration holding the slow and fast corners with limits of its own would leave the methods and shipped rows unlocked at six of eight corners.
+     - medium
+     - The six pad Liberty corners stand in signoff/usecap.toml under the locked rows of usecap.limits.toml. The slow and fast corners carry no driver lib, and signoff/corners.toml holds only sf and fs under the locked corners.limits.toml.
+     - signoff's lock check on both files in each CI run.
+   * - R20
+     - With no sf or fs Liberty the bench had no header to check signoff's rails against, and the ring's thresholds and units would have been typed in.
+     - medium
+     - sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C borrow the typical 1.2 V pad and stdcell headers and the typical RES, CAP and DIO sections. The bench checks signoff's vdd, iovdd and temperature against the borrowed header and signoff's .lib lines against the corner's sections, and every report names the borrowed files and says that it has no audit column.
+     - The bench at both corners in CI, tests/corner.test (the borrowed headers and sections, a skewed corner with no typical file to borrow from, a section that the kit lacks), and tests/findings.test (a report with no audit column).

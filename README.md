@@ -35,7 +35,7 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
 
 `help usecap::*` at the `sta` prompt lists the commands with their arguments.
 
-A corner is the pad Liberty's name without its prefix (typ_1p2V_3p3V_25C), a Liberty path given with `-lib`, or a MOS model section (`mos_tt` selects the typical 1.2 V file). c2p of a bidirectional cell needs `-driver_off`, which is the Liberty convention, or `-driver_on`, whose value is marked as not the convention.
+A corner is the pad Liberty's name without its prefix (typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and so on), a Liberty path given with `-lib`, or a MOS model section (`mos_tt` selects the typical 1.2 V file). The kit ships no Liberty of mos_sf and mos_fs, so `sf_1p2V_3p3V_25C` and `fs_1p2V_3p3V_25C` (or `mos_sf`, `mos_fs`) borrow the typical 1.2 V headers and are reported without an audit column. Cells whose core-side netlists are identical are measured once a corner and case (doc/datasheet.rst, section 2.1). c2p of a bidirectional cell needs `-driver_off`, which is the Liberty convention, or `-driver_on`, whose value is marked as not the convention.
 
 The project driver Liberty of sg13g2_inv_8 and sg13g2_buf_2 at both typical corners is characterised in ngspice and written to build/liberty/ by `usecap::characterise`, which CI runs as
 
@@ -43,14 +43,16 @@ The project driver Liberty of sg13g2_inv_8 and sg13g2_buf_2 at both typical corn
 
 The committed copies in liberty/generated/ are samples of those files.
 
-The committed reports and baselines in reports/ are made by the release audit, one corner a run:
+The committed reports and baselines in reports/ are made by the release audit, one corner a run, for each of the eight corners, and the datasheet's cross-corner table (doc/cross_corner.rst) is written from the baselines:
 
     USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/release.tcl
+    sta -no_init -no_splash -exit bench/cross_corner.tcl
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. It judges the driver Liberty as a model library, simulating its cells again, and runs the audit bench (bench/audit.tcl) at both typical corners. The bench measures each pin and bias case once and prints the figures of every row, which signoff judges against the limits in signoff/usecap.limits.toml:
+`signoff` is a tool that the project needs. Two configurations are run. signoff/usecap.toml judges the driver Liberty as a model library at the typical corners, simulating its cells again, and runs the audit bench (bench/audit.tcl) at the six pad Liberty corners. signoff/corners.toml runs the same bench at sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C. The bench measures each pin and bias case once and prints the figures of every row, which signoff judges against the limits in signoff/usecap.limits.toml and signoff/corners.limits.toml:
 
     signoff run signoff/usecap.toml
+    signoff run signoff/corners.toml
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists all that is not met or not built yet. `.ci/run` writes the driver Liberty, runs the tests and signoff, prints signoff/pending, and fails when any of them fails.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists all that is not met or not built yet. `.ci/run` writes the driver Liberty, runs the tests and both signoff configurations, prints signoff/pending, and fails when any of them fails.
