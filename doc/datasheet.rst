@@ -549,62 +549,42 @@ The spec figures of the CI run at commit 9746a7e moved little. The methods figur
 13. Budget
 ==========
 
-CI must end within 60 minutes on two cores. The run at commit 9746a7e on a clean clone with an empty HOME (`taskset -c 0,1 bash .ci/run`) took 15 minutes, against 29 minutes at release 1, item by item as below.
+CI must end within 60 minutes on two cores, and the plan is 55. The run at commit 69b6fae on a clean clone with an empty HOME (`taskset -c 0,1 bash .ci/run`) ran both signoff configurations whole and took 9 minutes, item by item as below.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
    * - Item
-     - Time on two cores
+     - On two cores
      - Budget
    * - install and driver Liberty (two cells, two corners)
-     - 84 s
+     - 46 s
      - 2 minutes
    * - tests
-     - 140 s
+     - 74 s
      - 8 minutes
-   * - signoff's liberty, logic, arcs and reference checks on the driver Liberty, side by side with the spec check (the audit bench at both typical corners)
-     - 488 s
+   * - usecap.toml: signoff's liberty, logic, arcs and reference checks on the driver Liberty, side by side with the spec check (the audit bench at six corners)
+     - 324 s (logic 260 s, arcs 319 s)
      -
    * - the audit bench at each typical corner, audit and dcalc sets with playback
-     - 484 and 469 CPU-seconds
+     - 205 and 194 CPU-seconds
      - 600 CPU-seconds
-   * - faults, five
-     - 204 s (45 to 62 CPU-seconds each where the bench prints it)
+   * - the audit bench at each slow and fast corner
+     - 70 (slow 1.08 V), 55 (slow 1.35 V), 57 (fast 1.32 V) and 55 (fast 1.65 V) CPU-seconds
+     - 300 CPU-seconds
+   * - usecap.toml: faults, five
+     - 92 s (21 to 27 CPU-seconds each where the bench prints it)
      - 100 CPU-seconds each
-   * - CI whole
-     - 15 minutes
+   * - corners.toml: the audit bench at sf and fs, side by side
+     - 56 s (55 and 54 CPU-seconds)
+     - 300 CPU-seconds each
+   * - CI whole, both configurations
+     - 9 minutes
      - 55 minutes
 
-Signoff sets nproc to 1 for its benches, so each audit bench runs one worker, and the two corners run side by side. A second run of signoff's model checks on an unchanged Liberty took 6 s, because signoff keeps their results, so their own CPU time is not known apart from the 488 s that they shared with the spec check.
+Signoff sets nproc to 1 for its benches, so each audit bench runs one worker, and the corners run side by side. The typical corners cost more than the others because they time both drivers into every case of the dcalc set with playback. Each corner starts with an empty rung store. One measurement a distinct core-side netlist (section 2.1) halves the cases measured at every corner, from ten to five. The same run at commit 9746a7e, with two corners and no merge, spent 484 and 469 CPU-seconds on the typical benches and 45 to 62 CPU-seconds on each fault, so the machine ran the one-pin faults about twice as fast in the later run, and the two runs are not compared item by item.
 
 The cost of one distinct pin case was measured at slow_1p08V_3p0V_125C by `sta -no_init -no_splash -exit bench/cost.tcl` at commit 9fe752a. It ran the five distinct release-1 cases (sg13g2_IOPadOut30mA/c2p with its held runs, and sg13g2_IOPadInOut30mA/c2p and c2p_en in both cases each) at the release-1 settings and at the settings of section 7, one worker and an empty rung store each, side by side. The release-1 settings took 788.0 CPU-seconds (157.6 a case) and the chosen ones 187.6 (37.5 a case), a ratio of 0.238 against the target of a quarter. Both runs use the ladder search of section 4, so the ratio counts the settings alone. The README's main job (sg13g2_IOPadOut30mA/c2p at typ_1p2V_3p3V_25C with its held runs, on a clean clone at commit c9a2580, one core, empty rung store) took 62.7 s, of which 39.9 s were its 14 ngspice runs.
 
-The release-2 sum below adds, at the rates above, what the corners, the receiver path and the remaining cells bring. The audit bench at a slow, fast, sf or fs corner is taken as the five distinct cases of the benchmark, which assumes the merge of identical core-side netlists that the corners issue builds. The path bench is not built and is counted at its cap, and the sign-off of the sg13g2_IOPadIn Liberty is not counted because nothing of it is built.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Item
-     - Measured or capped
-     - Release 2, minutes on two cores
-   * - install, driver Liberty and tests
-     - 224 s
-     - 3.7
-   * - model checks with the audit bench at both typical corners
-     - 488 s
-     - 8.1
-   * - audit bench at the four slow and fast corners and at sf and fs
-     - 187.6 CPU-seconds each
-     - 9.4
-   * - path bench at both typical corners
-     - 150 CPU-seconds each (cap)
-     - 2.5
-   * - faults, six with the one of the cells issue
-     - 204 s for five
-     - 4.1
-   * - whole, less the sg13g2_IOPadIn Liberty's sign-off
-     -
-     - 27.8
+The release-2 items still to come are the receiver path of sg13g2_IOPadIn and the remaining five cells. The path bench is capped at 150 CPU-seconds a typical corner, and the sign-off of the sg13g2_IOPadIn Liberty is not built yet. The five cells share the core sides of the release-1 cells (section 2.1), so they add no measured case at any corner, and their cost lies in the dcalc and playback rows at the typical corners.

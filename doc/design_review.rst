@@ -183,7 +183,7 @@ Release 2 was blocked on its budget, and the re-plan cuts the cost of the method
      - The budget did not add up. With the plan's own caps and the items the first table left out (tests, signoff's logic and arcs on the driver Liberty, the faults), CI came to about 74 minutes on two cores, and a per-case cost ratio could be met by a warm rung store while every CI corner starts empty.
      - high
      - The budget is one sum over every item of both configurations, at the rates of slow_1p08V_3p0V_125C, within 55 minutes. The cost ratio of a pin case is measured with an empty rung store, side by side with the release-1 settings in one run.
-     - bench/cost.tcl (CPU time per distinct pin case at both settings, each with an empty store), and the budget table of the datasheet, from the CI run on two cores that it names.
+     - bench/cost.tcl (CPU time per distinct pin case at both settings, each with an empty store), and the budget table of the datasheet, from the CI run on two cores that it names (commit 69b6fae, both configurations at eight corners, 9 minutes).
    * - R18
      - signoff starts every bench at every corner side by side, so a dcalc bench that waited for the audit bench's values would depend on the finishing order, and the dcalc bench measured its pins again. Two processes writing the first rungs could leave a half-written file that the other refuses.
      - high
