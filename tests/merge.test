@@ -115,6 +115,12 @@ test merge-full-within "figures within 0.05 fF pass, with the largest named" -bo
     list [format %.2f [dict get $compared worst]] [dict get $compared figure] [dict get $compared lines]
 } -result {0.98 {ring fall_capacitance} {}}
 
+test merge-full-within-other "the largest is named in the other order too" -body {
+    set compared [usecap::merge_differences [result sg13g2_IOPadOut4mA c2p switching 37.0] \
+                      [result sg13g2_IOPadOut30mA c2p switching 37.0 {ring_fall 0.02 charge_rise -0.049}]]
+    list [format %.2f [dict get $compared worst]] [dict get $compared figure]
+} -result {0.98 {charge rise_capacitance}}
+
 test merge-full-beyond "a figure just past 0.05 fF fails by name, either sign" -body {
     lmap offset {0.051 -0.051} {
         llength [dict get [usecap::merge_differences [result sg13g2_IOPadOut4mA c2p switching 37.0] \
