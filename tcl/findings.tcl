@@ -1279,6 +1279,157 @@ proc usecap::findings::load_dcalc {path} {
     return $rows
 }
 
+# ------------------------------------------------------------------
+# Receiver path table
+# ------------------------------------------------------------------
+
+namespace eval usecap::findings {
+    variable path_keys {corner column slew load p2c_load edge opensta ngspice error_ratio}
+}
+
+proc usecap::findings::path_file {corner} {
+    return [file join $usecap::build $corner path.json]
+}
+
+proc usecap::findings::path_json {rows} {
+    variable path_keys
+    set objects {}
+    foreach row $rows {
+        set fields {}
+        foreach key $path_keys {
+            if {![dict exists $row $key]} {
+                error "findings: a path row has no $key"
+            }
+            set value [dict get $row $key]
+            if {$key in {corner column load edge}} {
+                lappend fields $key [json::write string $value]
+            } elseif {[is_number $value]} {
+                lappend fields $key [format %.9g $value]
+            } else {
+                error "findings: a path row gives $key as \"$value\", which is not a number"
+            }
+        }
+        lappend objects [json::write object {*}$fields]
+    }
+    return [json::write array {*}$objects]
+}
+
+proc usecap::findings::save_path {corner rows} {
+    set path [path_file $corner]
+    file mkdir [file dirname $path]
+    write_file $path "[path_json $rows]\n"
+    return $path
+}
+
+proc usecap::findings::load_path {path} {
+    variable path_keys
+    if {![file readable $path]} {
+        error "findings: path rows $path are missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {json::json2dict $text} objects]} {
+        error "findings: $path is no JSON: $objects"
+    }
+    if {![llength $objects]} {
+        error "findings: $path holds no path row"
+    }
+    set rows {}
+    foreach object $objects {
+        set row [dict create]
+        foreach key $path_keys {
+            if {![dict exists $object $key]} {
+                error "findings: a row of $path has no $key"
+            }
+            set value [dict get $object $key]
+            if {$key ni {corner column load edge} && ![is_number $value]} {
+                error "findings: a row of $path gives $key as \"$value\", which is not a number"
+            }
+            dict set row $key $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# One line a pad slew, p2c load and pad edge, with OpenSTA's path delay
+# of each column beside ngspice's, which every column shares.
+proc usecap::findings::path_text {rows} {
+    set columns {}
+    set points [dict create]
+    foreach row $rows {
+        set column [dict get $row column]
+        if {$column ni $columns} {
+            lappend columns $column
+        }
+        set key [list [dict get $row corner] [dict get $row slew] [dict get $row load] [dict get $row edge]]
+        if {[dict exists $points $key $column]} {
+            error "findings: two path rows of column $column at [join $key {, }]"
+        }
+        dict set points $key $column $row
+    }
+    set headings [list {corner "" left} {slew (ps)} {load ""} {p2c (fF)} {edge "" left} {ngspice (ps)}]
+    foreach column $columns {
+        lappend headings [list $column (ps)] [list $column ratio]
+    }
+    set lines {}
+    dict for {key by_column} $points {
+        lassign $key corner slew load edge
+        set first [lindex [dict values $by_column] 0]
+        set line [list $corner [show $slew %.1f 1e12] $load [show [dict get $first p2c_load] %.1f 1e15] $edge \
+                      [show [dict get $first ngspice] %.2f 1e12]]
+        foreach column $columns {
+            if {![dict exists $by_column $column]} {
+                error "findings: column $column has no path row at [join $key {, }]"
+            }
+            set row [dict get $by_column $column]
+            if {abs([dict get $row ngspice] - [dict get $first ngspice]) > 1e-15} {
+                error "findings: the columns' ngspice delays differ at [join $key {, }]"
+            }
+            lappend line [show [dict get $row opensta] %.2f 1e12] [show [dict get $row error_ratio] %.3f 1]
+        }
+        lappend lines $line
+    }
+    set text [list "Receiver path through sg13g2_IOPadIn: OpenSTA by the pad Liberty of each column against ngspice on the written path" \
+                  "(ratio is abs(OpenSTA - ngspice) / max(10% of abs(ngspice), 2 ps))" ""]
+    return [join [concat $text [align $headings $lines "  "]] \n]
+}
+
+proc usecap::findings::path_report {corner file format output} {
+    if {$file ne ""} {
+        set files [list $file]
+    } elseif {$corner ne ""} {
+        set files [list [path_file $corner]]
+    } else {
+        set files [lsort [glob -nocomplain -types f -directory $usecap::build */path.json]]
+        if {![llength $files]} {
+            error "findings: no path rows are stored under $usecap::build, so run the path bench or give -file"
+        }
+    }
+    set rows {}
+    foreach path $files {
+        lappend rows {*}[load_path $path]
+    }
+    switch -- $format {
+        text { set text [path_text $rows] }
+        json { set text [path_json $rows] }
+        csv {
+            variable path_keys
+            set lines [list [join $path_keys ,]]
+            foreach row $rows {
+                lappend lines [join [lmap key $path_keys {dict get $row $key}] ,]
+            }
+            set text [join $lines \n]
+        }
+    }
+    if {$output ne ""} {
+        write_file $output "$text\n"
+        return $output
+    }
+    return $text
+}
+
 proc usecap::findings::audit_files {corner file} {
     if {$file ne ""} {
         return [list $file]
@@ -1294,7 +1445,7 @@ proc usecap::findings::audit_files {corner file} {
 }
 
 usecap::define_command usecap::findings \
-    {[-corner corner|-file audit_json] [-table audit|dcalc] [-format text|csv|json] [-output file] [-histogram file.svg]}
+    {[-corner corner|-file audit_json] [-table audit|dcalc|path] [-format text|csv|json] [-output file] [-histogram file.svg]}
 
 proc usecap::findings {args} {
     set options [parse_options usecap::findings {-corner "" -file "" -table audit -format text -output "" -histogram ""} $args]
@@ -1308,8 +1459,11 @@ proc usecap::findings {args} {
         dcalc {
             return [findings::dcalc_report $corner [dict get $options -file] $format [dict get $options -output]]
         }
+        path {
+            return [findings::path_report $corner [dict get $options -file] $format [dict get $options -output]]
+        }
         default {
-            error "findings: -table must be audit or dcalc, not [dict get $options -table]"
+            error "findings: -table must be audit, dcalc or path, not [dict get $options -table]"
         }
     }
 
