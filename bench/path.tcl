@@ -1,0 +1,101 @@
+# ------------------------------------------------------------------
+# path.tcl    Signoff bench of the sg13g2_IOPadIn path row
+# ------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. usecap.tcl]
+source [file join $here common.tcl]
+set bench_name path
+
+# ------------------------------------------------------------------
+# Corners and columns
+# ------------------------------------------------------------------
+
+# The path row holds where the project driver Liberty is written. The
+# shipped pad-to-p2c rise is flat over pad slew at every corner, so the
+# slow and fast corners need the project's own arc and follow with
+# release 3.
+set typical {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C}
+
+# USECAP_PATH_LIB: the project's sg13g2_IOPadIn Liberty, where the word
+# CORNER stands for the corner's name. USECAP_PATH_GATED: the column
+# whose worst row is the figure, project (the default) or shipped.
+proc parameter {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+set corner [signoff_corner]
+set corner_name [dict get $corner name]
+if {$corner_name ni $typical} {
+    puts "path: the path row holds at the typical corners ([join $typical { and }]), and $corner_name follows with release 3, so no figure is given here"
+    exit 0
+}
+
+set columns [dict create shipped [dict get $corner lib]]
+set project [parameter USECAP_PATH_LIB ""]
+if {$project ne ""} {
+    set project [string map [list CORNER $corner_name] $project]
+    if {![file readable $project]} {
+        fail "the project's sg13g2_IOPadIn Liberty $project is missing"
+    }
+    dict set columns project [file normalize $project]
+}
+set gated [parameter USECAP_PATH_GATED project]
+if {$gated ni {shipped project}} {
+    fail "USECAP_PATH_GATED is '$gated', not shipped or project"
+}
+if {![dict exists $columns $gated]} {
+    fail "the $gated column is gated, but USECAP_PATH_LIB names no Liberty for it"
+}
+
+# the driver Liberty that CI has just written
+if {[catch {usecap::driver_library $corner [file join [pwd] build liberty]} driver_lib]} {
+    fail $driver_lib
+}
+
+# ------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------
+
+dict for {column library} $columns {
+    puts "path: $column column reads $library"
+}
+puts "path: drivers from $driver_lib"
+if {[catch {usecap::path::check $corner $columns $driver_lib} rows]} {
+    fail $rows
+}
+set expected [expr {[dict size $columns] * [llength $usecap::path::slews] * [dict size $usecap::path::loads] * 2}]
+if {[llength $rows] != $expected} {
+    fail "[llength $rows] rows for $expected paths"
+}
+set p2c_loads [usecap::path::p2c_loads $driver_lib $usecap::path::loads]
+dict for {name count} $usecap::path::loads {
+    puts [format "path: p2c load %s is sg13g2_buf_2 and %d sg13g2_inv_8, %.2f fF rise and %.2f fF fall" \
+              $name $count [expr {[dict get $p2c_loads $name rise] * 1e15}] [expr {[dict get $p2c_loads $name fall] * 1e15}]]
+}
+puts [format "path: output load %.1f fF, slews 10%% to 90%% of iovdd" [expr {$usecap::path::output_load * 1e15}]]
+puts [usecap::path::table $rows]
+
+# ------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------
+
+dict for {column library} $columns {
+    set kept {}
+    foreach row $rows {
+        if {[dict get $row column] eq $column} {
+            lappend kept $row
+        }
+    }
+    if {[catch {usecap::path::worst $kept} worst]} {
+        fail $worst
+    }
+    puts "path: worst of the $column column: [usecap::path::row_text $worst]"
+    figure [expr {$column eq $gated ? "error_ratio" : "${column}_error_ratio"}] [dict get $worst error_ratio]
+}
+
+# this process's and its children's CPU time, for the budget
+figure cpu_seconds [usecap::study::cpu_seconds]
