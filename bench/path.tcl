@@ -78,6 +78,10 @@ dict for {name count} $usecap::path::loads {
 }
 puts [format "path: output load %.1f fF, slews 10%% to 90%% of iovdd" [expr {$usecap::path::output_load * 1e15}]]
 puts [usecap::path::table $rows]
+if {[catch {usecap::findings::save_path $corner_name $rows} saved]} {
+    fail $saved
+}
+puts [usecap::findings::path_text $rows]
 
 # ------------------------------------------------------------------
 # Figures

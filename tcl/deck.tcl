@@ -327,3 +327,47 @@ proc usecap::deck::write {path text} {
     puts -nonewline $f $text
     close $f
 }
+
+# ------------------------------------------------------------------
+# Pad netlist for signoff's own decks
+# ------------------------------------------------------------------
+
+# signoff simulates a pad cell on the netlist it is given, after the
+# kit's sections, so the tt=0 cards cannot be put ahead of the kit's
+# there. This copy of the kit's pad netlist points the antenna diodes
+# at renamed copies of dantenna and dpantenna whose area and perimeter
+# diodes take the tt=0 cards, and ties the CDL global sub! to 0 V, as
+# the project's own decks do.
+proc usecap::deck::tt0_netlist {corner path} {
+    variable diode_models
+    set models [dict get $corner files models]
+    set kit [read_text [io_netlist $corner]]
+    set count 0
+    foreach name {dantenna dpantenna} {
+        incr count [regsub -all -line -nocase "^(\\s*X\\S*\\s.*\\s)${name}(\\s|\$)" $kit "\\1usecap_${name}\\2" kit]
+    }
+    if {!$count} {
+        error "deck: [io_netlist $corner] has no dantenna or dpantenna instance"
+    }
+
+    set diodes [read_text [file join $models diodes.lib]]
+    set lines [list "* [file tail [io_netlist $corner]] with tt=0 antenna diodes and sub! at 0 V, written by usecapcheck for signoff; do not edit" \
+                   ".global sub!" "vusecap_sub sub! 0 0" "" $kit ""]
+    foreach name {dantenna dpantenna} {
+        if {![regexp -nocase -- "\\.subckt\\s+$name\\s.*?\\.ends\\s+$name" $diodes body]} {
+            error "deck: [file join $models diodes.lib] has no .subckt $name"
+        }
+        regsub -nocase -- "^\\.subckt\\s+$name" $body ".subckt usecap_$name" body
+        regsub -nocase -- "\\.ends\\s+$name\$" $body ".ends usecap_$name" body
+        foreach model $diode_models {
+            regsub -all -nocase -- "(\\s)${model}(\\s)" $body "\\1usecap_${model}\\2" body
+        }
+        lappend lines $body ""
+    }
+    foreach card [lrange [split [diode_cards $models] \n] 1 end] {
+        if {[string trim $card] eq ""} continue
+        lappend lines [regsub -nocase -- {^(\s*\.model\s+)(\S+)} $card {\1usecap_\2}]
+    }
+    write $path "[join $lines \n]\n"
+    return $path
+}
