@@ -6,7 +6,7 @@ namespace eval usecap {
     variable root [file dirname [file normalize [info script]]]
 }
 
-foreach part {liberty corner deck netlist ngspice store jobs ring charge measure study audit findings dcalc baseline characterise libwrite left_out playback} {
+foreach part {liberty corner deck netlist ngspice store jobs ring charge measure study audit findings dcalc baseline characterise libwrite receiver left_out playback} {
     source [file join $usecap::root tcl $part.tcl]
 }
 unset part

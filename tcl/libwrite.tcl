@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# libwrite.tcl    Driver Liberty writer and usecap::characterise
+# libwrite.tcl    Project Liberty writer and usecap::characterise
 # ------------------------------------------------------------------
 
 namespace eval usecap::libwrite {
@@ -62,11 +62,13 @@ proc usecap::libwrite::table {indent name template slews loads rows scales scale
     return $lines
 }
 
-proc usecap::libwrite::templates {cell scales} {
+# groups: template group, name prefix and first variable, a triple
+# each; the driver cells take both, the receiver the delay one alone.
+proc usecap::libwrite::templates {cell scales {groups {lu_table_template delay input_net_transition
+                                                       power_lut_template energy input_transition_time}}} {
     set name [dict get $cell cell]
     set lines {}
-    foreach {group prefix first} {lu_table_template delay input_net_transition
-                                  power_lut_template energy input_transition_time} {
+    foreach {group prefix first} $groups {
         lappend lines "  $group (${prefix}_$name) \{"
         lappend lines "    variable_1 : $first;"
         lappend lines "    variable_2 : total_output_net_capacitance;"
@@ -148,6 +150,36 @@ proc usecap::libwrite::cell {cell scales} {
     return $lines
 }
 
+# Library group from its opening line to the default conditions.
+# rails: voltage_map names and volts, in the order written.
+proc usecap::libwrite::head {name header rails} {
+    set conditions [dict get $header operating_conditions]
+    set lines [list \
+        "library ($name) \{" \
+        "  delay_model : table_lookup;" \
+        "  time_unit : \"[dict get $header time_unit]\";" \
+        "  voltage_unit : \"[dict get $header voltage_unit]\";" \
+        "  leakage_power_unit : \"[dict get $header leakage_power_unit]\";" \
+        "  capacitive_load_unit ([join [dict get $header capacitive_load_unit] {, }]);" \
+        "  nom_process : [number [dict get $header nom_process]];" \
+        "  nom_temperature : [number [dict get $header nom_temperature]];" \
+        "  nom_voltage : [number [dict get $header nom_voltage]];"]
+    foreach {rail volts} $rails {
+        lappend lines "  voltage_map ($rail, [number $volts]);"
+    }
+    dict for {attribute value} [dict get $header thresholds] {
+        lappend lines "  $attribute : [number $value];"
+    }
+    lappend lines "  slew_derate_from_library : [number [dict get $header slew_derate_from_library]];"
+    lappend lines "  operating_conditions ([dict get $conditions name]) \{"
+    foreach key {process temperature voltage} {
+        lappend lines "    $key : [number [dict get $conditions $key]];"
+    }
+    lappend lines "  \}"
+    lappend lines "  default_operating_conditions : [dict get $conditions name];"
+    return $lines
+}
+
 # Whole library of one corner. header: the kit stdcell header dict;
 # kit_name: the kit library's name; cells: results of
 # usecap::characterise::cell at that corner.
@@ -159,8 +191,7 @@ proc usecap::libwrite::library {header kit_name cells} {
     }
     set name [library_name $kit_name]
     set scales [scales $header]
-    set conditions [dict get $header operating_conditions]
-    set vdd [dict get $conditions voltage]
+    set vdd [dict get $header operating_conditions voltage]
     foreach cell $cells {
         if {abs([dict get $cell vdd] - $vdd * [dict get $scales voltage]) > 1e-9} {
             error "libwrite: [dict get $cell cell] was characterised at [dict get $cell vdd] V, not at the $vdd V of $kit_name"
@@ -175,34 +206,120 @@ proc usecap::libwrite::library {header kit_name cells} {
         "   on the kit's stdcell netlist, with the header of $kit_name." \
         "   Command: $command" \
         "   Written afresh by that command; not edited by hand." \
-        "*/" \
-        "library ($name) \{" \
-        "  delay_model : table_lookup;" \
-        "  time_unit : \"[dict get $header time_unit]\";" \
-        "  voltage_unit : \"[dict get $header voltage_unit]\";" \
-        "  leakage_power_unit : \"[dict get $header leakage_power_unit]\";" \
-        "  capacitive_load_unit ([join [dict get $header capacitive_load_unit] {, }]);" \
-        "  nom_process : [number [dict get $header nom_process]];" \
-        "  nom_temperature : [number [dict get $header nom_temperature]];" \
-        "  nom_voltage : [number [dict get $header nom_voltage]];" \
-        "  voltage_map (VDD, [number $vdd]);" \
-        "  voltage_map (VSS, 0);"]
-    dict for {attribute value} [dict get $header thresholds] {
-        lappend lines "  $attribute : [number $value];"
-    }
-    lappend lines "  slew_derate_from_library : [number [dict get $header slew_derate_from_library]];"
-    lappend lines "  operating_conditions ([dict get $conditions name]) \{"
-    foreach key {process temperature voltage} {
-        lappend lines "    $key : [number [dict get $conditions $key]];"
-    }
-    lappend lines "  \}"
-    lappend lines "  default_operating_conditions : [dict get $conditions name];"
+        "*/"]
+    lappend lines {*}[head $name $header [list VDD $vdd VSS 0]]
     foreach cell $cells {
         lappend lines {*}[templates $cell $scales]
     }
     foreach cell $cells {
         lappend lines {*}[cell $cell $scales]
     }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# ------------------------------------------------------------------
+# Receiver Liberty
+# ------------------------------------------------------------------
+
+# Library name from the pad library's: sg13g2_io_typ_1p2V_3p3V_25C
+# gives usecap_io_in_typ_1p2V_3p3V_25C.
+proc usecap::libwrite::io_library_name {pad_name} {
+    if {![regsub {^sg13g2_io_} $pad_name {} suffix] || $suffix eq ""} {
+        error "libwrite: pad library $pad_name does not start with sg13g2_io_"
+    }
+    return usecap_io_in_$suffix
+}
+
+# cell: a result of usecap::receiver::cell. Each pin's rails are given
+# as power then ground.
+proc usecap::libwrite::receiver_cell {cell scales} {
+    set name [dict get $cell cell]
+    set input [dict get $cell input]
+    set output [dict get $cell output]
+    set slews [dict get $cell slews]
+    set loads [dict get $cell loads]
+    set tables [dict get $cell tables]
+    set domains [dict get $cell domains]
+
+    set lines [list "  cell ($name) \{"]
+    lappend lines "    area : [number [dict get $cell area]];"
+    foreach pin [list $input $output] {
+        foreach rail [dict get $domains $pin] type {primary_power primary_ground} {
+            lappend lines "    pg_pin ($rail) \{"
+            lappend lines "      pg_type : $type;"
+            lappend lines "      voltage_name : $rail;"
+            lappend lines "    \}"
+        }
+    }
+
+    lassign [dict get $domains $input] power ground
+    lappend lines "    pin ($input) \{"
+    lappend lines "      direction : input;"
+    lappend lines "      is_pad : true;"
+    lappend lines "      related_power_pin : $power;"
+    lappend lines "      related_ground_pin : $ground;"
+    lappend lines "      max_transition : [number [expr {[lindex $slews end] / [dict get $scales time]}]];"
+    lappend lines "    \}"
+
+    lassign [dict get $domains $output] power ground
+    lappend lines "    pin ($output) \{"
+    lappend lines "      direction : output;"
+    lappend lines "      function : \"[dict get $cell function]\";"
+    lappend lines "      related_power_pin : $power;"
+    lappend lines "      related_ground_pin : $ground;"
+    lappend lines "      max_capacitance : [number [expr {[lindex $loads end] / [dict get $scales cap]}]];"
+    lappend lines "      timing () \{"
+    lappend lines "        related_pin : \"$input\";"
+    lappend lines "        timing_sense : [dict get $cell sense];"
+    lappend lines "        timing_type : combinational;"
+    foreach table {cell_rise rise_transition cell_fall fall_transition} {
+        lappend lines {*}[table 8 $table delay_$name $slews $loads \
+                              [dict get $tables $table] $scales [dict get $scales time]]
+    }
+    lappend lines "      \}"
+    lappend lines "    \}"
+    lappend lines "  \}"
+    return $lines
+}
+
+# The receiver library of one corner. header: the pad library's header
+# dict; pad_name: its name; cell: a result of usecap::receiver::cell.
+proc usecap::libwrite::receiver_library {header pad_name cell} {
+    variable generator
+    set name [io_library_name $pad_name]
+    set scales [scales $header]
+    set voltage_map [dict get $header voltage_map]
+    set rails {}
+    dict for {pin pair} [dict get $cell domains] {
+        foreach rail $pair {
+            if {![dict exists $voltage_map $rail]} {
+                error "libwrite: $pad_name has no voltage_map for $rail"
+            }
+            lappend rails $rail [expr {[dict get $voltage_map $rail] / [dict get $scales voltage]}]
+        }
+    }
+    foreach rail {vdd iovdd} {
+        if {abs([dict get $cell $rail] - [dict get $voltage_map $rail]) > 1e-9} {
+            error "libwrite: [dict get $cell cell] was characterised at $rail [dict get $cell $rail] V,\
+                not at the [dict get $voltage_map $rail] V of $pad_name"
+        }
+    }
+
+    set lines [list \
+        "/* ----------------------------------------------------------------" \
+        "   $name.lib    Project receiver arc, generated" \
+        "   ----------------------------------------------------------------" \
+        "   Generated by $generator from ngspice runs of tcl/receiver.tcl" \
+        "   on the kit's sg13g2_io netlist, with the header of $pad_name." \
+        "   Command: sta -no_init -no_splash -exit bench/receiver.tcl" \
+        "   Written afresh by that command; not edited by hand." \
+        "   cell_rise is negative at slow pad slews, where p2c switches" \
+        "   before the pad reaches its delay threshold." \
+        "*/"]
+    lappend lines {*}[head $name $header $rails]
+    lappend lines {*}[templates $cell $scales {lu_table_template delay input_net_transition}]
+    lappend lines {*}[receiver_cell $cell $scales]
     lappend lines "\}"
     return "[join $lines \n]\n"
 }

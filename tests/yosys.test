@@ -6,9 +6,9 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 file mkdir $usecap::build
 
-# The committed samples, which signoff's rebuilt check holds equal to
-# the files that bench/drivers.tcl writes.
-set samples [lsort [glob -nocomplain [file join $project_root liberty generated *.lib]]]
+# The committed driver samples, which signoff's rebuilt check holds
+# equal to the files that bench/drivers.tcl writes.
+set samples [lsort [glob -nocomplain [file join $project_root liberty generated usecap_drivers_*.lib]]]
 
 # ------------------------------------------------------------------
 # Helpers

@@ -1,0 +1,391 @@
+# ------------------------------------------------------------------
+# receiver.test    sg13g2_IOPadIn receiver arc and its Liberty
+# ------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+file mkdir $usecap::build
+
+set cell        sg13g2_IOPadIn
+set corner_name typ_1p2V_3p3V_25C
+set corners     {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C}
+
+# ------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------
+
+proc corner {{name ""}} {
+    if {$name eq ""} {
+        set name $::corner_name
+    }
+    if {![info exists ::corner_cache($name)]} {
+        set ::corner_cache($name) [usecap::corner_of -corner $name]
+    }
+    return $::corner_cache($name)
+}
+
+proc with_netlist {name} {
+    set corner [corner]
+    dict set corner files io_netlist [case_file $name]
+    return $corner
+}
+
+proc sample {name} {
+    return [file join $::project_root liberty generated [usecap::libwrite::io_library_name sg13g2_io_$name].lib]
+}
+
+proc ps {value} {
+    return [format %.2f [expr {$value * 1e12}]]
+}
+
+# One slew and two loads, on either side of the slew where cell_rise
+# changes sign, kept for the tests that read it.
+proc short {} {
+    if {![info exists ::short_cache]} {
+        set ::short_cache [usecap::receiver::cell [corner] -slews {1.2e-9} -loads {24e-15 240e-15}]
+    }
+    return $::short_cache
+}
+
+proc short_liberty {} {
+    set corner [corner]
+    set path [file join $usecap::build short_receiver.lib]
+    usecap::deck::write $path [usecap::libwrite::receiver_library [dict get $corner library header] \
+                                   [dict get $corner liberty] [short]]
+    return $path
+}
+
+# OpenSTA's delay and slew of both edges at one pad slew and p2c load,
+# in ns, with what it printed.
+proc verilog {} {
+    set folder [file join $usecap::build opensta]
+    file mkdir $folder
+    set path [file join $folder receiver.v]
+    usecap::deck::write $path [join {
+        "module receiver (pad, p2c);"
+        "  input  pad;"
+        "  output p2c;"
+        "  sg13g2_IOPadIn rx (.pad(pad), .p2c(p2c));"
+        "endmodule" ""} \n]
+    return $path
+}
+
+proc opensta {lib slew load} {
+    set folder [file join $usecap::build opensta]
+    usecap::deck::write [file join $folder receiver.tcl] [join [list \
+        [list read_liberty $lib] \
+        [list read_verilog [verilog]] \
+        "link_design receiver" \
+        "set_input_transition [expr {$slew * 1e9}] \[get_ports pad\]" \
+        "set_load -pin_load [expr {$load * 1e12}] \[get_ports p2c\]" \
+        "report_dcalc -from rx/pad -to rx/p2c -digits 6" ""] \n]
+    set output [exec sta -no_init -no_splash -exit [file join $folder receiver.tcl] 2>@1]
+    set found [dict create output $output]
+    foreach line [split $output \n] {
+        if {[regexp {^pad ([\^v]) -> p2c ([\^v])$} $line -> from to]} {
+            set edge [expr {$to eq "^" ? "rise" : "fall"}]
+        }
+        if {[regexp {^Delay = (\S+)$} $line -> value]} {
+            dict set found cell_$edge $value
+        }
+        if {[regexp {^Slew = (\S+)$} $line -> value]} {
+            dict set found ${edge}_transition $value
+        }
+    }
+    return $found
+}
+
+# An ngspice run of its own: one cell, a 1 ps step at reltol 1e-4, and
+# measures searched from the start of the run, in seconds.
+proc second_run {name slew load} {
+    set corner [corner $name]
+    set vdd [dict get $corner rails vdd]
+    set iovdd [dict get $corner rails iovdd]
+    set ramp [expr {$slew / 0.8}]
+    set t0 1e-9
+    set t1 [expr {$t0 + $ramp + 4e-9}]
+    set stop [expr {$t1 + $ramp + 4e-9}]
+
+    set folder [file join $usecap::build second_$name]
+    usecap::deck::prepare $folder $corner
+    set lines [list "* receiver second run" \
+        [usecap::deck::models $corner] \
+        ".include \"[dict get $corner files io_netlist]\"" \
+        ".temp [dict get $corner temperature]" \
+        ".global sub!" "vsub sub! 0 0" \
+        "vvdd vdd 0 $vdd" \
+        "viovdd iovdd 0 $iovdd" \
+        [format "vpad pad 0 pwl(0 0 %.9g 0 %.9g %s %.9g %s %.9g 0)" $t0 [expr {$t0 + $ramp}] $iovdd \
+             $t1 $iovdd [expr {$t1 + $ramp}]] \
+        "xdut 0 vdd 0 iovdd p2c pad sg13g2_IOPadIn" \
+        [format "cload p2c 0 %.9g" $load] \
+        ".option reltol=1e-4" \
+        ".control" \
+        "set num_threads=1" \
+        [format "tran 1p %.9g 0 1p" $stop] \
+        "meas tran cell_rise trig v(pad) val=[expr {$iovdd / 2}] rise=1 targ v(p2c) val=[expr {$vdd / 2}] rise=1" \
+        "meas tran cell_fall trig v(pad) val=[expr {$iovdd / 2}] fall=1 targ v(p2c) val=[expr {$vdd / 2}] fall=1" \
+        "meas tran rise_transition trig v(p2c) val=[expr {0.1 * $vdd}] rise=1 targ v(p2c) val=[expr {0.9 * $vdd}] rise=1" \
+        "meas tran fall_transition trig v(p2c) val=[expr {0.9 * $vdd}] fall=1 targ v(p2c) val=[expr {0.1 * $vdd}] fall=1" \
+        "quit" ".endc" ".end"]
+    set deck [file join $folder [format "second_%.0f_%.0f.sp" [expr {$slew * 1e12}] [expr {$load * 1e15}]]]
+    usecap::deck::write $deck [join $lines \n]\n
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b [file tail $deck] 2>@1} output]
+    cd $here
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(cell_rise|cell_fall|rise_transition|fall_transition)\s*=\s*(\S+)} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    if {[dict size $values] != 4} {
+        error "second run printed [dict keys $values] of four measures (exit $status)"
+    }
+    return $values
+}
+
+# Each table against the second run, within 5% or 2 ps: "ok", or both
+# values.
+proc against_second {name slew load} {
+    set table [opensta [sample $name] $slew $load]
+    set run [second_run $name $slew $load]
+    set found {}
+    foreach entry {cell_rise rise_transition cell_fall fall_transition} {
+        if {![dict exists $table $entry]} {
+            lappend found "$entry: OpenSTA printed none"
+            continue
+        }
+        set ours [expr {[dict get $table $entry] * 1e-9}]
+        set theirs [dict get $run $entry]
+        if {abs($ours - $theirs) <= max(0.05 * abs($theirs), 2e-12)} {
+            lappend found ok
+        } else {
+            lappend found "$entry: table [ps $ours] ps, second run [ps $theirs] ps"
+        }
+    }
+    return $found
+}
+
+# A table whose corners all differ, and which no plane fits
+proc made_table {} {
+    return {{1.0 2.0 4.0} {10.0 20.0 50.0} {{1 2 4} {3 7 5} {11 6 13}}}
+}
+
+proc read_in_opensta {path} {
+    set script [file join $usecap::build read_liberty.tcl]
+    usecap::deck::write $script "read_liberty $path\nputs read\n"
+    return [string trim [exec sta -no_init -no_splash -exit $script 2>@1]]
+}
+
+# ------------------------------------------------------------------
+# Axes and kit inputs
+# ------------------------------------------------------------------
+
+test receiver-axes "the shipped index with each slew interval split in two" -body {
+    lassign [usecap::receiver::axes [corner]] slews loads
+    list [lmap slew $slews {ps $slew}] [lmap load $loads {format %.4g [expr {$load * 1e15}]}]
+} -result {{120.00 180.00 240.00 360.00 480.00 540.00 600.00 900.00 1200.00 1800.00 2400.00 2950.00 3500.00} {24 48 96 144 192 240}}
+
+test receiver-kit-view "pins, ports, rails, function and area of the kit's cell" -body {
+    set kit [usecap::receiver::kit_view [corner]]
+    list [dict get $kit ports] [dict get $kit rails] [dict get $kit function] [dict get $kit sense] \
+        [format %.6g [dict get $kit area]]
+} -result {{vss vdd iovss iovdd p2c pad} {iovdd 3.3 iovss 0.0 vdd 1.2 vss 0.0} pad positive_unate 14400}
+
+test receiver-nokit "a kit that is not on the machine fails" -body {
+    usecap::corner_of -kit nokit -corner $corner_name
+} -returnCodes error -match glob -result {*unknown kit nokit*}
+
+test receiver-no-arc "a pad library without the arc fails" -body {
+    set corner [corner]
+    dict set corner library cells $cell pins p2c timing {}
+    usecap::receiver::axes $corner
+} -returnCodes error -match glob -result {receiver: */sg13g2_io_typ_1p2V_3p3V_25C.lib has no cell_rise of sg13g2_IOPadIn from pad to p2c*}
+
+test receiver-no-netlist "a missing pad netlist fails and names it" -body {
+    set corner [corner]
+    dict set corner files io_netlist [file join [pwd] missing sg13g2_io.spi]
+    usecap::receiver::cell $corner
+} -returnCodes error -match glob -result {*missing/sg13g2_io.spi is missing*}
+
+test receiver-netlist-lacks-cell "a netlist without the cell fails and names both" -body {
+    usecap::receiver::cell [with_netlist stdcell_buffer_only.spice]
+} -returnCodes error -match glob -result {*stdcell_buffer_only.spice has no .subckt sg13g2_IOPadIn*}
+
+# ------------------------------------------------------------------
+# Failed runs
+# ------------------------------------------------------------------
+
+test receiver-ngspice-error "a netlist that ngspice cannot read fails and names cell, slew and corner" -body {
+    usecap::receiver::cell [with_netlist io_nomodel.spi] -slews {0.12e-9} -loads {24e-15}
+} -returnCodes error -match glob -result {receiver: sg13g2_IOPadIn, arc pad to p2c at typ_1p2V_3p3V_25C, slew 120 ps,*nomodel*(cell sg13g2_IOPadIn, corner typ_1p2V_3p3V_25C)}
+
+test receiver-unsettled "a p2c that never settles fails naming the slew, load and corner" -body {
+    set usecap::receiver::doublings 1
+    usecap::receiver::cell [with_netlist io_stuck.spi] -slews {0.12e-9} -loads {24e-15}
+} -cleanup {
+    set usecap::receiver::doublings 6
+} -returnCodes error -match glob -result {receiver: sg13g2_IOPadIn, arc pad to p2c at typ_1p2V_3p3V_25C, slew 120 ps, load 24 fF has not settled*}
+
+# ------------------------------------------------------------------
+# A short characterisation
+# ------------------------------------------------------------------
+
+# The 24 fF rise is negative, and ngspice's measure gives it so.
+test receiver-short "one slew, two loads: function, sense and the sign of each delay" -body {
+    set result [short]
+    set tables [dict get $result tables]
+    list [dict get $result function] [dict get $result sense] \
+        [expr {[lindex [dict get $tables cell_rise] 0 0] < 0}] [expr {[lindex [dict get $tables cell_rise] 0 1] > 0}] \
+        [expr {[lindex [dict get $tables cell_fall] 0 0] > 0}] [dict get $result runs]
+} -result {pad positive_unate 1 1 1 1}
+
+test receiver-short-opensta "the written Liberty reads in OpenSTA with no warning" -body {
+    read_in_opensta [short_liberty]
+} -result read
+
+test receiver-short-read-back "the written entries are the measured ones, on the pad header's axes" -body {
+    set path [short_liberty]
+    set library [usecap::liberty::read $path -cells [list $cell]]
+    set timing [lindex [dict get [usecap::liberty::pin $library $cell p2c] timing] 0]
+    set table [dict get $timing tables cell_rise]
+    set measured [lindex [dict get [short] tables cell_rise] 0]
+    list [dict get $library library] [dict get $timing related_pin] [dict get $timing timing_sense] \
+        [dict get $table index_1] [dict get $table index_2] \
+        [expr {abs([lindex [dict get $table values] 0 0] * 1e-9 - [lindex $measured 0]) < 1e-5 * abs([lindex $measured 0])}] \
+        [expr {abs([lindex [dict get $table values] 0 1] * 1e-9 - [lindex $measured 1]) < 1e-5 * abs([lindex $measured 1])}] \
+        [dict get $library header voltage_map]
+} -result {usecap_io_in_typ_1p2V_3p3V_25C pad positive_unate 1.2 {0.024 0.24} 1 1 {iovdd 3.3 iovss 0.0 vdd 1.2 vss 0.0}}
+
+test receiver-short-domains "each pin names its own rails" -body {
+    set text [usecap::deck::read_text [short_liberty]]
+    list [regexp {pin \(pad\) \{\s+direction : input;\s+is_pad : true;\s+related_power_pin : iovdd;\s+related_ground_pin : iovss;} $text] \
+        [regexp {pin \(p2c\) \{\s+direction : output;\s+function : "pad";\s+related_power_pin : vdd;\s+related_ground_pin : vss;} $text] \
+        [llength [regexp -all -inline {pg_pin \(} $text]]
+} -result {1 1 4}
+
+# ------------------------------------------------------------------
+# The committed samples against a second simulation
+# ------------------------------------------------------------------
+
+# A grid point where cell_rise is negative, and a point between grid
+# points in both axes. This stands in for signoff's arcs check, which
+# cannot simulate the cell with the kit's diode cards.
+foreach name $corners {
+    test receiver-sample-opensta-$name "the $name sample reads in OpenSTA with no warning" -body {
+        read_in_opensta [sample $name]
+    } -result read
+
+    test receiver-second-grid-$name "each table at 1.2 ns and 96 fF against a second run" -body {
+        against_second $name 1.2e-9 96e-15
+    } -result {ok ok ok ok}
+
+    test receiver-second-between-$name "each table at 0.75 ns and 120 fF against a second run" -body {
+        against_second $name 0.75e-9 120e-15
+    } -result {ok ok ok ok}
+}
+
+# OpenSTA 3.1.0 keeps a negative table value: report_dcalc prints it,
+# and a path's arrival time goes back by it.
+test receiver-negative-opensta "a negative cell_rise is timed as it stands" -body {
+    set table [opensta [sample $corner_name] 1.2e-9 24e-15]
+    set values [lindex [dict get [usecap::receiver::liberty_table [sample $corner_name] cell_rise] values] 8]
+    list [regexp -nocase {warning|error} [dict get $table output]] \
+        [expr {abs([dict get $table cell_rise] * 1e-9 - [lindex $values 0]) < 1e-15}] \
+        [expr {[dict get $table cell_rise] < 0}]
+} -result {0 1 1}
+
+test receiver-negative-arrival "report_checks sets p2c ahead of the pad" -body {
+    set folder [file join $usecap::build opensta]
+    set script [file join $folder arrival.tcl]
+    usecap::deck::write $script [join [list \
+        [list read_liberty [sample $corner_name]] \
+        [list read_verilog [verilog]] \
+        "link_design receiver" \
+        "set_input_transition 1.2 \[get_ports pad\]" \
+        "set_load -pin_load 0.024 \[get_ports p2c\]" \
+        "set_input_delay 1 \[get_ports pad\]" \
+        "report_checks -unconstrained -rise_from pad -path_delay min -digits 4" ""] \n]
+    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+    regexp -line {^\s*(\S+)\s+(\S+) \^ rx/p2c} $output -> delay time
+    list $delay $time
+} -result {-0.1416 0.8584}
+
+# ------------------------------------------------------------------
+# Interpolation
+# ------------------------------------------------------------------
+
+test receiver-interpolate-first "off the grid in both axes, first interval" -body {
+    lassign [made_table] index_1 index_2 rows
+    format %.6g [usecap::receiver::interpolate $index_1 $index_2 $rows 1.5 12.0]
+} -result 2.5
+
+test receiver-interpolate-last "off the grid in both axes, last interval" -body {
+    lassign [made_table] index_1 index_2 rows
+    format %.6g [usecap::receiver::interpolate $index_1 $index_2 $rows 3.0 40.0]
+} -result 8.16667
+
+test receiver-interpolate-corner "the last grid point is its own entry" -body {
+    lassign [made_table] index_1 index_2 rows
+    format %.6g [usecap::receiver::interpolate $index_1 $index_2 $rows 4.0 50.0]
+} -result 13
+
+test receiver-interpolate-outside "a point off the axis fails" -body {
+    lassign [made_table] index_1 index_2 rows
+    usecap::receiver::interpolate $index_1 $index_2 $rows 4.5 20.0
+} -returnCodes error -result {receiver: 4.5 lies outside the axis 1 to 4}
+
+# ------------------------------------------------------------------
+# The shipped table's error
+# ------------------------------------------------------------------
+
+test receiver-shipped-error "rows at every project grid point, off the shipped grid interpolated" -body {
+    set rows [usecap::receiver::shipped_error [pad_lib $corner_name] [sample $corner_name]]
+    set first [lindex $rows 0]
+    set between [lindex $rows 6]
+    list [llength $rows] [lindex $first 0] [ps [lindex $first 1]] [ps [lindex $first 3]] \
+        [ps [lindex $between 1]] [format %.4g [expr {[lindex $between 2] * 1e15}]] [ps [lindex $between 3]] \
+        [expr {abs([lindex $first 5] - ([lindex $first 3] - [lindex $first 4]) / abs([lindex $first 4])) < 1e-12}]
+} -result {156 rise 120.00 82.93 180.00 24 82.93 1}
+
+test receiver-shipped-kind "an unknown kind of table fails" -body {
+    usecap::receiver::shipped_error [pad_lib $corner_name] [sample $corner_name] power
+} -returnCodes error -result {receiver: kind power is neither delay nor transition}
+
+# ------------------------------------------------------------------
+# Garbled and missing Liberty
+# ------------------------------------------------------------------
+
+test receiver-cut-liberty "a written Liberty cut inside a table fails at its end" -body {
+    set text [usecap::deck::read_text [sample $corner_name]]
+    set path [file join $usecap::build receiver_cut.lib]
+    usecap::deck::write $path [string range $text 0 [string first "cell_fall" $text]+200]
+    usecap::receiver::shipped_error [pad_lib $corner_name] $path
+} -returnCodes error -match glob -result {liberty: */receiver_cut.lib:*: end of file inside*}
+
+test receiver-garbled-value "a garbled table value fails at its line" -body {
+    set text [usecap::deck::read_text [sample $corner_name]]
+    set path [file join $usecap::build receiver_garbled.lib]
+    usecap::deck::write $path [regsub {"0\.073[0-9]*, } $text {"0.07x3, }]
+    usecap::receiver::shipped_error [pad_lib $corner_name] $path
+} -returnCodes error -match glob -result {liberty: */receiver_garbled.lib:*: values is not a number: '0.07x3'}
+
+test receiver-missing-liberty "a missing Liberty fails and names it" -body {
+    usecap::receiver::shipped_error [pad_lib $corner_name] [file join [pwd] missing receiver.lib]
+} -returnCodes error -match glob -result {liberty: cannot read */missing/receiver.lib*}
+
+test receiver-other-vdd "a result characterised at another vdd is not written" -body {
+    set other [short]
+    dict set other vdd 1.5
+    set corner [corner]
+    usecap::libwrite::receiver_library [dict get $corner library header] [dict get $corner liberty] $other
+} -returnCodes error -match glob -result {libwrite: sg13g2_IOPadIn was characterised at vdd 1.5 V, not at the 1.2 V of sg13g2_io_typ_1p2V_3p3V_25C}
+
+test receiver-other-name "a pad library of another name fails" -body {
+    usecap::libwrite::io_library_name nokit_io_typ
+} -returnCodes error -result {libwrite: pad library nokit_io_typ does not start with sg13g2_io_}
+
+cleanupTests

@@ -32,6 +32,7 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
 | `usecap::findings ?-corner NAME\|-file F? ?-table audit\|dcalc? -format text\|csv\|json ?-output F? ?-histogram F.svg?` | the report of the last audit or of the dcalc rows, read from build/usecap/CORNER/audit.json or dcalc.json |
 | `usecap::dcalc_check -driver sg13g2_inv_8\|sg13g2_buf_2 -load CELL/PIN ?-case NAME? ?-corner NAME? ?-slew {SECONDS ...}? ?-driver_lib FILE?` | OpenSTA's delay and slew of the driver into the pad pin, with the kit's and the project's tables, against ngspice on the deck that write_path_spice writes |
 | `usecap::characterise ?-corners {...}? ?-cells {...}? ?-output DIR? ?-jobs N? ?-saved?` | the project driver Liberty of each corner, characterised in ngspice |
+| `usecap::receiver ?-corners {...}? ?-output DIR? ?-jobs N? ?-saved?` | the project receiver Liberty of sg13g2_IOPadIn (pad to p2c) at each corner, characterised in ngspice |
 
 `help usecap::*` at the `sta` prompt lists the commands with their arguments.
 
@@ -42,6 +43,12 @@ The project driver Liberty of sg13g2_inv_8 and sg13g2_buf_2 at both typical corn
     sta -no_init -no_splash -exit bench/drivers.tcl
 
 The committed copies in liberty/generated/ are samples of those files.
+
+The pad to p2c arc of sg13g2_IOPadIn is characterised the same way from the kit's pad netlist, because the shipped cell_rise is flat over pad slew while the receiver switches well before the pad reaches half of iovdd. Its library takes the pad library's name with `sg13g2_io_` replaced by `usecap_io_in_` (usecap_io_in_typ_1p2V_3p3V_25C.lib), and its header follows the pad library. CI writes it to build/liberty/ beside the driver Liberty with
+
+    sta -no_init -no_splash -exit bench/receiver.tcl
+
+cell_rise is negative at slow pad slews and is written as measured. OpenSTA keeps such a value, in report_dcalc and in a path's arrival time.
 
 The committed reports and baselines in reports/ are made by the release audit, one corner a run, for each of the eight corners, and the datasheet's cross-corner table (doc/cross_corner.rst) is written from the baselines:
 
