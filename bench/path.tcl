@@ -87,12 +87,22 @@ puts [usecap::findings::path_text $rows]
 # Figures
 # ------------------------------------------------------------------
 
+# Paths that bench/path_left_out.tcl names leave the gated column's set.
+if {[catch {usecap::left_out::paths} message]} {
+    fail $message
+}
 dict for {column library} $columns {
     set kept {}
     foreach row $rows {
-        if {[dict get $row column] eq $column} {
-            lappend kept $row
+        if {[dict get $row column] ne $column} continue
+        if {[catch {usecap::left_out::path_key $row} pending]} {
+            fail $pending
         }
+        if {$column eq $gated && $pending ne ""} {
+            puts [format "path: %s is left out of the set as %s, %.3f" [usecap::path::row_text $row] $pending [dict get $row error_ratio]]
+            continue
+        }
+        lappend kept $row
     }
     if {[catch {usecap::path::worst $kept} worst]} {
         fail $worst

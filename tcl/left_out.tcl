@@ -5,6 +5,7 @@
 namespace eval usecap::left_out {
     variable methods_file [file join $usecap::root bench left_out.tcl]
     variable rows_file    [file join $usecap::root bench dcalc_left_out.tcl]
+    variable paths_file   [file join $usecap::root bench path_left_out.tcl]
     variable row_sets     {dcalc playback}
 
     # lists as read, by file
@@ -100,6 +101,35 @@ proc usecap::left_out::read_rows {path} {
     return $entries
 }
 
+# {corner slew load edge ratio} an entry
+proc usecap::left_out::read_paths {path} {
+    set entries [read_list $path path_left_out]
+    set index 0
+    foreach entry $entries {
+        set name [entry_name $path $index $entry]
+        if {![string is list $entry] || [llength $entry] != 5} {
+            error "$name does not hold the 5 fields corner, slew, load, edge and ratio"
+        }
+        lassign $entry corner slew load edge ratio
+        foreach key {corner load} {
+            if {[llength [set $key]] != 1} {
+                error "$name gives no single word as its $key"
+            }
+        }
+        if {!([string is double -strict $slew] && $slew > 0)} {
+            error "$name gives the slew '$slew', which is not a slew in seconds"
+        }
+        if {$edge ni {rise fall}} {
+            error "$name gives the edge '$edge', not rise or fall"
+        }
+        if {!([string is double -strict $ratio] && $ratio > 1)} {
+            error "$name gives the ratio '$ratio', which is no error ratio above 1"
+        }
+        incr index
+    }
+    return $entries
+}
+
 # Each list is read once a process.
 proc usecap::left_out::cached {path reader} {
     variable lists
@@ -112,6 +142,11 @@ proc usecap::left_out::cached {path reader} {
 proc usecap::left_out::methods {} {
     variable methods_file
     return [cached $methods_file read_methods]
+}
+
+proc usecap::left_out::paths {} {
+    variable paths_file
+    return [cached $paths_file read_paths]
 }
 
 proc usecap::left_out::rows {} {
@@ -181,4 +216,25 @@ proc usecap::left_out::row_keys {row} {
         }
     }
     return $keys
+}
+
+# The key of a receiver path row, or "" where the row is kept.
+proc usecap::left_out::path_key {row} {
+    foreach key {corner slew load edge} {
+        if {![dict exists $row $key]} {
+            error "left_out: a path row has no $key"
+        }
+    }
+    set slew [dict get $row slew]
+    if {![string is double -strict $slew]} {
+        error "left_out: a path row gives the slew '$slew', which is not a number"
+    }
+    foreach entry [paths] {
+        lassign $entry corner entry_slew load edge
+        if {[list $corner $load $edge] eq [lmap key {corner load edge} {dict get $row $key}]
+            && abs($entry_slew - $slew) <= 1e-3 * $entry_slew} {
+            return [format "left_out:path:%s/%.0fps/%s/%s" $corner [expr {$slew * 1e12}] $load $edge]
+        }
+    }
+    return ""
 }

@@ -8,6 +8,9 @@ namespace eval usecap::receiver {
     variable output  p2c
     variable corners {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C}
 
+    # the pad netlist that signoff/usecap.toml gives signoff for the cell
+    variable signoff_netlist sg13g2_io_tt0.spi
+
     # rails of each pin, power then ground
     variable domains {pad {iovdd iovss} p2c {vdd vss}}
 
@@ -578,8 +581,24 @@ proc usecap::receiver {args} {
         progress "wrote $path"
         lappend written $path
     }
+    # signoff simulates the cell on this copy of the kit's netlist
+    set netlist [usecap::deck::tt0_netlist $corner [file join $output $usecap::receiver::signoff_netlist]]
+    progress "wrote $netlist"
     progress [format "%s at %d corners characterised in %.1f s with %d workers" $cell \
                   [llength [dict get $options -corners]] \
                   [expr {([clock milliseconds] - $started) / 1000.0}] [dict get $options -jobs]]
     return $written
+}
+
+# The project's receiver Liberty of a corner: the committed sample, which
+# signoff's rebuilt check holds equal to the file that CI writes.
+proc usecap::receiver::library_path {corner {folder ""}} {
+    if {$folder eq ""} {
+        set folder [file join $usecap::root liberty generated]
+    }
+    set path [file join $folder [usecap::libwrite::io_library_name [dict get $corner liberty]].lib]
+    if {![file readable $path]} {
+        error "the project receiver Liberty $path is missing, so run usecap::receiver"
+    }
+    return $path
 }

@@ -416,4 +416,35 @@ test deck-bias-pin "an unknown pin fails naming the file, cell and pin" -body {
 } -returnCodes error -match glob \
   -result "*sg13g2_io_typ_1p2V_3p3V_25C.lib: cell sg13g2_IOPadOut30mA has no pin c2p_sel"
 
+# ------------------------------------------------------------------
+# Pad netlist for signoff
+# ------------------------------------------------------------------
+
+test deck-tt0-netlist "signoff's pad netlist points every antenna diode at tt=0 copies and ties sub!" -body {
+    set text [slurp [usecap::deck::tt0_netlist $corner [file join $runs tt0.spi]]]
+    set kit_refs 0
+    set copied_refs 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*X\S*\s.*\s(usecap_)?d(p)?antenna(\s|$)} $line -> copied]} {
+            incr [expr {$copied ne "" ? "copied_refs" : "kit_refs"}]
+        }
+    }
+    set tt {}
+    foreach model {darea dperim dparea dpperim} {
+        regexp -nocase -line "^\\.model\\s+usecap_$model\\s.*tt=(\\S+)\\)" $text -> value
+        lappend tt $value
+    }
+    list $kit_refs [expr {$copied_refs > 0}] $tt \
+        [regexp -line {^\.global sub!$} $text] [regexp -line {^vusecap_sub sub! 0 0$} $text] \
+        [regexp -nocase {\.subckt usecap_dantenna 1 2.*D1 1 2 usecap_darea .*D3 1 2 dcorner .*\.ends usecap_dantenna} $text]
+} -result {0 1 {0 0 0 0} 1 1 1}
+
+test deck-tt0-no-antenna "a pad netlist with no antenna diode fails" -setup {
+    set usecap::deck::netlist [case_file io_nomodel.spi]
+} -body {
+    usecap::deck::tt0_netlist $corner [file join $runs tt0_none.spi]
+} -cleanup {
+    set usecap::deck::netlist ""
+} -returnCodes error -match glob -result "deck: */io_nomodel.spi has no dantenna or dpantenna instance"
+
 cleanupTests

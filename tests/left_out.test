@@ -155,9 +155,10 @@ test left-out-pending-entries "every entry of both lists has its key in signoff/
     lsort -unique $absent
 } -result {}
 
-test left-out-pending-rows "every left_out row of signoff/pending matches an entry" -body {
+test left-out-pending-rows "every methods, dcalc and playback row of signoff/pending matches an entry" -body {
     set unmatched {}
     dict for {key text} [pending_rows] {
+        if {[string match left_out:path:* $key]} continue
         set parts [split [string range $key [string length left_out:] end] /]
         if {[regexp {^left_out:(dcalc|playback):([^/]+)/([^/]+)/([^/]+)/([^/]+)/([^/]+)$} $key \
                  -> row_set corner driver cell pin case]} {
@@ -235,6 +236,53 @@ test left-out-pending-ratios "pending rows list exactly the slews, edges and rat
             if {abs([dict get $given $point] - $ratio) > 0.0055} {
                 lappend differ "$key $point: [dict get $given $point] against $ratio"
             }
+        }
+    }
+    set differ
+} -result {}
+
+# ------------------------------------------------------------------
+# Receiver paths
+# ------------------------------------------------------------------
+
+proc path_row {args} {
+    return [dict merge [dict create corner typ_1p2V_3p3V_25C slew 1.2e-9 load light edge rise] [dict create {*}$args]]
+}
+
+test left-out-path-key "a listed path gets its key, one that differs in slew, load, edge or corner none" -body {
+    list [usecap::left_out::path_key [path_row]] \
+        [usecap::left_out::path_key [path_row slew 1.2001e-9]] \
+        [lmap change {{slew 0.9e-9} {load heavy} {edge fall} {corner typ_1p5V_3p3V_25C slew 1.5e-9}} {
+            usecap::left_out::path_key [path_row {*}$change]
+        }]
+} -result {left_out:path:typ_1p2V_3p3V_25C/1200ps/light/rise left_out:path:typ_1p2V_3p3V_25C/1200ps/light/rise {{} {} {} {}}}
+
+test left-out-path-ratio "a path entry whose ratio meets the row fails" -body {
+    usecap::left_out::read_paths [case_file path_left_out_ratio.tcl]
+} -returnCodes error -match glob \
+    -result {left_out: */path_left_out_ratio.tcl entry 1 (*) gives the ratio '0.95', which is no error ratio above 1}
+
+test left-out-path-row "a path row without its slew fails" -body {
+    usecap::left_out::path_key [dict remove [path_row] slew]
+} -returnCodes error -result {left_out: a path row has no slew}
+
+test left-out-path-pending "every path entry has its pending row with its ratio, and every such row an entry" -body {
+    set pending [pending_rows]
+    set differ {}
+    set keys {}
+    foreach entry [usecap::left_out::paths] {
+        lassign $entry corner slew load edge ratio
+        set key [usecap::left_out::path_key [dict create corner $corner slew $slew load $load edge $edge]]
+        lappend keys $key
+        if {![dict exists $pending $key]} {
+            lappend differ "$key is not pending"
+        } elseif {![regexp {ratio ([0-9.]+)} [dict get $pending $key] -> given] || abs($given - $ratio) > 0.0005} {
+            lappend differ "$key gives another ratio"
+        }
+    }
+    foreach key [dict keys $pending] {
+        if {[string match left_out:path:* $key] && $key ni $keys} {
+            lappend differ "$key has no entry"
         }
     }
     set differ
