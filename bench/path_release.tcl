@@ -26,9 +26,32 @@ if {[catch {
     set lines [list "Made by `$command` at commit [expr {$commit eq "" ? "(none)" : $commit}], [format %.1f $minutes] minutes." ""]
     lappend lines "Shipped column: [dict get $corner lib]" "Project column: $project" "Drivers: $driver_lib" ""
     lappend lines [usecap::findings::path_text $rows]
+
+    # the project column less the paths that bench/path_left_out.tcl names
     foreach column {shipped project} {
-        set kept [lmap row $rows {expr {[dict get $row column] eq $column ? $row : [continue]}}]
-        lappend lines "" "worst of the $column column: [usecap::path::row_text [usecap::path::worst $kept]]"
+        set kept {}
+        foreach row $rows {
+            if {[dict get $row column] ne $column} continue
+            set pending [usecap::left_out::path_key $row]
+            if {$column eq "project" && $pending ne ""} {
+                lappend lines [format "left out of the path row as %s: ratio %.3f" $pending [dict get $row error_ratio]]
+                continue
+            }
+            lappend kept $row
+        }
+        lappend lines "" "worst of the $column column: [usecap::path::row_text [usecap::path::worst $kept]]" ""
+    }
+
+    # the shipped arc against the project's, a finding about the kit
+    lappend lines "Shipped pad-to-p2c tables against the project's at its grid points (error = (shipped - project) / abs(project)):" ""
+    lappend lines [format "  %-5s %-10s %8s %8s %12s %12s %9s" edge table "slew ps" "load fF" "shipped ps" "project ps" "error %"]
+    foreach kind {delay transition} {
+        foreach entry [usecap::receiver::shipped_error [dict get $corner lib] $project $kind] {
+            lassign $entry edge slew load shipped value error
+            lappend lines [format "  %-5s %-10s %8.1f %8.1f %12.2f %12.2f %+9.1f" $edge $kind \
+                               [expr {$slew * 1e12}] [expr {$load * 1e15}] [expr {$shipped * 1e12}] \
+                               [expr {$value * 1e12}] [expr {100.0 * $error}]]
+        }
     }
     set f [open [file join $usecap::root reports path_$corner_name.txt] w]
     puts $f [join $lines \n]
