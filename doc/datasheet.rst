@@ -332,6 +332,17 @@ A run that fails after the retry sequence of section 7, or an output that has no
 
 ABC refuses a library of fewer than three cell classes, so tests/yosys.test maps its chain (tests/cases/chain.v) with Yosys's techmap for the inverter and insbuf for the buffer, each cell found by its function in the written library. OpenSTA then times the mapped chain with the same library.
 
+9.1 Receiver Liberty
+--------------------
+
+The shipped pad-to-p2c cell_rise of sg13g2_IOPadIn is flat over pad slew (82.9 ps at every slew at typ 1.2 V), but the receiver trips on a rising pad near 1.3 V, well before the pad's 50% point at 1.65 V, so its rise delay falls with the pad slew and turns negative above about 0.6 ns into 24 fF. The project therefore characterises that arc into a Liberty of its own at each typical corner (usecap_io_in_typ_1p2V_3p3V_25C and usecap_io_in_typ_1p5V_3p3V_25C), from ngspice runs of the kit's netlist with the models and diode cards of section 3. The header, units and thresholds are the pad library's (50% delay, 10% and 90% slew), and the pad pin takes iovdd and iovss as its related supplies.
+
+The pad is driven by a straight ramp from 0 V to iovdd lasting the slew divided by 0.8, and p2c drives a capacitor. The slew axis is the shipped index_1 (0.12 ns to 3.5 ns) with every interval split in two, 13 slews, and the load axis the shipped index_2 (24 fF to 240 fF), 6 loads. On the shipped slews alone a midpoint probe missed cell_rise by 1.81 times 5% or 2 ps at 0.9 ns and 72 fF at typ 1.5 V, where the delay bends through zero. With the split the worst was 0.70 times, at 0.75 ns at both corners. The runs use reltol=1e-5 and a 5 ps maximum step. Negative delays are written as measured, and OpenSTA reads and times with them (the p2c arrival of the path at 1.2 ns into 27.8 fF is the table's -138.23 ps).
+
+`sta -no_init -no_splash -exit bench/receiver.tcl` writes both files to build/liberty, together with sg13g2_io_tt0.spi, the netlist that signoff simulates the cell on. signoff's own decks put the kit's sections first, where the kit's antenna diode cards (tt 7e-7 s) stop ngspice-45 in the secondary protection's diode ("Timestep too small") and the logic and arcs runs of sg13g2_IOPadIn did not finish in 30 minutes. The copy points every dantenna and dpantenna instance at renamed copies whose area and perimeter diodes take the tt=0 cards, and ties sub! to 0 V, as the project's own decks do. signoff then judges the receiver Liberty with the driver Liberty, with the cell's bias (iovdd from the corner) and levels (the pad from 0 V to iovdd) in signoff/usecap.toml. Its reference check notes that the kit has no table of the same arc and range to compare with.
+
+The shipped table's error against the project's at each grid point is a finding about the kit. It is printed in reports/path_CORNER.txt and never gated.
+
 10. dcalc_check and playback
 ============================
 
@@ -396,6 +407,49 @@ The figures below come from the CI run on a clean clone at commit 9746a7e, on tw
      - 0.15 to 4.89
 
 The project column agrees with the capacitor column within 0.26 ps on every row, so the driver Liberty matches ngspice into a capacitor. Where the gates behind the pin switch with it (c2p of the Out cells, c2p with the driver on, c2p_en) the pad's transistors load a fast driver less than the charge value does, because their Miller charge reaches the driver after its 50% point. For sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at typ 1.2 V and 96.6 ps, a probe that swept the capacitor of the capacitor deck matched the netlist's delay at 26.5 fF (rise) and 27.5 fF (fall), where the charge method gives 37.4 fF and 36.2 fF. Those rows miss both rows by up to 3.06 times and are listed in bench/dcalc_left_out.tcl and signoff/pending. The ring value comes nearer the netlist on every edge where it differs from the charge value (48 of 48 at each corner), but it misses too. With the driver off (c2p_en=0) every row lies within 0.47, and every row that bench/dcalc_left_out.tcl leaves out still misses, the nearest by 1.016 times the tolerance. The pad pin's slew in the netlist is slower than with the capacitor, by up to 3.4 times the tolerance, because the same Miller charge draws out its tail.
+
+10.1 Receiver path
+------------------
+
+The receiver path of sg13g2_IOPadIn is timed end to end: an input port drives the pad, p2c drives sg13g2_buf_2 and then sg13g2_inv_8 of the project driver Liberty into an output port loaded by 64 fF, and OpenSTA's arrival at the output port is compared with ngspice on the deck that write_path_spice writes (bench/path.tcl, tcl/path.tcl). Each column runs in its own OpenSTA session that reads its own sg13g2_IOPadIn Liberty first, because write_path_spice takes the input ramp from the library read first. With `-power iovdd -ground iovss` the pad source swings from 0 V to iovdd with the pad library's 10% to 90% slew, which tests/path.test reads back from the written deck. The written supplies are checked, and the run deck adds the kit's netlists, sub! at 0 V, the output load, and two autostop measures (the pad source can lag the output at slow slews).
+
+The fixed set is listed below. The p2c load is the path's sg13g2_buf_2 with one or four sg13g2_inv_8 inputs beside it, which write_path_spice writes as instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Axis
+     - Points
+   * - pad slew, 10% to 90%
+     - 0.12, 0.24, 0.48, 0.6, 0.9, 1.2, 1.3, 1.5, 1.7, 2.4 and 3.5 ns (the shipped index_1, with points around the slews where the rise delay crosses zero)
+   * - p2c load
+     - light (27.8 fF at typ 1.2 V, 28.5 fF at typ 1.5 V) and heavy (101.5 fF and 104.0 fF)
+   * - edge
+     - rise and fall of the pad
+
+The figure is the worst, not the median, of abs(OpenSTA - ngspice) / max(0.10 * abs(ngspice), 2 ps) over the project column, because the path delay passes through zero at slow pad slews, where a bare percentage either explodes or can never fail with a negative delay. The row holds at the typical corners, where both project Liberty files are written. `usecap::findings -table path` prints every point with both columns beside ngspice.
+
+Near the zero crossing of the rise delay the 2 ps floor governs, and six paths miss it. The receiver arc is characterised into a capacitor, and the gates on p2c take less charge up to p2c's 50% point than their Liberty pin capacitance, so p2c crosses 4 ps to 15 ps earlier in the path than the table gives (at 1.2 ns into the light load at typ 1.2 V, -144.74 ps against the table's -138.23 ps). Those paths are named in bench/path_left_out.tcl and stand in signoff/pending with their ratios (1.001 to 1.832). The shipped column misses by up to 154 times, because its flat cell_rise lies up to 872 ps late at the slowest pad slew (82.93 ps against -788.83 ps at 3.5 ns and 24 fF at typ 1.2 V, 843 ps at typ 1.5 V). Its fall delays lie within 4.7% of the project's at every grid point.
+
+The figures of the committed reports (reports/path_CORNER.txt, made by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/path_release.tcl` at commit 09829de) are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - typ_1p2V_3p3V_25C
+     - typ_1p5V_3p3V_25C
+   * - path row, project column, less the left-out paths
+     - 0.445 (1.3 ns, heavy, rise)
+     - 0.828 (0.9 ns, light, rise)
+   * - paths left out
+     - 4 (ratios 1.295 to 1.832)
+     - 2 (1.001 and 1.325)
+   * - shipped column, reported
+     - 154.1 (1.7 ns, heavy, rise)
+     - 116.9 (1.3 ns, heavy, rise)
 
 11. Sign-off
 ============
