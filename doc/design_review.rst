@@ -158,6 +158,16 @@ The release-2 plan was reviewed by reading, with figures from the kit's Liberty 
      - high
      - One sum over corners and benches (superseded by R16), the rung store (R18), and one measurement per distinct core-side netlist: usecap::netlist compares the flattened core-side subcircuits of the cells by content, and cells that match are measured once a corner and bias case. The release run at typ_1p2V_3p3V_25C measures every merged cell in full and fails by name beyond 0.05 fF.
      - tests/netlist.test (the kit's Out and GateDecode cells match, an edited copy that differs by one core-side device does not, a pad-side change does), tests/merge.test, the release run's full comparison, and the budget table of the datasheet.
+   * - R13
+     - At a 1.2 ns pad slew the pad-to-p2c rise is about -142 ps, so a receiver path is about +20 ps, and at slower slews its delay is negative, where abs(error) / ngspice either explodes or can never fail.
+     - high
+     - The path figure is the worst of abs(OpenSTA - ngspice) / max(0.10 * abs(ngspice), 2 ps), the 2 ps being the specification's per-point floor.
+     - tests/path.test (the ratio just past 1 with a positive and with a negative ngspice delay, at the floor, the worst in both orders), and the path row of signoff/usecap.toml, with the paths that bench/path_left_out.tcl leaves out on the pending list.
+   * - R14
+     - write_path_spice takes the input ramp's swing and slew conversion from the library read first, so with the stdcell library first the pad would ramp to 1.2 V and the receiver, which trips near 1.3 V, would never switch.
+     - high
+     - Each column runs in its own sta process that reads its own sg13g2_IOPadIn Liberty first, and write_path_spice is given -power iovdd -ground iovss.
+     - tests/path.test (the written pad source swings from 0 V to iovdd with the 10% to 90% time of the set slew, and a source that swings to vdd fails).
    * - R15
      - Sets taken from the methods set would drop every case left out of it, among them c2p with the driver on, the only state in which a core edge reaches the pad.
      - medium
@@ -199,3 +209,8 @@ Release 2 was blocked on its budget, and the re-plan cuts the cost of the method
      - medium
      - sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C borrow the typical 1.2 V pad and stdcell headers and the typical RES, CAP and DIO sections. The bench checks signoff's vdd, iovdd and temperature against the borrowed header and signoff's .lib lines against the corner's sections, and every report names the borrowed files and says that it has no audit column.
      - The bench at both corners in CI, tests/corner.test (the borrowed headers and sections, a skewed corner with no typical file to borrow from, a section that the kit lacks), and tests/findings.test (a report with no audit column).
+   * - R17
+     - The shipped pad-to-p2c cell_rise is flat over pad slew at every corner, so the path row needs the project's own arc, whose sign-off at the slow and fast corners costs what release 3 defers for the driver Liberty.
+     - high
+     - The path row holds at the typical corners, with `corners` and its reason in signoff/usecap.toml. The project's receiver Liberty is written and signed off there, and the path row and the receiver Liberty at the four slow and fast corners stand in signoff/pending as release-3 design rows.
+     - The path row's corners, signoff's checks on the receiver Liberty at the typical corners, and the design:row:path and design:receiver rows of signoff/pending.

@@ -55,9 +55,13 @@ The committed reports and baselines in reports/ are made by the release audit, o
     USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/release.tcl
     sta -no_init -no_splash -exit bench/cross_corner.tcl
 
+The receiver path reports (reports/path_CORNER.txt) are made at the typical corners by
+
+    USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/path_release.tcl
+
 ## Sign-off
 
-`signoff` is a tool that the project needs. Two configurations are run. signoff/usecap.toml judges the driver Liberty as a model library at the typical corners, simulating its cells again, and runs the audit bench (bench/audit.tcl) at the six pad Liberty corners. signoff/corners.toml runs the same bench at sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C. The bench measures each pin and bias case once and prints the figures of every row, which signoff judges against the limits in signoff/usecap.limits.toml and signoff/corners.limits.toml:
+`signoff` is a tool that the project needs. Two configurations are run. signoff/usecap.toml judges the driver Liberty and the receiver Liberty as model libraries at the typical corners, simulating their cells again, runs the audit bench (bench/audit.tcl) at the six pad Liberty corners, and runs the receiver path bench (bench/path.tcl) at the typical corners. signoff/corners.toml runs the same bench at sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C. The bench measures each pin and bias case once and prints the figures of every row, which signoff judges against the limits in signoff/usecap.limits.toml and signoff/corners.limits.toml:
 
     signoff run signoff/usecap.toml
     signoff run signoff/corners.toml
