@@ -11,21 +11,39 @@ set bench_name audit
 # Fixed sets by corner
 # ------------------------------------------------------------------
 
-set release_1 {
-    {sg13g2_IOPadOut4mA    c2p    switching}
-    {sg13g2_IOPadOut30mA   c2p    switching}
-    {sg13g2_IOPadInOut16mA c2p    c2p_en=0}
-    {sg13g2_IOPadInOut16mA c2p    c2p_en=1}
-    {sg13g2_IOPadInOut16mA c2p_en c2p=0}
-    {sg13g2_IOPadInOut16mA c2p_en c2p=1}
-    {sg13g2_IOPadInOut30mA c2p    c2p_en=0}
-    {sg13g2_IOPadInOut30mA c2p    c2p_en=1}
-    {sg13g2_IOPadInOut30mA c2p_en c2p=0}
-    {sg13g2_IOPadInOut30mA c2p_en c2p=1}
+set pins {
+    {sg13g2_IOPadOut4mA     c2p    switching}
+    {sg13g2_IOPadOut30mA    c2p    switching}
+    {sg13g2_IOPadInOut16mA  c2p    c2p_en=0}
+    {sg13g2_IOPadInOut16mA  c2p    c2p_en=1}
+    {sg13g2_IOPadInOut16mA  c2p_en c2p=0}
+    {sg13g2_IOPadInOut16mA  c2p_en c2p=1}
+    {sg13g2_IOPadInOut30mA  c2p    c2p_en=0}
+    {sg13g2_IOPadInOut30mA  c2p    c2p_en=1}
+    {sg13g2_IOPadInOut30mA  c2p_en c2p=0}
+    {sg13g2_IOPadInOut30mA  c2p_en c2p=1}
+    {sg13g2_IOPadOut16mA    c2p    switching}
+    {sg13g2_IOPadTriOut4mA  c2p    c2p_en=0}
+    {sg13g2_IOPadTriOut4mA  c2p    c2p_en=1}
+    {sg13g2_IOPadTriOut4mA  c2p_en c2p=0}
+    {sg13g2_IOPadTriOut4mA  c2p_en c2p=1}
+    {sg13g2_IOPadTriOut16mA c2p    c2p_en=0}
+    {sg13g2_IOPadTriOut16mA c2p    c2p_en=1}
+    {sg13g2_IOPadTriOut16mA c2p_en c2p=0}
+    {sg13g2_IOPadTriOut16mA c2p_en c2p=1}
+    {sg13g2_IOPadTriOut30mA c2p    c2p_en=0}
+    {sg13g2_IOPadTriOut30mA c2p    c2p_en=1}
+    {sg13g2_IOPadTriOut30mA c2p_en c2p=0}
+    {sg13g2_IOPadTriOut30mA c2p_en c2p=1}
+    {sg13g2_IOPadInOut4mA   c2p    c2p_en=0}
+    {sg13g2_IOPadInOut4mA   c2p    c2p_en=1}
+    {sg13g2_IOPadInOut4mA   c2p_en c2p=0}
+    {sg13g2_IOPadInOut4mA   c2p_en c2p=1}
 }
 
-# The methods and shipped rows take every release-1 pin and bias case
-# less those that bench/left_out.tcl names at the corner. The dcalc and
+# The methods and shipped rows take every core-side pin and bias case of
+# the nine signal pads that have one, less those that bench/left_out.tcl
+# names at the corner. The dcalc and
 # playback sets hold at the typical corners, where the project driver
 # Liberty is written. They are written on their own and take every case,
 # both drivers, both edges and two input slews that the pin measurement
@@ -41,7 +59,7 @@ set slews    {96.6e-12 640.8e-12}
 set sets [dict create]
 foreach corner_name [concat $typical $shipped $skewed] {
     set kept {}
-    foreach item $release_1 {
+    foreach item $pins {
         if {[catch {usecap::left_out::methods_key $corner_name {*}$item} key]} {
             fail $key
         }
@@ -53,7 +71,7 @@ foreach corner_name [concat $typical $shipped $skewed] {
     dict set sets $corner_name [dict create rows $rows methods $kept]
     if {$corner_name in $typical} {
         dict set sets $corner_name rows {methods shipped dcalc playback}
-        dict set sets $corner_name dcalc $release_1
+        dict set sets $corner_name dcalc $pins
         dict set sets $corner_name drivers $drivers
         dict set sets $corner_name slews $slews
     }

@@ -68,6 +68,9 @@ switch -- $::env(USECAP_FAULT) {
     bias_swap {
         against_baseline $kit_lib sg13g2_IOPadInOut30mA c2p c2p_en=0
     }
+    bias_swap_triout {
+        against_baseline $kit_lib sg13g2_IOPadTriOut30mA c2p c2p_en=0
+    }
     unit_pf {
         set lib [file join $usecap::root tests cases usecap_test_ff.lib]
         if {[catch {usecap::liberty::cross_check [usecap::liberty::read $lib]} message]} {

@@ -4,7 +4,10 @@
 
 source [file join [file dirname [file normalize [info script]]] .. usecap.tcl]
 
-set cells {sg13g2_IOPadIn sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA}
+set cells {
+    sg13g2_IOPadIn sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
+    sg13g2_IOPadOut16mA sg13g2_IOPadTriOut4mA sg13g2_IOPadTriOut16mA sg13g2_IOPadTriOut30mA sg13g2_IOPadInOut4mA
+}
 
 # sta takes no script arguments, so the corner comes by environment
 if {![info exists ::env(USECAP_CORNER)]} {
