@@ -56,9 +56,14 @@ if {[catch {
             set representative [dict merge $merged [dict create cell [dict get $merged measured_as]]]
             set compared [usecap::merge_differences $representative $full]
             lappend failed {*}[dict get $compared lines]
-            lappend merge_notes [format "%s measured in full: every figure within %.2f times 0.05 fF of %s (largest: %s)" \
+            if {[dict get $compared worst] == 0} {
+                set largest "every figure equal"
+            } else {
+                set largest "largest: [dict get $compared figure]"
+            }
+            lappend merge_notes [format "%s measured in full: every figure within %.2f times 0.05 fF of %s (%s)" \
                                      [usecap::result_name $full] [dict get $compared worst] \
-                                     [dict get $merged measured_as] [dict get $compared figure]]
+                                     [dict get $merged measured_as] $largest]
         }
         foreach note $merge_notes {
             puts $note

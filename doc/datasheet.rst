@@ -50,18 +50,18 @@ The audited pins and their bias cases are listed below. A three-state or bidirec
      - Pin
      - Bias cases
      - Pad
-   * - sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA
+   * - sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA
      - c2p
      - switching, and two held runs for the Miller part
-     - loaded (1 pF, 2 pF), or held at its level before each edge
-   * - sg13g2_IOPadInOut16mA, sg13g2_IOPadInOut30mA
+     - loaded (first load of its delay table), or held at its level before each edge
+   * - sg13g2_IOPadTriOut4mA, 16mA and 30mA, sg13g2_IOPadInOut4mA, 16mA and 30mA
      - c2p
      - c2p_en=0 (convention), c2p_en=1
-     - loaded (1 pF), starting at 0 V
-   * - sg13g2_IOPadInOut16mA, sg13g2_IOPadInOut30mA
+     - loaded (first load of its delay table), starting at 0 V
+   * - the same
      - c2p_en
      - c2p=0, c2p=1
-     - loaded (1 pF), starting at c2p's level
+     - loaded (first load of its delay table), starting at c2p's level
    * - sg13g2_IOPadIn
      - none
      - p2c is an output
@@ -84,11 +84,11 @@ Cells that share the core side of a pin are measured once a corner and bias case
      - Core side
      - Cases
      - Why the pad side does not reach the pin
-   * - sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA (c2p)
+   * - sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA (c2p)
      - sg13g2_GateLevelUpInv, 16 devices
      - switching
      - The pad moves, but it meets the pin only through ngate and pgate, the outputs of the level shifters in the iovdd domain, and from there through two gate-drain overlaps in series inside the latch. The Miller part of the pad's edge is within 0.015 fF at typ 1.2 V (section 6).
-   * - sg13g2_IOPadInOut16mA, sg13g2_IOPadInOut30mA (c2p)
+   * - sg13g2_IOPadInOut16mA, sg13g2_IOPadInOut30mA, sg13g2_IOPadInOut4mA and the three sg13g2_IOPadTriOut cells (c2p)
      - sg13g2_GateDecode, 26 devices
      - c2p_en=0
      - The pad does not move. NOR(c2p, 1) and NAND(c2p, 0) hold both driver gates, so neither level shifter switches.
@@ -483,14 +483,14 @@ The rows and the corners at which they hold are listed below.
      - largest ratio of the capacitor column against the netlist column, over the playback set, at the typical corners
      - at most 1
 
-The dcalc set is written on its own. It holds every release-1 pin and bias case, the cases that bench/left_out.tcl keeps out of the methods set among them, and times both drivers into each at both edges and at 96.6 ps and 640.8 ps, slews that the pin measurement never uses. The bench reads the driver Liberty that CI has just written. A row leaves the dcalc or the playback set only by an entry in bench/dcalc_left_out.tcl, with its measured ratio, and its pin and bias case stand in signoff/pending.
+The dcalc set is written on its own. It holds every pin and bias case of the audited cells, the cases that bench/left_out.tcl keeps out of the methods set among them, and times both drivers into each at both edges and at 96.6 ps and 640.8 ps, slews that the pin measurement never uses. The bench reads the driver Liberty that CI has just written. A row leaves the dcalc or the playback set only by an entry in bench/dcalc_left_out.tcl, with its measured ratio, and its pin and bias case stand in signoff/pending.
 
-The audit's set at each corner is every release-1 pin and bias case, less the cases that bench/left_out.tcl names at that corner. Those miss the methods row there, are left out of that corner's reports too, and stand in signoff/pending with their measured gaps. The same four cases of each bidirectional cell miss at every corner (c2p with the driver on and c2p_en with c2p high, gap ratios 1.22 to 1.99). Four planted faults, each a `[[fault]]` entry with its own test (bench/fault.tcl), are judged on their own pin against the committed baseline in reports/baseline: a value that moves by more than 5% or 0.5 fF, or a read that fails naming the pin, is a catch. A fifth, load_unit_ff, writes the driver Liberty's load axis in fF under a capacitive_load_unit of pF, and signoff's arcs check must fail on sg13g2_inv_8.
+The audit's set at each corner is every core-side pin and bias case of the nine signal pads that have one, less the cases that bench/left_out.tcl names at that corner. Those miss the methods row there, are left out of that corner's reports too, and stand in signoff/pending with their measured gaps. The same two cases of each three-state and bidirectional cell miss at every corner (c2p with the driver on and c2p_en with c2p high, gap ratios 1.22 to 1.99). Five planted faults, each a `[[fault]]` entry with its own test (bench/fault.tcl), are judged on their own pin against the committed baseline in reports/baseline: a value that moves by more than 5% or 0.5 fF, or a read that fails naming the pin, is a catch. A sixth, load_unit_ff, writes the driver Liberty's load axis in fF under a capacitive_load_unit of pF, and signoff's arcs check must fail on sg13g2_inv_8.
 
 12. Results
 ===========
 
-The committed reports hold the findings of every release-1 pin and bias case at all eight corners, less the cases that bench/left_out.tcl names at each corner. Each file names the command and the commit that made it.
+The committed reports hold the findings of every core-side pin and bias case of the nine signal pads that have one at all eight corners, less the cases that bench/left_out.tcl names at each corner. Each file names the command and the commit that made it.
 
 .. list-table::
    :header-rows: 1
@@ -505,9 +505,9 @@ The committed reports hold the findings of every release-1 pin and bias case at 
    * - reports/baseline/CORNER.csv
      - the clean values that the planted faults are judged against
 
-They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made at commit 5dacf4c with the settings of section 7, two workers each and eight corners side by side. At typ_1p2V_3p3V_25C the run measured the five merged cases once more in full, and every figure lay within 0.90 times the 0.05 fF bound of its representative's. The largest were the settled fall charge of sg13g2_IOPadInOut30mA/c2p with the driver on (0.90) and the ring's fall value of sg13g2_IOPadOut30mA/c2p (0.87).
+They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made at commit 5571b18 with the settings of section 7, eight corners side by side, three workers at typ_1p2V_3p3V_25C and one at each other corner. Each report holds 15 pin cases of ten cells (45 rows). At typ_1p2V_3p3V_25C the run measured the 22 merged cases once more in full, and every figure lay within 0.90 times the 0.05 fF bound of its representative's. The largest were the settled fall charge of c2p with the driver on (0.90, sg13g2_IOPadInOut30mA and sg13g2_IOPadTriOut30mA), the ring's fall value of sg13g2_IOPadOut16mA/c2p (0.90) and that of sg13g2_IOPadOut30mA/c2p (0.87). sg13g2_IOPadTriOut16mA gave the figures of sg13g2_IOPadInOut16mA exactly.
 
-The figures of each corner are summarised below. The methods ratio is the largest over the corner's set, and the minutes are those of the release run, each with two workers while seven other runs shared the machine.
+The figures of each corner are summarised below. The methods ratio is the largest over the corner's set, and the minutes are those of the release run while seven other runs shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -521,54 +521,54 @@ The figures of each corner are summarised below. The methods ratio is the larges
      - minutes
    * - typ_1p2V_3p3V_25C
      - 0.413
-     - 7.6
-     - 7.8
-     - 14
-     - 3.0
+     - 7.2
+     - 7.1
+     - 33
+     - 9.0
    * - typ_1p5V_3p3V_25C
      - 0.460
-     - 8.8
+     - 8.2
      - 7.1
-     - 12
-     - 2.5
+     - 27
+     - 8.1
    * - slow_1p08V_3p0V_125C
      - 0.478
-     - 5.7
+     - 6.1
      - 5.5
-     - 12
-     - 2.4
+     - 30
+     - 8.2
    * - slow_1p35V_3p0V_125C
      - 0.543
      - 6.3
      - 6.8
-     - 12
-     - 2.5
+     - 27
+     - 7.9
    * - fast_1p32V_3p6V_m40C
      - 0.541
-     - 8.9
+     - 7.9
      - 7.7
-     - 12
-     - 2.5
+     - 27
+     - 8.0
    * - fast_1p65V_3p6V_m40C
      - 0.543
-     - 9.9
+     - 8.4
      - 6.7
-     - 12
-     - 2.3
+     - 27
+     - 8.0
    * - sf_1p2V_3p3V_25C
      - 0.661
      - -
      - -
      - -
-     - 1.6
+     - 3.6
    * - fs_1p2V_3p3V_25C
      - 0.119
      - -
      - -
      - -
-     - 1.7
+     - 3.8
 
-The worst methods ratio is sg13g2_IOPadInOut16mA/c2p_en with c2p low at every corner (and sg13g2_IOPadInOut30mA with it, which shares its measurement). sf and fs have no audit column. At every corner the same four cases of each bidirectional cell are left out, and their gaps stand in signoff/pending.
+The worst methods ratio is c2p_en with c2p low of the cells that share the core side of sg13g2_IOPadInOut16mA, at every corner. sf and fs have no audit column. At every corner the same two cases of each three-state and bidirectional cell are left out, and their gaps stand in signoff/pending.
 
 The capacitance attribute of every reported pin and case by corner is given below, with the shipped value and its error (shipped - measured) / measured against each method.
 
