@@ -378,7 +378,7 @@ A row that bench/dcalc_left_out.tcl leaves out of the dcalc or the playback set 
 
 The kit column's ratio is a finding about the kit's tables, which load the range maximum and interpolate over a load grid of 1 fF to 187 fF (sg13g2_inv_8). It is printed and never gated.
 
-The figures below come from the CI run on a clean clone at commit 9746a7e, on two cores (`taskset -c 0,1`), whose audit bench measured each pin with the settings of section 7. The dcalc and playback figures equal those of release 1 (commit b605d03) within 0.002.
+The figures below come from the audit bench at both typical corners with the ten cells, run by `signoff sim signoff/usecap.toml audit` at the content of commit 200c8ba with the settings of section 7. The dcalc set holds 27 pin cases, both drivers, two slews and both edges, 216 rows a corner.
 
 .. list-table::
    :header-rows: 1
@@ -387,26 +387,20 @@ The figures below come from the CI run on a clean clone at commit 9746a7e, on tw
    * - Figure
      - typ_1p2V_3p3V_25C
      - typ_1p5V_3p3V_25C
-   * - arcs of the driver Liberty, signoff
-     - 26 of 26 items
-     - 26 of 26 items
-   * - median error of the driver Liberty against the kit's tables
-     - 5.4%
-     - 4.3%
    * - audit.delay_ratio, worst kept row
      - 0.935
-     - 0.982
+     - 0.981
    * - audit.playback_ratio, worst kept row
      - 0.952
-     - 0.997
-   * - rows kept in the dcalc set, of 80
-     - 28
-     - 34
+     - 0.995
+   * - rows kept in the dcalc set, of 216
+     - 81
+     - 99
    * - kit column ratio against the netlist, reported
-     - 0.42 to 5.42
-     - 0.15 to 4.89
+     - 0.36 to 5.42
+     - 0.11 to 4.89
 
-The project column agrees with the capacitor column within 0.26 ps on every row, so the driver Liberty matches ngspice into a capacitor. Where the gates behind the pin switch with it (c2p of the Out cells, c2p with the driver on, c2p_en) the pad's transistors load a fast driver less than the charge value does, because their Miller charge reaches the driver after its 50% point. For sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at typ 1.2 V and 96.6 ps, a probe that swept the capacitor of the capacitor deck matched the netlist's delay at 26.5 fF (rise) and 27.5 fF (fall), where the charge method gives 37.4 fF and 36.2 fF. Those rows miss both rows by up to 3.06 times and are listed in bench/dcalc_left_out.tcl and signoff/pending. The ring value comes nearer the netlist on every edge where it differs from the charge value (48 of 48 at each corner), but it misses too. With the driver off (c2p_en=0) every row lies within 0.47, and every row that bench/dcalc_left_out.tcl leaves out still misses, the nearest by 1.016 times the tolerance. The pad pin's slew in the netlist is slower than with the capacitor, by up to 3.4 times the tolerance, because the same Miller charge draws out its tail.
+The project column agrees with the capacitor column within 0.26 ps on every row, so the driver Liberty matches ngspice into a capacitor. Where the gates behind the pin switch with it (c2p of the Out cells, c2p with the driver on, c2p_en) the pad's transistors load a fast driver less than the charge value does, because their Miller charge reaches the driver after its 50% point. For sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at typ 1.2 V and 96.6 ps, a probe that swept the capacitor of the capacitor deck matched the netlist's delay at 26.5 fF (rise) and 27.5 fF (fall), where the charge method gives 37.4 fF and 36.2 fF. Those rows miss both rows by up to 3.06 times and are listed in bench/dcalc_left_out.tcl and signoff/pending. The ring value comes nearer the netlist on every edge where it differs from the charge value (132 of 132 at each corner), but it misses too. With the driver off (c2p_en=0) every row lies within 0.47, and every row that bench/dcalc_left_out.tcl leaves out still misses, the nearest by 1.016 times the tolerance. The pad pin's slew in the netlist is slower than with the capacitor, by up to 3.4 times the tolerance, because the same Miller charge draws out its tail. In the CI run of section 13 signoff passed every arc of the driver Liberty, and its median error against the kit's tables was 5.4% (typ 1.2 V) and 4.3% (typ 1.5 V).
 
 10.1 Receiver path
 ------------------
