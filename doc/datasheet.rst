@@ -597,7 +597,7 @@ The spec figures of the CI run at commit 9746a7e moved little. The methods figur
 13. Budget
 ==========
 
-CI must end within 60 minutes on two cores, and the plan is 55. The run at commit 993e0d5 on a clean clone with an empty HOME (`taskset -c 0,1 bash .ci/run`) ran both signoff configurations whole, with the receiver Liberty and the path bench, and took 15 minutes, item by item as below.
+CI must end within 60 minutes on two cores, and the plan is 55. The run at commit 25e4ec5 on a clean clone with an empty HOME (`taskset -c 0,1 bash .ci/run`) ran both signoff configurations whole, with the ten cells, the receiver Liberty and the path bench, and took 20 minutes, item by item as below.
 
 .. list-table::
    :header-rows: 1
@@ -607,38 +607,38 @@ CI must end within 60 minutes on two cores, and the plan is 55. The run at commi
      - On two cores
      - Budget
    * - install and driver Liberty (two cells, two corners)
-     - 61 s
+     - 89 s
      - 2 minutes
    * - receiver Liberty (sg13g2_IOPadIn, two corners)
-     - 20 s
+     - 29 s
      -
    * - tests
-     - 105 s
+     - 115 s
      - 8 minutes
    * - usecap.toml: signoff's liberty, logic, arcs and reference checks on the driver and receiver Liberty, side by side with the spec check (the audit bench at six corners, the path bench at two)
-     - 506 s (logic 310 s, arcs 506 s)
+     - 797 s (logic 664 s, arcs 784 s)
      -
    * - the audit bench at each typical corner, audit and dcalc sets with playback
-     - 307 and 298 CPU-seconds
+     - 599 and 566 CPU-seconds
      - 600 CPU-seconds
    * - the audit bench at each slow and fast corner
-     - 60 (slow 1.08 V), 54 (slow 1.35 V), 55 (fast 1.32 V) and 63 (fast 1.65 V) CPU-seconds
+     - 79 (slow 1.08 V), 61 (slow 1.35 V), 65 (fast 1.32 V) and 66 (fast 1.65 V) CPU-seconds
      - 300 CPU-seconds
    * - the path bench at each typical corner
-     - 86 and 76 CPU-seconds
+     - 67 and 48 CPU-seconds
      - 150 CPU-seconds
-   * - usecap.toml: faults, five
-     - 149 s
+   * - usecap.toml: faults, six
+     - 140 s (29 to 45 CPU-seconds each where the bench prints it)
      - 100 CPU-seconds each
    * - corners.toml: the audit bench at sf and fs, side by side
-     - 71 s
+     - 85 s (83 and 82 CPU-seconds)
      - 300 CPU-seconds each
    * - CI whole, both configurations
-     - 15 minutes
+     - 20 minutes
      - 55 minutes
 
-Signoff sets nproc to 1 for its benches, so each bench runs one worker, and the corners run side by side. The typical corners cost more than the others because they time both drivers into every case of the dcalc set with playback. Each corner starts with an empty rung store. One measurement a distinct core-side netlist (section 2.1) halves the cases measured at every corner, from ten to five. signoff's logic and arcs runs of sg13g2_IOPadIn on its tt=0 netlist took 1.9 CPU-seconds at one corner in a run of their own (`signoff run` of the receiver Liberty alone, empty HOME), so the receiver's sign-off adds about 4 CPU-seconds at the two typical corners. The same machine ran the typical audit benches at 205 and 194 CPU-seconds and the faults in 92 s one run earlier (commit 69b6fae, before the receiver), so runs on this machine vary by about half, and the datasheet compares no item across runs.
+Signoff sets nproc to 1 for its benches, so each bench runs one worker, and the corners run side by side. The typical corners cost the most because they time both drivers into each of the 27 cases of the dcalc set with playback, whose netlist column differs by cell, and they stand at the 600 CPU-second cap. Each corner starts with an empty rung store. One measurement a distinct core-side netlist (section 2.1) keeps the measured cases at five a corner for the 27 pin cases of the ten cells. signoff's logic and arcs runs of sg13g2_IOPadIn on its tt=0 netlist took 1.9 CPU-seconds at one corner in a run of their own (`signoff run` of the receiver Liberty alone, empty HOME), so the receiver's sign-off adds about 4 CPU-seconds at the two typical corners. Runs on this machine vary by up to half (the faults took 92 s and 149 s in two runs of the same five), so the datasheet compares no item across runs.
 
 The cost of one distinct pin case was measured at slow_1p08V_3p0V_125C by `sta -no_init -no_splash -exit bench/cost.tcl` at commit 9fe752a. It ran the five distinct release-1 cases (sg13g2_IOPadOut30mA/c2p with its held runs, and sg13g2_IOPadInOut30mA/c2p and c2p_en in both cases each) at the release-1 settings and at the settings of section 7, one worker and an empty rung store each, side by side. The release-1 settings took 788.0 CPU-seconds (157.6 a case) and the chosen ones 187.6 (37.5 a case), a ratio of 0.238 against the target of a quarter. Both runs use the ladder search of section 4, so the ratio counts the settings alone. The README's main job (sg13g2_IOPadOut30mA/c2p at typ_1p2V_3p3V_25C with its held runs, on a clean clone at commit c9a2580, one core, empty rung store) took 62.7 s, of which 39.9 s were its 14 ngspice runs.
 
-The release-2 item still to come is the remaining five cells. They share the core sides of the release-1 cells (section 2.1), so they add no measured case at any corner, and their cost lies in the dcalc and playback rows at the typical corners.
+All of release 2 is in the run above, whose sum is 20 minutes against the plan of 55.
