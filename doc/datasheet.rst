@@ -499,7 +499,7 @@ The committed reports hold the findings of every core-side pin and bias case of 
    * - reports/baseline/CORNER.csv
      - the clean values that the planted faults are judged against
 
-They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made at commit 5571b18 with the settings of section 7, eight corners side by side, three workers at typ_1p2V_3p3V_25C and one at each other corner. Each report holds 15 pin cases of ten cells (45 rows). At typ_1p2V_3p3V_25C the run measured the 22 merged cases once more in full, and every figure lay within 0.90 times the 0.05 fF bound of its representative's. The largest were the settled fall charge of c2p with the driver on (0.90, sg13g2_IOPadInOut30mA and sg13g2_IOPadTriOut30mA), the ring's fall value of sg13g2_IOPadOut16mA/c2p (0.90) and that of sg13g2_IOPadOut30mA/c2p (0.87). sg13g2_IOPadTriOut16mA gave the figures of sg13g2_IOPadInOut16mA exactly.
+They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made at commit 5571b18 with the settings of section 7, eight corners side by side, three workers at typ_1p2V_3p3V_25C and one at each other corner. Each report holds 15 pin cases of ten cells (45 rows). At typ_1p2V_3p3V_25C the run measured the 22 merged cases once more in full, and every figure lay within 0.90 times the 0.05 fF bound of its representative's. The largest were the settled fall charge of c2p with the driver on (0.90, sg13g2_IOPadInOut30mA and sg13g2_IOPadTriOut30mA), the ring's fall value of sg13g2_IOPadOut16mA/c2p (0.90) and that of sg13g2_IOPadOut30mA/c2p (0.87). sg13g2_IOPadTriOut16mA gave the figures of sg13g2_IOPadInOut16mA exactly in three of its four cases, and within 0.06 times the bound with the driver on.
 
 The figures of each corner are summarised below. The methods ratio is the largest over the corner's set, and the minutes are those of the release run while seven other runs shared the machine.
 
