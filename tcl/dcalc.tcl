@@ -231,9 +231,10 @@ proc usecap::dcalc::run_sta {script} {
 # report_dcalc parser
 # ------------------------------------------------------------------
 
-# Splits the child's output at its @@usecap markers. Any text outside
-# a report, such as a link warning, fails.
-proc usecap::dcalc::parse_output {text source} {
+# Splits a child sta's output at its @@usecap markers into numbered
+# lines by report name. Any text outside a report, such as a link
+# warning, fails, and each error starts with the caller's word.
+proc usecap::dcalc::split_output {text source word} {
     set sections [dict create]
     set name ""
     set lines {}
@@ -243,17 +244,17 @@ proc usecap::dcalc::parse_output {text source} {
         incr number
         if {[regexp {^@@usecap (.+)$} $line -> marker]} {
             if {$ended} {
-                error "dcalc: $source line $number follows the end marker: '$line'"
+                error "$word: $source line $number follows the end marker: '$line'"
             }
             if {$name ne ""} {
-                dict set sections $name [parse_report $lines $source]
+                dict set sections $name $lines
             }
             set name ""
             set lines {}
             if {$marker eq "end"} {
                 set ended 1
             } elseif {[dict exists $sections $marker]} {
-                error "dcalc: $source line $number repeats the report $marker"
+                error "$word: $source line $number repeats the report $marker"
             } else {
                 set name $marker
             }
@@ -262,11 +263,19 @@ proc usecap::dcalc::parse_output {text source} {
         if {$name ne ""} {
             lappend lines [list $number $line]
         } elseif {[string trim $line] ne ""} {
-            error "dcalc: $source line $number lies outside a report: '$line'"
+            error "$word: $source line $number lies outside a report: '$line'"
         }
     }
     if {!$ended} {
-        error "dcalc: $source ends before its end marker"
+        error "$word: $source ends before its end marker"
+    }
+    return $sections
+}
+
+proc usecap::dcalc::parse_output {text source} {
+    set sections [dict create]
+    dict for {name lines} [split_output $text $source dcalc] {
+        dict set sections $name [parse_report $lines $source]
     }
     return $sections
 }

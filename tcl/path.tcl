@@ -144,38 +144,8 @@ proc usecap::path::script {column pad_lib driver_lib folder slews loads} {
 # Text outside a report, such as a warning, fails.
 proc usecap::path::parse_output {text source} {
     set reports [dict create]
-    set name ""
-    set lines {}
-    set ended 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[regexp {^@@usecap (.+)$} $line -> marker]} {
-            if {$ended} {
-                error "path: $source line $number follows the end marker: '$line'"
-            }
-            if {$name ne ""} {
-                dict set reports $name [parse_report $lines "$source, report $name"]
-            }
-            set name ""
-            set lines {}
-            if {$marker eq "end"} {
-                set ended 1
-            } elseif {[dict exists $reports $marker]} {
-                error "path: $source line $number repeats the report $marker"
-            } else {
-                set name $marker
-            }
-            continue
-        }
-        if {$name ne ""} {
-            lappend lines [list $number $line]
-        } elseif {[string trim $line] ne ""} {
-            error "path: $source line $number lies outside a report: '$line'"
-        }
-    }
-    if {!$ended} {
-        error "path: $source ends before its end marker"
+    dict for {name lines} [usecap::dcalc::split_output $text $source path] {
+        dict set reports $name [parse_report $lines "$source, report $name"]
     }
     return $reports
 }
@@ -412,17 +382,7 @@ proc usecap::path::supplies {written corner} {
 proc usecap::path::run_deck {written path corner label load levels} {
     set lines [list "* usecapcheck path $label" \
                    "* written by write_path_spice as [file tail [dict get $written path]]"]
-    foreach line [lrange [dict get $written lines] 1 end-1] {
-        if {[regexp {^\.include "[^"]*\.subckt"$} $line]} {
-            lappend lines "* kit netlists in place of the port-only copies" \
-                ".include \"[dict get $corner files std_netlist]\"" \
-                ".include \"[usecap::deck::io_netlist $corner]\""
-        } elseif {[regexp {^\.print } $line]} {
-            lappend lines "* $line"
-        } else {
-            lappend lines $line
-        }
-    }
+    lappend lines {*}[usecap::playback::written_body $written $corner]
     set start [dict get $written start]
     set end [dict get $written end]
     lappend lines "" \

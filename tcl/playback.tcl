@@ -197,6 +197,24 @@ proc usecap::playback::read_written {path} {
                 start_edge [dict get $edges $start_edge] end_edge [dict get $edges $end_edge]]
 }
 
+# The written deck less its title and end, with the kit's netlists in
+# place of the port-only copies and its print line commented out.
+proc usecap::playback::written_body {written corner} {
+    set lines {}
+    foreach line [lrange [dict get $written lines] 1 end-1] {
+        if {[regexp {^\.include "[^"]*\.subckt"$} $line]} {
+            lappend lines "* kit netlists in place of the port-only copies" \
+                ".include \"[dict get $corner files std_netlist]\"" \
+                ".include \"[usecap::deck::io_netlist $corner]\""
+        } elseif {[regexp {^\.print } $line]} {
+            lappend lines "* $line"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # The run deck: the written deck with the kit's netlists in place of
 # the port-only copies, its print line out, and the load, the substrate
 # tie and the stop added. load: lines that load the end node.
@@ -212,17 +230,7 @@ proc usecap::playback::run_deck {written path corner label load threshold_sets} 
                                    : max(1.0, [tcl::mathfunc::min {*}$far] - $beyond)}]
     set lines [list "* usecapcheck playback $label" \
                    "* written by write_path_spice as [file tail [dict get $written path]]"]
-    foreach line [lrange [dict get $written lines] 1 end-1] {
-        if {[regexp {^\.include "[^"]*\.subckt"$} $line]} {
-            lappend lines "* kit netlists in place of the port-only copies" \
-                ".include \"[dict get $corner files std_netlist]\"" \
-                ".include \"[usecap::deck::io_netlist $corner]\""
-        } elseif {[regexp {^\.print } $line]} {
-            lappend lines "* $line"
-        } else {
-            lappend lines $line
-        }
-    }
+    lappend lines {*}[written_body $written $corner]
     lappend lines "" \
         "* substrate of the kit's pad resistors, named sub! as a CDL global" \
         ".global sub!" "vsub sub! 0 0" "" \
