@@ -293,21 +293,18 @@ proc usecap::commit_of {} {
 # ------------------------------------------------------------------
 
 # Tables that time the shift: {project PATH text TEXT}. The project
-# driver Liberty exists at the corners that usecap::characterise writes,
-# and there a missing file fails. Every other shipped corner is timed on
-# the kit's stdcell Liberty alone, with project empty.
+# driver Liberty is written at every corner with a shipped Liberty, and
+# a missing file fails.
 proc usecap::shift_tables {corner} {
     set name [dict get $corner name]
     if {![dict get $corner audit]} {
         error "audit: $name has no shipped Liberty, so there is no shipped load to shift from"
     }
-    if {$name in $usecap::characterise::corners} {
-        set project [driver_library $corner]
-        return [dict create project $project text "[file tail $project], kit stdcell beside"]
+    if {$name ni $usecap::characterise::corners} {
+        error "audit: no project driver Liberty is written at $name, so its shifts cannot be timed"
     }
-    set kit [file tail [dict get $corner stdcell_lib]]
-    return [dict create project "" \
-                text "kit stdcell $kit, as the project driver Liberty at this corner follows with release 3"]
+    set project [driver_library $corner]
+    return [dict create project $project text "[file tail $project], kit stdcell beside"]
 }
 
 # Both reference drivers into each pin and bias case, from the shipped

@@ -6,7 +6,8 @@ namespace eval usecap::characterise {
     # the project's driver cells, and the corners whose driver Liberty
     # it writes and commits
     variable cells   {sg13g2_inv_8 sg13g2_buf_2}
-    variable corners {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C}
+    variable corners {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C
+        slow_1p08V_3p0V_125C slow_1p35V_3p0V_125C fast_1p32V_3p6V_m40C fast_1p65V_3p6V_m40C}
 
     # load axis: every 8 fF up to 64 fF, then steps of 1.5 and 4/3 in
     # turn up to the cell's max_capacitance

@@ -6,7 +6,8 @@ namespace eval usecap::receiver {
     variable cell    sg13g2_IOPadIn
     variable input   pad
     variable output  p2c
-    variable corners {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C}
+    variable corners {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C
+        slow_1p08V_3p0V_125C slow_1p35V_3p0V_125C fast_1p32V_3p6V_m40C fast_1p65V_3p6V_m40C}
 
     # the pad netlist that signoff/usecap.toml gives signoff for the cell
     variable signoff_netlist sg13g2_io_tt0.spi

@@ -174,13 +174,22 @@ test audit-compare-shipped-missing "a shipped corner whose pin lacks a value sti
 set slow [usecap::corner::resolve -corner slow_1p08V_3p0V_125C]
 set typical [usecap::corner::resolve -corner typ_1p2V_3p3V_25C]
 
-test audit-tables-slow "a slow corner is timed on the kit's stdcell Liberty" -body {
-    usecap::shift_tables $slow
-} -result {project {} text {kit stdcell sg13g2_stdcell_slow_1p08V_125C.lib, as the project driver Liberty at this corner follows with release 3}}
+test audit-tables-slow "a slow corner is timed on its project driver Liberty" -body {
+    set tables [usecap::shift_tables $slow]
+    list [file tail [dict get $tables project]] [dict get $tables text]
+} -result {usecap_drivers_slow_1p08V_125C.lib {usecap_drivers_slow_1p08V_125C.lib, kit stdcell beside}}
 
 test audit-tables-fast "so is a fast corner" -body {
     dict get [usecap::shift_tables [usecap::corner::resolve -corner fast_1p65V_3p6V_m40C]] text
-} -result {kit stdcell sg13g2_stdcell_fast_1p65V_m40C.lib, as the project driver Liberty at this corner follows with release 3}
+} -result {usecap_drivers_fast_1p65V_m40C.lib, kit stdcell beside}
+
+test audit-tables-unwritten "a shipped corner outside the characterised corners fails" -body {
+    set saved $usecap::characterise::corners
+    set usecap::characterise::corners {typ_1p2V_3p3V_25C}
+    set status [catch {usecap::shift_tables $slow} message]
+    set usecap::characterise::corners $saved
+    list $status $message
+} -result {1 {audit: no project driver Liberty is written at slow_1p08V_3p0V_125C, so its shifts cannot be timed}}
 
 test audit-tables-typical "a typical corner is timed on the project driver Liberty" -body {
     set tables [usecap::shift_tables $typical]
@@ -219,7 +228,7 @@ proc shifts_ps {row driver} {
     }
 }
 
-test audit-shifts-slow "at a slow corner the kit columns are filled and setup and hold are empty" -setup {
+test audit-shifts-slow "at a slow corner both pairs are filled from its project Liberty and the kit's" -setup {
     rename usecap::dcalc::shift real_shift
     rename fake_shift usecap::dcalc::shift
     set ::libraries {}
@@ -227,11 +236,12 @@ test audit-shifts-slow "at a slow corner the kit columns are filled and setup an
     set rows [usecap::compare $slow [pad_library $shipped_pin] \
                   [measured sg13g2_IOPadOut30mA c2p]]
     set rows [usecap::add_shifts $slow $rows sg13g2_buf_2]
-    list $::libraries [dict get [lindex $rows 0] shift] [shifts_ps [lindex $rows 1] sg13g2_buf_2]
+    list [lmap library $::libraries {file tail $library}] [dict get [lindex $rows 0] shift] \
+        [shifts_ps [lindex $rows 1] sg13g2_buf_2]
 } -cleanup {
     rename usecap::dcalc::shift fake_shift
     rename real_shift usecap::dcalc::shift
-} -result {{{}} {} {- - 3.60 -0.70 0.80}}
+} -result {usecap_drivers_slow_1p08V_125C.lib {} {3.60 -0.70 3.60 -0.70 0.80}}
 
 test audit-shifts-typical "at a typical corner both pairs are filled from the project Liberty and the kit's" -setup {
     rename usecap::dcalc::shift real_shift
