@@ -25,10 +25,9 @@ namespace eval usecap::path {
     # report_checks decimals, in ps
     variable digits 4
 
-    # ngspice max step, and the stop as a count of write_path_spice's
-    # own stop; autostop ends each run earlier. At typ 1.2 V a 2 ps step
-    # gave every delay of the fixed list within 0.03 ps of a 1 ps step.
-    variable step       2e-12
+    # the stop as a count of write_path_spice's own stop; autostop ends
+    # each run earlier, and the step comes from the written-deck
+    # settings of usecap::playback
     variable stop_count 10
 
     # autostop: the run ends this many percent of a swing past the far
@@ -127,7 +126,7 @@ proc usecap::path::script {column pad_lib driver_lib folder slews loads} {
                 set path_args [list -${edge}_from a_$load -to y_$load -unconstrained]
                 lappend lines \
                     "puts {@@usecap [key $slew $load $edge]}" \
-                    "report_checks $path_args -digits $digits" \
+                    "report_checks $path_args -digits $digits -fields {slew}" \
                     [list write_path_spice -path_args $path_args \
                          -spice_file [written_prefix $folder $column $slew $load $edge] \
                          -lib_subckt_file [file join $folder ports.subckt] \
@@ -150,9 +149,10 @@ proc usecap::path::parse_output {text source} {
     return $reports
 }
 
-# One report_checks path in the full format with its default fields.
-# Every line must take its place in the form, and each time must be
-# the one before it plus its delay. Times are in the report's units.
+# One report_checks path in the full format, with a slew column or
+# without. Every line must take its place in the form, and each time
+# must be the one before it plus its delay. Times are in the report's
+# units.
 proc usecap::path::parse_report {lines source} {
     variable number_re
     variable digits
@@ -162,6 +162,7 @@ proc usecap::path::parse_report {lines source} {
     set head {}
     set points {}
     set arrival ""
+    set slewed 0
     foreach entry $lines {
         lassign $entry number line
         set text [string trim $line]
@@ -173,7 +174,8 @@ proc usecap::path::parse_report {lines source} {
                     dict set head $key [list $pin $kind]
                 } elseif {[regexp {^Path (Group|Type): (\S+)$} $text -> key value]} {
                     dict set head $key $value
-                } elseif {[regexp {^Delay\s+Time\s+Description$} $text]} {
+                } elseif {[regexp {^(Slew\s+)?Delay\s+Time\s+Description$} $text -> slew_head]} {
+                    set slewed [expr {$slew_head ne ""}]
                     foreach key {Startpoint Endpoint Group Type} {
                         if {![dict exists $head $key]} {
                             error "path: $where starts the table before the report gives its $key"
@@ -195,9 +197,11 @@ proc usecap::path::parse_report {lines source} {
                     if {[llength $points]} {
                         error "path: $where gives the external delay after the path's first point"
                     }
-                    lappend points [dict create pin "" cell "" edge [dict get $edges $edge] delay $delay time $time]
-                } elseif {[regexp "^($n)\\s+($n) (\[\\^v\]) (\\S+) \\((\\S+)\\)\$" $text -> delay time edge pin cell]} {
-                    lappend points [dict create pin $pin cell $cell edge [dict get $edges $edge] delay $delay time $time]
+                    lappend points [dict create pin "" cell "" edge [dict get $edges $edge] delay $delay time $time slew ""]
+                } elseif {$slewed && [regexp "^($n)\\s+($n)\\s+($n) (\[\\^v\]) (\\S+) \\((\\S+)\\)\$" $text -> slew delay time edge pin cell]} {
+                    lappend points [dict create pin $pin cell $cell edge [dict get $edges $edge] delay $delay time $time slew $slew]
+                } elseif {!$slewed && [regexp "^($n)\\s+($n) (\[\\^v\]) (\\S+) \\((\\S+)\\)\$" $text -> delay time edge pin cell]} {
+                    lappend points [dict create pin $pin cell $cell edge [dict get $edges $edge] delay $delay time $time slew ""]
                 } elseif {[regexp "^($n)\\s+data arrival time\$" $text -> arrival]} {
                     set state closing
                 } else {
@@ -255,7 +259,7 @@ proc usecap::path::parse_report {lines source} {
         error "path: $source gives an arrival of $arrival, but its last point is at [dict get $last time]"
     }
     return [dict create start $start end $end start_edge [dict get $first edge] \
-                end_edge [dict get $last edge] arrival $arrival points $points]
+                end_edge [dict get $last edge] arrival $arrival points $points slewed $slewed]
 }
 
 # The arrival at the output port of each report, checked against the
@@ -272,16 +276,23 @@ proc usecap::path::arrival {reports slew load edge source} {
         }
     }
     set p2c ""
+    set slews {}
     foreach point [dict get $report points] {
         if {[dict get $point pin] eq "pad_$load/p2c"} {
             set p2c [expr {[dict get $point time] * 1e-12}]
+        }
+        if {[dict get $point slew] ne ""} {
+            lappend slews [expr {[dict get $point slew] * 1e-12}]
         }
     }
     if {$p2c eq ""} {
         error "path: report $name of $source does not pass pad_$load/p2c"
     }
+    if {![dict get $report slewed]} {
+        error "path: report $name of $source gives no slews, so its deck has no step"
+    }
     return [dict create arrival [expr {[dict get $report arrival] * 1e-12}] p2c $p2c \
-                end_edge [dict get $report end_edge]]
+                end_edge [dict get $report end_edge] fastest [tcl::mathfunc::min $slew {*}$slews]]
 }
 
 # ------------------------------------------------------------------
@@ -434,13 +445,12 @@ proc usecap::path::figures {written p2c levels sessionVar} {
                  $trig $p2c [dict get $levels p2c] $start_edge]]]
 }
 
-proc usecap::path::simulate {sessionVar name deck written p2c levels stop} {
+proc usecap::path::simulate {sessionVar name deck written p2c levels stop fastest} {
     upvar 1 $sessionVar session
-    variable step
     if {[catch {
         usecap::ngspice::load session $name $deck
         usecap::ngspice::select session $name
-        set base [dict create step $step tstep $step stop $stop]
+        set base [usecap::playback::run_settings path $fastest $stop]
         set outcome [usecap::ngspice::run session $base [list usecap::path::figures $written $p2c $levels]]
         usecap::ngspice::checked session remcirc
         dict unset session circuits $name
@@ -597,10 +607,12 @@ proc usecap::path::check {corner columns driver_lib {slews ""}} {
             set p2c pad_[dict get $path load]/p2c
             set run [list [circuit $deck] $p2c $levels]
             set stop [expr {$stop_count * [dict get $written stop]}]
+            set fastest [dict get $path fastest]
             if {![dict exists $runs $run]} {
-                dict set runs $run [dict create name $name deck $deck written $written stop $stop]
-            } elseif {$stop > [dict get $runs $run stop]} {
-                dict set runs $run stop $stop
+                dict set runs $run [dict create name $name deck $deck written $written stop $stop fastest $fastest]
+            } else {
+                dict set runs $run stop [expr {max($stop, [dict get $runs $run stop])}]
+                dict set runs $run fastest [expr {min($fastest, [dict get $runs $run fastest])}]
             }
             lappend paths [dict merge $path [dict create column $column deck $deck run $run]]
         }
@@ -613,7 +625,8 @@ proc usecap::path::check {corner columns driver_lib {slews ""}} {
         dict for {run entry} $runs {
             lassign $run - p2c levels
             dict set runs $run values [simulate session [dict get $entry name] [dict get $entry deck] \
-                                           [dict get $entry written] $p2c $levels [dict get $entry stop]]
+                                           [dict get $entry written] $p2c $levels [dict get $entry stop] \
+                                           [dict get $entry fastest]]
         }
     } message options]
     usecap::ngspice::stop session

@@ -3,10 +3,24 @@
 # ------------------------------------------------------------------
 
 namespace eval usecap::playback {
-    # ngspice max step, and the stop as a count of write_path_spice's
-    # own stop; autostop ends each run at its last crossing
-    variable step       1e-12
+    # Run settings of the written decks, playback and path: the maximum
+    # step as a share of the fastest slew in the deck ({SHARE slew}) or
+    # a fixed time ({SECONDS s}), and reltol. The stop is a count of
+    # write_path_spice's own stop, and autostop ends each run at its
+    # last crossing.
+    variable settings {
+        playback_step {0.1 slew}
+        path_step     {0.1 slew}
+        reltol        1e-3
+    }
     variable stop_count 10
+
+    # the fixed steps of release 2 before the written-deck study
+    variable fixed_steps {
+        playback_step {1e-12 s}
+        path_step     {2e-12 s}
+        reltol        1e-3
+    }
 
     # autostop: the run ends this many percent of vdd past the farthest
     # slew threshold of either library
@@ -269,13 +283,36 @@ proc usecap::playback::figures {written vdd thresholds other derate sessionVar} 
     return $result
 }
 
-proc usecap::playback::simulate {sessionVar name deck written corner thresholds other derate} {
+# Transient settings of a written deck of a kind (playback or path),
+# from the fastest slew in the deck, in seconds.
+proc usecap::playback::run_settings {kind fastest stop} {
+    variable settings
+    if {![dict exists $settings ${kind}_step] || ![dict exists $settings reltol]} {
+        error "playback: the written-deck settings give no ${kind}_step or reltol"
+    }
+    lassign [dict get $settings ${kind}_step] value unit
+    switch -- $unit {
+        s    { set step $value }
+        slew {
+            if {!([string is double -strict $fastest] && $fastest > 0)} {
+                error "playback: the fastest slew of a $kind deck is '$fastest'"
+            }
+            set step [expr {$value * $fastest}]
+        }
+        default { error "playback: ${kind}_step is '[dict get $settings ${kind}_step]', not {SHARE slew} or {SECONDS s}" }
+    }
+    if {!([string is double -strict $step] && $step > 0)} {
+        error "playback: ${kind}_step gives a step of '$step'"
+    }
+    return [dict create step $step tstep $step stop $stop options "reltol=[dict get $settings reltol]"]
+}
+
+proc usecap::playback::simulate {sessionVar name deck written corner thresholds other derate fastest} {
     upvar 1 $sessionVar session
-    variable step
     variable stop_count
     usecap::ngspice::load session $name $deck
     usecap::ngspice::select session $name
-    set base [dict create step $step tstep $step stop [expr {$stop_count * [dict get $written stop]}]]
+    set base [run_settings playback $fastest [expr {$stop_count * [dict get $written stop]}]]
     set measure [list usecap::playback::figures $written [dict get $corner vdd] $thresholds $other $derate]
     if {[catch {usecap::ngspice::run session $base $measure} outcome]} {
         error "playback: deck $deck failed: $outcome"
@@ -397,17 +434,21 @@ proc usecap::playback::check {corner driver library measured slews} {
                                [dict get $corner name] [expr {$slew * 1e12}] $edge]
                 set stem [file rootname [dict get $written path]]
 
+                # the step follows the fastest of the input ramp and the
+                # pin's edge as both tables give it
+                set kit_arc [arc $kit_sections "kit $slew" $reference $edge $slew $kit_script]
+                set project_arc [arc $project_sections "project $slew" $project_reference $edge $slew $project_script]
+                set fastest [expr {min($slew, [dict get $kit_arc slew], [dict get $project_arc slew])}]
+
                 set deck [run_deck $written ${stem}_netlist.sp $corner "$label, netlist" \
                               [split [usecap::deck::device $corner $device] \n] [list $thresholds $other]]
-                set netlist [simulate session netlist:$slew:$edge $deck $written $corner $thresholds $other $derate]
+                set netlist [simulate session netlist:$slew:$edge $deck $written $corner $thresholds $other $derate $fastest]
 
                 set load [dict get $charge $edge]
                 set deck [run_deck $written ${stem}_capacitor.sp $corner "$label, capacitor" \
                               [list [format "cload %s 0 %.9g" $end $load]] [list $thresholds $other]]
-                set capacitor [simulate session capacitor:$slew:$edge $deck $written $corner $thresholds $other $derate]
+                set capacitor [simulate session capacitor:$slew:$edge $deck $written $corner $thresholds $other $derate $fastest]
 
-                set kit_arc [arc $kit_sections "kit $slew" $reference $edge $slew $kit_script]
-                set project_arc [arc $project_sections "project $slew" $project_reference $edge $slew $project_script]
                 set row [dict create \
                     corner [dict get $corner name] driver $driver cell $cell pin $pin case $name \
                     slew $slew edge $edge \
@@ -417,7 +458,8 @@ proc usecap::playback::check {corner driver library measured slews} {
                     kit_slew [dict get $kit_arc slew] project_slew [dict get $project_arc slew] \
                     netlist_slew [dict get $netlist slew] capacitor_slew [dict get $capacitor slew] \
                     netlist_slew_other [dict get $netlist slew_other] \
-                    deck [dict get $written path]]
+                    capacitor_slew_other [dict get $capacitor slew_other] \
+                    fastest $fastest deck [dict get $written path]]
                 dict set row delay_ratio [ratio [dict get $row project_delay] [dict get $row netlist_delay]]
                 dict set row playback_ratio [ratio [dict get $row capacitor_delay] [dict get $row netlist_delay]]
                 dict set row kit_ratio [ratio [dict get $row kit_delay] [dict get $row netlist_delay]]
@@ -430,7 +472,7 @@ proc usecap::playback::check {corner driver library measured slews} {
                 if {[string is double -strict $ring_load] && [apart $ring_load $load]} {
                     set deck [run_deck $written ${stem}_ring.sp $corner "$label, ring capacitor" \
                                   [list [format "cload %s 0 %.9g" $end $ring_load]] [list $thresholds $other]]
-                    set ring_run [simulate session ring:$slew:$edge $deck $written $corner $thresholds $other $derate]
+                    set ring_run [simulate session ring:$slew:$edge $deck $written $corner $thresholds $other $derate $fastest]
                     dict set row ring_delay [dict get $ring_run delay]
                     set netlist_delay [dict get $row netlist_delay]
                     dict set row nearer [expr {abs([dict get $ring_run delay] - $netlist_delay)

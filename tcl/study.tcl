@@ -3,9 +3,13 @@
 # ------------------------------------------------------------------
 
 namespace eval usecap::study {
-    # a figure may move from the reference by the larger of these
+    # a capacitance may move from the reference by the larger of these
     variable floor 0.05e-15
     variable share 0.002
+
+    # a delay or slew of a written deck, by the larger of these
+    variable written_floor 0.1e-12
+    variable written_share 0.002
 }
 
 # ------------------------------------------------------------------
@@ -115,17 +119,25 @@ proc usecap::study::figures {result} {
 # Comparison
 # ------------------------------------------------------------------
 
-proc usecap::study::bound {reference} {
+# kind: capacitance (the ring and charge decks) or written (delays and
+# slews of the written decks)
+proc usecap::study::bound {reference {kind capacitance}} {
     variable floor
     variable share
-    return [expr {max($floor, $share * abs($reference))}]
+    variable written_floor
+    variable written_share
+    switch -- $kind {
+        capacitance { return [expr {max($floor, $share * abs($reference))}] }
+        written     { return [expr {max($written_floor, $written_share * abs($reference))}] }
+        default     { error "study: no bound is set for figures of kind '$kind'" }
+    }
 }
 
 # Each figure of the reference against the candidate's. Returns the
 # worst {ratio R figure NAME reference V candidate V}, where a ratio of
-# 1 is the bound. A figure missing from either side, or one that is no
-# number, fails.
-proc usecap::study::compare {reference candidate} {
+# 1 is the bound of the kind. A figure missing from either side, or one
+# that is no number, fails.
+proc usecap::study::compare {reference candidate {kind capacitance}} {
     if {![dict size $reference]} {
         error "study: the reference holds no figure"
     }
@@ -140,7 +152,7 @@ proc usecap::study::compare {reference candidate} {
                 error "study: figure '$name' is '$number', not a number"
             }
         }
-        set ratio [expr {abs($other - $value) / [bound $value]}]
+        set ratio [expr {abs($other - $value) / [bound $value $kind]}]
         if {$worst eq "" || $ratio > [dict get $worst ratio]} {
             set worst [dict create ratio $ratio figure $name reference $value candidate $other]
         }

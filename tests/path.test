@@ -138,20 +138,33 @@ test path-worst-empty "an empty set fails" -body {
 # OpenSTA reports
 # ------------------------------------------------------------------
 
-test path-report "a report's ports, edges and arrival" -body {
+test path-report "a report's ports, edges, arrival and fastest slew" -body {
     set reports [usecap::path::parse_output [usecap::deck::read_text [case_file path_report.txt]] path_report.txt]
     set timed [usecap::path::arrival $reports 120e-12 light rise path_report.txt]
-    list [dict keys $reports] [ps [dict get $timed arrival]] [ps [dict get $timed p2c]] [dict get $timed end_edge]
-} -result {{{120ps light rise}} 235.34 85.93 fall}
+    list [dict keys $reports] [ps [dict get $timed arrival]] [ps [dict get $timed p2c]] [dict get $timed end_edge] \
+        [ps [dict get $timed fastest]]
+} -result {{{120ps light rise}} 224.30 76.87 fall 30.35}
+
+test path-report-fastest-input "the input port's slew counts where it is the fastest" -body {
+    set text [string map {" 120.0000    0.0000    0.0000 ^ a_light (in)" "  20.0000    0.0000    0.0000 ^ a_light (in)"} \
+                  [usecap::deck::read_text [case_file path_report.txt]]]
+    set reports [usecap::path::parse_output $text edited]
+    ps [dict get [usecap::path::arrival $reports 120e-12 light rise edited] fastest]
+} -result 20.00
+
+test path-report-no-slews "a report without its slew column gives no step and fails" -body {
+    set reports [usecap::path::parse_output [usecap::deck::read_text [case_file path_report_noslew.txt]] path_report_noslew.txt]
+    usecap::path::arrival $reports 120e-12 light rise path_report_noslew.txt
+} -returnCodes error -result {path: report 120ps light rise of path_report_noslew.txt gives no slews, so its deck has no step}
 
 test path-report-garbled "a garbled report fails naming its line" -body {
     usecap::path::parse_output [usecap::deck::read_text [case_file path_report_garbled.txt]] path_report_garbled.txt
-} -returnCodes error -match glob -result {path: path_report_garbled.txt, report 120ps light rise line 12 is not understood: '99.6580  185.5896 ^ buf_light/X sg13g2_buf_2'}
+} -returnCodes error -match glob -result {path: path_report_garbled.txt, report 120ps light rise line 12 is not understood: '57.6237   97.6826  174.5524 ^ buf_light/X sg13g2_buf_2'}
 
 test path-report-sum "a report whose times do not add up fails" -body {
-    set text [string map {"  99.6580  185.5896" "  98.6580  185.5896"} [usecap::deck::read_text [case_file path_report.txt]]]
+    set text [string map {"   97.6826  174.5524" "   96.6826  174.5524"} [usecap::deck::read_text [case_file path_report.txt]]]
     usecap::path::parse_output $text edited
-} -returnCodes error -match glob -result {path: edited, report 120ps light rise gives 185.5896 at buf_light/X, where its delays add up to *}
+} -returnCodes error -match glob -result {path: edited, report 120ps light rise gives 174.5524 at buf_light/X, where its delays add up to *}
 
 test path-report-unended "output without its end marker fails" -body {
     set text [string map {"@@usecap end" ""} [usecap::deck::read_text [case_file path_report.txt]]]
@@ -252,7 +265,7 @@ test path-deck-fails "a path deck that fails in ngspice names the deck" -body {
                     [dict get [usecap::liberty::read [driver_lib] -header_only] header thresholds] rise fall]
     set deck [usecap::path::run_deck $written [file join $folder unknown_run.sp] [corner] unknown 64e-15 $levels]
     set session [usecap::ngspice::start $folder {kit ihp-sg13g2 cell unknown}]
-    set status [catch {usecap::path::simulate session unknown $deck $written pad_light/p2c $levels 30e-9} message]
+    set status [catch {usecap::path::simulate session unknown $deck $written pad_light/p2c $levels 30e-9 30e-12} message]
     usecap::ngspice::stop session
     list $status $message
 } -match glob -result {1 {path: deck */unknown_run.sp failed: *sg13g2_nocell_in*}}

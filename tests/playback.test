@@ -163,7 +163,7 @@ test playback-run-failed "a run that fails names its deck" -body {
     set deck [usecap::playback::run_deck $written [file join $folder heavy.sp] [corner] heavy \
                   {{cload pad/c2p 0 1e-6}} [list $thresholds $other]]
     set session [usecap::ngspice::start $folder {kit ihp-sg13g2 cell heavy}]
-    set status [catch {usecap::playback::simulate session heavy $deck $written [corner] $thresholds $other 1.0} message]
+    set status [catch {usecap::playback::simulate session heavy $deck $written [corner] $thresholds $other 1.0 50e-12} message]
     usecap::ngspice::stop session
     list $status $message
 } -match glob -result {1 {playback: deck */heavy.sp failed:*}}
@@ -177,10 +177,42 @@ test playback-unknown-cell "a deck on a cell that the kit lacks fails naming the
     set deck [usecap::playback::run_deck $written [file join $folder unknown.sp] [corner] unknown \
                   {{cload pad/c2p 0 36f}} [list $thresholds $other]]
     set session [usecap::ngspice::start $folder {kit ihp-sg13g2 cell unknown}]
-    set status [catch {usecap::playback::simulate session unknown $deck $written [corner] $thresholds $other 1.0} message]
+    set status [catch {usecap::playback::simulate session unknown $deck $written [corner] $thresholds $other 1.0 50e-12} message]
     usecap::ngspice::stop session
     list $status $message
 } -match glob -result {1 {*sg13g2_nocell_8*deck */unknown.sp*}}
+
+test playback-settings-share "the step is the share of the fastest slew, with reltol" -body {
+    set saved $usecap::playback::settings
+    set usecap::playback::settings {playback_step {0.1 slew} path_step {0.25 slew} reltol 1e-4}
+    set playback [usecap::playback::run_settings playback 40e-12 2e-9]
+    set path [usecap::playback::run_settings path 40e-12 3e-9]
+    set usecap::playback::settings $saved
+    list [format %.3g [dict get $playback step]] [format %.3g [dict get $playback tstep]] [dict get $playback stop] \
+        [dict get $playback options] [format %.3g [dict get $path step]]
+} -result {4e-12 4e-12 2e-9 reltol=1e-4 1e-11}
+
+test playback-settings-fixed "a fixed step ignores the slew" -body {
+    set saved $usecap::playback::settings
+    set usecap::playback::settings $usecap::playback::fixed_steps
+    set playback [usecap::playback::run_settings playback 40e-12 2e-9]
+    set path [usecap::playback::run_settings path "" 2e-9]
+    set usecap::playback::settings $saved
+    list [dict get $playback step] [dict get $path step] [dict get $path options]
+} -result {1e-12 2e-12 reltol=1e-3}
+
+test playback-settings-no-slew "a share of a missing or zero slew fails" -body {
+    list [catch {usecap::playback::run_settings playback "" 2e-9} one] $one \
+        [catch {usecap::playback::run_settings path 0 2e-9} two] $two
+} -result {1 {playback: the fastest slew of a playback deck is ''} 1 {playback: the fastest slew of a path deck is '0'}}
+
+test playback-settings-garbled "a step in an unknown unit fails" -body {
+    set saved $usecap::playback::settings
+    set usecap::playback::settings {playback_step {0.1 t_d} path_step {0.1 slew} reltol 1e-3}
+    set status [catch {usecap::playback::run_settings playback 40e-12 2e-9} message]
+    set usecap::playback::settings $saved
+    list $status $message
+} -result {1 {playback: playback_step is '0.1 t_d', not {SHARE slew} or {SECONDS s}}}
 
 # ------------------------------------------------------------------
 # One driver into sg13g2_IOPadOut30mA/c2p

@@ -29,6 +29,27 @@ test study-bound-miller "a Miller part near zero has the floor" -body {
     format %.2f [dict get [usecap::study::compare {m -0.004e-15} {m 0.046e-15}] ratio]
 } -result 1.00
 
+test study-written-floor "below 50 ps a written deck's bound is 0.1 ps" -body {
+    set reference {delay 40e-12}
+    list [format %.3f [dict get [usecap::study::compare $reference {delay 40.099e-12} written] ratio]] \
+        [format %.3f [dict get [usecap::study::compare $reference {delay 40.101e-12} written] ratio]] \
+        [format %.3f [dict get [usecap::study::compare $reference {delay 39.899e-12} written] ratio]]
+} -result {0.990 1.010 1.010}
+
+test study-written-share "above 50 ps it is 0.2%" -body {
+    set reference {delay 150e-12}
+    list [format %.4f [dict get [usecap::study::compare $reference {delay 150.299e-12} written] ratio]] \
+        [format %.4f [dict get [usecap::study::compare $reference {delay 150.301e-12} written] ratio]]
+} -result {0.9967 1.0033}
+
+test study-written-negative "a negative path delay takes its size" -body {
+    format %.4f [dict get [usecap::study::compare {delay -150e-12} {delay -150.301e-12} written] ratio]
+} -result 1.0033
+
+test study-unknown-kind "a kind without a bound fails" -body {
+    usecap::study::compare {a 1e-12} {a 1e-12} timing
+} -returnCodes error -result "study: no bound is set for figures of kind 'timing'"
+
 # ------------------------------------------------------------------
 # Worst figure
 # ------------------------------------------------------------------

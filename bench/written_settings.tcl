@@ -1,0 +1,320 @@
+# ------------------------------------------------------------------
+# written_settings.tcl    Solver settings study of the written decks
+# ------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. usecap.tcl]
+source [file join $here sets.tcl]
+
+# ------------------------------------------------------------------
+# Corners, rows and settings
+# ------------------------------------------------------------------
+
+set corners {typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C}
+
+# the dcalc rows of two cases, both drivers, every listed slew and both
+# edges, and four receiver paths of the project column
+set cases {
+    {sg13g2_IOPadOut30mA   c2p    switching}
+    {sg13g2_IOPadInOut30mA c2p_en c2p=0}
+}
+set path_slews {0.12e-9 3.5e-9}
+set path_loads {light 1}
+
+# the corner whose whole dcalc set and path row are timed side by side
+# with the fixed steps and the chosen settings
+set cost_corner slow_1p08V_3p0V_125C
+
+# a quarter of the fixed steps, at reltol 1e-5
+set reference {playback_step {0.25e-12 s} path_step {0.5e-12 s} reltol 1e-5}
+
+# maximum step as a share of the fastest slew in the deck, and reltol
+set candidates [dict create fixed $usecap::playback::fixed_steps]
+foreach {name share reltol} {
+    s20    0.05  1e-3
+    s10    0.1   1e-3
+    s5     0.2   1e-3
+    s3     0.33  1e-3
+    s2     0.5   1e-3
+    s10_t4 0.1   1e-4
+    s5_t4  0.2   1e-4
+    s3_t4  0.33  1e-4
+    s2_t4  0.5   1e-4
+} {
+    dict set candidates $name [dict create playback_step [list $share slew] path_step [list $share slew] reltol $reltol]
+}
+
+set folder [file join [pwd] build written_settings]
+set script [file normalize [info script]]
+
+proc fail {message} {
+    puts stderr "written_settings: $message"
+    exit 1
+}
+
+proc result_path {corner name} {
+    return [file join $::folder $corner $name.txt]
+}
+
+proc measured_path {corner what} {
+    return [file join $::folder $corner measured_$what.txt]
+}
+
+proc read_dict {path} {
+    if {[catch {usecap::deck::read_text $path} text] || [catch {dict size $text}]} {
+        fail "$path is missing or garbled"
+    }
+    return $text
+}
+
+proc write_dict {path value} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts $f $value
+    close $f
+}
+
+# ------------------------------------------------------------------
+# Work of one child process
+# ------------------------------------------------------------------
+
+# The pins once a corner, by both methods, without the held runs,
+# which no written deck uses.
+proc measure_pins {corner_name what items} {
+    set usecap::build [file join $::folder $corner_name measure_$what usecap]
+    set usecap::store::folder [file join $::folder $corner_name measure rungs]
+    set corner [usecap::corner_of -corner $corner_name]
+    set outcome [usecap::measure_set $corner $items 1 both {ring charge} 0]
+    if {[llength [dict get $outcome errors]]} {
+        error [join [dict get $outcome errors] \n]
+    }
+    write_dict [measured_path $corner_name $what] [list results [dict get $outcome results]]
+}
+
+proc row_prefix {row} {
+    format "%s %s/%s %s %.4gps %s" [dict get $row driver] [dict get $row cell] [dict get $row pin] \
+        [dict get $row case] [expr {[dict get $row slew] * 1e12}] [dict get $row edge]
+}
+
+# Every delay and slew of the rows that the settings can move.
+proc row_figures {rows paths} {
+    set figures [dict create]
+    foreach row $rows {
+        set prefix [row_prefix $row]
+        foreach key {netlist_delay netlist_slew netlist_slew_other capacitor_delay capacitor_slew capacitor_slew_other ring_delay} {
+            if {[dict exists $row $key]} {
+                dict set figures "$prefix $key" [dict get $row $key]
+            }
+        }
+    }
+    foreach path $paths {
+        set prefix [format "path %.4gps %s %s" [expr {[dict get $path slew] * 1e12}] [dict get $path load] [dict get $path edge]]
+        dict set figures "$prefix delay" [dict get $path ngspice]
+        dict set figures "$prefix p2c" [dict get $path ngspice_p2c]
+    }
+    return $figures
+}
+
+# The dcalc rows of the measured results and the receiver paths at the
+# settings given, with the CPU time of the written decks' work.
+proc time_rows {corner_name name settings what slews loads} {
+    set usecap::build [file join $::folder $corner_name $name usecap]
+    file delete -force $usecap::build
+    set usecap::playback::settings $settings
+    set usecap::path::loads $loads
+    set corner [usecap::corner_of -corner $corner_name]
+    set measured [dict get [read_dict [measured_path $corner_name $what]] results]
+    set driver_lib [usecap::driver_library $corner]
+    set receiver_lib [usecap::receiver::library_path $corner]
+
+    set started [usecap::study::cpu_seconds]
+    set rows {}
+    foreach result $measured {
+        foreach driver $::drivers {
+            lappend rows {*}[usecap::playback::check $corner $driver $driver_lib $result $::slews]
+        }
+    }
+    set dcalc_cpu [expr {[usecap::study::cpu_seconds] - $started}]
+    set paths [usecap::path::check $corner [dict create project $receiver_lib] $driver_lib $slews]
+    set cpu [expr {[usecap::study::cpu_seconds] - $started}]
+
+    set worst_delay [dict get [usecap::playback::worst $rows delay_ratio] delay_ratio]
+    set worst_playback [dict get [usecap::playback::worst $rows playback_ratio] playback_ratio]
+    write_dict [result_path $corner_name $name] [list corner $corner_name name $name settings $settings \
+        cpu $cpu dcalc_cpu $dcalc_cpu path_cpu [expr {$cpu - $dcalc_cpu}] rows [llength $rows] paths [llength $paths] \
+        commit [usecap::commit_of] worst_delay $worst_delay worst_playback $worst_playback \
+        figures [row_figures $rows $paths]]
+    puts [format "%s %s: %.1f CPU-seconds, %d rows, %d paths" $corner_name $name $cpu [llength $rows] [llength $paths]]
+}
+
+if {[info exists ::env(USECAP_STUDY_RUN)]} {
+    lassign $::env(USECAP_STUDY_RUN) kind corner name
+    if {[catch {
+        switch -- $kind {
+            measure {
+                measure_pins $corner cases $cases
+            }
+            measure_set {
+                measure_pins $corner set $pins
+            }
+            rows {
+                set settings [expr {$name eq "reference" ? $reference : [dict get $candidates $name]}]
+                time_rows $corner $name $settings cases $path_slews $path_loads
+            }
+            set {
+                set settings [dict get [read_dict [file join $folder chosen.txt]] $name]
+                time_rows $corner set_$name $settings set $usecap::path::slews $usecap::path::loads
+            }
+            default {
+                error "no work is named $kind"
+            }
+        }
+    } message]} {
+        fail "$kind $corner $name: $message"
+    }
+    exit 0
+}
+
+# ------------------------------------------------------------------
+# Every corner and settings, one process each
+# ------------------------------------------------------------------
+
+proc child {kind corner name} {
+    usecap::jobs::child [list env USECAP_STUDY_RUN=[list $kind $corner $name] sta -no_init -no_splash -exit $::script] \
+        [file join $::folder $corner $kind$name.log]
+}
+
+proc run_children {tasks jobs} {
+    foreach outcome [usecap::jobs::run $tasks $jobs] {
+        lassign $outcome status value
+        if {$status ne "ok"} {
+            fail $value
+        }
+    }
+}
+
+set reuse [expr {[info exists ::env(USECAP_STUDY_REUSE)] && $::env(USECAP_STUDY_REUSE) eq "1"}]
+set jobs [usecap::jobs::cores]
+if {[info exists ::env(USECAP_JOBS)]} {
+    set jobs $::env(USECAP_JOBS)
+}
+set started [clock seconds]
+
+# the pins, once a corner
+set tasks {}
+foreach corner $corners {
+    if {!$reuse || ![file exists [measured_path $corner cases]]} {
+        lappend tasks [list child measure $corner ""]
+    }
+}
+if {!$reuse || ![file exists [measured_path $cost_corner set]]} {
+    lappend tasks [list child measure_set $cost_corner ""]
+}
+run_children $tasks $jobs
+
+# the references take longest, so they start first
+set tasks {}
+foreach name [list reference {*}[dict keys $candidates]] {
+    foreach corner $corners {
+        if {$reuse && [file exists [result_path $corner $name]]} continue
+        lappend tasks [list child rows $corner $name]
+    }
+}
+run_children $tasks $jobs
+
+# ------------------------------------------------------------------
+# Comparison and choice
+# ------------------------------------------------------------------
+
+set lines {}
+set totals [dict create]
+foreach corner $corners {
+    set base [read_dict [result_path $corner reference]]
+    lappend lines "" [format "%s: reference %.0f CPU-seconds, %d dcalc rows, %d paths" $corner \
+                          [dict get $base cpu] [dict get $base rows] [dict get $base paths]]
+    lappend lines [format "  %-8s %7s %7s %7s  %s" settings CPU-s dcalc path "worst figure (reference, candidate ps)"]
+    dict for {name settings} $candidates {
+        set result [read_dict [result_path $corner $name]]
+        set worst [usecap::study::compare [dict get $base figures] [dict get $result figures] written]
+        lappend lines [format "  %-8s %7.1f %7.1f %7.1f %6.3f  %s (%.3f, %.3f)" $name [dict get $result cpu] \
+                           [dict get $result dcalc_cpu] [dict get $result path_cpu] [dict get $worst ratio] \
+                           [dict get $worst figure] [expr {[dict get $worst reference] * 1e12}] \
+                           [expr {[dict get $worst candidate] * 1e12}]]
+        set cpu [expr {[dict exists $totals $name cpu] ? [dict get $totals $name cpu] : 0.0}]
+        set most [expr {[dict exists $totals $name worst] ? [dict get $totals $name worst] : 0.0}]
+        dict set totals $name cpu [expr {$cpu + [dict get $result cpu]}]
+        dict set totals $name worst [expr {max($most, [dict get $worst ratio])}]
+    }
+}
+if {[catch {usecap::study::cheapest $totals} chosen]} {
+    fail $chosen
+}
+write_dict [file join $folder chosen.txt] [list fixed [dict get $candidates fixed] chosen [dict get $candidates $chosen]]
+
+# ------------------------------------------------------------------
+# One corner's dcalc set and path row, side by side
+# ------------------------------------------------------------------
+
+set tasks {}
+foreach name {fixed chosen} {
+    if {$reuse && [file exists [result_path $cost_corner set_$name]]} continue
+    lappend tasks [list child set $cost_corner $name]
+}
+run_children $tasks 2
+set fixed [read_dict [result_path $cost_corner set_fixed]]
+set best [read_dict [result_path $cost_corner set_chosen]]
+set moved [usecap::study::compare [dict get $fixed figures] [dict get $best figures] written]
+
+# results kept from an earlier run name their own commit
+set commits {}
+foreach corner $corners {
+    foreach name [list reference {*}[dict keys $candidates]] {
+        set commit [dict get [read_dict [result_path $corner $name]] commit]
+        if {$commit ni $commits} {
+            lappend commits $commit
+        }
+    }
+}
+foreach result [list $fixed $best] {
+    if {[dict get $result commit] ni $commits} {
+        lappend commits [dict get $result commit]
+    }
+}
+
+# ------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------
+
+set report {}
+lappend report "Made by `sta -no_init -no_splash -exit bench/written_settings.tcl` at commit [usecap::commit_of],\
+    [expr {([clock seconds] - $started) / 60}] minutes with $jobs processes of one worker;\
+    the runs were made at commit [join $commits {, }]."
+lappend report "" "Every delay and slew of the dcalc rows of [join [lmap case $cases {join $case { }}] { and }]\
+    (both drivers, slews [join [lmap slew $slews {format %.4g [expr {$slew * 1e12}]}] { and }] ps, both edges: netlist,\
+    capacitor and ring decks) and of the receiver paths at [join [lmap slew $path_slews {format %.4g [expr {$slew * 1e12}]}] { and }] ps\
+    into the light load, both edges, is compared with the reference run; worst is the largest\
+    abs(candidate - reference) / max(0.1 ps, 0.2% of the reference). CPU-s is the process's own and its\
+    OpenSTA and ngspice children's time over those rows, with the pins measured beforehand."
+lappend report "" "reference: $reference"
+dict for {name settings} $candidates {
+    lappend report "$name: $settings"
+}
+lappend report {*}$lines
+lappend report "" "cheapest within the bound at both corners: $chosen ([dict get $candidates $chosen])"
+lappend report "" [format "%s, the whole dcalc set (%d rows) and path row (%d paths), side by side:" $cost_corner \
+                       [dict get $fixed rows] [dict get $fixed paths]
+lappend report [format "  fixed   %7.1f CPU-seconds (dcalc set %.1f, path row %.1f), worst dcalc row %.3f, playback row %.3f" \
+                    [dict get $fixed cpu] [dict get $fixed dcalc_cpu] [dict get $fixed path_cpu] \
+                    [dict get $fixed worst_delay] [dict get $fixed worst_playback]]
+lappend report [format "  %-7s %7.1f CPU-seconds (dcalc set %.1f, path row %.1f), worst dcalc row %.3f, playback row %.3f" \
+                    $chosen [dict get $best cpu] [dict get $best dcalc_cpu] [dict get $best path_cpu] \
+                    [dict get $best worst_delay] [dict get $best worst_playback]]
+lappend report [format "  ratio %.3f (dcalc set %.3f, path row %.3f); largest move from the fixed steps %.3f times the bound, %s (%.3f ps, %.3f ps)" \
+                    [expr {[dict get $best cpu] / [dict get $fixed cpu]}] \
+                    [expr {[dict get $best dcalc_cpu] / [dict get $fixed dcalc_cpu]}] \
+                    [expr {[dict get $best path_cpu] / [dict get $fixed path_cpu]}] \
+                    [dict get $moved ratio] [dict get $moved figure] \
+                    [expr {[dict get $moved reference] * 1e12}] [expr {[dict get $moved candidate] * 1e12}]]
+set text [join $report \n]
+puts $text
+write_dict [file join $folder written_settings.txt] $text
