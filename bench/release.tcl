@@ -16,8 +16,6 @@ if {![info exists ::env(USECAP_CORNER)]} {
 }
 set corner_name $::env(USECAP_CORNER)
 
-# the corner at which merged cells are measured in full as well
-set full_corner typ_1p2V_3p3V_25C
 set command "USECAP_CORNER=$corner_name sta -no_init -no_splash -exit bench/release.tcl"
 set jobs [expr {[info exists ::env(USECAP_JOBS)] ? $::env(USECAP_JOBS) : [usecap::jobs::cores]}]
 
@@ -29,48 +27,30 @@ if {[catch {
 
     # Each cell that shares its representative's core-side netlist is
     # measured once more in full here, and every figure must agree.
-    set merge_notes {}
-    if {$corner_name eq $full_corner} {
-        set audit [set usecap::audits($corner_name)]
-        set corner [usecap::corner_of -corner $corner_name]
-        set items [lmap result [dict get $audit results] {
-            list [dict get $result cell] [dict get $result pin] [dict get $result case]
-        }]
-        set members {}
-        foreach result [dict get $audit results] {
-            if {[dict exists $result measured_as]} {
-                lappend members [list [dict get $result cell] [dict get $result pin] [dict get $result case]]
-            }
+    set audit [set usecap::audits($corner_name)]
+    set corner [usecap::corner_of -corner $corner_name]
+    set members {}
+    foreach result [dict get $audit results] {
+        if {[dict exists $result measured_as]} {
+            lappend members [list [dict get $result cell] [dict get $result pin] [dict get $result case]]
         }
-        if {![llength $members]} {
-            error "no cell of the release set is merged at $corner_name, so the merge proof has nothing to check"
-        }
+    }
+    set full {}
+    if {[llength $members]} {
         set outcome [usecap::measure_set $corner $members $jobs both {ring charge} 1 0]
         if {[llength [dict get $outcome errors]]} {
             error [join [dict get $outcome errors] \n]
         }
-        set failed {}
-        foreach full [dict get $outcome results] {
-            set merged [lindex [usecap::results_for [dict get $audit results] \
-                                    [list [list [dict get $full cell] [dict get $full pin] [dict get $full case]]]] 0]
-            set representative [dict merge $merged [dict create cell [dict get $merged measured_as]]]
-            set compared [usecap::merge_differences $representative $full]
-            lappend failed {*}[dict get $compared lines]
-            if {[dict get $compared worst] == 0} {
-                set largest "every figure equal"
-            } else {
-                set largest "largest: [dict get $compared figure]"
-            }
-            lappend merge_notes [format "%s measured in full: every figure within %.2f times 0.05 fF of %s (%s)" \
-                                     [usecap::result_name $full] [dict get $compared worst] \
-                                     [dict get $merged measured_as] $largest]
-        }
-        foreach note $merge_notes {
-            puts $note
-        }
-        if {[llength $failed]} {
-            error "merged cells differ from their representatives:\n[join $failed \n]"
-        }
+        set full [dict get $outcome results]
+    }
+    set checked [usecap::merge_check [dict get $audit results] $full]
+    set merge_notes [dict get $checked notes]
+    foreach note $merge_notes {
+        puts $note
+    }
+    if {[llength [dict get $checked failures]]} {
+        error "the merge check failed at $corner_name (a case that must stay apart\
+               goes on the list in tcl/measured_apart.tcl):\n[join [dict get $checked failures] \n]"
     }
     set minutes [expr {([clock seconds] - $started) / 60.0}]
 

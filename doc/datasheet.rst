@@ -101,7 +101,22 @@ Cells that share the core side of a pin are measured once a corner and bias case
      - c2p=0, c2p=1
      - The pad does not move. It is driven to c2p's level at the first enable and floats there between enables. One level shifter switches, and its output meets the pin only through the latch.
 
-The clamp gates load ngate and pgate differently in each cell, and that load is outside the comparison. The release run at typ_1p2V_3p3V_25C therefore measures every merged cell once more in full, and fails by name when any figure (each method on the capacitance attribute and both edges, the settled charges and the Miller parts) differs from its representative's by more than 0.05 fF.
+The clamp gates load ngate and pgate differently in each cell, and that load is outside the comparison. The release run of every corner therefore measures every merged cell once more in full, and fails by name when any figure (each method on the capacitance attribute and both edges, the settled charges and the Miller parts) differs from its representative's by more than 0.05 fF.
+
+A case that misses the bound at a corner is entered in tcl/measured_apart.tcl with the figure and the difference that were measured. It is then measured on its own at that corner, in the release run, the audit bench and `usecap::audit` alike, and stays merged at every other corner. An entry whose corner, cell, pin, case or figure does not exist fails when the list is read, and the release report's notes name each case that the list keeps apart. The listed cases are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 18 28
+
+   * - Corner
+     - Case
+     - Representative
+     - Difference found
+   * - slow_1p08V_3p0V_125C
+     - sg13g2_IOPadOut30mA/c2p switching
+     - sg13g2_IOPadOut4mA
+     - ring fall_capacitance, 0.051 fF (1.02 times the bound)
 
 3. Corners
 ==========

@@ -102,6 +102,22 @@ proc usecap::corner::borrowed_name {word lender} {
     return $name
 }
 
+# Every corner name that find_library takes, model sections aside.
+proc usecap::corner::names {kit} {
+    variable borrows
+    set libs [pad_libraries $kit]
+    set names [lmap path $libs {short_name [file rootname [file tail $path]]}]
+    dict for {word lender} $borrows {
+        foreach path $libs {
+            set name [file rootname [file tail $path]]
+            if {[process_word $name] eq $lender} {
+                lappend names [borrowed_name $word $name]
+            }
+        }
+    }
+    return $names
+}
+
 # ------------------------------------------------------------------
 # Corner selection
 # ------------------------------------------------------------------

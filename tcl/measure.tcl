@@ -801,24 +801,33 @@ proc usecap::merged_result {result cell} {
 
 # items: {cell pin case} triples. Cells whose core-side subcircuits of
 # the pin are identical (usecap::netlist) are measured once a case, as
-# the first of them in the list, unless merge is 0. Returns {results
-# RESULTS errors ERRORS groups GROUPS}, the results in the order of the
-# items.
+# the first of them in the list, unless merge is 0. A case on the list
+# of cases measured apart at this corner is measured on its own, and its
+# result carries the list entry as apart. Returns {results RESULTS
+# errors ERRORS groups GROUPS}, the results in the order of the items.
 proc usecap::measure_set {corner items jobs {edge both} {methods {ring charge}} {miller 1} {merge 1}} {
     # items written with aligned spaces are matched as lists
     set items [lmap item $items {list {*}$item}]
+    set listed [dict create]
     if {$merge} {
-        set groups [usecap::netlist::groups [usecap::deck::io_netlist $corner] $items]
+        foreach entry [usecap::netlist::apart $corner] {
+            dict set listed [lrange $entry 1 3] $entry
+        }
+        set groups [usecap::netlist::groups [usecap::deck::io_netlist $corner] $items [dict keys $listed]]
     } else {
-        set groups [lmap item $items {dict create representative $item members [list $item] reason ""}]
+        set groups [lmap item $items {dict create representative $item members [list $item] reason "" apart 0}]
     }
     set cells [dict create]
     foreach group $groups {
-        lassign [dict get $group representative] cell pin name
+        set representative [dict get $group representative]
+        lassign $representative cell pin name
         dict lappend cells $cell [list $pin $name]
+        if {[dict get $group apart]} {
+            progress "[dict get $corner name] $cell/$pin $name: measured apart, as listed for this corner"
+        }
         foreach member [dict get $group members] {
-            if {$member ne [dict get $group representative]} {
-                progress "[dict get $corner name] [join [lrange $member 0 1] /] [lindex $member 2]: measured as [lindex [dict get $group representative] 0], whose core-side netlist is identical"
+            if {$member ne $representative} {
+                progress "[dict get $corner name] [join [lrange $member 0 1] /] [lindex $member 2]: measured as $cell, whose core-side netlist is identical"
             }
         }
     }
@@ -843,9 +852,12 @@ proc usecap::measure_set {corner items jobs {edge both} {methods {ring charge}} 
     foreach group $groups {
         set representative [dict get $group representative]
         if {![dict exists $measured $representative]} continue
+        set result [dict get $measured $representative]
+        if {[dict get $group apart]} {
+            dict set result apart [dict get $listed $representative]
+        }
         foreach member [dict get $group members] {
-            lappend results [list [lsearch -exact $items $member] \
-                                 [merged_result [dict get $measured $representative] [lindex $member 0]]]
+            lappend results [list [lsearch -exact $items $member] [merged_result $result [lindex $member 0]]]
         }
     }
     set results [lmap pair [lsort -integer -index 0 $results] {lindex $pair 1}]
@@ -855,6 +867,20 @@ proc usecap::measure_set {corner items jobs {edge both} {methods {ring charge}} 
 # ------------------------------------------------------------------
 # Merged cells measured in full
 # ------------------------------------------------------------------
+
+# Every figure name that merge_figures can give.
+proc usecap::merge_figure_names {} {
+    set names {}
+    foreach method {ring charge} {
+        foreach attribute {capacitance rise_capacitance fall_capacitance} {
+            lappend names "$method $attribute"
+        }
+    }
+    foreach edge {rise fall} {
+        lappend names "settled $edge" "Miller ring $edge" "Miller charge $edge"
+    }
+    return $names
+}
 
 proc usecap::merge_figures {result} {
     set figures [dict create]
@@ -901,4 +927,77 @@ proc usecap::merge_differences {representative member {bound 0.05e-15}} {
         }
     }
     return [dict create worst $worst figure $worst_figure lines $lines]
+}
+
+# Each merged result of an audit (one with measured_as) against the same
+# case measured in full, as the release run does at every corner. A
+# merged case with no full result, or a full result with no merged case,
+# fails as well. Returns {notes NOTES failures LINES}, the notes naming
+# the largest figure of each case and the cases measured apart.
+proc usecap::merge_check {results full {bound 0.05e-15}} {
+    set notes {}
+    set failures {}
+    set limit [format %.2f [expr {$bound * 1e15}]]
+
+    # cases measured apart by the list
+    foreach result $results {
+        if {[dict exists $result apart]} {
+            lassign [dict get $result apart] corner_name cell pin case figure difference
+            lappend notes "[result_name $result]: measured apart at $corner_name by the list of cases\
+                           measured apart, its $figure having differed by $difference fF"
+        }
+    }
+
+    # full results without a merged case
+    set merged [lmap result $results {
+        if {![dict exists $result measured_as]} continue
+        set result
+    }]
+    if {![llength $merged]} {
+        lappend failures "no case of the set is merged, so the merge check has nothing to compare"
+    }
+    foreach result $full {
+        set matches [case_matches $merged $result]
+        if {![llength $matches]} {
+            lappend failures "[result_name $result] is measured in full but was not merged"
+        }
+    }
+
+    # merged cases against their full results
+    foreach result $merged {
+        set matches [case_matches $full $result]
+        if {[llength $matches] != 1} {
+            lappend failures "[result_name $result] is merged but has [llength $matches] full results, not 1"
+            continue
+        }
+        set member [lindex $matches 0]
+        set name [dict get $result measured_as]
+        set representative [dict merge $result [dict create cell $name]]
+        set compared [merge_differences $representative $member $bound]
+        lappend failures {*}[dict get $compared lines]
+        set worst [format %.2f [dict get $compared worst]]
+        if {[dict get $compared worst] == 0} {
+            set largest "every figure equal"
+        } else {
+            set largest "largest: [dict get $compared figure]"
+        }
+        if {[dict get $compared worst] > 1} {
+            lappend notes "[result_name $member] measured in full: $worst times $limit fF from $name ($largest)"
+        } else {
+            lappend notes "[result_name $member] measured in full: every figure within $worst times $limit fF of $name ($largest)"
+        }
+    }
+    return [dict create notes $notes failures $failures]
+}
+
+# results of the same cell, pin and case as one result
+proc usecap::case_matches {results result} {
+    set key [lmap field {cell pin case} {dict get $result $field}]
+    set found {}
+    foreach other $results {
+        if {[lmap field {cell pin case} {dict get $other $field}] eq $key} {
+            lappend found $other
+        }
+    }
+    return $found
 }

@@ -21,6 +21,8 @@ namespace eval usecap::netlist {
 
     variable ignored {.model .option .options .temp}
     variable cache
+
+    variable apart_file [file join $usecap::root tcl measured_apart.tcl]
 }
 
 # ------------------------------------------------------------------
@@ -429,8 +431,9 @@ proc usecap::netlist::difference {first first_label second second_label} {
 
 # Items {cell pin case} that share a core side, pin and bias case, in
 # the order of first appearance. A group that could not join an earlier
-# one of the same pin and case says why in its reason.
-proc usecap::netlist::groups {path items} {
+# one of the same pin and case says why in its reason. An item of apart
+# is a group of its own whatever its core side.
+proc usecap::netlist::groups {path items {apart {}}} {
     set keys {}
     set groups [dict create]
     set index 0
@@ -439,7 +442,12 @@ proc usecap::netlist::groups {path items} {
             error "netlist: '$item' is not a cell, a pin and a bias case"
         }
         lassign $item cell pin case
-        lassign [isolate $path $cell $pin] text reason
+        if {$item in $apart} {
+            set text ""
+            set reason "$cell/$pin $case is listed to be measured apart"
+        } else {
+            lassign [isolate $path $cell $pin] text reason
+        }
         if {$text eq ""} {
             set key [list "" $index]
         } else {
@@ -461,11 +469,101 @@ proc usecap::netlist::groups {path items} {
             lappend keys $key
             dict set groups $key [dict create representative $item members {} \
                                       digest [expr {$text eq "" ? "" : [usecap::store::hash $text]}] \
-                                      reason $reason]
+                                      reason $reason apart [expr {$item in $apart}]]
         }
         set group [dict get $groups $key]
         dict lappend group members $item
         dict set groups $key $group
     }
     return [lmap key $keys {dict get $groups $key}]
+}
+
+# ------------------------------------------------------------------
+# Cases measured apart
+# ------------------------------------------------------------------
+
+# The list file is evaluated in a safe interpreter of its own, so that
+# nothing it defines reaches the package.
+proc usecap::netlist::read_apart {path corner} {
+    if {![file readable $path]} {
+        error "netlist: the list of cases measured apart, $path, is missing"
+    }
+    set child [interp create -safe]
+    set status [catch {$child eval [usecap::deck::read_text $path]} message]
+    if {!$status && [catch {$child eval {set measured_apart}} message]} {
+        set status 1
+        set message "it sets no list measured_apart"
+    }
+    interp delete $child
+    if {$status} {
+        error "netlist: $path cannot be read, because $message"
+    }
+    if {![string is list $message]} {
+        error "netlist: $path gives measured_apart as no Tcl list"
+    }
+
+    set library [dict get $corner library]
+    set corners [usecap::corner::names [dict get $corner kit]]
+    set figures [usecap::merge_figure_names]
+    set seen {}
+    set number 0
+    foreach entry $message {
+        incr number
+        set name "netlist: $path entry $number ($entry)"
+        if {![string is list $entry] || [llength $entry] != 6} {
+            error "$name does not hold the 6 fields corner, cell, pin, case, figure and difference"
+        }
+        lassign $entry corner_name cell pin case figure difference
+        foreach key {corner_name cell pin case} label {corner cell pin case} {
+            if {[llength [set $key]] != 1} {
+                error "$name gives no single word as its $label"
+            }
+        }
+
+        # names that must exist
+        if {$corner_name ni $corners} {
+            error "$name names the corner $corner_name, which the kit does not have ([join $corners {, }])"
+        }
+        if {![dict exists $library cells $cell]} {
+            error "$name names the cell $cell, which is not in [dict get $library file]"
+        }
+        set pins [usecap::core_pins $library $cell]
+        if {$pin ni $pins} {
+            error "$name names the pin $pin, which is no core-side pin of $cell ([join $pins {, }])"
+        }
+        set cases {}
+        foreach driver {"" off on} {
+            if {![catch {usecap::bias_cases $library $cell $pin $driver} found]} {
+                lappend cases {*}[lmap item $found {dict get $item name}]
+            }
+        }
+        if {$case ni $cases} {
+            error "$name names the case $case, which $cell/$pin does not have ([join [lsort -unique $cases] {, }])"
+        }
+        if {$figure ni $figures} {
+            error "$name names the figure '$figure', which is not a merge figure"
+        }
+        if {!([string is double -strict $difference] && $difference > 0.05)} {
+            error "$name gives the difference '$difference', which is no difference in fF beyond 0.05 fF"
+        }
+
+        set key [list $corner_name $cell $pin $case]
+        if {$key in $seen} {
+            error "$name lists $cell/$pin $case at $corner_name a second time"
+        }
+        lappend seen $key
+    }
+    return $message
+}
+
+# Entries of the list at one corner.
+proc usecap::netlist::apart {corner} {
+    variable apart_file
+    set found {}
+    foreach entry [read_apart $apart_file $corner] {
+        if {[lindex $entry 0] eq [dict get $corner name]} {
+            lappend found $entry
+        }
+    }
+    return $found
 }

@@ -5,6 +5,12 @@
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 set corner [usecap::corner::resolve -corner typ_1p2V_3p3V_25C]
+set slow   [usecap::corner::resolve -corner slow_1p08V_3p0V_125C]
+
+# List copies go under one folder made ahead of the first test, so
+# tcltest does not report it as left behind.
+set lists [file join [pwd] lists]
+file mkdir $lists
 
 # a result whose every figure is base plus its offset in fF
 proc result {cell pin case base {offsets {}}} {
@@ -43,6 +49,14 @@ proc real_cells {} {
     rename ::real_measure_cell usecap::measure_cell
 }
 
+proc apart_list {name text} {
+    set path [file join $::lists $name]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
 proc summary {results} {
     lmap result $results {
         list [dict get $result cell] [dict get $result case] [format %.2f [expr {[usecap::value $result ring capacitance] * 1e15}]] \
@@ -79,6 +93,24 @@ test merge-set-off "with merge 0 every cell is measured" -setup fake_cells -body
     set outcome [usecap::measure_set $corner $items 1 both {ring charge} 0 0]
     list [llength $::measured_cells] [lsort -unique [lmap row [summary [dict get $outcome results]] {lindex $row 3}]]
 } -cleanup real_cells -result {4 -}
+
+test merge-set-apart "a listed case is measured on its own at its corner and merged at another" -setup fake_cells -body {
+    set outcome [usecap::measure_set $slow [lrange $items 0 2] 1]
+    set apart [lindex [dict get $outcome results] 2]
+    set calls $::measured_cells
+    set ::measured_cells {}
+    set typical [usecap::measure_set $corner [lrange $items 0 2] 1]
+    list $calls [lindex [summary [dict get $outcome results]] 2] [dict get $apart apart] \
+        [lindex [summary [dict get $typical results]] 2]
+} -cleanup real_cells -result {{{sg13g2_IOPadOut4mA {{c2p switching}}} {sg13g2_IOPadInOut16mA {{c2p c2p_en=0}}} {sg13g2_IOPadOut30mA {{c2p switching}}}}\
+    {sg13g2_IOPadOut30mA switching 37.01 -} {slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p switching {ring fall_capacitance} 0.051}\
+    {sg13g2_IOPadOut30mA switching 37.00 sg13g2_IOPadOut4mA}}
+
+test merge-set-apart-first "a listed case first in the list represents no other cell" -setup fake_cells -body {
+    set outcome [usecap::measure_set $slow [lreverse [lrange $items 0 2]] 1]
+    list [lmap call $::measured_cells {lindex $call 0}] [summary [dict get $outcome results]]
+} -cleanup real_cells -result {{sg13g2_IOPadOut30mA sg13g2_IOPadInOut16mA sg13g2_IOPadOut4mA}\
+    {{sg13g2_IOPadOut30mA switching 37.01 -} {sg13g2_IOPadInOut16mA c2p_en=0 25.00 -} {sg13g2_IOPadOut4mA switching 37.00 -}}}
 
 # a netlist copy in which one core-side device of sg13g2_IOPadOut30mA
 # differs keeps that cell apart
@@ -139,5 +171,113 @@ test merge-full-one-side "a figure measured on one side only fails" -body {
     dict get [usecap::merge_differences [result sg13g2_IOPadOut4mA c2p switching 37.0] $member] lines
 } -result {{sg13g2_IOPadOut30mA/c2p switching against sg13g2_IOPadOut4mA: Miller charge fall is measured on one side only}\
     {sg13g2_IOPadOut30mA/c2p switching against sg13g2_IOPadOut4mA: Miller charge rise is measured on one side only}}
+
+# ------------------------------------------------------------------
+# Merge check of the release run
+# ------------------------------------------------------------------
+
+# the audit's results of the Out pair, sg13g2_IOPadOut30mA merged
+proc audit_pair {} {
+    set representative [result sg13g2_IOPadOut4mA c2p switching 37.0]
+    list $representative [usecap::merged_result $representative sg13g2_IOPadOut30mA]
+}
+
+test merge-check-beyond "a merged case just past 0.05 fF fails by name" -body {
+    set full [result sg13g2_IOPadOut30mA c2p switching 37.0 {ring_fall 0.0501}]
+    dict get [usecap::merge_check [audit_pair] [list $full]] failures
+} -result {{sg13g2_IOPadOut30mA/c2p switching against sg13g2_IOPadOut4mA: ring fall_capacitance differs by 0.0501 fF, beyond 0.05 fF}}
+
+test merge-check-within "a merged case just within 0.05 fF passes" -body {
+    set full [result sg13g2_IOPadOut30mA c2p switching 37.0 {ring_fall 0.0499}]
+    set checked [usecap::merge_check [audit_pair] [list $full]]
+    list [dict get $checked failures] [dict get $checked notes]
+} -result {{} {{sg13g2_IOPadOut30mA/c2p switching measured in full: every figure within 1.00 times 0.05 fF of sg13g2_IOPadOut4mA (largest: ring fall_capacitance)}}}
+
+test merge-check-largest "the larger of two differences is named in either order" -body {
+    lmap offsets {{charge_rise 0.04 ring_fall -0.03} {charge_rise 0.03 ring_fall -0.04}} {
+        set full [result sg13g2_IOPadOut30mA c2p switching 37.0 $offsets]
+        lindex [dict get [usecap::merge_check [audit_pair] [list $full]] notes] 0
+    }
+} -result {{sg13g2_IOPadOut30mA/c2p switching measured in full: every figure within 0.80 times 0.05 fF of sg13g2_IOPadOut4mA (largest: charge rise_capacitance)}\
+    {sg13g2_IOPadOut30mA/c2p switching measured in full: every figure within 0.80 times 0.05 fF of sg13g2_IOPadOut4mA (largest: ring fall_capacitance)}}
+
+test merge-check-unmatched "a merged case without its full result, or the reverse, fails" -body {
+    set stray [result sg13g2_IOPadInOut30mA c2p c2p_en=0 25.0]
+    dict get [usecap::merge_check [audit_pair] [list $stray]] failures
+} -result {{sg13g2_IOPadInOut30mA/c2p c2p_en=0 is measured in full but was not merged}\
+    {sg13g2_IOPadOut30mA/c2p switching is merged but has 0 full results, not 1}}
+
+test merge-check-nothing "a set with no merged case fails" -body {
+    dict get [usecap::merge_check [lrange [audit_pair] 0 0] {}] failures
+} -result {{no case of the set is merged, so the merge check has nothing to compare}}
+
+test merge-check-apart "the notes name a case measured apart" -body {
+    set apart [result sg13g2_IOPadOut30mA c2p switching 37.01]
+    dict set apart apart {slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p switching {ring fall_capacitance} 0.051}
+    set inout [result sg13g2_IOPadInOut16mA c2p c2p_en=0 25.0]
+    set merged [usecap::merged_result $inout sg13g2_IOPadInOut30mA]
+    set full [result sg13g2_IOPadInOut30mA c2p c2p_en=0 25.0]
+    set checked [usecap::merge_check [list [lindex [audit_pair] 0] $apart $inout $merged] [list $full]]
+    list [dict get $checked failures] [lindex [dict get $checked notes] 0]
+} -result {{} {sg13g2_IOPadOut30mA/c2p switching: measured apart at slow_1p08V_3p0V_125C by the list of cases measured apart, its ring fall_capacitance having differed by 0.051 fF}}
+
+# ------------------------------------------------------------------
+# List of cases measured apart
+# ------------------------------------------------------------------
+
+test merge-list-committed "the committed list reads clean and holds the slow 1.08 V case" -body {
+    usecap::netlist::read_apart $usecap::netlist::apart_file $corner
+} -result {{slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p switching {ring fall_capacitance} 0.051}}
+
+test merge-list-entries "an unknown or garbled entry fails by name" -body {
+    set index 0
+    lmap entry {
+        {slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p switching 0.051}
+        {slow_9V_125C sg13g2_IOPadOut30mA c2p switching {ring fall_capacitance} 0.051}
+        {slow_1p08V_3p0V_125C sg13g2_IOPadOut99mA c2p switching {ring fall_capacitance} 0.051}
+        {slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p_en switching {ring fall_capacitance} 0.051}
+        {slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p c2p_en=1 {ring fall_capacitance} 0.051}
+        {slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p switching {ring fall} 0.051}
+        {slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p switching {ring fall_capacitance} 0.049}
+    } {
+        set path [apart_list entry[incr index].tcl "set measured_apart {}\nlappend measured_apart [list $entry]"]
+        catch {usecap::netlist::read_apart $path $corner} message
+        string map [list $path LIST [dict get $corner library file] LIBERTY] $message
+    }
+} -result {{netlist: LIST entry 1 (slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p switching 0.051) does not hold the 6 fields corner, cell, pin, case, figure and difference}\
+    {netlist: LIST entry 1 (slow_9V_125C sg13g2_IOPadOut30mA c2p switching {ring fall_capacitance} 0.051) names the corner slow_9V_125C, which the kit does not have (fast_1p32V_3p6V_m40C, fast_1p65V_3p6V_m40C, slow_1p08V_3p0V_125C, slow_1p35V_3p0V_125C, typ_1p2V_3p3V_25C, typ_1p5V_3p3V_25C, sf_1p2V_3p3V_25C, sf_1p5V_3p3V_25C, fs_1p2V_3p3V_25C, fs_1p5V_3p3V_25C)}\
+    {netlist: LIST entry 1 (slow_1p08V_3p0V_125C sg13g2_IOPadOut99mA c2p switching {ring fall_capacitance} 0.051) names the cell sg13g2_IOPadOut99mA, which is not in LIBERTY}\
+    {netlist: LIST entry 1 (slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p_en switching {ring fall_capacitance} 0.051) names the pin c2p_en, which is no core-side pin of sg13g2_IOPadOut30mA (c2p)}\
+    {netlist: LIST entry 1 (slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p c2p_en=1 {ring fall_capacitance} 0.051) names the case c2p_en=1, which sg13g2_IOPadOut30mA/c2p does not have (switching)}\
+    {netlist: LIST entry 1 (slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p switching {ring fall} 0.051) names the figure 'ring fall', which is not a merge figure}\
+    {netlist: LIST entry 1 (slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p switching {ring fall_capacitance} 0.049) gives the difference '0.049', which is no difference in fF beyond 0.05 fF}}
+
+test merge-list-twice "a case listed twice at one corner fails" -body {
+    set entry {slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p switching {ring fall_capacitance} 0.051}
+    usecap::netlist::read_apart [apart_list twice.tcl [list set measured_apart [list $entry $entry]]] $corner
+} -returnCodes error -match glob -result "netlist: */twice.tcl entry 2 (*) lists sg13g2_IOPadOut30mA/c2p switching at slow_1p08V_3p0V_125C a second time"
+
+test merge-list-unreadable "a list that does not parse, sets nothing or is missing fails" -body {
+    set paths [list [apart_list unbalanced.tcl "set measured_apart \{\n    \{slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA"] \
+                   [apart_list empty.tcl "# no list"] [file join $lists missing.tcl]]
+    lmap path $paths {
+        catch {usecap::netlist::read_apart $path $corner} message
+        string map [list $path LIST] $message
+    }
+} -result {{netlist: LIST cannot be read, because missing close-brace}\
+    {netlist: LIST cannot be read, because it sets no list measured_apart}\
+    {netlist: the list of cases measured apart, LIST, is missing}}
+
+test merge-list-measure "a measure_set with a broken list fails rather than merge" -setup {
+    fake_cells
+    set saved $usecap::netlist::apart_file
+    set usecap::netlist::apart_file [apart_list broken.tcl "set measured_apart {{typ_1p2V_3p3V_25C sg13g2_IOPadOut30mA c2p}}"]
+} -body {
+    list [catch {usecap::measure_set $corner $items 1} message] [string match "netlist: *broken.tcl entry 1 * does not hold the 6 fields*" $message] \
+        [llength $::measured_cells]
+} -cleanup {
+    set usecap::netlist::apart_file $saved
+    real_cells
+} -result {1 1 0}
 
 cleanupTests

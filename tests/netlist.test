@@ -141,6 +141,15 @@ test netlist-case-apart "equal core sides in other bias cases stay apart" -body 
     shape [usecap::netlist::groups [kit_netlist] $items]
 } -result {{{sg13g2_IOPadTriOut4mA c2p c2p_en=0} 1} {{sg13g2_IOPadInOut4mA c2p c2p_en=1} 1}}
 
+test netlist-listed-apart "a listed item is a group of its own in either order" -body {
+    set apart {{sg13g2_IOPadOut30mA c2p switching}}
+    lmap items [list $out_pair [lreverse $out_pair]] {
+        set groups [usecap::netlist::groups [kit_netlist] $items $apart]
+        list [shape $groups] [lmap group $groups {dict get $group apart}]
+    }
+} -result {{{{{sg13g2_IOPadOut4mA c2p switching} 1} {{sg13g2_IOPadOut30mA c2p switching} 1}} {0 1}}\
+    {{{{sg13g2_IOPadOut30mA c2p switching} 1} {{sg13g2_IOPadOut4mA c2p switching} 1}} {1 0}}}
+
 # ------------------------------------------------------------------
 # Edited copies of the kit netlist
 # ------------------------------------------------------------------
