@@ -176,16 +176,13 @@ usecap::findings::save_dcalc $rows
 puts [usecap::findings::dcalc_text $rows]
 
 foreach {row_set key} {dcalc delay_ratio playback playback_ratio} {
-    set kept {}
-    foreach row $rows {
-        set pending [usecap::left_out::row_key $row_set $row]
-        if {$pending ne ""} {
-            puts "audit: [row_name $row] is left out of the $row_set set as $pending, [format %.3f [dict get $row $key]]"
-        } else {
-            lappend kept $row
-        }
+    set split [usecap::left_out::split_rows $row_set $rows]
+    foreach pair [dict get $split left] {
+        lassign $pair pending row
+        puts "audit: [row_name $row] is left out of the $row_set set as $pending, [format %.3f [dict get $row $key]]"
     }
-    if {[catch {usecap::playback::worst $kept $key} worst]} {
+    puts "audit: [llength [dict get $split kept]] rows of [llength $rows] kept in the $row_set set"
+    if {[catch {usecap::playback::worst [dict get $split kept] $key} worst]} {
         fail $worst
     }
     puts "audit: worst of the $row_set set is [row_name $worst]"

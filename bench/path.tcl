@@ -11,12 +11,6 @@ set bench_name path
 # Corners and columns
 # ------------------------------------------------------------------
 
-# The path row holds where the project driver Liberty is written. The
-# shipped pad-to-p2c rise is flat over pad slew at every corner, so the
-# slow and fast corners need the project's own arc and follow with
-# release 3.
-set typical {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C}
-
 # USECAP_PATH_LIB: the project's sg13g2_IOPadIn Liberty, where the word
 # CORNER stands for the corner's name. USECAP_PATH_GATED: the column
 # whose worst row is the figure, project (the default) or shipped.
@@ -29,10 +23,6 @@ proc parameter {name default} {
 
 set corner [signoff_corner]
 set corner_name [dict get $corner name]
-if {$corner_name ni $typical} {
-    puts "path: the path row holds at the typical corners ([join $typical { and }]), and $corner_name follows with release 3, so no figure is given here"
-    exit 0
-}
 
 set columns [dict create shipped [dict get $corner lib]]
 set project [parameter USECAP_PATH_LIB ""]
@@ -92,17 +82,23 @@ if {[catch {usecap::left_out::paths} message]} {
     fail $message
 }
 dict for {column library} $columns {
-    set kept {}
+    set rows_of_column {}
     foreach row $rows {
-        if {[dict get $row column] ne $column} continue
-        if {[catch {usecap::left_out::path_key $row} pending]} {
-            fail $pending
+        if {[dict get $row column] eq $column} {
+            lappend rows_of_column $row
         }
-        if {$column eq $gated && $pending ne ""} {
+    }
+    set kept $rows_of_column
+    if {$column eq $gated} {
+        if {[catch {usecap::left_out::split_paths $rows_of_column} split]} {
+            fail $split
+        }
+        foreach pair [dict get $split left] {
+            lassign $pair pending row
             puts [format "path: %s is left out of the set as %s, %.3f" [usecap::path::row_text $row] $pending [dict get $row error_ratio]]
-            continue
         }
-        lappend kept $row
+        set kept [dict get $split kept]
+        puts "path: [llength $kept] paths of [llength $rows_of_column] kept in the $column column's set"
     }
     if {[catch {usecap::path::worst $kept} worst]} {
         fail $worst

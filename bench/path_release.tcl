@@ -24,23 +24,36 @@ if {[catch {
     usecap::findings::save_path $corner_name $rows
 
     set lines [list "Made by `$command` at commit [expr {$commit eq "" ? "(none)" : $commit}], [format %.1f $minutes] minutes." ""]
-    lappend lines "Shipped column: [dict get $corner lib]" "Project column: $project" "Drivers: $driver_lib" ""
-    lappend lines [usecap::findings::path_text $rows]
+    lappend lines "Shipped column: [usecap::report_path [dict get $corner lib]]" \
+        "Project column: [usecap::report_path $project]" "Drivers: [usecap::report_path $driver_lib]" ""
 
     # the project column less the paths that bench/path_left_out.tcl names
     foreach column {shipped project} {
-        set kept {}
+        set of_column {}
         foreach row $rows {
-            if {[dict get $row column] ne $column} continue
-            set pending [usecap::left_out::path_key $row]
-            if {$column eq "project" && $pending ne ""} {
-                lappend lines [format "left out of the path row as %s: ratio %.3f" $pending [dict get $row error_ratio]]
-                continue
+            if {[dict get $row column] eq $column} {
+                lappend of_column $row
             }
-            lappend kept $row
         }
-        lappend lines "" "worst of the $column column: [usecap::path::row_text [usecap::path::worst $kept]]" ""
+        if {$column eq "project"} {
+            set split [usecap::left_out::split_paths $of_column]
+            set worst [usecap::path::worst [dict get $split kept]]
+            lappend lines [format "path.error_ratio = %.3f, worst of %d kept paths of %d, %d left out: %.1f ps, %s, %s" \
+                               [dict get $worst error_ratio] [llength [dict get $split kept]] [llength $of_column] \
+                               [llength [dict get $split left]] [expr {[dict get $worst slew] * 1e12}] \
+                               [dict get $worst load] [dict get $worst edge]]
+            foreach pair [dict get $split left] {
+                lassign $pair pending row
+                lappend lines [format "  left out as %s: ratio %.3f" $pending [dict get $row error_ratio]]
+            }
+        } else {
+            set worst [usecap::path::worst $of_column]
+            lappend lines [format "path.shipped_error_ratio = %.3f, worst of %d paths, reported: %.1f ps, %s, %s" \
+                               [dict get $worst error_ratio] [llength $of_column] [expr {[dict get $worst slew] * 1e12}] \
+                               [dict get $worst load] [dict get $worst edge]]
+        }
     }
+    lappend lines "" [usecap::findings::path_text $rows] ""
 
     # the shipped arc against the project's, a finding about the kit
     lappend lines "Shipped pad-to-p2c tables against the project's at its grid points (error = (shipped - project) / abs(project)):" ""

@@ -288,6 +288,23 @@ proc usecap::commit_of {} {
     return $commit
 }
 
+# A file as a report names it: within the project by its own path, in
+# the kit under $PDK_ROOT, and anywhere else as it stands.
+proc usecap::report_path {path} {
+    variable root
+    set path [file normalize $path]
+    set places [list [file normalize $root] ""]
+    if {[info exists ::env(PDK_ROOT)]} {
+        lappend places [file normalize $::env(PDK_ROOT)] {$PDK_ROOT/}
+    }
+    foreach {place prefix} $places {
+        if {[string first "$place/" $path] == 0} {
+            return "$prefix[string range $path [string length $place]+1 end]"
+        }
+    }
+    return $path
+}
+
 # ------------------------------------------------------------------
 # Delay shifts
 # ------------------------------------------------------------------

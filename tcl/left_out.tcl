@@ -238,3 +238,38 @@ proc usecap::left_out::path_key {row} {
     }
     return ""
 }
+
+# ------------------------------------------------------------------
+# Sets less their left-out rows
+# ------------------------------------------------------------------
+
+# The rows of the dcalc or playback set less those on the list.
+# Returns {kept ROWS left {{KEY ROW} ...}}.
+proc usecap::left_out::split_rows {row_set rows} {
+    set kept {}
+    set left {}
+    foreach row $rows {
+        set key [row_key $row_set $row]
+        if {$key eq ""} {
+            lappend kept $row
+        } else {
+            lappend left [list $key $row]
+        }
+    }
+    return [dict create kept $kept left $left]
+}
+
+# The same for receiver path rows.
+proc usecap::left_out::split_paths {rows} {
+    set kept {}
+    set left {}
+    foreach row $rows {
+        set key [path_key $row]
+        if {$key eq ""} {
+            lappend kept $row
+        } else {
+            lappend left [list $key $row]
+        }
+    }
+    return [dict create kept $kept left $left]
+}
