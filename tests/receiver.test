@@ -55,129 +55,30 @@ proc short_liberty {} {
     return $path
 }
 
-# OpenSTA's delay and slew of both edges at one pad slew and p2c load,
-# in ns, with what it printed.
-proc verilog {} {
-    set folder [file join $usecap::build opensta]
-    file mkdir $folder
-    set path [file join $folder receiver.v]
-    usecap::deck::write $path [join {
-        "module receiver (pad, p2c);"
-        "  input  pad;"
-        "  output p2c;"
-        "  sg13g2_IOPadIn rx (.pad(pad), .p2c(p2c));"
-        "endmodule" ""} \n]
-    return $path
-}
-
 proc opensta {lib slew load} {
-    set folder [file join $usecap::build opensta]
-    usecap::deck::write [file join $folder receiver.tcl] [join [list \
-        [list read_liberty $lib] \
-        [list read_verilog [verilog]] \
-        "link_design receiver" \
-        "set_input_transition [expr {$slew * 1e9}] \[get_ports pad\]" \
-        "set_load -pin_load [expr {$load * 1e12}] \[get_ports p2c\]" \
-        "report_dcalc -from rx/pad -to rx/p2c -digits 6" ""] \n]
-    set output [exec sta -no_init -no_splash -exit [file join $folder receiver.tcl] 2>@1]
-    set found [dict create output $output]
-    foreach line [split $output \n] {
-        if {[regexp {^pad ([\^v]) -> p2c ([\^v])$} $line -> from to]} {
-            set edge [expr {$to eq "^" ? "rise" : "fall"}]
-        }
-        if {[regexp {^Delay = (\S+)$} $line -> value]} {
-            dict set found cell_$edge $value
-        }
-        if {[regexp {^Slew = (\S+)$} $line -> value]} {
-            dict set found ${edge}_transition $value
-        }
-    }
-    return $found
+    return [report_arc $lib [file join $usecap::build opensta] $::cell pad p2c $slew $load]
 }
 
-# An ngspice run of its own: one cell, a 1 ps step at reltol 1e-4, and
-# measures searched from the start of the run, in seconds.
 proc second_run {name slew load} {
     set corner [corner $name]
     set vdd [dict get $corner rails vdd]
     set iovdd [dict get $corner rails iovdd]
-    set ramp [expr {$slew / 0.8}]
-    set t0 1e-9
-    set t1 [expr {$t0 + $ramp + 4e-9}]
-    set stop [expr {$t1 + $ramp + 4e-9}]
-
-    set folder [file join $usecap::build second_$name]
-    usecap::deck::prepare $folder $corner
-    set lines [list "* receiver second run" \
-        [usecap::deck::models $corner] \
-        ".include \"[dict get $corner files io_netlist]\"" \
-        ".temp [dict get $corner temperature]" \
-        ".global sub!" "vsub sub! 0 0" \
-        "vvdd vdd 0 $vdd" \
-        "viovdd iovdd 0 $iovdd" \
-        [format "vpad pad 0 pwl(0 0 %.9g 0 %.9g %s %.9g %s %.9g 0)" $t0 [expr {$t0 + $ramp}] $iovdd \
-             $t1 $iovdd [expr {$t1 + $ramp}]] \
-        "xdut 0 vdd 0 iovdd p2c pad sg13g2_IOPadIn" \
-        [format "cload p2c 0 %.9g" $load] \
-        ".option reltol=1e-4" \
-        ".control" \
-        "set num_threads=1" \
-        [format "tran 1p %.9g 0 1p" $stop] \
-        "meas tran cell_rise trig v(pad) val=[expr {$iovdd / 2}] rise=1 targ v(p2c) val=[expr {$vdd / 2}] rise=1" \
-        "meas tran cell_fall trig v(pad) val=[expr {$iovdd / 2}] fall=1 targ v(p2c) val=[expr {$vdd / 2}] fall=1" \
-        "meas tran rise_transition trig v(p2c) val=[expr {0.1 * $vdd}] rise=1 targ v(p2c) val=[expr {0.9 * $vdd}] rise=1" \
-        "meas tran fall_transition trig v(p2c) val=[expr {0.9 * $vdd}] fall=1 targ v(p2c) val=[expr {0.1 * $vdd}] fall=1" \
-        "quit" ".endc" ".end"]
-    set deck [file join $folder [format "second_%.0f_%.0f.sp" [expr {$slew * 1e12}] [expr {$load * 1e15}]]]
-    usecap::deck::write $deck [join $lines \n]\n
-    set ::env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b [file tail $deck] 2>@1} output]
-    cd $here
-    set values [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^\s*(cell_rise|cell_fall|rise_transition|fall_transition)\s*=\s*(\S+)} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    if {[dict size $values] != 4} {
-        error "second run printed [dict keys $values] of four measures (exit $status)"
-    }
-    return $values
+    set arc [dict create lib [sample $name] cell $::cell title "receiver second run" \
+        netlist [dict get $corner files io_netlist] \
+        lines [list ".global sub!" "vsub sub! 0 0" "vvdd vdd 0 $vdd" "viovdd iovdd 0 $iovdd" \
+                   "xdut 0 vdd 0 iovdd p2c pad $::cell"] \
+        input pad output p2c swing $iovdd vdd $vdd]
+    return [second_arc [file join $usecap::build second_$name] $corner $arc $slew $load 4e-9]
 }
 
-# Each table against the second run, within 5% or 2 ps: "ok", or both
-# values.
 proc against_second {name slew load} {
-    set table [opensta [sample $name] $slew $load]
-    set run [second_run $name $slew $load]
-    set found {}
-    foreach entry {cell_rise rise_transition cell_fall fall_transition} {
-        if {![dict exists $table $entry]} {
-            lappend found "$entry: OpenSTA printed none"
-            continue
-        }
-        set ours [expr {[dict get $table $entry] * 1e-9}]
-        set theirs [dict get $run $entry]
-        if {abs($ours - $theirs) <= max(0.05 * abs($theirs), 2e-12)} {
-            lappend found ok
-        } else {
-            lappend found "$entry: table [ps $ours] ps, second run [ps $theirs] ps"
-        }
-    }
-    return $found
+    set label [format "%s at %s, %.1f ps, %.1f fF" $::cell $name [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+    return [against $label [opensta [sample $name] $slew $load] [second_run $name $slew $load]]
 }
 
 # A table whose corners all differ, and which no plane fits
 proc made_table {} {
     return {{1.0 2.0 4.0} {10.0 20.0 50.0} {{1 2 4} {3 7 5} {11 6 13}}}
-}
-
-proc read_in_opensta {path} {
-    set script [file join $usecap::build read_liberty.tcl]
-    usecap::deck::write $script "read_liberty $path\nputs read\n"
-    return [string trim [exec sta -no_init -no_splash -exit $script 2>@1]]
 }
 
 # ------------------------------------------------------------------
@@ -294,7 +195,7 @@ test receiver-negative-opensta "a negative cell_rise is timed as it stands" -bod
     set table [opensta [sample $corner_name] 1.2e-9 24e-15]
     set values [lindex [dict get [usecap::receiver::liberty_table [sample $corner_name] cell_rise] values] 8]
     list [regexp -nocase {warning|error} [dict get $table output]] \
-        [expr {abs([dict get $table cell_rise] * 1e-9 - [lindex $values 0]) < 1e-15}] \
+        [expr {abs([dict get $table cell_rise] - [lindex $values 0]) < 1e-15}] \
         [expr {[dict get $table cell_rise] < 0}]
 } -result {0 1 1}
 
@@ -303,14 +204,14 @@ test receiver-negative-arrival "report_checks sets p2c ahead of the pad" -body {
     set script [file join $folder arrival.tcl]
     usecap::deck::write $script [join [list \
         [list read_liberty [sample $corner_name]] \
-        [list read_verilog [verilog]] \
-        "link_design receiver" \
+        [list read_verilog [arc_verilog $folder $cell pad p2c]] \
+        "link_design arc_$cell" \
         "set_input_transition 1.2 \[get_ports pad\]" \
         "set_load -pin_load 0.024 \[get_ports p2c\]" \
         "set_input_delay 1 \[get_ports pad\]" \
         "report_checks -unconstrained -rise_from pad -path_delay min -digits 4" ""] \n]
     set output [exec sta -no_init -no_splash -exit $script 2>@1]
-    regexp -line {^\s*(\S+)\s+(\S+) \^ rx/p2c} $output -> delay time
+    regexp -line {^\s*(\S+)\s+(\S+) \^ dut/p2c} $output -> delay time
     list $delay $time
 } -result {-0.1416 0.8584}
 
