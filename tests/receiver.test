@@ -6,9 +6,10 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 file mkdir $usecap::build
 
-set cell        sg13g2_IOPadIn
-set corner_name typ_1p2V_3p3V_25C
-set corners     {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C}
+set cell          sg13g2_IOPadIn
+set corner_name   typ_1p2V_3p3V_25C
+set corners       {typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C}
+set outer_corners {slow_1p08V_3p0V_125C fast_1p65V_3p6V_m40C}
 
 # ------------------------------------------------------------------
 # Helpers
@@ -172,20 +173,31 @@ test receiver-short-domains "each pin names its own rails" -body {
 # The committed samples against a second simulation
 # ------------------------------------------------------------------
 
+foreach name $usecap::receiver::corners {
+    test receiver-sample-opensta-$name "the $name sample reads in OpenSTA with no warning" -body {
+        read_in_opensta [sample $name]
+    } -result read
+}
+
 # A grid point where cell_rise is negative, and a point between grid
 # points in both axes. This stands in for signoff's arcs check, which
 # cannot simulate the cell with the kit's diode cards.
 foreach name $corners {
-    test receiver-sample-opensta-$name "the $name sample reads in OpenSTA with no warning" -body {
-        read_in_opensta [sample $name]
-    } -result read
-
     test receiver-second-grid-$name "each table at 1.2 ns and 96 fF against a second run" -body {
         against_second $name 1.2e-9 96e-15
     } -result {ok ok ok ok}
 
     test receiver-second-between-$name "each table at 0.75 ns and 120 fF against a second run" -body {
         against_second $name 0.75e-9 120e-15
+    } -result {ok ok ok ok}
+}
+
+# At the slow and the fast corner, the middle of the last interval of
+# both axes, where the slowest ramp meets the largest load
+foreach name $outer_corners {
+    test receiver-second-last-$name "each table in the last slew and load interval against a second run" -body {
+        lassign [last_middle [sample $name] $cell pad p2c] slew load
+        against_second $name $slew $load
     } -result {ok ok ok ok}
 }
 
