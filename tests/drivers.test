@@ -8,18 +8,35 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 # tcltest does not report it as left behind.
 file mkdir $usecap::build
 
-set cell   sg13g2_inv_8
-set corner_name typ_1p2V_3p3V_25C
+set cell          sg13g2_inv_8
+set corner_name   typ_1p2V_3p3V_25C
+set outer_corners {slow_1p08V_3p0V_125C fast_1p65V_3p6V_m40C}
 
 # ------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------
 
-proc corner {} {
-    if {![info exists ::corner_cache]} {
-        set ::corner_cache [usecap::corner_of -corner $::corner_name]
+proc corner {{name ""}} {
+    if {$name eq ""} {
+        set name $::corner_name
     }
-    return $::corner_cache
+    if {![info exists ::corner_cache($name)]} {
+        set ::corner_cache($name) [usecap::corner_of -corner $name]
+    }
+    return $::corner_cache($name)
+}
+
+proc kit {name cell} {
+    if {![info exists ::kit_cache($name,$cell)]} {
+        set ::kit_cache($name,$cell) [usecap::characterise::kit_cell [corner $name] $cell]
+    }
+    return $::kit_cache($name,$cell)
+}
+
+# committed driver Liberty of a pad corner
+proc sample {name} {
+    set kit_name [file rootname [file tail [dict get [corner $name] stdcell_lib]]]
+    return [file join $::project_root liberty generated [usecap::libwrite::library_name $kit_name].lib]
 }
 
 # One load at the first slew of the kit's index, kept for the tests
@@ -262,5 +279,63 @@ test drivers-function "function and sense come from the operating points" -body 
     set point [one_point]
     list [dict get $point function] [dict get $point sense]
 } -result {!A negative_unate}
+
+# ------------------------------------------------------------------
+# Committed samples
+# ------------------------------------------------------------------
+
+foreach name $usecap::characterise::corners {
+    test drivers-sample-opensta-$name "the driver sample of $name reads in OpenSTA with no warning" -body {
+        read_in_opensta [sample $name]
+    } -result read
+}
+
+# ------------------------------------------------------------------
+# Timing against a second simulation
+# ------------------------------------------------------------------
+
+proc opensta {name cell slew load} {
+    set kit [kit $name $cell]
+    return [report_arc [sample $name] [file join $usecap::build opensta_$name] $cell \
+                [dict get $kit input] [dict get $kit output] $slew $load]
+}
+
+# The cell's pins name their nodes. The hold of 10 ns after each ramp
+# covers the slowest edge of either cell at the slow corner, about
+# 2.5 ns of delay and 2 ns of slew, and second_arc checks the rail.
+proc second_timing {name cell slew load} {
+    set corner [corner $name]
+    set kit [kit $name $cell]
+    set vdd [dict get $corner rails vdd]
+    set nodes [lmap port [dict get $kit ports] {
+        switch -- [string toupper $port] {
+            VDD     { string cat vdd }
+            VSS     { string cat 0 }
+            default { string cat $port }
+        }
+    }]
+    set arc [dict create lib [sample $name] cell $cell title "$cell second run" \
+        netlist [dict get $corner files std_netlist] \
+        lines [list "vvdd vdd 0 $vdd" "xdut [join $nodes] $cell"] \
+        input [dict get $kit input] output [dict get $kit output] swing $vdd vdd $vdd]
+    return [second_arc [file join $usecap::build second_${name}_$cell] $corner $arc $slew $load 10e-9]
+}
+
+proc against_second {name cell slew load} {
+    set label [format "%s at %s, %.1f ps, %.1f fF" $cell $name [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+    return [against $label [opensta $name $cell $slew $load] [second_timing $name $cell $slew $load]]
+}
+
+# the middle of the last interval of both axes, at the slow and the
+# fast corner
+foreach name $outer_corners {
+    foreach driver $usecap::characterise::cells {
+        test drivers-second-last-$name-$driver "each table of $driver in the last slew and load interval against a second run" -body {
+            set kit [kit $name $driver]
+            lassign [last_middle [sample $name] $driver [dict get $kit input] [dict get $kit output]] slew load
+            against_second $name $driver $slew $load
+        } -result {ok ok ok ok}
+    }
+}
 
 cleanupTests
