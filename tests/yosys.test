@@ -106,9 +106,9 @@ proc time_chain {lib mapped folder} {
 # Each written library
 # ------------------------------------------------------------------
 
-test yosys-samples "a sample Liberty is committed for each typical corner" -body {
-    lmap path $samples {file tail $path}
-} -result {usecap_drivers_typ_1p20V_25C.lib usecap_drivers_typ_1p50V_25C.lib}
+test yosys-samples "a sample Liberty is committed for each corner with a shipped Liberty" -body {
+    lsort [lmap path $samples {file tail $path}]
+} -result {usecap_drivers_fast_1p32V_m40C.lib usecap_drivers_fast_1p65V_m40C.lib usecap_drivers_slow_1p08V_125C.lib usecap_drivers_slow_1p35V_125C.lib usecap_drivers_typ_1p20V_25C.lib usecap_drivers_typ_1p50V_25C.lib}
 
 foreach lib $samples {
     set name [file rootname [file tail $lib]]
