@@ -37,6 +37,9 @@ namespace eval usecap::playback {
     # ratio floor and share of the dcalc and playback figures
     variable ratio_share 0.05
     variable ratio_floor 2e-12
+
+    # capacitor runs of this process, by what sets their circuit
+    variable capacitor_runs
 }
 
 # ------------------------------------------------------------------
@@ -320,6 +323,21 @@ proc usecap::playback::simulate {sessionVar name deck written corner thresholds 
     return [dict get $outcome values]
 }
 
+# A driver into a capacitor is the same circuit for every cell that
+# shares a measured value, such as the members of a merged group, so it
+# is run once a process. The key holds all that the deck and its
+# settings are made of.
+proc usecap::playback::capacitor_run {sessionVar key name deck written corner thresholds other derate fastest} {
+    upvar 1 $sessionVar session
+    variable capacitor_runs
+    variable settings
+    set key [list {*}$key $fastest $settings]
+    if {![info exists capacitor_runs($key)]} {
+        set capacitor_runs($key) [simulate session $name $deck $written $corner $thresholds $other $derate $fastest]
+    }
+    return $capacitor_runs($key)
+}
+
 # ------------------------------------------------------------------
 # Figures of a row
 # ------------------------------------------------------------------
@@ -434,11 +452,13 @@ proc usecap::playback::check {corner driver library measured slews} {
                                [dict get $corner name] [expr {$slew * 1e12}] $edge]
                 set stem [file rootname [dict get $written path]]
 
-                # the step follows the fastest of the input ramp and the
-                # pin's edge as both tables give it
+                # The step follows the faster of the input ramp and the
+                # pin's edge as the project driver Liberty gives it into
+                # the measured value, so that it is the same for every
+                # cell with that value.
                 set kit_arc [arc $kit_sections "kit $slew" $reference $edge $slew $kit_script]
                 set project_arc [arc $project_sections "project $slew" $project_reference $edge $slew $project_script]
-                set fastest [expr {min($slew, [dict get $kit_arc slew], [dict get $project_arc slew])}]
+                set fastest [expr {min($slew, [dict get $project_arc slew])}]
 
                 set deck [run_deck $written ${stem}_netlist.sp $corner "$label, netlist" \
                               [split [usecap::deck::device $corner $device] \n] [list $thresholds $other]]
@@ -447,7 +467,9 @@ proc usecap::playback::check {corner driver library measured slews} {
                 set load [dict get $charge $edge]
                 set deck [run_deck $written ${stem}_capacitor.sp $corner "$label, capacitor" \
                               [list [format "cload %s 0 %.9g" $end $load]] [list $thresholds $other]]
-                set capacitor [simulate session capacitor:$slew:$edge $deck $written $corner $thresholds $other $derate $fastest]
+                set key [list [dict get $corner name] $driver $slew $input_edge [format %.9g $load]]
+                set capacitor [capacitor_run session $key capacitor:$slew:$edge $deck $written $corner \
+                                   $thresholds $other $derate $fastest]
 
                 set row [dict create \
                     corner [dict get $corner name] driver $driver cell $cell pin $pin case $name \
@@ -472,7 +494,9 @@ proc usecap::playback::check {corner driver library measured slews} {
                 if {[string is double -strict $ring_load] && [apart $ring_load $load]} {
                     set deck [run_deck $written ${stem}_ring.sp $corner "$label, ring capacitor" \
                                   [list [format "cload %s 0 %.9g" $end $ring_load]] [list $thresholds $other]]
-                    set ring_run [simulate session ring:$slew:$edge $deck $written $corner $thresholds $other $derate $fastest]
+                    set key [list [dict get $corner name] $driver $slew $input_edge [format %.9g $ring_load]]
+                    set ring_run [capacitor_run session $key ring:$slew:$edge $deck $written $corner \
+                                      $thresholds $other $derate $fastest]
                     dict set row ring_delay [dict get $ring_run delay]
                     set netlist_delay [dict get $row netlist_delay]
                     dict set row nearer [expr {abs([dict get $ring_run delay] - $netlist_delay)

@@ -230,6 +230,20 @@ test playback-rows "both edges of inv_8 at one slew, the ring played back where 
                         [dict exists $row ring_delay]}
 } -result {{fall 36.21 0} {rise 37.36 1}}
 
+test playback-capacitor-shared "a cell with the same measured values reuses the capacitor runs" -body {
+    rows_of sg13g2_inv_8
+    set before $usecap::ngspice::runs
+    set member [usecap::merged_result $::measured sg13g2_IOPadOut4mA]
+    set rows [usecap::playback::check [corner] sg13g2_inv_8 [project_lib] $member [list $::slew]]
+    set runs [expr {$usecap::ngspice::runs - $before}]
+    list $runs [lmap row $rows {dict get $row cell}] \
+        [lmap row $rows first [rows_of sg13g2_inv_8] {
+            set ring [expr {[dict exists $row ring_delay] ? [dict get $row ring_delay] : "-"}]
+            set first_ring [expr {[dict exists $first ring_delay] ? [dict get $first ring_delay] : "-"}]
+            expr {[dict get $row capacitor_delay] == [dict get $first capacitor_delay] && $ring eq $first_ring}
+        }]
+} -result {2 {sg13g2_IOPadOut4mA sg13g2_IOPadOut4mA} {1 1}}
+
 test playback-kit-load "the kit column loads the shipped range maximum of each edge" -body {
     lmap edge {rise fall} {format %.2f [expr {[dict get [row_of sg13g2_inv_8 $edge] kit_load] * 1e15}]}
 } -result {40.59 43.07}
