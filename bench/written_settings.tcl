@@ -25,8 +25,11 @@ set path_loads {light 1}
 # with the fixed steps and the chosen settings
 set cost_corner slow_1p08V_3p0V_125C
 
-# a quarter of the fixed steps, at reltol 1e-5
-set reference {playback_step {0.25e-12 s} path_step {0.5e-12 s} reltol 1e-5}
+# A quarter of the fixed steps, at reltol 1e-5. With the default abstol
+# of 1 pA the path deck of the 0.12 ns pad fall at typ 1.2 V stops with
+# a time step too small at 5 fs on the supply branch of sg13g2_inv_8,
+# through every retry, so the reference takes 0.1 nA.
+set reference {playback_step {0.25e-12 s} path_step {0.5e-12 s} reltol 1e-5 abstol 1e-10}
 
 # maximum step as a share of the fastest slew in the deck, and reltol
 set candidates [dict create fixed $usecap::playback::fixed_steps]

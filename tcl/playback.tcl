@@ -5,7 +5,8 @@
 namespace eval usecap::playback {
     # Run settings of the written decks, playback and path: the maximum
     # step as a share of the fastest slew in the deck ({SHARE slew}) or
-    # a fixed time ({SECONDS s}), and reltol. The stop is a count of
+    # a fixed time ({SECONDS s}), reltol, and abstol where it is not the
+    # default. The stop is a count of
     # write_path_spice's own stop, and autostop ends each run at its
     # last crossing.
     variable settings {
@@ -307,7 +308,11 @@ proc usecap::playback::run_settings {kind fastest stop} {
     if {!([string is double -strict $step] && $step > 0)} {
         error "playback: ${kind}_step gives a step of '$step'"
     }
-    return [dict create step $step tstep $step stop $stop options "reltol=[dict get $settings reltol]"]
+    set options "reltol=[dict get $settings reltol]"
+    if {[dict exists $settings abstol]} {
+        append options " abstol=[dict get $settings abstol]"
+    }
+    return [dict create step $step tstep $step stop $stop options $options]
 }
 
 proc usecap::playback::simulate {sessionVar name deck written corner thresholds other derate fastest} {

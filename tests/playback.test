@@ -187,10 +187,12 @@ test playback-settings-share "the step is the share of the fastest slew, with re
     set usecap::playback::settings {playback_step {0.1 slew} path_step {0.25 slew} reltol 1e-4}
     set playback [usecap::playback::run_settings playback 40e-12 2e-9]
     set path [usecap::playback::run_settings path 40e-12 3e-9]
+    set usecap::playback::settings {playback_step {0.1 slew} path_step {0.25 slew} reltol 1e-5 abstol 1e-10}
+    set tight [usecap::playback::run_settings path 40e-12 3e-9]
     set usecap::playback::settings $saved
     list [format %.3g [dict get $playback step]] [format %.3g [dict get $playback tstep]] [dict get $playback stop] \
-        [dict get $playback options] [format %.3g [dict get $path step]]
-} -result {4e-12 4e-12 2e-9 reltol=1e-4 1e-11}
+        [dict get $playback options] [format %.3g [dict get $path step]] [dict get $tight options]
+} -result {4e-12 4e-12 2e-9 reltol=1e-4 1e-11 {reltol=1e-5 abstol=1e-10}}
 
 test playback-settings-fixed "a fixed step ignores the slew" -body {
     set saved $usecap::playback::settings
