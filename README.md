@@ -16,10 +16,11 @@ Tests:
 
 Run folders and logs go to `build/`. Ladder rungs are kept in build/usecap/rungs and read by every later run of the same build.
 
-The solver settings come from a study, and a benchmark compares their cost with the release-1 settings. Neither is a test, and CI runs neither:
+The solver settings of the ring and charge decks come from a study, and a benchmark compares their cost with the release-1 settings. The settings of the decks that write_path_spice writes (dcalc, playback and the receiver path) come from a study of their own. None of these is a test, and CI runs none:
 
     sta -no_init -no_splash -exit bench/settings.tcl
     sta -no_init -no_splash -exit bench/cost.tcl
+    sta -no_init -no_splash -exit bench/written_settings.tcl
 
 ## Commands
 
@@ -36,9 +37,9 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
 
 `help usecap::*` at the `sta` prompt lists the commands with their arguments.
 
-A corner is the pad Liberty's name without its prefix (typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and so on), a Liberty path given with `-lib`, or a MOS model section (`mos_tt` selects the typical 1.2 V file). The kit ships no Liberty of mos_sf and mos_fs, so `sf_1p2V_3p3V_25C` and `fs_1p2V_3p3V_25C` (or `mos_sf`, `mos_fs`) borrow the typical 1.2 V headers and are reported without an audit column. Cells whose core-side netlists are identical are measured once a corner and case (doc/datasheet.rst, section 2.1). c2p of a bidirectional cell needs `-driver_off`, which is the Liberty convention, or `-driver_on`, whose value is marked as not the convention.
+A corner is the pad Liberty's name without its prefix (typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and so on), a Liberty path given with `-lib`, or a MOS model section (`mos_tt` selects the typical 1.2 V file). The kit ships no Liberty of mos_sf and mos_fs, so `sf_1p2V_3p3V_25C` and `fs_1p2V_3p3V_25C` (or `mos_sf`, `mos_fs`) borrow the typical 1.2 V headers and are reported without an audit column. Cells whose core-side netlists are identical are measured once a corner and case (doc/datasheet.rst, section 2.1), except a case that tcl/measured_apart.tcl lists at that corner, which is measured on its own there. c2p of a bidirectional cell needs `-driver_off`, which is the Liberty convention, or `-driver_on`, whose value is marked as not the convention.
 
-The project driver Liberty of sg13g2_inv_8 and sg13g2_buf_2 at both typical corners is characterised in ngspice and written to build/liberty/ by `usecap::characterise`, which CI runs as
+The project driver Liberty of sg13g2_inv_8 and sg13g2_buf_2 at each of the six pad Liberty corners is characterised in ngspice and written to build/liberty/ by `usecap::characterise`, which CI runs as
 
     sta -no_init -no_splash -exit bench/drivers.tcl
 
@@ -55,13 +56,14 @@ The committed reports and baselines in reports/ are made by the release audit, o
     USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/release.tcl
     sta -no_init -no_splash -exit bench/cross_corner.tcl
 
-The receiver path reports (reports/path_CORNER.txt) are made at the typical corners by
+The dcalc and playback reports (reports/dcalc_CORNER.txt) and the receiver path reports (reports/path_CORNER.txt) are made at each of the six pad Liberty corners by
 
+    USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/dcalc_release.tcl
     USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/path_release.tcl
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. Two configurations are run. signoff/usecap.toml judges the driver Liberty and the receiver Liberty as model libraries at the typical corners, simulating their cells again, runs the audit bench (bench/audit.tcl) at the six pad Liberty corners, and runs the receiver path bench (bench/path.tcl) at the typical corners. signoff/corners.toml runs the same bench at sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C. The bench measures each pin and bias case once and prints the figures of every row, which signoff judges against the limits in signoff/usecap.limits.toml and signoff/corners.limits.toml:
+`signoff` is a tool that the project needs. Two configurations are run. signoff/usecap.toml judges the driver Liberty and the receiver Liberty as model libraries at the six pad Liberty corners, simulating their cells again, and runs the audit bench (bench/audit.tcl) and the receiver path bench (bench/path.tcl) at each of them. signoff/corners.toml runs the same bench at sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C. The bench measures each pin and bias case once and prints the figures of every row, which signoff judges against the limits in signoff/usecap.limits.toml and signoff/corners.limits.toml:
 
     signoff run signoff/usecap.toml
     signoff run signoff/corners.toml
