@@ -305,7 +305,7 @@ dict for {name settings} $candidates {
 lappend report {*}$lines
 lappend report "" "cheapest within the bound at both corners: $chosen ([dict get $candidates $chosen])"
 lappend report "" [format "%s, the whole dcalc set (%d rows) and path row (%d paths), side by side:" $cost_corner \
-                       [dict get $fixed rows] [dict get $fixed paths]
+                       [dict get $fixed rows] [dict get $fixed paths]]
 lappend report [format "  fixed   %7.1f CPU-seconds (dcalc set %.1f, path row %.1f), worst dcalc row %.3f, playback row %.3f" \
                     [dict get $fixed cpu] [dict get $fixed dcalc_cpu] [dict get $fixed path_cpu] \
                     [dict get $fixed worst_delay] [dict get $fixed worst_playback]]
