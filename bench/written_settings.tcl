@@ -229,30 +229,56 @@ run_children $tasks $jobs
 # Comparison and choice
 # ------------------------------------------------------------------
 
+# The figures of one kind of deck: the path decks' or the others'.
+proc of_kind {figures kind} {
+    set found [dict create]
+    dict for {name value} $figures {
+        if {[string match "path *" $name] == ($kind eq "path")} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+# Each kind of deck takes the cheapest candidate whose figures of that
+# kind stay within the bound at both corners, by its own CPU time.
 set lines {}
-set totals [dict create]
+set totals [dict create playback {} path {}]
 foreach corner $corners {
     set base [read_dict [result_path $corner reference]]
     lappend lines "" [format "%s: reference %.0f CPU-seconds, %d dcalc rows, %d paths" $corner \
                           [dict get $base cpu] [dict get $base rows] [dict get $base paths]]
-    lappend lines [format "  %-8s %7s %7s %7s  %s" settings CPU-s dcalc path "worst figure (reference, candidate ps)"]
+    lappend lines [format "  %-8s %7s %7s  %s" settings "CPU-s" worst "figure (reference, candidate ps)"]
     dict for {name settings} $candidates {
         set result [read_dict [result_path $corner $name]]
-        set worst [usecap::study::compare [dict get $base figures] [dict get $result figures] written]
-        lappend lines [format "  %-8s %7.1f %7.1f %7.1f %6.3f  %s (%.3f, %.3f)" $name [dict get $result cpu] \
-                           [dict get $result dcalc_cpu] [dict get $result path_cpu] [dict get $worst ratio] \
-                           [dict get $worst figure] [expr {[dict get $worst reference] * 1e12}] \
-                           [expr {[dict get $worst candidate] * 1e12}]]
-        set cpu [expr {[dict exists $totals $name cpu] ? [dict get $totals $name cpu] : 0.0}]
-        set most [expr {[dict exists $totals $name worst] ? [dict get $totals $name worst] : 0.0}]
-        dict set totals $name cpu [expr {$cpu + [dict get $result cpu]}]
-        dict set totals $name worst [expr {max($most, [dict get $worst ratio])}]
+        foreach kind {playback path} cpu_key {dcalc_cpu path_cpu} {
+            set worst [usecap::study::compare [of_kind [dict get $base figures] $kind] \
+                           [of_kind [dict get $result figures] $kind] written]
+            lappend lines [format "  %-8s %-8s %7.1f %7.3f  %s (%.3f, %.3f)" $name $kind [dict get $result $cpu_key] \
+                               [dict get $worst ratio] [dict get $worst figure] \
+                               [expr {[dict get $worst reference] * 1e12}] [expr {[dict get $worst candidate] * 1e12}]]
+            set cpu [expr {[dict exists $totals $kind $name cpu] ? [dict get $totals $kind $name cpu] : 0.0}]
+            set most [expr {[dict exists $totals $kind $name worst] ? [dict get $totals $kind $name worst] : 0.0}]
+            dict set totals $kind $name cpu [expr {$cpu + [dict get $result $cpu_key]}]
+            dict set totals $kind $name worst [expr {max($most, [dict get $worst ratio])}]
+        }
     }
 }
-if {[catch {usecap::study::cheapest $totals} chosen]} {
-    fail $chosen
+set picks [dict create]
+foreach kind {playback path} {
+    if {[catch {usecap::study::cheapest [dict get $totals $kind]} pick]} {
+        fail "$kind decks: $pick"
+    }
+    dict set picks $kind $pick
 }
-write_dict [file join $folder chosen.txt] [list fixed [dict get $candidates fixed] chosen [dict get $candidates $chosen]]
+set playback_pick [dict get $candidates [dict get $picks playback]]
+set path_pick [dict get $candidates [dict get $picks path]]
+if {[dict get $playback_pick reltol] != [dict get $path_pick reltol]} {
+    fail "the playback decks take [dict get $picks playback] and the path decks [dict get $picks path], whose reltol differ"
+}
+set chosen_settings [dict create playback_step [dict get $playback_pick playback_step] \
+                         path_step [dict get $path_pick path_step] reltol [dict get $playback_pick reltol]]
+write_dict [file join $folder chosen.txt] [list fixed [dict get $candidates fixed] chosen $chosen_settings]
 
 # ------------------------------------------------------------------
 # One corner's dcalc set and path row, side by side
@@ -303,14 +329,15 @@ dict for {name settings} $candidates {
     lappend report "$name: $settings"
 }
 lappend report {*}$lines
-lappend report "" "cheapest within the bound at both corners: $chosen ([dict get $candidates $chosen])"
+lappend report "" "cheapest within the bound at both corners: [dict get $picks playback] for the playback decks,\
+    [dict get $picks path] for the path decks, so the chosen settings are $chosen_settings"
 lappend report "" [format "%s, the whole dcalc set (%d rows) and path row (%d paths), side by side:" $cost_corner \
                        [dict get $fixed rows] [dict get $fixed paths]]
 lappend report [format "  fixed   %7.1f CPU-seconds (dcalc set %.1f, path row %.1f), worst dcalc row %.3f, playback row %.3f" \
                     [dict get $fixed cpu] [dict get $fixed dcalc_cpu] [dict get $fixed path_cpu] \
                     [dict get $fixed worst_delay] [dict get $fixed worst_playback]]
 lappend report [format "  %-7s %7.1f CPU-seconds (dcalc set %.1f, path row %.1f), worst dcalc row %.3f, playback row %.3f" \
-                    $chosen [dict get $best cpu] [dict get $best dcalc_cpu] [dict get $best path_cpu] \
+                    chosen [dict get $best cpu] [dict get $best dcalc_cpu] [dict get $best path_cpu] \
                     [dict get $best worst_delay] [dict get $best worst_playback]]
 lappend report [format "  ratio %.3f (dcalc set %.3f, path row %.3f); largest move from the fixed steps %.3f times the bound, %s (%.3f ps, %.3f ps)" \
                     [expr {[dict get $best cpu] / [dict get $fixed cpu]}] \
