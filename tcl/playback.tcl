@@ -10,7 +10,7 @@ namespace eval usecap::playback {
     # write_path_spice's own stop, and autostop ends each run at its
     # last crossing.
     variable settings {
-        playback_step {0.1 slew}
+        playback_step {0.05 slew}
         path_step     {0.1 slew}
         reltol        1e-3
     }
