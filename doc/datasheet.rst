@@ -264,6 +264,34 @@ A measurement by both methods on both edges is also kept in build/usecap/CORNER/
 
 The kit's dantenna and dpantenna cards (tt 7e-7 s) abort ngspice-45 when a reverse bias falls through about 60 mV. Copies with tt=0 are included ahead of the kit sections. Note that ngspice-45 multiplies tt by the whole junction current, reverse breakdown included, so on a lone diode the two sets of cards differ even where both converge. On the rise ramp of sg13g2_IOPadOut30mA/c2p they agree within 0.1% (tests/aborts.test).
 
+7.1 Settings of the written decks
+---------------------------------
+
+The decks that write_path_spice writes (the netlist and capacitor decks of dcalc_check and playback, section 10, and the receiver path decks, section 10.1) take their maximum step as a share of the fastest slew in the deck, so that a slow corner or a slow input does not run at the step of the fastest edge of the fastest corner. The fastest slew of a playback deck is the lesser of the input slew and the pin's slew that the project driver Liberty gives into the measured value. That of a path deck is the least slew of the path in OpenSTA's report (report_checks with the slew field), the pad's input ramp included. Each run stops by `.options autostop` at its last crossing, a slew threshold of the far edge past which nothing is measured, and the stop of the `tran` line only bounds it.
+
+The shares were chosen by a study (`sta -no_init -no_splash -exit bench/written_settings.tcl`, report in reports/written_settings.txt; candidates run at commit dbcbfae, references at 2f2ce49, the whole-set runs at 6068807). It ran the dcalc rows of sg13g2_IOPadOut30mA/c2p and of sg13g2_IOPadInOut30mA/c2p_en with c2p low (both drivers, both listed slews, both edges, 16 rows) and four receiver paths (0.12 ns and 3.5 ns into the light load, both edges) at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C. Each candidate's delays and slews (netlist, capacitor and ring decks, and both slews of each node) were compared with a reference at a quarter of the fixed steps of release 2 (0.25 ps and 0.5 ps) and reltol 1e-5. The bound was fixed in tcl/study.tcl before any run: 0.1 ps or 0.2% of the reference, whichever is larger. With ngspice's default abstol of 1 pA the reference path deck of the 0.12 ns pad fall at typ 1.2 V stopped at 5 fs with a time step too small on the supply branch of sg13g2_inv_8, through every retry, so the reference runs at abstol 0.1 nA. Each kind of deck takes the cheapest candidate within the bound at both corners, by its own CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 56
+
+   * - Setting
+     - Value
+     - Reason
+   * - playback and dcalc maximum step
+     - 0.05 of the fastest slew
+     - At 0.1 the 10% to 90% slew of the pin at the 640.8 ps input moved by 1.07 ps (3.23 times the bound, typ 1.2 V, sg13g2_inv_8 into sg13g2_IOPadInOut30mA/c2p_en). At 0.05 the worst figure is 0.96 (typ 1.2 V) and 0.83 (slow 1.08 V) times the bound.
+   * - path maximum step
+     - 0.1 of the fastest slew
+     - At 0.2 the p2c arrival of the 0.12 ns pad rise moved by 0.20 ps and 0.29 ps (1.42 and 1.32 times the bound). At 0.1 the worst is 0.37 and 0.31 times it.
+   * - reltol
+     - 1e-3, ngspice's default
+     - At 1e-4 a step of 0.2 of the slew still missed (10.4 and 10.8 times the bound), and a step of 0.1 gave the same figures as at 1e-3 for more CPU time.
+
+The fixed steps of release 2 (1 ps and 2 ps) lay within 0.27 and 0.24 times the bound. Side by side in one run at slow_1p08V_3p0V_125C, the whole dcalc set (27 pin cases, both drivers, 216 rows) and path row (44 paths) took 227.0 CPU-seconds with the chosen settings against 356.3 with the fixed steps, a ratio of 0.637 (0.588 for the dcalc set, 0.963 for the path row). The largest move between the two was 0.82 times the bound, and the worst dcalc row moved from 2.901 to 2.899.
+
+A driver into a capacitor is the same circuit for every cell that shares a measured value, such as the members of a merged group (section 2.1), so a process runs each capacitor deck once and every such cell takes its figures. The netlist deck is run for every cell, because the pad's transistors differ.
+
 8. Audit
 ========
 
