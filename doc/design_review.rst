@@ -214,3 +214,30 @@ Release 2 was blocked on its budget, and the re-plan cuts the cost of the method
      - high
      - The path row holds at the typical corners, with `corners` and its reason in signoff/usecap.toml. The project's receiver Liberty is written and signed off there, and the path row and the receiver Liberty at the four slow and fast corners stand in signoff/pending as release-3 design rows.
      - The path row's corners, signoff's checks on the receiver Liberty at the typical corners, and the design:row:path and design:receiver rows of signoff/pending.
+
+
+6. Review of the release-2 completion and the load-model plan
+=============================================================
+
+At the fourth review signoff's model checks of both project libraries at the two typical corners took 6 s when run alone, so the deferral of the driver and receiver Liberty at the slow and fast corners had rested on a misread figure. Release 2 was completed at all six pad Liberty corners. The rows below are those whose fixes are built so far, with what covers them. They supersede R11 and R17 where those held the dcalc, playback and path rows at the typical corners, and R19 where the slow and fast corners carried no driver Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - With the dcalc, playback and path rows at four more corners, CI came to about 43 minutes on a quiet machine, and the same head ran in 17 and in 25 minutes, so a run 50% slower would end near 63. signoff starts every bench at every corner side by side on two cores, so the audit benches would end past their `minutes = 40`.
+     - high
+     - The quiet-machine sum is held to 37 minutes. The decks that write_path_spice writes take their step as a share of the fastest slew in the deck, from a study against a reference at a quarter of the fixed steps and reltol 1e-5 with a bound fixed beforehand (datasheet section 7.1), and a capacitor deck is run once a process for every cell that shares its value. Each bench's `minutes` is the CPU sum of everything that runs beside it on two cores, times 1.6, and the datasheet gives that sum (section 13).
+     - bench/written_settings.tcl and its report (reports/written_settings.txt), tests/playback.test and tests/path.test (the step from the fastest slew, a fixed step, a missing slew and a garbled setting fail, a report without slews fails, a shared capacitor run), tests/study.test (the written bound just past 0.1 ps and 0.2%), and the CI time on two cores with each bench's CPU-seconds, read from the CI log.
+   * - R25
+     - The path row stood in signoff/usecap.toml, and the planned slow and fast rows would have too, so `max = 2` on them would pass `signoff lock` and CI.
+     - medium
+     - The locked usecap.limits.toml holds the four slow and fast corners and the dcalc, playback and path rows, which hold at all six pad Liberty corners. signoff/usecap.toml adds only each corner's `lib` (the driver Liberty and the receiver Liberty of that corner), and no row or corner of its own.
+     - signoff's lock check in every CI run, and the spec check of both configurations at every corner.
+
