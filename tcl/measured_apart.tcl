@@ -23,3 +23,7 @@ lappend measured_apart {slow_1p08V_3p0V_125C sg13g2_IOPadOut30mA c2p switching {
 lappend measured_apart {slow_1p08V_3p0V_125C sg13g2_IOPadOut16mA    c2p switching {ring fall_capacitance} 0.0677}
 lappend measured_apart {slow_1p08V_3p0V_125C sg13g2_IOPadInOut30mA  c2p c2p_en=1  {settled fall}          0.0501}
 lappend measured_apart {slow_1p08V_3p0V_125C sg13g2_IOPadTriOut30mA c2p c2p_en=1  {settled fall}          0.0501}
+
+# release run of sf_1p2V_3p3V_25C at commit aac6d71, against
+# sg13g2_IOPadOut4mA
+lappend measured_apart {sf_1p2V_3p3V_25C     sg13g2_IOPadOut16mA    c2p switching {ring fall_capacitance} 0.0651}
