@@ -461,10 +461,24 @@ proc usecap::path::simulate {sessionVar name deck written p2c levels stop fastes
 }
 
 # The circuit of a run deck: all but its title lines and the .tran
-# line, which the session's own tran command replaces.
+# line, which the session's own tran command replaces. write_path_spice
+# ends each source with a point that holds its level to the deck's own
+# stop, which follows OpenSTA's arrival. That point is left out too, so
+# that the decks of two columns that differ in nothing else match.
 proc usecap::path::circuit {deck} {
+    variable number_re
     set lines [lrange [split [usecap::deck::read_text $deck] \n] 2 end]
-    return [join [lsearch -all -inline -not -regexp $lines {^\.tran }] \n]
+    set kept {}
+    foreach line [lsearch -all -inline -not -regexp $lines {^\.tran }] {
+        if {$line eq "+)" && [llength $kept] >= 2
+            && [regexp "^\\+($number_re) ($number_re)\$" [lindex $kept end] -> - last]
+            && [regexp "^\\+($number_re) ($number_re)\$" [lindex $kept end-1] -> - before]
+            && $last == $before} {
+            set kept [lrange $kept 0 end-1]
+        }
+        lappend kept $line
+    }
+    return [join $kept \n]
 }
 
 # ------------------------------------------------------------------
@@ -602,8 +616,9 @@ proc usecap::path::check {corner columns driver_lib {slews ""}} {
                           "$name at [dict get $corner name]" $output_load $levels]
 
             # Columns whose decks hold the same circuit and measures share
-            # one run, at the later of their stops. Their decks differ only
-            # in OpenSTA's arrival, from which write_path_spice sets a stop.
+            # one run, at the later of their stops and the step of the
+            # faster of their slews. Their decks differ only in OpenSTA's
+            # arrival, from which write_path_spice sets a stop.
             set p2c pad_[dict get $path load]/p2c
             set run [list [circuit $deck] $p2c $levels]
             set stop [expr {$stop_count * [dict get $written stop]}]

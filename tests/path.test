@@ -330,6 +330,28 @@ test path-bilinear-grid "on a grid point it gives the entry" -body {
     format %.4f [bilinear $grid_1 $grid_2 $grid 2.0 40.0]
 } -result 11.0000
 
+test path-circuit-stop "decks that differ in their stop alone hold one circuit, a changed ramp another" -body {
+    set folder [file join $usecap::build circuit_cases]
+    file mkdir $folder
+    set body {* title
+* written as one
+.tran 1e-13 @STOP@
+v1 a 0 pwl(
++0.000e+00 3.300e+00
++1.500e-10 @END@
++@STOP@ 0.000e+00
++)
+r1 a b 1
+}
+    foreach {name stop end} {one 1.035e-09 0.000e+00 two 1.086e-09 0.000e+00 ramp 1.035e-09 1.000e+00} {
+        usecap::deck::write [file join $folder $name.sp] [string map [list @STOP@ $stop @END@ $end] $body]
+    }
+    set one [usecap::path::circuit [file join $folder one.sp]]
+    list [expr {$one eq [usecap::path::circuit [file join $folder two.sp]]}] \
+        [expr {$one eq [usecap::path::circuit [file join $folder ramp.sp]]}] \
+        [regexp {1\.500e-10 0\.000e\+00\n\+\)} $one]
+} -result {1 0 1}
+
 # ------------------------------------------------------------------
 # Both tools at one slew
 # ------------------------------------------------------------------
