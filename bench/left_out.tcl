@@ -22,7 +22,7 @@ set left_out {
     {typ_1p5V_3p3V_25C     sg13g2_IOPadInOut30mA c2p_en c2p=1    1.60}
     {slow_1p08V_3p0V_125C  sg13g2_IOPadInOut16mA c2p    c2p_en=1 1.67}
     {slow_1p08V_3p0V_125C  sg13g2_IOPadInOut16mA c2p_en c2p=1    1.54}
-    {slow_1p08V_3p0V_125C  sg13g2_IOPadInOut30mA c2p    c2p_en=1 1.67}
+    {slow_1p08V_3p0V_125C  sg13g2_IOPadInOut30mA c2p    c2p_en=1 1.68}
     {slow_1p08V_3p0V_125C  sg13g2_IOPadInOut30mA c2p_en c2p=1    1.54}
     {slow_1p35V_3p0V_125C  sg13g2_IOPadInOut16mA c2p    c2p_en=1 1.78}
     {slow_1p35V_3p0V_125C  sg13g2_IOPadInOut16mA c2p_en c2p=1    1.68}
@@ -62,7 +62,7 @@ set left_out {
     {typ_1p5V_3p3V_25C     sg13g2_IOPadInOut4mA   c2p_en c2p=1    1.60}
     {slow_1p08V_3p0V_125C  sg13g2_IOPadTriOut4mA  c2p    c2p_en=1 1.67}
     {slow_1p08V_3p0V_125C  sg13g2_IOPadTriOut16mA c2p    c2p_en=1 1.67}
-    {slow_1p08V_3p0V_125C  sg13g2_IOPadTriOut30mA c2p    c2p_en=1 1.67}
+    {slow_1p08V_3p0V_125C  sg13g2_IOPadTriOut30mA c2p    c2p_en=1 1.68}
     {slow_1p08V_3p0V_125C  sg13g2_IOPadInOut4mA   c2p    c2p_en=1 1.67}
     {slow_1p08V_3p0V_125C  sg13g2_IOPadTriOut4mA  c2p_en c2p=1    1.54}
     {slow_1p08V_3p0V_125C  sg13g2_IOPadTriOut16mA c2p_en c2p=1    1.54}
