@@ -325,7 +325,7 @@ The project driver Liberty is written at the typical corners only (release 3 add
 9. Driver Liberty
 =================
 
-The project characterises the two reference drivers, sg13g2_inv_8 and sg13g2_buf_2, from the kit's stdcell netlist into a Liberty of its own at each corner, because the kit's tables are too coarse at pad-pin loads to time a driver into a pad within 5% or 2 ps. The models are those of the audit (section 3), with the tt=0 diode cards. Rails, temperature, units, thresholds and slew derating come from the header of the corner's stdcell Liberty (sg13g2_stdcell_typ_1p20V_25C, sg13g2_stdcell_typ_1p50V_25C). That header states no normalized_driver_waveform, so the input is a straight ramp over the full swing, lasting the slew divided by the 20% to 80% share.
+The project characterises the two reference drivers, sg13g2_inv_8 and sg13g2_buf_2, from the kit's stdcell netlist into a Liberty of its own at each corner, because the kit's tables are too coarse at pad-pin loads to time a driver into a pad within 5% or 2 ps. The models are those of the audit (section 3), with the tt=0 diode cards. It is written at each of the six pad Liberty corners of section 3, and rails, temperature, units, thresholds and slew derating come from the header of the stdcell Liberty of the corner's process, vdd and temperature (sg13g2_stdcell_typ_1p20V_25C at typ_1p2V_3p3V_25C, sg13g2_stdcell_slow_1p08V_125C at slow_1p08V_3p0V_125C, and so on). That header states no normalized_driver_waveform, so the input is a straight ramp over the full swing, lasting the slew divided by the 20% to 80% share.
 
 One deck (spice/arcs.sp) is run a slew. It holds one instance a load, each with its own supply source, input sense source and load capacitor, all driven by one input source that rises and then falls. The window after each ramp starts at 20 ramps of the fastest slew and is doubled, at most six times, until every output lies within 1% of vdd of its rail at the end of both windows. Later slews start from the window that settled. The runs use reltol=1e-5 and a maximum step of a tenth of the ramp, between 2 ps and 20 ps. At the fastest slew of sg13g2_inv_8 at typ 1.2 V these settings gave the delays of a run at a 0.62 ps step and the default reltol within 0.02 ps, the slews within 0.1 ps and the energies within 0.5%, in a twentieth of the time. The input levels are run once more at DC (spice/leakage.sp) for leakage, function and sense.
 
@@ -371,18 +371,22 @@ Note that fall_power of sg13g2_inv_8 is negative at its fastest slews (-10.2 fJ 
 
 A run that fails after the retry sequence of section 7, or an output that has not settled after the last doubling, is an error that names the cell, the arc, the slew, the load and the corner. No entry is ever filled in.
 
-`sta -no_init -no_splash -exit bench/drivers.tcl` characterises both cells at both corners, one worker a cell and corner, and writes build/liberty/usecap_drivers_typ_1p20V_25C.lib and usecap_drivers_typ_1p50V_25C.lib. CI runs it ahead of the tests and signoff, so signoff judges what was just written, and prints its time. The committed samples in liberty/generated are copies of those files, and signoff's rebuilt check holds them equal to the fresh ones. `USECAP_DRIVERS_SAVED=1` writes the files again from the results that the last run kept in build/liberty/data, without ngspice.
+`sta -no_init -no_splash -exit bench/drivers.tcl` characterises both cells at the six corners, one worker a cell and corner, and writes build/liberty/usecap_drivers_STDCELL.lib, named after the stdcell library (usecap_drivers_typ_1p20V_25C.lib to usecap_drivers_fast_1p65V_m40C.lib). CI runs it ahead of the tests and signoff, so signoff judges what was just written, and prints its time. The committed samples in liberty/generated are copies of those files, and signoff's rebuilt check holds them equal to the fresh ones. `USECAP_DRIVERS_SAVED=1` writes the files again from the results that the last run kept in build/liberty/data, without ngspice.
+
+Between grid points the tables are checked by a second ngspice run of their own at one slow and one fast corner (tests/drivers.test). At slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C the point lies in the middle of the last interval of both axes (2196.3 ps, and 2224 fF for sg13g2_inv_8 or 556 fF for sg13g2_buf_2), and OpenSTA's delay and slew of both edges on the committed sample lie within 5% or 2 ps of the second run. The largest difference was 5.7 ps on a rise_transition of 1791.8 ps (sg13g2_inv_8 at slow 1.08 V).
 
 ABC refuses a library of fewer than three cell classes, so tests/yosys.test maps its chain (tests/cases/chain.v) with Yosys's techmap for the inverter and insbuf for the buffer, each cell found by its function in the written library. OpenSTA then times the mapped chain with the same library.
 
 9.1 Receiver Liberty
 --------------------
 
-The shipped pad-to-p2c cell_rise of sg13g2_IOPadIn is flat over pad slew (82.9 ps at every slew at typ 1.2 V), but the receiver trips on a rising pad near 1.3 V, well before the pad's 50% point at 1.65 V, so its rise delay falls with the pad slew and turns negative above about 0.6 ns into 24 fF. The project therefore characterises that arc into a Liberty of its own at each typical corner (usecap_io_in_typ_1p2V_3p3V_25C and usecap_io_in_typ_1p5V_3p3V_25C), from ngspice runs of the kit's netlist with the models and diode cards of section 3. The header, units and thresholds are the pad library's (50% delay, 10% and 90% slew), and the pad pin takes iovdd and iovss as its related supplies.
+The shipped pad-to-p2c cell_rise of sg13g2_IOPadIn is flat over pad slew (82.9 ps at every slew at typ 1.2 V), but the receiver trips on a rising pad near 1.3 V, well before the pad's 50% point at 1.65 V, so its rise delay falls with the pad slew and turns negative above about 0.6 ns into 24 fF. The project therefore characterises that arc into a Liberty of its own at each of the six pad Liberty corners (usecap_io_in_typ_1p2V_3p3V_25C to usecap_io_in_fast_1p65V_3p6V_m40C), from ngspice runs of the kit's netlist with the models and diode cards of section 3. The header, units and thresholds are the pad library's (50% delay, 10% and 90% slew), and the pad pin takes iovdd and iovss as its related supplies.
 
 The pad is driven by a straight ramp from 0 V to iovdd lasting the slew divided by 0.8, and p2c drives a capacitor. The slew axis is the shipped index_1 (0.12 ns to 3.5 ns) with every interval split in two, 13 slews, and the load axis the shipped index_2 (24 fF to 240 fF), 6 loads. On the shipped slews alone a midpoint probe missed cell_rise by 1.81 times 5% or 2 ps at 0.9 ns and 72 fF at typ 1.5 V, where the delay bends through zero. With the split the worst was 0.70 times, at 0.75 ns at both corners. The runs use reltol=1e-5 and a 5 ps maximum step. Negative delays are written as measured, and OpenSTA reads and times with them (the p2c arrival of the path at 1.2 ns into 27.8 fF is the table's -138.23 ps).
 
-`sta -no_init -no_splash -exit bench/receiver.tcl` writes both files to build/liberty, together with sg13g2_io_tt0.spi, the netlist that signoff simulates the cell on. signoff's own decks put the kit's sections first, where the kit's antenna diode cards (tt 7e-7 s) stop ngspice-45 in the secondary protection's diode ("Timestep too small") and the logic and arcs runs of sg13g2_IOPadIn did not finish in 30 minutes. The copy points every dantenna and dpantenna instance at renamed copies whose area and perimeter diodes take the tt=0 cards, and ties sub! to 0 V, as the project's own decks do. signoff then judges the receiver Liberty with the driver Liberty, with the cell's bias (iovdd from the corner) and levels (the pad from 0 V to iovdd) in signoff/usecap.toml. Its reference check notes that the kit has no table of the same arc and range to compare with.
+`sta -no_init -no_splash -exit bench/receiver.tcl` writes the six files to build/liberty, together with sg13g2_io_tt0.spi, the netlist that signoff simulates the cell on. signoff's own decks put the kit's sections first, where the kit's antenna diode cards (tt 7e-7 s) stop ngspice-45 in the secondary protection's diode ("Timestep too small") and the logic and arcs runs of sg13g2_IOPadIn did not finish in 30 minutes. The copy points every dantenna and dpantenna instance at renamed copies whose area and perimeter diodes take the tt=0 cards, and ties sub! to 0 V, as the project's own decks do. signoff then judges the receiver Liberty with the driver Liberty, with the cell's bias (iovdd from the corner) and levels (the pad from 0 V to iovdd) in signoff/usecap.toml. Its reference check notes that the kit has no table of the same arc and range to compare with.
+
+At slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C the committed samples are compared with a second ngspice run of their own in the middle of the last interval of both axes (3225 ps and 216 fF, tests/receiver.test). Every delay and slew lies within 5% or 2 ps, the largest difference being 0.61 ps on a cell_rise of -245.57 ps at slow 1.08 V. At the typical corners the samples are compared the same way at a grid point and between grid points.
 
 The shipped table's error against the project's at each grid point is a finding about the kit. It is printed in reports/path_CORNER.txt and never gated.
 

@@ -276,12 +276,16 @@ proc usecap::audit {args} {
     return $rows
 }
 
+# The commit of the project, marked +changes where a tracked file other
+# than a committed report differs from it. Reports of other corners that
+# run side by side are rewritten while a run goes on, and they are not
+# an input of any run.
 proc usecap::commit_of {} {
     variable root
     if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} commit]} {
         return ""
     }
-    if {![catch {exec git -C $root status --porcelain --untracked-files=no 2>/dev/null} changes]
+    if {![catch {exec git -C $root status --porcelain --untracked-files=no -- . :(exclude)reports 2>/dev/null} changes]
         && $changes ne ""} {
         append commit "+changes"
     }
