@@ -117,6 +117,24 @@ A case that misses the bound at a corner is entered in tcl/measured_apart.tcl wi
      - sg13g2_IOPadOut30mA/c2p switching
      - sg13g2_IOPadOut4mA
      - ring fall_capacitance, 0.051 fF (1.02 times the bound)
+   * - slow_1p08V_3p0V_125C
+     - sg13g2_IOPadOut16mA/c2p switching
+     - sg13g2_IOPadOut4mA
+     - ring fall_capacitance, 0.0677 fF (1.35 times)
+   * - slow_1p08V_3p0V_125C
+     - sg13g2_IOPadInOut30mA/c2p c2p_en=1
+     - sg13g2_IOPadInOut16mA
+     - settled fall charge, 0.0501 fF (1.002 times)
+   * - slow_1p08V_3p0V_125C
+     - sg13g2_IOPadTriOut30mA/c2p c2p_en=1
+     - sg13g2_IOPadInOut16mA
+     - settled fall charge, 0.0501 fF (1.002 times)
+   * - sf_1p2V_3p3V_25C
+     - sg13g2_IOPadOut16mA/c2p switching
+     - sg13g2_IOPadOut4mA
+     - ring fall_capacitance, 0.0651 fF (1.30 times)
+
+The first was found by the release runs of the corners issue (commit 5dacf4c), the others by the release runs of section 12 (commit aac6d71). At every other corner every merged case lay within the bound, the largest figure of each corner lying between 0.41 times (fast 1.65 V) and 0.99 times it (sg13g2_IOPadInOut4mA/c2p with the driver on at slow 1.08 V, settled fall charge). The ring's fall value of the Out cells and the settled fall charge with the driver on are the figures nearest the bound, since the pad side's clamps differ in size and the settled window covers the pad's own edge.
 
 3. Corners
 ==========
@@ -425,29 +443,11 @@ A row that bench/dcalc_left_out.tcl leaves out of the dcalc or the playback set 
 
 The kit column's ratio is a finding about the kit's tables, which load the range maximum and interpolate over a load grid of 1 fF to 187 fF (sg13g2_inv_8). It is printed and never gated.
 
-The figures below come from the audit bench at both typical corners with the ten cells, run by `signoff sim signoff/usecap.toml audit` at the content of commit 200c8ba with the settings of section 7. The dcalc set holds 27 pin cases, both drivers, two slews and both edges, 216 rows a corner.
+The dcalc and playback sets hold at the six pad Liberty corners, each on the project driver Liberty of its corner, and each holds 27 pin cases, both drivers, two slews and both edges, 216 rows a corner. Their figures are given below, with those of the receiver path (section 10.1). They come from the committed reports of each corner (reports/dcalc_CORNER.txt by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/dcalc_release.tcl`, and reports/path_CORNER.txt), made at commit 2299386 with the settings of sections 7 and 7.1. The audit bench under signoff gives the same figures from the same code.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
+.. include:: cross_corner_timing.rst
 
-   * - Figure
-     - typ_1p2V_3p3V_25C
-     - typ_1p5V_3p3V_25C
-   * - audit.delay_ratio, worst kept row
-     - 0.935
-     - 0.981
-   * - audit.playback_ratio, worst kept row
-     - 0.952
-     - 0.995
-   * - rows kept in the dcalc set, of 216
-     - 81
-     - 99
-   * - kit column ratio against the netlist, reported
-     - 0.36 to 5.42
-     - 0.11 to 4.89
-
-The project column agrees with the capacitor column within 0.26 ps on every row, so the driver Liberty matches ngspice into a capacitor. Where the gates behind the pin switch with it (c2p of the Out cells, c2p with the driver on, c2p_en) the pad's transistors load a fast driver less than the charge value does, because their Miller charge reaches the driver after its 50% point. For sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at typ 1.2 V and 96.6 ps, a probe that swept the capacitor of the capacitor deck matched the netlist's delay at 26.5 fF (rise) and 27.5 fF (fall), where the charge method gives 37.4 fF and 36.2 fF. Those rows miss both rows by up to 3.06 times and are listed in bench/dcalc_left_out.tcl and signoff/pending. The ring value comes nearer the netlist on every edge where it differs from the charge value (132 of 132 at each corner), but it misses too. With the driver off (c2p_en=0) every row lies within 0.47, and every row that bench/dcalc_left_out.tcl leaves out still misses, the nearest by 1.016 times the tolerance. The pad pin's slew in the netlist is slower than with the capacitor, by up to 3.4 times the tolerance, because the same Miller charge draws out its tail. In the CI run of section 13 signoff passed every arc of the driver Liberty, and its median error against the kit's tables was 5.4% (typ 1.2 V) and 4.3% (typ 1.5 V).
+The project column agrees with the capacitor column within 0.36 ps on every row at every corner, so the driver Liberty matches ngspice into a capacitor. Where the gates behind the pin switch with it (c2p of the Out cells, c2p with the driver on, c2p_en) the pad's transistors load a fast driver less than the charge value does, because their Miller charge reaches the driver after its 50% point. For sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at typ 1.2 V and 96.6 ps, a probe that swept the capacitor of the capacitor deck matched the netlist's delay at 26.5 fF (rise) and 27.5 fF (fall), where the charge method gives 37.4 fF and 36.2 fF. Those rows miss both rows by up to 3.21 times (the playback row of sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at fast 1.32 V and 640.8 ps, rise) and are listed in bench/dcalc_left_out.tcl and signoff/pending. The ring value comes nearer the netlist on every edge where it differs from the charge value (264 of 264 at each corner, 288 at slow 1.08 V, where four cases are measured apart), but it misses too. With the driver off (c2p_en=0) every row lies within 0.46 (0.84 at fast 1.65 V), and every row that bench/dcalc_left_out.tcl leaves out still misses, the nearest by 1.015 times the tolerance (typ 1.2 V). The pad pin's slew in the netlist is slower than with the capacitor, by up to 3.5 times the tolerance, because the same Miller charge draws out its tail. The kit column misses the netlist by up to 6.04 times the tolerance, a finding about the kit's tables.
 
 10.1 Receiver path
 ------------------
@@ -469,35 +469,16 @@ The fixed set is listed below. The p2c load is the path's sg13g2_buf_2 with one 
    * - edge
      - rise and fall of the pad
 
-The figure is the worst, not the median, of abs(OpenSTA - ngspice) / max(0.10 * abs(ngspice), 2 ps) over the project column, because the path delay passes through zero at slow pad slews, where a bare percentage either explodes or can never fail with a negative delay. The row holds at the typical corners, where both project Liberty files are written. `usecap::findings -table path` prints every point with both columns beside ngspice.
+The figure is the worst, not the median, of abs(OpenSTA - ngspice) / max(0.10 * abs(ngspice), 2 ps) over the project column, because the path delay passes through zero at slow pad slews, where a bare percentage either explodes or can never fail with a negative delay. The row holds at the six pad Liberty corners, each on the receiver and driver Liberty of its corner. `usecap::findings -table path` prints every point with both columns beside ngspice. Where the two columns' decks differ only in the stop that write_path_spice sets from OpenSTA's arrival, they share one ngspice run, at the later stop and the step of the faster of their slews.
 
-Near the zero crossing of the rise delay the 2 ps floor governs, and six paths miss it. The receiver arc is characterised into a capacitor, and the gates on p2c take less charge up to p2c's 50% point than their Liberty pin capacitance, so p2c crosses 4 ps to 15 ps earlier in the path than the table gives (at 1.2 ns into the light load at typ 1.2 V, -144.74 ps against the table's -138.23 ps). Those paths are named in bench/path_left_out.tcl and stand in signoff/pending with their ratios (1.001 to 1.832). The shipped column misses by up to 154 times, because its flat cell_rise lies up to 872 ps late at the slowest pad slew (82.93 ps against -788.83 ps at 3.5 ns and 24 fF at typ 1.2 V, 843 ps at typ 1.5 V). Its fall delays lie within 4.7% of the project's at every grid point.
-
-The figures of the committed reports (reports/path_CORNER.txt, made by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/path_release.tcl` at commit 09829de) are given below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Figure
-     - typ_1p2V_3p3V_25C
-     - typ_1p5V_3p3V_25C
-   * - path row, project column, less the left-out paths
-     - 0.445 (1.3 ns, heavy, rise)
-     - 0.828 (0.9 ns, light, rise)
-   * - paths left out
-     - 4 (ratios 1.295 to 1.832)
-     - 2 (1.001 and 1.325)
-   * - shipped column, reported
-     - 154.1 (1.7 ns, heavy, rise)
-     - 116.9 (1.3 ns, heavy, rise)
+Near the zero crossing of the rise delay the 2 ps floor governs, and seven paths miss it, all of them rising pads: four at typ 1.2 V (1.2 ns and 1.3 ns into the light load, 1.5 ns and 1.7 ns into the heavy one), one at typ 1.5 V (1.3 ns, heavy), one at slow 1.08 V (2.4 ns, light) and one at slow 1.35 V (1.7 ns, light). The receiver arc is characterised into a capacitor, and the gates on p2c take less charge up to p2c's 50% point than their Liberty pin capacitance, so p2c crosses 4 ps to 15 ps earlier in the path than the table gives (at 1.2 ns into the light load at typ 1.2 V, -144.74 ps against the table's -138.23 ps). Those paths are named in bench/path_left_out.tcl and stand in signoff/pending with their ratios (1.069 to 1.820). The 1.2 ns light rise at typ 1.5 V, left out at 1.001 before the settings of section 7.1, came back into the set at 0.998. The shipped column misses by up to 190 times, because its flat cell_rise lies hundreds of picoseconds late at slow pad slews. Its fall delays lie within 5.1% of the project's at every grid point of every corner. The worst kept path of each corner is given in the table of section 10.
 
 11. Sign-off
 ============
 
-CI runs two signoff configurations whole, and fails when either fails. `signoff run signoff/usecap.toml` includes the locked usecap.limits.toml and holds the six pad Liberty corners. It judges the driver Liberty of section 9 as a model library at the two typical corners (its checks liberty, logic, arcs and reference simulate the cells again and compare the tables with the kit's), and runs the audit bench (bench/audit.tcl) at all six. The four slow and fast corners carry no driver Liberty, which signoff notes, and each stands in signoff/pending as a release-3 design row. `signoff run signoff/corners.toml` includes the locked corners.limits.toml, holds sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C with `no_liberty` and its reason, and runs the same bench for the methods row alone.
+CI runs two signoff configurations whole, and fails when either fails. `signoff run signoff/usecap.toml` includes the locked usecap.limits.toml, which holds the six pad Liberty corners and every row below, and adds only each corner's driver Liberty (section 9) and receiver Liberty (section 9.1) as its `lib`. Signoff judges both as model libraries at all six corners (its checks liberty, logic, arcs and reference simulate the cells again and compare the tables with the kit's), and runs the audit bench (bench/audit.tcl) and the path bench (bench/path.tcl) at each corner. `signoff run signoff/corners.toml` includes the locked corners.limits.toml, holds sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C with `no_liberty` and its reason, and runs the same audit bench for the methods row alone.
 
-Signoff starts the bench at every corner side by side, so one process a corner measures every pin and bias case of its sets once (the union of the methods set and, at the typical corners, the dcalc set) and prints the figures of every row that holds there. Cells with one core-side netlist are measured once (section 2.1). The bench checks that signoff's vdd, iovdd and temperature equal the Liberty header's (the borrowed one at sf and fs) and that signoff's model header takes the corner's sections, includes that header after the tt=0 diode cards, and prints its figures and its CPU time.
+Signoff starts every bench at every corner side by side, so one process a corner measures every pin and bias case of its sets once (the union of the methods set and, at the pad Liberty corners, the dcalc set) and prints the figures of every row that holds there. Cells with one core-side netlist are measured once, less the cases measured apart at that corner (section 2.1). The bench checks that signoff's vdd, iovdd and temperature equal the Liberty header's (the borrowed one at sf and fs) and that signoff's model header takes the corner's sections, includes that header after the tt=0 diode cards, and prints its figures and its CPU time.
 
 The rows and the corners at which they hold are listed below.
 
@@ -518,10 +499,13 @@ The rows and the corners at which they hold are listed below.
      - the same against the charge method
      - at most 25%
    * - dcalc (audit.delay_ratio)
-     - largest ratio of the project column against the netlist column, over the dcalc set, at the typical corners
+     - largest ratio of the project column against the netlist column, over the dcalc set, at the six pad Liberty corners
      - at most 1
    * - playback (audit.playback_ratio)
-     - largest ratio of the capacitor column against the netlist column, over the playback set, at the typical corners
+     - largest ratio of the capacitor column against the netlist column, over the playback set, at the six pad Liberty corners
+     - at most 1
+   * - path (path.error_ratio)
+     - largest abs(OpenSTA - ngspice) / max(0.10 * abs(ngspice), 2 ps) over the receiver paths of the project column, at the six pad Liberty corners
      - at most 1
 
 The dcalc set is written on its own. It holds every pin and bias case of the audited cells, the cases that bench/left_out.tcl keeps out of the methods set among them, and times both drivers into each at both edges and at 96.6 ps and 640.8 ps, slews that the pin measurement never uses. The bench reads the driver Liberty that CI has just written. A row leaves the dcalc or the playback set only by an entry in bench/dcalc_left_out.tcl, with its measured ratio, and its pin and bias case stand in signoff/pending.
@@ -546,7 +530,7 @@ The committed reports hold the findings of every core-side pin and bias case of 
    * - reports/baseline/CORNER.csv
      - the clean values that the planted faults are judged against
 
-They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made at commit 5571b18 with the settings of section 7, eight corners side by side, three workers at typ_1p2V_3p3V_25C and one at each other corner. Each report holds 15 pin cases of ten cells (45 rows). At typ_1p2V_3p3V_25C the run measured the 22 merged cases once more in full, and every figure lay within 0.90 times the 0.05 fF bound of its representative's. The largest were the settled fall charge of c2p with the driver on (0.90, sg13g2_IOPadInOut30mA and sg13g2_IOPadTriOut30mA), the ring's fall value of sg13g2_IOPadOut16mA/c2p (0.90) and that of sg13g2_IOPadOut30mA/c2p (0.87). sg13g2_IOPadTriOut16mA gave the figures of sg13g2_IOPadInOut16mA exactly in three of its four cases, and within 0.06 times the bound with the driver on.
+They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made with the settings of section 7, one worker a corner and eight corners side by side, at commit aac6d71, except slow_1p08V_3p0V_125C (commit 1346da0) and sf_1p2V_3p3V_25C (commit d611724), which were run again once their merge check had put cases on the list of cases measured apart (section 2.1). Each report holds 15 pin cases of ten cells (45 rows). Every run measured each merged case once more in full at its own corner.
 
 The figures of each corner are summarised below. The methods ratio is the largest over the corner's set, and the minutes are those of the release run while seven other runs shared the machine.
 
@@ -565,51 +549,51 @@ The figures of each corner are summarised below. The methods ratio is the larges
      - 7.2
      - 7.1
      - 33
-     - 9.0
+     - 9.1
    * - typ_1p5V_3p3V_25C
      - 0.460
      - 8.2
      - 7.1
      - 27
-     - 8.1
+     - 7.2
    * - slow_1p08V_3p0V_125C
      - 0.478
      - 6.1
      - 5.5
      - 30
-     - 8.2
+     - 9.1
    * - slow_1p35V_3p0V_125C
      - 0.543
      - 6.3
      - 6.8
      - 27
-     - 7.9
+     - 7.2
    * - fast_1p32V_3p6V_m40C
      - 0.541
      - 7.9
      - 7.7
      - 27
-     - 8.0
+     - 7.4
    * - fast_1p65V_3p6V_m40C
      - 0.543
      - 8.4
      - 6.7
      - 27
-     - 8.0
+     - 7.2
    * - sf_1p2V_3p3V_25C
      - 0.661
      - -
      - -
      - -
-     - 3.6
+     - 3.2
    * - fs_1p2V_3p3V_25C
      - 0.119
      - -
      - -
      - -
-     - 3.8
+     - 4.3
 
-The worst methods ratio is c2p_en with c2p low of the cells that share the core side of sg13g2_IOPadInOut16mA, at every corner. sf and fs have no audit column. At every corner the same two cases of each three-state and bidirectional cell are left out, and their gaps stand in signoff/pending.
+The delay shifts of every corner with a shipped Liberty are timed on the project driver Liberty of that corner, with the kit's stdcell tables beside it. The worst methods ratio is c2p_en with c2p low of the cells that share the core side of sg13g2_IOPadInOut16mA, at every corner. sf and fs have no audit column. At every corner the same two cases of each three-state and bidirectional cell are left out, and their gaps stand in signoff/pending.
 
 The capacitance attribute of every reported pin and case by corner is given below, with the shipped value and its error (shipped - measured) / measured against each method.
 
