@@ -16,11 +16,12 @@ namespace eval usecap::left_out {
 # Bench files
 # ------------------------------------------------------------------
 
-# Each bench file is evaluated in a safe interpreter of its own, so that
+# Each list file is evaluated in a safe interpreter of its own, so that
 # nothing it defines besides its list reaches the package or the bench.
-proc usecap::left_out::read_list {path name} {
+# who: the word that starts each error.
+proc usecap::left_out::read_list {path name {who left_out}} {
     if {![file readable $path]} {
-        error "left_out: $path is missing"
+        error "$who: $path is missing"
     }
     set text [usecap::deck::read_text $path]
     set child [interp create -safe]
@@ -33,10 +34,10 @@ proc usecap::left_out::read_list {path name} {
     }
     interp delete $child
     if {$status} {
-        error "left_out: $path cannot be read, because $message"
+        error "$who: $path cannot be read, because $message"
     }
     if {![string is list $message]} {
-        error "left_out: $path gives $name as no Tcl list"
+        error "$who: $path gives $name as no Tcl list"
     }
     return $message
 }

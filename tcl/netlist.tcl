@@ -482,25 +482,8 @@ proc usecap::netlist::groups {path items {apart {}}} {
 # Cases measured apart
 # ------------------------------------------------------------------
 
-# The list file is evaluated in a safe interpreter of its own, so that
-# nothing it defines reaches the package.
 proc usecap::netlist::read_apart {path corner} {
-    if {![file readable $path]} {
-        error "netlist: the list of cases measured apart, $path, is missing"
-    }
-    set child [interp create -safe]
-    set status [catch {$child eval [usecap::deck::read_text $path]} message]
-    if {!$status && [catch {$child eval {set measured_apart}} message]} {
-        set status 1
-        set message "it sets no list measured_apart"
-    }
-    interp delete $child
-    if {$status} {
-        error "netlist: $path cannot be read, because $message"
-    }
-    if {![string is list $message]} {
-        error "netlist: $path gives measured_apart as no Tcl list"
-    }
+    set message [usecap::left_out::read_list $path measured_apart netlist]
 
     set library [dict get $corner library]
     set corners [usecap::corner::names [dict get $corner kit]]

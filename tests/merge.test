@@ -267,7 +267,7 @@ test merge-list-unreadable "a list that does not parse, sets nothing or is missi
     }
 } -result {{netlist: LIST cannot be read, because missing close-brace}\
     {netlist: LIST cannot be read, because it sets no list measured_apart}\
-    {netlist: the list of cases measured apart, LIST, is missing}}
+    {netlist: LIST is missing}}
 
 test merge-list-measure "a measure_set with a broken list fails rather than merge" -setup {
     fake_cells
