@@ -195,7 +195,7 @@ The corners are listed below, with the values read from the headers.
      - 3.3
      - 25
 
-Under signoff the bench includes signoff's model header instead of the sections above, and checks that its .lib lines take exactly these sections and that signoff's vdd, iovdd and temperature equal the (possibly borrowed) header's.
+At the six pad Liberty corners the project also writes its driver and receiver Liberty, and the dcalc, playback and path rows hold there (sections 9 to 10.1). Under signoff the bench includes signoff's model header instead of the sections above, and checks that its .lib lines take exactly these sections and that signoff's vdd, iovdd and temperature equal the (possibly borrowed) header's.
 
 4. Ring method
 ==============
@@ -338,7 +338,7 @@ The delay shift is given for sg13g2_buf_2 and sg13g2_inv_8 at the middle input s
      - measured edge value
      - ngspice, the driver's kit netlist into each capacitor
 
-The project driver Liberty is written at the typical corners only (release 3 adds the slow and fast corners). At the four slow and fast corners the setup and hold shifts are therefore timed on the kit's stdcell tables of that corner alone, the project's columns are left empty, and the findings report's shift-tables line names the kit file and says so. The physical shift is run at every shipped corner. The sf and fs corners have no audit column, so they have no findings and no delay shift, and their reports give the measured values, the gaps between the methods and the Miller parts.
+The project driver Liberty is written at every corner with a shipped Liberty, so the setup and hold shifts of every such corner are timed on the project driver Liberty of that corner, with the kit's stdcell tables of the same corner beside it, and the findings report's shift-tables line names both. The physical shift is run at every shipped corner. The sf and fs corners have no audit column, so they have no findings and no delay shift, and their reports give the measured values, the gaps between the methods and the Miller parts.
 
 9. Driver Liberty
 =================
