@@ -167,6 +167,12 @@ test audit-compare-shipped-missing "a shipped corner whose pin lacks a value sti
         [measured sg13g2_IOPadOut30mA c2p]
 } -returnCodes error -result "audit: lent.lib: sg13g2_IOPadOut30mA/c2p has no capacitance"
 
+test audit-report-path "reports name project files by their own path and kit files under \$PDK_ROOT" -body {
+    list [usecap::report_path [file join $usecap::root liberty generated usecap_drivers_typ_1p20V_25C.lib]] \
+        [usecap::report_path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_io lib sg13g2_io_typ_1p2V_3p3V_25C.lib]] \
+        [usecap::report_path /elsewhere/x.lib]
+} -result {liberty/generated/usecap_drivers_typ_1p20V_25C.lib {$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib} /elsewhere/x.lib}
+
 # ------------------------------------------------------------------
 # Tables that time the delay shift
 # ------------------------------------------------------------------

@@ -89,6 +89,13 @@ test left-out-row-set "one set's key, and an unknown set fails" -setup use_cases
         [catch {usecap::left_out::row_key methods [dcalc_row]} message] $message
 } -cleanup use_committed -result {{} 1 {left_out: no row set methods (sets: dcalc, playback)}}
 
+test left-out-split-rows "listed rows leave a set with their keys, the rest stay in order" -setup use_cases -body {
+    set rows [list [dcalc_row edge fall] [dcalc_row edge rise] [dcalc_row slew 640.8e-12 edge rise] [dcalc_row driver sg13g2_buf_2]]
+    set split [usecap::left_out::split_rows dcalc $rows]
+    list [lmap row [dict get $split kept] {list [dict get $row driver] [dict get $row edge]}] \
+        [lmap pair [dict get $split left] {list [lindex $pair 0] [dict get [lindex $pair 1] slew] [dict get [lindex $pair 1] edge]}]
+} -cleanup use_committed -result {{{sg13g2_inv_8 rise} {sg13g2_buf_2 fall}} {{left_out:dcalc:typ_1p2V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut30mA/c2p/switching 96.6e-12 fall} {left_out:dcalc:typ_1p2V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut30mA/c2p/switching 640.8e-12 rise}}}
+
 test left-out-no-globals "reading the lists leaves no proc or variable in the global namespace" -body {
     usecap::left_out::methods
     usecap::left_out::rows
@@ -256,6 +263,12 @@ test left-out-path-key "a listed path gets its key, one that differs in slew, lo
             usecap::left_out::path_key [path_row {*}$change]
         }]
 } -result {left_out:path:typ_1p2V_3p3V_25C/1200ps/light/rise left_out:path:typ_1p2V_3p3V_25C/1200ps/light/rise {{} {} {} {}}}
+
+test left-out-split-paths "a listed path leaves the set with its key, the rest stay" -body {
+    set split [usecap::left_out::split_paths [list [path_row] [path_row load heavy] [path_row slew 1.3e-9]]]
+    list [lmap row [dict get $split kept] {list [dict get $row slew] [dict get $row load]}] \
+        [lmap pair [dict get $split left] {lindex $pair 0}]
+} -result {{{1.2e-9 heavy}} {left_out:path:typ_1p2V_3p3V_25C/1200ps/light/rise left_out:path:typ_1p2V_3p3V_25C/1300ps/light/rise}}
 
 test left-out-path-ratio "a path entry whose ratio meets the row fails" -body {
     usecap::left_out::read_paths [case_file path_left_out_ratio.tcl]
