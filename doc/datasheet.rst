@@ -478,7 +478,7 @@ Near the zero crossing of the rise delay the 2 ps floor governs, and seven paths
 
 CI runs two signoff configurations whole, and fails when either fails. `signoff run signoff/usecap.toml` includes the locked usecap.limits.toml, which holds the six pad Liberty corners and every row below, and adds only each corner's driver Liberty (section 9) and receiver Liberty (section 9.1) as its `lib`. Signoff judges both as model libraries at all six corners (its checks liberty, logic, arcs and reference simulate the cells again and compare the tables with the kit's), and runs the audit bench (bench/audit.tcl) and the path bench (bench/path.tcl) at each corner. `signoff run signoff/corners.toml` includes the locked corners.limits.toml, holds sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C with `no_liberty` and its reason, and runs the same audit bench for the methods row alone.
 
-Signoff starts every bench at every corner side by side, so one process a corner measures every pin and bias case of its sets once (the union of the methods set and, at the pad Liberty corners, the dcalc set) and prints the figures of every row that holds there. Cells with one core-side netlist are measured once, less the cases measured apart at that corner (section 2.1). The bench checks that signoff's vdd, iovdd and temperature equal the Liberty header's (the borrowed one at sf and fs) and that signoff's model header takes the corner's sections, includes that header after the tt=0 diode cards, and prints its figures and its CPU time.
+Signoff runs the benches of every corner in one pool, as many at a time as there are cores, and no bench can wait for another's values, so one process a corner measures every pin and bias case of its sets once (the union of the methods set and, at the pad Liberty corners, the dcalc set) and prints the figures of every row that holds there. Cells with one core-side netlist are measured once, less the cases measured apart at that corner (section 2.1). The bench checks that signoff's vdd, iovdd and temperature equal the Liberty header's (the borrowed one at sf and fs) and that signoff's model header takes the corner's sections, includes that header after the tt=0 diode cards, and prints its figures and its CPU time.
 
 The rows and the corners at which they hold are listed below.
 
@@ -628,7 +628,7 @@ The spec figures of the CI run at commit 9746a7e moved little. The methods figur
 13. Budget
 ==========
 
-CI must end within 60 minutes on two cores, and the plan is 55. The run at commit 25e4ec5 on a clean clone with an empty HOME (`taskset -c 0,1 bash .ci/run`) ran both signoff configurations whole, with the ten cells, the receiver Liberty and the path bench, and took 20 minutes, item by item as below.
+CI must end within 60 minutes on two cores. The plan holds a run on a quiet machine to 37 minutes, so that a run 50% slower still ends within 55. The run at commit ee04a12 on a clean clone with an empty HOME (`taskset -c 0,1 bash .ci/run`) ran both signoff configurations whole, with the driver and receiver Liberty, the dcalc, playback and path rows at the six pad Liberty corners, and took 25 minutes, item by item as below.
 
 .. list-table::
    :header-rows: 1
@@ -637,39 +637,33 @@ CI must end within 60 minutes on two cores, and the plan is 55. The run at commi
    * - Item
      - On two cores
      - Budget
-   * - install and driver Liberty (two cells, two corners)
-     - 89 s
-     - 2 minutes
-   * - receiver Liberty (sg13g2_IOPadIn, two corners)
-     - 29 s
-     -
+   * - install, driver Liberty (two cells, six corners) and receiver Liberty (six corners)
+     - 163 s and 75 s
+     - 4 minutes
    * - tests
-     - 115 s
+     - 120 s
      - 8 minutes
-   * - usecap.toml: signoff's liberty, logic, arcs and reference checks on the driver and receiver Liberty, side by side with the spec check (the audit bench at six corners, the path bench at two)
-     - 797 s (logic 664 s, arcs 784 s)
+   * - usecap.toml: signoff's liberty, logic, arcs and reference checks on both libraries at six corners, side by side with the spec check
+     - 982 s for the spec check (logic 920 s and arcs 945 s beside it)
      -
-   * - the audit bench at each typical corner, audit and dcalc sets with playback
-     - 599 and 566 CPU-seconds
+   * - the audit bench at each pad Liberty corner, audit and dcalc sets with playback
+     - 272 (typ 1.2 V), 265 (typ 1.5 V), 322 (slow 1.08 V), 252 (slow 1.35 V), 275 (fast 1.32 V) and 242 (fast 1.65 V) CPU-seconds
      - 600 CPU-seconds
-   * - the audit bench at each slow and fast corner
-     - 79 (slow 1.08 V), 61 (slow 1.35 V), 65 (fast 1.32 V) and 66 (fast 1.65 V) CPU-seconds
-     - 300 CPU-seconds
-   * - the path bench at each typical corner
-     - 67 and 48 CPU-seconds
+   * - the path bench at each pad Liberty corner
+     - 36, 47, 40, 40, 49 and 62 CPU-seconds, in the same order
      - 150 CPU-seconds
    * - usecap.toml: faults, six
-     - 140 s (29 to 45 CPU-seconds each where the bench prints it)
+     - 151 s
      - 100 CPU-seconds each
-   * - corners.toml: the audit bench at sf and fs, side by side
-     - 85 s (83 and 82 CPU-seconds)
+   * - corners.toml: the audit bench at sf and fs
+     - 56 s (55 and 50 CPU-seconds)
      - 300 CPU-seconds each
    * - CI whole, both configurations
-     - 20 minutes
-     - 55 minutes
+     - 25 minutes
+     - 37 minutes quiet, 55 busy
 
-Signoff sets nproc to 1 for its benches, so each bench runs one worker, and the corners run side by side. The typical corners cost the most because they time both drivers into each of the 27 cases of the dcalc set with playback, whose netlist column differs by cell, and they stand at the 600 CPU-second cap. Each corner starts with an empty rung store. One measurement a distinct core-side netlist (section 2.1) keeps the measured cases at five a corner for the 27 pin cases of the ten cells. signoff's logic and arcs runs of sg13g2_IOPadIn on its tt=0 netlist took 1.9 CPU-seconds at one corner in a run of their own (`signoff run` of the receiver Liberty alone, empty HOME), so the receiver's sign-off adds about 4 CPU-seconds at the two typical corners. Runs on this machine vary by up to half (the faults took 92 s and 149 s in two runs of the same five), so the datasheet compares no item across runs.
+Run alone (`signoff run signoff/usecap.toml --only liberty,logic,arcs,reference`), signoff's checks of both libraries at the six corners took 6 s (25 CPU-seconds). In the run above they took as long as the spec check only because they share the two cores with its benches. The driver and receiver Liberty together stand at the 4-minute cap.
 
-The cost of one distinct pin case was measured at slow_1p08V_3p0V_125C by `sta -no_init -no_splash -exit bench/cost.tcl` at commit 9fe752a. It ran the five distinct release-1 cases (sg13g2_IOPadOut30mA/c2p with its held runs, and sg13g2_IOPadInOut30mA/c2p and c2p_en in both cases each) at the release-1 settings and at the settings of section 7, one worker and an empty rung store each, side by side. The release-1 settings took 788.0 CPU-seconds (157.6 a case) and the chosen ones 187.6 (37.5 a case), a ratio of 0.238 against the target of a quarter. Both runs use the ladder search of section 4, so the ratio counts the settings alone. The README's main job (sg13g2_IOPadOut30mA/c2p at typ_1p2V_3p3V_25C with its held runs, on a clean clone at commit c9a2580, one core, empty rung store) took 62.7 s, of which 39.9 s were its 14 ngspice runs.
+Signoff sets nproc to 1 for its benches, so each bench runs one worker, and it runs two of them at a time on two cores. The audit and path benches of usecap.toml used 1,901 CPU-seconds together (1,628 and 273), and signoff's own checks about 25 more, so 963 s on two cores. Each bench's `minutes` is that time times 1.6, 26 minutes, and the audit bench of corners.toml, whose two corners used 105 CPU-seconds, has 2 minutes. The audit bench at slow_1p08V_3p0V_125C is the dearest, since it measures nine distinct cases where the others measure five (section 2.1). Each corner starts with an empty rung store. Runs on this machine vary by up to half, so the datasheet compares no item across runs.
 
-All of release 2 is in the run above, whose sum is 20 minutes against the plan of 55.
+The cost of one distinct pin case was measured at slow_1p08V_3p0V_125C by `sta -no_init -no_splash -exit bench/cost.tcl` at commit 9fe752a. It ran the five distinct release-1 cases (sg13g2_IOPadOut30mA/c2p with its held runs, and sg13g2_IOPadInOut30mA/c2p and c2p_en in both cases each) at the release-1 settings and at the settings of section 7, one worker and an empty rung store each, side by side. The release-1 settings took 788.0 CPU-seconds (157.6 a case) and the chosen ones 187.6 (37.5 a case), a ratio of 0.238 against the target of a quarter. Both runs use the ladder search of section 4, so the ratio counts the settings alone. The written decks' settings of section 7.1 took 0.637 times the CPU of the fixed steps over one corner's whole dcalc set and path row. The README's main job (sg13g2_IOPadOut30mA/c2p at typ_1p2V_3p3V_25C with its held runs, on a clean clone at commit c9a2580, one core, empty rung store) took 62.7 s, of which 39.9 s were its 14 ngspice runs.
