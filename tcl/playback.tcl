@@ -6,9 +6,8 @@ namespace eval usecap::playback {
     # Run settings of the written decks, playback and path: the maximum
     # step as a share of the fastest slew in the deck ({SHARE slew}) or
     # a fixed time ({SECONDS s}), reltol, and abstol where it is not the
-    # default. The stop is a count of
-    # write_path_spice's own stop, and autostop ends each run at its
-    # last crossing.
+    # default. The stop is a count of write_path_spice's own stop, and
+    # autostop ends each run at its last crossing.
     variable settings {
         playback_step {0.05 slew}
         path_step     {0.1 slew}
