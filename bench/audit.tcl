@@ -153,24 +153,9 @@ if {"dcalc" ni $row_names} {
     exit 0
 }
 
-set drivers [dict get $set drivers]
-set slews [dict get $set slews]
-set tasks {}
-foreach result [results_of $measured [dict get $set dcalc]] {
-    foreach driver $drivers {
-        lappend tasks [list usecap::playback::check $corner $driver $library $result $slews]
-    }
-}
-set rows {}
-foreach outcome [usecap::jobs::run $tasks [bench_jobs]] {
-    lassign $outcome status value
-    if {$status ne "ok"} {
-        fail $value
-    }
-    lappend rows {*}$value
-}
-if {[llength $rows] != 2 * [llength $tasks] * [llength $slews]} {
-    fail "[llength $rows] dcalc rows for [llength $tasks] drivers and pins and [llength $slews] slews"
+if {[catch {usecap::playback::rows $corner $library [results_of $measured [dict get $set dcalc]] \
+                [dict get $set drivers] [dict get $set slews] [bench_jobs]} rows]} {
+    fail $rows
 }
 usecap::findings::save_dcalc $rows
 puts [usecap::findings::dcalc_text $rows]

@@ -29,20 +29,7 @@ if {[catch {
     if {[llength [dict get $outcome errors]]} {
         error [join [dict get $outcome errors] \n]
     }
-    set tasks {}
-    foreach result [dict get $outcome results] {
-        foreach driver $drivers {
-            lappend tasks [list usecap::playback::check $corner $driver $library $result $slews]
-        }
-    }
-    set rows {}
-    foreach outcome [usecap::jobs::run $tasks $jobs] {
-        lassign $outcome status value
-        if {$status ne "ok"} {
-            error $value
-        }
-        lappend rows {*}$value
-    }
+    set rows [usecap::playback::rows $corner $library [dict get $outcome results] $drivers $slews $jobs]
     set minutes [expr {([clock seconds] - $started) / 60.0}]
     usecap::findings::save_dcalc $rows
 

@@ -131,12 +131,7 @@ proc time_rows {corner_name name settings what slews loads} {
     set receiver_lib [usecap::receiver::library_path $corner]
 
     set started [usecap::study::cpu_seconds]
-    set rows {}
-    foreach result $measured {
-        foreach driver $::drivers {
-            lappend rows {*}[usecap::playback::check $corner $driver $driver_lib $result $::slews]
-        }
-    }
+    set rows [usecap::playback::rows $corner $driver_lib $measured $::drivers $::slews 1]
     set dcalc_cpu [expr {[usecap::study::cpu_seconds] - $started}]
     set paths [usecap::path::check $corner [dict create project $receiver_lib] $driver_lib $slews]
     set cpu [expr {[usecap::study::cpu_seconds] - $started}]

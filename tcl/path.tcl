@@ -149,10 +149,10 @@ proc usecap::path::parse_output {text source} {
     return $reports
 }
 
-# One report_checks path in the full format, with a slew column or
-# without. Every line must take its place in the form, and each time
-# must be the one before it plus its delay. Times are in the report's
-# units.
+# One report_checks path in the full format with the slew field, whose
+# least slew sets the step of the path's deck. Every line must take its
+# place in the form, and each time must be the one before it plus its
+# delay. Times are in the report's units.
 proc usecap::path::parse_report {lines source} {
     variable number_re
     variable digits
@@ -162,7 +162,6 @@ proc usecap::path::parse_report {lines source} {
     set head {}
     set points {}
     set arrival ""
-    set slewed 0
     foreach entry $lines {
         lassign $entry number line
         set text [string trim $line]
@@ -174,8 +173,9 @@ proc usecap::path::parse_report {lines source} {
                     dict set head $key [list $pin $kind]
                 } elseif {[regexp {^Path (Group|Type): (\S+)$} $text -> key value]} {
                     dict set head $key $value
-                } elseif {[regexp {^(Slew\s+)?Delay\s+Time\s+Description$} $text -> slew_head]} {
-                    set slewed [expr {$slew_head ne ""}]
+                } elseif {[regexp {^Delay\s+Time\s+Description$} $text]} {
+                    error "path: $where has no slew column, so its deck has no step"
+                } elseif {[regexp {^Slew\s+Delay\s+Time\s+Description$} $text]} {
                     foreach key {Startpoint Endpoint Group Type} {
                         if {![dict exists $head $key]} {
                             error "path: $where starts the table before the report gives its $key"
@@ -198,10 +198,8 @@ proc usecap::path::parse_report {lines source} {
                         error "path: $where gives the external delay after the path's first point"
                     }
                     lappend points [dict create pin "" cell "" edge [dict get $edges $edge] delay $delay time $time slew ""]
-                } elseif {$slewed && [regexp "^($n)\\s+($n)\\s+($n) (\[\\^v\]) (\\S+) \\((\\S+)\\)\$" $text -> slew delay time edge pin cell]} {
+                } elseif {[regexp "^($n)\\s+($n)\\s+($n) (\[\\^v\]) (\\S+) \\((\\S+)\\)\$" $text -> slew delay time edge pin cell]} {
                     lappend points [dict create pin $pin cell $cell edge [dict get $edges $edge] delay $delay time $time slew $slew]
-                } elseif {!$slewed && [regexp "^($n)\\s+($n) (\[\\^v\]) (\\S+) \\((\\S+)\\)\$" $text -> delay time edge pin cell]} {
-                    lappend points [dict create pin $pin cell $cell edge [dict get $edges $edge] delay $delay time $time slew ""]
                 } elseif {[regexp "^($n)\\s+data arrival time\$" $text -> arrival]} {
                     set state closing
                 } else {
@@ -259,7 +257,7 @@ proc usecap::path::parse_report {lines source} {
         error "path: $source gives an arrival of $arrival, but its last point is at [dict get $last time]"
     }
     return [dict create start $start end $end start_edge [dict get $first edge] \
-                end_edge [dict get $last edge] arrival $arrival points $points slewed $slewed]
+                end_edge [dict get $last edge] arrival $arrival points $points]
 }
 
 # The arrival at the output port of each report, checked against the
@@ -287,9 +285,6 @@ proc usecap::path::arrival {reports slew load edge source} {
     }
     if {$p2c eq ""} {
         error "path: report $name of $source does not pass pad_$load/p2c"
-    }
-    if {![dict get $report slewed]} {
-        error "path: report $name of $source gives no slews, so its deck has no step"
     }
     return [dict create arrival [expr {[dict get $report arrival] * 1e-12}] p2c $p2c \
                 end_edge [dict get $report end_edge] fastest [tcl::mathfunc::min $slew {*}$slews]]

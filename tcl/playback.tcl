@@ -517,6 +517,29 @@ proc usecap::playback::check {corner driver library measured slews} {
     return $rows
 }
 
+# Every driver into every measured result, jobs at a time: one row a
+# result, driver, slew and edge. A failed check or a missing row fails.
+proc usecap::playback::rows {corner library results drivers slews jobs} {
+    set tasks {}
+    foreach result $results {
+        foreach driver $drivers {
+            lappend tasks [list usecap::playback::check $corner $driver $library $result $slews]
+        }
+    }
+    set rows {}
+    foreach outcome [usecap::jobs::run $tasks $jobs] {
+        lassign $outcome status value
+        if {$status ne "ok"} {
+            error $value
+        }
+        lappend rows {*}$value
+    }
+    if {[llength $rows] != 2 * [llength $tasks] * [llength $slews]} {
+        error "[llength $rows] dcalc rows for [llength $tasks] drivers and pins and [llength $slews] slews"
+    }
+    return $rows
+}
+
 # ------------------------------------------------------------------
 # usecap::dcalc_check
 # ------------------------------------------------------------------

@@ -153,9 +153,8 @@ test path-report-fastest-input "the input port's slew counts where it is the fas
 } -result 20.00
 
 test path-report-no-slews "a report without its slew column gives no step and fails" -body {
-    set reports [usecap::path::parse_output [usecap::deck::read_text [case_file path_report_noslew.txt]] path_report_noslew.txt]
-    usecap::path::arrival $reports 120e-12 light rise path_report_noslew.txt
-} -returnCodes error -result {path: report 120ps light rise of path_report_noslew.txt gives no slews, so its deck has no step}
+    usecap::path::parse_output [usecap::deck::read_text [case_file path_report_noslew.txt]] path_report_noslew.txt
+} -returnCodes error -result {path: path_report_noslew.txt, report 120ps light rise line 7 has no slew column, so its deck has no step}
 
 test path-report-garbled "a garbled report fails naming its line" -body {
     usecap::path::parse_output [usecap::deck::read_text [case_file path_report_garbled.txt]] path_report_garbled.txt
