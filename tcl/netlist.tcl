@@ -514,14 +514,9 @@ proc usecap::netlist::read_apart {path corner} {
         if {$pin ni $pins} {
             error "$name names the pin $pin, which is no core-side pin of $cell ([join $pins {, }])"
         }
-        set cases {}
-        foreach driver {"" off on} {
-            if {![catch {usecap::bias_cases $library $cell $pin $driver} found]} {
-                lappend cases {*}[lmap item $found {dict get $item name}]
-            }
-        }
+        set cases [usecap::audit_cases $library $cell $pin]
         if {$case ni $cases} {
-            error "$name names the case $case, which $cell/$pin does not have ([join [lsort -unique $cases] {, }])"
+            error "$name names the case $case, which $cell/$pin does not have ([join $cases {, }])"
         }
         if {$figure ni $figures} {
             error "$name names the figure '$figure', which is not a merge figure"
