@@ -13,30 +13,6 @@ set bench_name audit
 
 source [file join $here sets.tcl]
 
-set sets [dict create]
-foreach corner_name [concat $liberty_corners $skewed] {
-    set kept {}
-    foreach item $pins {
-        if {[catch {usecap::left_out::methods_key $corner_name {*}$item} key]} {
-            fail $key
-        }
-        if {$key eq ""} {
-            lappend kept $item
-        }
-    }
-    set rows [expr {$corner_name in $skewed ? {methods} : {methods shipped}}]
-    dict set sets $corner_name [dict create rows $rows methods $kept]
-    if {$corner_name in $liberty_corners} {
-        dict set sets $corner_name rows {methods shipped dcalc playback}
-        dict set sets $corner_name dcalc $pins
-        dict set sets $corner_name drivers $drivers
-        dict set sets $corner_name slews $slews
-    }
-}
-if {[catch {usecap::left_out::rows} message]} {
-    fail $message
-}
-
 proc figure_name {result what} {
     regsub -all {[^A-Za-z0-9]+} "[dict get $result cell]_[dict get $result pin]_[dict get $result case]_$what" _ name
     return $name
@@ -55,10 +31,25 @@ proc row_name {row} {
 # process measures the union of the corner's sets and gives every row.
 set corner [signoff_corner]
 set corner_name [dict get $corner name]
-if {![dict exists $sets $corner_name]} {
+if {$corner_name ni [concat $liberty_corners $skewed]} {
     fail "no set is written for corner $corner_name"
 }
-set set [dict get $sets $corner_name]
+
+# the methods set less the cases that signoff/pending leaves out here
+if {[catch {usecap::left_out::split_methods $corner $pins} split]} {
+    fail $split
+}
+foreach pair [dict get $split left] {
+    puts "audit: [join [lindex $pair 1]] is left out of the methods set as [lindex $pair 0]"
+}
+set set [dict create rows [expr {$corner_name in $skewed ? {methods} : {methods shipped}}] \
+             methods [dict get $split kept]]
+if {$corner_name in $liberty_corners} {
+    dict set set rows {methods shipped dcalc playback}
+    dict set set dcalc $pins
+    dict set set drivers $drivers
+    dict set set slews $slews
+}
 set row_names [dict get $set rows]
 set needed methods
 if {"dcalc" in $row_names} {
@@ -79,6 +70,28 @@ set union [dict get $set methods]
 if {"dcalc" in $row_names} {
     if {[catch {usecap::union_of [dict get $set methods] [dict get $set dcalc]} union]} {
         fail $union
+    }
+}
+
+# The rows that the dcalc and playback sets will hold, without figures,
+# so that a left_out row that names none of them fails before the runs.
+if {"dcalc" in $row_names} {
+    set planned {}
+    foreach driver $drivers {
+        foreach item $pins {
+            lassign $item cell pin case
+            foreach slew $slews {
+                foreach edge {rise fall} {
+                    lappend planned [dict create corner $corner_name driver $driver cell $cell pin $pin \
+                                         case $case slew $slew edge $edge]
+                }
+            }
+        }
+    }
+    foreach row_set $usecap::left_out::row_sets {
+        if {[catch {usecap::left_out::split_rows $corner $row_set $planned} message]} {
+            fail $message
+        }
     }
 }
 
@@ -161,7 +174,9 @@ usecap::findings::save_dcalc $rows
 puts [usecap::findings::dcalc_text $rows]
 
 foreach {row_set key} {dcalc delay_ratio playback playback_ratio} {
-    set split [usecap::left_out::split_rows $row_set $rows]
+    if {[catch {usecap::left_out::split_rows $corner $row_set $rows} split]} {
+        fail $split
+    }
     foreach pair [dict get $split left] {
         lassign $pair pending row
         puts "audit: [row_name $row] is left out of the $row_set set as $pending, [format %.3f [dict get $row $key]]"

@@ -24,7 +24,9 @@ if {[catch {
     # the capacitance attribute of every pin and case, by corner
     set table [dict create]
     set made {}
+    set corner_dicts [dict create]
     foreach corner $corners {
+        dict set corner_dicts $corner [usecap::corner_of -corner $corner]
         set path [usecap::baseline::path $corner]
         set rows [usecap::baseline::read $path]
         set f [open $path r]
@@ -59,11 +61,11 @@ if {[catch {
         lassign $key cell pin case
         foreach corner $corners {
             if {![dict exists $by_corner $corner]} {
-                if {[usecap::left_out::methods_key $corner $cell $pin $case] eq ""} {
+                if {[usecap::left_out::methods_key [dict get $corner_dicts $corner] $cell $pin $case] eq ""} {
                     error "$cell/$pin $case has no baseline row at $corner"
                 }
                 lappend lines "   * - $cell/$pin $case" "     - $corner" \
-                    "     - left out by bench/left_out.tcl" "     -" "     -" "     -" "     -"
+                    "     - left out, on the pending list" "     -" "     -" "     -" "     -"
                 continue
             }
             set row [dict get $by_corner $corner]

@@ -39,7 +39,7 @@ if {[catch {
     lappend lines "Driver Liberty: [usecap::report_path $library]" \
         "Pad Liberty: [usecap::report_path [dict get $corner lib]]" ""
     foreach {row_set key figure} {dcalc delay_ratio audit.delay_ratio playback playback_ratio audit.playback_ratio} {
-        set split [usecap::left_out::split_rows $row_set $rows]
+        set split [usecap::left_out::split_rows $corner $row_set $rows]
         set worst [usecap::playback::worst [dict get $split kept] $key]
         lappend lines [format "%s = %.3f, worst of %d kept rows of %d, %d left out: %s into %s/%s %s, slew %.1f ps, %s" \
                            $figure [dict get $worst $key] [llength [dict get $split kept]] [llength $rows] \

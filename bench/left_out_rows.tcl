@@ -1,12 +1,11 @@
 # ------------------------------------------------------------------
-# left_out_rows.tcl    Entries and pending rows of missed rows
+# left_out_rows.tcl    Pending rows of missed timing rows
 # ------------------------------------------------------------------
 
-# Prints, for the corners named in USECAP_CORNERS, the entries of
-# bench/dcalc_left_out.tcl and bench/path_left_out.tcl and the rows of
-# signoff/pending for every dcalc, playback and path row that misses its
-# limit in the rows that the release reports last saved under
-# build/usecap. Nothing is written: the lists change only by an edit.
+# Prints, for the corners named in USECAP_CORNERS, the signoff/pending
+# row of every dcalc, playback and path row that misses its limit in
+# the rows that the release reports last saved under build/usecap.
+# Nothing is written: the pending file changes only by an edit.
 
 source [file join [file dirname [file normalize [info script]]] .. usecap.tcl]
 
@@ -15,63 +14,39 @@ if {![info exists ::env(USECAP_CORNERS)] || $::env(USECAP_CORNERS) eq ""} {
     exit 2
 }
 
-proc slew_ps {slew} {
-    return [format %.1f [expr {$slew * 1e12}]]
+proc by_slew_and_edge {a b} {
+    if {[lindex $a 0] != [lindex $b 0]} {
+        return [expr {[lindex $a 0] < [lindex $b 0] ? -1 : 1}]
+    }
+    return [string compare [lindex $a 1] [lindex $b 1]]
 }
 
 if {[catch {
-    set entries {}
-    set pending {}
-    set paths {}
-    set path_pending {}
+    set lines {}
     foreach corner $::env(USECAP_CORNERS) {
         set rows [usecap::findings::load_dcalc [usecap::findings::dcalc_file $corner]]
 
-        # dcalc and playback rows, each missed slew and edge an entry
-        foreach {row_set key words} {dcalc delay_ratio "project against netlist" playback playback_ratio "capacitor against netlist"} {
+        # dcalc and playback rows, a pending row a driver, pin and case
+        foreach {row_set key} {dcalc delay_ratio playback playback_ratio} {
             set groups [dict create]
-            foreach row [lsort -command {apply {{a b} {
-                foreach field {driver cell pin case} {
-                    set order [string compare [dict get $a $field] [dict get $b $field]]
-                    if {$order} { return $order }
-                }
-                if {[dict get $a slew] != [dict get $b slew]} {
-                    return [expr {[dict get $a slew] < [dict get $b slew] ? -1 : 1}]
-                }
-                return [string compare [dict get $a edge] [dict get $b edge]]
-            }}} $rows] {
+            foreach row $rows {
                 if {!([dict get $row $key] > 1)} continue
-                lappend entries [format "    {%-8s %-20s %-12s %-22s %-6s %-9s %-9s %-4s %.3f}" $row_set $corner \
-                                     [dict get $row driver] [dict get $row cell] [dict get $row pin] [dict get $row case] \
-                                     [format %.4g [dict get $row slew]] [dict get $row edge] [dict get $row $key]]
                 set group "left_out:$row_set:$corner/[dict get $row driver]/[dict get $row cell]/[dict get $row pin]/[dict get $row case]"
-                dict lappend groups $group [format "%s ps %s %.2f" [slew_ps [dict get $row slew]] [dict get $row edge] \
-                                                [dict get $row $key]]
+                dict lappend groups $group [list [expr {[dict get $row slew] * 1e12}] [dict get $row edge] [dict get $row $key]]
             }
-            dict for {group items} $groups {
-                lappend pending [format "%-90s %s ratio by slew and edge: %s" $group $words [join $items {, }]]
+            foreach group [lsort [dict keys $groups]] {
+                lappend lines [usecap::left_out::rows_row $row_set $group [lsort -command by_slew_and_edge [dict get $groups $group]]]
             }
         }
 
         # receiver paths of the project column
-        set path_file [usecap::findings::path_file $corner]
-        foreach row [usecap::findings::load_path $path_file] {
-            if {[dict get $row column] ne "project" || !([dict get $row error_ratio] > 1)} continue
-            lappend paths [format "    {%-20s %-7s %-5s %-4s %.3f}" $corner [format %.4g [dict get $row slew]] \
-                               [dict get $row load] [dict get $row edge] [dict get $row error_ratio]]
-            lappend path_pending [format "%-50s OpenSTA %.2f ps, ngspice %.2f ps, ratio %.3f" \
-                                      [format "left_out:path:%s/%.0fps/%s/%s" $corner [expr {[dict get $row slew] * 1e12}] \
-                                           [dict get $row load] [dict get $row edge]] \
-                                      [expr {[dict get $row opensta] * 1e12}] [expr {[dict get $row ngspice] * 1e12}] \
-                                      [dict get $row error_ratio]]
+        foreach row [usecap::findings::load_path [usecap::findings::path_file $corner]] {
+            if {[dict get $row column] eq "project" && [dict get $row error_ratio] > 1} {
+                lappend lines [usecap::left_out::path_row $row]
+            }
         }
     }
-    puts "# bench/dcalc_left_out.tcl"
-    puts [join $entries \n]
-    puts "# bench/path_left_out.tcl"
-    puts [join $paths \n]
-    puts "# signoff/pending"
-    puts [join [concat $pending $path_pending] \n]
+    puts [join $lines \n]
 } message]} {
     puts stderr "left_out_rows: $message"
     exit 1

@@ -41,6 +41,11 @@ if {![dict exists $columns $gated]} {
     fail "the $gated column is gated, but USECAP_PATH_LIB names no Liberty for it"
 }
 
+# the pending file's rows, so that a garbled one fails before the runs
+if {[catch {usecap::left_out::entries $corner} message]} {
+    fail $message
+}
+
 # the driver Liberty that CI has just written
 if {[catch {usecap::driver_library $corner [file join [pwd] build liberty]} driver_lib]} {
     fail $driver_lib
@@ -77,10 +82,7 @@ puts [usecap::findings::path_text $rows]
 # Figures
 # ------------------------------------------------------------------
 
-# Paths that bench/path_left_out.tcl names leave the gated column's set.
-if {[catch {usecap::left_out::paths} message]} {
-    fail $message
-}
+# Paths that signoff/pending leaves out leave the gated column's set.
 dict for {column library} $columns {
     set rows_of_column {}
     foreach row $rows {
@@ -90,7 +92,7 @@ dict for {column library} $columns {
     }
     set kept $rows_of_column
     if {$column eq $gated} {
-        if {[catch {usecap::left_out::split_paths $rows_of_column} split]} {
+        if {[catch {usecap::left_out::split_paths $corner $rows_of_column} split]} {
             fail $split
         }
         foreach pair [dict get $split left] {

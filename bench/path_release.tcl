@@ -27,7 +27,7 @@ if {[catch {
     lappend lines "Shipped column: [usecap::report_path [dict get $corner lib]]" \
         "Project column: [usecap::report_path $project]" "Drivers: [usecap::report_path $driver_lib]" ""
 
-    # the project column less the paths that bench/path_left_out.tcl names
+    # the project column less the paths that signoff/pending leaves out
     foreach column {shipped project} {
         set of_column {}
         foreach row $rows {
@@ -36,7 +36,7 @@ if {[catch {
             }
         }
         if {$column eq "project"} {
-            set split [usecap::left_out::split_paths $of_column]
+            set split [usecap::left_out::split_paths $corner $of_column]
             set worst [usecap::path::worst [dict get $split kept]]
             lappend lines [format "path.error_ratio = %.3f, worst of %d kept paths of %d, %d left out: %.1f ps, %s, %s" \
                                [dict get $worst error_ratio] [llength [dict get $split kept]] [llength $of_column] \

@@ -21,6 +21,8 @@ set jobs [expr {[info exists ::env(USECAP_JOBS)] ? $::env(USECAP_JOBS) : [usecap
 
 if {[catch {
     set commit [usecap::commit_of]
+    set corner [usecap::corner_of -corner $corner_name]
+    usecap::left_out::entries $corner
     set started [clock seconds]
     set all [usecap::audit -corner $corner_name -cells $cells -jobs $jobs]
     set reports [file join $usecap::root reports]
@@ -28,7 +30,6 @@ if {[catch {
     # Each cell that shares its representative's core-side netlist is
     # measured once more in full here, and every figure must agree.
     set audit [set usecap::audits($corner_name)]
-    set corner [usecap::corner_of -corner $corner_name]
     set members {}
     foreach result [dict get $audit results] {
         if {[dict exists $result measured_as]} {
@@ -54,23 +55,38 @@ if {[catch {
     }
     set minutes [expr {([clock seconds] - $started) / 60.0}]
 
-    # cases left out of the reports, printed here for the pending list
-    set rows {}
+    # Cases that signoff/pending leaves out stay out of the reports. Their
+    # rows are printed as the pending file gives them, with this run's gaps.
+    set items {}
     foreach row $all {
-        set key [usecap::left_out::methods_key $corner_name [dict get $row cell] [dict get $row pin] [dict get $row case]]
-        if {$key ne ""} {
-            puts [format "%s, %s: ring %.3f fF, charge %.3f fF, gap ratio %.2f" \
-                      $key [dict get $row attribute] \
-                      [expr {[dict get $row ring] * 1e15}] [expr {[dict get $row charge] * 1e15}] \
-                      [usecap::gap_ratio [dict get $row ring] [dict get $row charge]]]
-        } else {
-            lappend rows $row
+        set item [list [dict get $row cell] [dict get $row pin] [dict get $row case]]
+        if {$item ni $items} {
+            lappend items $item
         }
     }
+    set left [lmap pair [dict get [usecap::left_out::split_methods $corner $items] left] {lindex $pair 1}]
+    set apart [lmap entry [usecap::netlist::apart $corner] {lrange $entry 1 3}]
+    set rows {}
+    set gaps [dict create]
+    foreach row $all {
+        set item [list [dict get $row cell] [dict get $row pin] [dict get $row case]]
+        if {$item ni $left} {
+            lappend rows $row
+            continue
+        }
+        dict set gaps $item [dict get $row attribute] [list [dict get $row ring] [dict get $row charge] \
+                                                           [usecap::gap_ratio [dict get $row ring] [dict get $row charge]]]
+    }
+    puts "# left out at $corner_name, from `$command` at commit $commit"
+    foreach item $left {
+        lassign [dict get $gaps $item capacitance] ring charge ratio
+        puts [usecap::left_out::methods_row $corner {*}$item $ring $charge $ratio \
+                  [lindex [dict get $gaps $item rise_capacitance] 2] [lindex [dict get $gaps $item fall_capacitance] 2] \
+                  [expr {$item in $apart}]]
+    }
     lassign [usecap::findings::load [file join $usecap::build $corner_name audit.json]] header
-    set left_out [lmap entry [usecap::left_out::methods_at $corner_name] {lrange $entry 1 3}]
-    if {[llength $left_out]} {
-        dict lappend header notes "Left out of this report by bench/left_out.tcl, and listed in signoff/pending: [join $left_out {, }]"
+    if {[llength $left]} {
+        dict lappend header notes "Left out of this report, and listed in signoff/pending: [join [lmap item $left {join $item}] {, }]"
     }
     foreach note $merge_notes {
         dict lappend header notes $note

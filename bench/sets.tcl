@@ -33,13 +33,13 @@ set pins {
 }
 
 # The methods and shipped rows take every core-side pin and bias case of
-# the nine signal pads that have one, less those that bench/left_out.tcl
-# names at the corner. The dcalc and playback sets hold at every corner
+# the nine signal pads that have one, less those that a left_out row of
+# signoff/pending names at the corner. The dcalc and playback sets hold at every corner
 # with a shipped Liberty, where the project driver Liberty is written.
 # They are written on their own and take every case, both drivers, both
 # edges and two input slews that the pin measurement never uses (its
-# ramps come from the ring's slews at n5); a row leaves them only by an
-# entry in bench/dcalc_left_out.tcl. The skewed corners have no shipped
+# ramps come from the ring's slews at n5). A row leaves them only by a
+# left_out:dcalc or left_out:playback row of the pending file. The skewed corners have no shipped
 # Liberty, so they hold the methods row alone.
 set liberty_corners {
     typ_1p2V_3p3V_25C    typ_1p5V_3p3V_25C

@@ -439,7 +439,7 @@ The four columns of a row are listed below.
 
 Delays run from the input port's 50% to the pad pin's 50%. The pin's slew is taken between the thresholds of the library of the cell that drives it, the stdcell library's 20% and 80%. Each ratio is abs(value - netlist) / max(0.05 * netlist, 2 ps). Where the ring and charge edge values differ by more than 5% or 0.5 fF, the edge is played back once more with the ring value, and the row says which of the two capacitors comes nearer the netlist.
 
-A row that bench/dcalc_left_out.tcl leaves out of the dcalc or the playback set carries the key of its row in signoff/pending, left_out:dcalc:CORNER/DRIVER/CELL/PIN/CASE or left_out:playback:CORNER/DRIVER/CELL/PIN/CASE. The text shows the keys in its last column (a dash for a kept row), and the csv and json files hold them in the field left_out, which is empty for a kept row.
+A row that signoff/pending leaves out of the dcalc or the playback set carries the key of its pending row, left_out:dcalc:CORNER/DRIVER/CELL/PIN/CASE or left_out:playback:CORNER/DRIVER/CELL/PIN/CASE. The text shows the keys in its last column (a dash for a kept row), and the csv and json files hold them in the field left_out, which is empty for a kept row.
 
 The kit column's ratio is a finding about the kit's tables, which load the range maximum and interpolate over a load grid of 1 fF to 187 fF (sg13g2_inv_8). It is printed and never gated.
 
@@ -447,7 +447,7 @@ The dcalc and playback sets hold at the six pad Liberty corners, each on the pro
 
 .. include:: cross_corner_timing.rst
 
-The project column agrees with the capacitor column within 0.36 ps on every row at every corner, so the driver Liberty matches ngspice into a capacitor. Where the gates behind the pin switch with it (c2p of the Out cells, c2p with the driver on, c2p_en) the pad's transistors load a fast driver less than the charge value does, because their Miller charge reaches the driver after its 50% point. For sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at typ 1.2 V and 96.6 ps, a probe that swept the capacitor of the capacitor deck matched the netlist's delay at 26.5 fF (rise) and 27.5 fF (fall), where the charge method gives 37.4 fF and 36.2 fF. Those rows miss both rows by up to 3.21 times (the playback row of sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at fast 1.32 V and 640.8 ps, rise) and are listed in bench/dcalc_left_out.tcl and signoff/pending. The ring value comes nearer the netlist on every edge where it differs from the charge value (264 of 264 at each corner, 288 at slow 1.08 V, where four cases are measured apart), but it misses too. With the driver off (c2p_en=0) every row lies within 0.46 (0.84 at fast 1.65 V), and every row that bench/dcalc_left_out.tcl leaves out still misses, the nearest by 1.015 times the tolerance (typ 1.2 V). The pad pin's slew in the netlist is slower than with the capacitor, by up to 3.5 times the tolerance, because the same Miller charge draws out its tail. The kit column misses the netlist by up to 6.04 times the tolerance, a finding about the kit's tables.
+The project column agrees with the capacitor column within 0.36 ps on every row at every corner, so the driver Liberty matches ngspice into a capacitor. Where the gates behind the pin switch with it (c2p of the Out cells, c2p with the driver on, c2p_en) the pad's transistors load a fast driver less than the charge value does, because their Miller charge reaches the driver after its 50% point. For sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at typ 1.2 V and 96.6 ps, a probe that swept the capacitor of the capacitor deck matched the netlist's delay at 26.5 fF (rise) and 27.5 fF (fall), where the charge method gives 37.4 fF and 36.2 fF. Those rows miss both rows by up to 3.21 times (the playback row of sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at fast 1.32 V and 640.8 ps, rise) and stand in signoff/pending. The ring value comes nearer the netlist on every edge where it differs from the charge value (264 of 264 at each corner, 288 at slow 1.08 V, where four cases are measured apart), but it misses too. With the driver off (c2p_en=0) every row lies within 0.46 (0.84 at fast 1.65 V), and every row that signoff/pending leaves out still misses, the nearest by 1.015 times the tolerance (typ 1.2 V). The pad pin's slew in the netlist is slower than with the capacitor, by up to 3.5 times the tolerance, because the same Miller charge draws out its tail. The kit column misses the netlist by up to 6.04 times the tolerance, a finding about the kit's tables.
 
 10.1 Receiver path
 ------------------
@@ -471,7 +471,7 @@ The fixed set is listed below. The p2c load is the path's sg13g2_buf_2 with one 
 
 The figure is the worst, not the median, of abs(OpenSTA - ngspice) / max(0.10 * abs(ngspice), 2 ps) over the project column, because the path delay passes through zero at slow pad slews, where a bare percentage either explodes or can never fail with a negative delay. The row holds at the six pad Liberty corners, each on the receiver and driver Liberty of its corner. `usecap::findings -table path` prints every point with both columns beside ngspice. Where the two columns' decks differ only in the stop that write_path_spice sets from OpenSTA's arrival, they share one ngspice run, at the later stop and the step of the faster of their slews.
 
-Near the zero crossing of the rise delay the 2 ps floor governs, and seven paths miss it, all of them rising pads: four at typ 1.2 V (1.2 ns and 1.3 ns into the light load, 1.5 ns and 1.7 ns into the heavy one), one at typ 1.5 V (1.3 ns, heavy), one at slow 1.08 V (2.4 ns, light) and one at slow 1.35 V (1.7 ns, light). The receiver arc is characterised into a capacitor, and the gates on p2c take less charge up to p2c's 50% point than their Liberty pin capacitance, so p2c crosses 4 ps to 15 ps earlier in the path than the table gives (at 1.2 ns into the light load at typ 1.2 V, -144.74 ps against the table's -138.23 ps). Those paths are named in bench/path_left_out.tcl and stand in signoff/pending with their ratios (1.069 to 1.820). The 1.2 ns light rise at typ 1.5 V, left out at 1.001 before the settings of section 7.1, came back into the set at 0.998. The shipped column misses by up to 190 times, because its flat cell_rise lies hundreds of picoseconds late at slow pad slews. Its fall delays lie within 5.1% of the project's at every grid point of every corner. The worst kept path of each corner is given in the table of section 10.
+Near the zero crossing of the rise delay the 2 ps floor governs, and seven paths miss it, all of them rising pads: four at typ 1.2 V (1.2 ns and 1.3 ns into the light load, 1.5 ns and 1.7 ns into the heavy one), one at typ 1.5 V (1.3 ns, heavy), one at slow 1.08 V (2.4 ns, light) and one at slow 1.35 V (1.7 ns, light). The receiver arc is characterised into a capacitor, and the gates on p2c take less charge up to p2c's 50% point than their Liberty pin capacitance, so p2c crosses 4 ps to 15 ps earlier in the path than the table gives (at 1.2 ns into the light load at typ 1.2 V, -144.74 ps against the table's -138.23 ps). Those paths stand in signoff/pending with their ratios (1.069 to 1.820), which leaves them out of the path row. The 1.2 ns light rise at typ 1.5 V, left out at 1.001 before the settings of section 7.1, came back into the set at 0.998. The shipped column misses by up to 190 times, because its flat cell_rise lies hundreds of picoseconds late at slow pad slews. Its fall delays lie within 5.1% of the project's at every grid point of every corner. The worst kept path of each corner is given in the table of section 10.
 
 11. Sign-off
 ============
@@ -508,14 +508,37 @@ The rows and the corners at which they hold are listed below.
      - largest abs(OpenSTA - ngspice) / max(0.10 * abs(ngspice), 2 ps) over the receiver paths of the project column, at the six pad Liberty corners
      - at most 1
 
-The dcalc set is written on its own. It holds every pin and bias case of the audited cells, the cases that bench/left_out.tcl keeps out of the methods set among them, and times both drivers into each at both edges and at 96.6 ps and 640.8 ps, slews that the pin measurement never uses. The bench reads the driver Liberty that CI has just written. A row leaves the dcalc or the playback set only by an entry in bench/dcalc_left_out.tcl, with its measured ratio, and its pin and bias case stand in signoff/pending.
+The dcalc set is written on its own. It holds every pin and bias case of the audited cells, the cases that signoff/pending keeps out of the methods set among them, and times both drivers into each at both edges and at 96.6 ps and 640.8 ps, slews that the pin measurement never uses. The bench reads the driver Liberty that CI has just written. A row leaves the dcalc or the playback set only by a row of signoff/pending that names its driver, pin, bias case, slew and edge with its measured ratio.
 
-The audit's set at each corner is every core-side pin and bias case of the nine signal pads that have one, less the cases that bench/left_out.tcl names at that corner. Those miss the methods row there, are left out of that corner's reports too, and stand in signoff/pending with their measured gaps. The same two cases of each three-state and bidirectional cell miss at every corner (c2p with the driver on and c2p_en with c2p high, gap ratios 1.22 to 1.99). Five planted faults, each a `[[fault]]` entry with its own test (bench/fault.tcl), are judged on their own pin against the committed baseline in reports/baseline: a value that moves by more than 5% or 0.5 fF, or a read that fails naming the pin, is a catch. A sixth, load_unit_ff, writes the driver Liberty's load axis in fF under a capacitive_load_unit of pF, and signoff's arcs check must fail on sg13g2_inv_8.
+The audit's set at each corner is every core-side pin and bias case of the nine signal pads that have one, less the cases that a left_out row of signoff/pending names at that corner. Those miss the methods row there, are left out of that corner's reports too, and their rows give their measured gaps. The same two cases of each three-state and bidirectional cell miss at every corner (c2p with the driver on and c2p_en with c2p high, gap ratios 1.22 to 1.99). Five planted faults, each a `[[fault]]` entry with its own test (bench/fault.tcl), are judged on their own pin against the committed baseline in reports/baseline: a value that moves by more than 5% or 0.5 fF, or a read that fails naming the pin, is a catch. A sixth, load_unit_ff, writes the driver Liberty's load axis in fF under a capacitive_load_unit of pF, and signoff's arcs check must fail on sg13g2_inv_8.
+
+The left_out rows of signoff/pending are the one list of left-out cases. The audit, dcalc, playback and path benches, the release runs and dcalc_check read them from that file, and no bench holds a copy. The file's head comment gives the four forms of a row, which the table below sums up. Every row keeps the figures that its last release run measured, and the comment above each group names that run and its commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Leaves out
+     - Text
+   * - left_out:CORNER/CELL/PIN/CASE
+     - the case from the methods set and the reports of the corner
+     - ring and charge values and the gap ratios
+   * - left_out:dcalc:CORNER/DRIVER/CELL/PIN/CASE
+     - each listed slew and edge from the dcalc set
+     - the project against netlist ratio of each
+   * - left_out:playback:CORNER/DRIVER/CELL/PIN/CASE
+     - each listed slew and edge from the playback set
+     - the capacitor against netlist ratio of each
+   * - left_out:path:CORNER/SLEWps/LOAD/EDGE
+     - the receiver path from the path row
+     - OpenSTA and ngspice delays and their ratio
+
+A bench fails, naming the line and key, on a key given twice, a row of none of these forms, a ratio that does not miss its limit, a corner, cell, pin, bias case or driver that the kit does not have, and a row that names no case, slew or path of the set that the bench runs at that corner. A case comes back into its set only by an edit that removes its row.
 
 12. Results
 ===========
 
-The committed reports hold the findings of every core-side pin and bias case of the nine signal pads that have one at all eight corners, less the cases that bench/left_out.tcl names at each corner. Each file names the command and the commit that made it.
+The committed reports hold the findings of every core-side pin and bias case of the nine signal pads that have one at all eight corners, less the cases that signoff/pending leaves out at each corner. Each file names the command and the commit that made it.
 
 .. list-table::
    :header-rows: 1

@@ -127,7 +127,7 @@ The second review read the plan and the specification without simulating. Each c
      - The bias_swap fault, and the pending rows of the driver-on case.
    * - 3
      - The row sets held only a sample, so most released pins were never gated.
-     - Held for the plan. The audit bench measures every release-1 pin and bias case at both typical corners, sharing ladder runs between cells. Cases that miss the methods row are named in bench/left_out.tcl with their gaps.
+     - Held for the plan. The audit bench measures every release-1 pin and bias case at both typical corners, sharing ladder runs between cells. Cases that miss the methods row stand in signoff/pending with their gaps.
      - The audit bench under signoff.
    * - 4
      - A pin run that succeeded on a retry was matched against rungs made with other solver settings.
@@ -162,7 +162,7 @@ The release-2 plan was reviewed by reading, with figures from the kit's Liberty 
      - At a 1.2 ns pad slew the pad-to-p2c rise is about -142 ps, so a receiver path is about +20 ps, and at slower slews its delay is negative, where abs(error) / ngspice either explodes or can never fail.
      - high
      - The path figure is the worst of abs(OpenSTA - ngspice) / max(0.10 * abs(ngspice), 2 ps), the 2 ps being the specification's per-point floor.
-     - tests/path.test (the ratio just past 1 with a positive and with a negative ngspice delay, at the floor, the worst in both orders), and the path row of signoff/usecap.toml, with the paths that bench/path_left_out.tcl leaves out on the pending list.
+     - tests/path.test (the ratio just past 1 with a positive and with a negative ngspice delay, at the floor, the worst in both orders), and the path row of signoff/usecap.toml, with the paths that signoff/pending leaves out.
    * - R14
      - write_path_spice takes the input ramp's swing and slew conversion from the library read first, so with the stdcell library first the pad would ramp to 1.2 V and the receiver, which trips near 1.3 V, would never switch.
      - high
@@ -171,8 +171,8 @@ The release-2 plan was reviewed by reading, with figures from the kit's Liberty 
    * - R15
      - Sets taken from the methods set would drop every case left out of it, among them c2p with the driver on, the only state in which a core edge reaches the pad.
      - medium
-     - The dcalc and playback sets are written on their own in bench/audit.tcl, hold every release-1 pin and bias case, and use the charge method's edge value. A row leaves only by an entry in bench/dcalc_left_out.tcl with its own pending row.
-     - The sets of bench/audit.tcl, the left_out:dcalc and left_out:playback rows of signoff/pending, and tests/left_out.test, which holds the left-out lists and those rows equal.
+     - The dcalc and playback sets are written on their own in bench/audit.tcl, hold every release-1 pin and bias case, and use the charge method's edge value. A row leaves only by its own row of signoff/pending.
+     - The sets of bench/audit.tcl, the left_out:dcalc and left_out:playback rows of signoff/pending, which the benches read as the one list, and tests/left_out.test, which reads every committed row and holds each to a case, slew and edge of its set.
 
 
 5. Review of the release-2 re-plan

@@ -482,8 +482,33 @@ proc usecap::netlist::groups {path items {apart {}}} {
 # Cases measured apart
 # ------------------------------------------------------------------
 
+# The list file is evaluated in a safe interpreter of its own, so that
+# nothing it defines besides its list reaches the package.
+proc usecap::netlist::read_list {path name} {
+    if {![file readable $path]} {
+        error "netlist: $path is missing"
+    }
+    set text [usecap::deck::read_text $path]
+    set child [interp create -safe]
+    set status [catch {$child eval $text} message]
+    if {!$status} {
+        set status [catch {$child eval [list set $name]} message]
+        if {$status} {
+            set message "it sets no list $name"
+        }
+    }
+    interp delete $child
+    if {$status} {
+        error "netlist: $path cannot be read, because $message"
+    }
+    if {![string is list $message]} {
+        error "netlist: $path gives $name as no Tcl list"
+    }
+    return $message
+}
+
 proc usecap::netlist::read_apart {path corner} {
-    set message [usecap::left_out::read_list $path measured_apart netlist]
+    set message [read_list $path measured_apart]
 
     set library [dict get $corner library]
     set corners [usecap::corner::names [dict get $corner kit]]

@@ -407,7 +407,7 @@ proc usecap::playback::check {corner driver library measured slews} {
 
     # Read the left-out list ahead of the runs, so that a garbled entry
     # fails before minutes of ngspice are spent.
-    usecap::left_out::rows
+    usecap::left_out::entries $corner
 
     set charge [dict create rise [usecap::value $measured charge rise_capacitance] \
                     fall [usecap::value $measured charge fall_capacitance]]
@@ -491,7 +491,7 @@ proc usecap::playback::check {corner driver library measured slews} {
                 dict set row kit_ratio [ratio [dict get $row kit_delay] [dict get $row netlist_delay]]
                 dict set row slew_ratio [ratio [dict get $row project_slew] [dict get $row netlist_slew]]
                 dict set row playback_slew_ratio [ratio [dict get $row capacitor_slew] [dict get $row netlist_slew]]
-                dict set row left_out [usecap::left_out::row_keys $row]
+                dict set row left_out [usecap::left_out::row_keys $corner $row]
 
                 # the ring value too, where the methods differ on this edge
                 set ring_load [dict get $ring $edge]
