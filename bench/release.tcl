@@ -44,10 +44,9 @@ if {[catch {
         set full [dict get $outcome results]
     }
     set checked [usecap::merge_check [dict get $audit results] $full]
+    set merge_rows [dict get $checked rows]
     set merge_notes [dict get $checked notes]
-    foreach note $merge_notes {
-        puts $note
-    }
+    puts [join [concat $merge_notes [usecap::findings::merge_lines $merge_rows]] \n]
     if {[llength [dict get $checked failures]]} {
         error "the merge check failed at $corner_name (a case that must stay apart\
                goes on the list in tcl/measured_apart.tcl):\n[join [dict get $checked failures] \n]"
@@ -75,6 +74,7 @@ if {[catch {
     foreach note $merge_notes {
         dict lappend header notes $note
     }
+    dict set header merge_check $merge_rows
     set file [file join $usecap::build $corner_name report.json]
     usecap::findings::save $file $header $rows
 

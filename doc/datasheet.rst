@@ -74,7 +74,7 @@ A pad that floats has no operating point in the kit's diode cards, so it starts 
 
 The core-side subcircuit of a pin is the one subcircuit instance of the cell that the pin's net connects to, flattened down to its devices. The pin must connect to nothing else in the cell, and every other port of the cell on that instance must be a rail or another core-side pin that also connects to nothing else. The instance's remaining nets (ngate and pgate) are where the pad side begins. Two cells share a core side when the flattened devices (instance path, model, parameters and nets, with the instance's ports standing for the nets they take) and the roles of the instance's ports are equal. usecap::netlist compares them by content, so a renamed copy of a subcircuit still matches and a copy that differs by one device does not (tests/netlist.test, tests/merge.test).
 
-Cells that share the core side of a pin are measured once a corner and bias case, as the first of them in the bench's list, and the value is reported for each cell with a note that names the cell it was measured as. The merges of the audited cells are given below, with the reason why the pad side cannot reach the pin.
+Cells that share the core side of a pin are measured once a corner and bias case, as the first of them in the bench's list, and the value is reported for each cell, with the cell it was measured as in the report's measured-as column. The merges of the audited cells are given below, with the reason why the pad side cannot reach the pin.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ Cells that share the core side of a pin are measured once a corner and bias case
      - c2p=0, c2p=1
      - The pad does not move. It is driven to c2p's level at the first enable and floats there between enables. One level shifter switches, and its output meets the pin only through the latch.
 
-The clamp gates load ngate and pgate differently in each cell, and that load is outside the comparison. The release run of every corner therefore measures every merged cell once more in full, and fails by name when any figure (each method on the capacitance attribute and both edges, the settled charges and the Miller parts) differs from its representative's by more than 0.05 fF.
+The clamp gates load ngate and pgate differently in each cell, and that load is outside the comparison. The release run of every corner therefore measures every merged cell once more in full, and fails by name when any figure (each method on the capacitance attribute and both edges, the settled charges and the Miller parts) differs from its representative's by more than 0.05 fF. The release report gives each merged case's worst figure, with its difference as a ratio to 0.05 fF, in a table of its own (section 12).
 
 A case that misses the bound at a corner is entered in tcl/measured_apart.tcl with the figure and the difference that were measured. It is then measured on its own at that corner, in the release run, the audit bench and `usecap::audit` alike, and stays merged at every other corner. An entry whose corner, cell, pin, case or figure does not exist fails when the list is read, and the release report's notes name each case that the list keeps apart. The listed cases are given below.
 
@@ -524,11 +524,34 @@ The committed reports hold the findings of every core-side pin and bias case of 
    * - File
      - Contents
    * - reports/findings_CORNER.txt
-     - rows, notes on the Miller part, the still pads and the merged cells, summary and text histograms
+     - the header, findings, summary, merge check, text histograms and notes, laid out as below
    * - reports/findings_CORNER.svg
      - histograms of the shipped errors, the per-edge gaps and the Miller part
    * - reports/baseline/CORNER.csv
      - the clean values that the planted faults are judged against
+
+The text report puts the findings ahead of everything that explains them. Its parts follow in the order below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - Contents
+   * - Header
+     - the run, the Liberty (a kit file is named under $PDK_ROOT), the corner, the command, the commit, the date and the tables that time the shifts
+   * - Findings
+     - one row a pin, bias case and attribute, with the cell it was measured as (a dash where it was measured itself), the shipped, ring and charge values, the errors and ranges, the finding, the gap, the ring step, the Miller part and the delay shifts
+   * - Summary
+     - counts, median errors, worst gaps and mean ring steps
+   * - Merge check
+     - each merged case measured once more in full, with its representative, its worst figure and that figure's difference as a ratio to 0.05 fF
+   * - Histograms
+     - the shipped errors by method and edge, and the gaps by edge
+   * - Notes
+     - the cells without a core-side pin, then one note a pin, bias case and text, naming every cell it holds for (why the pad does not move, or the Miller part), then the cases left out and the cases measured apart
+
+`usecap::findings -format csv` and `-format json` give the same columns in the same order, with values in the units that the column names carry (fF, %, ps). The json header also holds the merge check and the notes. The committed reports have this layout from the release runs named in this section, and a report of an earlier run gives its notes ahead of the table, one a cell.
 
 They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made with the settings of section 7, one worker a corner and eight corners side by side, at commit aac6d71, except slow_1p08V_3p0V_125C (commit 1346da0) and sf_1p2V_3p3V_25C (commit d611724), which were run again once their merge check had put cases on the list of cases measured apart (section 2.1). Each report holds 15 pin cases of ten cells (45 rows). Every run measured each merged case once more in full at its own corner.
 

@@ -123,6 +123,7 @@ proc usecap::compare {corner library result} {
         set row [dict create \
             corner        [dict get $corner name] \
             cell          $cell \
+            measured_as   [expr {[dict exists $result measured_as] ? [dict get $result measured_as] : ""}] \
             pin           $pin \
             case          [dict get $result case] \
             attribute     $attribute \
@@ -231,16 +232,8 @@ proc usecap::audit {args} {
     set rows {}
     foreach result $results {
         lappend rows {*}[compare $corner $library $result]
-        if {[dict exists $result still] && [dict get $result still] ne ""} {
-            lappend notes "[result_name $result]: [dict get $result still]"
-        }
-        if {[dict exists $result miller]} {
-            lappend notes [miller_note $result]
-        }
-        if {[dict exists $result measured_as]} {
-            lappend notes "[result_name $result]: measured as [dict get $result measured_as], whose core-side netlist is identical"
-        }
     }
+    lappend notes {*}[case_notes $results]
     set audit [dict get $corner audit]
     set tables ""
     if {[dict get $options -shift] && $audit} {
@@ -251,14 +244,15 @@ proc usecap::audit {args} {
     }
 
     set header [dict create \
-        corner   [dict get $corner name] \
-        lib      [dict get $corner lib] \
-        borrowed [dict get $corner borrowed] \
-        command  "usecap::audit $args" \
-        commit   [commit_of] \
-        date     [clock format [clock seconds] -format %Y-%m-%d -gmt 1] \
-        tables   $tables \
-        notes    $notes]
+        corner      [dict get $corner name] \
+        lib         [dict get $corner lib] \
+        borrowed    [dict get $corner borrowed] \
+        command     "usecap::audit $args" \
+        commit      [commit_of] \
+        date        [clock format [clock seconds] -format %Y-%m-%d -gmt 1] \
+        tables      $tables \
+        merge_check {} \
+        notes       $notes]
     set file [file join $build [dict get $corner name] audit.json]
     usecap::findings::save $file $header $rows
     set audits([dict get $corner name]) [dict create header $header rows $rows results $results]
@@ -293,9 +287,14 @@ proc usecap::commit_of {} {
 }
 
 # A file as a report names it: within the project by its own path, in
-# the kit under $PDK_ROOT, and anywhere else as it stands.
+# the kit under $PDK_ROOT, and anywhere else as it stands. A relative
+# name is left as given, because the folder it was relative to is not
+# known here.
 proc usecap::report_path {path} {
     variable root
+    if {[file pathtype $path] ne "absolute"} {
+        return $path
+    }
     set path [file normalize $path]
     set places [list [file normalize $root] ""]
     if {[info exists ::env(PDK_ROOT)]} {
@@ -381,7 +380,7 @@ proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}}} {
 
 proc usecap::miller_note {result} {
     set miller [dict get $result miller]
-    set text "[result_name $result]: Miller part"
+    set text "Miller part"
     foreach method {ring charge} {
         if {[dict exists $miller $method]} {
             append text [format ", %s rise %.3f fF fall %.3f fF" $method \
@@ -392,4 +391,34 @@ proc usecap::miller_note {result} {
         append text "; [pad_text [dict get $miller pad]]"
     }
     return $text
+}
+
+# Notes on the pad side of each pin and bias case: why it has no Miller
+# part, or its Miller part. Cells whose note reads the same share one
+# note that names them all, because merged cells and cells of one kind
+# repeat it word for word.
+proc usecap::case_notes {results} {
+    set cells [dict create]
+    foreach result $results {
+        set texts {}
+        if {[dict exists $result still] && [dict get $result still] ne ""} {
+            lappend texts [dict get $result still]
+        }
+        if {[dict exists $result miller]} {
+            lappend texts [miller_note $result]
+        }
+        foreach text $texts {
+            dict lappend cells [list [dict get $result pin] [dict get $result case] $text] [dict get $result cell]
+        }
+    }
+    set notes {}
+    dict for {key names} $cells {
+        lassign $key pin case text
+        set names [lsort -unique -dictionary $names]
+        if {[llength $names] > 1} {
+            set names "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+        }
+        lappend notes "$pin $case of $names: $text"
+    }
+    return $notes
 }

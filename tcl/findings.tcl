@@ -9,8 +9,8 @@ package require csv
 namespace eval usecap {}
 
 namespace eval usecap::findings {
-    variable header_keys {corner lib borrowed command commit date tables notes}
-    variable row_keys    {corner cell pin case attribute convention shipped range_min range_max
+    variable header_keys {corner lib borrowed command commit date tables merge_check notes}
+    variable row_keys    {corner cell measured_as pin case attribute convention shipped range_min range_max
                           ring charge error_ring error_charge inside_ring inside_charge finding
                           gap step_td settled miller shift}
     variable number_keys {shipped range_min range_max ring charge error_ring error_charge
@@ -21,6 +21,14 @@ namespace eval usecap::findings {
     variable shift_keys  {setup hold kit_setup kit_hold physical}
     variable audit_keys  {shipped range_min range_max error_ring error_charge
                           inside_ring inside_charge finding}
+    variable merge_keys  {cell pin case representative figure ratio bound}
+
+    # keys that older audit files lack, and what came with each
+    variable later_keys {
+        borrowed     "corners could borrow headers"
+        merge_check  "the merge check became a table"
+        measured_as  "rows named the cell they were measured as"
+    }
 
     variable attributes  {capacitance rise_capacitance fall_capacitance}
     variable edges       {rise_capacitance rise fall_capacitance fall capacitance capacitance}
@@ -96,20 +104,18 @@ proc usecap::findings::check_header {header} {
     }
     foreach key $header_keys {
         if {![dict exists $header $key]} {
-            if {$key eq "borrowed"} {
-                error "the header lacks the key borrowed, which files written before corners could borrow headers do not have, so run usecap::audit again"
-            }
-            error "the header lacks the key $key"
+            error [lacks "the header" $key]
         }
     }
     if {[dict get $header corner] eq ""} {
         error "the header names no corner"
     }
-    foreach key {notes borrowed} {
+    foreach key {notes borrowed merge_check} {
         if {![string is list [dict get $header $key]]} {
             error "the header's $key are not a list"
         }
     }
+    check_merge [dict get $header merge_check]
 
     # a borrowing corner names its lent pad and stdcell headers
     set borrowed [dict get $header borrowed]
@@ -120,6 +126,55 @@ proc usecap::findings::check_header {header} {
     }
     if {[llength $borrowed] && [dict get $header tables] ne ""} {
         error "the header gives shift tables, but a corner that borrows [join $borrowed { and }] has no shipped load to shift from"
+    }
+}
+
+proc usecap::findings::lacks {name key} {
+    variable later_keys
+    if {[dict exists $later_keys $key]} {
+        return "$name lacks the key $key, which files written before [dict get $later_keys $key] do not have, so run usecap::audit again"
+    }
+    return "$name lacks the key $key"
+}
+
+# Rows of the merge check table: each merged case measured in full, its
+# worst figure ("" where every figure is equal) and that figure's
+# difference as a ratio to the bound.
+proc usecap::findings::check_merge {rows} {
+    variable merge_keys
+    set bounds {}
+    set index 0
+    foreach row $rows {
+        set name "the header's merge_check\[$index\]"
+        if {[catch {dict size $row}] || [lsort [dict keys $row]] ne [lsort $merge_keys]} {
+            error "$name does not hold exactly the keys [join $merge_keys {, }]"
+        }
+        foreach key {cell pin case representative} {
+            if {![regexp {^\S+$} [dict get $row $key]]} {
+                error "$name gives no $key"
+            }
+        }
+        if {[dict get $row representative] eq [dict get $row cell]} {
+            error "$name gives [dict get $row cell] as its own representative"
+        }
+        foreach key {ratio bound} {
+            set value [dict get $row $key]
+            if {![is_number $value] || $value < 0 || ($key eq "bound" && $value == 0)} {
+                error "$name gives $key as \"$value\", which is no [expr {$key eq "bound" ? "positive capacitance" : "ratio"}]"
+            }
+        }
+        set figure [dict get $row figure]
+        if {$figure eq "" && [dict get $row ratio] > 0} {
+            error "$name gives a ratio of [dict get $row ratio] but no figure"
+        }
+        if {$figure ne "" && $figure ni [usecap::merge_figure_names]} {
+            error "$name gives the figure '$figure', which is not a merge figure"
+        }
+        lappend bounds [dict get $row bound]
+        incr index
+    }
+    if {[llength [lsort -unique -real $bounds]] > 1} {
+        error "the header's merge_check rows give the bounds [join [lsort -unique -real $bounds] {, }], not one"
     }
 }
 
@@ -147,7 +202,7 @@ proc usecap::findings::check_row {index row corner borrowed} {
     }
     foreach key $row_keys {
         if {![dict exists $row $key]} {
-            error "$name lacks the key $key"
+            error [lacks $name $key]
         }
     }
 
@@ -165,6 +220,10 @@ proc usecap::findings::check_row {index row corner borrowed} {
     }
     if {[dict get $row convention] ni {yes no}} {
         error "$name gives convention [dict get $row convention], which is neither yes nor no"
+    }
+    set representative [dict get $row measured_as]
+    if {$representative ne "" && (![regexp {^\S+$} $representative] || $representative eq [dict get $row cell])} {
+        error "$name gives measured_as \"$representative\", which is no other cell"
     }
 
     # numbers
@@ -327,26 +386,71 @@ proc usecap::findings::json_row {row} {
     return [json::write object {*}$fields]
 }
 
-proc usecap::findings::json_audit {header rows} {
+proc usecap::findings::json_strings {items} {
+    return [json::write array {*}[lmap item $items {json::write string $item}]]
+}
+
+# The header as stored, or as a report shows it (report 1): the
+# Liberty named as usecap::report_path names it and the bound in fF.
+proc usecap::findings::json_header {header {report 0}} {
     variable header_keys
+    variable merge_keys
     set fields {}
     foreach key $header_keys {
-        if {$key in {notes borrowed}} {
-            set items {}
-            foreach item [dict get $header $key] {
-                lappend items [json::write string $item]
+        set value [dict get $header $key]
+        switch -- $key {
+            notes - borrowed {
+                lappend fields $key [json_strings $value]
             }
-            lappend fields $key [json::write array {*}$items]
-        } else {
-            lappend fields $key [json_string [dict get $header $key]]
+            merge_check {
+                set objects {}
+                foreach row $value {
+                    set items {}
+                    foreach name $merge_keys {
+                        set item [dict get $row $name]
+                        if {$name in {ratio bound}} {
+                            if {$name eq "bound" && $report} {
+                                lappend items bound_ff [json_number [csv_value $item 1e15]]
+                            } else {
+                                lappend items $name [json_number $item]
+                            }
+                        } else {
+                            lappend items $name [json_string $item]
+                        }
+                    }
+                    lappend objects [json::write object {*}$items]
+                }
+                lappend fields $key [json::write array {*}$objects]
+            }
+            lib {
+                lappend fields $key [json_string [expr {$report ? [usecap::report_path $value] : $value}]]
+            }
+            default {
+                lappend fields $key [json_string $value]
+            }
         }
     }
-    set items {}
+    return [json::write object {*}$fields]
+}
+
+proc usecap::findings::json_audit {header rows} {
+    set items [lmap row $rows {json_row $row}]
+    return [json::write object header [json_header $header] rows [json::write array {*}$items]]
+}
+
+# The json report: the header as a report shows it and the rows in the
+# columns of the csv report.
+proc usecap::findings::json_report {header rows} {
+    set columns [report_columns $rows]
+    set objects {}
     foreach row $rows {
-        lappend items [json_row $row]
+        set fields {}
+        foreach {name key scale} $columns value [report_values $row $columns] {
+            lappend fields $name [expr {$scale eq "" ? [json_string $value] : [json_number $value]}]
+        }
+        lappend objects [json::write object {*}$fields]
     }
-    return [json::write object header [json::write object {*}$fields] \
-                rows [json::write array {*}$items]]
+    return [json::write object header [json_header $header 1] rows [json::write array {*}$objects]]
 }
 
 proc usecap::findings::write_file {path text} {
@@ -401,6 +505,16 @@ proc usecap::findings::load {file} {
     set header [dict create]
     dict for {key value} $given {
         dict set header $key [empty_null $value]
+    }
+    if {[dict exists $header merge_check] && [string is list [dict get $header merge_check]]} {
+        set merged {}
+        foreach row [dict get $header merge_check] {
+            if {![catch {dict size $row}]} {
+                set row [dict map {key value} $row {empty_null $value}]
+            }
+            lappend merged $row
+        }
+        dict set header merge_check $merged
     }
 
     set rows {}
@@ -655,7 +769,9 @@ proc usecap::findings::row_cells {row drivers} {
     if {[dict get $row inside_ring] ne "" || [dict get $row inside_charge] ne ""} {
         set inside "[yes_no [dict get $row inside_ring]]/[yes_no [dict get $row inside_charge]]"
     }
-    set cells [list [dict get $row cell] [dict get $row pin] $case [dict get $row attribute] \
+    set representative [dict get $row measured_as]
+    set cells [list [dict get $row cell] [expr {$representative eq "" ? "-" : $representative}] \
+                   [dict get $row pin] $case [dict get $row attribute] \
                    [show [dict get $row shipped] %.3f 1e15] \
                    [show [dict get $row ring] %.3f 1e15] \
                    [show [dict get $row charge] %.3f 1e15] \
@@ -679,6 +795,7 @@ proc usecap::findings::text_table {rows {audit 1}} {
     set drivers [drivers $rows]
     set headings {
         {cell       ""          left}
+        {measured   as          left}
         {pin        ""          left}
         {case       ""          left}
         {attribute  ""          left}
@@ -864,11 +981,53 @@ proc usecap::findings::histogram_lines {rows {audit 1}} {
     return $lines
 }
 
+# Each merged case measured again in full, beside its representative.
+proc usecap::findings::merge_lines {rows} {
+    if {![llength $rows]} {
+        return [list "Merge check" "  No case of the set is merged."]
+    }
+    set bound [format %g [expr {[dict get [lindex $rows 0] bound] * 1e15}]]
+    set headings [list {cell "" left} {pin "" left} {case "" left} {representative "" left} \
+                      {"worst figure" "" left} [list ratio "to $bound fF"]]
+    set cells {}
+    foreach row $rows {
+        set figure [dict get $row figure]
+        lappend cells [list [dict get $row cell] [dict get $row pin] [dict get $row case] \
+                           [dict get $row representative] [expr {$figure eq "" ? "-" : $figure}] \
+                           [format %.2f [dict get $row ratio]]]
+    }
+    return [list "Merge check" \
+                "  Each merged case is measured once more in full, and every figure must lie within $bound fF of its representative's." \
+                "" {*}[align $headings $cells "  "]]
+}
+
+# A note as lines of at most width characters, continued by a deeper
+# indent.
+proc usecap::findings::note_lines {note width} {
+    set lines {}
+    set line ""
+    foreach word [split $note " "] {
+        set indent [expr {[llength $lines] ? "    " : "  "}]
+        if {$line ne "" && [string length "$indent$line $word"] > $width} {
+            lappend lines "$indent$line"
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    lappend lines "[expr {[llength $lines] ? "    " : "  "}]$line"
+    return $lines
+}
+
 proc usecap::findings::text {header rows} {
     set borrowed [dict get $header borrowed]
     set audit [expr {[llength $borrowed] ? 0 : 1}]
+
+    # header lines
     set lines [list "Pin capacitance findings, [dict get $header corner]" ""]
-    set items [list Liberty [dict get $header lib]]
+    set items [list Liberty [usecap::report_path [dict get $header lib]] corner [dict get $header corner]]
     if {!$audit} {
         lappend items "borrowed headers" [join $borrowed ", "]
     }
@@ -878,9 +1037,6 @@ proc usecap::findings::text {header rows} {
             set value [expr {$key eq "tables" && !$audit ? "none" : "not recorded"}]
         }
         lappend items $label $value
-    }
-    foreach note [dict get $header notes] {
-        lappend items note $note
     }
     set width [tcl::mathfunc::max {*}[lmap {label value} $items {string length $label}]]
     foreach {label value} $items {
@@ -892,46 +1048,86 @@ proc usecap::findings::text {header rows} {
     }
     lappend lines ""
 
+    # findings, summary and merge check
     if {[llength $rows]} {
         lappend lines {*}[text_table $rows $audit]
     } else {
         lappend lines "  The audit holds no rows."
     }
-    lappend lines "" {*}[summary $rows $audit] {*}[histogram_lines $rows $audit]
+    lappend lines "" {*}[summary $rows $audit]
+    if {[llength [dict get $header merge_check]]} {
+        lappend lines "" {*}[merge_lines [dict get $header merge_check]]
+    }
+
+    # histograms, then the notes
+    lappend lines {*}[histogram_lines $rows $audit]
+    if {[llength [dict get $header notes]]} {
+        lappend lines "" Notes
+        foreach note [dict get $header notes] {
+            lappend lines {*}[note_lines $note 100]
+        }
+    }
     return [join $lines \n]
 }
 
 # ------------------------------------------------------------------
-# CSV
+# CSV and json report
 # ------------------------------------------------------------------
 
-proc usecap::findings::csv_text {rows} {
-    set drivers [drivers $rows]
-    set columns {corner cell pin case attribute convention shipped_ff range_min_ff range_max_ff
-                 ring_ff charge_ff error_ring_pct error_charge_pct inside_ring inside_charge
-                 finding gap_ff step_td settled_ff miller_ff}
-    foreach driver $drivers {
-        foreach kind $usecap::findings::shift_keys {
-            lappend columns ${kind}_shift_ps_$driver
+# Columns of the csv and json reports as {name key scale}, a shift
+# column keyed by its driver and kind, and a text column unscaled.
+proc usecap::findings::report_columns {rows} {
+    variable shift_keys
+    set columns {
+        corner            corner         ""
+        cell              cell           ""
+        measured_as       measured_as    ""
+        pin               pin            ""
+        case              case           ""
+        attribute         attribute      ""
+        convention        convention     ""
+        shipped_ff        shipped        1e15
+        range_min_ff      range_min      1e15
+        range_max_ff      range_max      1e15
+        ring_ff           ring           1e15
+        charge_ff         charge         1e15
+        error_ring_pct    error_ring     100
+        error_charge_pct  error_charge   100
+        inside_ring       inside_ring    1
+        inside_charge     inside_charge  1
+        finding           finding        1
+        gap_ff            gap            1e15
+        step_td           step_td        1
+        settled_ff        settled        1e15
+        miller_ff         miller         1e15
+    }
+    foreach driver [drivers $rows] {
+        foreach kind $shift_keys {
+            lappend columns ${kind}_shift_ps_$driver [list $driver $kind] 1e12
         }
     }
-    set lines [list [csv::join $columns]]
+    return $columns
+}
+
+proc usecap::findings::report_values {row columns} {
+    set values {}
+    foreach {name key scale} $columns {
+        if {[llength $key] == 2} {
+            lappend values [csv_value [shift_of $row {*}$key] $scale]
+        } elseif {$scale eq ""} {
+            lappend values [dict get $row $key]
+        } else {
+            lappend values [csv_value [dict get $row $key] $scale]
+        }
+    }
+    return $values
+}
+
+proc usecap::findings::csv_text {rows} {
+    set columns [report_columns $rows]
+    set lines [list [csv::join [lmap {name key scale} $columns {set name}]]]
     foreach row $rows {
-        set cells {}
-        foreach key {corner cell pin case attribute convention} {
-            lappend cells [dict get $row $key]
-        }
-        foreach {key scale} {shipped 1e15 range_min 1e15 range_max 1e15 ring 1e15 charge 1e15
-                             error_ring 100 error_charge 100 inside_ring 1 inside_charge 1
-                             finding 1 gap 1e15 step_td 1 settled 1e15 miller 1e15} {
-            lappend cells [csv_value [dict get $row $key] $scale]
-        }
-        foreach driver $drivers {
-            foreach kind $usecap::findings::shift_keys {
-                lappend cells [csv_value [shift_of $row $driver $kind] 1e12]
-            }
-        }
-        lappend lines [csv::join $cells]
+        lappend lines [csv::join [report_values $row $columns]]
     }
     return [join $lines \n]
 }
@@ -1503,7 +1699,7 @@ proc usecap::findings {args} {
         json {
             set parts {}
             foreach audit $audits {
-                lappend parts [findings::json_audit {*}$audit]
+                lappend parts [findings::json_report {*}$audit]
             }
             if {[llength $parts] == 1} {
                 set text [lindex $parts 0]
@@ -1534,7 +1730,9 @@ proc usecap::findings::dcalc_report {corner file format output} {
     }
     set rows {}
     foreach path $files {
-        lappend rows {*}[load_dcalc $path]
+        foreach row [load_dcalc $path] {
+            lappend rows [dict replace $row deck [usecap::report_path [dict get $row deck]]]
+        }
     }
     switch -- $format {
         text { set text [dcalc_text $rows] }

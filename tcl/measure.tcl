@@ -932,12 +932,14 @@ proc usecap::merge_differences {representative member {bound 0.05e-15}} {
 # Each merged result of an audit (one with measured_as) against the same
 # case measured in full, as the release run does at every corner. A
 # merged case with no full result, or a full result with no merged case,
-# fails as well. Returns {notes NOTES failures LINES}, the notes naming
-# the largest figure of each case and the cases measured apart.
+# fails as well. Returns {rows ROWS notes NOTES failures LINES}: a row a
+# merged case with its representative, its worst figure ("" where every
+# figure is equal), that figure's difference as a ratio to the bound and
+# the bound, and a note a case measured apart.
 proc usecap::merge_check {results full {bound 0.05e-15}} {
+    set rows {}
     set notes {}
     set failures {}
-    set limit [format %.2f [expr {$bound * 1e15}]]
 
     # cases measured apart by the list
     foreach result $results {
@@ -975,19 +977,11 @@ proc usecap::merge_check {results full {bound 0.05e-15}} {
         set representative [dict merge $result [dict create cell $name]]
         set compared [merge_differences $representative $member $bound]
         lappend failures {*}[dict get $compared lines]
-        set worst [format %.2f [dict get $compared worst]]
-        if {[dict get $compared worst] == 0} {
-            set largest "every figure equal"
-        } else {
-            set largest "largest: [dict get $compared figure]"
-        }
-        if {[dict get $compared worst] > 1} {
-            lappend notes "[result_name $member] measured in full: $worst times $limit fF from $name ($largest)"
-        } else {
-            lappend notes "[result_name $member] measured in full: every figure within $worst times $limit fF of $name ($largest)"
-        }
+        lappend rows [dict create cell [dict get $member cell] pin [dict get $member pin] \
+                          case [dict get $member case] representative $name \
+                          figure [dict get $compared figure] ratio [dict get $compared worst] bound $bound]
     }
-    return [dict create notes $notes failures $failures]
+    return [dict create rows $rows notes $notes failures $failures]
 }
 
 # results of the same cell, pin and case as one result

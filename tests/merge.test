@@ -187,19 +187,45 @@ test merge-check-beyond "a merged case just past 0.05 fF fails by name" -body {
     dict get [usecap::merge_check [audit_pair] [list $full]] failures
 } -result {{sg13g2_IOPadOut30mA/c2p switching against sg13g2_IOPadOut4mA: ring fall_capacitance differs by 0.0501 fF, beyond 0.05 fF}}
 
+# a row of the merge table, the ratio rounded and the bound in fF
+proc merge_row {row} {
+    list {*}[lmap key {cell pin case representative figure} {dict get $row $key}] \
+        [format %.2f [dict get $row ratio]] [format %g [expr {[dict get $row bound] * 1e15}]]
+}
+
 test merge-check-within "a merged case just within 0.05 fF passes" -body {
     set full [result sg13g2_IOPadOut30mA c2p switching 37.0 {ring_fall 0.0499}]
     set checked [usecap::merge_check [audit_pair] [list $full]]
-    list [dict get $checked failures] [dict get $checked notes]
-} -result {{} {{sg13g2_IOPadOut30mA/c2p switching measured in full: every figure within 1.00 times 0.05 fF of sg13g2_IOPadOut4mA (largest: ring fall_capacitance)}}}
+    list [dict get $checked failures] [dict get $checked notes] [lmap row [dict get $checked rows] {merge_row $row}]
+} -result {{} {} {{sg13g2_IOPadOut30mA c2p switching sg13g2_IOPadOut4mA {ring fall_capacitance} 1.00 0.05}}}
 
 test merge-check-largest "the larger of two differences is named in either order" -body {
     lmap offsets {{charge_rise 0.04 ring_fall -0.03} {charge_rise 0.03 ring_fall -0.04}} {
         set full [result sg13g2_IOPadOut30mA c2p switching 37.0 $offsets]
-        lindex [dict get [usecap::merge_check [audit_pair] [list $full]] notes] 0
+        merge_row [lindex [dict get [usecap::merge_check [audit_pair] [list $full]] rows] 0]
     }
-} -result {{sg13g2_IOPadOut30mA/c2p switching measured in full: every figure within 0.80 times 0.05 fF of sg13g2_IOPadOut4mA (largest: charge rise_capacitance)}\
-    {sg13g2_IOPadOut30mA/c2p switching measured in full: every figure within 0.80 times 0.05 fF of sg13g2_IOPadOut4mA (largest: ring fall_capacitance)}}
+} -result {{sg13g2_IOPadOut30mA c2p switching sg13g2_IOPadOut4mA {charge rise_capacitance} 0.80 0.05}\
+    {sg13g2_IOPadOut30mA c2p switching sg13g2_IOPadOut4mA {ring fall_capacitance} 0.80 0.05}}
+
+test merge-check-equal "a case whose figures are all equal names no figure" -body {
+    set full [result sg13g2_IOPadOut30mA c2p switching 37.0]
+    merge_row [lindex [dict get [usecap::merge_check [audit_pair] [list $full]] rows] 0]
+} -result {sg13g2_IOPadOut30mA c2p switching sg13g2_IOPadOut4mA {} 0.00 0.05}
+
+test merge-check-table "the merge table: columns in order, the worst figure of either order and its ratio to 0.05 fF" -body {
+    set rows {}
+    foreach offsets {{charge_rise 0.04 ring_fall -0.03} {charge_rise 0.01 ring_fall -0.02}} {
+        set full [result sg13g2_IOPadOut30mA c2p switching 37.0 $offsets]
+        lappend rows {*}[dict get [usecap::merge_check [audit_pair] [list $full]] rows]
+    }
+    set lines [usecap::findings::merge_lines $rows]
+    set start [lsearch -regexp $lines {^\s+cell\s}]
+    list [lindex $lines 0] [regexp -all -inline {\S+(?: \S+)?} [lindex $lines $start]] \
+        [string trim [lindex $lines $start+1]] \
+        [lmap line [lrange $lines $start+2 end] {regexp -all -inline {\S+(?: \S+)?} [string trim $line]}]
+} -result {{Merge check} {cell pin case representative {worst figure} ratio} {to 0.05 fF}\
+    {{sg13g2_IOPadOut30mA c2p switching sg13g2_IOPadOut4mA {charge rise_capacitance} 0.80}\
+     {sg13g2_IOPadOut30mA c2p switching sg13g2_IOPadOut4mA {ring fall_capacitance} 0.40}}}
 
 test merge-check-unmatched "a merged case without its full result, or the reverse, fails" -body {
     set stray [result sg13g2_IOPadInOut30mA c2p c2p_en=0 25.0]
