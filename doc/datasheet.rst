@@ -443,7 +443,7 @@ A row that signoff/pending leaves out of the dcalc or the playback set carries t
 
 The kit column's ratio is a finding about the kit's tables, which load the range maximum and interpolate over a load grid of 1 fF to 187 fF (sg13g2_inv_8). It is printed and never gated.
 
-The dcalc and playback sets hold at the six pad Liberty corners, each on the project driver Liberty of its corner, and each holds 27 pin cases, both drivers, two slews and both edges, 216 rows a corner. Their figures are given below, with those of the receiver path (section 10.1). They come from the committed reports of each corner (reports/dcalc_CORNER.txt by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/dcalc_release.tcl`, and reports/path_CORNER.txt), made at commit 2299386 with the settings of sections 7 and 7.1. The audit bench under signoff gives the same figures from the same code.
+The dcalc and playback sets hold at the six pad Liberty corners, each on the project driver Liberty of its corner, and each holds 27 pin cases, both drivers, two slews and both edges, 216 rows a corner. Their figures are given below, with those of the receiver path (section 10.1). They come from the committed reports of each corner (reports/dcalc_CORNER.txt by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/dcalc_release.tcl`, and reports/path_CORNER.txt), made at commit 2377787 with the settings of sections 7 and 7.1, where every figure equals that of the runs at commit 2299386. The audit bench under signoff gives the same figures from the same code.
 
 .. include:: cross_corner_timing.rst
 
@@ -574,11 +574,11 @@ The text report puts the findings ahead of everything that explains them. Its pa
    * - Notes
      - the cells without a core-side pin, then one note a pin, bias case and text, naming every cell it holds for (why the pad does not move, or the Miller part), then the cases left out and the cases measured apart
 
-`usecap::findings -format csv` and `-format json` give the same columns in the same order, with values in the units that the column names carry (fF, %, ps). The json header also holds the merge check and the notes. The committed reports have this layout from the release runs named in this section, and a report of an earlier run gives its notes ahead of the table, one a cell.
+`usecap::findings -format csv` and `-format json` give the same columns in the same order, with values in the units that the column names carry (fF, %, ps). The json header also holds the merge check and the notes. The committed reports have this layout from the release runs at commit 2377787. A report of an earlier run gives its notes ahead of the table, one a cell.
 
-They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made with the settings of section 7, one worker a corner and eight corners side by side, at commit aac6d71, except slow_1p08V_3p0V_125C (commit 1346da0) and sf_1p2V_3p3V_25C (commit d611724), which were run again once their merge check had put cases on the list of cases measured apart (section 2.1). Each report holds 15 pin cases of ten cells (45 rows). Every run measured each merged case once more in full at its own corner.
+They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made with the settings of section 7 at commit 2377787, one worker a run and five runs side by side (the eight release runs first, then the dcalc and path release runs of section 10). Every figure and baseline value equals that of the runs before them (commit aac6d71, and 1346da0 and d611724 for slow_1p08V_3p0V_125C and sf_1p2V_3p3V_25C, which were run again once their merge check had put cases on the list of cases measured apart, section 2.1). Each report holds 15 pin cases of ten cells (45 rows). Every run measured each merged case once more in full at its own corner.
 
-The figures of each corner are summarised below. The methods ratio is the largest over the corner's set, and the minutes are those of the release run while seven other runs shared the machine.
+The figures of each corner are summarised below. The methods ratio is the largest over the corner's set, and the minutes are those of the release run while four other runs and a signoff run shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -595,49 +595,49 @@ The figures of each corner are summarised below. The methods ratio is the larges
      - 7.2
      - 7.1
      - 33
-     - 9.1
+     - 8.1
    * - typ_1p5V_3p3V_25C
      - 0.460
      - 8.2
      - 7.1
      - 27
-     - 7.2
+     - 7.8
    * - slow_1p08V_3p0V_125C
      - 0.478
      - 6.1
      - 5.5
      - 30
-     - 9.1
+     - 8.1
    * - slow_1p35V_3p0V_125C
      - 0.543
      - 6.3
      - 6.8
      - 27
-     - 7.2
+     - 7.7
    * - fast_1p32V_3p6V_m40C
      - 0.541
      - 7.9
      - 7.7
      - 27
-     - 7.4
+     - 7.8
    * - fast_1p65V_3p6V_m40C
      - 0.543
      - 8.4
      - 6.7
      - 27
-     - 7.2
+     - 7.1
    * - sf_1p2V_3p3V_25C
      - 0.661
      - -
      - -
      - -
-     - 3.2
+     - 3.5
    * - fs_1p2V_3p3V_25C
      - 0.119
      - -
      - -
      - -
-     - 4.3
+     - 3.4
 
 The delay shifts of every corner with a shipped Liberty are timed on the project driver Liberty of that corner, with the kit's stdcell tables beside it. The worst methods ratio is c2p_en with c2p low of the cells that share the core side of sg13g2_IOPadInOut16mA, at every corner. sf and fs have no audit column. At every corner the same two cases of each three-state and bidirectional cell are left out, and their gaps stand in signoff/pending.
 
