@@ -192,7 +192,7 @@ proc usecap::characterise::slews {kit_slews} {
 # ------------------------------------------------------------------
 
 # Corner values of the stdcell header: rails, temperature, thresholds
-# and slew derating.
+# and slew derating. The input swings over vdd.
 proc usecap::characterise::conditions {corner} {
     set header [dict get [usecap::liberty::read [dict get $corner stdcell_lib] -header_only] header]
     if {[llength [dict get $header driver_waveforms]]} {
@@ -210,6 +210,7 @@ proc usecap::characterise::conditions {corner} {
     return [dict create \
         header      $header \
         vdd         $vdd \
+        swing       $vdd \
         temperature [dict get $header operating_conditions temperature] \
         shares      $shares \
         derate      [dict get $header slew_derate_from_library]]
@@ -315,84 +316,6 @@ proc usecap::characterise::output_edge {sense input_edge} {
     return [expr {$input_edge eq "rise" ? "fall" : "rise"}]
 }
 
-# Called inside a transient: per load, both output edges and the
-# settle levels. Returns {settled 0|1 late {...} points {...}}.
-proc usecap::characterise::figures {conditions kit windows loads sessionVar} {
-    upvar 1 $sessionVar session
-    variable settled
-    set vdd [dict get $conditions vdd]
-    set shares [dict get $conditions shares]
-    set derate [dict get $conditions derate]
-    set sense [dict get $kit sense]
-
-    # outputs at their rails before each next edge
-    set late {}
-    set ends [list first [expr {[dict get $windows t1] * (1 - 1e-6)}] \
-                  second [expr {[dict get $windows stop] * (1 - 1e-6)}]]
-    for {set k 0} {$k < [llength $loads]} {incr k} {
-        foreach {name at} $ends input_edge {rise fall} {
-            set level [expr {[output_edge $sense $input_edge] eq "rise" ? $vdd : 0.0}]
-            set value [usecap::ngspice::meas session l$k$name [format "find v(y%d) at=%.12g" $k $at]]
-            if {abs($value - $level) > $settled * $vdd} {
-                lappend late [list $k $name $value]
-            }
-        }
-    }
-    if {[llength $late]} {
-        return [dict create settled 0 late $late]
-    }
-
-    set points {}
-    for {set k 0} {$k < [llength $loads]} {incr k} {
-        if {[catch {edges session $conditions $kit $windows $k} point]} {
-            error [format "load %.4g fF: %s" [expr {[lindex $loads $k] * 1e15}] $point]
-        }
-        lappend points $point
-    }
-    return [dict create settled 1 points $points]
-}
-
-# Delays, transitions, supply energy and input charge of load k, both
-# output edges.
-proc usecap::characterise::edges {sessionVar conditions kit windows k} {
-    upvar 1 $sessionVar session
-    set vdd [dict get $conditions vdd]
-    set shares [dict get $conditions shares]
-    set derate [dict get $conditions derate]
-    set sense [dict get $kit sense]
-    set point [dict create]
-    foreach input_edge {rise fall} from {t0 t1} to {t1 stop} {
-        set edge [output_edge $sense $input_edge]
-        set vin [format %.9g [expr {[dict get $shares input_threshold_pct_$input_edge] * $vdd}]]
-        set vout [format %.9g [expr {[dict get $shares output_threshold_pct_$edge] * $vdd}]]
-        set lower [format %.9g [expr {[dict get $shares slew_lower_threshold_pct_$edge] * $vdd}]]
-        set upper [format %.9g [expr {[dict get $shares slew_upper_threshold_pct_$edge] * $vdd}]]
-        set start [format %.12g [dict get $windows $from]]
-        set end [format %.12g [dict get $windows $to]]
-
-        set delay [usecap::ngspice::meas session d$k$edge \
-                       "trig v(in) val=$vin $input_edge=1 targ v(y$k) val=$vout $edge=1"]
-        if {$edge eq "rise"} {
-            set span [usecap::ngspice::meas session s$k$edge \
-                          "trig v(y$k) val=$lower rise=1 targ v(y$k) val=$upper rise=1"]
-        } else {
-            set span [usecap::ngspice::meas session s$k$edge \
-                          "trig v(y$k) val=$upper fall=1 targ v(y$k) val=$lower fall=1"]
-        }
-        set supply [usecap::ngspice::meas session e$k$edge "integ i(vdd$k) from=$start to=$end"]
-        set charge [usecap::ngspice::meas session q$k$edge "integ i(vin$k) from=$start to=$end"]
-        if {!($span > 0)} {
-            error "characterise: the output's $edge crosses its slew thresholds in the wrong order"
-        }
-        dict set point cell_$edge $delay
-        dict set point ${edge}_transition [expr {$span / $derate}]
-        dict set point supply_$edge [expr {-$supply * $vdd}]
-        dict set point charge_$input_edge [expr {$input_edge eq "rise" ? $charge : -$charge}]
-        dict set point window_$edge [expr {[dict get $windows $to] - [dict get $windows $from]}]
-    }
-    return $point
-}
-
 # Leakage power of each input level, from every source, and the
 # output level that it holds.
 proc usecap::characterise::leakage {sessionVar conditions kit deck} {
@@ -458,34 +381,162 @@ proc usecap::characterise::logic {kit levels} {
     return [dict create function $function sense $sense]
 }
 
-proc usecap::characterise::step {ramp} {
-    variable step_share
-    variable step_least
-    variable step_most
-    return [expr {min($step_most, max($step_least, $step_share * $ramp))}]
+# Leakage, function and sense from the operating points of both input
+# levels, run in the arcs' session ahead of the first slew.
+proc usecap::characterise::levels {sessionVar folder corner conditions kit} {
+    upvar 1 $sessionVar session
+    set levels [leakage session $conditions $kit [leakage_deck $folder $corner $conditions $kit]]
+    return [dict merge $kit [logic $kit $levels] [dict create levels $levels]]
+}
+
+# ------------------------------------------------------------------
+# Arc runs of the driver and receiver cells
+# ------------------------------------------------------------------
+
+# Settings of a library's arc runs, from the variables of its
+# namespace, with the keys that set the libraries apart:
+#   tag          first word of every error
+#   folder       run folder below the corner's
+#   deck         command that writes one slew's deck
+#   run          circuit name in the session
+#   input_node   node of the input ramp
+#   output_node  node of load k's output, less k
+#   energy       1 to integrate the sources vdd<k> and vin<k> of load k
+#   prepare      command run in the session ahead of the slews, or ""
+proc usecap::characterise::setup {space args} {
+    set setup [dict create]
+    foreach name {hold_ramps doublings settled level_share options step_share step_least step_most} {
+        dict set setup $name [set ${space}::$name]
+    }
+    return [dict merge $setup $args]
+}
+
+proc usecap::characterise::step {setup ramp} {
+    return [expr {min([dict get $setup step_most],
+                      max([dict get $setup step_least], [dict get $setup step_share] * $ramp))}]
+}
+
+# Called inside a transient: the output's level before the first edge,
+# the settle levels and both edges of every load. Returns {settled 0|1
+# late {...} points {...}}.
+proc usecap::characterise::figures {setup conditions kit windows loads sessionVar} {
+    upvar 1 $sessionVar session
+    set vdd [dict get $conditions vdd]
+    set node [dict get $setup output_node]
+    set sense [dict get $kit sense]
+
+    # the level before the first edge follows the function
+    set low [truth [dict get $kit function] [dict get $kit input] 0]
+    set at [format %.12g [expr {[dict get $windows t0] * (1 - 1e-6)}]]
+    for {set k 0} {$k < [llength $loads]} {incr k} {
+        set value [usecap::ngspice::meas session b$k "find v($node$k) at=$at"]
+        if {abs($value - $low * $vdd) > [dict get $setup level_share] * $vdd} {
+            error [format "%s: %s holds %s at %.4g V with %s low, against its function %s" \
+                       [dict get $setup tag] [dict get $kit cell] [dict get $kit output] $value \
+                       [dict get $kit input] [dict get $kit function]]
+        }
+    }
+
+    # outputs at their rails before each next edge
+    set late {}
+    set ends [list first [expr {[dict get $windows t1] * (1 - 1e-6)}] \
+                  second [expr {[dict get $windows stop] * (1 - 1e-6)}]]
+    for {set k 0} {$k < [llength $loads]} {incr k} {
+        foreach {name at} $ends input_edge {rise fall} {
+            set level [expr {[output_edge $sense $input_edge] eq "rise" ? $vdd : 0.0}]
+            set value [usecap::ngspice::meas session l$k$name [format "find v(%s%d) at=%.12g" $node $k $at]]
+            if {abs($value - $level) > [dict get $setup settled] * $vdd} {
+                lappend late [list $k $name $value]
+            }
+        }
+    }
+    if {[llength $late]} {
+        return [dict create settled 0 late $late]
+    }
+
+    set points {}
+    for {set k 0} {$k < [llength $loads]} {incr k} {
+        if {[catch {edges session $setup $conditions $kit $windows $k} point]} {
+            error [format "load %.4g fF: %s" [expr {[lindex $loads $k] * 1e15}] $point]
+        }
+        lappend points $point
+    }
+    return [dict create settled 1 points $points]
+}
+
+# A threshold of the header on a rail of the conditions, in volts as
+# the measures take it.
+proc usecap::characterise::volts {conditions threshold rail} {
+    return [format %.9g [expr {[dict get $conditions shares $threshold] * [dict get $conditions $rail]}]]
+}
+
+# Delay and transition of load k at both edges, and where the setup
+# asks for them the supply energy and input charge. The input threshold
+# is a share of the input's swing, the output thresholds shares of vdd.
+# Each search starts at its own edge, so an output crossing ahead of
+# the input's threshold gives a negative delay.
+proc usecap::characterise::edges {sessionVar setup conditions kit windows k} {
+    upvar 1 $sessionVar session
+    set input [dict get $setup input_node]
+    set node [dict get $setup output_node]$k
+    set point [dict create]
+    foreach input_edge {rise fall} from {t0 t1} to {t1 stop} {
+        set edge [output_edge [dict get $kit sense] $input_edge]
+        set start [format %.12g [dict get $windows $from]]
+        set end [format %.12g [dict get $windows $to]]
+        set vin [volts $conditions input_threshold_pct_$input_edge swing]
+        set vout [volts $conditions output_threshold_pct_$edge vdd]
+        set lower [volts $conditions slew_lower_threshold_pct_$edge vdd]
+        set upper [volts $conditions slew_upper_threshold_pct_$edge vdd]
+
+        set delay [usecap::ngspice::meas session d$k$edge \
+                       "trig v($input) val=$vin td=$start $input_edge=1 targ v($node) val=$vout td=$start $edge=1"]
+        if {$edge eq "rise"} {
+            set span [usecap::ngspice::meas session s$k$edge \
+                          "trig v($node) val=$lower td=$start rise=1 targ v($node) val=$upper td=$start rise=1"]
+        } else {
+            set span [usecap::ngspice::meas session s$k$edge \
+                          "trig v($node) val=$upper td=$start fall=1 targ v($node) val=$lower td=$start fall=1"]
+        }
+        if {!($span > 0)} {
+            error "[dict get $setup tag]: [dict get $kit output]'s $edge crosses its slew thresholds in the wrong order"
+        }
+        dict set point cell_$edge $delay
+        dict set point ${edge}_transition [expr {$span / [dict get $conditions derate]}]
+
+        if {[dict get $setup energy]} {
+            set vdd [dict get $conditions vdd]
+            set supply [usecap::ngspice::meas session e$k$edge "integ i(vdd$k) from=$start to=$end"]
+            set charge [usecap::ngspice::meas session q$k$edge "integ i(vin$k) from=$start to=$end"]
+            dict set point supply_$edge [expr {-$supply * $vdd}]
+            dict set point charge_$input_edge [expr {$input_edge eq "rise" ? $charge : -$charge}]
+            dict set point window_$edge [expr {[dict get $windows $to] - [dict get $windows $from]}]
+        }
+    }
+    return $point
 }
 
 # One slew over every load, its window doubled until every output has
 # settled. Returns {points P hold H settings S windows W}.
-proc usecap::characterise::slew_run {sessionVar corner conditions kit folder slew loads hold} {
+proc usecap::characterise::slew_run {sessionVar setup corner conditions kit folder slew loads hold} {
     upvar 1 $sessionVar session
-    variable doublings
-    variable options
-    set cell [dict get $kit cell]
-    for {set turn 0} {$turn <= $doublings} {incr turn} {
+    set tag [dict get $setup tag]
+    set arc [format "%s, arc %s to %s at %s, slew %.4g ps" [dict get $kit cell] [dict get $kit input] \
+                 [dict get $kit output] [dict get $corner name] [expr {$slew * 1e12}]]
+    for {set turn 0} {$turn <= [dict get $setup doublings]} {incr turn} {
         set windows [windows $conditions $slew $hold]
-        set deck [arcs_deck $folder $corner $conditions $kit $slew $loads $windows]
-        set name [format "arcs:%.0f:%d" [expr {$slew * 1e15}] $turn]
-        usecap::ngspice::load session $name $deck
-        usecap::ngspice::select session $name
-        set step [step [expr {min([dict get $windows ramp_rise], [dict get $windows ramp_fall])}]]
-        set base [dict create step $step tstep $step stop [dict get $windows stop] options $options]
-        set measure [list usecap::characterise::figures $conditions $kit $windows $loads]
-        if {[catch {usecap::ngspice::run session $base $measure} outcome]} {
-            error [format "characterise: %s, arc %s to %s at %s, slew %.4g ps, loads %.4g fF to %.4g fF: %s" \
-                       $cell [dict get $kit input] [dict get $kit output] [dict get $corner name] \
-                       [expr {$slew * 1e12}] [expr {[lindex $loads 0] * 1e15}] \
-                       [expr {[lindex $loads end] * 1e15}] $outcome]
+        set deck [{*}[dict get $setup deck] $folder $corner $conditions $kit $slew $loads $windows]
+        set name [format "%s:%.0f:%d" [dict get $setup run] [expr {$slew * 1e15}] $turn]
+        set step [step $setup [expr {min([dict get $windows ramp_rise], [dict get $windows ramp_fall])}]]
+        set base [dict create step $step tstep $step stop [dict get $windows stop] options [dict get $setup options]]
+        set measure [list usecap::characterise::figures $setup $conditions $kit $windows $loads]
+        if {[catch {
+            usecap::ngspice::load session $name $deck
+            usecap::ngspice::select session $name
+            usecap::ngspice::run session $base $measure
+        } outcome]} {
+            error [format "%s: %s, loads %.4g fF to %.4g fF: %s" $tag $arc \
+                       [expr {[lindex $loads 0] * 1e15}] [expr {[lindex $loads end] * 1e15}] $outcome]
         }
         set values [dict get $outcome values]
         if {[dict get $values settled]} {
@@ -494,12 +545,47 @@ proc usecap::characterise::slew_run {sessionVar corner conditions kit folder sle
         }
         set hold [expr {2 * $hold}]
     }
-    set late [lindex [dict get $values late] 0]
-    lassign $late k which value
-    error [format "characterise: %s, arc %s to %s at %s, slew %.4g ps, load %.4g fF has not settled by the end of the %s window, %.4g ps after the ramp (%.4g V)" \
-               $cell [dict get $kit input] [dict get $kit output] [dict get $corner name] \
-               [expr {$slew * 1e12}] [expr {[lindex $loads $k] * 1e15}] \
-               $which [expr {[dict get $windows hold] * 1e12}] $value]
+    lassign [lindex [dict get $values late] 0] k which value
+    error [format "%s: %s, load %.4g fF has not settled by the end of the %s window, %.4g ps after the ramp (%.4g V)" \
+               $tag $arc [expr {[lindex $loads $k] * 1e15}] $which [expr {[dict get $windows hold] * 1e12}] $value]
+}
+
+# Every slew of the arc over every load, in one ngspice session. The
+# first window is hold_ramps ramps of the first slew, and each later
+# slew starts from the window that settled before it. Returns {kit K
+# rows R settings S runs N}, rows a list of points a slew.
+proc usecap::characterise::sweep {setup corner conditions kit slews loads} {
+    set cell [dict get $kit cell]
+    set folder [file join [usecap::run_folder $corner [dict get $setup folder]] $cell]
+    usecap::deck::prepare $folder $corner
+    set session [usecap::ngspice::start $folder \
+                     [dict create kit [dict get $corner kit] cell $cell corner [dict get $corner name]]]
+    dict set session runs 0
+    set status [catch {
+        if {[dict get $setup prepare] ne ""} {
+            set kit [{*}[dict get $setup prepare] session $folder $corner $conditions $kit]
+        }
+
+        set rows {}
+        set settings {}
+        set first [lindex $slews 0]
+        set hold [expr {[dict get $setup hold_ramps] * max([ramp $conditions $first rise], [ramp $conditions $first fall])}]
+        foreach slew $slews {
+            set context [dict get $session context]
+            dict set context pin [format "slew %.4g ps" [expr {$slew * 1e12}]]
+            dict set session context $context
+            set run [slew_run session $setup $corner $conditions $kit $folder $slew $loads $hold]
+            set hold [dict get $run hold]
+            lappend settings [dict get $run settings]
+            lappend rows [dict get $run points]
+        }
+    } message options_error]
+    set runs [dict get $session runs]
+    usecap::ngspice::stop session
+    if {$status} {
+        return -options $options_error "$message (cell $cell, corner [dict get $corner name])"
+    }
+    return [dict create kit $kit rows $rows settings $settings runs $runs]
 }
 
 # ------------------------------------------------------------------
@@ -509,7 +595,6 @@ proc usecap::characterise::slew_run {sessionVar corner conditions kit folder sle
 # Returns the cell's tables in SI units: slews (s), loads (F), tables
 # by Liberty name as rows a slew, input capacitance, leakage a level.
 proc usecap::characterise::cell {corner cell args} {
-    variable hold_ramps
     set options [dict merge [list -slews "" -loads ""] $args]
     set started [clock milliseconds]
     set conditions [conditions $corner]
@@ -517,33 +602,18 @@ proc usecap::characterise::cell {corner cell args} {
     set slews [expr {[dict get $options -slews] ne "" ? [dict get $options -slews] : [slews [dict get $kit kit_slews]]}]
     set loads [expr {[dict get $options -loads] ne "" ? [dict get $options -loads] : [loads [dict get $kit max_capacitance]]}]
 
-    set folder [file join [usecap::run_folder $corner drivers] $cell]
-    usecap::deck::prepare $folder $corner
-    set session [usecap::ngspice::start $folder \
-                     [dict create kit [dict get $corner kit] cell $cell corner [dict get $corner name]]]
-    dict set session runs 0
-    set status [catch {
-        set levels [leakage session $conditions $kit [leakage_deck $folder $corner $conditions $kit]]
-        set kit [dict merge $kit [logic $kit $levels]]
-
-        set settings {}
-        set first [lindex $slews 0]
-        set hold [expr {$hold_ramps * max([ramp $conditions $first rise], [ramp $conditions $first fall])}]
-        foreach slew $slews {
-            set context [dict get $session context]
-            dict set context pin [format "slew %.4g ps" [expr {$slew * 1e12}]]
-            dict set session context $context
-            set run [slew_run session $corner $conditions $kit $folder $slew $loads $hold]
-            set hold [dict get $run hold]
-            lappend settings [dict get $run settings]
-            set rows($slew) [dict get $run points]
-        }
-    } message options_error]
-    set runs [dict get $session runs]
-    usecap::ngspice::stop session
-    if {$status} {
-        return -options $options_error "$message (cell $cell, corner [dict get $corner name])"
-    }
+    set setup [setup [namespace current] \
+        tag         characterise \
+        folder      drivers \
+        deck        usecap::characterise::arcs_deck \
+        run         arcs \
+        input_node  in \
+        output_node y \
+        energy      1 \
+        prepare     usecap::characterise::levels]
+    set sweep [sweep $setup $corner $conditions $kit $slews $loads]
+    set kit [dict get $sweep kit]
+    set levels [dict get $kit levels]
 
     # tables, with the load's own energy and the leakage taken out
     set tables [dict create]
@@ -554,11 +624,11 @@ proc usecap::characterise::cell {corner cell args} {
     foreach name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
         dict set tables $name {}
     }
-    foreach slew $slews {
+    foreach points [dict get $sweep rows] {
         foreach name [dict keys $tables] {
             set row($name) {}
         }
-        foreach point $rows($slew) load $loads {
+        foreach point $points load $loads {
             foreach name {cell_rise cell_fall rise_transition fall_transition} {
                 lappend row($name) [dict get $point $name]
             }
@@ -577,7 +647,7 @@ proc usecap::characterise::cell {corner cell args} {
     }
 
     # input capacitance at the first slew and load
-    set first [lindex $rows([lindex $slews 0]) 0]
+    set first [lindex [dict get $sweep rows] 0 0]
     set capacitance [dict create \
         rise [expr {[dict get $first charge_rise] / $vdd}] \
         fall [expr {[dict get $first charge_fall] / $vdd}]]
@@ -599,7 +669,7 @@ proc usecap::characterise::cell {corner cell args} {
         tables          $tables \
         capacitance     $capacitance \
         leakage         [dict create 0 [dict get $levels 0 power] 1 [dict get $levels 1 power]] \
-        settings        $settings \
-        runs            $runs \
+        settings        [dict get $sweep settings] \
+        runs            [dict get $sweep runs] \
         seconds         [expr {([clock milliseconds] - $started) / 1000.0}]]
 }

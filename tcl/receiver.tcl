@@ -32,9 +32,12 @@ namespace eval usecap::receiver {
 
     # At a 20 ps maximum step, as the driver cells run, p2c's slew
     # thresholds moved by up to 1.5 ps against a run at 0.5 ps and
-    # reltol 1e-4. At 5 ps every figure stayed within 0.25 ps of it.
-    variable options "reltol=1e-5"
-    variable step    5e-12
+    # reltol 1e-4. At 5 ps every figure stayed within 0.25 ps of it, so
+    # the step is held at 5 ps for every slew.
+    variable options    "reltol=1e-5"
+    variable step_share 0
+    variable step_least 5e-12
+    variable step_most  5e-12
 }
 
 # ------------------------------------------------------------------
@@ -164,7 +167,7 @@ proc usecap::receiver::conditions {corner} {
 }
 
 # ------------------------------------------------------------------
-# Decks and measures
+# Deck
 # ------------------------------------------------------------------
 
 proc usecap::receiver::deck {folder corner conditions kit slew loads windows} {
@@ -201,128 +204,6 @@ proc usecap::receiver::deck {folder corner conditions kit slew loads windows} {
     return $path
 }
 
-# Called inside a transient: p2c's level before the first edge, the
-# settle levels and both edges of every load. Returns {settled 0|1
-# late {...} points {...}}.
-proc usecap::receiver::figures {conditions kit windows loads sessionVar} {
-    upvar 1 $sessionVar session
-    variable settled
-    variable level_share
-    set vdd [dict get $conditions vdd]
-    set output [dict get $kit output]
-    set sense [dict get $kit sense]
-
-    # the level before the first edge follows the function
-    set low [usecap::characterise::truth [dict get $kit function] [dict get $kit input] 0]
-    set at [format %.12g [expr {[dict get $windows t0] * (1 - 1e-6)}]]
-    for {set k 0} {$k < [llength $loads]} {incr k} {
-        set value [usecap::ngspice::meas session b$k "find v($output$k) at=$at"]
-        if {abs($value - $low * $vdd) > $level_share * $vdd} {
-            error [format "receiver: %s holds %s at %.4g V with %s low, against its function %s" \
-                       [dict get $kit cell] $output $value [dict get $kit input] [dict get $kit function]]
-        }
-    }
-
-    set late {}
-    set ends [list first [expr {[dict get $windows t1] * (1 - 1e-6)}] \
-                  second [expr {[dict get $windows stop] * (1 - 1e-6)}]]
-    for {set k 0} {$k < [llength $loads]} {incr k} {
-        foreach {name at} $ends input_edge {rise fall} {
-            set level [expr {[usecap::characterise::output_edge $sense $input_edge] eq "rise" ? $vdd : 0.0}]
-            set value [usecap::ngspice::meas session l$k$name [format "find v(%s%d) at=%.12g" $output $k $at]]
-            if {abs($value - $level) > $settled * $vdd} {
-                lappend late [list $k $name $value]
-            }
-        }
-    }
-    if {[llength $late]} {
-        return [dict create settled 0 late $late]
-    }
-
-    set points {}
-    for {set k 0} {$k < [llength $loads]} {incr k} {
-        if {[catch {edges session $conditions $kit $windows $k} point]} {
-            error [format "load %.4g fF: %s" [expr {[lindex $loads $k] * 1e15}] $point]
-        }
-        lappend points $point
-    }
-    return [dict create settled 1 points $points]
-}
-
-# Delay and transition of load k at both edges. The input threshold is
-# a share of the pad's swing, the output thresholds shares of vdd. Each
-# search starts at its own edge, so a p2c crossing ahead of the pad's
-# threshold gives a negative delay.
-proc usecap::receiver::edges {sessionVar conditions kit windows k} {
-    upvar 1 $sessionVar session
-    set vdd [dict get $conditions vdd]
-    set swing [dict get $conditions swing]
-    set shares [dict get $conditions shares]
-    set node "[dict get $kit output]$k"
-    set point [dict create]
-    foreach input_edge {rise fall} from {t0 t1} {
-        set edge [usecap::characterise::output_edge [dict get $kit sense] $input_edge]
-        set start [format %.12g [dict get $windows $from]]
-        set vin [format %.9g [expr {[dict get $shares input_threshold_pct_$input_edge] * $swing}]]
-        set vout [format %.9g [expr {[dict get $shares output_threshold_pct_$edge] * $vdd}]]
-        set lower [format %.9g [expr {[dict get $shares slew_lower_threshold_pct_$edge] * $vdd}]]
-        set upper [format %.9g [expr {[dict get $shares slew_upper_threshold_pct_$edge] * $vdd}]]
-
-        set delay [usecap::ngspice::meas session d$k$edge \
-                       "trig v(pad) val=$vin td=$start $input_edge=1 targ v($node) val=$vout td=$start $edge=1"]
-        if {$edge eq "rise"} {
-            set span [usecap::ngspice::meas session s$k$edge \
-                          "trig v($node) val=$lower td=$start rise=1 targ v($node) val=$upper td=$start rise=1"]
-        } else {
-            set span [usecap::ngspice::meas session s$k$edge \
-                          "trig v($node) val=$upper td=$start fall=1 targ v($node) val=$lower td=$start fall=1"]
-        }
-        if {!($span > 0)} {
-            error "receiver: p2c's $edge crosses its slew thresholds in the wrong order"
-        }
-        dict set point cell_$edge $delay
-        dict set point ${edge}_transition [expr {$span / [dict get $conditions derate]}]
-    }
-    return $point
-}
-
-# One slew over every load, its window doubled until every p2c has
-# settled. Returns {points P hold H settings S}.
-proc usecap::receiver::slew_run {sessionVar corner conditions kit folder slew loads hold} {
-    upvar 1 $sessionVar session
-    variable doublings
-    variable options
-    set cell [dict get $kit cell]
-    set arc "[dict get $kit input] to [dict get $kit output]"
-    for {set turn 0} {$turn <= $doublings} {incr turn} {
-        set windows [usecap::characterise::windows $conditions $slew $hold]
-        set deck [deck $folder $corner $conditions $kit $slew $loads $windows]
-        set name [format "receiver:%.0f:%d" [expr {$slew * 1e15}] $turn]
-        set step $usecap::receiver::step
-        set base [dict create step $step tstep $step stop [dict get $windows stop] options $options]
-        set measure [list usecap::receiver::figures $conditions $kit $windows $loads]
-        if {[catch {
-            usecap::ngspice::load session $name $deck
-            usecap::ngspice::select session $name
-            usecap::ngspice::run session $base $measure
-        } outcome]} {
-            error [format "receiver: %s, arc %s at %s, slew %.4g ps, loads %.4g fF to %.4g fF: %s" \
-                       $cell $arc [dict get $corner name] [expr {$slew * 1e12}] \
-                       [expr {[lindex $loads 0] * 1e15}] [expr {[lindex $loads end] * 1e15}] $outcome]
-        }
-        set values [dict get $outcome values]
-        if {[dict get $values settled]} {
-            return [dict create points [dict get $values points] hold $hold \
-                        settings [dict get $outcome settings]]
-        }
-        set hold [expr {2 * $hold}]
-    }
-    lassign [lindex [dict get $values late] 0] k which value
-    error [format "receiver: %s, arc %s at %s, slew %.4g ps, load %.4g fF has not settled by the end of the %s window, %.4g ps after the ramp (%.4g V)" \
-               $cell $arc [dict get $corner name] [expr {$slew * 1e12}] [expr {[lindex $loads $k] * 1e15}] \
-               $which [expr {[dict get $windows hold] * 1e12}] $value]
-}
-
 # ------------------------------------------------------------------
 # The cell at one corner
 # ------------------------------------------------------------------
@@ -330,7 +211,6 @@ proc usecap::receiver::slew_run {sessionVar corner conditions kit folder slew lo
 # Returns the tables in SI units, rows a slew, with the axes and the
 # facts that the Liberty writer needs.
 proc usecap::receiver::cell {corner args} {
-    variable hold_ramps
     variable domains
     set options [dict merge {-slews "" -loads ""} $args]
     set started [clock milliseconds]
@@ -343,33 +223,17 @@ proc usecap::receiver::cell {corner args} {
     if {[dict get $options -loads] ne ""} {
         set loads [dict get $options -loads]
     }
-    set cell [dict get $kit cell]
 
-    set folder [file join [usecap::run_folder $corner receiver] $cell]
-    usecap::deck::prepare $folder $corner
-    set session [usecap::ngspice::start $folder \
-                     [dict create kit [dict get $corner kit] cell $cell corner [dict get $corner name]]]
-    dict set session runs 0
-    set status [catch {
-        set settings {}
-        set first [lindex $slews 0]
-        set hold [expr {$hold_ramps * max([usecap::characterise::ramp $conditions $first rise],
-                                          [usecap::characterise::ramp $conditions $first fall])}]
-        foreach slew $slews {
-            set context [dict get $session context]
-            dict set context pin [format "slew %.4g ps" [expr {$slew * 1e12}]]
-            dict set session context $context
-            set run [slew_run session $corner $conditions $kit $folder $slew $loads $hold]
-            set hold [dict get $run hold]
-            lappend settings [dict get $run settings]
-            set rows($slew) [dict get $run points]
-        }
-    } message options_error]
-    set runs [dict get $session runs]
-    usecap::ngspice::stop session
-    if {$status} {
-        return -options $options_error "$message (cell $cell, corner [dict get $corner name])"
-    }
+    set setup [usecap::characterise::setup [namespace current] \
+        tag         receiver \
+        folder      receiver \
+        deck        usecap::receiver::deck \
+        run         receiver \
+        input_node  pad \
+        output_node [dict get $kit output] \
+        energy      0 \
+        prepare     ""]
+    set sweep [usecap::characterise::sweep $setup $corner $conditions $kit $slews $loads]
 
     # cell_rise goes negative at slow pad slews and is kept as measured.
     # OpenSTA 3.1.0 reads such a value with no warning, report_dcalc
@@ -377,18 +241,14 @@ proc usecap::receiver::cell {corner args} {
     set tables [dict create]
     foreach name {cell_rise cell_fall rise_transition fall_transition} {
         set table {}
-        foreach slew $slews {
-            set row {}
-            foreach point $rows($slew) {
-                lappend row [dict get $point $name]
-            }
-            lappend table $row
+        foreach points [dict get $sweep rows] {
+            lappend table [lmap point $points {dict get $point $name}]
         }
         dict set tables $name $table
     }
 
     return [dict create \
-        cell        $cell \
+        cell        [dict get $kit cell] \
         corner      [dict get $corner name] \
         input       [dict get $kit input] \
         output      [dict get $kit output] \
@@ -403,8 +263,8 @@ proc usecap::receiver::cell {corner args} {
         slews       $slews \
         loads       $loads \
         tables      $tables \
-        settings    $settings \
-        runs        $runs \
+        settings    [dict get $sweep settings] \
+        runs        [dict get $sweep runs] \
         seconds     [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
