@@ -408,6 +408,8 @@ At slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C the committed samples are compa
 
 The shipped table's error against the project's at each grid point is a finding about the kit. It is printed in reports/path_CORNER.txt and never gated.
 
+Both libraries are characterised by one loop (usecap::characterise::sweep and its figures, edges and slew_run procedures), which each library calls with its own deck, input and output nodes and settings. The receiver keeps its fixed 5 ps step, and only the driver integrates its supply and input energy. When the loop was folded (commit 54afe5d), bench/drivers.tcl and bench/receiver.tcl rebuilt the twelve files of the six corners, each byte-equal to its committed sample, and signoff's rebuilt check passed 12 of 12. CI repeats that check on every run.
+
 10. dcalc_check and playback
 ============================
 
