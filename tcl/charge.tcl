@@ -94,17 +94,11 @@ proc usecap::charge::pad_thresholds {corner} {
         far_fall    [expr {[dict get $pad slew_lower_threshold_pct_fall] / 100.0}]]
 }
 
-# One charge run for a device at the pin node. Returns the values with
-# the ramps, windows and solver settings that produced them. With keep
-# set, the run is kept in the build's rung store (the calibration).
-proc usecap::charge::run {sessionVar corner folder device name slews {keep 0}} {
-    upvar 1 $sessionVar session
+# The charge deck of a device at the given ramps, written to the run
+# folder, with the first attempt's solver settings. Returns {windows
+# WINDOWS base SETTINGS}.
+proc usecap::charge::prepare {corner folder device name ramps} {
     variable settle
-    set ramps [ramps $corner $slews]
-    set pad ""
-    if {[dict exists $device pad_moves] && [dict get $device pad_moves]} {
-        set pad [pad_thresholds $corner]
-    }
     # A step given as a share of the ramp draws each ramp in pieces of
     # that length, whose corners hold the run to it on the ramp, and the
     # window takes the longer maximum step.
@@ -120,6 +114,22 @@ proc usecap::charge::run {sessionVar corner folder device name slews {keep 0}} {
     set tstep [usecap::step_of [dict get $settings charge_step] $shorter]
     set base [dict create step $step stop [dict get $windows stop] tstep $tstep \
                   options "reltol=[dict get $settings charge_reltol]"]
+    return [dict create windows $windows base $base]
+}
+
+# One charge run for a device at the pin node. Returns the values with
+# the ramps, windows and solver settings that produced them. With keep
+# set, the run is kept in the build's rung store (the calibration).
+proc usecap::charge::run {sessionVar corner folder device name slews {keep 0}} {
+    upvar 1 $sessionVar session
+    set ramps [ramps $corner $slews]
+    set pad ""
+    if {[dict exists $device pad_moves] && [dict get $device pad_moves]} {
+        set pad [pad_thresholds $corner]
+    }
+    set prepared [prepare $corner $folder $device $name $ramps]
+    set windows [dict get $prepared windows]
+    set base [dict get $prepared base]
     set measure [list usecap::charge::figures $windows [dict get $corner vdd] $pad]
 
     if {$keep} {
