@@ -115,7 +115,8 @@ proc usecap::deck::threshold {corner attribute} {
 # device: {kind pad CELL PIN CASE} for a pad pin in a bias case,
 #         {kind capacitor value FARADS} for a test capacitor,
 #         {kind rc value FARADS resistance OHMS} for one behind a resistor,
-#         {kind inverter} for the sg13g2_inv_1 input with a fanout of one
+#         {kind inverter} for the sg13g2_inv_1 input with a fanout of one,
+#         {kind pi near FARADS resistance OHMS far FARADS} for a known pi
 proc usecap::deck::device {corner device} {
     switch -- [dict get $device kind] {
         capacitor {
@@ -127,6 +128,10 @@ proc usecap::deck::device {corner device} {
         }
         inverter {
             return "xdut  out  pin vdd vss sg13g2_inv_1\nxload out2 out vdd vss sg13g2_inv_1"
+        }
+        pi {
+            return [format "cnear pin 0 %.6g\nrpi   pin far %.6g\ncfar  far 0 %.6g" [dict get $device near] \
+                        [dict get $device resistance] [dict get $device far]]
         }
         miller {
             return [miller_device $corner $device]
