@@ -3,9 +3,6 @@
 # ------------------------------------------------------------------
 
 namespace eval usecap::fit {
-    # sample times in ramps after the ramp start, the last one settled
-    variable shares {0.125 0.25 0.375 0.5 0.625 0.75 0.875 1 1.25 1.5 2 3 5 10 20}
-
     # tau search, log-spaced from a thousandth of the shortest ramp to
     # a hundred of them, then golden-section steps in the best bracket
     variable grid       51
@@ -61,12 +58,12 @@ proc usecap::fit::far_share {tau ramp share} {
 
 proc usecap::fit::pi_charge {c_near resistance c_far ramp swing shares} {
     foreach {name value} [list c_near $c_near resistance $resistance c_far $c_far] {
-        if {!([finite $value] && $value >= 0)} {
+        if {!([usecap::waveform::finite $value] && $value >= 0)} {
             error "fit: $name '$value' of a pi is not a number of at least 0"
         }
     }
     foreach {name value} [list ramp $ramp swing $swing] {
-        if {!([finite $value] && $value > 0)} {
+        if {!([usecap::waveform::finite $value] && $value > 0)} {
             error "fit: $name '$value' is not a positive number"
         }
     }
@@ -77,65 +74,6 @@ proc usecap::fit::pi_charge {c_near resistance c_far ramp swing shares} {
         lappend charges [expr {$swing * ($c_near * $near + $c_far * [far_share $tau $ramp $share])}]
     }
     return $charges
-}
-
-# ------------------------------------------------------------------
-# Waveforms
-# ------------------------------------------------------------------
-
-proc usecap::fit::finite {value} {
-    return [expr {[string is double -strict $value] && $value == $value
-                  && abs($value) <= 1.7976931348623157e308}]
-}
-
-# Stands in for the waveform check of the waveform part until both
-# are merged.
-proc usecap::fit::check_waveform {name waveform} {
-    variable shares
-    if {![string is list $waveform] || [llength $waveform] % 2} {
-        error "fit: $name is not a dict"
-    }
-    foreach key {edge ramp swing shares charge} {
-        if {![dict exists $waveform $key]} {
-            error "fit: $name has no $key"
-        }
-    }
-    set edge [dict get $waveform edge]
-    if {$edge ni {rise fall}} {
-        error "fit: $name has edge '$edge', not rise or fall"
-    }
-    foreach key {ramp swing} {
-        set value [dict get $waveform $key]
-        if {!([finite $value] && $value > 0)} {
-            error "fit: $name has $key '$value', not a positive number"
-        }
-    }
-
-    set given [dict get $waveform shares]
-    if {![string is list $given] || [llength $given] != [llength $shares]} {
-        error "fit: $name has shares '$given', not the [llength $shares] shares $shares"
-    }
-    foreach share $given expected $shares {
-        if {!([finite $share] && $share == $expected)} {
-            error "fit: $name has share '$share' where $expected is expected"
-        }
-    }
-
-    set charges [dict get $waveform charge]
-    if {![string is list $charges]} {
-        error "fit: $name has charges '$charges', not a list"
-    }
-    if {[llength $charges] != [llength $shares]} {
-        error "fit: $name has [llength $charges] charges for [llength $shares] shares"
-    }
-    foreach charge $charges share $shares {
-        if {![finite $charge]} {
-            error "fit: $name has charge '$charge' at share $share, not a number"
-        }
-    }
-    if {!([lindex $charges end] > 0)} {
-        error "fit: $name settles at [lindex $charges end] C, not a positive charge"
-    }
 }
 
 # ------------------------------------------------------------------
@@ -157,7 +95,7 @@ proc usecap::fit::worst_of {records} {
 # least 0, with the weighted sum of squares. Every row is normalised by
 # its settled charge.
 proc usecap::fit::solve {rows tau} {
-    variable shares
+    upvar 0 usecap::waveform::shares shares
     set columns {}
     lassign {0.0 0.0 0.0 0.0 0.0} saa sab sbb saq sbq
     foreach row $rows {
@@ -206,7 +144,7 @@ proc usecap::fit::solve {rows tau} {
 }
 
 proc usecap::fit::pi {waveforms} {
-    variable shares
+    upvar 0 usecap::waveform::shares shares
     variable grid
     variable low
     variable high
@@ -220,7 +158,11 @@ proc usecap::fit::pi {waveforms} {
     set shortest ""
     set total 0.0
     foreach waveform $waveforms {
-        check_waveform "waveform [incr index]" $waveform
+        set name "waveform [incr index] of the fit"
+        usecap::waveform::check $name $waveform
+        if {!([lindex [dict get $waveform charge] end] > 0)} {
+            error "fit: $name settles at [lindex [dict get $waveform charge] end] C, not a positive charge"
+        }
         set ramp [dict get $waveform ramp]
         if {$shortest eq "" || $ramp < $shortest} {
             set shortest $ramp

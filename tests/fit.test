@@ -29,24 +29,8 @@ proc analytic {near resistance far {edges {rise fall}}} {
     return $waveforms
 }
 
-# Charge from each ramp start to each share, both edges positive
-proc sampled {windows ramp sessionVar} {
-    upvar 1 $sessionVar session
-    set found {}
-    foreach edge {rise fall} start {t0 t1} sign {1 -1} {
-        set from [dict get $windows $start]
-        set charges {}
-        foreach share $::shares {
-            set spec [format "integ i(vsense) from=%.9g to=%.9g" $from [expr {$from + $share * $ramp}]]
-            lappend charges [expr {$sign * [usecap::ngspice::meas session q$edge[llength $charges] $spec]}]
-        }
-        dict set found $edge $charges
-    }
-    return $found
-}
-
-# One charge deck a ramp duration, drawn and stepped as the corner's
-# charge runs are, kept for the tests that read it
+# One charge deck a ramp duration, run as the pin's waveforms are, kept
+# for the tests that read it
 proc simulated {name device} {
     if {[info exists ::simulated($name)]} {
         return $::simulated($name)
@@ -54,24 +38,11 @@ proc simulated {name device} {
     if {![info exists ::session]} {
         set ::session [usecap::open_session $::corner fit]
     }
-    set settings [dict get $::corner settings]
-    set segments [expr {int(ceil(1.0 / [lindex [dict get $settings charge_step] 0] - 1e-9))}]
     set folder [usecap::run_folder $::corner fit]
     set found {}
     foreach ramp $::ramps {
         set label [format "%s_%.0fps" $name [expr {$ramp * 1e12}]]
-        set windows [usecap::deck::charge $folder $::corner $device $label [list rise $ramp fall $ramp] \
-                         $usecap::charge::settle [dict get $settings charge_lead] $segments]
-        usecap::ngspice::load $::session $label [dict get $windows deck]
-        usecap::ngspice::select $::session $label
-        set base [dict create stop [dict get $windows stop] \
-                      step [usecap::step_of [dict get $settings charge_window_step] $ramp] \
-                      tstep [usecap::step_of [dict get $settings charge_step] $ramp] \
-                      options "reltol=[dict get $settings charge_reltol]"]
-        set outcome [usecap::ngspice::run $::session $base [list sampled $windows $ramp]]
-        dict for {edge charges} [dict get $outcome values] {
-            lappend found [dict create edge $edge ramp $ramp swing $::swing shares $::shares charge $charges]
-        }
+        lappend found {*}[usecap::waveform::run $::session $::corner $folder $device $label [list rise $ramp fall $ramp]]
     }
     set ::simulated($name) $found
     return $found
@@ -286,43 +257,43 @@ proc garbled {change} {
 
 test fit-garbled-missing "a waveform without charges fails by name" -body {
     garbled {dict remove $waveform charge}
-} -returnCodes error -result "fit: waveform 2 has no charge"
+} -returnCodes error -result "waveform: waveform 2 of the fit has no charge"
 
 test fit-garbled-truncated "a truncated charge list fails by name" -body {
     garbled {dict replace $waveform charge [lrange [dict get $waveform charge] 0 end-1]}
-} -returnCodes error -result "fit: waveform 2 has 14 charges for 15 shares"
+} -returnCodes error -result "waveform: waveform 2 of the fit gives 14 charges for 15 shares"
 
 test fit-garbled-number "a charge that is no number fails by name" -body {
     garbled {dict replace $waveform charge [lreplace [dict get $waveform charge] 4 4 1.2e-1S]}
-} -returnCodes error -result "fit: waveform 2 has charge '1.2e-1S' at share 0.625, not a number"
+} -returnCodes error -result "waveform: waveform 2 of the fit gives the charge '1.2e-1S' at share 0.625, which is not a number"
 
 test fit-garbled-nan "a charge of NaN fails by name" -body {
     garbled {dict replace $waveform charge [lreplace [dict get $waveform charge] 0 0 NaN]}
-} -returnCodes error -result "fit: waveform 2 has charge 'NaN' at share 0.125, not a number"
+} -returnCodes error -result "waveform: waveform 2 of the fit gives the charge 'NaN' at share 0.125, which is not a number"
 
 test fit-garbled-shares "a share list of other times fails by name" -body {
     garbled {dict replace $waveform shares [lreplace [dict get $waveform shares] 7 7 1.1]}
-} -returnCodes error -result "fit: waveform 2 has share '1.1' where 1 is expected"
+} -returnCodes error -match glob -result "waveform: waveform 2 of the fit gives the shares '0.125 * 1.1 *', not {0.125 *}"
 
 test fit-garbled-short-shares "a short share list fails by name" -body {
     garbled {dict replace $waveform shares [lrange [dict get $waveform shares] 0 end-1]}
-} -returnCodes error -match glob -result "fit: waveform 2 has shares '0.125 * 10', not the 15 shares *"
+} -returnCodes error -match glob -result "waveform: waveform 2 of the fit gives the shares '0.125 * 10', not {0.125 *}"
 
 test fit-garbled-list "a charge list cut inside a brace fails by name" -body {
     garbled {dict replace $waveform charge "\{1e-15 2e-15"}
-} -returnCodes error -result "fit: waveform 2 has charges '{1e-15 2e-15', not a list"
+} -returnCodes error -result "waveform: waveform 2 of the fit gives no list of charges for 15 shares"
 
 test fit-garbled-dict "a waveform that is no dict fails by name" -body {
     garbled {lrange $waveform 0 end-1}
-} -returnCodes error -result "fit: waveform 2 is not a dict"
+} -returnCodes error -result "waveform: waveform 2 of the fit is not a dict"
 
 test fit-garbled-edge "an unknown edge fails by name" -body {
     garbled {dict replace $waveform edge both}
-} -returnCodes error -result "fit: waveform 2 has edge 'both', not rise or fall"
+} -returnCodes error -result "waveform: waveform 2 of the fit gives the edge 'both', not rise or fall"
 
 test fit-garbled-settled "a waveform that settles at no charge fails by name" -body {
     garbled {dict replace $waveform charge [lreplace [dict get $waveform charge] end end 0]}
-} -returnCodes error -result "fit: waveform 2 settles at 0 C, not a positive charge"
+} -returnCodes error -result "fit: waveform 2 of the fit settles at 0 C, not a positive charge"
 
 test fit-garbled-none "no waveform fails" -body {
     usecap::fit::pi {}
