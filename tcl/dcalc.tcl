@@ -316,6 +316,12 @@ proc usecap::dcalc::parse_report {lines source} {
             error "dcalc: $source line $number comes before any arc: '$text'"
         }
 
+        # reduced load of dmp_ceff, in the driver Liberty's units
+        if {[regexp "^Pi model C2=($n) Rpi=($n) C1=($n), Ceff=($n)\$" $text -> c2 rpi c1 ceff]} {
+            dict set arc pi [dict create c2 $c2 rpi $rpi c1 $c1 ceff $ceff]
+            continue
+        }
+
         # table lookups
         if {[regexp "^-+ (\\w+) = ($n)\$" $text -> variable value]
             || [regexp "^\\|\\s+(\\w+) = ($n)\$" $text -> variable value]} {
@@ -380,7 +386,8 @@ proc usecap::dcalc::finish_arc {arc source} {
         delay      [dict get $arc delay] \
         transition [dict get $lookup input_net_transition] \
         load       [dict get $lookup total_output_net_capacitance] \
-        slew       [expr {[dict exists $arc slew] ? [dict get $arc slew] : ""}]]
+        slew       [expr {[dict exists $arc slew] ? [dict get $arc slew] : ""}] \
+        pi         [expr {[dict exists $arc pi] ? [dict get $arc pi] : ""}]]
 }
 
 # The arc of one report that ends in the given output edge, checked

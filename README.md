@@ -61,6 +61,10 @@ The dcalc and playback reports (reports/dcalc_CORNER.txt) and the receiver path 
     USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/dcalc_release.tcl
     USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/path_release.tcl
 
+Which load inputs OpenSTA's report_dcalc honours (pi models, SPEF, pin capacitance of each edge beside parasitics and receiver capacitance) is probed on the typical driver Liberty and hand-written load cells, and the table is written to reports/load_probe.txt. tests/load_probe.test holds the same verdicts:
+
+    sta -no_init -no_splash -exit bench/load_probe.tcl
+
 ## Sign-off
 
 `signoff` is a tool that the project needs. Two configurations are run. signoff/usecap.toml judges the driver Liberty and the receiver Liberty as model libraries at the six pad Liberty corners, simulating their cells again, and runs the audit bench (bench/audit.tcl) and the receiver path bench (bench/path.tcl) at each of them. signoff/corners.toml runs the same bench at sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C. The bench measures each pin and bias case once and prints the figures of every row, which signoff judges against the limits in signoff/usecap.limits.toml and signoff/corners.limits.toml:
