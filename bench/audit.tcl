@@ -173,20 +173,28 @@ if {[catch {usecap::playback::rows $corner $library [results_of $measured [dict 
 usecap::findings::save_dcalc $rows
 puts [usecap::findings::dcalc_text $rows]
 
+# Each row is gated on the load that usecap::playback::gate chose: the
+# fitted load for a case whose capacitor rows miss, else the capacitor.
+set fitted [lsort -unique [lmap row $rows {
+    if {[dict get $row load_model] ne "fitted"} continue
+    format "%s/%s %s" [dict get $row cell] [dict get $row pin] [dict get $row case]
+}]]
+puts "audit: [llength $fitted] cases gated on the fitted load: [join $fitted {, }]"
 foreach {row_set key} {dcalc delay_ratio playback playback_ratio} {
     if {[catch {usecap::left_out::split_rows $corner $row_set $rows} split]} {
         fail $split
     }
     foreach pair [dict get $split left] {
         lassign $pair pending row
-        puts "audit: [row_name $row] is left out of the $row_set set as $pending, [format %.3f [dict get $row $key]]"
+        puts "audit: [row_name $row] is left out of the $row_set set as $pending, [format %.3f [dict get $row gated_$key]]\
+              on the [dict get $row load_model] load"
     }
     puts "audit: [llength [dict get $split kept]] rows of [llength $rows] kept in the $row_set set"
-    if {[catch {usecap::playback::worst [dict get $split kept] $key} worst]} {
+    if {[catch {usecap::playback::worst [dict get $split kept] gated_$key} worst]} {
         fail $worst
     }
-    puts "audit: worst of the $row_set set is [row_name $worst]"
-    figure $key [dict get $worst $key]
+    puts "audit: worst of the $row_set set is [row_name $worst] on the [dict get $worst load_model] load"
+    figure $key [dict get $worst gated_$key]
 }
 
 # reported, not gated

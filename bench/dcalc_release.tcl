@@ -38,15 +38,20 @@ if {[catch {
                      [format %.1f $minutes] minutes with $jobs workers." ""]
     lappend lines "Driver Liberty: [usecap::report_path $library]" \
         "Pad Liberty: [usecap::report_path [dict get $corner lib]]" ""
-    foreach {row_set key figure} {dcalc delay_ratio audit.delay_ratio playback playback_ratio audit.playback_ratio} {
+    foreach {row_set key figure} {dcalc gated_delay_ratio audit.delay_ratio playback gated_playback_ratio audit.playback_ratio} {
         set split [usecap::left_out::split_rows $corner $row_set $rows]
         set worst [usecap::playback::worst [dict get $split kept] $key]
-        lappend lines [format "%s = %.3f, worst of %d kept rows of %d, %d left out: %s into %s/%s %s, slew %.1f ps, %s" \
+        lappend lines [format "%s = %.3f, worst of %d kept rows of %d, %d left out: %s into %s/%s %s, slew %.1f ps, %s, %s load" \
                            $figure [dict get $worst $key] [llength [dict get $split kept]] [llength $rows] \
                            [llength [dict get $split left]] [dict get $worst driver] [dict get $worst cell] \
                            [dict get $worst pin] [dict get $worst case] [expr {[dict get $worst slew] * 1e12}] \
-                           [dict get $worst edge]]
+                           [dict get $worst edge] [dict get $worst load_model]]
     }
+    set fitted [lsort -unique [lmap row $rows {
+        if {[dict get $row load_model] ne "fitted"} continue
+        format "%s/%s %s" [dict get $row cell] [dict get $row pin] [dict get $row case]
+    }]]
+    lappend lines "Gated on the fitted load: [llength $fitted] cases ([join $fitted {, }]); every other case on its capacitor."
     lappend lines [format "audit.kit_ratio = %.3f, worst of every row, reported" \
                        [dict get [usecap::playback::worst $rows kit_ratio] kit_ratio]]
     lappend lines "" [usecap::findings::dcalc_text $rows]

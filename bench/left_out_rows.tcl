@@ -30,9 +30,13 @@ if {[catch {
         foreach {row_set key} {dcalc delay_ratio playback playback_ratio} {
             set groups [dict create]
             foreach row $rows {
-                if {!([dict get $row $key] > 1)} continue
+                if {!([dict get $row gated_$key] > 1)} continue
                 set group "left_out:$row_set:$corner/[dict get $row driver]/[dict get $row cell]/[dict get $row pin]/[dict get $row case]"
-                dict lappend groups $group [list [expr {[dict get $row slew] * 1e12}] [dict get $row edge] [dict get $row $key]]
+                set point [list [expr {[dict get $row slew] * 1e12}] [dict get $row edge] [dict get $row gated_$key]]
+                if {[dict get $row load_model] eq "fitted"} {
+                    lappend point [dict get $row $key]
+                }
+                dict lappend groups $group $point
             }
             foreach group [lsort [dict keys $groups]] {
                 lappend lines [usecap::left_out::rows_row $row_set $group [lsort -command by_slew_and_edge [dict get $groups $group]]]

@@ -1299,7 +1299,10 @@ namespace eval usecap::findings {
         kit_load charge_load ring_load
         kit_delay project_delay netlist_delay capacitor_delay ring_delay nearer
         kit_slew project_slew netlist_slew capacitor_slew netlist_slew_other
-        delay_ratio playback_ratio kit_ratio slew_ratio playback_slew_ratio deck left_out
+        delay_ratio playback_ratio kit_ratio slew_ratio playback_slew_ratio
+        fitted_load fitted_delay fitted_capacitor_delay fitted_slew fitted_capacitor_slew
+        fitted_delay_ratio fitted_playback_ratio load_model gated_delay_ratio gated_playback_ratio
+        deck left_out
     }
     variable dcalc_key_pattern {^left_out:(dcalc|playback):[^/\s]+(/[^/\s]+){4}$}
 }
@@ -1337,6 +1340,12 @@ proc usecap::findings::dcalc_text {rows} {
         {ratio   slew}
         {ring    delay}
         {nearer  ""           left}
+        {load    fitted}
+        {delay   "fitted STA"}
+        {delay   "fitted cap"}
+        {ratio   "fitted dcalc"}
+        {ratio   "fitted playback"}
+        {gated   on           left}
         {"left out" "pending key" left}
     }
     set lines {}
@@ -1353,10 +1362,15 @@ proc usecap::findings::dcalc_text {rows} {
             [show [dict get $row project_slew] %.2f 1e12] [show [dict get $row netlist_slew] %.2f 1e12] \
             [show [dict get $row slew_ratio] %.3f 1] \
             [show $ring %.2f 1e12] [expr {$ring eq "" ? "-" : [dict get $row nearer]}] \
+            [show [dict get $row fitted_load] %.2f 1e15] [show [dict get $row fitted_delay] %.2f 1e12] \
+            [show [dict get $row fitted_capacitor_delay] %.2f 1e12] \
+            [show [dict get $row fitted_delay_ratio] %.3f 1] [show [dict get $row fitted_playback_ratio] %.3f 1] \
+            [dict get $row load_model] \
             [expr {[llength $pending] ? [join $pending ", "] : "-"}]]
     }
     set text [list "Driver into pad pin: OpenSTA against ngspice on the written path" \
-                  "(delays and slews in ps, loads in fF; ratio is abs(value - netlist) / max(5% of netlist, 2 ps))" ""]
+                  "(delays and slews in ps, loads in fF; ratio is abs(value - netlist) / max(5% of netlist, 2 ps))" \
+                  "(fitted: C1 of each edge at the ring's ramps; a case whose capacitor rows miss is gated on it)" ""]
     return [join [concat $text [align $headings $lines "  "]] \n]
 }
 
@@ -1465,7 +1479,10 @@ proc usecap::findings::load_dcalc {path} {
                 }
                 continue
             }
-            if {$key ni {corner driver cell pin case edge nearer deck} && ![is_number $value]} {
+            if {$key eq "load_model" && $value ni {capacitor fitted}} {
+                error "findings: a row of $path gives the load model \"$value\", not capacitor or fitted"
+            }
+            if {$key ni {corner driver cell pin case edge nearer deck load_model} && ![is_number $value]} {
                 error "findings: a row of $path gives $key as \"$value\", which is not a number"
             }
             dict set row $key $value

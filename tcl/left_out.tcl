@@ -60,8 +60,11 @@ proc usecap::left_out::rows_entry {name entry row_set parts text} {
     set points {}
     foreach item [split $listed ,] {
         set item [string trim $item]
-        if {![regexp {^([0-9]+\.[0-9]) ps (rise|fall) (\S+)$} $item -> slew edge ratio]} {
+        if {![regexp {^([0-9]+\.[0-9]) ps (rise|fall) (\S+)(?: \(capacitor (\S+)\))?$} $item -> slew edge ratio capacitor]} {
             error "$name gives the point '$item', which does not read 'S ps EDGE G' with the slew to 0.1 ps"
+        }
+        if {$capacitor ne "" && ![string is double -strict $capacitor]} {
+            error "$name gives the capacitor ratio '$capacitor' of $slew ps $edge, which is not a number"
         }
         foreach point $points {
             if {[lrange $point 0 1] eq [list $slew $edge]} {
@@ -384,10 +387,18 @@ proc usecap::left_out::methods_row {corner cell pin case ring charge ratio rise 
                 $ratio $rise $fall [expr {$apart ? ", measured apart" : ""}]]
 }
 
-# One row a driver, pin and case, with each missed slew and edge.
+# One row a driver, pin and case, with each missed slew and edge. A
+# point {SLEW_PS EDGE RATIO ?CAPACITOR?} of a row gated on the fitted
+# load gives the capacitor's ratio too.
 proc usecap::left_out::rows_row {row_set key points} {
     variable row_words
-    set items [lmap point $points {format "%.1f ps %s %.3f" {*}$point}]
+    set items [lmap point $points {
+        set item [format "%.1f ps %s %.3f" {*}[lrange $point 0 2]]
+        if {[llength $point] > 3} {
+            append item [format " (capacitor %.3f)" [lindex $point 3]]
+        }
+        set item
+    }]
     return [format "%-90s %s ratio by slew and edge: %s" $key [dict get $row_words $row_set] [join $items {, }]]
 }
 

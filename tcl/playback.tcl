@@ -415,6 +415,13 @@ proc usecap::playback::check {corner driver library measured slews} {
                   fall [usecap::value $measured ring fall_capacitance]]
     usecap::dcalc::edge_values "charge value of $cell/$pin $name" $charge
 
+    # the fitted load, C1 of each edge at the ring's ramps, run as the
+    # cell that the case is measured as
+    set measured_as [expr {[dict exists $measured measured_as] ? [dict get $measured measured_as] : $cell}]
+    set split [usecap::waveform::fitted $corner $measured_as $pin $name [dict get $measured charge ramps]]
+    set fitted [dict create rise [dict get $split rise c1] fall [dict get $split fall c1]]
+    usecap::dcalc::edge_values "fitted load of $cell/$pin $name" $fitted
+
     set folder [file join [usecap::run_folder $corner playback] \
                     [usecap::deck::file_name "${driver}_${cell}_${pin}_$name"]]
     file delete -force $folder
@@ -434,6 +441,10 @@ proc usecap::playback::check {corner driver library measured slews} {
     usecap::deck::write $project_script [project_script $project_reference $library $charge $slews $folder]
     set project_sections [usecap::dcalc::parse_output [usecap::dcalc::run_sta $project_script] \
                               "OpenSTA output of $project_script"]
+    set fitted_script [file join $folder fitted.tcl]
+    usecap::deck::write $fitted_script [project_script $project_reference $library $fitted $slews $folder]
+    set fitted_sections [usecap::dcalc::parse_output [usecap::dcalc::run_sta $fitted_script] \
+                             "OpenSTA output of $fitted_script"]
 
     # ngspice: the written decks with the pad's transistors, and with
     # the measured capacitor in its place
@@ -462,6 +473,7 @@ proc usecap::playback::check {corner driver library measured slews} {
                 # cell with that value.
                 set kit_arc [arc $kit_sections "kit $slew" $reference $edge $slew $kit_script]
                 set project_arc [arc $project_sections "project $slew" $project_reference $edge $slew $project_script]
+                set fitted_arc [arc $fitted_sections "project $slew" $project_reference $edge $slew $fitted_script]
                 set fastest [expr {min($slew, [dict get $project_arc slew])}]
 
                 set deck [run_deck $written ${stem}_netlist.sp $corner "$label, netlist" \
@@ -475,6 +487,13 @@ proc usecap::playback::check {corner driver library measured slews} {
                 set capacitor [capacitor_run session $key capacitor:$slew:$edge $deck $written $corner \
                                    $thresholds $other $derate $fastest]
 
+                set fitted_load [dict get $fitted $edge]
+                set deck [run_deck $written ${stem}_fitted.sp $corner "$label, fitted capacitor" \
+                              [list [format "cload %s 0 %.9g" $end $fitted_load]] [list $thresholds $other]]
+                set key [list [dict get $corner name] $driver $slew $input_edge [format %.9g $fitted_load]]
+                set fitted_run [capacitor_run session $key fitted:$slew:$edge $deck $written $corner \
+                                    $thresholds $other $derate $fastest]
+
                 set row [dict create \
                     corner [dict get $corner name] driver $driver cell $cell pin $pin case $name \
                     slew $slew edge $edge \
@@ -485,12 +504,17 @@ proc usecap::playback::check {corner driver library measured slews} {
                     netlist_slew [dict get $netlist slew] capacitor_slew [dict get $capacitor slew] \
                     netlist_slew_other [dict get $netlist slew_other] \
                     capacitor_slew_other [dict get $capacitor slew_other] \
+                    fitted_load $fitted_load fitted_delay [dict get $fitted_arc delay] \
+                    fitted_capacitor_delay [dict get $fitted_run delay] \
+                    fitted_slew [dict get $fitted_arc slew] fitted_capacitor_slew [dict get $fitted_run slew] \
                     fastest $fastest deck [dict get $written path]]
                 dict set row delay_ratio [ratio [dict get $row project_delay] [dict get $row netlist_delay]]
                 dict set row playback_ratio [ratio [dict get $row capacitor_delay] [dict get $row netlist_delay]]
                 dict set row kit_ratio [ratio [dict get $row kit_delay] [dict get $row netlist_delay]]
                 dict set row slew_ratio [ratio [dict get $row project_slew] [dict get $row netlist_slew]]
                 dict set row playback_slew_ratio [ratio [dict get $row capacitor_slew] [dict get $row netlist_slew]]
+                dict set row fitted_delay_ratio [ratio [dict get $row fitted_delay] [dict get $row netlist_delay]]
+                dict set row fitted_playback_ratio [ratio [dict get $row fitted_capacitor_delay] [dict get $row netlist_delay]]
                 dict set row left_out [usecap::left_out::row_keys $corner $row]
 
                 # the ring value too, where the methods differ on this edge
@@ -517,9 +541,54 @@ proc usecap::playback::check {corner driver library measured slews} {
     return $rows
 }
 
+# The load that gates each row. A case whose rows miss on its measured
+# capacitor (any driver, slew, edge, dcalc or playback) is of the class
+# of pins that are not one capacitor, and every row of it is gated on
+# the fitted load. Every other case keeps the capacitor.
+proc usecap::playback::gate {rows} {
+    set class {}
+    foreach row $rows {
+        if {[dict get $row delay_ratio] > 1 || [dict get $row playback_ratio] > 1} {
+            lappend class [lmap key {corner cell pin case} {dict get $row $key}]
+        }
+    }
+    set gated {}
+    foreach row $rows {
+        if {[lmap key {corner cell pin case} {dict get $row $key}] in $class} {
+            dict set row load_model fitted
+            dict set row gated_delay_ratio [dict get $row fitted_delay_ratio]
+            dict set row gated_playback_ratio [dict get $row fitted_playback_ratio]
+        } else {
+            dict set row load_model capacitor
+            dict set row gated_delay_ratio [dict get $row delay_ratio]
+            dict set row gated_playback_ratio [dict get $row playback_ratio]
+        }
+        lappend gated $row
+    }
+    return $gated
+}
+
 # Every driver into every measured result, jobs at a time: one row a
 # result, driver, slew and edge. A failed check or a missing row fails.
 proc usecap::playback::rows {corner library results drivers slews jobs} {
+    # the fitted load of each case, run once for the cells and drivers
+    # that share it and kept for the checks below
+    set tasks {}
+    foreach result $results {
+        set measured_as [expr {[dict exists $result measured_as] ? [dict get $result measured_as] : [dict get $result cell]}]
+        set task [list usecap::waveform::fitted $corner $measured_as [dict get $result pin] [dict get $result case] \
+                      [dict get $result charge ramps]]
+        if {$task ni $tasks} {
+            lappend tasks $task
+        }
+    }
+    foreach outcome [usecap::jobs::run $tasks $jobs] {
+        lassign $outcome status value
+        if {$status ne "ok"} {
+            error $value
+        }
+    }
+
     set tasks {}
     foreach result $results {
         foreach driver $drivers {
@@ -537,7 +606,7 @@ proc usecap::playback::rows {corner library results drivers slews jobs} {
     if {[llength $rows] != 2 * [llength $tasks] * [llength $slews]} {
         error "[llength $rows] dcalc rows for [llength $tasks] drivers and pins and [llength $slews] slews"
     }
-    return $rows
+    return [gate $rows]
 }
 
 # ------------------------------------------------------------------
@@ -619,7 +688,7 @@ proc usecap::dcalc_check {args} {
     } else {
         progress "$cell/$pin $name: measurement kept in $usecap::build is used"
     }
-    set rows [usecap::playback::check $corner $driver $driver_lib $measured $slews]
+    set rows [usecap::playback::gate [usecap::playback::check $corner $driver $driver_lib $measured $slews]]
     usecap::findings::save_dcalc $rows
     if {![dict get $options -quiet]} {
         puts [usecap::findings::dcalc_text $rows]

@@ -225,3 +225,46 @@ proc usecap::waveform::class {corner} {
     }
     return [lsort $found]
 }
+
+# ------------------------------------------------------------------
+# Fitted load of a pin
+# ------------------------------------------------------------------
+
+# The fitted load of a pad case: a capacitor of C1 on each edge, from
+# one charge run at the ring's ramps of its measurement. C1 is the
+# charge that the pin takes up to its 50% crossing, which is what a
+# driver sees up to its own 50% point. The run is kept in the build's
+# store, so that the cells that share a core side and both drivers read
+# one run. cell: the cell that the case is measured as.
+# Returns {rise {c1 F c2 F} fall {c1 F c2 F} ramps {rise S fall S}}.
+proc usecap::waveform::fitted {corner cell pin name ramps} {
+    set case [usecap::bias_case [dict get $corner library] $cell $pin $name]
+    set device [usecap::case_device $cell $pin $case]
+    set label "$cell/$pin $name, fitted"
+    set folder [usecap::run_folder $corner $cell]
+    file mkdir $folder
+    set prepared [usecap::charge::prepare $corner $folder $device $label $ramps]
+    set commands [usecap::ngspice::commands [dict merge [dict get $prepared base] {method trap}]]
+    set key [usecap::store::key [dict get $prepared windows deck] $commands [list ramps $ramps shares $usecap::waveform::shares]]
+    set path [usecap::store::path [dict get $corner name] [usecap::deck::file_name "fitted_$cell/$pin $name"] $key]
+    set kept [usecap::store::get $path $key]
+    if {$kept ne ""} {
+        return $kept
+    }
+
+    # a session of its own, because jobs run as coroutines of one process
+    usecap::deck::prepare $folder $corner
+    set session [usecap::ngspice::start $folder [dict create kit [dict get $corner kit] cell $cell \
+                     pin "$pin $name" corner [dict get $corner name]]]
+    set status [catch {run session $corner $folder $device $label $ramps} waveforms options]
+    usecap::ngspice::stop session
+    if {$status} {
+        return -options $options $waveforms
+    }
+    set result [dict create ramps $ramps]
+    foreach waveform $waveforms {
+        dict set result [dict get $waveform edge] [split $waveform "$label [dict get $waveform edge]"]
+    }
+    usecap::store::put $path $key $result
+    return $result
+}

@@ -259,6 +259,17 @@ test left-out-printed "rows printed by the release benches read back with their 
         [dict get [lindex $entries 1] points] [dict get [lindex $entries 2] key] [dict get [lindex $entries 2] ratio]
 } -cleanup use_committed -result {1.509 31.197 1 {{96.6 fall 1.400} {640.8 rise 1.180}} left_out:path:typ_1p2V_3p3V_25C/1700ps/heavy/rise 1.302}
 
+test left-out-fitted-point "a point gated on the fitted load gives both ratios and reads back" -body {
+    set line [usecap::left_out::rows_row playback left_out:playback:typ_1p2V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut30mA/c2p/switching \
+                  {{640.8 rise 1.0144 3.0140} {96.6 rise 1.2 2.9}}]
+    set path [file join $usecap::build pending_cases fitted]
+    usecap::deck::write $path "$line\n"
+    use_file $path
+    set entry [lindex [usecap::left_out::entries $typ] 0]
+    list [string range $line [string first capacitor $line] end] [dict get $entry points] \
+        [read_error fitted_garbled {{left_out:dcalc:typ_1p5V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut30mA/c2p/switching    project against netlist ratio by slew and edge: 96.6 ps fall 1.100 (capacitor x)}}]
+} -cleanup use_committed -result {{capacitor against netlist ratio by slew and edge: 640.8 ps rise 1.014 (capacitor 3.014), 96.6 ps rise 1.200 (capacitor 2.900)} {{640.8 rise 1.014} {96.6 rise 1.200}} {1 {left_out: PENDING line 14 (left_out:dcalc:typ_1p5V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut30mA/c2p/switching) gives the capacitor ratio 'x' of 96.6 ps fall, which is not a number}}}
+
 # ------------------------------------------------------------------
 # The committed pending file
 # ------------------------------------------------------------------

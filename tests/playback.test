@@ -405,4 +405,30 @@ test playback-findings-missing-key "a dcalc row without a column fails" -body {
     usecap::findings -table dcalc -file $file
 } -returnCodes error -match glob -result {findings: a row of */short.json has no driver}
 
+# ------------------------------------------------------------------
+# Load that gates each row
+# ------------------------------------------------------------------
+
+proc gate_row {cell case edge delay playback} {
+    return [dict create corner typ_1p2V_3p3V_25C cell $cell pin c2p case $case edge $edge \
+                delay_ratio $delay playback_ratio $playback fitted_delay_ratio 0.25 fitted_playback_ratio 0.5]
+}
+
+# One capacitor row of a case just past 1, in dcalc or in playback, puts
+# every row of the case on the fitted load, in either order of the rows.
+test playback-gate-class "a case with one capacitor row past 1 is gated on the fitted load, the others stay" -body {
+    set rows [list [gate_row sg13g2_IOPadOut30mA switching rise 0.4 0.4] \
+                  [gate_row sg13g2_IOPadOut30mA switching fall 1.001 0.3] \
+                  [gate_row sg13g2_IOPadInOut16mA c2p_en=1 rise 0.2 1.001] \
+                  [gate_row sg13g2_IOPadInOut16mA c2p_en=0 rise 1.0 0.999]]
+    set found {}
+    foreach order [list $rows [lreverse $rows]] {
+        lappend found [lmap row [usecap::playback::gate $order] {
+            list [dict get $row case] [dict get $row edge] [dict get $row load_model] \
+                [dict get $row gated_delay_ratio] [dict get $row gated_playback_ratio]
+        }]
+    }
+    list [lindex $found 0] [expr {[lreverse [lindex $found 1]] eq [lindex $found 0]}]
+} -result {{{switching rise fitted 0.25 0.5} {switching fall fitted 0.25 0.5} {c2p_en=1 rise fitted 0.25 0.5} {c2p_en=0 rise capacitor 1.0 0.999}} 1}
+
 cleanupTests
