@@ -321,7 +321,7 @@ if {[catch {
         dict set inputs $corner_name rows $rows
 
         set by_cell [dict create]
-        foreach item [usecap::waveform::class $corner] {
+        foreach item [usecap::waveform::class $corner $rows] {
             lassign $item cell pin name measured_as
             if {$cell eq $measured_as} {
                 dict lappend by_cell $cell [list $pin $name]
@@ -360,8 +360,8 @@ if {[catch {
     set lines [list "Made by `$command` at commit [expr {$commit eq "" ? "(none)" : $commit}],\
                      [format %.1f $minutes] minutes with $jobs workers." ""]
     lappend lines \
-        "Each corner takes the cases that a left_out row of signoff/pending names, measured as the cell whose\
-         core side they share. The charge deck runs at the ring's ramps times each factor, C1 is the charge to\
+        "Each corner takes the cases whose saved dcalc or playback rows miss on the measured capacitor, measured\
+         as the cell whose core side they share. The charge deck runs at the ring's ramps times each factor, C1 is the charge to\
          the 50% crossing and C2 the charge from there to the settled point, each over half the swing." \
         "A row's ratio is abs(delay - netlist) / max(5% of netlist, 2 ps), and a row is within at a ratio of 1\
          or less. OpenSTA times the project driver Liberty under dmp_ceff_elmore." ""

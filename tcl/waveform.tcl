@@ -202,15 +202,20 @@ proc usecap::waveform::case {corner cell pin name {factors {0.25 0.5 1 2}}} {
     return $result
 }
 
-# Cases {cell pin case measured_as} of the corner that a dcalc or
-# playback row of the pending file leaves out, sorted. Cells that share
-# a core side are measured as the first of them, as the audit merges
-# them, so only the cases whose cell is its own measured_as need a run.
-proc usecap::waveform::class {corner} {
+# Cases {cell pin case measured_as} of the corner whose dcalc or
+# playback rows miss on the measured capacitor, sorted: the class of
+# pins that are not one capacitor. rows: the dcalc rows of the corner.
+# Cells that share a core side are measured as the first of them, as
+# the audit merges them, so only the cases whose cell is its own
+# measured_as need a run.
+proc usecap::waveform::class {corner rows} {
     set items {}
-    foreach kind {dcalc playback} {
-        foreach entry [usecap::left_out::of_kind $corner $kind] {
-            lappend items [list [dict get $entry cell] [dict get $entry pin] [dict get $entry case]]
+    foreach row $rows {
+        if {[dict get $row corner] ne [dict get $corner name]} {
+            error "waveform: a dcalc row of [dict get $row corner] is given at [dict get $corner name]"
+        }
+        if {[dict get $row delay_ratio] > 1 || [dict get $row playback_ratio] > 1} {
+            lappend items [list [dict get $row cell] [dict get $row pin] [dict get $row case]]
         }
     }
     set items [lsort -unique $items]
@@ -242,7 +247,7 @@ proc usecap::waveform::fitted {corner cell pin name ramps} {
     set device [usecap::case_device $cell $pin $case]
     set label "$cell/$pin $name, fitted"
     set folder [usecap::run_folder $corner $cell]
-    file mkdir $folder
+    usecap::deck::prepare $folder $corner
     set prepared [usecap::charge::prepare $corner $folder $device $label $ramps]
     set commands [usecap::ngspice::commands [dict merge [dict get $prepared base] {method trap}]]
     set key [usecap::store::key [dict get $prepared windows deck] $commands [list ramps $ramps shares $usecap::waveform::shares]]
@@ -253,7 +258,6 @@ proc usecap::waveform::fitted {corner cell pin name ramps} {
     }
 
     # a session of its own, because jobs run as coroutines of one process
-    usecap::deck::prepare $folder $corner
     set session [usecap::ngspice::start $folder [dict create kit [dict get $corner kit] cell $cell \
                      pin "$pin $name" corner [dict get $corner name]]]
     set status [catch {run session $corner $folder $device $label $ramps} waveforms options]

@@ -11,9 +11,10 @@ set slew 96.6e-12
 
 # Made-up pin values near the measured ones of sg13g2_IOPadOut30mA/c2p
 # at typ 1.2 V. The ring values differ from the charge values by more
-# than 5% on the rise edge only, so one edge is played back twice.
+# than 5% on the rise edge only, so one edge is played back twice. The
+# ramps are the ring's at n5 for that pin, and set the fitted load's run.
 set measured [dict create cell sg13g2_IOPadOut30mA pin c2p case switching \
-    charge {rise 37.36e-15 fall 36.21e-15} \
+    charge {rise 37.36e-15 fall 36.21e-15 ramps {rise 332.5e-12 fall 244.1e-12}} \
     ring {matches {rise_capacitance {capacitance 34.75e-15} fall_capacitance {capacitance 35.80e-15}}}]
 
 # ------------------------------------------------------------------
@@ -33,7 +34,7 @@ proc project_lib {} {
 
 proc rows_of {driver} {
     if {![info exists ::rows_cache($driver)]} {
-        set ::rows_cache($driver) [usecap::playback::check [corner] $driver [project_lib] $::measured [list $::slew]]
+        set ::rows_cache($driver) [usecap::playback::gate [usecap::playback::check [corner] $driver [project_lib] $::measured [list $::slew]]]
     }
     return $::rows_cache($driver)
 }

@@ -194,47 +194,62 @@ test waveform-run-no-ramp "a run without a fall ramp fails" -body {
 # Class of cases
 # ------------------------------------------------------------------
 
-# The dcalc and playback rows of typ_1p2V_3p3V_25C leave out c2p of the
-# Out cells and every enabled case of the InOut and TriOut cells. The
-# Out cells share one core side, and the InOut and TriOut cells another.
-test waveform-class-typ "class at typ_1p2V_3p3V_25C from signoff/pending" -body {
-    set lines {}
-    foreach item [usecap::waveform::class [corner]] {
-        lappend lines [join $item " "]
+# Hand-made dcalc rows: one row of each case, its capacitor ratios
+proc class_row {corner cell pin case delay playback} {
+    return [dict create corner $corner cell $cell pin $pin case $case delay_ratio $delay playback_ratio $playback]
+}
+
+# A capacitor row just past 1, in dcalc or in playback, puts its case in
+# the class, and the cells that share a core side are measured as one.
+test waveform-class-rows "class from the rows that miss on the capacitor, in either order" -body {
+    set typ typ_1p2V_3p3V_25C
+    set rows [list [class_row $typ sg13g2_IOPadInOut30mA c2p c2p_en=1 1.001 0.2] \
+                  [class_row $typ sg13g2_IOPadInOut16mA c2p c2p_en=1 0.3 0.3] \
+                  [class_row $typ sg13g2_IOPadInOut16mA c2p c2p_en=0 1.0 0.999] \
+                  [class_row $typ sg13g2_IOPadOut4mA c2p switching 0.1 1.001]]
+    set found {}
+    foreach order [list $rows [lreverse $rows]] {
+        lappend found [join [lmap item [usecap::waveform::class [corner] $order] {join $item " "}] \n]
     }
-    join $lines \n
+    list [lindex $found 0] [expr {[lindex $found 0] eq [lindex $found 1]}]
+} -result [list [join {
+    {sg13g2_IOPadInOut30mA c2p c2p_en=1 sg13g2_IOPadInOut30mA}
+    {sg13g2_IOPadOut4mA c2p switching sg13g2_IOPadOut4mA}
+} \n] 1]
+
+test waveform-class-merged "the cells of one core side in the class are measured as the first" -body {
+    set typ typ_1p2V_3p3V_25C
+    set rows [list [class_row $typ sg13g2_IOPadTriOut4mA c2p_en c2p=1 2.0 2.0] \
+                  [class_row $typ sg13g2_IOPadInOut16mA c2p_en c2p=1 2.0 2.0] \
+                  [class_row $typ sg13g2_IOPadOut30mA c2p switching 2.0 2.0] \
+                  [class_row $typ sg13g2_IOPadOut16mA c2p switching 2.0 2.0]]
+    join [lmap item [usecap::waveform::class [corner] $rows] {join $item " "}] \n
 } -result [join {
-    {sg13g2_IOPadInOut16mA c2p c2p_en=1 sg13g2_IOPadInOut16mA}
-    {sg13g2_IOPadInOut16mA c2p_en c2p=0 sg13g2_IOPadInOut16mA}
     {sg13g2_IOPadInOut16mA c2p_en c2p=1 sg13g2_IOPadInOut16mA}
-    {sg13g2_IOPadInOut30mA c2p c2p_en=1 sg13g2_IOPadInOut16mA}
-    {sg13g2_IOPadInOut30mA c2p_en c2p=0 sg13g2_IOPadInOut16mA}
-    {sg13g2_IOPadInOut30mA c2p_en c2p=1 sg13g2_IOPadInOut16mA}
-    {sg13g2_IOPadInOut4mA c2p c2p_en=1 sg13g2_IOPadInOut16mA}
-    {sg13g2_IOPadInOut4mA c2p_en c2p=0 sg13g2_IOPadInOut16mA}
-    {sg13g2_IOPadInOut4mA c2p_en c2p=1 sg13g2_IOPadInOut16mA}
     {sg13g2_IOPadOut16mA c2p switching sg13g2_IOPadOut16mA}
     {sg13g2_IOPadOut30mA c2p switching sg13g2_IOPadOut16mA}
-    {sg13g2_IOPadOut4mA c2p switching sg13g2_IOPadOut16mA}
-    {sg13g2_IOPadTriOut16mA c2p c2p_en=1 sg13g2_IOPadInOut16mA}
-    {sg13g2_IOPadTriOut16mA c2p_en c2p=0 sg13g2_IOPadInOut16mA}
-    {sg13g2_IOPadTriOut16mA c2p_en c2p=1 sg13g2_IOPadInOut16mA}
-    {sg13g2_IOPadTriOut30mA c2p c2p_en=1 sg13g2_IOPadInOut16mA}
-    {sg13g2_IOPadTriOut30mA c2p_en c2p=0 sg13g2_IOPadInOut16mA}
-    {sg13g2_IOPadTriOut30mA c2p_en c2p=1 sg13g2_IOPadInOut16mA}
-    {sg13g2_IOPadTriOut4mA c2p c2p_en=1 sg13g2_IOPadInOut16mA}
-    {sg13g2_IOPadTriOut4mA c2p_en c2p=0 sg13g2_IOPadInOut16mA}
     {sg13g2_IOPadTriOut4mA c2p_en c2p=1 sg13g2_IOPadInOut16mA}
 } \n]
+
+test waveform-class-corner "a row of another corner fails" -body {
+    usecap::waveform::class [corner] [list [class_row typ_1p5V_3p3V_25C sg13g2_IOPadOut4mA c2p switching 2.0 2.0]]
+} -returnCodes error -result {waveform: a dcalc row of typ_1p5V_3p3V_25C is given at typ_1p2V_3p3V_25C}
 
 # tcl/measured_apart.tcl lists both Out cells and c2p c2p_en=1 of the
 # 30 mA InOut and TriOut cells at slow_1p08V_3p0V_125C
 test waveform-class-apart "cases measured apart are their own representatives" -body {
     set corner [usecap::corner_of -corner slow_1p08V_3p0V_125C]
+    set rows {}
+    foreach cell {sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA sg13g2_IOPadTriOut30mA sg13g2_IOPadTriOut4mA} {
+        lappend rows [class_row slow_1p08V_3p0V_125C $cell c2p c2p_en=1 2.0 2.0]
+    }
+    foreach cell {sg13g2_IOPadOut4mA sg13g2_IOPadOut16mA sg13g2_IOPadOut30mA} {
+        lappend rows [class_row slow_1p08V_3p0V_125C $cell c2p switching 2.0 2.0]
+    }
     set found {}
-    foreach item [usecap::waveform::class $corner] {
+    foreach item [usecap::waveform::class $corner $rows] {
         lassign $item cell pin case measured_as
-        if {$cell eq $measured_as && $pin eq "c2p"} {
+        if {$cell eq $measured_as} {
             lappend found "$cell $case"
         }
     }
@@ -289,6 +304,19 @@ foreach edge {rise fall} {
         check_fF [expr {$charge / [dict get $waveform swing]}] [dict get [pad_case] charge $edge] 0.005
     } -result ok
 }
+
+# The fitted load of the rows is C1 at the ring's ramps, from a run of
+# its own that the store then keeps for every later reader.
+test waveform-pad-fitted "the fitted load is C1 at x1 of the pad case, and a second read is kept" -body {
+    set case [pad_case]
+    set first [usecap::waveform::fitted [corner] sg13g2_IOPadOut30mA c2p switching [dict get $case ramps]]
+    set hits $usecap::store::hits
+    set second [usecap::waveform::fitted [corner] sg13g2_IOPadOut30mA c2p switching [dict get $case ramps]]
+    list [check_fF [dict get $first rise c1] [dict get $case split rise 1 c1] 1e-6] \
+        [check_fF [dict get $first fall c1] [dict get $case split fall 1 c1] 1e-6] \
+        [expr {$usecap::store::hits - $hits}] \
+        [check_fF [dict get $second rise c1] [dict get $first rise c1] 1e-9] [check_fF [dict get $second fall c1] [dict get $first fall c1] 1e-9]
+} -result {ok ok 1 ok ok}
 
 # At the quarter ramp the gates behind the pin switch after its 50%
 # point, so C1 falls below the charge value.
