@@ -696,10 +696,13 @@ proc usecap::dcalc_check {args} {
     return $rows
 }
 
+# The slew is written as JSON keeps it, so that a row read back from a
+# saved file and the same row just run share one key.
 proc usecap::row_key {row} {
     set parts {}
     foreach key {corner driver cell pin case slew edge} {
-        lappend parts [dict get $row $key]
+        set value [dict get $row $key]
+        lappend parts [expr {$key eq "slew" ? [format %.9g $value] : $value}]
     }
     return [join $parts /]
 }

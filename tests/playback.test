@@ -287,12 +287,21 @@ test playback-slew-thresholds "the c2p slew at 20-80% against a second measure a
 
 # Both edges of inv_8 at 96.6 ps into this pin stand in both left-out
 # lists at typ 1.2 V.
-test playback-left-out "each row carries the pending keys of its sets" -body {
-    set stem typ_1p2V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut30mA/c2p/switching
-    lmap row [rows_of sg13g2_inv_8] {
-        expr {[dict get $row left_out] eq [list left_out:dcalc:$stem left_out:playback:$stem] ? "both" : [dict get $row left_out]}
-    }
-} -result {both both}
+# The hand-made pending rows leave 96.6 ps fall of this pin out of the
+# dcalc set and 96.6 ps rise out of the playback set.
+test playback-left-out "each row carries the pending keys of its sets" -setup {
+    set committed $usecap::left_out::pending_file
+    set usecap::left_out::pending_file [case_file pending_rows]
+    array unset usecap::left_out::read_cache
+    array unset usecap::left_out::named_cache
+} -body {
+    set rows [usecap::playback::check [corner] sg13g2_inv_8 [project_lib] $::measured [list $::slew]]
+    lmap row $rows {list [dict get $row edge] [lmap key [dict get $row left_out] {lindex [split $key :] 1}]}
+} -cleanup {
+    set usecap::left_out::pending_file $committed
+    array unset usecap::left_out::read_cache
+    array unset usecap::left_out::named_cache
+} -result {{fall dcalc} {rise playback}}
 
 # ------------------------------------------------------------------
 # Hand interpolation of the test, on a table whose corners all differ
