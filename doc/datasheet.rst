@@ -417,7 +417,7 @@ Both libraries are characterised by one loop (usecap::characterise::sweep and it
 
 The driver's input port drives the driver, whose output net goes to the pad pin. Two OpenSTA sessions run in their own sta processes, and each reads its driver Liberty first, so that set_input_transition and the written ramp follow the stdcell thresholds. The pad pin's own arcs are cut with set_disable_timing, which makes it an endpoint. `write_path_spice` writes one deck an input edge from port-only copies of the driver's and the pad's subcircuits, because it stops with error 1605 on the kit's netlists. Each written deck is kept in the run folder (build/usecap/CORNER/playback/DRIVER_CELL_PIN_CASE), and its run decks are copies in which the include of the port-only copies is replaced by the kit's netlists, the print line is commented out, and the load and `.options autostop` are added. Each run stops 5% of vdd past the farthest slew threshold of the pin.
 
-The four columns of a row are listed below.
+The columns of a row are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -438,6 +438,12 @@ The four columns of a row are listed below.
    * - capacitor
      - the written deck in ngspice
      - a capacitor of the charge method's edge value
+   * - fitted, OpenSTA
+     - the project driver Liberty, report_dcalc -max
+     - the fitted load of the edge (section 10.2) on an output port
+   * - fitted, capacitor
+     - the written deck in ngspice
+     - a capacitor of the fitted load of the edge
 
 Delays run from the input port's 50% to the pad pin's 50%. The pin's slew is taken between the thresholds of the library of the cell that drives it, the stdcell library's 20% and 80%. Each ratio is abs(value - netlist) / max(0.05 * netlist, 2 ps). Where the ring and charge edge values differ by more than 5% or 0.5 fF, the edge is played back once more with the ring value, and the row says which of the two capacitors comes nearer the netlist.
 
@@ -449,7 +455,7 @@ The dcalc and playback sets hold at the six pad Liberty corners, each on the pro
 
 .. include:: cross_corner_timing.rst
 
-The project column agrees with the capacitor column within 0.36 ps on every row at every corner, so the driver Liberty matches ngspice into a capacitor. Where the gates behind the pin switch with it (c2p of the Out cells, c2p with the driver on, c2p_en) the pad's transistors load a fast driver less than the charge value does, because their Miller charge reaches the driver after its 50% point. For sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at typ 1.2 V and 96.6 ps, a probe that swept the capacitor of the capacitor deck matched the netlist's delay at 26.5 fF (rise) and 27.5 fF (fall), where the charge method gives 37.4 fF and 36.2 fF. Those rows miss both rows by up to 3.21 times (the playback row of sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at fast 1.32 V and 640.8 ps, rise) and stand in signoff/pending. The ring value comes nearer the netlist on every edge where it differs from the charge value (264 of 264 at each corner, 288 at slow 1.08 V, where four cases are measured apart), but it misses too. With the driver off (c2p_en=0) every row lies within 0.46 (0.84 at fast 1.65 V), and every row that signoff/pending leaves out still misses, the nearest by 1.015 times the tolerance (typ 1.2 V). The pad pin's slew in the netlist is slower than with the capacitor, by up to 3.5 times the tolerance, because the same Miller charge draws out its tail. The kit column misses the netlist by up to 6.04 times the tolerance, a finding about the kit's tables.
+The project column agrees with the capacitor column within 0.36 ps on every row at every corner, so the driver Liberty matches ngspice into a capacitor. Where the gates behind the pin switch with it (c2p of the Out cells, c2p with the driver on, c2p_en) the pad's transistors load a fast driver less than the charge value does, because their Miller charge reaches the driver after its 50% point. For sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at typ 1.2 V and 96.6 ps, a probe that swept the capacitor of the capacitor deck matched the netlist's delay at 26.5 fF (rise) and 27.5 fF (fall), where the charge method gives 37.4 fF and 36.2 fF. On that capacitor those rows miss both rows by up to 3.21 times (the playback row of sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p at fast 1.32 V and 640.8 ps, rise), and they are gated on the fitted load of section 10.2. The ring value comes nearer the netlist on every edge where it differs from the charge value (264 of 264 at each corner, 288 at slow 1.08 V, where four cases are measured apart), but it misses too. With the driver off (c2p_en=0) every row lies within 0.46 (0.84 at fast 1.65 V) on the capacitor. The pad pin's slew in the netlist is slower than with the capacitor, by up to 3.5 times the tolerance, because the same Miller charge draws out its tail. The kit column misses the netlist by up to 6.04 times the tolerance, a finding about the kit's tables.
 
 10.1 Receiver path
 ------------------
@@ -474,6 +480,100 @@ The fixed set is listed below. The p2c load is the path's sg13g2_buf_2 with one 
 The figure is the worst, not the median, of abs(OpenSTA - ngspice) / max(0.10 * abs(ngspice), 2 ps) over the project column, because the path delay passes through zero at slow pad slews, where a bare percentage either explodes or can never fail with a negative delay. The row holds at the six pad Liberty corners, each on the receiver and driver Liberty of its corner. `usecap::findings -table path` prints every point with both columns beside ngspice. Where the two columns' decks differ only in the stop that write_path_spice sets from OpenSTA's arrival, they share one ngspice run, at the later stop and the step of the faster of their slews.
 
 Near the zero crossing of the rise delay the 2 ps floor governs, and seven paths miss it, all of them rising pads: four at typ 1.2 V (1.2 ns and 1.3 ns into the light load, 1.5 ns and 1.7 ns into the heavy one), one at typ 1.5 V (1.3 ns, heavy), one at slow 1.08 V (2.4 ns, light) and one at slow 1.35 V (1.7 ns, light). The receiver arc is characterised into a capacitor, and the gates on p2c take less charge up to p2c's 50% point than their Liberty pin capacitance, so p2c crosses 4 ps to 15 ps earlier in the path than the table gives (at 1.2 ns into the light load at typ 1.2 V, -144.74 ps against the table's -138.23 ps). Those paths stand in signoff/pending with their ratios (1.069 to 1.820), which leaves them out of the path row. The 1.2 ns light rise at typ 1.5 V, left out at 1.001 before the settings of section 7.1, came back into the set at 0.998. The shipped column misses by up to 190 times, because its flat cell_rise lies hundreds of picoseconds late at slow pad slews. Its fall delays lie within 5.1% of the project's at every grid point of every corner. The worst kept path of each corner is given in the table of section 10.
+
+10.2 Pins that are not one capacitor
+------------------------------------
+
+Where the gates behind a pin switch with it, part of the pin's charge arrives after the driver's 50% point, so a fast driver sees less than the charge value and no single capacitance times every driver. Such a case is of the class of pins that are not one capacitor when any of its dcalc or playback rows misses on the charge method's edge value. Every row of a case of the class is gated on the case's fitted load, and every other case keeps the capacitor. The rows give both loads side by side, and each row names the load that gates it.
+
+The fitted load is a capacitor of C1 on each edge, the charge that the pin takes from an ideal ramp up to its 50% crossing over half the swing, as Liberty defines receiver_capacitance1. The ramp is the ring's own at n5, the edge rate of the methods, and the charge deck of section 5 runs it once more with the charge sampled at fixed shares of the ramp (0.125 to 20 ramps). C2, the charge from the 50% crossing to the settled point over half the swing, is reported beside it. The fit takes the charge waveforms alone, and the drivers and slews of the rows never enter it. OpenSTA is given the fitted load as set_load -rise and -fall on the output port, as it is given the capacitor, and ngspice puts a capacitor of C1 in place of the pin in the written deck. A plain capacitor gives C1 = C2 = C within 1%, and a capacitor behind a resistor gives the C1 and C2 of the hand formula for that RC and ramp (tests/waveform.test).
+
+A probe of OpenSTA 3.1 (`sta -no_init -no_splash -exit bench/load_probe.tcl`, reports/load_probe.txt at commit 5166950) decided which load inputs report_dcalc honours. Its findings are given below, each held by a test of tests/load_probe.test with two values of the input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Input
+     - dmp_ceff_elmore
+     - prima
+     - per edge
+   * - set_pi_model on the driver pin
+     - moves
+     - no
+     - no
+   * - sta::set_pi_model_cmd of one edge
+     - moves
+     - not probed
+     - yes
+   * - SPEF resistor of the driven net
+     - moves
+     - no
+     - no
+   * - SPEF capacitor of the driven net
+     - moves
+     - moves
+     - no
+   * - rise_capacitance or fall_capacitance of the pin beside SPEF
+     - moves
+     - moves
+     - yes
+   * - set_load -rise or -fall on a port beside SPEF
+     - moves
+     - moves
+     - yes
+   * - receiver_capacitance in the pin or timing group
+     - no
+     - no
+     - no
+
+A pi model below the pins' capacitance of its edge is dropped without a warning, and ccs_ceff stops OpenSTA with a segmentation violation on the project driver Liberty. Two candidates were compared on the class cases of each corner (`sta -no_init -no_splash -exit bench/load_fit.tcl`, reports/load_fit.txt at commit 50079ad): a pi (C_near, R, C_far) fitted to the four ramp factors of each edge and given per edge by sta::set_pi_model_cmd, and a capacitor of C1 per edge at each factor. The rows of OpenSTA on the project driver Liberty against the netlist are summarised below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 18 18 20
+
+   * - Corner
+     - charge value
+     - pi per edge
+     - C1 at x1
+     - C1, other factors
+   * - typ_1p2V_3p3V_25C
+     - 6 of 32, 3.020
+     - 23 of 32, 2.268
+     - 32 of 32, 0.540
+     - all within
+   * - typ_1p5V_3p3V_25C
+     - 9 of 32, 2.996
+     - 26 of 32, 1.968
+     - 32 of 32, 0.711
+     - x0.25 and x2 miss
+   * - slow_1p08V_3p0V_125C
+     - 9 of 64, 2.899
+     - 44 of 64, 1.726
+     - 64 of 64, 0.543
+     - all within
+   * - slow_1p35V_3p0V_125C
+     - 6 of 32, 3.015
+     - 24 of 32, 1.936
+     - 32 of 32, 0.799
+     - x2 misses
+   * - fast_1p32V_3p6V_m40C
+     - 8 of 32, 3.193
+     - 24 of 32, 2.592
+     - 32 of 32, 0.542
+     - x0.25 misses
+   * - fast_1p65V_3p6V_m40C
+     - 14 of 32, 2.283
+     - 28 of 32, 1.648
+     - 31 of 32, 1.014
+     - x0.25 and x0.5 miss
+
+The pi fits the waveforms to within 6.5% to 11.3% of the settled charge at best, because the late charge arrives at a share of the ramp rather than with a fixed time constant, and it loads a slow driver with nearly the whole settled charge. C1 at the ring's ramp is taken. The drivers and slews of the rows never enter the fit, but the candidate and the factor were chosen on these rows, so the study's rows are not unseen points. In every case at every corner the ring value lies between C1 at the ring's ramp and the charge value. It exceeds C1 by 1.4 fF to 6.9 fF and lies below the charge value by 0.3 fF to 6.1 fF, so the methods gap of these cases is about the size of the part of the charge that arrives after the 50% point.
+
+The dcalc release runs at commit 1e7336a gate 21 cases of 27 at each corner on the fitted load, the c2p of the three Out cells and the enabled cases of the six InOut and TriOut cells (c2p with the driver on, c2p_en with c2p low and high). Of their 168 rows a corner, 90 to 147 miss on the capacitor, and on the fitted load every row lies within at five corners, the worst at 0.540 (dcalc) and 0.576 (playback) at typ 1.2 V and 0.799 and 0.833 at slow 1.35 V. At fast_1p65V_3p6V_m40C six rows miss, sg13g2_inv_8 at 640.8 ps into c2p with the driver on of each InOut and TriOut cell, rising, at 1.014 and 1.015 on the fitted load against 0.907 on the capacitor. They stand in signoff/pending with both figures. The project column on the fitted load agrees with ngspice on the same capacitor within 0.52 ps on every row.
+
+The delay shift of the findings still takes the charge value on its measured side for the cases of the class, and no file of the fitted loads is written for an integrator yet. Both stand in signoff/pending as design rows.
 
 11. Sign-off
 ============

@@ -240,4 +240,9 @@ At the fourth review signoff's model checks of both project libraries at the two
      - medium
      - The locked usecap.limits.toml holds the four slow and fast corners and the dcalc, playback and path rows, which hold at all six pad Liberty corners. signoff/usecap.toml adds only each corner's `lib` (the driver Liberty and the receiver Liberty of that corner), and no row or corner of its own.
      - signoff's lock check in every CI run, and the spec check of both configurations at every corner.
+   * - R22
+     - A case that passes on the fitted load would fail CI once it left the pending list, because the dcalc and playback figures were still taken on its capacitor (sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p, 96.6 ps rise, typ 1.2 V, at 2.88 and 2.91).
+     - high
+     - A case whose rows miss on the capacitor is gated on its fitted load, C1 of each edge at the ring's ramps, in OpenSTA on the project driver Liberty and in ngspice in place of the pin, and the rows give both loads. The written form is the per-edge load that the probe showed report_dcalc honours (datasheet section 10.2).
+     - tests/load_probe.test (each load input, two values an edge), tests/waveform.test (C1 and C2 of a capacitor and of an RC against the hand formula, the fitted load of a pad case against its four-ramp run), tests/playback.test (a capacitor row just past 1 in either set gates its case, in either order), and the dcalc and playback rows of the audit bench at every corner, with the six rows that still miss at fast 1.65 V on the pending list with both figures.
 

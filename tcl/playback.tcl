@@ -331,13 +331,23 @@ proc usecap::playback::simulate {sessionVar name deck written corner thresholds 
 # shares a measured value, such as the members of a merged group, so it
 # is run once a process. The key holds all that the deck and its
 # settings are made of.
-proc usecap::playback::capacitor_run {sessionVar key name deck written corner thresholds other derate fastest} {
+# place: the written deck of one slew and edge and what its runs share.
+# kind: capacitor, fitted or ring, which names the deck.
+proc usecap::playback::capacitor_run {sessionVar place kind load} {
     upvar 1 $sessionVar session
     variable capacitor_runs
     variable settings
-    set key [list {*}$key $fastest $settings]
+    set written [dict get $place written]
+    set corner [dict get $place corner]
+    set fastest [dict get $place fastest]
+    set key [list [dict get $corner name] [dict get $place driver] [dict get $place slew] [dict get $place input_edge] \
+                 [format %.9g $load] $fastest $settings]
     if {![info exists capacitor_runs($key)]} {
-        set capacitor_runs($key) [simulate session $name $deck $written $corner $thresholds $other $derate $fastest]
+        set limits [list [dict get $place thresholds] [dict get $place other]]
+        set deck [run_deck $written [dict get $place stem]_$kind.sp $corner "[dict get $place label], [expr {$kind eq "capacitor" ? "" : "$kind "}]capacitor" \
+                      [list [format "cload %s 0 %.9g" [dict get $written end] $load]] $limits]
+        set capacitor_runs($key) [simulate session $kind:[dict get $place slew]:[dict get $written end_edge] $deck $written \
+                                      $corner {*}$limits [dict get $place derate] $fastest]
     }
     return $capacitor_runs($key)
 }
@@ -462,7 +472,6 @@ proc usecap::playback::check {corner driver library measured slews} {
             foreach input_edge {rise fall} {
                 set written [read_written "[written_prefix $folder $slew $input_edge]_1.sp"]
                 set edge [dict get $written end_edge]
-                set end [dict get $written end]
                 set label [format "%s into %s/%s %s at %s, slew %.4g ps, %s" $driver $cell $pin $name \
                                [dict get $corner name] [expr {$slew * 1e12}] $edge]
                 set stem [file rootname [dict get $written path]]
@@ -480,19 +489,13 @@ proc usecap::playback::check {corner driver library measured slews} {
                               [split [usecap::deck::device $corner $device] \n] [list $thresholds $other]]
                 set netlist [simulate session netlist:$slew:$edge $deck $written $corner $thresholds $other $derate $fastest]
 
+                set place [dict create written $written stem $stem label $label corner $corner driver $driver \
+                               slew $slew input_edge $input_edge thresholds $thresholds other $other \
+                               derate $derate fastest $fastest]
                 set load [dict get $charge $edge]
-                set deck [run_deck $written ${stem}_capacitor.sp $corner "$label, capacitor" \
-                              [list [format "cload %s 0 %.9g" $end $load]] [list $thresholds $other]]
-                set key [list [dict get $corner name] $driver $slew $input_edge [format %.9g $load]]
-                set capacitor [capacitor_run session $key capacitor:$slew:$edge $deck $written $corner \
-                                   $thresholds $other $derate $fastest]
-
+                set capacitor [capacitor_run session $place capacitor $load]
                 set fitted_load [dict get $fitted $edge]
-                set deck [run_deck $written ${stem}_fitted.sp $corner "$label, fitted capacitor" \
-                              [list [format "cload %s 0 %.9g" $end $fitted_load]] [list $thresholds $other]]
-                set key [list [dict get $corner name] $driver $slew $input_edge [format %.9g $fitted_load]]
-                set fitted_run [capacitor_run session $key fitted:$slew:$edge $deck $written $corner \
-                                    $thresholds $other $derate $fastest]
+                set fitted_run [capacitor_run session $place fitted $fitted_load]
 
                 set row [dict create \
                     corner [dict get $corner name] driver $driver cell $cell pin $pin case $name \
@@ -520,11 +523,7 @@ proc usecap::playback::check {corner driver library measured slews} {
                 # the ring value too, where the methods differ on this edge
                 set ring_load [dict get $ring $edge]
                 if {[string is double -strict $ring_load] && [apart $ring_load $load]} {
-                    set deck [run_deck $written ${stem}_ring.sp $corner "$label, ring capacitor" \
-                                  [list [format "cload %s 0 %.9g" $end $ring_load]] [list $thresholds $other]]
-                    set key [list [dict get $corner name] $driver $slew $input_edge [format %.9g $ring_load]]
-                    set ring_run [capacitor_run session $key ring:$slew:$edge $deck $written $corner \
-                                      $thresholds $other $derate $fastest]
+                    set ring_run [capacitor_run session $place ring $ring_load]
                     dict set row ring_delay [dict get $ring_run delay]
                     set netlist_delay [dict get $row netlist_delay]
                     dict set row nearer [expr {abs([dict get $ring_run delay] - $netlist_delay)

@@ -31,7 +31,7 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
 | `usecap::measure -cell C -pin P ?-edge rise\|fall\|both? ?-method ring\|charge\|both? ?-corner NAME\|mos_tt? ?-lib FILE? ?-driver_off\|-driver_on?` | one pin at one corner |
 | `usecap::audit -lib FILE\|-corner NAME -cells {...} ?-jobs N?` | every core-side pin and bias case of the cells, in parallel, with findings and delay shifts |
 | `usecap::findings ?-corner NAME\|-file F? ?-table audit\|dcalc? -format text\|csv\|json ?-output F? ?-histogram F.svg?` | the report of the last audit or of the dcalc rows, read from build/usecap/CORNER/audit.json or dcalc.json |
-| `usecap::dcalc_check -driver sg13g2_inv_8\|sg13g2_buf_2 -load CELL/PIN ?-case NAME? ?-corner NAME? ?-slew {SECONDS ...}? ?-driver_lib FILE?` | OpenSTA's delay and slew of the driver into the pad pin, with the kit's and the project's tables, against ngspice on the deck that write_path_spice writes |
+| `usecap::dcalc_check -driver sg13g2_inv_8\|sg13g2_buf_2 -load CELL/PIN ?-case NAME? ?-corner NAME? ?-slew {SECONDS ...}? ?-driver_lib FILE?` | OpenSTA's delay and slew of the driver into the pad pin, with the kit's and the project's tables, against ngspice on the deck that write_path_spice writes, on the measured capacitor and on the pin's fitted load side by side |
 | `usecap::characterise ?-corners {...}? ?-cells {...}? ?-output DIR? ?-jobs N? ?-saved?` | the project driver Liberty of each corner, characterised in ngspice |
 | `usecap::receiver ?-corners {...}? ?-output DIR? ?-jobs N? ?-saved?` | the project receiver Liberty of sg13g2_IOPadIn (pad to p2c) at each corner, characterised in ngspice |
 
@@ -64,6 +64,10 @@ The dcalc and playback reports (reports/dcalc_CORNER.txt) and the receiver path 
 Which load inputs OpenSTA's report_dcalc honours (pi models, SPEF, pin capacitance of each edge beside parasitics and receiver capacitance) is probed on the typical driver Liberty and hand-written load cells, and the table is written to reports/load_probe.txt. tests/load_probe.test holds the same verdicts:
 
     sta -no_init -no_splash -exit bench/load_probe.tcl
+
+A pin whose gates switch with it takes part of its charge after the driver's 50% point, so its dcalc and playback rows are gated on a fitted load, C1 of each edge at the ring's ramps (doc/datasheet.rst, section 10.2). The study that chose it against a pi model reads the saved dcalc rows of each corner and writes reports/load_fit.txt:
+
+    sta -no_init -no_splash -exit bench/load_fit.tcl
 
 ## Sign-off
 
