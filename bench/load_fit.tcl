@@ -321,7 +321,7 @@ if {[catch {
         dict set inputs $corner_name rows $rows
 
         set by_cell [dict create]
-        foreach item [usecap::waveform::class $corner $rows] {
+        foreach item [usecap::waveform::class $corner [dict values $rows]] {
             lassign $item cell pin name measured_as
             if {$cell eq $measured_as} {
                 dict lappend by_cell $cell [list $pin $name]
