@@ -23,8 +23,16 @@ if {[catch {
     set commit [usecap::commit_of]
     set corner [usecap::corner_of -corner $corner_name]
     usecap::left_out::entries $corner
+
+    # At a corner with a dcalc set, the dcalc rows that its release run
+    # saved set the measured side of each shift of the class.
+    set rows_option {}
+    if {[dict get $corner audit]} {
+        set rows_option [list -rows [usecap::findings::dcalc_file $corner_name]]
+        usecap::findings::load_dcalc [lindex $rows_option 1]
+    }
     set started [clock seconds]
-    set all [usecap::audit -corner $corner_name -cells $cells -jobs $jobs]
+    set all [usecap::audit -corner $corner_name -cells $cells -jobs $jobs {*}$rows_option]
     set reports [file join $usecap::root reports]
 
     # Each cell that shares its representative's core-side netlist is

@@ -142,7 +142,8 @@ proc usecap::compare {corner library result} {
             step_td       [dict get $result ring matches $attribute step_td] \
             settled       "" \
             miller        "" \
-            shift         ""]
+            shift         "" \
+            shift_load    ""]
         if {$edge ne ""} {
             dict set row settled [dict get $result charge settled_$edge]
             if {[dict exists $result miller charge $edge]} {
@@ -178,13 +179,13 @@ proc usecap::compare {corner library result} {
 # ------------------------------------------------------------------
 
 usecap::define_command usecap::audit \
-    {-lib liberty_file|-corner corner -cells cells [-kit kit] [-jobs count] [-shift 0|1] [-quiet]}
+    {-lib liberty_file|-corner corner -cells cells [-kit kit] [-jobs count] [-shift 0|1] [-rows dcalc_json] [-quiet]}
 
 proc usecap::audit {args} {
     variable build
     variable audits
     set options [parse_options usecap::audit [list -lib "" -cells "" -corner "" -kit ihp-sg13g2 \
-                                    -jobs [usecap::jobs::cores] -shift 1 -quiet flag] $args]
+                                    -jobs [usecap::jobs::cores] -shift 1 -rows "" -quiet flag] $args]
     if {[dict get $options -corner] eq "" && [dict get $options -lib] eq ""} {
         error "usecap::audit: give -lib or -corner"
     }
@@ -238,7 +239,16 @@ proc usecap::audit {args} {
     set tables ""
     if {[dict get $options -shift] && $audit} {
         set tables [dict get [shift_tables $corner] text]
-        set rows [add_shifts $corner $rows]
+        set dcalc_rows {}
+        if {[dict get $options -rows] ne ""} {
+            set dcalc_rows [usecap::findings::load_dcalc [dict get $options -rows]]
+            foreach row $dcalc_rows {
+                if {[dict get $row corner] ne [dict get $corner name]} {
+                    error "usecap::audit: [dict get $options -rows] holds a dcalc row of [dict get $row corner], not of [dict get $corner name]"
+                }
+            }
+        }
+        set rows [add_shifts $corner $rows {sg13g2_buf_2 sg13g2_inv_8} $dcalc_rows]
     } elseif {[dict get $options -shift]} {
         lappend notes "No delay shift is given, because a shift starts from the shipped load and [dict get $corner name] has no shipped Liberty"
     }
@@ -330,7 +340,61 @@ proc usecap::shift_tables {corner} {
 # Both reference drivers into each pin and bias case, from the shipped
 # loads to the charge method's edge values. The setup and hold columns
 # stay empty where the project has no driver Liberty.
-proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}}} {
+# The measured side of a driver's shift into one pin and case: the
+# charge value, or for a case of the class of pins that are not one
+# capacitor (its dcalc rows gated on the fitted load) the fitted load of
+# each edge whose rows of that driver all pass on it. An edge with a
+# row that misses takes the load that brings the project driver Liberty
+# onto dcalc_check's netlist column at its worst row, found on the line
+# through the capacitor and the fitted load of that row.
+# rows: the dcalc rows of the corner. charge: {rise F fall F}.
+# Returns {load charge|fitted|netlist rise F fall F}.
+proc usecap::shift_loads {rows cell pin case driver charge} {
+    set own {}
+    foreach row $rows {
+        if {[lmap key {cell pin case driver} {dict get $row $key}] eq [list $cell $pin $case $driver]} {
+            lappend own $row
+        }
+    }
+    if {[llength $rows] && ![llength $own]} {
+        error "audit: the dcalc rows hold no row of $driver into $cell/$pin $case"
+    }
+    if {![llength $own] || [dict get [lindex $own 0] load_model] ne "fitted"} {
+        return [dict merge $charge {load charge}]
+    }
+    set result [dict create load fitted]
+    foreach edge {rise fall} {
+        set worst ""
+        foreach row $own {
+            if {[dict get $row edge] ne $edge} continue
+            set ratio [expr {max([dict get $row gated_delay_ratio], [dict get $row gated_playback_ratio])}]
+            if {$worst eq "" || $ratio > [lindex $worst 0]} {
+                set worst [list $ratio $row]
+            }
+        }
+        if {$worst eq ""} {
+            error "audit: the dcalc rows hold no $edge row of $driver into $cell/$pin $case"
+        }
+        lassign $worst ratio row
+        if {$ratio <= 1} {
+            dict set result $edge [dict get $row fitted_load]
+            continue
+        }
+        set charge_load [dict get $row charge_load]
+        set fitted_load [dict get $row fitted_load]
+        set slope [expr {([dict get $row fitted_delay] - [dict get $row project_delay]) / ($fitted_load - $charge_load)}]
+        if {$slope <= 0} {
+            error "audit: the delay of $driver into $cell/$pin $case does not rise with the load, so no load reaches its netlist delay"
+        }
+        dict set result $edge [expr {$fitted_load + ([dict get $row netlist_delay] - [dict get $row fitted_delay]) / $slope}]
+        dict set result load netlist
+    }
+    return $result
+}
+
+# rows: the dcalc rows of the corner, which set the measured side of a
+# case of the class; empty, every shift starts from the charge value.
+proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}} {dcalc_rows {}}} {
     set measured [dict create]
     foreach row $rows {
         set key [list [dict get $row cell] [dict get $row pin] [dict get $row case]]
@@ -341,12 +405,16 @@ proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}}} {
     }
 
     set shifts [dict create]
+    set loads_of [dict create]
     set status [catch {
         set library [dict get [shift_tables $corner] project]
-        dict for {key loads} $measured {
+        dict for {key charge} $measured {
             lassign $key cell pin case
             foreach driver $drivers {
-                dict set shifts $key $driver [usecap::dcalc::shift $corner $driver $cell $pin $loads $library]
+                set loads [shift_loads $dcalc_rows $cell $pin $case $driver $charge]
+                dict set loads_of $key $driver [dict get $loads load]
+                dict set shifts $key $driver [usecap::dcalc::shift $corner $driver $cell $pin \
+                                                  [dict remove $loads load] $library]
             }
         }
     } message options]
@@ -372,6 +440,7 @@ proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}}} {
                     physical  [dict get $result physical $edge shift]]
             }
             dict set row shift $shift
+            dict set row shift_load [dict get $loads_of $key]
         }
         lappend shifted $row
     }

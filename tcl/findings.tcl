@@ -12,13 +12,14 @@ namespace eval usecap::findings {
     variable header_keys {corner lib borrowed command commit date tables merge_check notes}
     variable row_keys    {corner cell measured_as pin case attribute convention shipped range_min range_max
                           ring charge error_ring error_charge inside_ring inside_charge finding
-                          gap step_td settled miller shift}
+                          gap step_td settled miller shift shift_load}
     variable number_keys {shipped range_min range_max ring charge error_ring error_charge
                           inside_ring inside_charge finding gap step_td settled miller}
     variable text_keys   {corner cell pin case attribute convention}
     variable positive    {shipped range_min range_max ring charge settled}
     variable flags       {inside_ring inside_charge finding}
     variable shift_keys  {setup hold kit_setup kit_hold physical}
+    variable shift_loads {charge fitted netlist}
     variable audit_keys  {shipped range_min range_max error_ring error_charge
                           inside_ring inside_charge finding}
     variable merge_keys  {cell pin case representative figure ratio bound}
@@ -28,6 +29,7 @@ namespace eval usecap::findings {
         borrowed     "corners could borrow headers"
         merge_check  "the merge check became a table"
         measured_as  "rows named the cell they were measured as"
+        shift_load   "the delay shift named the load of its measured side"
     }
 
     variable attributes  {capacitance rise_capacitance fall_capacitance}
@@ -185,6 +187,7 @@ proc usecap::findings::check_row {index row corner borrowed} {
     variable positive
     variable flags
     variable shift_keys
+    variable shift_loads
     variable audit_keys
     variable attributes
     variable methods
@@ -292,10 +295,23 @@ proc usecap::findings::check_row {index row corner borrowed} {
         error "$name gives a gap without both methods' values"
     }
 
-    # shifts: driver -> setup, hold, the kit's setup and hold, physical
+    # shifts: driver -> setup, hold, the kit's setup and hold, physical,
+    # and the load of each driver's measured side
     set shift [dict get $row shift]
+    set shift_load [dict get $row shift_load]
     if {$shift eq ""} {
+        if {$shift_load ne ""} {
+            error "$name gives the load of a shift, but no shift"
+        }
         return
+    }
+    if {[catch {dict size $shift_load}] || [lsort [dict keys $shift_load]] ne [lsort [dict keys $shift]]} {
+        error "$name gives the load of a shift for drivers other than its shift's ([join [dict keys $shift] {, }])"
+    }
+    dict for {driver load} $shift_load {
+        if {$load ni $shift_loads} {
+            error "$name gives the load of the shift of $driver as \"$load\", not [join $shift_loads {, }]"
+        }
     }
     if {[catch {dict size $shift}]} {
         error "$name gives a shift that is not an object of drivers"
@@ -377,6 +393,12 @@ proc usecap::findings::json_row {row} {
                 lappend drivers $driver [json::write object {*}$items]
             }
             lappend fields $key [json::write object {*}$drivers]
+        } elseif {$key eq "shift_load"} {
+            if {$value eq ""} {
+                lappend fields $key null
+                continue
+            }
+            lappend fields $key [json::write object {*}[dict map {driver load} $value {json_string $load}]]
         } elseif {$key in $number_keys} {
             lappend fields $key [json_number $value]
         } else {
@@ -446,7 +468,7 @@ proc usecap::findings::json_report {header rows} {
     foreach row $rows {
         set fields {}
         foreach {name key scale} $columns value [report_values $row $columns] {
-            lappend fields $name [expr {$scale eq "" ? [json_string $value] : [json_number $value]}]
+            lappend fields $name [expr {$scale in {"" load} ? [json_string $value] : [json_number $value]}]
         }
         lappend objects [json::write object {*}$fields]
     }
@@ -537,6 +559,10 @@ proc usecap::findings::load {file} {
                     }
                 }
                 set value $shift
+            }
+            if {$key eq "shift_load" && $value ne "null" && ![catch {dict size $value}]} {
+                dict set row $key $value
+                continue
             }
             dict set row $key [empty_null $value]
         }
@@ -653,6 +679,15 @@ proc usecap::findings::drivers {rows} {
         }
     }
     return [lsort -unique $found]
+}
+
+# The load of a driver's measured side, or a dash where none is given.
+proc usecap::findings::shift_load_of {row driver} {
+    set loads [dict get $row shift_load]
+    if {$loads eq "" || ![dict exists $loads $driver]} {
+        return -
+    }
+    return [dict get $loads $driver]
 }
 
 proc usecap::findings::shift_of {row driver kind} {
@@ -786,6 +821,7 @@ proc usecap::findings::row_cells {row drivers} {
         foreach kind $usecap::findings::shift_keys {
             lappend cells [show [shift_of $row $driver $kind] %+.2f 1e12]
         }
+        lappend cells [shift_load_of $row $driver]
     }
     return $cells
 }
@@ -814,6 +850,7 @@ proc usecap::findings::text_table {rows {audit 1}} {
         foreach kind $usecap::findings::shift_keys {
             lappend headings [list [short_driver $driver] "$kind ps" right]
         }
+        lappend headings [list [short_driver $driver] "load" left]
     }
     set cells {}
     foreach row $rows {
@@ -1105,6 +1142,7 @@ proc usecap::findings::report_columns {rows} {
         foreach kind $shift_keys {
             lappend columns ${kind}_shift_ps_$driver [list $driver $kind] 1e12
         }
+        lappend columns shift_load_$driver [list $driver] load
     }
     return $columns
 }
@@ -1112,7 +1150,10 @@ proc usecap::findings::report_columns {rows} {
 proc usecap::findings::report_values {row columns} {
     set values {}
     foreach {name key scale} $columns {
-        if {[llength $key] == 2} {
+        if {$scale eq "load"} {
+            set load [shift_load_of $row $key]
+            lappend values [expr {$load eq "-" ? "" : $load}]
+        } elseif {[llength $key] == 2} {
             lappend values [csv_value [shift_of $row {*}$key] $scale]
         } elseif {$scale eq ""} {
             lappend values [dict get $row $key]

@@ -270,4 +270,58 @@ test audit-shift-slow-run "at a slow corner OpenSTA times the kit's tables and n
         [expr {[dict get $result physical rise shift] < 0}] [expr {[dict get $result physical fall shift] > 0}]
 } -result {{} sg13g2_stdcell_slow_1p08V_125C.lib 1 1 1 1}
 
+# ------------------------------------------------------------------
+# Measured side of a shift
+# ------------------------------------------------------------------
+
+set charge_loads {rise 37.36e-15 fall 36.21e-15}
+
+# A dcalc row of sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p: capacitor
+# 37.36 fF at 58.0 ps and fitted 26.5 fF at 45.9 ps, netlist 45.3 ps.
+proc shift_row {edge slew model delay playback args} {
+    return [dict merge [dict create corner typ_1p2V_3p3V_25C driver sg13g2_inv_8 cell sg13g2_IOPadOut30mA pin c2p \
+                            case switching edge $edge slew $slew load_model $model \
+                            charge_load 37.36e-15 fitted_load 26.5e-15 project_delay 58.0e-12 fitted_delay 45.9e-12 \
+                            netlist_delay 45.3e-12 gated_delay_ratio $delay gated_playback_ratio $playback] \
+                [dict create {*}$args]]
+}
+
+proc loads_of {rows} {
+    set loads [usecap::shift_loads $rows sg13g2_IOPadOut30mA c2p switching sg13g2_inv_8 $::charge_loads]
+    return [list [dict get $loads load] [format %.3f [expr {[dict get $loads rise] * 1e15}]] \
+                [format %.3f [expr {[dict get $loads fall] * 1e15}]]]
+}
+
+test audit-shift-load-none "without dcalc rows the measured side is the charge value" -body {
+    loads_of {}
+} -result {charge 37.360 36.210}
+
+test audit-shift-load-capacitor "a case gated on its capacitor keeps the charge value" -body {
+    loads_of [list [shift_row rise 96.6e-12 capacitor 0.4 0.4] [shift_row fall 96.6e-12 capacitor 0.4 0.4]]
+} -result {charge 37.360 36.210}
+
+test audit-shift-load-fitted "a case of the class whose rows pass takes the fitted load of each edge" -body {
+    loads_of [list [shift_row rise 96.6e-12 fitted 0.2 0.999] [shift_row fall 96.6e-12 fitted 0.3 0.3 fitted_load 27.5e-15]]
+} -result {fitted 26.500 27.500}
+
+# By hand: the 10.86 fF from the fitted load to the capacitor take
+# 12.1 ps, so the 0.6 ps that the fitted load is late needs
+# 0.6 / 12.1 * 10.86 = 0.5385 fF less, 25.961 fF.
+test audit-shift-load-netlist "an edge with a row that misses takes the load of the netlist delay, in either order" -body {
+    set missing [shift_row rise 640.8e-12 fitted 1.2 0.5]
+    set passing [shift_row rise 96.6e-12 fitted 0.2 0.3 netlist_delay 40e-12]
+    set fall [shift_row fall 96.6e-12 fitted 0.3 0.3]
+    list [loads_of [list $missing $passing $fall]] [loads_of [list $fall $passing $missing]]
+} -result {{netlist 25.961 26.500} {netlist 25.961 26.500}}
+
+test audit-shift-load-playback "a playback row just past 1 also takes the netlist load" -body {
+    lindex [loads_of [list [shift_row rise 96.6e-12 fitted 0.2 1.001] [shift_row fall 96.6e-12 fitted 0.3 0.3]]] 0
+} -result netlist
+
+test audit-shift-load-missing "rows that hold no row of the case or of an edge fail by name" -body {
+    list [catch {usecap::shift_loads [list [shift_row rise 96.6e-12 fitted 0.2 0.2 cell sg13g2_IOPadOut4mA]] \
+                     sg13g2_IOPadOut30mA c2p switching sg13g2_inv_8 $charge_loads} one] $one \
+        [catch {loads_of [list [shift_row rise 96.6e-12 fitted 0.2 0.2]]} two] $two
+} -result {1 {audit: the dcalc rows hold no row of sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p switching} 1 {audit: the dcalc rows hold no fall row of sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p switching}}
+
 cleanupTests

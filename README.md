@@ -29,7 +29,7 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
 | Command | Purpose |
 |---|---|
 | `usecap::measure -cell C -pin P ?-edge rise\|fall\|both? ?-method ring\|charge\|both? ?-corner NAME\|mos_tt? ?-lib FILE? ?-driver_off\|-driver_on?` | one pin at one corner |
-| `usecap::audit -lib FILE\|-corner NAME -cells {...} ?-jobs N?` | every core-side pin and bias case of the cells, in parallel, with findings and delay shifts |
+| `usecap::audit -lib FILE\|-corner NAME -cells {...} ?-jobs N? ?-rows DCALC_JSON?` | every core-side pin and bias case of the cells, in parallel, with findings and delay shifts; with the corner's saved dcalc rows a pin that is not one capacitor shifts from its fitted load |
 | `usecap::findings ?-corner NAME\|-file F? ?-table audit\|dcalc? -format text\|csv\|json ?-output F? ?-histogram F.svg?` | the report of the last audit or of the dcalc rows, read from build/usecap/CORNER/audit.json or dcalc.json |
 | `usecap::dcalc_check -driver sg13g2_inv_8\|sg13g2_buf_2 -load CELL/PIN ?-case NAME? ?-corner NAME? ?-slew {SECONDS ...}? ?-driver_lib FILE?` | OpenSTA's delay and slew of the driver into the pad pin, with the kit's and the project's tables, against ngspice on the deck that write_path_spice writes, on the measured capacitor and on the pin's fitted load side by side |
 | `usecap::characterise ?-corners {...}? ?-cells {...}? ?-output DIR? ?-jobs N? ?-saved?` | the project driver Liberty of each corner, characterised in ngspice |
@@ -51,15 +51,15 @@ The pad to p2c arc of sg13g2_IOPadIn is characterised the same way from the kit'
 
 cell_rise is negative at slow pad slews and is written as measured. OpenSTA keeps such a value, in report_dcalc and in a path's arrival time.
 
-The committed reports and baselines in reports/ are made by the release audit, one corner a run, for each of the eight corners, and the datasheet's cross-corner table (doc/cross_corner.rst) is written from the baselines:
-
-    USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/release.tcl
-    sta -no_init -no_splash -exit bench/cross_corner.tcl
-
 The dcalc and playback reports (reports/dcalc_CORNER.txt) and the receiver path reports (reports/path_CORNER.txt) are made at each of the six pad Liberty corners by
 
     USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/dcalc_release.tcl
     USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/path_release.tcl
+
+The committed reports and baselines in reports/ are made by the release audit, one corner a run, for each of the eight corners, and the datasheet's cross-corner table (doc/cross_corner.rst) is written from the baselines. At a pad Liberty corner the release audit reads the dcalc rows that bench/dcalc_release.tcl saved there (build/usecap/CORNER/dcalc.json), which set the measured side of the delay shifts of the pins that are not one capacitor, so it runs after it:
+
+    USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/release.tcl
+    sta -no_init -no_splash -exit bench/cross_corner.tcl
 
 Which load inputs OpenSTA's report_dcalc honours (pi models, SPEF, pin capacitance of each edge beside parasitics and receiver capacitance) is probed on the typical driver Liberty and hand-written load cells, and the table is written to reports/load_probe.txt. tests/load_probe.test holds the same verdicts:
 
