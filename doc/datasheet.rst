@@ -522,6 +522,10 @@ A probe of OpenSTA 3.1 (`sta -no_init -no_splash -exit bench/load_probe.tcl`, re
      - moves
      - moves
      - yes
+   * - set_load -subtract_pin_load on the driven net
+     - moves
+     - not probed
+     - no, -rise on a net warns
    * - receiver_capacitance in the pin or timing group
      - no
      - no
@@ -573,7 +577,7 @@ The pi fits the waveforms to within 6.5% to 11.3% of the settled charge at best,
 
 The dcalc release runs at commit 1e7336a gate 21 cases of 27 at each corner on the fitted load, the c2p of the three Out cells and the enabled cases of the six InOut and TriOut cells (c2p with the driver on, c2p_en with c2p low and high). Of their 168 rows a corner, 90 to 147 miss on the capacitor, and on the fitted load every row lies within at five corners, the worst at 0.540 (dcalc) and 0.576 (playback) at typ 1.2 V and 0.799 and 0.833 at slow 1.35 V. At fast_1p65V_3p6V_m40C six rows miss, sg13g2_inv_8 at 640.8 ps into c2p with the driver on of each InOut and TriOut cell, rising, at 1.014 and 1.015 on the fitted load against 0.907 on the capacitor. They stand in signoff/pending with both figures. The project column on the fitted load agrees with ngspice on the same capacitor within 0.52 ps on every row.
 
-The delay shift of a finding of the class takes its measured side per driver and edge from the fitted load where every row of that driver and edge passes on it. An edge with a row that misses takes the load at which the project driver Liberty meets dcalc_check's netlist column at its worst row, found on the line through the capacitor and the fitted load of that row. The findings report names the load of each driver's shift (charge, fitted or netlist), and the release audit reads the dcalc rows that the dcalc release run of its corner saved. No file of the fitted loads is written for an integrator yet, and that stands in signoff/pending as a design row.
+The delay shift of a finding of the class takes its measured side per driver and edge from the fitted load where every row of that driver and edge passes on it. An edge with a row that misses takes the load at which the project driver Liberty meets dcalc_check's netlist column at its worst row, found on the line through the capacitor and the fitted load of that row. The findings report names the load of each driver's shift (charge, fitted or netlist), and the release audit reads the dcalc rows that the dcalc release run of its corner saved. No file of the fitted loads is written for an integrator yet, and that stands in signoff/pending as a design row. The pad Liberty gives the pin its shipped capacitance, and of the inputs above only a load on the net that replaces its pins can lower it, for both edges alike, while the fitted load differs by edge (26.5 fF and 27.5 fF for sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p).
 
 11. Sign-off
 ============

@@ -39,6 +39,8 @@ namespace eval usecap::load_probe {
         included_load_rise  {spef load_probe_base.spef flags -pin_cap_included
                              lines {{set_load -rise -pin_load 0.015 [get_ports y]}}}
 
+        net_subtract_15     {lines {{set_load -subtract_pin_load 0.015 [get_nets y]}}}
+        net_subtract_45     {lines {{set_load -subtract_pin_load 0.045 [get_nets y]}}}
         receiver_low        {cell usecap_probe_receiver_low}
         receiver_high       {cell usecap_probe_receiver_high}
         receiver_low_spef   {cell usecap_probe_receiver_low spef load_probe_base.spef}
@@ -73,6 +75,7 @@ namespace eval usecap::load_probe {
         spef_load_fall_prima "set_load -fall -pin_load 0 / 15 fF beside SPEF"           prima           fall spef_base           spef_load_fall
         included_pin_rise    "rise_capacitance 30 / 45 fF beside -pin_cap_included"     dmp_ceff_elmore rise included_base       included_pin_rise
         included_load_rise   "set_load -rise 0 / 15 fF beside -pin_cap_included"        dmp_ceff_elmore rise included_base       included_load_rise
+        net_subtract         "set_load -subtract_pin_load on the net, 15 / 45 fF"       dmp_ceff_elmore both net_subtract_15     net_subtract_45
         receiver_pin         "receiver_capacitance in pin, 30 / 60 fF"                  dmp_ceff_elmore both receiver_low        receiver_high
         receiver_pin_spef    "receiver_capacitance in pin, 30 / 60 fF, with SPEF"       dmp_ceff_elmore both receiver_low_spef   receiver_high_spef
         receiver_pin_prima   "receiver_capacitance in pin, 30 / 60 fF, with SPEF"       prima           both receiver_low_spef   receiver_high_spef

@@ -36,6 +36,7 @@ set expected {
     spef_load_fall_prima {rise unchanged fall moves}
     included_pin_rise    {rise unchanged fall unchanged}
     included_load_rise   {rise moves     fall unchanged}
+    net_subtract         {rise moves     fall moves}
     receiver_pin         {rise unchanged fall unchanged}
     receiver_pin_spef    {rise unchanged fall unchanged}
     receiver_pin_prima   {rise unchanged fall unchanged}
@@ -138,6 +139,13 @@ test load-probe-pin-receiver-group-unread "a short receiver row warns in the tim
     lassign $numbers pin arc
     list [expr {$pin in $lines}] [expr {$arc in $lines}] [llength $lines]
 } -result {0 1 1}
+
+# A load that replaces the pins of a net (-subtract_pin_load) is the one
+# way to lower a shipped pin without a Liberty of its own, and OpenSTA
+# 3.1 takes it for both edges alike: -rise on a net only warns.
+test load-probe-net-load-one-edge-warns "set_load -rise on a net warns, so a net takes no per-edge load" -body {
+    usecap::load_probe::measure net_rise dmp_ceff_elmore {lines {{set_load -rise -subtract_pin_load 0.015 [get_nets y]}}}
+} -returnCodes error -match glob -result {*Warning 466: *-rise/-fall not allowed for net objects.*}
 
 # ------------------------------------------------------------------
 # Inputs that fail by name
