@@ -488,7 +488,7 @@ Where the gates behind a pin switch with it, part of the pin's charge arrives af
 
 The fitted load is a capacitor of C1 on each edge, the charge that the pin takes from an ideal ramp up to its 50% crossing over half the swing, as Liberty defines receiver_capacitance1. The ramp is the ring's own at n5, the edge rate of the methods, and the charge deck of section 5 runs it once more with the charge sampled at fixed shares of the ramp (0.125 to 20 ramps). C2, the charge from the 50% crossing to the settled point over half the swing, is reported beside it. The fit takes the charge waveforms alone, and the drivers and slews of the rows never enter it. OpenSTA is given the fitted load as set_load -rise and -fall on the output port, as it is given the capacitor, and ngspice puts a capacitor of C1 in place of the pin in the written deck. A plain capacitor gives C1 = C2 = C within 1%, and a capacitor behind a resistor gives the C1 and C2 of the hand formula for that RC and ramp (tests/waveform.test).
 
-A probe of OpenSTA 3.1 (`sta -no_init -no_splash -exit bench/load_probe.tcl`, reports/load_probe.txt at commit 5166950) decided which load inputs report_dcalc honours. Its findings are given below, each held by a test of tests/load_probe.test with two values of the input.
+A probe of OpenSTA 3.1 (`sta -no_init -no_splash -exit bench/load_probe.tcl`, reports/load_probe.txt at commit dabf3fc) decided which load inputs report_dcalc honours. Its findings are given below, each held by a test of tests/load_probe.test with two values of the input.
 
 .. list-table::
    :header-rows: 1
@@ -817,5 +817,7 @@ CI must end within 60 minutes on two cores. The plan holds a run on a quiet mach
 Run alone (`signoff run signoff/usecap.toml --only liberty,logic,arcs,reference`), signoff's checks of both libraries at the six corners took 6 s (25 CPU-seconds). In the run above they took as long as the spec check only because they share the two cores with its benches. The driver and receiver Liberty together stand at the 4-minute cap.
 
 Signoff sets nproc to 1 for its benches, so each bench runs one worker, and it runs two of them at a time on two cores. The audit and path benches of usecap.toml used 1,901 CPU-seconds together (1,628 and 273), and signoff's own checks about 25 more, so 963 s on two cores. Each bench's `minutes` is that time times 1.6, 26 minutes, and the audit bench of corners.toml, whose two corners used 105 CPU-seconds, has 2 minutes. The audit bench at slow_1p08V_3p0V_125C is the dearest, since it measures nine distinct cases where the others measure five (section 2.1). Each corner starts with an empty rung store. Runs on this machine vary by up to half, so the datasheet compares no item across runs.
+
+The fitted load of section 10.2 and its rows were timed side by side with the rows before it, one core each, on the dcalc set of typ_1p2V_3p3V_25C (`USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/dcalc_release.tcl`, one worker, every pin measurement kept in the build). The run at b9a4861 took 209.3 CPU-seconds and the run at 1e7336a 246.4, so the fitted loads and their OpenSTA and ngspice rows add 37 CPU-seconds a pad Liberty corner to the audit bench, against the 75 that the plan allows.
 
 The cost of one distinct pin case was measured at slow_1p08V_3p0V_125C by `sta -no_init -no_splash -exit bench/cost.tcl` at commit 9fe752a. It ran the five distinct release-1 cases (sg13g2_IOPadOut30mA/c2p with its held runs, and sg13g2_IOPadInOut30mA/c2p and c2p_en in both cases each) at the release-1 settings and at the settings of section 7, one worker and an empty rung store each, side by side. The release-1 settings took 788.0 CPU-seconds (157.6 a case) and the chosen ones 187.6 (37.5 a case), a ratio of 0.238 against the target of a quarter. Both runs use the ladder search of section 4, so the ratio counts the settings alone. The written decks' settings of section 7.1 took 0.637 times the CPU of the fixed steps over one corner's whole dcalc set and path row. The README's main job (sg13g2_IOPadOut30mA/c2p at typ_1p2V_3p3V_25C with its held runs, on a clean clone at commit c9a2580, one core, empty rung store) took 62.7 s, of which 39.9 s were its 14 ngspice runs.
