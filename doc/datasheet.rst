@@ -451,7 +451,7 @@ A row that signoff/pending leaves out of the dcalc or the playback set carries t
 
 The kit column's ratio is a finding about the kit's tables, which load the range maximum and interpolate over a load grid of 1 fF to 187 fF (sg13g2_inv_8). It is printed and never gated.
 
-The dcalc and playback sets hold at the six pad Liberty corners, each on the project driver Liberty of its corner, and each holds 27 pin cases, both drivers, two slews and both edges, 216 rows a corner. Their figures are given below, with those of the receiver path (section 10.1). They come from the committed reports of each corner (reports/dcalc_CORNER.txt by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/dcalc_release.tcl`, and reports/path_CORNER.txt), made at commit 2377787 with the settings of sections 7 and 7.1, where every figure equals that of the runs at commit 2299386. The audit bench under signoff gives the same figures from the same code.
+The dcalc and playback sets hold at the six pad Liberty corners, each on the project driver Liberty of its corner, and each holds 27 pin cases, both drivers, two slews and both edges, 216 rows a corner. Their figures are given below, with those of the receiver path (section 10.1). They come from the committed reports of each corner (reports/dcalc_CORNER.txt by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/dcalc_release.tcl`, and reports/path_CORNER.txt), made with the settings of sections 7 and 7.1 and the fitted loads of section 10.2, the dcalc reports at commit f7978ff (typ_1p2V_3p3V_25C) and 634bfa9 (the other five corners) and the path reports at commit 2377787. The audit bench under signoff gives the same figures from the same code.
 
 .. include:: cross_corner_timing.rst
 
@@ -680,11 +680,11 @@ The text report puts the findings ahead of everything that explains them. Its pa
    * - Notes
      - the cells without a core-side pin, then one note a pin, bias case and text, naming every cell it holds for (why the pad does not move, or the Miller part), then the cases left out and the cases measured apart
 
-`usecap::findings -format csv` and `-format json` give the same columns in the same order, with values in the units that the column names carry (fF, %, ps). The json header also holds the merge check and the notes. The committed reports have this layout from the release runs at commit 2377787. A report of an earlier run gives its notes ahead of the table, one a cell.
+`usecap::findings -format csv` and `-format json` give the same columns in the same order, with values in the units that the column names carry (fF, %, ps). The json header also holds the merge check and the notes. The committed reports have this layout from the release runs at commit 2377787, and the reports of the six pad Liberty corners give the load of each driver's shift from the runs at commit d043465. A report of an earlier run gives its notes ahead of the table, one a cell.
 
-They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made with the settings of section 7 at commit 2377787, one worker a run and five runs side by side (the eight release runs first, then the dcalc and path release runs of section 10). Every figure and baseline value equals that of the runs before them (commit aac6d71, and 1346da0 and d611724 for slow_1p08V_3p0V_125C and sf_1p2V_3p3V_25C, which were run again once their merge check had put cases on the list of cases measured apart, section 2.1). Each report holds 15 pin cases of ten cells (45 rows). Every run measured each merged case once more in full at its own corner.
+They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made with the settings of section 7, one worker a run. The release runs of sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C and the path release runs are those at commit 2377787, five runs side by side, and every figure and baseline value of them equals that of the runs before (commit aac6d71, and d611724 for sf_1p2V_3p3V_25C, which was run again once its merge check had put cases on the list of cases measured apart, section 2.1). The release runs of the six pad Liberty corners were run again at commit d043465, six side by side, after the dcalc release runs of section 10.2, because the shifts of the pins that are not one capacitor take their measured side from the dcalc rows. Every capacitance and baseline value equals that of the runs at 2377787, and only the shifts of the cases of the class moved. Each report holds 15 pin cases of ten cells (45 rows). Every run measured each merged case once more in full at its own corner.
 
-The figures of each corner are summarised below. The methods ratio is the largest over the corner's set, and the minutes are those of the release run while four other runs and a signoff run shared the machine.
+The figures of each corner are summarised below. The methods ratio is the largest over the corner's set, and the minutes are those of the release run while the runs named above shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -701,37 +701,37 @@ The figures of each corner are summarised below. The methods ratio is the larges
      - 7.2
      - 7.1
      - 33
-     - 8.1
+     - 6.3
    * - typ_1p5V_3p3V_25C
      - 0.460
      - 8.2
      - 7.1
      - 27
-     - 7.8
+     - 6.3
    * - slow_1p08V_3p0V_125C
      - 0.478
      - 6.1
      - 5.5
      - 30
-     - 8.1
+     - 6.2
    * - slow_1p35V_3p0V_125C
      - 0.543
      - 6.3
      - 6.8
      - 27
-     - 7.7
+     - 5.8
    * - fast_1p32V_3p6V_m40C
      - 0.541
      - 7.9
      - 7.7
      - 27
-     - 7.8
+     - 6.2
    * - fast_1p65V_3p6V_m40C
      - 0.543
      - 8.4
      - 6.7
      - 27
-     - 7.1
+     - 6.0
    * - sf_1p2V_3p3V_25C
      - 0.661
      - -
