@@ -245,4 +245,9 @@ At the fourth review signoff's model checks of both project libraries at the two
      - high
      - A case whose rows miss on the capacitor is gated on its fitted load, C1 of each edge at the ring's ramps, in OpenSTA on the project driver Liberty and in ngspice in place of the pin, and the rows give both loads. The written form is the per-edge load that the probe showed report_dcalc honours (datasheet section 10.2).
      - tests/load_probe.test (each load input, two values an edge), tests/waveform.test (C1 and C2 of a capacitor and of an RC against the hand formula, the fitted load of a pad case against its four-ramp run), tests/playback.test (a capacitor row just past 1 in either set gates its case, in either order), and the dcalc and playback rows of the audit bench at every corner, with the six rows that still miss at fast 1.65 V on the pending list with both figures.
+   * - R23
+     - The delay shift took the charge value on its measured side, 37.4 fF for sg13g2_IOPadOut30mA/c2p, where the load that reproduces the netlist for sg13g2_inv_8 is 26.5 fF.
+     - medium
+     - A case of the class takes its measured side per driver and edge from its fitted load where that driver's rows of the edge pass, else from the load that meets dcalc_check's netlist column at the worst row, and the findings report names the load of each driver's shift. The release audit of a pad Liberty corner reads the dcalc rows of its dcalc release run.
+     - tests/audit.test (the charge value outside the class, the fitted load, the netlist load by hand, a playback row just past 1, both orders, missing rows), tests/findings.test (a class case's load in text, csv and json, a garbled load), and the release reports of the six pad Liberty corners.
 

@@ -33,6 +33,7 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
 | `usecap::findings ?-corner NAME\|-file F? ?-table audit\|dcalc? -format text\|csv\|json ?-output F? ?-histogram F.svg?` | the report of the last audit or of the dcalc rows, read from build/usecap/CORNER/audit.json or dcalc.json |
 | `usecap::dcalc_check -driver sg13g2_inv_8\|sg13g2_buf_2 -load CELL/PIN ?-case NAME? ?-corner NAME? ?-slew {SECONDS ...}? ?-driver_lib FILE?` | OpenSTA's delay and slew of the driver into the pad pin, with the kit's and the project's tables, against ngspice on the deck that write_path_spice writes, on the measured capacitor and on the pin's fitted load side by side |
 | `usecap::characterise ?-corners {...}? ?-cells {...}? ?-output DIR? ?-jobs N? ?-saved?` | the project driver Liberty of each corner, characterised in ngspice |
+| `usecap::load_model -cell C -pin P ?-case NAME? ?-corner NAME? -output FILE` | the fitted load of the pin at every released corner (or one), as a file that OpenSTA sources |
 | `usecap::receiver ?-corners {...}? ?-output DIR? ?-jobs N? ?-saved?` | the project receiver Liberty of sg13g2_IOPadIn (pad to p2c) at each corner, characterised in ngspice |
 
 `help usecap::*` at the `sta` prompt lists the commands with their arguments.
@@ -68,6 +69,17 @@ Which load inputs OpenSTA's report_dcalc honours (pi models, SPEF, pin capacitan
 A pin whose gates switch with it takes part of its charge after the driver's 50% point, so its dcalc and playback rows are gated on a fitted load, C1 of each edge at the ring's ramps (doc/datasheet.rst, section 10.2). The study that chose it against a pi model reads the saved dcalc rows of each corner and writes reports/load_fit.txt:
 
     sta -no_init -no_splash -exit bench/load_fit.tcl
+
+An integrator who times the core with each pad pin as a load on the core's output port writes the fitted loads once and sources them in OpenSTA before timing:
+
+    echo 'source usecap.tcl; usecap::load_model -cell sg13g2_IOPadOut30mA -pin c2p -output build/fitted_Out30mA.tcl' | sta -no_init -no_splash -exit /dev/stdin
+
+and then, in the core's own OpenSTA session after link_design,
+
+    source build/fitted_Out30mA.tcl
+    usecap_fitted_load sg13g2_IOPadOut30mA/c2p switching typ_1p2V_3p3V_25C [get_ports pad_c2p]
+
+which sets the rise and fall load of the port to the pin's fitted load of each edge at that corner.
 
 ## Sign-off
 
