@@ -575,7 +575,7 @@ A pi model below the pins' capacitance of its edge is dropped without a warning,
 
 The pi fits the waveforms to within 6.5% to 11.3% of the settled charge at best, because the late charge arrives at a share of the ramp rather than with a fixed time constant, and it loads a slow driver with nearly the whole settled charge. C1 at the ring's ramp is taken. The drivers and slews of the rows never enter the fit, but the candidate and the factor were chosen on these rows, so the study's rows are not unseen points. In every case at every corner the ring value lies between C1 at the ring's ramp and the charge value. It exceeds C1 by 1.4 fF to 6.9 fF and lies below the charge value by 0.3 fF to 6.1 fF, so the methods gap of these cases is about the size of the part of the charge that arrives after the 50% point.
 
-The dcalc release runs at commit 1e7336a gate 21 cases of 27 at each corner on the fitted load, the c2p of the three Out cells and the enabled cases of the six InOut and TriOut cells (c2p with the driver on, c2p_en with c2p low and high). Of their 168 rows a corner, 90 to 147 miss on the capacitor, and on the fitted load every row lies within at five corners, the worst at 0.540 (dcalc) and 0.576 (playback) at typ 1.2 V and 0.799 and 0.833 at slow 1.35 V. At fast_1p65V_3p6V_m40C six rows miss, sg13g2_inv_8 at 640.8 ps into c2p with the driver on of each InOut and TriOut cell, rising, at 1.014 and 1.015 on the fitted load against 0.907 on the capacitor. They stand in signoff/pending with both figures. The project column on the fitted load agrees with ngspice on the same capacitor within 0.52 ps on every row.
+The dcalc release runs of the committed reports (commit f7978ff at typ_1p2V_3p3V_25C, 634bfa9 at the other five corners) gate 21 cases of 27 at each corner on the fitted load, the c2p of the three Out cells and the enabled cases of the six InOut and TriOut cells (c2p with the driver on, c2p_en with c2p low and high). Of their 168 rows a corner, 90 to 147 miss on the capacitor, and on the fitted load every row lies within at five corners, the worst at 0.540 (dcalc) and 0.576 (playback) at typ 1.2 V and 0.799 and 0.833 at slow 1.35 V. At fast_1p65V_3p6V_m40C six rows miss, sg13g2_inv_8 at 640.8 ps into c2p with the driver on of each InOut and TriOut cell, rising, at 1.014 and 1.015 on the fitted load against 0.907 on the capacitor. They stand in signoff/pending with both figures. The project column on the fitted load agrees with ngspice on the same capacitor within 0.52 ps on every row.
 
 The delay shift of a finding of the class takes its measured side per driver and edge from the fitted load where every row of that driver and edge passes on it. An edge with a row that misses takes the load at which the project driver Liberty meets dcalc_check's netlist column at its worst row, found on the line through the capacitor and the fitted load of that row. The findings report names the load of each driver's shift (charge, fitted or netlist), and the release audit reads the dcalc rows that the dcalc release run of its corner saved. `usecap::load_model -cell C -pin P ?-case NAME? ?-corner NAME? -output FILE` writes the fitted load of a pin and case at every released corner (the six pad Liberty corners) as a Tcl file for OpenSTA. It holds the two values of each corner and a proc, `usecap_fitted_load CELL/PIN CASE CORNER PORTS`, that sets them with set_load -rise and -fall -pin_load on the given ports, the per-edge input that the probe found honoured. OpenSTA reads the file with no warning, and report_dcalc then loads each edge of the port with its own value (tests/load_model.test). The file serves timing at the core's boundary, where the pad pin is an output port. Inside a netlist that instantiates the pad cell, the pin takes its shipped capacitance from the pad Liberty, and of the inputs above only a load on the net that replaces its pins can lower it, for both edges alike, while the fitted load differs by edge (27.9 fF and 29.8 fF for sg13g2_IOPadOut30mA/c2p at typ 1.2 V). On the rows of the cases outside the class the fitted load lies within as well, at 0.83 at worst (fast 1.65 V), but there it is reported and the capacitor gates.
 

@@ -327,13 +327,13 @@ test playback-bilinear-grid "on a grid point it gives the entry" -body {
 # The command
 # ------------------------------------------------------------------
 
-test playback-help "help lists the six commands" -body {
+test playback-help "help lists the seven commands" -body {
     set text [sta::with_output_to_variable output {help usecap::*}]
     lmap line [split [string trim $output] \n] {
         if {![regexp {^(usecap::\S+)} $line -> name]} continue
         set name
     }
-} -result {usecap::audit usecap::characterise usecap::dcalc_check usecap::findings usecap::measure usecap::receiver}
+} -result {usecap::audit usecap::characterise usecap::dcalc_check usecap::findings usecap::load_model usecap::measure usecap::receiver}
 
 test playback-unknown-option "an unknown option is sta's usual error" -body {
     usecap::dcalc_check -driver sg13g2_inv_8 -load sg13g2_IOPadOut30mA/c2p -bogus 1
