@@ -101,17 +101,9 @@ proc cell_waveforms {corner cell items factors} {
 proc project_delays {library driver folder name load_lines} {
     set reference [usecap::dcalc::reference_of $library $driver]
     file mkdir $folder
-    set verilog [file join $folder project.v]
-    usecap::deck::write $verilog [usecap::playback::project_verilog $reference]
-    set lines [list "# usecapcheck: project driver tables into the $name load" \
-                   [list read_liberty $library] [list read_verilog $verilog] "link_design usecap_project" \
-                   {*}$load_lines]
-    foreach slew $::slews {
-        lappend lines {*}[usecap::playback::dcalc_lines $reference $slew "project $slew"]
-    }
-    lappend lines "puts {@@usecap end}" ""
+    usecap::deck::write [file join $folder project.v] [usecap::playback::project_verilog $reference]
     set script [file join $folder [usecap::deck::file_name $name].tcl]
-    usecap::deck::write $script [join $lines \n]
+    usecap::deck::write $script [usecap::playback::project_script $reference $library $load_lines $::slews $folder]
 
     set sections [usecap::dcalc::parse_output [usecap::dcalc::run_sta $script] "OpenSTA output of $script"]
     set delays [dict create]
@@ -132,15 +124,6 @@ proc pi_lines {reference fits} {
         lappend lines [format "sta::set_pi_model_cmd \[get_pins drv/%s\] %s all %.9g %.9g %.9g" \
                            [dict get $reference output] $edge [dict get $fit c_near] \
                            [dict get $fit resistance] [dict get $fit c_far]]
-    }
-    return $lines
-}
-
-proc capacitor_lines {reference loads} {
-    set lines {}
-    foreach edge {rise fall} {
-        lappend lines [format "set_load -%s -pin_load %.10g \[get_ports y\]" \
-                           $edge [expr {[dict get $loads $edge] / [dict get $reference cap_scale]}]]
     }
     return $lines
 }
@@ -232,7 +215,7 @@ proc corner_lines {corner library cases rows factors} {
                     dict set loads $edge [dict get $measured split $edge $factor c1]
                 }
                 dict set delays c1_$factor [project_delays $library $driver $folder c1_x$factor \
-                                                [capacitor_lines $reference $loads]]
+                                                [usecap::playback::port_loads $reference $loads]]
             }
 
             foreach slew $::slews {

@@ -382,6 +382,9 @@ proc usecap::shift_loads {rows cell pin case driver charge} {
         }
         set charge_load [dict get $row charge_load]
         set fitted_load [dict get $row fitted_load]
+        if {abs($fitted_load - $charge_load) <= 1e-6 * $charge_load} {
+            error "audit: the fitted load of $cell/$pin $case equals its charge value, so no line through them reaches the netlist delay of $driver"
+        }
         set slope [expr {([dict get $row fitted_delay] - [dict get $row project_delay]) / ($fitted_load - $charge_load)}]
         if {$slope <= 0} {
             error "audit: the delay of $driver into $cell/$pin $case does not rise with the load, so no load reaches its netlist delay"

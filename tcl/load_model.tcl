@@ -8,11 +8,11 @@ usecap::define_command usecap::load_model \
     {-cell cell -pin pin [-case case] [-corner corner] -output file [-kit kit]}
 
 # The corners with a shipped pad Liberty, where the fitted load gates
-# the dcalc and playback rows.
+# the dcalc and playback rows: every corner but the borrowing ones.
 proc usecap::load_model::released {kit} {
     set found {}
     foreach name [usecap::corner::names $kit] {
-        if {[usecap::corner::process_word $name] ni {sf fs}} {
+        if {[usecap::corner::process_word $name] ni [dict keys $usecap::corner::borrows]} {
             lappend found $name
         }
     }
@@ -20,20 +20,12 @@ proc usecap::load_model::released {kit} {
 }
 
 # One corner's fitted load of a case: {rise F fall F}, C1 of each edge
-# at the ring's ramps, the pin measured here unless the build keeps it.
+# at the ring's ramps.
 proc usecap::load_model::fitted {kit corner_name cell pin name} {
     set corner [usecap::corner_of -kit $kit -corner $corner_name]
     usecap::dcalc::pad_pin $corner $cell $pin
-    set cases [usecap::audit_cases [dict get $corner library] $cell $pin]
-    if {$name ni $cases} {
-        error "usecap::load_model: $cell/$pin has no bias case $name (cases: [join $cases {, }])"
-    }
-    set measured [usecap::kept_measurement $corner $cell $pin $name]
-    if {$measured eq ""} {
-        set measured [lindex [usecap::measure_cell $corner $cell [list [list $pin $name]] both {ring charge} 0] 0]
-    } else {
-        usecap::progress "$cell/$pin $name: measurement kept in $usecap::build is used"
-    }
+    set name [usecap::case_name usecap::load_model [dict get $corner library] $cell $pin $name]
+    set measured [usecap::case_measurement $corner $cell $pin $name]
     set split [usecap::waveform::fitted $corner $cell $pin $name [dict get $measured charge ramps]]
     return [dict create rise [dict get $split rise c1] fall [dict get $split fall c1]]
 }
@@ -86,12 +78,9 @@ proc usecap::load_model {args} {
             error "usecap::load_model: $corner_name is no released corner ([join $released {, }])"
         }
     }
-    set name [dict get $options -case]
-    if {$name eq ""} {
-        set corner [corner_of -kit $kit -corner [lindex $corners 0]]
-        usecap::dcalc::pad_pin $corner $cell $pin
-        set name [lindex [audit_cases [dict get $corner library] $cell $pin] 0]
-    }
+    set corner [corner_of -kit $kit -corner [lindex $corners 0]]
+    usecap::dcalc::pad_pin $corner $cell $pin
+    set name [case_name usecap::load_model [dict get $corner library] $cell $pin [dict get $options -case]]
 
     set loads [dict create]
     foreach corner_name $corners {

@@ -123,17 +123,25 @@ proc usecap::playback::kit_script {corner reference cell pin slews folder} {
     return [join $lines \n]
 }
 
-# loads: {rise F fall F}, by the edge of the pad pin
-proc usecap::playback::project_script {reference library loads slews folder} {
-    set lines [list \
-        "# usecapcheck: project driver tables into the measured pin" \
-        [list read_liberty $library] \
-        [list read_verilog [file join $folder project.v]] \
-        "link_design usecap_project"]
+# set_load of each edge on the port y. loads: {rise F fall F}, by the
+# edge of the pad pin.
+proc usecap::playback::port_loads {reference loads} {
+    set lines {}
     foreach edge {rise fall} {
         lappend lines [format "set_load -%s -pin_load %.10g \[get_ports y\]" \
                            $edge [expr {[dict get $loads $edge] / [dict get $reference cap_scale]}]]
     }
+    return $lines
+}
+
+# load_lines: the commands that load the port y, after link_design
+proc usecap::playback::project_script {reference library load_lines slews folder} {
+    set lines [list \
+        "# usecapcheck: project driver tables into the measured pin" \
+        [list read_liberty $library] \
+        [list read_verilog [file join $folder project.v]] \
+        "link_design usecap_project" \
+        {*}$load_lines]
     foreach slew $slews {
         lappend lines {*}[dcalc_lines $reference $slew "project $slew"]
     }
@@ -448,11 +456,13 @@ proc usecap::playback::check {corner driver library measured slews} {
     set kit_sections [usecap::dcalc::parse_output [usecap::dcalc::run_sta $kit_script] "OpenSTA output of $kit_script"]
     set project_script [file join $folder project.tcl]
     set project_reference [usecap::dcalc::reference_of $library $driver]
-    usecap::deck::write $project_script [project_script $project_reference $library $charge $slews $folder]
+    usecap::deck::write $project_script [project_script $project_reference $library \
+                                             [port_loads $project_reference $charge] $slews $folder]
     set project_sections [usecap::dcalc::parse_output [usecap::dcalc::run_sta $project_script] \
                               "OpenSTA output of $project_script"]
     set fitted_script [file join $folder fitted.tcl]
-    usecap::deck::write $fitted_script [project_script $project_reference $library $fitted $slews $folder]
+    usecap::deck::write $fitted_script [project_script $project_reference $library \
+                                            [port_loads $project_reference $fitted] $slews $folder]
     set fitted_sections [usecap::dcalc::parse_output [usecap::dcalc::run_sta $fitted_script] \
                              "OpenSTA output of $fitted_script"]
 
@@ -544,13 +554,18 @@ proc usecap::playback::check {corner driver library measured slews} {
 # capacitor (any driver, slew, edge, dcalc or playback) is of the class
 # of pins that are not one capacitor, and every row of it is gated on
 # the fitted load. Every other case keeps the capacitor.
-proc usecap::playback::gate {rows} {
+proc usecap::playback::class_of {rows} {
     set class {}
     foreach row $rows {
         if {[dict get $row delay_ratio] > 1 || [dict get $row playback_ratio] > 1} {
             lappend class [lmap key {corner cell pin case} {dict get $row $key}]
         }
     }
+    return [lsort -unique $class]
+}
+
+proc usecap::playback::gate {rows} {
+    set class [class_of $rows]
     set gated {}
     foreach row $rows {
         if {[lmap key {corner cell pin case} {dict get $row $key}] in $class} {
@@ -651,6 +666,30 @@ proc usecap::check_slews {slews library driver} {
     return $slews
 }
 
+# A bias case of a pin, the first where none is given; one the pin does
+# not have fails, the error starting with the command's name.
+proc usecap::case_name {command library cell pin name} {
+    set cases [audit_cases $library $cell $pin]
+    if {$name eq ""} {
+        return [lindex $cases 0]
+    }
+    if {$name ni $cases} {
+        error "$command: $cell/$pin has no bias case $name (cases: [join $cases {, }])"
+    }
+    return $name
+}
+
+# The pin by both methods without held runs, measured here unless the
+# build keeps it under the same key.
+proc usecap::case_measurement {corner cell pin name} {
+    set measured [kept_measurement $corner $cell $pin $name]
+    if {$measured eq ""} {
+        return [lindex [measure_cell $corner $cell [list [list $pin $name]] both {ring charge} 0] 0]
+    }
+    progress "$cell/$pin $name: measurement kept in $usecap::build is used"
+    return $measured
+}
+
 proc usecap::dcalc_check {args} {
     set options [parse_options usecap::dcalc_check [list -driver "" -load "" -case "" \
         -corner typ_1p2V_3p3V_25C -slew $usecap::playback::slews -driver_lib "" \
@@ -665,28 +704,14 @@ proc usecap::dcalc_check {args} {
     set corner [corner_of -kit [dict get $options -kit] -corner [dict get $options -corner]]
     set library [dict get $corner library]
     usecap::dcalc::pad_pin $corner $cell $pin
-    set cases [audit_cases $library $cell $pin]
-    set name [dict get $options -case]
-    if {$name eq ""} {
-        set name [lindex $cases 0]
-    }
-    if {$name ni $cases} {
-        error "usecap::dcalc_check: $cell/$pin has no bias case $name (cases: [join $cases {, }])"
-    }
+    set name [case_name usecap::dcalc_check $library $cell $pin [dict get $options -case]]
     set driver_lib [dict get $options -driver_lib]
     if {$driver_lib eq ""} {
         set driver_lib [driver_library $corner]
     }
     set slews [check_slews [dict get $options -slew] $driver_lib $driver]
 
-    # the pin by both methods, measured here unless build/usecap keeps it
-    # under the same key
-    set measured [kept_measurement $corner $cell $pin $name]
-    if {$measured eq ""} {
-        set measured [lindex [measure_cell $corner $cell [list [list $pin $name]] both {ring charge} 0] 0]
-    } else {
-        progress "$cell/$pin $name: measurement kept in $usecap::build is used"
-    }
+    set measured [case_measurement $corner $cell $pin $name]
     set rows [usecap::playback::gate [usecap::playback::check $corner $driver $driver_lib $measured $slews]]
     usecap::findings::save_dcalc $rows
     if {![dict get $options -quiet]} {

@@ -209,16 +209,12 @@ proc usecap::waveform::case {corner cell pin name {factors {0.25 0.5 1 2}}} {
 # the audit merges them, so only the cases whose cell is its own
 # measured_as need a run.
 proc usecap::waveform::class {corner rows} {
-    set items {}
     foreach row $rows {
         if {[dict get $row corner] ne [dict get $corner name]} {
             error "waveform: a dcalc row of [dict get $row corner] is given at [dict get $corner name]"
         }
-        if {[dict get $row delay_ratio] > 1 || [dict get $row playback_ratio] > 1} {
-            lappend items [list [dict get $row cell] [dict get $row pin] [dict get $row case]]
-        }
     }
-    set items [lsort -unique $items]
+    set items [lmap key [usecap::playback::class_of $rows] {lrange $key 1 3}]
 
     set apart [lmap entry [usecap::netlist::apart $corner] {lrange $entry 1 3}]
     set found {}

@@ -318,6 +318,10 @@ test audit-shift-load-playback "a playback row just past 1 also takes the netlis
     lindex [loads_of [list [shift_row rise 96.6e-12 fitted 0.2 1.001] [shift_row fall 96.6e-12 fitted 0.3 0.3]]] 0
 } -result netlist
 
+test audit-shift-load-equal "a missed row whose fitted load equals its charge value fails by name" -body {
+    loads_of [list [shift_row rise 96.6e-12 fitted 1.2 0.5 fitted_load 37.36e-15] [shift_row fall 96.6e-12 fitted 0.3 0.3]]
+} -returnCodes error -result {audit: the fitted load of sg13g2_IOPadOut30mA/c2p switching equals its charge value, so no line through them reaches the netlist delay of sg13g2_inv_8}
+
 test audit-shift-load-missing "rows that hold no row of the case or of an edge fail by name" -body {
     list [catch {usecap::shift_loads [list [shift_row rise 96.6e-12 fitted 0.2 0.2 cell sg13g2_IOPadOut4mA]] \
                      sg13g2_IOPadOut30mA c2p switching sg13g2_inv_8 $charge_loads} one] $one \

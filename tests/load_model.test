@@ -18,9 +18,7 @@ proc timed_with {lines} {
     file mkdir $folder
     usecap::deck::write [file join $folder project.v] [usecap::playback::project_verilog $reference]
     set script [file join $folder timed.tcl]
-    usecap::deck::write $script [join [concat \
-        [list [list read_liberty $library] [list read_verilog [file join $folder project.v]] "link_design usecap_project"] \
-        $lines [usecap::playback::dcalc_lines $reference 96.6e-12 "project 96.6e-12"] [list "puts {@@usecap end}" ""]] \n]
+    usecap::deck::write $script [usecap::playback::project_script $reference $library $lines {96.6e-12} $folder]
     set sections [usecap::dcalc::parse_output [usecap::dcalc::run_sta $script] "OpenSTA output of $script"]
     set loads {}
     foreach edge {rise fall} {
