@@ -26,10 +26,17 @@ if {[catch {
 
     # At a corner with a dcalc set, the dcalc rows that its release run
     # saved set the measured side of each shift of the class.
+    # The path is given from the working folder, so that the report's
+    # command names no folder of this machine.
     set rows_option {}
     if {[dict get $corner audit]} {
-        set rows_option [list -rows [usecap::findings::dcalc_file $corner_name]]
-        usecap::findings::load_dcalc [lindex $rows_option 1]
+        set rows_path [usecap::findings::dcalc_file $corner_name]
+        set here "[pwd]/"
+        if {[string first $here $rows_path] == 0} {
+            set rows_path [string range $rows_path [string length $here] end]
+        }
+        usecap::findings::load_dcalc $rows_path
+        set rows_option [list -rows $rows_path]
     }
     set started [clock seconds]
     set all [usecap::audit -corner $corner_name -cells $cells -jobs $jobs {*}$rows_option]

@@ -184,6 +184,8 @@ usecap::define_command usecap::audit \
 proc usecap::audit {args} {
     variable build
     variable audits
+    # the commit that the run starts from, not the one it ends at
+    set commit [commit_of]
     set options [parse_options usecap::audit [list -lib "" -cells "" -corner "" -kit ihp-sg13g2 \
                                     -jobs [usecap::jobs::cores] -shift 1 -rows "" -quiet flag] $args]
     if {[dict get $options -corner] eq "" && [dict get $options -lib] eq ""} {
@@ -258,7 +260,7 @@ proc usecap::audit {args} {
         lib         [dict get $corner lib] \
         borrowed    [dict get $corner borrowed] \
         command     "usecap::audit $args" \
-        commit      [commit_of] \
+        commit      $commit \
         date        [clock format [clock seconds] -format %Y-%m-%d -gmt 1] \
         tables      $tables \
         merge_check {} \
