@@ -451,7 +451,7 @@ A row that signoff/pending leaves out of the dcalc or the playback set carries t
 
 The kit column's ratio is a finding about the kit's tables, which load the range maximum and interpolate over a load grid of 1 fF to 187 fF (sg13g2_inv_8). It is printed and never gated.
 
-The dcalc and playback sets hold at the six pad Liberty corners, each on the project driver Liberty of its corner, and each holds 27 pin cases, both drivers, two slews and both edges, 216 rows a corner. Their figures are given below, with those of the receiver path (section 10.1). They come from the committed reports of each corner (reports/dcalc_CORNER.txt by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/dcalc_release.tcl`, and reports/path_CORNER.txt), made with the settings of sections 7 and 7.1 and the fitted loads of section 10.2, the dcalc reports at commit f7978ff (typ_1p2V_3p3V_25C) and 634bfa9 (the other five corners) and the path reports at commit 2377787. The audit bench under signoff gives the same figures from the same code.
+The dcalc and playback sets hold at the six pad Liberty corners, each on the project driver Liberty of its corner, and each holds 27 pin cases, both drivers, two slews and both edges, 216 rows a corner. Their figures are given below, with those of the receiver path (section 10.1). They come from the committed reports of each corner (reports/dcalc_CORNER.txt by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/dcalc_release.tcl`, and reports/path_CORNER.txt), made with the settings of sections 7 and 7.1 and the fitted loads of section 10.2, the dcalc reports at commit e1c5b7c and the path reports at commit 2377787. The audit bench under signoff gives the same figures from the same code.
 
 .. include:: cross_corner_timing.rst
 
@@ -575,7 +575,7 @@ A pi model below the pins' capacitance of its edge is dropped without a warning,
 
 The pi fits the waveforms to within 6.5% to 11.3% of the settled charge at best, because the late charge arrives at a share of the ramp rather than with a fixed time constant, and it loads a slow driver with nearly the whole settled charge. C1 at the ring's ramp is taken. The drivers and slews of the rows never enter the fit, but the candidate and the factor were chosen on these rows, so the study's rows are not unseen points. In every case at every corner the ring value lies between C1 at the ring's ramp and the charge value. It exceeds C1 by 1.4 fF to 6.9 fF and lies below the charge value by 0.3 fF to 6.1 fF, so the methods gap of these cases is about the size of the part of the charge that arrives after the 50% point.
 
-The dcalc release runs of the committed reports (commit f7978ff at typ_1p2V_3p3V_25C, 634bfa9 at the other five corners) gate 21 cases of 27 at each corner on the fitted load, the c2p of the three Out cells and the enabled cases of the six InOut and TriOut cells (c2p with the driver on, c2p_en with c2p low and high). Of their 168 rows a corner, 90 to 147 miss on the capacitor, and on the fitted load every row lies within at five corners, the worst at 0.540 (dcalc) and 0.576 (playback) at typ 1.2 V and 0.799 and 0.833 at slow 1.35 V. At fast_1p65V_3p6V_m40C six rows miss, sg13g2_inv_8 at 640.8 ps into c2p with the driver on of each InOut and TriOut cell, rising, at 1.014 and 1.015 on the fitted load against 0.907 on the capacitor. They stand in signoff/pending with both figures. The project column on the fitted load agrees with ngspice on the same capacitor within 0.52 ps on every row.
+The dcalc release runs of the committed reports (commit e1c5b7c) gate 21 cases of 27 at each corner on the fitted load, the c2p of the three Out cells and the enabled cases of the six InOut and TriOut cells (c2p with the driver on, c2p_en with c2p low and high). Of their 168 rows a corner, 90 to 147 miss on the capacitor, and on the fitted load every row lies within at five corners, the worst at 0.540 (dcalc) and 0.576 (playback) at typ 1.2 V and 0.799 and 0.833 at slow 1.35 V. At fast_1p65V_3p6V_m40C six rows miss, sg13g2_inv_8 at 640.8 ps into c2p with the driver on of each InOut and TriOut cell, rising, at 1.014 and 1.015 on the fitted load against 0.907 on the capacitor. They stand in signoff/pending with both figures. The project column on the fitted load agrees with ngspice on the same capacitor within 0.52 ps on every row.
 
 The delay shift of a finding of the class takes its measured side per driver and edge from the fitted load where every row of that driver and edge passes on it. An edge with a row that misses takes the load at which the project driver Liberty meets dcalc_check's netlist column at its worst row, found on the line through the capacitor and the fitted load of that row. The findings report names the load of each driver's shift (charge, fitted or netlist), and the release audit reads the dcalc rows that the dcalc release run of its corner saved. `usecap::load_model -cell C -pin P ?-case NAME? ?-corner NAME? -output FILE` writes the fitted load of a pin and case at every released corner (the six pad Liberty corners) as a Tcl file for OpenSTA. It holds the two values of each corner and a proc, `usecap_fitted_load CELL/PIN CASE CORNER PORTS`, that sets them with set_load -rise and -fall -pin_load on the given ports, the per-edge input that the probe found honoured. OpenSTA reads the file with no warning, and report_dcalc then loads each edge of the port with its own value (tests/load_model.test). The file serves timing at the core's boundary, where the pad pin is an output port. Inside a netlist that instantiates the pad cell, the pin takes its shipped capacitance from the pad Liberty, and of the inputs above only a load on the net that replaces its pins can lower it, for both edges alike, while the fitted load differs by edge (27.9 fF and 29.8 fF for sg13g2_IOPadOut30mA/c2p at typ 1.2 V). On the rows of the cases outside the class the fitted load lies within as well, at 0.83 at worst (fast 1.65 V), but there it is reported and the capacitor gates.
 
@@ -680,9 +680,9 @@ The text report puts the findings ahead of everything that explains them. Its pa
    * - Notes
      - the cells without a core-side pin, then one note a pin, bias case and text, naming every cell it holds for (why the pad does not move, or the Miller part), then the cases left out and the cases measured apart
 
-`usecap::findings -format csv` and `-format json` give the same columns in the same order, with values in the units that the column names carry (fF, %, ps). The json header also holds the merge check and the notes. The committed reports have this layout from the release runs at commit 2377787, and the reports of the six pad Liberty corners give the load of each driver's shift from the runs at commit d043465. A report of an earlier run gives its notes ahead of the table, one a cell.
+`usecap::findings -format csv` and `-format json` give the same columns in the same order, with values in the units that the column names carry (fF, %, ps). The json header also holds the merge check and the notes. The committed reports have this layout from the release runs at commit 2377787, and the reports of the six pad Liberty corners give the load of each driver's shift from the runs at commit e1c5b7c. A report of an earlier run gives its notes ahead of the table, one a cell.
 
-They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made with the settings of section 7, one worker a run. The release runs of sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C and the path release runs are those at commit 2377787, five runs side by side, and every figure and baseline value of them equals that of the runs before (commit aac6d71, and d611724 for sf_1p2V_3p3V_25C, which was run again once its merge check had put cases on the list of cases measured apart, section 2.1). The release runs of the six pad Liberty corners were run again at commit d043465, six side by side, after the dcalc release runs of section 10.2, because the shifts of the pins that are not one capacitor take their measured side from the dcalc rows. Every capacitance and baseline value equals that of the runs at 2377787, and only the shifts of the cases of the class moved. Each report holds 15 pin cases of ten cells (45 rows). Every run measured each merged case once more in full at its own corner.
+They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made with the settings of section 7, one worker a run. The release runs of sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C and the path release runs are those at commit 2377787, five runs side by side, and every figure and baseline value of them equals that of the runs before (commit aac6d71, and d611724 for sf_1p2V_3p3V_25C, which was run again once its merge check had put cases on the list of cases measured apart, section 2.1). The release runs of the six pad Liberty corners were run again at commit e1c5b7c, six side by side, after the six dcalc release runs of section 10.2 had run side by side, because the shifts of the pins that are not one capacitor take their measured side from the dcalc rows. Every capacitance and baseline value equals that of the runs at 2377787, and only the shifts of the cases of the class moved (first at d043465, whose figures these runs repeat). Each report holds 15 pin cases of ten cells (45 rows). Every run measured each merged case once more in full at its own corner.
 
 The figures of each corner are summarised below. The methods ratio is the largest over the corner's set, and the minutes are those of the release run while the runs named above shared the machine.
 
@@ -701,37 +701,37 @@ The figures of each corner are summarised below. The methods ratio is the larges
      - 7.2
      - 7.1
      - 33
-     - 6.3
+     - 5.4
    * - typ_1p5V_3p3V_25C
      - 0.460
      - 8.2
      - 7.1
      - 27
-     - 6.3
+     - 5.4
    * - slow_1p08V_3p0V_125C
      - 0.478
      - 6.1
      - 5.5
      - 30
-     - 6.2
+     - 5.5
    * - slow_1p35V_3p0V_125C
      - 0.543
      - 6.3
      - 6.8
      - 27
-     - 5.8
+     - 5.2
    * - fast_1p32V_3p6V_m40C
      - 0.541
      - 7.9
      - 7.7
      - 27
-     - 6.2
+     - 5.4
    * - fast_1p65V_3p6V_m40C
      - 0.543
      - 8.4
      - 6.7
      - 27
-     - 6.0
+     - 5.3
    * - sf_1p2V_3p3V_25C
      - 0.661
      - -
