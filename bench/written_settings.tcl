@@ -12,10 +12,13 @@ source [file join $here sets.tcl]
 
 set corners {typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C}
 
-# the dcalc rows of two cases, both drivers, every listed slew and both
-# edges, and four receiver paths of the project column
+# the dcalc rows of three cases, both drivers, every listed slew and
+# both edges, and four receiver paths of the project column: the pad
+# output's c2p, the InOut pad's c2p with its driver off, and the c2p_en
+# of that pad with c2p low
 set cases {
     {sg13g2_IOPadOut30mA   c2p    switching}
+    {sg13g2_IOPadInOut30mA c2p    c2p_en=0}
     {sg13g2_IOPadInOut30mA c2p_en c2p=0}
 }
 set path_slews {0.12e-9 3.5e-9}
