@@ -287,7 +287,7 @@ The kit's dantenna and dpantenna cards (tt 7e-7 s) abort ngspice-45 when a rever
 
 The decks that write_path_spice writes (the netlist and capacitor decks of dcalc_check and playback, section 10, and the receiver path decks, section 10.1) take their maximum step as a share of the fastest slew in the deck, so that a slow corner or a slow input does not run at the step of the fastest edge of the fastest corner. The fastest slew of a playback deck is the lesser of the input slew and the pin's slew that the project driver Liberty gives into the measured value. That of a path deck is the least slew of the path in OpenSTA's report (report_checks with the slew field), the pad's input ramp included. Each run stops by `.options autostop` at its last crossing, a slew threshold of the far edge past which nothing is measured, and the stop of the `tran` line only bounds it.
 
-The shares were chosen by a study (`sta -no_init -no_splash -exit bench/written_settings.tcl`, report in reports/written_settings.txt; candidates run at commit dbcbfae, references at 2f2ce49, the whole-set runs at 6068807). It ran the dcalc rows of sg13g2_IOPadOut30mA/c2p and of sg13g2_IOPadInOut30mA/c2p_en with c2p low (both drivers, both listed slews, both edges, 16 rows) and four receiver paths (0.12 ns and 3.5 ns into the light load, both edges) at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C. Each candidate's delays and slews (netlist, capacitor and ring decks, and both slews of each node) were compared with a reference at a quarter of the fixed steps of release 2 (0.25 ps and 0.5 ps) and reltol 1e-5. The bound was fixed in tcl/study.tcl before any run: 0.1 ps or 0.2% of the reference, whichever is larger. With ngspice's default abstol of 1 pA the reference path deck of the 0.12 ns pad fall at typ 1.2 V stopped at 5 fs with a time step too small on the supply branch of sg13g2_inv_8, through every retry, so the reference runs at abstol 0.1 nA. Each kind of deck takes the cheapest candidate within the bound at both corners, by its own CPU time.
+The shares were chosen by a study (`sta -no_init -no_splash -exit bench/written_settings.tcl`, report in reports/written_settings.txt). Its first runs (candidates at commit dbcbfae, references at 2f2ce49, the whole-set runs at 6068807) took the dcalc rows of sg13g2_IOPadOut30mA/c2p and of sg13g2_IOPadInOut30mA/c2p_en with c2p low. The run at ca4d9fc, whose report is committed, added sg13g2_IOPadInOut30mA/c2p with c2p_en low, the case that the plan names, and ran every candidate, reference and whole-set run again: the three cases (both drivers, both listed slews, both edges, 24 rows) and four receiver paths (0.12 ns and 3.5 ns into the light load, both edges) at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C. Each candidate's delays and slews (netlist, capacitor and ring decks, and both slews of each node) were compared with a reference at a quarter of the fixed steps of release 2 (0.25 ps and 0.5 ps) and reltol 1e-5. The bound was fixed in tcl/study.tcl before any run: 0.1 ps or 0.2% of the reference, whichever is larger. With ngspice's default abstol of 1 pA the reference path deck of the 0.12 ns pad fall at typ 1.2 V stopped at 5 fs with a time step too small on the supply branch of sg13g2_inv_8, through every retry, so the reference runs at abstol 0.1 nA. Each kind of deck takes the cheapest candidate within the bound at both corners, by its own CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +298,7 @@ The shares were chosen by a study (`sta -no_init -no_splash -exit bench/written_
      - Reason
    * - playback and dcalc maximum step
      - 0.05 of the fastest slew
-     - At 0.1 the 10% to 90% slew of the pin at the 640.8 ps input moved by 1.07 ps (3.23 times the bound, typ 1.2 V, sg13g2_inv_8 into sg13g2_IOPadInOut30mA/c2p_en). At 0.05 the worst figure is 0.96 (typ 1.2 V) and 0.83 (slow 1.08 V) times the bound.
+     - At 0.1 the 10% to 90% slew of the pin at the 640.8 ps input moved by 1.07 ps (3.23 times the bound, typ 1.2 V, sg13g2_inv_8 into sg13g2_IOPadInOut30mA/c2p_en). At 0.05 the worst figure is 0.96 (typ 1.2 V) and 0.83 (slow 1.08 V) times the bound, both on c2p_en; the rows of c2p with c2p_en low lie below them.
    * - path maximum step
      - 0.1 of the fastest slew
      - At 0.2 the p2c arrival of the 0.12 ns pad rise moved by 0.20 ps and 0.29 ps (1.42 and 1.32 times the bound). At 0.1 the worst is 0.37 and 0.31 times it.
@@ -306,7 +306,7 @@ The shares were chosen by a study (`sta -no_init -no_splash -exit bench/written_
      - 1e-3, ngspice's default
      - At 1e-4 a step of 0.2 of the slew still missed (10.4 and 10.8 times the bound), and a step of 0.1 gave the same figures as at 1e-3 for more CPU time.
 
-The fixed steps of release 2 (1 ps and 2 ps) lay within 0.27 and 0.24 times the bound. Side by side in one run at slow_1p08V_3p0V_125C, the whole dcalc set (27 pin cases, both drivers, 216 rows) and path row (44 paths) took 227.0 CPU-seconds with the chosen settings against 356.3 with the fixed steps, a ratio of 0.637 (0.588 for the dcalc set, 0.963 for the path row). The largest move between the two was 0.82 times the bound, and the worst dcalc row moved from 2.901 to 2.899.
+The fixed steps of release 2 (1 ps and 2 ps) lay within 0.27 and 0.24 times the bound. Side by side in the run at ca4d9fc at slow_1p08V_3p0V_125C, the whole dcalc set (27 pin cases, both drivers, 216 rows, with the fitted-load decks of section 10.2) and path row (44 paths) took 308.2 CPU-seconds with the chosen settings against 445.1 with the fixed steps, a ratio of 0.692 (0.676 for the dcalc set, 0.834 for the path row). The largest move between the two was 0.82 times the bound, and the worst dcalc row on the capacitor moved from 2.901 to 2.899. The first whole-set runs, at 6068807 before the fitted load, gave 227.0 against 356.3 CPU-seconds, a ratio of 0.637.
 
 A driver into a capacitor is the same circuit for every cell that shares a measured value, such as the members of a merged group (section 2.1), so a process runs each capacitor deck once and every such cell takes its figures. The netlist deck is run for every cell, because the pad's transistors differ.
 
@@ -820,4 +820,4 @@ Signoff sets nproc to 1 for its benches, so each bench runs one worker, and it r
 
 The fitted load of section 10.2 and its rows were timed side by side with the rows before it, one core each, on the dcalc set of typ_1p2V_3p3V_25C (`USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/dcalc_release.tcl`, one worker, every pin measurement kept in the build). The run at b9a4861 took 209.3 CPU-seconds and the run at 1e7336a 246.4, so the fitted loads and their OpenSTA and ngspice rows add 37 CPU-seconds a pad Liberty corner to the audit bench, against the 75 that the plan allows.
 
-The cost of one distinct pin case was measured at slow_1p08V_3p0V_125C by `sta -no_init -no_splash -exit bench/cost.tcl` at commit 9fe752a. It ran the five distinct release-1 cases (sg13g2_IOPadOut30mA/c2p with its held runs, and sg13g2_IOPadInOut30mA/c2p and c2p_en in both cases each) at the release-1 settings and at the settings of section 7, one worker and an empty rung store each, side by side. The release-1 settings took 788.0 CPU-seconds (157.6 a case) and the chosen ones 187.6 (37.5 a case), a ratio of 0.238 against the target of a quarter. Both runs use the ladder search of section 4, so the ratio counts the settings alone. The written decks' settings of section 7.1 took 0.637 times the CPU of the fixed steps over one corner's whole dcalc set and path row. The README's main job (sg13g2_IOPadOut30mA/c2p at typ_1p2V_3p3V_25C with its held runs, on a clean clone at commit c9a2580, one core, empty rung store) took 62.7 s, of which 39.9 s were its 14 ngspice runs.
+The cost of one distinct pin case was measured at slow_1p08V_3p0V_125C by `sta -no_init -no_splash -exit bench/cost.tcl` at commit 9fe752a. It ran the five distinct release-1 cases (sg13g2_IOPadOut30mA/c2p with its held runs, and sg13g2_IOPadInOut30mA/c2p and c2p_en in both cases each) at the release-1 settings and at the settings of section 7, one worker and an empty rung store each, side by side. The release-1 settings took 788.0 CPU-seconds (157.6 a case) and the chosen ones 187.6 (37.5 a case), a ratio of 0.238 against the target of a quarter. Both runs use the ladder search of section 4, so the ratio counts the settings alone. The written decks' settings of section 7.1 took 0.692 times the CPU of the fixed steps over one corner's whole dcalc set and path row (run at ca4d9fc). The README's main job (sg13g2_IOPadOut30mA/c2p at typ_1p2V_3p3V_25C with its held runs, on a clean clone at commit c9a2580, one core, empty rung store) took 62.7 s, of which 39.9 s were its 14 ngspice runs.
