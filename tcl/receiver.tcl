@@ -15,6 +15,12 @@ namespace eval usecap::receiver {
     # rails of each pin, power then ground
     variable domains {pad {iovdd iovss} p2c {vdd vss}}
 
+    # The bar of kit_check in percent: the median error against the
+    # kit's tables that signoff's reference check allows a Liberty of a
+    # kit that is not extracted. That check compares no table of this
+    # cell (signoff/pending), so kit_check stands in for it.
+    variable kit_bar 25.0
+
     # The axes are the shipped arc's index_1 and index_2, with each slew
     # interval split in two. On the shipped slews alone the midpoint
     # probe (probe below) missed cell_rise by 1.81 times 5% or 2 ps at
@@ -355,6 +361,72 @@ proc usecap::receiver::shipped_error {shipped project {kind delay}} {
         }
     }
     return $rows
+}
+
+# Index of value on a grid axis, to a part in a million, or -1.
+proc usecap::receiver::grid_index {axis value} {
+    set i 0
+    foreach point $axis {
+        if {abs($point - $value) <= 1e-6 * abs($value)} {
+            return $i
+        }
+        incr i
+    }
+    return -1
+}
+
+# The project's delays and slews against the kit's tables of the arc,
+# at every grid point of the kit's tables: the median of
+# abs(project - kit) / abs(kit), the figure that signoff's reference
+# check gives the driver Liberty and not this cell (signoff/pending).
+# Returns a dict: median and entries, and furthest
+# {table slew load kit project error} in seconds and farads. A kit
+# point that is not on the project's grid, or a kit entry of 0, fails.
+proc usecap::receiver::kit_median {kit project} {
+    set errors {}
+    set furthest {}
+    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+        set theirs [liberty_table $kit $name]
+        set ours [liberty_table $project $name]
+        foreach slew [dict get $theirs index_1] row [dict get $theirs values] {
+            set i [grid_index [dict get $ours index_1] $slew]
+            if {$i < 0} {
+                error [format "receiver: the kit's %s slew %.4g ps is not on the grid of %s" \
+                           $name [expr {$slew * 1e12}] $project]
+            }
+            foreach load [dict get $theirs index_2] value $row {
+                set j [grid_index [dict get $ours index_2] $load]
+                if {$j < 0} {
+                    error [format "receiver: the kit's %s load %.4g fF is not on the grid of %s" \
+                               $name [expr {$load * 1e15}] $project]
+                }
+                if {$value == 0} {
+                    error [format "receiver: the kit's %s is 0 at %.4g ps and %.4g fF in %s, so no error is taken against it" \
+                               $name [expr {$slew * 1e12}] [expr {$load * 1e15}] $kit]
+                }
+                set ours_value [lindex [dict get $ours values] $i $j]
+                set error [expr {abs($ours_value - $value) / abs($value)}]
+                lappend errors $error
+                if {![llength $furthest] || $error > [lindex $furthest end]} {
+                    set furthest [list $name $slew $load $value $ours_value $error]
+                }
+            }
+        }
+    }
+    return [dict create median [usecap::findings::median $errors] entries [llength $errors] furthest $furthest]
+}
+
+# kit_median of a project Liberty against the kit's pad Liberty, which
+# fails when the median is above kit_bar.
+proc usecap::receiver::kit_check {kit project} {
+    variable kit_bar
+    set result [kit_median $kit $project]
+    set percent [expr {100.0 * [dict get $result median]}]
+    if {$percent > $kit_bar} {
+        error [format "receiver: the median error of %s against the kit's tables of %s is %.3f%%, above %g%%" \
+                   $project $kit $percent $kit_bar]
+    }
+    return $result
 }
 
 # Midpoint probe of a grid: every interval's centre of both axes run

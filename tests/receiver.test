@@ -269,6 +269,111 @@ test receiver-shipped-kind "an unknown kind of table fails" -body {
 } -returnCodes error -result {receiver: kind power is neither delay nor transition}
 
 # ------------------------------------------------------------------
+# Against the kit's tables (kit_check stands in for signoff's reference
+# check, which compares no table of the cell)
+# ------------------------------------------------------------------
+
+# The short Liberty with its entries scaled: each entry by all, less the
+# entries {table row column factor} of some, which take their own.
+proc scaled_liberty {name all {some {}}} {
+    set result [short]
+    set tables [dict get $result tables]
+    dict for {table rows} $tables {
+        set scaled {}
+        set i 0
+        foreach row $rows {
+            set j 0
+            set new {}
+            foreach value $row {
+                set factor $all
+                foreach item $some {
+                    lassign $item at_table at_i at_j at_factor
+                    if {$at_table eq $table && $at_i == $i && $at_j == $j} {
+                        set factor $at_factor
+                    }
+                }
+                lappend new [expr {$value * $factor}]
+                incr j
+            }
+            lappend scaled $new
+            incr i
+        }
+        dict set tables $table $scaled
+    }
+    dict set result tables $tables
+    set corner [corner]
+    set path [file join $usecap::build $name.lib]
+    usecap::deck::write $path [usecap::libwrite::receiver_library [dict get $corner library header] \
+                                   [dict get $corner liberty] $result]
+    return $path
+}
+
+proc kit_figures {result} {
+    lassign [dict get $result furthest] table slew load kit project error
+    return [list [format %.4f [dict get $result median]] [dict get $result entries] $table \
+                [ps $slew] [format %.0f [expr {$load * 1e15}]] [format %.4f $error]]
+}
+
+# By hand: a kit entry of 0.8 times the project's is off by 0.2 / 0.8 =
+# 0.25 of it, and one of 0.5 times by 1.0; 7 of the 8 entries at 0.25.
+# The written Liberty keeps six digits, so the figures are given to four.
+test receiver-kit-median-hand "the median and furthest of 8 entries against a hand calculation" -body {
+    kit_figures [usecap::receiver::kit_median [scaled_liberty kit_hand 0.8 {{cell_fall 0 1 0.5}}] [short_liberty]]
+} -result {0.2500 8 cell_fall 1200.00 240 1.0000}
+
+test receiver-kit-check-past "a median of 25.016%, just past the bar, fails" -body {
+    usecap::receiver::kit_check [scaled_liberty kit_past 0.7999] [short_liberty]
+} -returnCodes error -match glob -result {receiver: the median error of */short_receiver.lib against the kit's tables of */kit_past.lib is 25.016%, above 25%}
+
+test receiver-kit-check-within "a median of 24.984%, just within the bar, passes" -body {
+    format %.2f [expr {100 * [dict get [usecap::receiver::kit_check [scaled_liberty kit_within 0.8001] [short_liberty]] median]}]
+} -result 24.98
+
+test receiver-kit-furthest-one "of two unequal errors the greater is named" -body {
+    kit_figures [usecap::receiver::kit_median \
+                     [scaled_liberty kit_one 0.9 {{cell_fall 0 0 0.5} {rise_transition 0 1 0.4}}] [short_liberty]]
+} -result {0.1111 8 rise_transition 1200.00 240 1.5000}
+
+test receiver-kit-furthest-other "the same errors the other way round" -body {
+    kit_figures [usecap::receiver::kit_median \
+                     [scaled_liberty kit_other 0.9 {{cell_fall 0 0 0.4} {rise_transition 0 1 0.5}}] [short_liberty]]
+} -result {0.1111 8 cell_fall 1200.00 24 1.5000}
+
+test receiver-kit-zero "a kit entry of 0 fails and names it" -body {
+    usecap::receiver::kit_median [scaled_liberty kit_zero 0.9 {{cell_rise 0 1 0}}] [short_liberty]
+} -returnCodes error -match glob -result {receiver: the kit's cell_rise is 0 at 1200 ps and 240 fF in */kit_zero.lib, so no error is taken against it}
+
+test receiver-kit-off-grid "a kit slew that is not on the project's grid fails and names it" -body {
+    usecap::receiver::kit_median [pad_lib $corner_name] [short_liberty]
+} -returnCodes error -match glob -result {receiver: the kit's cell_rise slew 120 ps is not on the grid of */short_receiver.lib}
+
+test receiver-kit-missing "a missing kit Liberty fails and names it" -body {
+    usecap::receiver::kit_median [file join [pwd] missing kit.lib] [short_liberty]
+} -returnCodes error -match glob -result {liberty: cannot read */missing/kit.lib*}
+
+test receiver-kit-garbled "a garbled project table fails at its line" -body {
+    set text [usecap::deck::read_text [sample $corner_name]]
+    set path [file join $usecap::build receiver_kit_garbled.lib]
+    usecap::deck::write $path [regsub {"0\.073[0-9]*, } $text {"0.07x3, }]
+    usecap::receiver::kit_median [pad_lib $corner_name] $path
+} -returnCodes error -match glob -result {liberty: */receiver_kit_garbled.lib:*: values is not a number: '0.07x3'}
+
+# The stand-in itself: every committed sample against the kit's pad
+# Liberty of its corner, every kit grid point of the four tables.
+test receiver-kit-corners "each corner's receiver Liberty within the bar against the kit's tables" -body {
+    set figures {}
+    foreach name $usecap::receiver::corners {
+        set result [usecap::receiver::kit_check [pad_lib $name] [sample $name]]
+        lassign [dict get $result furthest] table slew load kit project error
+        puts [format "receiver against the kit at %s: median %.2f%% of %d entries, furthest %s at %.0f ps and %.0f fF (kit %.2f ps, project %.2f ps)" \
+                  $name [expr {100 * [dict get $result median]}] [dict get $result entries] $table \
+                  [expr {$slew * 1e12}] [expr {$load * 1e15}] [expr {$kit * 1e12}] [expr {$project * 1e12}]]
+        lappend figures $name [dict get $result entries]
+    }
+    set figures
+} -result {typ_1p2V_3p3V_25C 168 typ_1p5V_3p3V_25C 168 slow_1p08V_3p0V_125C 168 slow_1p35V_3p0V_125C 168 fast_1p32V_3p6V_m40C 168 fast_1p65V_3p6V_m40C 168}
+
+# ------------------------------------------------------------------
 # Garbled and missing Liberty
 # ------------------------------------------------------------------
 
