@@ -402,7 +402,7 @@ The shipped pad-to-p2c cell_rise of sg13g2_IOPadIn is flat over pad slew (82.9 p
 
 The pad is driven by a straight ramp from 0 V to iovdd lasting the slew divided by 0.8, and p2c drives a capacitor. The slew axis is the shipped index_1 (0.12 ns to 3.5 ns) with every interval split in two, 13 slews, and the load axis the shipped index_2 (24 fF to 240 fF), 6 loads. On the shipped slews alone a midpoint probe missed cell_rise by 1.81 times 5% or 2 ps at 0.9 ns and 72 fF at typ 1.5 V, where the delay bends through zero. With the split the worst was 0.70 times, at 0.75 ns at both corners. The runs use reltol=1e-5 and a 5 ps maximum step. Negative delays are written as measured, and OpenSTA reads and times with them (the p2c arrival of the path at 1.2 ns into 27.8 fF is the table's -138.23 ps).
 
-`sta -no_init -no_splash -exit bench/receiver.tcl` writes the six files to build/liberty, together with sg13g2_io_tt0.spi, the netlist that signoff simulates the cell on. signoff's own decks put the kit's sections first, where the kit's antenna diode cards (tt 7e-7 s) stop ngspice-45 in the secondary protection's diode ("Timestep too small") and the logic and arcs runs of sg13g2_IOPadIn did not finish in 30 minutes. The copy points every dantenna and dpantenna instance at renamed copies whose area and perimeter diodes take the tt=0 cards, and ties sub! to 0 V, as the project's own decks do. signoff then judges the receiver Liberty with the driver Liberty, with the cell's bias (iovdd from the corner) and levels (the pad from 0 V to iovdd) in signoff/usecap.toml. Its reference check compares no table of the cell at any corner, with the note "not compared, for want of a shipped table of the same arc and range", though the kit's sg13g2_io Liberty of each corner holds the pad to p2c arc on a grid that the receiver Liberty's contains. That item stands open in signoff/pending with a reason that starts with 'tool:', and usecap::receiver::kit_check stands in for it: the median of abs(project - kit) / abs(kit) over the 168 entries of the kit's four tables (cell_rise, cell_fall and both transitions at every kit grid point), against the reference check's 25%. tests/receiver.test (receiver-kit-corners) runs it on the committed samples of the six corners; the medians are 6.19% (typ 1.2 V), 5.73% (typ 1.5 V), 5.15% (slow 1.08 V), 5.20% (slow 1.35 V), 6.68% (fast 1.32 V) and 6.10% (fast 1.65 V), and the furthest entry at every corner is cell_rise at 3.5 ns into 24 fF, where the kit gives 82.93 ps at typ 1.2 V and the project -788.83 ps.
+`sta -no_init -no_splash -exit bench/receiver.tcl` writes the six files to build/liberty, together with sg13g2_io_tt0.spi, the netlist that signoff simulates the cell on. signoff's own decks put the kit's sections first, where the kit's antenna diode cards (tt 7e-7 s) stop ngspice-45 in the secondary protection's diode ("Timestep too small") and the logic and arcs runs of sg13g2_IOPadIn did not finish in 30 minutes. The copy points every dantenna and dpantenna instance at renamed copies whose area and perimeter diodes take the tt=0 cards, and ties sub! to 0 V, as the project's own decks do. signoff then judges the receiver Liberty with the driver Liberty, with the cell's bias (iovdd from the corner) and levels (the pad from 0 V to iovdd) in signoff/usecap.toml. Its reference check compares no table of the cell at any corner, with the note "not compared, for want of a shipped table of the same arc and range", though the kit's sg13g2_io Liberty of each corner holds the pad to p2c arc on a grid that the receiver Liberty's contains. That item stands open in signoff/pending with a reason that starts with 'tool:', and usecap::receiver::kit_check stands in for it: the median of abs(project - kit) / abs(kit) over the 168 entries of the kit's four tables (cell_rise, cell_fall and both transitions at every kit grid point), against the reference check's 25%. tests/receiver.test (receiver-kit-corners) runs it on the committed samples of the six corners; in its run at commit 1eb5d57 the medians are 6.19% (typ 1.2 V), 5.73% (typ 1.5 V), 5.15% (slow 1.08 V), 5.20% (slow 1.35 V), 6.68% (fast 1.32 V) and 6.10% (fast 1.65 V), and the furthest entry at every corner is cell_rise at 3.5 ns into 24 fF, where the kit gives 82.93 ps at typ 1.2 V and the project -788.83 ps.
 
 At slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C the committed samples are compared with a second ngspice run of their own in the middle of the last interval of both axes (3225 ps and 216 fF, tests/receiver.test). Every delay and slew lies within 5% or 2 ps, the largest difference being 0.61 ps on a cell_rise of -245.57 ps at slow 1.08 V. At the typical corners the samples are compared the same way at a grid point and between grid points.
 
