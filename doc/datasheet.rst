@@ -780,7 +780,7 @@ The spec figures of the CI run at commit 9746a7e moved little. The methods figur
 13. Budget
 ==========
 
-CI must end within 60 minutes on two cores. The plan holds a run on a quiet machine to 37 minutes, so that a run 50% slower still ends within 55. The run at commit ac57da9 on a clean clone with an empty HOME (`taskset -c 0,1 bash .ci/run`, nothing else on the machine) ran both signoff configurations whole, with the driver and receiver Liberty, the dcalc, playback and path rows at the six pad Liberty corners and the fitted loads of section 10.2, and took 24 minutes, item by item as below.
+CI must end within 60 minutes on two cores. The plan holds a run on a quiet machine to 37 minutes, so that a run 50% slower still ends within 55. The run at commit 2fedf1d on a clean clone with an empty HOME (`taskset -c 0,1 bash .ci/run`, nothing else on the machine) ran both signoff configurations whole, with the driver and receiver Liberty, the dcalc, playback and path rows at the six pad Liberty corners and the fitted loads of section 10.2, and took 26 minutes, item by item as below.
 
 .. list-table::
    :header-rows: 1
@@ -790,33 +790,33 @@ CI must end within 60 minutes on two cores. The plan holds a run on a quiet mach
      - On two cores
      - Budget
    * - install, driver Liberty (two cells, six corners) and receiver Liberty (six corners)
-     - 0 s, 151 s and 54 s
+     - 1 s, 154 s and 73 s
      - 4 minutes
    * - tests
-     - 139 s
+     - 147 s
      - 8 minutes
    * - usecap.toml: signoff's liberty, logic, arcs and reference checks on both libraries at six corners, side by side with the spec check
-     - 987 s for the spec check (logic 911 s and arcs 960 s beside it)
+     - 1,012 s for the spec check (logic 913 s and arcs 986 s beside it)
      -
    * - the audit bench at each pad Liberty corner, audit and dcalc sets with playback and the fitted loads
-     - 278 (typ 1.2 V), 273 (typ 1.5 V), 310 (slow 1.08 V), 240 (slow 1.35 V), 298 (fast 1.32 V) and 287 (fast 1.65 V) CPU-seconds
+     - 273 (typ 1.2 V), 273 (typ 1.5 V), 332 (slow 1.08 V), 254 (slow 1.35 V), 264 (fast 1.32 V) and 257 (fast 1.65 V) CPU-seconds
      - 600 CPU-seconds
    * - the path bench at each pad Liberty corner
-     - 43, 43, 35, 34, 43 and 43 CPU-seconds, in the same order
+     - 38, 50, 48, 52, 64 and 64 CPU-seconds, in the same order
      - 150 CPU-seconds
    * - usecap.toml: faults, six
-     - 100 s
+     - 118 s
      - 100 CPU-seconds each
    * - corners.toml: the audit bench at sf and fs
-     - 60 s (53 and 59 CPU-seconds)
+     - 55 s (48 and 53 CPU-seconds)
      - 300 CPU-seconds each
    * - CI whole, both configurations
-     - 24 minutes (usecap.toml 1,088 s)
+     - 26 minutes (usecap.toml 1,131 s)
      - 37 minutes quiet, 55 busy
 
 Run alone (`signoff run signoff/usecap.toml --only liberty,logic,arcs,reference`), signoff's checks of both libraries at the six corners took 6 s (25 CPU-seconds). In the run above they took as long as the spec check only because they share the two cores with its benches. The driver and receiver Liberty together stand within the 4-minute cap.
 
-Signoff sets nproc to 1 for its benches, so each bench runs one worker, and it runs two of them at a time on two cores. The audit and path benches of usecap.toml used 1,925 CPU-seconds together (1,686 and 239), and signoff's own checks about 25 more, so 975 s on two cores. Each bench's `minutes` is that time times 1.6, 26 minutes, and the audit bench of corners.toml, whose two corners used 112 CPU-seconds, has 2 minutes. The first run with the path row at six corners (ee04a12, before the fitted load) gave 1,901 CPU-seconds (1,628 and 273) and the same 26 minutes. The audit bench at slow_1p08V_3p0V_125C is the dearest, since it measures nine distinct cases where the others measure five (section 2.1). Each corner starts with an empty rung store. Runs on this machine vary by up to half, so the datasheet compares no item across runs.
+Signoff sets nproc to 1 for its benches, so each bench runs one worker, and it runs two of them at a time on two cores. The audit and path benches of usecap.toml used 1,971 CPU-seconds together (1,653 and 318), and signoff's own checks about 25 more, so 998 s on two cores. Each bench's `minutes` is that time times 1.6, 26.6 minutes, so 27, and the audit bench of corners.toml, whose two corners used 102 CPU-seconds, has 2 minutes. The run at ac57da9, the first with the fitted load, gave 1,925 CPU-seconds (1,686 and 239, 26 minutes), and the first with the path row at six corners (ee04a12) 1,901 (1,628 and 273, 26 minutes). The audit bench at slow_1p08V_3p0V_125C is the dearest, since it measures nine distinct cases where the others measure five (section 2.1). Each corner starts with an empty rung store. Runs on this machine vary by up to half, so the datasheet compares no item across runs.
 
 The fitted load of section 10.2 and its rows were timed side by side with the rows before it, one core each, on the dcalc set of typ_1p2V_3p3V_25C (`USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/dcalc_release.tcl`, one worker, every pin measurement kept in the build). The run at b9a4861 took 209.3 CPU-seconds and the run at 1e7336a 246.4, so the fitted loads and their OpenSTA and ngspice rows add 37 CPU-seconds a pad Liberty corner to the audit bench, against the 75 that the plan allows.
 
