@@ -305,6 +305,9 @@ proc usecap::findings::check_row {index row corner borrowed} {
         }
         return
     }
+    if {[catch {dict size $shift}]} {
+        error "$name gives a shift that is not an object of drivers"
+    }
     if {[catch {dict size $shift_load}] || [lsort [dict keys $shift_load]] ne [lsort [dict keys $shift]]} {
         error "$name gives the load of a shift for drivers other than its shift's ([join [dict keys $shift] {, }])"
     }
@@ -312,9 +315,6 @@ proc usecap::findings::check_row {index row corner borrowed} {
         if {$load ni $shift_loads} {
             error "$name gives the load of the shift of $driver as \"$load\", not [join $shift_loads {, }]"
         }
-    }
-    if {[catch {dict size $shift}]} {
-        error "$name gives a shift that is not an object of drivers"
     }
     dict for {driver figures} $shift {
         if {[catch {dict size $figures}] || [lsort [dict keys $figures]] ne [lsort $shift_keys]} {
