@@ -77,6 +77,14 @@ proc against_second {name slew load} {
     return [against $label [opensta [sample $name] $slew $load] [second_run $name $slew $load]]
 }
 
+# The typ 1.2 V sample with its first cell_rise entry garbled
+proc garbled_sample {name} {
+    set text [usecap::deck::read_text [sample $::corner_name]]
+    set path [file join $usecap::build $name.lib]
+    usecap::deck::write $path [regsub {"0\.073[0-9]*, } $text {"0.07x3, }]
+    return $path
+}
+
 # A table whose corners all differ, and which no plane fits
 proc made_table {} {
     return {{1.0 2.0 4.0} {10.0 20.0 50.0} {{1 2 4} {3 7 5} {11 6 13}}}
@@ -352,10 +360,7 @@ test receiver-kit-missing "a missing kit Liberty fails and names it" -body {
 } -returnCodes error -match glob -result {liberty: cannot read */missing/kit.lib*}
 
 test receiver-kit-garbled "a garbled project table fails at its line" -body {
-    set text [usecap::deck::read_text [sample $corner_name]]
-    set path [file join $usecap::build receiver_kit_garbled.lib]
-    usecap::deck::write $path [regsub {"0\.073[0-9]*, } $text {"0.07x3, }]
-    usecap::receiver::kit_median [pad_lib $corner_name] $path
+    usecap::receiver::kit_median [pad_lib $corner_name] [garbled_sample receiver_kit_garbled]
 } -returnCodes error -match glob -result {liberty: */receiver_kit_garbled.lib:*: values is not a number: '0.07x3'}
 
 # The stand-in itself: every committed sample against the kit's pad
@@ -385,10 +390,7 @@ test receiver-cut-liberty "a written Liberty cut inside a table fails at its end
 } -returnCodes error -match glob -result {liberty: */receiver_cut.lib:*: end of file inside*}
 
 test receiver-garbled-value "a garbled table value fails at its line" -body {
-    set text [usecap::deck::read_text [sample $corner_name]]
-    set path [file join $usecap::build receiver_garbled.lib]
-    usecap::deck::write $path [regsub {"0\.073[0-9]*, } $text {"0.07x3, }]
-    usecap::receiver::shipped_error [pad_lib $corner_name] $path
+    usecap::receiver::shipped_error [pad_lib $corner_name] [garbled_sample receiver_garbled]
 } -returnCodes error -match glob -result {liberty: */receiver_garbled.lib:*: values is not a number: '0.07x3'}
 
 test receiver-missing-liberty "a missing Liberty fails and names it" -body {
