@@ -5,6 +5,9 @@
 namespace eval usecap::jobs {
     variable serial 0
     variable state
+    # one number a call of run, so that a launch that an earlier call
+    # left in the idle queue starts no task of a later one
+    variable generation 0
 }
 
 proc usecap::jobs::cores {} {
@@ -19,10 +22,12 @@ proc usecap::jobs::cores {} {
 # that waits on a pipe yields, so the others go on.
 proc usecap::jobs::run {tasks jobs} {
     variable state
+    variable generation
     if {$jobs < 1} {
         error "jobs: -jobs must be at least 1"
     }
     array unset state
+    set state(generation) [incr generation]
     set state(queue) {}
     set index 0
     foreach task $tasks {
@@ -33,7 +38,7 @@ proc usecap::jobs::run {tasks jobs} {
     set state(done) 0
     set state(outcomes) {}
     for {set worker 0} {$worker < $jobs} {incr worker} {
-        launch
+        launch $state(generation)
     }
     while {$state(done) < $state(total)} {
         vwait ::usecap::jobs::state(done)
@@ -49,10 +54,10 @@ proc usecap::jobs::run {tasks jobs} {
     return $results
 }
 
-proc usecap::jobs::launch {} {
+proc usecap::jobs::launch {generation} {
     variable state
     variable serial
-    if {![llength $state(queue)]} {
+    if {$generation != $state(generation) || ![llength $state(queue)]} {
         return
     }
     set item [lindex $state(queue) 0]
@@ -67,7 +72,7 @@ proc usecap::jobs::wrap {index task} {
         puts stderr [dict get $options -errorinfo]
     }
     lappend state(outcomes) $index [expr {$status == 1 ? "error" : "ok"}] $result
-    after idle usecap::jobs::launch
+    after idle [list usecap::jobs::launch $state(generation)]
     incr state(done)
 }
 
