@@ -18,4 +18,8 @@ vin   in    0 pwl(0 0 @T0@ 0 @T0_END@ @VDD@ @T1@ @VDD@ @T1_END@ 0)
 
 * load, set with alter
 cload out   0 0
+
+* stop past the far slew threshold of the last output edge
+.options autostop
+@DONE@
 .end

@@ -250,7 +250,7 @@ proc usecap::audit {args} {
                 }
             }
         }
-        set rows [add_shifts $corner $rows {sg13g2_buf_2 sg13g2_inv_8} $dcalc_rows]
+        set rows [add_shifts $corner $rows {sg13g2_buf_2 sg13g2_inv_8} $dcalc_rows [dict get $options -jobs]]
     } elseif {[dict get $options -shift]} {
         lappend notes "No delay shift is given, because a shift starts from the shipped load and [dict get $corner name] has no shipped Liberty"
     }
@@ -399,7 +399,9 @@ proc usecap::shift_loads {rows cell pin case driver charge} {
 
 # rows: the dcalc rows of the corner, which set the measured side of a
 # case of the class; empty, every shift starts from the charge value.
-proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}} {dcalc_rows {}}} {
+# jobs: workers, each with its own ngspice session and run folder. A
+# shift does not depend on the worker that runs it.
+proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}} {dcalc_rows {}} {jobs 1}} {
     set measured [dict create]
     foreach row $rows {
         set key [list [dict get $row cell] [dict get $row pin] [dict get $row case]]
@@ -409,23 +411,32 @@ proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}} {dcal
         }
     }
 
-    set shifts [dict create]
+    set library [dict get [shift_tables $corner] project]
     set loads_of [dict create]
-    set status [catch {
-        set library [dict get [shift_tables $corner] project]
-        dict for {key charge} $measured {
-            lassign $key cell pin case
-            foreach driver $drivers {
-                set loads [shift_loads $dcalc_rows $cell $pin $case $driver $charge]
-                dict set loads_of $key $driver [dict get $loads load]
-                dict set shifts $key $driver [usecap::dcalc::shift $corner $driver $cell $pin \
-                                                  [dict remove $loads load] $library]
-            }
+    set tasks {}
+    set order {}
+    dict for {key charge} $measured {
+        lassign $key cell pin case
+        foreach driver $drivers {
+            set loads [shift_loads $dcalc_rows $cell $pin $case $driver $charge]
+            dict set loads_of $key $driver [dict get $loads load]
+            lappend tasks [list usecap::dcalc::worker_shift $corner $driver $cell $pin \
+                               [dict remove $loads load] $library]
+            lappend order [list $key $driver]
         }
-    } message options]
+    }
+    set status [catch {usecap::jobs::run $tasks $jobs} outcomes options]
     usecap::dcalc::close_session $corner
     if {$status} {
-        return -options $options $message
+        return -options $options $outcomes
+    }
+    set shifts [dict create]
+    foreach outcome $outcomes item $order {
+        lassign $outcome result value
+        if {$result ne "ok"} {
+            error $value
+        }
+        dict set shifts {*}$item $value
     }
 
     set shifted {}

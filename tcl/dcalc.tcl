@@ -14,9 +14,10 @@ namespace eval usecap::dcalc {
     # decimals of report_dcalc, which prints in the driver Liberty's units
     variable digits 8
 
-    # ngspice: max step, lead-in and hold after each edge in ramps,
-    # and the share of vdd the output may miss its rail by
-    variable step    1e-12
+    # ngspice: lead-in and hold after each edge in ramps, and the share
+    # of vdd the output may miss its rail by. The maximum step and
+    # reltol are shift_step and reltol of the written-deck settings
+    # (playback.tcl), and autostop ends a run at the last crossing.
     variable lead    2
     variable hold    10
     variable settled 0.01
@@ -25,6 +26,10 @@ namespace eval usecap::dcalc {
 
     variable reference_cache
     variable sessions
+
+    # free and opened slots of the shift workers, by corner
+    variable free
+    variable slots
 }
 
 # ------------------------------------------------------------------
@@ -220,11 +225,20 @@ proc usecap::dcalc::run_sta {script} {
     if {$sta eq ""} {
         error "dcalc: sta is not on PATH, so $script cannot run"
     }
-    if {[catch {exec {*}$sta -no_init -no_splash -exit $script 2>@1} output]} {
+    # read through a pipe, so that a worker yields while sta runs
+    set chan [open |[list {*}$sta -no_init -no_splash -exit $script 2>@1] r]
+    fconfigure $chan -blocking 0
+    set output ""
+    while {![eof $chan]} {
+        usecap::ngspice::wait_readable $chan
+        append output [read $chan]
+    }
+    fconfigure $chan -blocking 1
+    if {[catch {close $chan}]} {
         set tail [join [lrange [split [string trim $output] \n] end-3 end] " | "]
         error "dcalc: OpenSTA failed on $script: $tail"
     }
-    return $output
+    return [string trimright $output \n]
 }
 
 # ------------------------------------------------------------------
@@ -427,7 +441,9 @@ proc usecap::dcalc::arc_of {arcs reference edge what {load ""}} {
 
 # loads: measured edge values {rise F fall F}
 # library: the driver's Liberty, by default the kit's stdcell Liberty
-proc usecap::dcalc::timed {corner driver cell pin loads {library ""}} {
+# folder: where the script is written, by default the corner's dcalc
+# folder; a shift worker writes in its own
+proc usecap::dcalc::timed {corner driver cell pin loads {library ""} {folder ""}} {
     require $corner
     if {$library eq ""} {
         set library [dict get $corner stdcell_lib]
@@ -436,7 +452,9 @@ proc usecap::dcalc::timed {corner driver cell pin loads {library ""}} {
     pad_pin $corner $cell $pin
     edge_values "measured load of $cell/$pin" $loads
 
-    set folder [usecap::run_folder $corner dcalc]
+    if {$folder eq ""} {
+        set folder [usecap::run_folder $corner dcalc]
+    }
     file mkdir $folder
     set name [usecap::deck::file_name "timed_${driver}_${cell}_${pin}_[file rootname [file tail $library]]"]
     set verilog [file join $folder $name.v]
@@ -460,8 +478,12 @@ proc usecap::dcalc::timed {corner driver cell pin loads {library ""}} {
                 }
                 set load [expr {$side eq "measured" ? $measured_load : ""}]
                 set arc [arc_of [dict get $sections $what] $reference $edge "$what of $script" $load]
+                if {![string is double -strict [dict get $arc slew]]} {
+                    error "dcalc: report $what of $script gives no slew of the $edge arc"
+                }
                 dict set values ${check}_$side [expr {[dict get $arc delay] * $time_scale}]
                 dict set values ${check}_${side}_load [expr {[dict get $arc load] * $cap_scale}]
+                dict set values ${check}_${side}_slew [expr {[dict get $arc slew] * $time_scale}]
             }
             dict set values ${check}_shift \
                 [expr {[dict get $values ${check}_measured] - [dict get $values ${check}_shipped]}]
@@ -475,26 +497,58 @@ proc usecap::dcalc::timed {corner driver cell pin loads {library ""}} {
 # Physical shift in ngspice
 # ------------------------------------------------------------------
 
-proc usecap::dcalc::session {corner} {
+# The corner's own session, in its dcalc folder, or that of a shift
+# worker's slot, in a folder of its own (dcalc_w1, dcalc_w2 ...).
+proc usecap::dcalc::session {corner {slot ""}} {
     variable sessions
     require $corner
     set name [dict get $corner name]
-    if {![info exists sessions($name)]} {
-        set folder [usecap::run_folder $corner dcalc]
+    set key [expr {$slot eq "" ? $name : "$name/w$slot"}]
+    if {![info exists sessions($key)]} {
+        set folder [usecap::run_folder $corner [expr {$slot eq "" ? "dcalc" : "dcalc_w$slot"}]]
         usecap::deck::prepare $folder $corner
-        set sessions($name) [usecap::ngspice::start $folder \
-                                 [dict create kit [dict get $corner kit] cell dcalc corner $name]]
+        set sessions($key) [usecap::ngspice::start $folder \
+                                [dict create kit [dict get $corner kit] cell dcalc corner $name]]
     }
-    return ::usecap::dcalc::sessions($name)
+    return ::usecap::dcalc::sessions($key)
 }
 
+# Ends the corner's own session and those of its shift workers.
 proc usecap::dcalc::close_session {corner} {
     variable sessions
+    variable free
+    variable slots
     set name [dict get $corner name]
-    if {[info exists sessions($name)]} {
-        usecap::ngspice::stop ::usecap::dcalc::sessions($name)
-        unset sessions($name)
+    foreach key [array names sessions] {
+        if {$key eq $name || [string match "$name/w*" $key]} {
+            usecap::ngspice::stop ::usecap::dcalc::sessions($key)
+            unset sessions($key)
+        }
     }
+    unset -nocomplain free($name) slots($name)
+}
+
+# One shift on a worker (usecap::jobs::run): the task takes a free slot,
+# whose session and folder no other task uses while it runs, so at most
+# as many slots open as tasks run at once. The slot goes back when the
+# task ends, failed or not.
+proc usecap::dcalc::worker_shift {corner driver cell pin measured library} {
+    variable free
+    variable slots
+    set name [dict get $corner name]
+    if {![info exists slots($name)]} {
+        set slots($name) 0
+        set free($name) {}
+    }
+    if {[llength $free($name)]} {
+        set slot [lindex $free($name) 0]
+        set free($name) [lrange $free($name) 1 end]
+    } else {
+        set slot [incr slots($name)]
+    }
+    set status [catch {shift $corner $driver $cell $pin $measured $library [session $corner $slot]} result options]
+    lappend free($name) $slot
+    return -options $options $result
 }
 
 # Full-swing input ramps whose 20-80% time (the stdcell thresholds of
@@ -547,11 +601,43 @@ proc usecap::dcalc::driver_deck {sessionVar corner reference slew} {
     foreach key {t0 t0_end t1 t1_end} {
         lappend map @[string toupper $key]@ [format %.6g [dict get $windows $key]]
     }
+    lassign [last_crossing $corner $reference] edge level
+    lappend map @DONE@ [format ".meas tran last_crossing when v(out)=%.6g %s=1" $level $edge]
     set path [file join [dict get $session folder] \
                   [usecap::deck::file_name [format "driver_%s_%.0ffs.sp" $driver [expr {$slew * 1e15}]]]]
     usecap::deck::write $path [usecap::deck::fill driver.sp $map]
     usecap::ngspice::load session $circuit $path
     return [dict create circuit $circuit windows $windows]
+}
+
+# The output edge of the second window and the level past its far
+# slew threshold at which autostop ends the run, as the written decks
+# end theirs (playback.tcl): {EDGE VOLTS}.
+proc usecap::dcalc::last_crossing {corner reference} {
+    set thresholds [dict get $corner stdcell thresholds]
+    set beyond $usecap::playback::beyond
+    if {[dict get $reference sense] eq "positive_unate"} {
+        set percent [expr {max(1.0, [dict get $thresholds slew_lower_threshold_pct_fall] - $beyond)}]
+        return [list fall [expr {$percent / 100.0 * [dict get $corner vdd]}]]
+    }
+    set percent [expr {min(99.0, [dict get $thresholds slew_upper_threshold_pct_rise] + $beyond)}]
+    return [list rise [expr {$percent / 100.0 * [dict get $corner vdd]}]]
+}
+
+# Transient settings of a shift deck: the maximum step and reltol from
+# the fastest slew in the deck, as the written decks take theirs, and
+# the stop at the end of the second window, a bound that autostop cuts
+# at the last crossing. slews: the input slew and the output slews.
+proc usecap::dcalc::run_settings {driver slews stop} {
+    if {![llength $slews]} {
+        error "dcalc: the shift deck of $driver has no slew to take its step from"
+    }
+    foreach slew $slews {
+        if {!([string is double -strict $slew] && $slew > 0)} {
+            error "dcalc: slew '$slew' of the shift deck of $driver is not a positive number"
+        }
+    }
+    return [usecap::playback::run_settings shift [tcl::mathfunc::min {*}$slews] $stop]
 }
 
 # Called inside a transient. The input rises at t0 and falls at t1, so
@@ -581,24 +667,24 @@ proc usecap::dcalc::figures {corner reference windows sessionVar} {
         dict set result $edge $delay
     }
 
-    # output at its rail one ramp before each window ends
+    # output at its rail one ramp before the first window ends; in the
+    # second, the deck's last_crossing measure fails the run where the
+    # output never gets past its far slew threshold
     set first [expr {[dict get $windows t1] - [dict get $windows ramp_rise]}]
-    set second [expr {[dict get $windows stop] - [dict get $windows ramp_fall]}]
-    foreach {name at level} [list first $first $positive second $second [expr {!$positive}]] {
-        set value [usecap::ngspice::meas session level_$name [format "find v(out) at=%.9g" $at]]
-        set rail [expr {$level * $vdd}]
-        if {abs($value - $rail) > $settled * $vdd} {
-            error [format "dcalc: output of %s is at %.4g V at the end of the %s window, not within %.0f%% of %.4g V" \
-                       $driver $value $name [expr {100 * $settled}] $rail]
-        }
+    set value [usecap::ngspice::meas session level_first [format "find v(out) at=%.9g" $first]]
+    set rail [expr {$positive * $vdd}]
+    if {abs($value - $rail) > $settled * $vdd} {
+        error [format "dcalc: output of %s is at %.4g V at the end of the first window, not within %.0f%% of %.4g V" \
+                   $driver $value [expr {100 * $settled}] $rail]
     }
     return $result
 }
 
 # Delays of the driver into each capacitor: {C {rise D fall D settings S} ...}
-proc usecap::dcalc::physical {sessionVar corner driver slew capacitances} {
+# slew: the input slew; slews: the output slews that the kit's tables
+# give into the loads, which with it set the step
+proc usecap::dcalc::physical {sessionVar corner driver slew capacitances {slews {}}} {
     upvar 1 $sessionVar session
-    variable step
     require $corner
     set reference [reference $corner $driver]
     if {!([string is double -strict $slew] && $slew > 0)} {
@@ -616,7 +702,7 @@ proc usecap::dcalc::physical {sessionVar corner driver slew capacitances} {
     set deck [driver_deck session $corner $reference $slew]
     set circuit [dict get $deck circuit]
     set windows [dict get $deck windows]
-    set base [dict create step $step stop [dict get $windows stop] tstep $step]
+    set base [run_settings $driver [list $slew {*}$slews] [dict get $windows stop]]
     set results [dict create]
     foreach capacitance $capacitances {
         if {[dict exists $results $capacitance]} continue
@@ -636,13 +722,14 @@ proc usecap::dcalc::physical {sessionVar corner driver slew capacitances} {
 }
 
 # shipped, measured: {rise F fall F}. Each edge takes its own loads.
-proc usecap::dcalc::physical_shift {sessionVar corner driver slew shipped measured} {
+# slews: output slews as in physical.
+proc usecap::dcalc::physical_shift {sessionVar corner driver slew shipped measured {slews {}}} {
     upvar 1 $sessionVar session
     edge_values "shipped load" $shipped
     edge_values "measured load" $measured
     set capacitances [list [dict get $shipped rise] [dict get $shipped fall] \
                           [dict get $measured rise] [dict get $measured fall]]
-    set delays [physical session $corner $driver $slew $capacitances]
+    set delays [physical session $corner $driver $slew $capacitances $slews]
     set result [dict create]
     foreach edge {rise fall} {
         set from [dict get $delays [dict get $shipped $edge] $edge]
@@ -666,19 +753,28 @@ proc usecap::dcalc::physical_shift {sessionVar corner driver slew shipped measur
 # where the project has no driver Liberty. Without a session variable
 # the corner's own dcalc session is used, and close_session ends it.
 proc usecap::dcalc::shift {corner driver cell pin measured library {sessionVar ""}} {
+    if {$sessionVar eq ""} {
+        set sessionVar [session $corner]
+    }
+    set folder [dict get [set $sessionVar] folder]
     set timed ""
     if {$library ne ""} {
-        set timed [timed $corner $driver $cell $pin $measured $library]
+        set timed [timed $corner $driver $cell $pin $measured $library $folder]
     }
-    set kit [timed $corner $driver $cell $pin $measured]
+    set kit [timed $corner $driver $cell $pin $measured "" $folder]
     if {$timed ne "" && abs([dict get $timed slew] - [dict get $kit slew]) > 1e-3 * [dict get $kit slew]} {
         error "dcalc: the middle slews of $driver differ between $library and the kit's Liberty"
     }
     set nominal [nominal $corner $cell $pin]
-    if {$sessionVar eq ""} {
-        set sessionVar [session $corner]
+
+    # the step follows the fastest output slew of the kit's tables
+    set slews {}
+    foreach edge {rise fall} {
+        foreach key {setup_shipped_slew setup_measured_slew hold_shipped_slew hold_measured_slew} {
+            lappend slews [dict get $kit $edge $key]
+        }
     }
-    set physical [physical_shift $sessionVar $corner $driver [dict get $kit slew] $nominal $measured]
+    set physical [physical_shift $sessionVar $corner $driver [dict get $kit slew] $nominal $measured $slews]
     return [dict create corner [dict get $corner name] driver $driver cell $cell pin $pin \
                 slew [dict get $kit slew] nominal $nominal measured $measured \
                 timed $timed kit $kit physical $physical]

@@ -3,22 +3,26 @@
 # ------------------------------------------------------------------
 
 namespace eval usecap::playback {
-    # Run settings of the written decks, playback and path: the maximum
-    # step as a share of the fastest slew in the deck ({SHARE slew}) or
-    # a fixed time ({SECONDS s}), reltol, and abstol where it is not the
-    # default. The stop is a count of write_path_spice's own stop, and
-    # autostop ends each run at its last crossing.
+    # Run settings of the written decks, playback and path, and of the
+    # audit's shift decks (dcalc.tcl): the maximum step as a share of
+    # the fastest slew in the deck ({SHARE slew}) or a fixed time
+    # ({SECONDS s}), reltol, and abstol where it is not the default.
+    # The stop of a written deck is a count of write_path_spice's own
+    # stop, that of a shift deck its second window, and autostop ends
+    # each run at its last crossing.
     variable settings {
         playback_step {0.05 slew}
         path_step     {0.1 slew}
+        shift_step    {0.05 slew}
         reltol        1e-3
     }
     variable stop_count 10
 
-    # the fixed steps of release 2 before the written-deck study
+    # the fixed steps of release 2 before the written-deck studies
     variable fixed_steps {
         playback_step {1e-12 s}
         path_step     {2e-12 s}
+        shift_step    {1e-12 s}
         reltol        1e-3
     }
 

@@ -215,7 +215,7 @@ test audit-tables-borrowed "a borrowing corner has no shift" -body {
 } -returnCodes error -result "audit: sf_1p2V_3p3V_25C has no shipped Liberty, so there is no shipped load to shift from"
 
 # dcalc::shift stands in for OpenSTA and ngspice, with made-up figures
-proc fake_shift {corner driver cell pin loads library} {
+proc fake_shift {corner driver cell pin loads library {sessionVar ""}} {
     lappend ::libraries $library
     set kit [dict create rise {setup_shift 3.6e-12 hold_shift -0.7e-12} fall {setup_shift -0.9e-12 hold_shift -2.8e-12}]
     set timed [expr {$library eq "" ? "" : $kit}]

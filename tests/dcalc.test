@@ -307,6 +307,84 @@ test dcalc-physical-columns "rise and fall shifts each in their own column" -bod
 } -result {38.07 40.37 1 1 1 1 0.000 0.000 0.000 0.000}
 
 # ------------------------------------------------------------------
+# Run settings of the shift decks
+# ------------------------------------------------------------------
+
+# The step is shift_step's share of the fastest slew, whichever place
+# it takes in the list; 0.1 of 40 ps is 4 ps.
+test dcalc-settings-fastest "the step from the fastest of two unequal slews, in both orders" -setup {
+    set saved $usecap::playback::settings
+    set usecap::playback::settings {playback_step {0.05 slew} path_step {0.1 slew} shift_step {0.1 slew} reltol 1e-3}
+} -body {
+    lmap slews {{300e-12 40e-12} {40e-12 300e-12}} {
+        set settings [usecap::dcalc::run_settings sg13g2_buf_2 $slews 5e-9]
+        format "%.3f %.3f %.3f %s" [expr {[dict get $settings step] * 1e12}] [expr {[dict get $settings tstep] * 1e12}] \
+            [expr {[dict get $settings stop] * 1e9}] [dict get $settings options]
+    }
+} -cleanup {
+    set usecap::playback::settings $saved
+} -result {{4.000 4.000 5.000 reltol=1e-3} {4.000 4.000 5.000 reltol=1e-3}}
+
+test dcalc-settings-no-slew "a shift deck with no slew fails" -body {
+    usecap::dcalc::run_settings sg13g2_buf_2 {} 5e-9
+} -returnCodes error -result "dcalc: the shift deck of sg13g2_buf_2 has no slew to take its step from"
+
+test dcalc-settings-bad-slew "a slew of 0 among the deck's slews fails" -body {
+    usecap::dcalc::run_settings sg13g2_inv_8 {40e-12 0} 5e-9
+} -returnCodes error -result "dcalc: slew '0' of the shift deck of sg13g2_inv_8 is not a positive number"
+
+# 1 nF holds buf_2's output far below half of vdd for the whole window,
+# so the deck's last crossing is never found, at any attempt, and the
+# run fails with the driver, the load and the deck.
+test dcalc-missing-crossing "a shift whose crossing is missing fails by name" -body {
+    usecap::dcalc::physical [session] [corner] sg13g2_buf_2 [usecap::dcalc::slew [corner] sg13g2_buf_2] {1e-9}
+} -returnCodes error -match glob -result "*run failed after 4 attempts (cell sg13g2_buf_2, pin X into 1e+06 fF,\
+    corner typ_1p2V_3p3V_25C, deck *driver_sg13g2_buf_2_*fs.sp): ngspice: Error: measure*last_crossing*out of interval*"
+
+# ------------------------------------------------------------------
+# Shifts on workers
+# ------------------------------------------------------------------
+
+# Three pins with made-up charge values, both drivers: six shifts, each
+# timed by OpenSTA twice and by ngspice into four loads. Every figure of
+# every shift must be the same on one worker and on three.
+test dcalc-workers "a shift set on one worker and on three gives every shift alike" -body {
+    set rows {}
+    foreach {one_cell one_pin one_case rise fall} {
+        sg13g2_IOPadOut30mA   c2p    switching 30e-15 50e-15
+        sg13g2_IOPadInOut30mA c2p_en c2p=0     25e-15 26e-15
+        sg13g2_IOPadTriOut4mA c2p    c2p_en=0  33e-15 31e-15
+    } {
+        foreach attribute {rise_capacitance fall_capacitance} value [list $rise $fall] {
+            lappend rows [dict create cell $one_cell pin $one_pin case $one_case attribute $attribute charge $value]
+        }
+    }
+    file delete -force {*}[glob -nocomplain [usecap::run_folder [corner] dcalc_w*]]
+    set one [usecap::add_shifts [corner] $rows {sg13g2_buf_2 sg13g2_inv_8} {} 1]
+    set folders_one [llength [glob -nocomplain [usecap::run_folder [corner] dcalc_w*]]]
+    set three [usecap::add_shifts [corner] $rows {sg13g2_buf_2 sg13g2_inv_8} {} 3]
+    set folders_three [llength [glob -nocomplain [usecap::run_folder [corner] dcalc_w*]]]
+    set compared 0
+    set differ {}
+    foreach a $one b $three {
+        foreach driver {sg13g2_buf_2 sg13g2_inv_8} {
+            foreach kind {setup hold kit_setup kit_hold physical} {
+                set x [dict get $a shift $driver $kind]
+                set y [dict get $b shift $driver $kind]
+                if {$x != $y} {
+                    lappend differ "[dict get $a cell]/[dict get $a pin] [dict get $a attribute] $driver $kind: $x, $y"
+                }
+                incr compared
+            }
+        }
+        note [format "%s/%s %s: physical buf_2 %s ps, inv_8 %s ps" [dict get $a cell] [dict get $a pin] \
+                  [dict get $a attribute] [ps [dict get $a shift sg13g2_buf_2 physical]] \
+                  [ps [dict get $a shift sg13g2_inv_8 physical]]]
+    }
+    list $folders_one $folders_three $compared $differ
+} -result {1 3 60 {}}
+
+# ------------------------------------------------------------------
 # Timed against physical at one point
 # ------------------------------------------------------------------
 
@@ -421,6 +499,39 @@ test dcalc-error-sta "sta missing from PATH fails" -setup {
     set ::env(PATH) $path
     unset -nocomplain ::auto_execs(sta)
 } -returnCodes error -match glob -result "*sta is not on PATH*"
+
+# ------------------------------------------------------------------
+# Output slews of the timed shift, which set the shift deck's step
+# ------------------------------------------------------------------
+
+# OpenSTA stands in as the captured report of buf_2 into 30 fF (rise)
+# and 50 fF (fall) at typ 1.2 V on the kit's tables.
+proc fake_run_sta {text body} {
+    rename usecap::dcalc::run_sta usecap::dcalc::real_run_sta
+    proc usecap::dcalc::run_sta {script} [list return $text]
+    set status [catch {uplevel 1 $body} result options]
+    rename usecap::dcalc::run_sta {}
+    rename usecap::dcalc::real_run_sta usecap::dcalc::run_sta
+    return -options $options $result
+}
+
+# The slews by hand from the captured report: 0.07924324 ns and
+# 0.09239266 ns into the measured loads, 0.09727484 ns and 0.08316737 ns
+# into the shipped range maximum of rise and fall.
+test dcalc-timed-slews "each arc's slew is taken from the report, edge by edge" -body {
+    fake_run_sta [slurp [case_file dcalc_report.txt]] {
+        set timed [usecap::dcalc::timed [corner] sg13g2_buf_2 $cell $pin $measured]
+    }
+    lmap {edge key} {rise setup_measured_slew fall setup_measured_slew rise setup_shipped_slew fall setup_shipped_slew} {
+        ps [dict get $timed $edge $key]
+    }
+} -result {79.243 92.393 97.275 83.167}
+
+test dcalc-timed-no-slew "a report whose arc gives no slew fails" -body {
+    fake_run_sta [string map [list "Slew = 0.09239266\n" ""] [slurp [case_file dcalc_report.txt]]] {
+        usecap::dcalc::timed [corner] sg13g2_buf_2 $cell $pin $measured
+    }
+} -returnCodes error -match glob -result "dcalc: report measured max of *.tcl gives no slew of the fall arc"
 
 # ------------------------------------------------------------------
 # report_dcalc parser
