@@ -25,8 +25,14 @@ set path_slews {0.12e-9 3.5e-9}
 set path_loads {light 1}
 
 # the corner whose whole dcalc set and path row are timed side by side
-# with the fixed steps and the chosen settings
+# with the fixed steps and the chosen settings, and whose whole shift
+# set (the audit's delay shifts of every pin and case of the set, both
+# drivers) is run at every settings
 set cost_corner slow_1p08V_3p0V_125C
+
+# The shift decks' reference: the fixed 1 ps step of release 2 at
+# reltol 1e-5. Only shift_step, reltol and abstol reach a shift deck.
+set shift_reference {shift_step {1e-12 s} reltol 1e-5}
 
 # A quarter of the fixed steps, at reltol 1e-5. With the default abstol
 # of 1 pA the path deck of the 0.12 ns pad fall at typ 1.2 V stops with
@@ -47,7 +53,8 @@ foreach {name share reltol} {
     s3_t4  0.33  1e-4
     s2_t4  0.5   1e-4
 } {
-    dict set candidates $name [dict create playback_step [list $share slew] path_step [list $share slew] reltol $reltol]
+    dict set candidates $name [dict create playback_step [list $share slew] path_step [list $share slew] \
+                                   shift_step [list $share slew] reltol $reltol]
 }
 
 set folder [file join [pwd] build written_settings]
@@ -139,6 +146,10 @@ proc time_rows {corner_name name settings what slews loads} {
     set paths [usecap::path::check $corner [dict create project $receiver_lib] $driver_lib $slews]
     set cpu [expr {[usecap::study::cpu_seconds] - $started}]
 
+    # the whole set's rows, which set the measured side of the shifts
+    if {$what eq "set"} {
+        write_dict [result_path $corner_name ${name}_rows] [list rows $rows]
+    }
     set worst_delay [dict get [usecap::playback::worst $rows delay_ratio] delay_ratio]
     set worst_playback [dict get [usecap::playback::worst $rows playback_ratio] playback_ratio]
     write_dict [result_path $corner_name $name] [list corner $corner_name name $name settings $settings \
@@ -146,6 +157,60 @@ proc time_rows {corner_name name settings what slews loads} {
         commit [usecap::commit_of] worst_delay $worst_delay worst_playback $worst_playback \
         figures [row_figures $rows $paths]]
     puts [format "%s %s: %.1f CPU-seconds, %d rows, %d paths" $corner_name $name $cpu [llength $rows] [llength $paths]]
+}
+
+# Every delay of the shift decks, by driver, load and edge, as each
+# physical shift returns them.
+proc record_delays {command code result op} {
+    if {$code != 0} return
+    set driver [lindex $command 3]
+    foreach edge {rise fall} {
+        foreach side {shipped measured} {
+            dict set ::shift_delays [format "delay %s %.6g fF %s" $driver \
+                                         [expr {[dict get $result $edge ${side}_load] * 1e15}] $edge] \
+                [dict get $result $edge $side]
+        }
+    }
+}
+
+# The audit's delay shifts of the whole set at the settings given, on
+# one worker, with their CPU time: the measured side from the set's
+# charge values and, for a case of the class, from the dcalc rows of the
+# whole set at the chosen settings, as a release run takes them.
+proc time_shifts {corner_name name settings} {
+    set usecap::build [file join $::folder $corner_name shift_$name usecap]
+    file delete -force $usecap::build
+    set usecap::playback::settings $settings
+    set corner [usecap::corner_of -corner $corner_name]
+    set library [dict get $corner library]
+    set rows {}
+    foreach result [dict get [read_dict [measured_path $corner_name set]] results] {
+        lappend rows {*}[usecap::compare $corner $library $result]
+    }
+    set dcalc_rows [dict get [read_dict [result_path $corner_name set_chosen_rows]] rows]
+
+    set ::shift_delays [dict create]
+    trace add execution usecap::dcalc::physical_shift leave record_delays
+    set runs $usecap::ngspice::runs
+    set started [usecap::study::cpu_seconds]
+    set shifted [usecap::add_shifts $corner $rows $::drivers $dcalc_rows 1]
+    set cpu [expr {[usecap::study::cpu_seconds] - $started}]
+    set runs [expr {$usecap::ngspice::runs - $runs}]
+
+    set figures $::shift_delays
+    set count 0
+    foreach row $shifted {
+        set edge [dict get {capacitance "" rise_capacitance rise fall_capacitance fall} [dict get $row attribute]]
+        if {$edge eq ""} continue
+        foreach driver $::drivers {
+            dict set figures [format "shift %s %s/%s %s %s" $driver [dict get $row cell] [dict get $row pin] \
+                                  [dict get $row case] $edge] [dict get $row shift $driver physical]
+            incr count
+        }
+    }
+    write_dict [result_path $corner_name shift_$name] [list corner $corner_name name $name settings $settings \
+        cpu $cpu runs $runs shifts $count commit [usecap::commit_of] figures $figures]
+    puts [format "%s shift %s: %.1f CPU-seconds, %d shifts, %d runs" $corner_name $name $cpu $count $runs]
 }
 
 if {[info exists ::env(USECAP_STUDY_RUN)]} {
@@ -165,6 +230,10 @@ if {[info exists ::env(USECAP_STUDY_RUN)]} {
             set {
                 set settings [dict get [read_dict [file join $folder chosen.txt]] $name]
                 time_rows $corner set_$name $settings set $usecap::path::slews $usecap::path::loads
+            }
+            shift {
+                set settings [expr {$name eq "reference" ? $shift_reference : [dict get $candidates $name]}]
+                time_shifts $corner $name $settings
             }
             default {
                 error "no work is named $kind"
@@ -292,6 +361,41 @@ set fixed [read_dict [result_path $cost_corner set_fixed]]
 set best [read_dict [result_path $cost_corner set_chosen]]
 set moved [usecap::study::compare [dict get $fixed figures] [dict get $best figures] written]
 
+# ------------------------------------------------------------------
+# The shift decks: one corner's whole shift set at every settings
+# ------------------------------------------------------------------
+
+set tasks {}
+foreach name [list reference {*}[dict keys $candidates]] {
+    if {$reuse && [file exists [result_path $cost_corner shift_$name]]} continue
+    lappend tasks [list child shift $cost_corner $name]
+}
+run_children $tasks $jobs
+
+set shift_base [read_dict [result_path $cost_corner shift_reference]]
+set shift_lines {}
+set shift_totals [dict create]
+dict for {name settings} $candidates {
+    set result [read_dict [result_path $cost_corner shift_$name]]
+    if {[dict get $result shifts] != [dict get $shift_base shifts]} {
+        fail "the shift set at $name holds [dict get $result shifts] shifts, the reference [dict get $shift_base shifts]"
+    }
+    set worst [usecap::study::compare [dict get $shift_base figures] [dict get $result figures] written]
+    lappend shift_lines [format "  %-8s %7.1f %5d %7.3f  %s (%.3f, %.3f)" $name [dict get $result cpu] [dict get $result runs] \
+                             [dict get $worst ratio] [dict get $worst figure] \
+                             [expr {[dict get $worst reference] * 1e12}] [expr {[dict get $worst candidate] * 1e12}]]
+    dict set shift_totals $name [dict create cpu [dict get $result cpu] worst [dict get $worst ratio]]
+}
+if {[catch {usecap::study::cheapest $shift_totals} shift_pick]} {
+    fail "shift decks: $shift_pick"
+}
+if {[dict get $candidates $shift_pick reltol] != [dict get $chosen_settings reltol]} {
+    fail "the shift decks take $shift_pick, whose reltol differs from that of the written decks"
+}
+set shift_chosen [dict get $candidates $shift_pick shift_step]
+set shift_fixed [read_dict [result_path $cost_corner shift_fixed]]
+set shift_best [read_dict [result_path $cost_corner shift_$shift_pick]]
+
 # results kept from an earlier run name their own commit
 set commits {}
 foreach corner $corners {
@@ -302,7 +406,7 @@ foreach corner $corners {
         }
     }
 }
-foreach result [list $fixed $best] {
+foreach result [list $fixed $best $shift_base {*}[lmap name [dict keys $candidates] {read_dict [result_path $cost_corner shift_$name]}]] {
     if {[dict get $result commit] ni $commits} {
         lappend commits [dict get $result commit]
     }
@@ -343,6 +447,20 @@ lappend report [format "  ratio %.3f (dcalc set %.3f, path row %.3f); largest mo
                     [expr {[dict get $best path_cpu] / [dict get $fixed path_cpu]}] \
                     [dict get $moved ratio] [dict get $moved figure] \
                     [expr {[dict get $moved reference] * 1e12}] [expr {[dict get $moved candidate] * 1e12}]]
+lappend report "" "The shift decks (spice/driver.sp) at $cost_corner: the audit's delay shifts of every pin and case of the\
+    dcalc set, into each driver, both edges, with the measured side of a case of the class from the dcalc rows of the\
+    whole set at the chosen settings, on one worker. Every delay into the shipped and the measured load and every\
+    physical shift is compared with the reference run, by the same bound. The runs end at the last crossing\
+    (autostop) at every settings, the reference too. CPU-s is the process's own and its OpenSTA and ngspice\
+    children's time over the shifts, OpenSTA's timed shifts included."
+lappend report [format "reference: %s, %.0f CPU-seconds, %d shifts, %d ngspice runs" $shift_reference \
+                    [dict get $shift_base cpu] [dict get $shift_base shifts] [dict get $shift_base runs]]
+lappend report [format "  %-8s %7s %5s %7s  %s" settings "CPU-s" runs worst "figure (reference, candidate ps)"]
+lappend report {*}$shift_lines
+lappend report "" "cheapest within the bound: $shift_pick, so the shift decks take shift_step\
+    [list $shift_chosen] at reltol [dict get $chosen_settings reltol]"
+lappend report [format "  fixed %.1f CPU-seconds, chosen %.1f, ratio %.3f" [dict get $shift_fixed cpu] \
+                    [dict get $shift_best cpu] [expr {[dict get $shift_best cpu] / [dict get $shift_fixed cpu]}]]
 set text [join $report \n]
 puts $text
 write_dict [file join $folder written_settings.txt] $text

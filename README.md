@@ -22,6 +22,10 @@ The solver settings of the ring and charge decks come from a study, and a benchm
     sta -no_init -no_splash -exit bench/cost.tcl
     sta -no_init -no_splash -exit bench/written_settings.tcl
 
+The last also checks the settings of the audit's delay-shift decks on one corner's whole shift set. The CPU time of one corner's shifts on one worker, from the rows that its release run saved in the build, is printed by
+
+    USECAP_CORNER=slow_1p08V_3p0V_125C sta -no_init -no_splash -exit bench/shift_cost.tcl
+
 ## Commands
 
 The commands are typed at the `sta` prompt after `source usecap.tcl`.
