@@ -493,6 +493,18 @@ proc usecap::dcalc::timed {corner driver cell pin loads {library ""} {folder ""}
     return $result
 }
 
+# The output slews of a timed shift, both edges into both loads and at
+# both bounds, which set the step of its shift deck.
+proc usecap::dcalc::output_slews {timed} {
+    set slews {}
+    foreach edge {rise fall} {
+        foreach key {setup_shipped_slew setup_measured_slew hold_shipped_slew hold_measured_slew} {
+            lappend slews [dict get $timed $edge $key]
+        }
+    }
+    return $slews
+}
+
 # ------------------------------------------------------------------
 # Physical shift in ngspice
 # ------------------------------------------------------------------
@@ -682,10 +694,13 @@ proc usecap::dcalc::figures {corner reference windows sessionVar} {
 
 # Delays of the driver into each capacitor: {C {rise D fall D settings S} ...}
 # slew: the input slew; slews: the output slews that the kit's tables
-# give into the loads, which with it set the step
-proc usecap::dcalc::physical {sessionVar corner driver slew capacitances {slews {}}} {
+# give into the loads (output_slews), which with it set the step
+proc usecap::dcalc::physical {sessionVar corner driver slew capacitances slews} {
     upvar 1 $sessionVar session
     require $corner
+    if {![llength $slews]} {
+        error "dcalc: the shift deck of $driver has no output slew to take its step from"
+    }
     set reference [reference $corner $driver]
     if {!([string is double -strict $slew] && $slew > 0)} {
         error "dcalc: slew '$slew' is not a positive number"
@@ -723,7 +738,7 @@ proc usecap::dcalc::physical {sessionVar corner driver slew capacitances {slews 
 
 # shipped, measured: {rise F fall F}. Each edge takes its own loads.
 # slews: output slews as in physical.
-proc usecap::dcalc::physical_shift {sessionVar corner driver slew shipped measured {slews {}}} {
+proc usecap::dcalc::physical_shift {sessionVar corner driver slew shipped measured slews} {
     upvar 1 $sessionVar session
     edge_values "shipped load" $shipped
     edge_values "measured load" $measured
@@ -767,14 +782,8 @@ proc usecap::dcalc::shift {corner driver cell pin measured library {sessionVar "
     }
     set nominal [nominal $corner $cell $pin]
 
-    # the step follows the fastest output slew of the kit's tables
-    set slews {}
-    foreach edge {rise fall} {
-        foreach key {setup_shipped_slew setup_measured_slew hold_shipped_slew hold_measured_slew} {
-            lappend slews [dict get $kit $edge $key]
-        }
-    }
-    set physical [physical_shift $sessionVar $corner $driver [dict get $kit slew] $nominal $measured $slews]
+    set physical [physical_shift $sessionVar $corner $driver [dict get $kit slew] $nominal $measured \
+                      [output_slews $kit]]
     return [dict create corner [dict get $corner name] driver $driver cell $cell pin $pin \
                 slew [dict get $kit slew] nominal $nominal measured $measured \
                 timed $timed kit $kit physical $physical]

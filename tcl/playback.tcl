@@ -13,7 +13,7 @@ namespace eval usecap::playback {
     variable settings {
         playback_step {0.05 slew}
         path_step     {0.1 slew}
-        shift_step    {0.05 slew}
+        shift_step    {0.1 slew}
         reltol        1e-3
     }
     variable stop_count 10

@@ -40,10 +40,17 @@ proc timed_of {driver loads {library ""}} {
     return $::timed_cache($key)
 }
 
+# The step of a shift deck comes from the output slews of the kit's
+# tables, as usecap::dcalc::shift takes them.
+proc kit_slews {driver loads} {
+    return [usecap::dcalc::output_slews [timed_of $driver $loads]]
+}
+
 proc physical_of {driver slew shipped measured} {
     set key [list $driver $slew $shipped $measured]
     if {![info exists ::physical_cache($key)]} {
-        set ::physical_cache($key) [usecap::dcalc::physical_shift [session] [corner] $driver $slew $shipped $measured]
+        set ::physical_cache($key) [usecap::dcalc::physical_shift [session] [corner] $driver $slew $shipped $measured \
+                                        [kit_slews $driver $measured]]
     }
     return $::physical_cache($key)
 }
@@ -258,7 +265,7 @@ test dcalc-timed-swapped "edge values given the other way round" -body {
 test dcalc-physical-slope "inv_8 fall shift against the local slope" -body {
     set slew [usecap::dcalc::slew [corner] sg13g2_inv_8]
     set delays [usecap::dcalc::physical [session] [corner] sg13g2_inv_8 $slew \
-                    {34e-15 42e-15 36.5e-15 39.5e-15}]
+                    {34e-15 42e-15 36.5e-15 39.5e-15} [kit_slews sg13g2_inv_8 {rise 34e-15 fall 42e-15}]]
     set shift [expr {[dict get $delays 42e-15 fall] - [dict get $delays 34e-15 fall]}]
     set slope [expr {([dict get $delays 39.5e-15 fall] - [dict get $delays 36.5e-15 fall]) / 3e-15}]
     set expected [expr {$slope * 8e-15}]
@@ -269,8 +276,9 @@ test dcalc-physical-slope "inv_8 fall shift against the local slope" -body {
 
 test dcalc-physical-order "capacitors given in both orders" -body {
     set slew [usecap::dcalc::slew [corner] sg13g2_buf_2]
-    set ab [usecap::dcalc::physical [session] [corner] sg13g2_buf_2 $slew {30e-15 50e-15}]
-    set ba [usecap::dcalc::physical [session] [corner] sg13g2_buf_2 $slew {50e-15 30e-15}]
+    set slews [kit_slews sg13g2_buf_2 $measured]
+    set ab [usecap::dcalc::physical [session] [corner] sg13g2_buf_2 $slew {30e-15 50e-15} $slews]
+    set ba [usecap::dcalc::physical [session] [corner] sg13g2_buf_2 $slew {50e-15 30e-15} $slews]
     set ::physical_30_50 $ab
     set result {}
     foreach capacitance {30e-15 50e-15} {
@@ -290,8 +298,9 @@ test dcalc-physical-order "capacitors given in both orders" -body {
 test dcalc-physical-columns "rise and fall shifts each in their own column" -body {
     set slew [usecap::dcalc::slew [corner] sg13g2_buf_2]
     set nominal [usecap::dcalc::nominal [corner] $cell $pin]
-    set first [usecap::dcalc::physical_shift [session] [corner] sg13g2_buf_2 $slew $nominal {rise 30e-15 fall 50e-15}]
-    set second [usecap::dcalc::physical_shift [session] [corner] sg13g2_buf_2 $slew $nominal {rise 50e-15 fall 30e-15}]
+    set slews [kit_slews sg13g2_buf_2 $measured]
+    set first [usecap::dcalc::physical_shift [session] [corner] sg13g2_buf_2 $slew $nominal {rise 30e-15 fall 50e-15} $slews]
+    set second [usecap::dcalc::physical_shift [session] [corner] sg13g2_buf_2 $slew $nominal {rise 50e-15 fall 30e-15} $slews]
     foreach name {first second} {
         note "buf_2 physical shift, $name order: rise [ps [dict get [set $name] rise shift]] ps,\
             fall [ps [dict get [set $name] fall shift]] ps"
@@ -329,6 +338,10 @@ test dcalc-settings-no-slew "a shift deck with no slew fails" -body {
     usecap::dcalc::run_settings sg13g2_buf_2 {} 5e-9
 } -returnCodes error -result "dcalc: the shift deck of sg13g2_buf_2 has no slew to take its step from"
 
+test dcalc-physical-no-slew "a shift deck without its output slews fails" -body {
+    usecap::dcalc::physical [session] [corner] sg13g2_buf_2 329.4e-12 {30e-15} {}
+} -returnCodes error -result "dcalc: the shift deck of sg13g2_buf_2 has no output slew to take its step from"
+
 test dcalc-settings-bad-slew "a slew of 0 among the deck's slews fails" -body {
     usecap::dcalc::run_settings sg13g2_inv_8 {40e-12 0} 5e-9
 } -returnCodes error -result "dcalc: slew '0' of the shift deck of sg13g2_inv_8 is not a positive number"
@@ -337,7 +350,8 @@ test dcalc-settings-bad-slew "a slew of 0 among the deck's slews fails" -body {
 # so the deck's last crossing is never found, at any attempt, and the
 # run fails with the driver, the load and the deck.
 test dcalc-missing-crossing "a shift whose crossing is missing fails by name" -body {
-    usecap::dcalc::physical [session] [corner] sg13g2_buf_2 [usecap::dcalc::slew [corner] sg13g2_buf_2] {1e-9}
+    usecap::dcalc::physical [session] [corner] sg13g2_buf_2 [usecap::dcalc::slew [corner] sg13g2_buf_2] {1e-9} \
+        [kit_slews sg13g2_buf_2 $measured]
 } -returnCodes error -match glob -result "*run failed after 4 attempts (cell sg13g2_buf_2, pin X into 1e+06 fF,\
     corner typ_1p2V_3p3V_25C, deck *driver_sg13g2_buf_2_*fs.sp): ngspice: Error: measure*last_crossing*out of interval*"
 
@@ -462,7 +476,7 @@ test dcalc-error-driver "an unknown driver fails" -body {
 } -returnCodes error -match glob -result "*unknown driver sg13g2_buf_8 (known: sg13g2_buf_2, sg13g2_inv_8)*"
 
 test dcalc-error-driver-physical "an unknown driver fails in ngspice too" -body {
-    usecap::dcalc::physical [session] [corner] sg13g2_buf_8 329.4e-12 {30e-15}
+    usecap::dcalc::physical [session] [corner] sg13g2_buf_8 329.4e-12 {30e-15} {80e-12}
 } -returnCodes error -match glob -result "*unknown driver sg13g2_buf_8*"
 
 test dcalc-error-pin "a pin the pad Liberty lacks fails" -body {
@@ -483,7 +497,7 @@ test dcalc-error-run "a failed ngspice run names cell, pin, corner and deck" -se
     set hold $usecap::dcalc::hold
     set usecap::dcalc::hold 0.1
 } -body {
-    usecap::dcalc::physical [session] [corner] sg13g2_buf_2 100e-12 {30e-15}
+    usecap::dcalc::physical [session] [corner] sg13g2_buf_2 100e-12 {30e-15} {80e-12}
 } -cleanup {
     set usecap::dcalc::hold $hold
 } -returnCodes error -match glob -result "*run failed after 4 attempts (cell sg13g2_buf_2,\
