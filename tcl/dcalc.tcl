@@ -234,8 +234,8 @@ proc usecap::dcalc::run_sta {script} {
         append output [read $chan]
     }
     fconfigure $chan -blocking 1
-    if {[catch {close $chan}]} {
-        set tail [join [lrange [split [string trim $output] \n] end-3 end] " | "]
+    if {[catch {close $chan} status]} {
+        set tail [join [lrange [split [string trim "$output\n$status"] \n] end-3 end] " | "]
         error "dcalc: OpenSTA failed on $script: $tail"
     }
     return [string trimright $output \n]
