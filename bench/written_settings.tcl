@@ -384,13 +384,13 @@ dict for {name settings} $candidates {
     lappend shift_lines [format "  %-8s %7.1f %5d %7.3f  %s (%.3f, %.3f)" $name [dict get $result cpu] [dict get $result runs] \
                              [dict get $worst ratio] [dict get $worst figure] \
                              [expr {[dict get $worst reference] * 1e12}] [expr {[dict get $worst candidate] * 1e12}]]
-    dict set shift_totals $name [dict create cpu [dict get $result cpu] worst [dict get $worst ratio]]
+    # the shift decks share reltol with the written decks
+    if {[dict get $settings reltol] == [dict get $chosen_settings reltol]} {
+        dict set shift_totals $name [dict create cpu [dict get $result cpu] worst [dict get $worst ratio]]
+    }
 }
 if {[catch {usecap::study::cheapest $shift_totals} shift_pick]} {
     fail "shift decks: $shift_pick"
-}
-if {[dict get $candidates $shift_pick reltol] != [dict get $chosen_settings reltol]} {
-    fail "the shift decks take $shift_pick, whose reltol differs from that of the written decks"
 }
 set shift_chosen [dict get $candidates $shift_pick shift_step]
 set shift_fixed [read_dict [result_path $cost_corner shift_fixed]]
@@ -457,7 +457,7 @@ lappend report [format "reference: %s, %.0f CPU-seconds, %d shifts, %d ngspice r
                     [dict get $shift_base cpu] [dict get $shift_base shifts] [dict get $shift_base runs]]
 lappend report [format "  %-8s %7s %5s %7s  %s" settings "CPU-s" runs worst "figure (reference, candidate ps)"]
 lappend report {*}$shift_lines
-lappend report "" "cheapest within the bound: $shift_pick, so the shift decks take shift_step\
+lappend report "" "cheapest within the bound at the written decks' reltol: $shift_pick, so the shift decks take shift_step\
     [list $shift_chosen] at reltol [dict get $chosen_settings reltol]"
 lappend report [format "  fixed %.1f CPU-seconds, chosen %.1f, ratio %.3f" [dict get $shift_fixed cpu] \
                     [dict get $shift_best cpu] [expr {[dict get $shift_best cpu] / [dict get $shift_fixed cpu]}]]
