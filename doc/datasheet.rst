@@ -287,7 +287,7 @@ The kit's dantenna and dpantenna cards (tt 7e-7 s) abort ngspice-45 when a rever
 
 The decks that write_path_spice writes (the netlist and capacitor decks of dcalc_check and playback, section 10, and the receiver path decks, section 10.1) take their maximum step as a share of the fastest slew in the deck, so that a slow corner or a slow input does not run at the step of the fastest edge of the fastest corner. The fastest slew of a playback deck is the lesser of the input slew and the pin's slew that the project driver Liberty gives into the measured value. That of a path deck is the least slew of the path in OpenSTA's report (report_checks with the slew field), the pad's input ramp included. Each run stops by `.options autostop` at its last crossing, a slew threshold of the far edge past which nothing is measured, and the stop of the `tran` line only bounds it.
 
-The shares were chosen by a study (`sta -no_init -no_splash -exit bench/written_settings.tcl`, report in reports/written_settings.txt). Its first runs (candidates at commit dbcbfae, references at 2f2ce49, the whole-set runs at 6068807) took the dcalc rows of sg13g2_IOPadOut30mA/c2p and of sg13g2_IOPadInOut30mA/c2p_en with c2p low. The run at ca4d9fc, whose report is committed, added sg13g2_IOPadInOut30mA/c2p with c2p_en low, the case that the plan names, and ran every candidate, reference and whole-set run again: the three cases (both drivers, both listed slews, both edges, 24 rows) and four receiver paths (0.12 ns and 3.5 ns into the light load, both edges) at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C. Each candidate's delays and slews (netlist, capacitor and ring decks, and both slews of each node) were compared with a reference at a quarter of the fixed steps of release 2 (0.25 ps and 0.5 ps) and reltol 1e-5. The bound was fixed in tcl/study.tcl before any run: 0.1 ps or 0.2% of the reference, whichever is larger. With ngspice's default abstol of 1 pA the reference path deck of the 0.12 ns pad fall at typ 1.2 V stopped at 5 fs with a time step too small on the supply branch of sg13g2_inv_8, through every retry, so the reference runs at abstol 0.1 nA. Each kind of deck takes the cheapest candidate within the bound at both corners, by its own CPU time.
+The shares were chosen by a study (`sta -no_init -no_splash -exit bench/written_settings.tcl`, report in reports/written_settings.txt). Its first runs (candidates at commit dbcbfae, references at 2f2ce49, the whole-set runs at 6068807) took the dcalc rows of sg13g2_IOPadOut30mA/c2p and of sg13g2_IOPadInOut30mA/c2p_en with c2p low. The run at ca4d9fc added sg13g2_IOPadInOut30mA/c2p with c2p_en low, the case that the plan names, and ran every candidate, reference and whole-set run again. The run at 9ba9959, whose report is committed, ran them all once more with the shift decks beside them (below). It shared the machine with the release runs of section 12, so its CPU times stand above those of ca4d9fc, while every figure compared is the same. Both took the three cases (both drivers, both listed slews, both edges, 24 rows) and four receiver paths (0.12 ns and 3.5 ns into the light load, both edges) at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C. Each candidate's delays and slews (netlist, capacitor and ring decks, and both slews of each node) were compared with a reference at a quarter of the fixed steps of release 2 (0.25 ps and 0.5 ps) and reltol 1e-5. The bound was fixed in tcl/study.tcl before any run: 0.1 ps or 0.2% of the reference, whichever is larger. With ngspice's default abstol of 1 pA the reference path deck of the 0.12 ns pad fall at typ 1.2 V stopped at 5 fs with a time step too small on the supply branch of sg13g2_inv_8, through every retry, so the reference runs at abstol 0.1 nA. Each kind of deck takes the cheapest candidate within the bound at both corners, by its own CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -302,11 +302,18 @@ The shares were chosen by a study (`sta -no_init -no_splash -exit bench/written_
    * - path maximum step
      - 0.1 of the fastest slew
      - At 0.2 the p2c arrival of the 0.12 ns pad rise moved by 0.20 ps and 0.29 ps (1.42 and 1.32 times the bound). At 0.1 the worst is 0.37 and 0.31 times it.
+   * - shift maximum step
+     - 0.1 of the fastest slew
+     - At 0.2 the rise shift of sg13g2_buf_2 into sg13g2_IOPadOut16mA/c2p moved by 0.22 ps (2.22 times the bound). At 0.1 the worst figure is 0.40 times the bound (the rise shift of sg13g2_inv_8 into sg13g2_IOPadInOut16mA/c2p with c2p_en high, -2.351 ps against -2.312 ps), where the fixed 1 ps step lies at 0.05.
    * - reltol
      - 1e-3, ngspice's default
-     - At 1e-4 a step of 0.2 of the slew still missed (10.4 and 10.8 times the bound), and a step of 0.1 gave the same figures as at 1e-3 for more CPU time.
+     - At 1e-4 a step of 0.2 of the slew still missed (10.4 and 10.8 times the bound), and a step of 0.1 gave the same figures as at 1e-3 for more CPU time. The shift decks gave the same worst figure at both.
 
-The fixed steps of release 2 (1 ps and 2 ps) lay within 0.27 and 0.24 times the bound. Side by side in the run at ca4d9fc at slow_1p08V_3p0V_125C, the whole dcalc set (27 pin cases, both drivers, 216 rows, with the fitted-load decks of section 10.2) and path row (44 paths) took 308.2 CPU-seconds with the chosen settings against 445.1 with the fixed steps, a ratio of 0.692 (0.676 for the dcalc set, 0.834 for the path row). The largest move between the two was 0.82 times the bound, and the worst dcalc row on the capacitor moved from 2.901 to 2.899. The first whole-set runs, at 6068807 before the fitted load, gave 227.0 against 356.3 CPU-seconds, a ratio of 0.637.
+The fixed steps of release 2 (1 ps and 2 ps) lay within 0.27 and 0.24 times the bound. Side by side in the run at ca4d9fc at slow_1p08V_3p0V_125C, the whole dcalc set (27 pin cases, both drivers, 216 rows, with the fitted-load decks of section 10.2) and path row (44 paths) took 308.2 CPU-seconds with the chosen settings against 445.1 with the fixed steps, a ratio of 0.692 (0.676 for the dcalc set, 0.834 for the path row). The largest move between the two was 0.82 times the bound, and the worst dcalc row on the capacitor moved from 2.901 to 2.899. The busier run at 9ba9959 gave 539.5 against 744.8 CPU-seconds, a ratio of 0.724 (0.677 and 1.015), with the same moves. The first whole-set runs, at 6068807 before the fitted load, gave 227.0 against 356.3 CPU-seconds, a ratio of 0.637.
+
+The audit's shift decks (spice/driver.sp, section 8) take their maximum step the same way. Their fastest slew is the least of the driver's middle input slew and the output slews that the kit's stdcell tables give into the shipped and the measured loads, at both edges and both bounds. A run stops by autostop once the second output edge has passed its far slew threshold by 5% of vdd, and the deck's own last_crossing measure fails the run where that never happens. The output must still stand within 1% of its rail one ramp before the first window ends. Until this study the shift decks ran at a fixed 1 ps step over the whole second window.
+
+The shift decks were chosen on the whole shift set of slow_1p08V_3p0V_125C, every pin and case of the dcalc set into both drivers (54 shifts, 108 edge figures and 216 ngspice runs), with the measured side of a case of the class from the whole dcalc set at the chosen settings, as a release run takes it. Every candidate and a reference at the fixed 1 ps step and reltol 1e-5 ran the set on one worker, all with autostop, and every delay into the shipped and the measured load and every physical shift was compared with the reference by the same bound. In the run at 9ba9959 the chosen share took 53.3 CPU-seconds over the set, OpenSTA's timed shifts included, against 278.1 at the fixed 1 ps step with autostop, a ratio of 0.192. The reference at reltol 1e-5 took 282.
 
 A driver into a capacitor is the same circuit for every cell that shares a measured value, such as the members of a merged group (section 2.1), so a process runs each capacitor deck once and every such cell takes its figures. The netlist deck is run for every cell, because the pad's transistors differ.
 
@@ -338,7 +345,9 @@ The delay shift is given for sg13g2_buf_2 and sg13g2_inv_8 at the middle input s
      - measured edge value
      - ngspice, the driver's kit netlist into each capacitor
 
-The project driver Liberty is written at every corner with a shipped Liberty, so the setup and hold shifts of every such corner are timed on the project driver Liberty of that corner, with the kit's stdcell tables of the same corner beside it, and the findings report's shift-tables line names both. The physical shift is run at every shipped corner. The sf and fs corners have no audit column, so they have no findings and no delay shift, and their reports give the measured values, the gaps between the methods and the Miller parts.
+The project driver Liberty is written at every corner with a shipped Liberty, so the setup and hold shifts of every such corner are timed on the project driver Liberty of that corner, with the kit's stdcell tables of the same corner beside it, and the findings report's shift-tables line names both. The physical shift is run at every shipped corner, on the settings of section 7.1. The sf and fs corners have no audit column, so they have no findings and no delay shift, and their reports give the measured values, the gaps between the methods and the Miller parts.
+
+The shifts run on the audit's workers (`-jobs`) once every pin is measured. Each worker holds one ngspice session in a run folder of its own (build/usecap/CORNER/dcalc_w1, dcalc_w2 and so on) and writes its OpenSTA scripts there. A worker waits on OpenSTA's pipe as it does on ngspice's, so the others go on while it runs. A shift does not depend on the worker that ran it: tests/dcalc.test runs one set of six shifts on one worker and on three and finds every figure equal.
 
 9. Driver Liberty
 =================
@@ -680,9 +689,9 @@ The text report puts the findings ahead of everything that explains them. Its pa
    * - Notes
      - the cells without a core-side pin, then one note a pin, bias case and text, naming every cell it holds for (why the pad does not move, or the Miller part), then the cases left out and the cases measured apart
 
-`usecap::findings -format csv` and `-format json` give the same columns in the same order, with values in the units that the column names carry (fF, %, ps). The json header also holds the merge check and the notes. The committed reports have this layout from the release runs at commit 2377787, and the reports of the six pad Liberty corners give the load of each driver's shift from the runs at commit e1c5b7c. A report of an earlier run gives its notes ahead of the table, one a cell.
+`usecap::findings -format csv` and `-format json` give the same columns in the same order, with values in the units that the column names carry (fF, %, ps). The json header also holds the merge check and the notes. The committed reports have this layout from the release runs at commit 2377787, and the reports of the six pad Liberty corners give the load of each driver's shift from the runs at commit 9ba9959. A report of an earlier run gives its notes ahead of the table, one a cell.
 
-They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The files committed now were made with the settings of section 7, one worker a run. The release runs of sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C and the path release runs are those at commit 2377787, five runs side by side, and every figure and baseline value of them equals that of the runs before (commit aac6d71, and d611724 for sf_1p2V_3p3V_25C, which was run again once its merge check had put cases on the list of cases measured apart, section 2.1). The release runs of the six pad Liberty corners were run again at commit e1c5b7c, six side by side, after the six dcalc release runs of section 10.2 had run side by side, because the shifts of the pins that are not one capacitor take their measured side from the dcalc rows. Every capacitance and baseline value equals that of the runs at 2377787, and only the shifts of the cases of the class moved (first at d043465, whose figures these runs repeat). Each report holds 15 pin cases of ten cells (45 rows). Every run measured each merged case once more in full at its own corner.
+They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The findings and baselines committed now were made at commit 9ba9959 with the settings of section 7 and the shift decks' settings of section 7.1, one corner after another with four workers each. The six dcalc release runs at commit 2554b8f (three workers each) ran ahead of them in the same build, because the shifts of the pins that are not one capacitor take their measured side from the dcalc rows, and every figure of their reports equals that of the committed dcalc reports of e1c5b7c. Every capacitance, baseline value and OpenSTA shift equals that of the runs before (e1c5b7c at the six pad Liberty corners, 2377787 at sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C), and every physical shift moved by 0.04 ps at most, 0.40 times the written decks' bound of 0.1 ps (sg13g2_buf_2 rise into sg13g2_IOPadOut30mA/c2p at slow 1.08 V, -21.76 ps to -21.72 ps, and sg13g2_inv_8 fall into the c2p of the cells that share sg13g2_IOPadInOut16mA's core side with c2p_en low at typ 1.2 V, -2.57 ps to -2.61 ps). The path release runs are those at commit 2377787. Each report holds 15 pin cases of ten cells (45 rows). Every run measured each merged case once more in full at its own corner.
 
 The figures of each corner are summarised below. The methods ratio is the largest over the corner's set, and the minutes are those of the release run while the runs named above shared the machine.
 
