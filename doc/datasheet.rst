@@ -827,6 +827,31 @@ Run alone (`signoff run signoff/usecap.toml --only liberty,logic,arcs,reference`
 
 Signoff sets nproc to 1 for its benches, so each bench runs one worker, and it runs two of them at a time on two cores. The audit and path benches of usecap.toml used 1,971 CPU-seconds together (1,653 and 318), and signoff's own checks about 25 more, so 998 s on two cores. Each bench's `minutes` is that time times 1.6, 26.6 minutes, so 27, and the audit bench of corners.toml, whose two corners used 102 CPU-seconds, has 2 minutes. The run at ac57da9, the first with the fitted load, gave 1,925 CPU-seconds (1,686 and 239, 26 minutes), and the first with the path row at six corners (ee04a12) 1,901 (1,628 and 273, 26 minutes). The audit bench at slow_1p08V_3p0V_125C is the dearest, since it measures nine distinct cases where the others measure five (section 2.1). Each corner starts with an empty rung store. Runs on this machine vary by up to half, so the datasheet compares no item across runs.
 
+A whole release corner was timed at slow_1p08V_3p0V_125C, bench/dcalc_release.tcl then bench/release.tcl with eight workers (`USECAP_JOBS=8`) on an empty build, at commit 6421f57 before the shift decks took the settings of section 7.1 and at 8f8822c after, one run after the other on a quiet machine. The table below gives the wall times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - 6421f57
+     - 8f8822c
+     - Goal
+   * - bench/dcalc_release.tcl
+     - 166 s (633 CPU-seconds)
+     - 179 s (661 CPU-seconds)
+     -
+   * - bench/release.tcl
+     - 313 s (605 CPU-seconds)
+     - 112 s (437 CPU-seconds)
+     -
+   * - the whole corner
+     - 8.0 minutes
+     - 4.85 minutes
+     - 3 minutes
+
+The shifts of the release run took about 240 s of one ngspice session at 6421f57, with the other workers idle, and 11 s on eight workers at 8f8822c. Side by side after both runs, one core each, `bench/shift_cost.tcl` timed the corner's shift set (54 shifts, 216 ngspice runs, 108 OpenSTA runs) on one worker at 213.6 CPU-seconds at 6421f57 and 47.7 at 8f8822c, a ratio of 0.223 against the goal of a quarter. The whole corner misses its goal of 3 minutes, and the miss stands in signoff/pending. By the times of the run folders, the pin measurements, fitted loads and merge-check measurements of the two runs take about 3.8 of the 4.85 minutes, because each cell is one task and each phase ends with its longest cell, the 54 dcalc and playback tasks about 50 s and the shifts 11 s.
+
 The fitted load of section 10.2 and its rows were timed side by side with the rows before it, one core each, on the dcalc set of typ_1p2V_3p3V_25C (`USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/dcalc_release.tcl`, one worker, every pin measurement kept in the build). The run at b9a4861 took 209.3 CPU-seconds and the run at 1e7336a 246.4, so the fitted loads and their OpenSTA and ngspice rows add 37 CPU-seconds a pad Liberty corner to the audit bench, against the 75 that the plan allows.
 
 The cost of one distinct pin case was measured at slow_1p08V_3p0V_125C by `sta -no_init -no_splash -exit bench/cost.tcl` at commit 9fe752a. It ran the five distinct release-1 cases (sg13g2_IOPadOut30mA/c2p with its held runs, and sg13g2_IOPadInOut30mA/c2p and c2p_en in both cases each) at the release-1 settings and at the settings of section 7, one worker and an empty rung store each, side by side. The release-1 settings took 788.0 CPU-seconds (157.6 a case) and the chosen ones 187.6 (37.5 a case), a ratio of 0.238 against the target of a quarter. Both runs use the ladder search of section 4, so the ratio counts the settings alone. The written decks' settings of section 7.1 took 0.692 times the CPU of the fixed steps over one corner's whole dcalc set and path row (run at ca4d9fc). The README's main job (sg13g2_IOPadOut30mA/c2p at typ_1p2V_3p3V_25C with its held runs, on a clean clone at commit c9a2580, one core, empty rung store) took 62.7 s, of which 39.9 s were its 14 ngspice runs.
