@@ -225,17 +225,10 @@ proc usecap::dcalc::run_sta {script} {
     if {$sta eq ""} {
         error "dcalc: sta is not on PATH, so $script cannot run"
     }
-    # read through a pipe, so that a worker yields while sta runs
-    set chan [open |[list {*}$sta -no_init -no_splash -exit $script 2>@1] r]
-    fconfigure $chan -blocking 0
-    set output ""
-    while {![eof $chan]} {
-        usecap::ngspice::wait_readable $chan
-        append output [read $chan]
-    }
-    fconfigure $chan -blocking 1
-    if {[catch {close $chan} status]} {
-        set tail [join [lrange [split [string trim "$output\n$status"] \n] end-3 end] " | "]
+    # a worker yields while sta runs
+    lassign [usecap::jobs::drain [list {*}$sta -no_init -no_splash -exit $script 2>@1]] output status message
+    if {$status} {
+        set tail [join [lrange [split [string trim "$output\n$message"] \n] end-3 end] " | "]
         error "dcalc: OpenSTA failed on $script: $tail"
     }
     return [string trimright $output \n]
@@ -624,16 +617,11 @@ proc usecap::dcalc::driver_deck {sessionVar corner reference slew} {
 
 # The output edge of the second window and the level past its far
 # slew threshold at which autostop ends the run, as the written decks
-# end theirs (playback.tcl): {EDGE VOLTS}.
+# end theirs: {EDGE VOLTS}.
 proc usecap::dcalc::last_crossing {corner reference} {
-    set thresholds [dict get $corner stdcell thresholds]
-    set beyond $usecap::playback::beyond
-    if {[dict get $reference sense] eq "positive_unate"} {
-        set percent [expr {max(1.0, [dict get $thresholds slew_lower_threshold_pct_fall] - $beyond)}]
-        return [list fall [expr {$percent / 100.0 * [dict get $corner vdd]}]]
-    }
-    set percent [expr {min(99.0, [dict get $thresholds slew_upper_threshold_pct_rise] + $beyond)}]
-    return [list rise [expr {$percent / 100.0 * [dict get $corner vdd]}]]
+    set edge [expr {[dict get $reference sense] eq "positive_unate" ? "fall" : "rise"}]
+    set percent [usecap::playback::far_percent $edge [list [dict get $corner stdcell thresholds]]]
+    return [list $edge [expr {$percent / 100.0 * [dict get $corner vdd]}]]
 }
 
 # Transient settings of a shift deck: the maximum step and reltol from

@@ -81,18 +81,38 @@ proc usecap::jobs::wrap {index task} {
 # non-zero fails with the last line of its log.
 proc usecap::jobs::child {command log} {
     file mkdir [file dirname $log]
-    set chan [open |[list {*}$command 2>@1] r]
     set out [open $log w]
-    fconfigure $chan -blocking 0
-    while {![eof $chan]} {
-        usecap::ngspice::wait_readable $chan
-        puts -nonewline $out [read $chan]
-    }
+    set failed [catch {drain [list {*}$command 2>@1] $out} result options]
     close $out
-    fconfigure $chan -blocking 1
-    if {[catch {close $chan}]} {
+    if {$failed} {
+        return -options $options $result
+    }
+    if {[lindex $result 1]} {
         set lines [split [string trim [usecap::deck::read_text $log]] \n]
         error "[lindex $command end] failed (log $log): [lindex $lines end]"
     }
     return $log
+}
+
+# Runs a command pipeline and reads it to its end, yielding while it
+# runs when called from a worker. The output goes piece by piece to the
+# channel out where one is given, and is returned otherwise:
+# {OUTPUT STATUS MESSAGE}, STATUS 1 and MESSAGE from close where the
+# command exited non-zero or on a signal.
+proc usecap::jobs::drain {pipeline {out ""}} {
+    set chan [open |$pipeline r]
+    fconfigure $chan -blocking 0
+    set output ""
+    while {![eof $chan]} {
+        usecap::ngspice::wait_readable $chan
+        set piece [read $chan]
+        if {$out eq ""} {
+            append output $piece
+        } else {
+            puts -nonewline $out $piece
+        }
+    }
+    fconfigure $chan -blocking 1
+    set status [catch {close $chan} message]
+    return [list $output $status $message]
 }

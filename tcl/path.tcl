@@ -420,8 +420,7 @@ proc usecap::path::levels {corner pad_thresholds driver_thresholds start_edge en
         end   [expr {[dict get $driver_thresholds output_threshold_pct_$end_edge] / 100.0 * $vdd}]]
     foreach {key edge swing thresholds} [list start_far $start_edge $iovdd $pad_thresholds \
                                              end_far $end_edge $vdd $driver_thresholds] {
-        set far [expr {$edge eq "rise" ? min(99.0, [dict get $thresholds slew_upper_threshold_pct_rise] + $beyond)
-                                       : max(1.0, [dict get $thresholds slew_lower_threshold_pct_fall] - $beyond)}]
+        set far [usecap::playback::far_percent $edge [list $thresholds] $beyond]
         dict set result $key [expr {$far / 100.0 * $swing}]
     }
     return $result

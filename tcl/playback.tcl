@@ -244,19 +244,28 @@ proc usecap::playback::written_body {written corner} {
     return $lines
 }
 
-# The run deck: the written deck with the kit's netlists in place of
-# the port-only copies, its print line out, and the load, the substrate
-# tie and the stop added. load: lines that load the end node.
-proc usecap::playback::run_deck {written path corner label load threshold_sets} {
-    variable beyond
-    set vdd [dict get $corner vdd]
-    set edge [dict get $written end_edge]
+# The level, in percent of the swing, that an edge reaches beyond the
+# farthest slew threshold of the threshold sets given, where autostop
+# ends a run. beyond: percent of the swing, by default this file's.
+proc usecap::playback::far_percent {edge threshold_sets {beyond ""}} {
+    if {$beyond eq ""} {
+        set beyond $usecap::playback::beyond
+    }
     set far {}
     foreach set $threshold_sets {
         lappend far [dict get $set [expr {$edge eq "rise" ? "slew_upper_threshold_pct_rise" : "slew_lower_threshold_pct_fall"}]]
     }
-    set far [expr {$edge eq "rise" ? min(99.0, [tcl::mathfunc::max {*}$far] + $beyond)
-                                   : max(1.0, [tcl::mathfunc::min {*}$far] - $beyond)}]
+    return [expr {$edge eq "rise" ? min(99.0, [tcl::mathfunc::max {*}$far] + $beyond)
+                                  : max(1.0, [tcl::mathfunc::min {*}$far] - $beyond)}]
+}
+
+# The run deck: the written deck with the kit's netlists in place of
+# the port-only copies, its print line out, and the load, the substrate
+# tie and the stop added. load: lines that load the end node.
+proc usecap::playback::run_deck {written path corner label load threshold_sets} {
+    set vdd [dict get $corner vdd]
+    set edge [dict get $written end_edge]
+    set far [far_percent $edge $threshold_sets]
     set lines [list "* usecapcheck playback $label" \
                    "* written by write_path_spice as [file tail [dict get $written path]]"]
     lappend lines {*}[written_body $written $corner]

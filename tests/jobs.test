@@ -51,4 +51,28 @@ test jobs-none "jobs below 1 fail" -body {
     usecap::jobs::run [list {wait_task a 1}] 0
 } -returnCodes error -result "jobs: -jobs must be at least 1"
 
+# ------------------------------------------------------------------
+# Child processes through a pipe
+# ------------------------------------------------------------------
+
+test jobs-drain "a pipe's output and a non-zero exit come back" -body {
+    lassign [usecap::jobs::drain [list sh -c {echo one; echo two; exit 3}]] output status message
+    list $output $status $message
+} -result {{one
+two
+} 1 {child process exited abnormally}}
+
+test jobs-child-log "a child's output goes to its log" -body {
+    set log [usecap::jobs::child [list sh -c {echo first; echo last}] [file join [pwd] build jobs child_ok.log]]
+    usecap::deck::read_text $log
+} -result "first\nlast\n"
+
+test jobs-child-fails "a failing child fails with its log's last line" -body {
+    usecap::jobs::child [list sh -c {echo working; echo stopped here; exit 1}] [file join [pwd] build jobs child_bad.log]
+} -returnCodes error -match glob -result "*failed (log */child_bad.log): stopped here"
+
+test jobs-child-missing "a command that does not exist fails" -body {
+    usecap::jobs::child [list no_such_command_here] [file join [pwd] build jobs child_missing.log]
+} -returnCodes error -match glob -result "*no_such_command_here*"
+
 cleanupTests
