@@ -10,7 +10,7 @@ namespace eval usecap::charge {
 # Full-swing ramp durations from the ring's slews at n5, so that both
 # methods see the same edge rate.
 proc usecap::charge::ramps {corner slews} {
-    set thresholds [dict get $corner stdcell thresholds]
+    set thresholds [usecap::deck::thresholds $corner]
     set ramps [dict create]
     foreach edge {rise fall} {
         set lower [dict get $thresholds slew_lower_threshold_pct_$edge]
@@ -130,11 +130,11 @@ proc usecap::charge::run {sessionVar corner folder device name slews {keep 0}} {
     set prepared [prepare $corner $folder $device $name $ramps]
     set windows [dict get $prepared windows]
     set base [dict get $prepared base]
-    set measure [list usecap::charge::figures $windows [dict get $corner vdd] $pad]
+    set measure [list usecap::charge::figures $windows [usecap::deck::swing $corner] $pad]
 
     if {$keep} {
         set commands [usecap::ngspice::commands [dict merge $base {method trap}]]
-        set extra [list vdd [dict get $corner vdd] windows $windows pad $pad]
+        set extra [list vdd [usecap::deck::swing $corner] windows $windows pad $pad]
         set key [usecap::store::key [dict get $windows deck] $commands $extra]
         set path [usecap::store::path [dict get $corner name] [usecap::deck::file_name charge_$name] $key]
         set result [usecap::store::get $path $key]

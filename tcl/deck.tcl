@@ -79,15 +79,30 @@ proc usecap::deck::temperature {corner} {
     return ".temp [dict get $corner temperature]"
 }
 
-proc usecap::deck::ring_lines {} {
-    variable stages
+proc usecap::deck::ring_lines {corner} {
+    set count [stage_count $corner]
     set lines {}
-    for {set stage 1} {$stage <= $stages} {incr stage} {
+    for {set stage 1} {$stage <= $count} {incr stage} {
         set in "n[expr {$stage - 1}]"
-        set out "n[expr {$stage % $stages}]"
-        lappend lines [format "x%-3d %-4s %-4s vdd vss sg13g2_inv_1" $stage $out $in]
+        set out "n[expr {$stage % $count}]"
+        if {[hv $corner]} {
+            lappend lines [hv_inverter $corner [expr {$stage == 5 ? "loaded" : "stage"}] $stage $in $out]
+        } else {
+            lappend lines [format "x%-3d %-4s %-4s vdd vss sg13g2_inv_1" $stage $out $in]
+        }
     }
     return [join $lines \n]
+}
+
+# One inverter of the hv ring, of the stage size or of the loaded
+# pair's first stage, from the kit's hv devices.
+proc usecap::deck::hv_inverter {corner size name in out} {
+    set ring [dict get $corner pad_ring]
+    lassign [dict get $ring $size] wn wp
+    set length [dict get $ring length]
+    return [join [list \
+        [format "xp%-4s %-5s %-5s iovdd iovdd sg13_hv_pmos w=%.4gu l=%.4gu" $name $out $in [expr {$wp * 1e6}] [expr {$length * 1e6}]] \
+        [format "xn%-4s %-5s %-5s iovss iovss sg13_hv_nmos w=%.4gu l=%.4gu" $name $out $in [expr {$wn * 1e6}] [expr {$length * 1e6}]]] \n]
 }
 
 proc usecap::deck::subckt_ports {netlist cell} {
@@ -104,8 +119,42 @@ proc usecap::deck::subckt_ports {netlist cell} {
 
 # Threshold in volts from a library's percentage attribute.
 proc usecap::deck::threshold {corner attribute} {
-    set thresholds [dict get $corner stdcell thresholds]
-    return [expr {[dict get $thresholds $attribute] / 100.0 * [dict get $corner vdd]}]
+    set thresholds [thresholds $corner]
+    return [expr {[dict get $thresholds $attribute] / 100.0 * [swing $corner]}]
+}
+
+# ------------------------------------------------------------------
+# Domain of the ring and charge decks
+# ------------------------------------------------------------------
+
+# A pad pin swings to iovdd, so its corner carries an hv ring
+# (usecap::pad_corner) and its decks swing to iovdd at the pad
+# library's thresholds. Every other pin is measured on the core ring.
+proc usecap::deck::hv {corner} {
+    return [dict exists $corner pad_ring]
+}
+
+proc usecap::deck::swing {corner} {
+    return [dict get $corner [expr {[hv $corner] ? "iovdd" : "vdd"}]]
+}
+
+proc usecap::deck::thresholds {corner} {
+    if {[hv $corner]} {
+        return [dict get $corner library header thresholds]
+    }
+    return [dict get $corner stdcell thresholds]
+}
+
+proc usecap::deck::stage_count {corner} {
+    variable stages
+    if {[hv $corner]} {
+        return [dict get $corner pad_ring stages]
+    }
+    return $stages
+}
+
+proc usecap::deck::template {corner kind} {
+    return [expr {[hv $corner] ? "${kind}_hv.sp" : "$kind.sp"}]
 }
 
 # ------------------------------------------------------------------
@@ -128,6 +177,9 @@ proc usecap::deck::device {corner device} {
         }
         inverter {
             return "xdut  out  pin vdd vss sg13g2_inv_1\nxload out2 out vdd vss sg13g2_inv_1"
+        }
+        hv_inverter {
+            return [join [list [hv_inverter $corner stage dut pin out] [hv_inverter $corner stage load out out2]] \n]
         }
         pi {
             return [format "cnear pin 0 %.6g\nrpi   pin far %.6g\ncfar  far 0 %.6g" [dict get $device near] \
@@ -170,7 +222,10 @@ proc usecap::deck::pad_device {corner device} {
     set bias [dict get $device bias]
     set netlist [dict get $corner files io_netlist]
     set ports [subckt_ports $netlist $cell]
-    set lines [list "viovdd iovdd 0 [dict get $corner iovdd]" "viovss iovss 0 0"]
+    set lines {}
+    if {![hv $corner]} {
+        lappend lines "viovdd iovdd 0 [dict get $corner iovdd]" "viovss iovss 0 0"
+    }
 
     # a deck of its own names the pin node and feeds the core rails
     set node [expr {[dict exists $device node] ? [dict get $device node] : "pin"}]
@@ -211,6 +266,11 @@ proc usecap::deck::pad_device {corner device} {
         held {
             lappend lines [format "vpad  pad 0 %.6g" [dict get $bias pad value]]
         }
+        tested {
+            if {$pin ne "pad"} {
+                error "deck: $cell/$pin is not the pad, so the pad cannot be the pin under test"
+            }
+        }
         default {
             error "deck: unknown pad mode [dict get $bias pad mode]"
         }
@@ -241,6 +301,7 @@ proc usecap::deck::common {corner label} {
         @IO_NETLIST@  ".include \"[io_netlist $corner]\"" \
         @TEMP@        [temperature $corner] \
         @VDD@         [dict get $corner vdd] \
+        @IOVDD@       [dict get $corner iovdd] \
         @VTH@         [format %.6g [threshold $corner input_threshold_pct_rise]]]
 }
 
@@ -255,18 +316,18 @@ proc usecap::deck::io_netlist {corner} {
 proc usecap::deck::ladder {folder corner} {
     set label "[dict get $corner name]"
     set map [common $corner $label]
-    lappend map @RING@ [ring_lines] @PERIODS@ [usecap::ring::periods $corner]
+    lappend map @RING@ [ring_lines $corner] @PERIODS@ [usecap::ring::periods $corner]
     set path [file join $folder ladder.sp]
-    write $path [fill ladder.sp $map]
+    write $path [fill [template $corner ladder] $map]
     return $path
 }
 
 proc usecap::deck::ring {folder corner device name} {
     set label "$name [dict get $corner name]"
     set map [common $corner $label]
-    lappend map @RING@ [ring_lines] @DEVICE@ [device $corner $device] @PERIODS@ [usecap::ring::periods $corner]
+    lappend map @RING@ [ring_lines $corner] @DEVICE@ [device $corner $device] @PERIODS@ [usecap::ring::periods $corner]
     set path [file join $folder "ring_[file_name $name].sp"]
-    write $path [fill ring.sp $map]
+    write $path [fill [template $corner ring] $map]
     return $path
 }
 
@@ -290,7 +351,7 @@ proc usecap::deck::charge {folder corner device name ramps settle {lead ""} {seg
     set t1_end [expr {$t1 + $fall}]
     set stop [expr {$t1_end + ($settle + 1) * $fall}]
 
-    set vdd [dict get $corner vdd]
+    set vdd [swing $corner]
     set points [list 0 0]
     for {set i 0} {$i <= $segments} {incr i} {
         lappend points [format %.9g [expr {$t0 + $rise * $i / $segments}]] \
@@ -305,7 +366,7 @@ proc usecap::deck::charge {folder corner device name ramps settle {lead ""} {seg
     set map [common $corner $label]
     lappend map @DEVICE@ [device $corner $device] @DRIVE@ [join $points " "]
     set path [file join $folder "charge_[file_name $name].sp"]
-    write $path [fill charge.sp $map]
+    write $path [fill [template $corner charge] $map]
     return [dict create deck $path t0 $t0 t0_end $t0_end t1 $t1 t1_end $t1_end stop $stop]
 }
 

@@ -78,6 +78,9 @@ proc usecap::core_pins {library cell} {
 proc usecap::bias_cases {library cell pin driver} {
     set kind [cell_kind $library $cell]
     usecap::liberty::pin $library $cell $pin
+    if {$pin eq "pad"} {
+        return [pad_cases $library $cell $kind $driver]
+    }
     if {"$kind/$pin" ni {Out/c2p TriOut/c2p InOut/c2p TriOut/c2p_en InOut/c2p_en}} {
         error "measure: $cell/$pin ($kind cell) has no core-side capacitance to measure"
     }
@@ -280,7 +283,7 @@ proc usecap::period_estimate {corner} {
 }
 
 proc usecap::calibration_key {corner} {
-    return [list [dict get $corner name] [dict get $corner settings] $usecap::deck::header]
+    return [list [dict get $corner name] [usecap::deck::hv $corner] [dict get $corner settings] $usecap::deck::header]
 }
 
 proc usecap::corner_of {args} {
@@ -324,25 +327,35 @@ proc usecap::calibrate {sessionVar corner folder} {
     set calibrated($key) [dict create state running waiting {}]
 
     set status [catch {
+        set stages [usecap::deck::stage_count $corner]
         dict set corner dC 0.0
         set first [usecap::ring::rung session $corner 0 0]
         dict set corner ring_step [step_of [dict get $corner settings ring_step] \
-                                       [expr {[dict get $first period] / (2.0 * $usecap::deck::stages)}]]
+                                       [expr {[dict get $first period] / (2.0 * $stages)}]]
         set rung0 [usecap::ring::rung session $corner 0 0]
         set period [dict get $rung0 period]
         dict set corner period0 $period
-        dict set corner t_d [expr {$period / (2.0 * $usecap::deck::stages)}]
+        dict set corner t_d [expr {$period / (2.0 * $stages)}]
         dict set corner rung0 $rung0
 
+        # the rung step from the second stage of the loaded pair
         set slews [dict create rise [dict get $rung0 slew_rise] fall [dict get $rung0 slew_fall]]
-        set inverter [usecap::charge::run session $corner $folder {kind inverter} sg13g2_inv_1/A $slews 1]
+        if {[usecap::deck::hv $corner]} {
+            set input "hv ring stage input"
+            set inverter [usecap::charge::run session $corner $folder {kind hv_inverter} $input $slews 1]
+            set span [dict get $corner pad_ring span]
+        } else {
+            set input sg13g2_inv_1/A
+            set inverter [usecap::charge::run session $corner $folder {kind inverter} $input $slews 1]
+            set span ""
+        }
         set dC [expr {[dict get $inverter capacitance] / 8.0}]
         if {!($dC > 0)} {
-            error "measure: sg13g2_inv_1 input capacitance is not positive at $name"
+            error "measure: $input capacitance is not positive at $name"
         }
         dict set corner inverter $inverter
         dict set corner dC $dC
-        dict set corner top [usecap::ring::top_rung $dC]
+        dict set corner top [usecap::ring::top_rung $dC $span]
         set corner
     } result options]
 
@@ -367,6 +380,9 @@ proc usecap::calibrate {sessionVar corner folder} {
 
 proc usecap::run_folder {corner cell} {
     variable build
+    if {[usecap::deck::hv $corner]} {
+        return [file join $build [dict get $corner name] $cell pad]
+    }
     return [file join $build [dict get $corner name] $cell]
 }
 
@@ -376,7 +392,7 @@ proc usecap::open_session {corner cell} {
     variable session
     set folder [run_folder $corner $cell]
     usecap::deck::prepare $folder $corner
-    set key "[dict get $corner name]/$cell"
+    set key "[dict get $corner name]/$cell[expr {[usecap::deck::hv $corner] ? "/pad" : ""}]"
     set session($key) [usecap::ngspice::start $folder \
                                [dict create kit [dict get $corner kit] cell $cell corner [dict get $corner name]]]
     dict set session($key) runs 0
@@ -599,6 +615,9 @@ proc usecap::measure {args} {
     set pin [dict get $options -pin]
     set library [dict get $corner library]
     set cases [bias_cases $library $cell $pin $driver]
+    if {$pin eq "pad"} {
+        set corner [pad_corner $corner]
+    }
 
     set sessionVar [open_session $corner $cell]
     set folder [run_folder $corner $cell]
@@ -702,8 +721,13 @@ proc usecap::measure_case {sessionVar corner folder cell pin case edge methods {
     }
     if {[dict exists $case moves] && $edge eq "both" && $miller} {
         dict set result miller [measure_miller $sessionVar $corner $folder $device $name $result $edge $methods]
+    } elseif {$pin eq "pad"} {
+        dict set result still [pad_still]
     } else {
         dict set result still [still_pad [dict get $case name]]
+    }
+    if {$pin eq "pad" && $edge eq "both" && "charge" in $methods} {
+        dict set result drivers [pad_drivers $sessionVar $corner $folder $device $name]
     }
     if {$edge eq "both" && "ring" in $methods && "charge" in $methods} {
         lassign [measurement_place $corner $cell $pin $case] path key
@@ -725,10 +749,13 @@ proc usecap::measurement_place {corner cell pin case} {
     set name "$cell/$pin [dict get $case name]"
     set ring [usecap::deck::ring $folder $corner [case_device $cell $pin $case] $name]
     set ladder [usecap::deck::ladder $folder $corner]
-    set template [usecap::deck::read_text [file join $usecap::deck::templates charge.sp]]
+    set template [usecap::deck::read_text [file join $usecap::deck::templates [usecap::deck::template $corner charge]]]
     set extra [list ladder [usecap::store::deck_text $ladder] charge $template \
-                   settings [dict get $corner settings] vdd [dict get $corner vdd] \
-                   thresholds [dict get $corner stdcell thresholds]]
+                   settings [dict get $corner settings] vdd [usecap::deck::swing $corner] \
+                   thresholds [usecap::deck::thresholds $corner]]
+    if {[usecap::deck::hv $corner]} {
+        lappend extra output_pads [output_pads [dict get $corner library]]
+    }
     set key [usecap::store::key $ring {} $extra]
     set path [file join $usecap::build [dict get $corner name] measured \
                   [usecap::deck::file_name "${cell}_${pin}_[dict get $case name]"].txt]
@@ -809,19 +836,35 @@ proc usecap::measure_set {corner items jobs {edge both} {methods {ring charge}} 
     # items written with aligned spaces are matched as lists
     set items [lmap item $items {list {*}$item}]
     set listed [dict create]
+
+    # pad sides all differ, so a pad pin is never merged
+    set core {}
+    set pads {}
+    foreach item $items {
+        if {[lindex $item 1] eq "pad"} {
+            lappend pads $item
+        } else {
+            lappend core $item
+        }
+    }
+    set groups [lmap item $pads {dict create representative $item members [list $item] reason "" apart 0}]
     if {$merge} {
         foreach entry [usecap::netlist::apart $corner] {
             dict set listed [lrange $entry 1 3] $entry
         }
-        set groups [usecap::netlist::groups [usecap::deck::io_netlist $corner] $items [dict keys $listed]]
+        if {[llength $core]} {
+            lappend groups {*}[usecap::netlist::groups [usecap::deck::io_netlist $corner] $core [dict keys $listed]]
+        }
     } else {
-        set groups [lmap item $items {dict create representative $item members [list $item] reason "" apart 0}]
+        lappend groups {*}[lmap item $core {dict create representative $item members [list $item] reason "" apart 0}]
     }
+
+    # one task a cell on the core ring, and one a pad pin on the hv ring
     set cells [dict create]
     foreach group $groups {
         set representative [dict get $group representative]
         lassign $representative cell pin name
-        dict lappend cells $cell [list $pin $name]
+        dict lappend cells [list $cell [expr {$pin eq "pad"}]] [list $pin $name]
         if {[dict get $group apart]} {
             progress "[dict get $corner name] $cell/$pin $name: measured apart, as listed for this corner"
         }
@@ -832,12 +875,14 @@ proc usecap::measure_set {corner items jobs {edge both} {methods {ring charge}} 
         }
     }
     set tasks {}
-    dict for {cell pins} $cells {
-        lappend tasks [list usecap::measure_cell $corner $cell $pins $edge $methods $miller]
+    dict for {task pins} $cells {
+        lassign $task cell hv
+        set task_corner [expr {$hv ? [pad_corner $corner] : $corner}]
+        lappend tasks [list usecap::measure_cell $task_corner $cell $pins $edge $methods $miller]
     }
     set measured [dict create]
     set errors {}
-    foreach outcome [usecap::jobs::run $tasks $jobs] cell [dict keys $cells] {
+    foreach outcome [usecap::jobs::run $tasks $jobs] cell [lmap task [dict keys $cells] {lindex $task 0}] {
         lassign $outcome status value
         if {$status eq "ok"} {
             foreach result $value {

@@ -22,15 +22,18 @@ namespace eval usecap::ring {
 
 # Called inside a transient: crossings after start-up, then the pair
 # delays and slews of each averaged period. With settle set, the current
-# into the pin is checked before each following edge.
-proc usecap::ring::figures {corner settle sessionVar} {
+# into the pin is checked before each following edge. Without slews,
+# the slews are not measured: a heavy rung of the hv ring leaves the
+# loaded node short of the far slew threshold, and only rung 0's slews
+# are used.
+proc usecap::ring::figures {corner settle slews sessionVar} {
     upvar 1 $sessionVar session
     set startup [dict get $corner settings startup]
     set averaged [dict get $corner settings averaged]
     set periods [periods $corner]
 
-    set vdd [dict get $corner vdd]
-    set thresholds [dict get $corner stdcell thresholds]
+    set vdd [usecap::deck::swing $corner]
+    set thresholds [usecap::deck::thresholds $corner]
     foreach key {input_threshold_pct_rise input_threshold_pct_fall
                  output_threshold_pct_rise output_threshold_pct_fall
                  slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise
@@ -51,7 +54,11 @@ proc usecap::ring::figures {corner settle sessionVar} {
     usecap::ngspice::meas session t$periods "when v(n0)=$v(input_threshold_pct_rise) rise=$periods"
 
     # pair delays and slews, one set per averaged period
-    set sums {rise 0.0 fall 0.0 slew_rise 0.0 slew_fall 0.0}
+    set keys [expr {$slews ? {rise fall slew_rise slew_fall} : {rise fall}}]
+    set sums [dict create]
+    foreach key $keys {
+        dict set sums $key 0.0
+    }
     set edges {}
     for {set j 0} {$j < $averaged} {incr j} {
         set td [format %.9g $t([expr {$first + $j}])]
@@ -59,11 +66,13 @@ proc usecap::ring::figures {corner settle sessionVar} {
                    targ v(n6) val=$v(output_threshold_pct_fall) fall=1 td=$td"]
         set fall [usecap::ngspice::meas session df$j "trig v(n4) val=$v(input_threshold_pct_rise) rise=1 td=$td\
                    targ v(n6) val=$v(output_threshold_pct_rise) rise=1 td=$td"]
-        set slew_rise [usecap::ngspice::meas session sr$j "trig v(n5) val=$v(slew_lower_threshold_pct_rise) rise=1 td=$td\
-                   targ v(n5) val=$v(slew_upper_threshold_pct_rise) rise=1 td=$td"]
-        set slew_fall [usecap::ngspice::meas session sf$j "trig v(n5) val=$v(slew_upper_threshold_pct_fall) fall=1 td=$td\
-                   targ v(n5) val=$v(slew_lower_threshold_pct_fall) fall=1 td=$td"]
-        foreach key {rise fall slew_rise slew_fall} {
+        if {$slews} {
+            set slew_rise [usecap::ngspice::meas session sr$j "trig v(n5) val=$v(slew_lower_threshold_pct_rise) rise=1 td=$td\
+                       targ v(n5) val=$v(slew_upper_threshold_pct_rise) rise=1 td=$td"]
+            set slew_fall [usecap::ngspice::meas session sf$j "trig v(n5) val=$v(slew_upper_threshold_pct_fall) fall=1 td=$td\
+                       targ v(n5) val=$v(slew_lower_threshold_pct_fall) fall=1 td=$td"]
+        }
+        foreach key $keys {
             dict set sums $key [expr {[dict get $sums $key] + [set $key]}]
         }
         if {$settle} {
@@ -76,12 +85,12 @@ proc usecap::ring::figures {corner settle sessionVar} {
         }
     }
     set result [dict create period $period]
-    foreach key {rise fall slew_rise slew_fall} {
+    foreach key $keys {
         dict set result $key [expr {[dict get $sums $key] / $averaged}]
     }
 
     if {$settle} {
-        set t_d [expr {$period / (2.0 * $usecap::deck::stages)}]
+        set t_d [expr {$period / (2.0 * [usecap::deck::stage_count $corner])}]
         dict set result settle [settle_check session $edges $t_d]
     }
     return $result
@@ -142,7 +151,7 @@ proc usecap::ring::base {corner} {
 proc usecap::ring::run {sessionVar corner settle {first 0} {last end}} {
     upvar 1 $sessionVar session
     return [usecap::ngspice::run session [base $corner] \
-                [list usecap::ring::figures $corner $settle] $first $last]
+                [list usecap::ring::figures $corner $settle 1] $first $last]
 }
 
 # ------------------------------------------------------------------
@@ -156,7 +165,7 @@ proc usecap::ring::rung_key {sessionVar corner rung attempt} {
     set settings [usecap::ngspice::attempt_settings [base $corner] $attempt]
     dict unset settings attempt
     set commands [list [alter_command $corner $rung] {*}[usecap::ngspice::commands $settings]]
-    set extra [list vdd [dict get $corner vdd] thresholds [dict get $corner stdcell thresholds] \
+    set extra [list vdd [usecap::deck::swing $corner] thresholds [usecap::deck::thresholds $corner] \
                    startup [dict get $corner settings startup] averaged [dict get $corner settings averaged]]
     return [usecap::store::key [dict get $session circuits ladder deck] $commands $extra]
 }
@@ -164,7 +173,7 @@ proc usecap::ring::rung_key {sessionVar corner rung attempt} {
 # A ladder of one corner, settings, rung step and attempt, within this
 # process, and the rungs of it that are done.
 proc usecap::ring::ladder_id {corner attempt} {
-    return [list [dict get $corner name] [dict get $corner settings] [dict get $corner ring_step] \
+    return [list [dict get $corner name] [usecap::deck::hv $corner] [dict get $corner settings] [dict get $corner ring_step] \
                 [dict get $corner dC] $attempt $usecap::deck::header]
 }
 
@@ -208,7 +217,8 @@ proc usecap::ring::rung {sessionVar corner rung attempt} {
         if {$result eq ""} {
             usecap::ngspice::select session ladder
             usecap::ngspice::checked session [alter_command $corner $rung]
-            set outcome [run session $corner 0 $attempt $attempt]
+            set outcome [usecap::ngspice::run session [base $corner] \
+                             [list usecap::ring::figures $corner 0 [expr {$rung == 0}]] $attempt $attempt]
             set result [dict get $outcome values]
             dict set result settings [dict get $outcome settings]
             dict set result rung $rung
@@ -372,7 +382,10 @@ proc usecap::ring::match {value figure_of top dC what {known {}}} {
     }
 }
 
-proc usecap::ring::top_rung {dC} {
+proc usecap::ring::top_rung {dC {span ""}} {
     variable ladder_span
-    return [expr {int(ceil($ladder_span / $dC - 1e-9))}]
+    if {$span eq ""} {
+        set span $ladder_span
+    }
+    return [expr {int(ceil($span / $dC - 1e-9))}]
 }

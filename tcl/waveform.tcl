@@ -135,7 +135,7 @@ proc usecap::waveform::run {sessionVar corner folder device name ramps} {
 
     set waveforms {}
     foreach edge {rise fall} {
-        set waveform [dict create edge $edge ramp [dict get $ramps $edge] swing [dict get $corner vdd] \
+        set waveform [dict create edge $edge ramp [dict get $ramps $edge] swing [usecap::deck::swing $corner] \
                           shares $shares charge [dict get $outcome values $edge]]
         lappend waveforms [check "$name $edge" $waveform]
     }
