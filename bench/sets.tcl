@@ -32,8 +32,20 @@ set pins {
     {sg13g2_IOPadInOut4mA   c2p_en c2p=1}
 }
 
+# The pad pins swing to iovdd and are measured on the hv ring. The Out
+# cells' pad carries no capacitance and has no case.
+set pad_pins {
+    {sg13g2_IOPadIn         pad    p2c_open}
+    {sg13g2_IOPadInOut16mA  pad    c2p_en=0}
+    {sg13g2_IOPadInOut30mA  pad    c2p_en=0}
+    {sg13g2_IOPadTriOut4mA  pad    c2p_en=0}
+    {sg13g2_IOPadTriOut16mA pad    c2p_en=0}
+    {sg13g2_IOPadTriOut30mA pad    c2p_en=0}
+    {sg13g2_IOPadInOut4mA   pad    c2p_en=0}
+}
+
 # The methods and shipped rows take every core-side pin and bias case of
-# the nine signal pads that have one, less those that a left_out row of
+# the nine signal pads that have one and the seven pad pins, less those that a left_out row of
 # signoff/pending names at the corner. The dcalc and playback sets hold at every corner
 # with a shipped Liberty, where the project driver Liberty is written.
 # They are written on their own and take every case, both drivers, both

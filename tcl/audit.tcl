@@ -76,12 +76,27 @@ proc usecap::result_name {result} {
 # the Liberty convention, and with it on, the only state in which a
 # core driver's edge reaches the pad.
 proc usecap::audit_cases {library cell pin} {
+    if {$pin eq "pad"} {
+        return [lmap case [pad_cases $library $cell [cell_kind $library $cell] off] {dict get $case name}]
+    }
     switch -- [cell_kind $library $cell]/$pin {
         Out/c2p                      { return {switching} }
         TriOut/c2p - InOut/c2p       { return {c2p_en=0 c2p_en=1} }
         TriOut/c2p_en - InOut/c2p_en { return {c2p=0 c2p=1} }
     }
     error "audit: $cell/$pin has no core-side capacitance to audit"
+}
+
+# Core-side pins with a capacitance, and the pad where it carries one.
+proc usecap::audit_pins {library cell} {
+    set pins [core_pins $library $cell]
+    if {[dict exists $library cells $cell pins pad]} {
+        set pad [dict get $library cells $cell pins pad]
+        if {[dict exists $pad capacitance] || [dict exists $pad rise_capacitance]} {
+            lappend pins pad
+        }
+    }
+    return $pins
 }
 
 # ------------------------------------------------------------------
@@ -206,16 +221,21 @@ proc usecap::audit {args} {
         if {![dict exists $library cells $cell]} {
             error "usecap::audit: cell $cell is not in [dict get $library file]"
         }
-        set pins [core_pins $library $cell]
-        if {![llength $pins]} {
-            lappend notes "$cell has no core-side pin with a capacitance; its pad pin stands on the pending list"
-            continue
-        }
-        foreach pin $pins {
+        foreach pin [core_pins $library $cell] {
             foreach name [audit_cases $library $cell $pin] {
                 lappend items [list $cell $pin $name]
             }
         }
+        if {"pad" in [audit_pins $library $cell]} {
+            foreach name [audit_cases $library $cell pad] {
+                lappend items [list $cell pad $name]
+            }
+        } elseif {[cell_kind $library $cell] eq "Out"} {
+            lappend plain $cell
+        }
+    }
+    if {[info exists plain]} {
+        lappend notes "The pad of [join $plain {, }] is a plain output with no capacitance attribute, so it has no row"
     }
     foreach note $notes {
         progress $note
@@ -404,6 +424,7 @@ proc usecap::shift_loads {rows cell pin case driver charge} {
 proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}} {dcalc_rows {}} {jobs 1}} {
     set measured [dict create]
     foreach row $rows {
+        if {[dict get $row pin] eq "pad"} continue
         set key [list [dict get $row cell] [dict get $row pin] [dict get $row case]]
         switch -- [dict get $row attribute] {
             rise_capacitance { dict set measured $key rise [dict get $row charge] }
@@ -442,7 +463,7 @@ proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}} {dcal
     set shifted {}
     foreach row $rows {
         set edge [dict get {capacitance "" rise_capacitance rise fall_capacitance fall} [dict get $row attribute]]
-        if {$edge ne ""} {
+        if {$edge ne "" && [dict get $row pin] ne "pad"} {
             set key [list [dict get $row cell] [dict get $row pin] [dict get $row case]]
             set shift [dict create]
             foreach driver $drivers {
@@ -461,6 +482,28 @@ proc usecap::add_shifts {corner rows {drivers {sg13g2_buf_2 sg13g2_inv_8}} {dcal
         lappend shifted $row
     }
     return $shifted
+}
+
+# C1 and C2 of a pad pin at the ring's ramp and at each output pad's,
+# and the gap of the ring value to C1 at the ring's ramp.
+proc usecap::pad_note {result} {
+    set ramp [dict get $result charge ramps]
+    set split [dict get $result charge split]
+    set text [format "C1 and C2 at the ring's ramps (rise %.0f ps, fall %.0f ps): rise %.1f and %.1f fF, fall %.1f and %.1f fF;\
+                      ring value less C1, rise %+.1f fF, fall %+.1f fF" \
+                  [expr {[dict get $ramp rise] * 1e12}] [expr {[dict get $ramp fall] * 1e12}] \
+                  [expr {[dict get $split rise c1] * 1e15}] [expr {[dict get $split rise c2] * 1e15}] \
+                  [expr {[dict get $split fall c1] * 1e15}] [expr {[dict get $split fall c2] * 1e15}] \
+                  [expr {([value $result ring rise_capacitance] - [dict get $split rise c1]) * 1e15}] \
+                  [expr {([value $result ring fall_capacitance] - [dict get $split fall c1]) * 1e15}]]
+    dict for {driver figures} [dict get $result drivers] {
+        set ramps [dict get $figures ramps]
+        append text [format "; at the ramps of %s (rise %.0f ps, fall %.0f ps): rise %.1f and %.1f fF, fall %.1f and %.1f fF" \
+                         $driver [expr {[dict get $ramps rise] * 1e12}] [expr {[dict get $ramps fall] * 1e12}] \
+                         [expr {[dict get $figures rise c1] * 1e15}] [expr {[dict get $figures rise c2] * 1e15}] \
+                         [expr {[dict get $figures fall c1] * 1e15}] [expr {[dict get $figures fall c2] * 1e15}]]
+    }
+    return $text
 }
 
 proc usecap::miller_note {result} {
@@ -491,6 +534,9 @@ proc usecap::case_notes {results} {
         }
         if {[dict exists $result miller]} {
             lappend texts [miller_note $result]
+        }
+        if {[dict get $result pin] eq "pad"} {
+            lappend texts [pad_note $result]
         }
         foreach text $texts {
             dict lappend cells [list [dict get $result pin] [dict get $result case] $text] [dict get $result cell]

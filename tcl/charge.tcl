@@ -28,7 +28,7 @@ proc usecap::charge::ramps {corner slews} {
     return $ramps
 }
 
-proc usecap::charge::figures {windows vdd pad sessionVar} {
+proc usecap::charge::figures {windows vdd pad split sessionVar} {
     upvar 1 $sessionVar session
     variable settle
     set t0 [dict get $windows t0]
@@ -53,6 +53,16 @@ proc usecap::charge::figures {windows vdd pad sessionVar} {
         settled_fall [expr {-$s_fall / $vdd}]]
     if {$pad ne ""} {
         dict set result pad [pad_figures session $windows $pad $rise_settled $fall_settled]
+    }
+
+    # C1 and C2 at this ramp, split at the pin's 50% crossing
+    if {$split} {
+        set half [expr {$vdd / 2.0}]
+        set h_rise [usecap::ngspice::meas session qrh [format "integ i(vsense) from=%.9g to=%.9g" $t0 [expr {($t0 + $t0_end) / 2.0}]]]
+        set h_fall [usecap::ngspice::meas session qfh [format "integ i(vsense) from=%.9g to=%.9g" $t1 [expr {($t1 + $t1_end) / 2.0}]]]
+        dict set result split [dict create \
+            rise [dict create c1 [expr {$h_rise / $half}] c2 [expr {($s_rise - $h_rise) / $half}]] \
+            fall [dict create c1 [expr {-$h_fall / $half}] c2 [expr {-($s_fall - $h_fall) / $half}]]]
     }
     return $result
 }
@@ -130,7 +140,7 @@ proc usecap::charge::run {sessionVar corner folder device name slews {keep 0}} {
     set prepared [prepare $corner $folder $device $name $ramps]
     set windows [dict get $prepared windows]
     set base [dict get $prepared base]
-    set measure [list usecap::charge::figures $windows [usecap::deck::swing $corner] $pad]
+    set measure [list usecap::charge::figures $windows [usecap::deck::swing $corner] $pad [usecap::deck::hv $corner]]
 
     if {$keep} {
         set commands [usecap::ngspice::commands [dict merge $base {method trap}]]

@@ -19,7 +19,7 @@ namespace eval usecap::findings {
     variable positive    {shipped range_min range_max ring charge settled}
     variable flags       {inside_ring inside_charge finding}
     variable shift_keys  {setup hold kit_setup kit_hold physical}
-    variable shift_loads {charge fitted netlist}
+    variable shift_loads {charge fitted netlist c1}
     variable audit_keys  {shipped range_min range_max error_ring error_charge
                           inside_ring inside_charge finding}
     variable merge_keys  {cell pin case representative figure ratio bound}

@@ -157,9 +157,9 @@ proc usecap::left_out::check_names {path entries corner} {
             error "$name names the cell $cell, which the kit does not have ([usecap::report_path [dict get $corner lib]])"
         }
         set pin [dict get $entry pin]
-        set pins [usecap::core_pins $library $cell]
+        set pins [usecap::audit_pins $library $cell]
         if {$pin ni $pins} {
-            error "$name names the pin $pin, which is no core-side pin of $cell ([join $pins {, }])"
+            error "$name names the pin $pin, which is no pin of $cell with a capacitance ([join $pins {, }])"
         }
         set cases [usecap::audit_cases $library $cell $pin]
         if {[dict get $entry case] ni $cases} {

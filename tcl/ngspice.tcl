@@ -299,6 +299,14 @@ proc usecap::ngspice::run {sessionVar base measure {first 0} {last end}} {
         if {[catch {transient session $settings $measure} result]} {
             lappend errors $result
             usecap::ngspice::command session "destroy all"
+
+            # A ring that reaches its stop bound short of its periods has
+            # stopped oscillating, and a smaller step cannot restart it.
+            if {[regexp {measure\s+stop\s+when\S*\s*:\s*out of interval} $result]} {
+                set context [dict get $session context]
+                error "ngspice: the ring stopped short of its periods within the stop bound of\
+                       [format %.4g [dict get $settings stop]] s, so no smaller step is tried ([where $context]): $result"
+            }
             continue
         }
         return [list settings $settings values $result]

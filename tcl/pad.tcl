@@ -147,8 +147,11 @@ proc usecap::pad_cases {library cell kind driver} {
     error "measure: $cell/pad ($kind cell) has no bias case"
 }
 
+# The kit's pad netlist ends at the ESD devices, while the shipped value
+# includes the bond pad, so every pad note says so.
 proc usecap::pad_still {} {
-    return "no held run applies: the pad is the pin under test, so it has no Miller part of its own movement"
+    return "no held run applies, because the pad is the pin under test. The kit's netlist has no bond pad,\
+            while the shipped value includes it"
 }
 
 # ------------------------------------------------------------------

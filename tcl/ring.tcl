@@ -293,15 +293,23 @@ proc usecap::ring::bisect {value figure_of top {known {}}} {
     while {$hi - $lo > 1} {
         set width [expr {$hi - $lo}]
         set pair [nearest_pair $seen $value]
+        set guess ""
         if {$poor >= 2} {
             set guess [expr {($lo + $hi) / 2}]
             set poor 0
         } elseif {$pair ne ""} {
             lassign $pair rung figure slope
             set guess [expr {$rung + int(floor(($value - $figure) / $slope))}]
-        } elseif {$high > $low} {
+
+            # A neighbours' slope can be off by its own solver noise where
+            # a rung step is small, and then points outside the bracket.
+            if {$guess <= $lo || $guess >= $hi} {
+                set guess ""
+            }
+        }
+        if {$guess eq "" && $high > $low} {
             set guess [expr {$lo + int(floor(($value - $low) / ($high - $low) * $width))}]
-        } else {
+        } elseif {$guess eq ""} {
             set guess [expr {($lo + $hi) / 2}]
         }
         set rung [expr {min(max($guess, $lo + 1), $hi - 1)}]

@@ -188,7 +188,7 @@ proc charge_at {step {options ""}} {
     set session [dict get $cache session]
     set windows [dict get $cache windows]
     set settings [dict create step $step method trap stop [dict get $windows stop] tstep $step options $options]
-    set measure [list usecap::charge::figures $windows [dict get [corner] vdd] ""]
+    set measure [list usecap::charge::figures $windows [dict get [corner] vdd] "" 0]
     set status [catch {usecap::ngspice::transient session $settings $measure} result]
     if {$status} {
         usecap::ngspice::command session "destroy all"

@@ -120,7 +120,8 @@ test left-out-names "a corner, cell, pin, case or driver that the kit does not h
     set lines {
         {left_out:typ_1p9V_3p3V_25C/sg13g2_IOPadInOut30mA/c2p/c2p_en=1    driver on: ring 1.000 fF, charge 2.000 fF, gap ratio 1.100 (rise 1.100, fall 1.100)}
         {left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadInOut99mA/c2p/c2p_en=1    driver on: ring 1.000 fF, charge 2.000 fF, gap ratio 1.100 (rise 1.100, fall 1.100)}
-        {left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadInOut30mA/pad/c2p_en=1    driver on: ring 1.000 fF, charge 2.000 fF, gap ratio 1.100 (rise 1.100, fall 1.100)}
+        {left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadOut30mA/pad/switching    pad: ring 1.000 fF, charge 2.000 fF, gap ratio 1.100 (rise 1.100, fall 1.100)}
+        {left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadInOut30mA/pad/c2p_en=1    pad: ring 1.000 fF, charge 2.000 fF, gap ratio 1.100 (rise 1.100, fall 1.100)}
         {left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadInOut30mA/c2p/c2p_en=2    driver on: ring 1.000 fF, charge 2.000 fF, gap ratio 1.100 (rise 1.100, fall 1.100)}
         {left_out:dcalc:typ_1p5V_3p3V_25C/sg13g2_inv_99/sg13g2_IOPadOut30mA/c2p/switching    project against netlist ratio by slew and edge: 96.6 ps fall 1.100}
         {left_out:playback:typ_1p5V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut99mA/c2p/switching    capacitor against netlist ratio by slew and edge: 96.6 ps fall 1.100}
@@ -131,7 +132,7 @@ test left-out-names "a corner, cell, pin, case or driver that the kit does not h
         regsub {\(\$PDK_ROOT/\S+\)} [lindex [read_error names_[incr index] [list $line]] 1] (KIT) message
         set message
     }
-} -result {{left_out: PENDING line 14 (left_out:typ_1p9V_3p3V_25C/sg13g2_IOPadInOut30mA/c2p/c2p_en=1) names the corner typ_1p9V_3p3V_25C, which the kit does not have} {left_out: PENDING line 14 (left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadInOut99mA/c2p/c2p_en=1) names the cell sg13g2_IOPadInOut99mA, which the kit does not have (KIT)} {left_out: PENDING line 14 (left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadInOut30mA/pad/c2p_en=1) names the pin pad, which is no core-side pin of sg13g2_IOPadInOut30mA (c2p, c2p_en)} {left_out: PENDING line 14 (left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadInOut30mA/c2p/c2p_en=2) names the case c2p_en=2, which sg13g2_IOPadInOut30mA/c2p does not have (c2p_en=0, c2p_en=1)} {left_out: PENDING line 14 (left_out:dcalc:typ_1p5V_3p3V_25C/sg13g2_inv_99/sg13g2_IOPadOut30mA/c2p/switching) names the driver sg13g2_inv_99, which the kit does not have (KIT)} {left_out: PENDING line 14 (left_out:playback:typ_1p5V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut99mA/c2p/switching) names the cell sg13g2_IOPadOut99mA, which the kit does not have (KIT)} {left_out: PENDING line 14 (left_out:path:typ_1p9V_3p3V_25C/1200ps/light/rise) names the corner typ_1p9V_3p3V_25C, which the kit does not have}}
+} -result {{left_out: PENDING line 14 (left_out:typ_1p9V_3p3V_25C/sg13g2_IOPadInOut30mA/c2p/c2p_en=1) names the corner typ_1p9V_3p3V_25C, which the kit does not have} {left_out: PENDING line 14 (left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadInOut99mA/c2p/c2p_en=1) names the cell sg13g2_IOPadInOut99mA, which the kit does not have (KIT)} {left_out: PENDING line 14 (left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadOut30mA/pad/switching) names the pin pad, which is no pin of sg13g2_IOPadOut30mA with a capacitance (c2p)} {left_out: PENDING line 14 (left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadInOut30mA/pad/c2p_en=1) names the case c2p_en=1, which sg13g2_IOPadInOut30mA/pad does not have (c2p_en=0)} {left_out: PENDING line 14 (left_out:typ_1p5V_3p3V_25C/sg13g2_IOPadInOut30mA/c2p/c2p_en=2) names the case c2p_en=2, which sg13g2_IOPadInOut30mA/c2p does not have (c2p_en=0, c2p_en=1)} {left_out: PENDING line 14 (left_out:dcalc:typ_1p5V_3p3V_25C/sg13g2_inv_99/sg13g2_IOPadOut30mA/c2p/switching) names the driver sg13g2_inv_99, which the kit does not have (KIT)} {left_out: PENDING line 14 (left_out:playback:typ_1p5V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut99mA/c2p/switching) names the cell sg13g2_IOPadOut99mA, which the kit does not have (KIT)} {left_out: PENDING line 14 (left_out:path:typ_1p9V_3p3V_25C/1200ps/light/rise) names the corner typ_1p9V_3p3V_25C, which the kit does not have}}
 
 # ------------------------------------------------------------------
 # Methods set
