@@ -192,19 +192,27 @@ proc usecap::dcalc::netlist {reference cell pin} {
 # OpenSTA takes set_input_transition at the slew thresholds of the
 # first library read, so the driver's Liberty is read ahead of the pad
 # Liberty. Read the other way, 20-80% slews are scaled as 10-90% ones.
-proc usecap::dcalc::script {corner reference verilog loads library} {
+# An output pad as the driver is read from the pad Liberty alone.
+# net_load: a wire load beside the pad pin on the shipped side, in farads
+proc usecap::dcalc::script {corner reference verilog loads library {net_load ""}} {
     variable digits
     set scale [dict get $reference cap_scale]
     set input [dict get $reference input]
     set output [dict get $reference output]
     set lines [list \
         "# usecapcheck: [dict get $reference name] at [dict get $corner name]" \
-        [list read_liberty $library] \
-        [list read_liberty [dict get $corner lib]] \
+        [list read_liberty $library]]
+    if {$library ne [dict get $corner lib]} {
+        lappend lines [list read_liberty [dict get $corner lib]]
+    }
+    lappend lines \
         [list read_verilog $verilog] \
         "link_design usecap_dcalc" \
         "" \
-        "set_input_transition [dict get $reference slew_value] \[get_ports {a_shipped a_measured}\]"]
+        "set_input_transition [dict get $reference slew_value] \[get_ports {a_shipped a_measured}\]"
+    if {$net_load ne ""} {
+        lappend lines [format "set_load %.10g \[get_nets y_shipped\]" [expr {$net_load / $scale}]]
+    }
     foreach edge {rise fall} {
         lappend lines [format "set_load -%s -pin_load %.10g \[get_ports y_measured\]" \
                            $edge [expr {[dict get $loads $edge] / $scale}]]
@@ -422,7 +430,9 @@ proc usecap::dcalc::arc_of {arcs reference edge what {load ""}} {
         error "dcalc: report $what gives an input slew of [dict get $arc transition],\
             not [dict get $reference slew_value]"
     }
-    if {$load ne "" && abs([dict get $arc load] - $load) > $last} {
+    # OpenSTA holds a load in single precision, which a pad's picofarads
+    # show at the eighth decimal
+    if {$load ne "" && abs([dict get $arc load] - $load) > $last + abs($load) * 2.0**-23} {
         error "dcalc: report $what gives a load of [dict get $arc load], not $load"
     }
     return $arc
@@ -444,7 +454,13 @@ proc usecap::dcalc::timed {corner driver cell pin loads {library ""} {folder ""}
     set reference [reference_of $library $driver]
     pad_pin $corner $cell $pin
     edge_values "measured load of $cell/$pin" $loads
+    return [timed_with $corner $reference $cell $pin $loads $library $folder]
+}
 
+# The same for a driver that the caller describes in the form of
+# reference_of. net_load as in script; the measured loads hold it too.
+proc usecap::dcalc::timed_with {corner reference cell pin loads library {folder ""} {net_load ""}} {
+    set driver [dict get $reference name]
     if {$folder eq ""} {
         set folder [usecap::run_folder $corner dcalc]
     }
@@ -453,7 +469,7 @@ proc usecap::dcalc::timed {corner driver cell pin loads {library ""} {folder ""}
     set verilog [file join $folder $name.v]
     set script [file join $folder $name.tcl]
     usecap::deck::write $verilog [netlist $reference $cell $pin]
-    usecap::deck::write $script [script $corner $reference $verilog $loads $library]
+    usecap::deck::write $script [script $corner $reference $verilog $loads $library $net_load]
     set sections [parse_output [run_sta $script] "OpenSTA output of $script"]
 
     set time_scale [dict get $reference time_scale]

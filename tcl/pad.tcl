@@ -34,6 +34,24 @@ namespace eval usecap {
 # Output pads of the corner's Liberty
 # ------------------------------------------------------------------
 
+# The first c2p to pad timing group of an output pad that holds every
+# listed table.
+proc usecap::pad_arc {library cell tables} {
+    foreach timing [dict get $library cells $cell pins pad timing] {
+        if {[dict get $timing related_pin] ne "c2p"} continue
+        set missing 0
+        foreach table $tables {
+            if {![dict exists $timing tables $table]} {
+                set missing 1
+            }
+        }
+        if {!$missing} {
+            return $timing
+        }
+    }
+    error "pad: [dict get $library file] has no c2p to pad arc of $cell with [join $tables { and }]"
+}
+
 # The cells whose pad is a plain output, with the first point of their
 # c2p to pad arc: {CELL {slew S load F max_capacitance F transition
 # {rise S fall S} ramps {rise S fall S}}}. A ramp is the full-swing
@@ -48,17 +66,7 @@ proc usecap::output_pads {library} {
     foreach cell [lsort -dictionary [dict keys [dict get $library cells]]] {
         if {[cell_kind $library $cell] ne "Out"} continue
         set pad [dict get $library cells $cell pins pad]
-        set arc ""
-        foreach timing [dict get $pad timing] {
-            if {[dict get $timing related_pin] eq "c2p" && [dict exists $timing tables rise_transition]
-                && [dict exists $timing tables fall_transition]} {
-                set arc $timing
-                break
-            }
-        }
-        if {$arc eq ""} {
-            error "pad: [dict get $library file] has no c2p to pad transition tables for $cell"
-        }
+        set arc [pad_arc $library $cell {rise_transition fall_transition}]
         if {![dict exists $pad max_capacitance]} {
             error "pad: [dict get $library file] gives no max_capacitance on $cell/pad"
         }
