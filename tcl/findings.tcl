@@ -1803,3 +1803,53 @@ proc usecap::findings::dcalc_report {corner file format output} {
     }
     return $text
 }
+
+# ------------------------------------------------------------------
+# Pad pin shift table
+# ------------------------------------------------------------------
+
+namespace eval usecap::findings {
+    variable pad_shift_keys {driver edge slew load shipped measured shipped_delay measured_delay
+                             shift max_capacitance over_max}
+}
+
+# The rows of usecap::pad_shifts as a table, a line an output pad and
+# edge under two heading lines. A load above the driver's
+# max_capacitance is timed all the same and named in its line.
+proc usecap::findings::pad_shift_text {rows} {
+    variable pad_shift_keys
+    set headings {
+        {driver  ""          left}
+        {edge    ""          left}
+        {slew    (ps)}
+        {wire    (fF)}
+        {pin     shipped}
+        {pin     measured}
+        {delay   shipped}
+        {delay   measured}
+        {shift   (ps)}
+        {max     capacitance}
+        {note    ""          left}
+    }
+    set lines {}
+    foreach row $rows {
+        foreach key $pad_shift_keys {
+            if {![dict exists $row $key]} {
+                error "findings: a pad shift row has no $key"
+            }
+        }
+        set note -
+        if {[dict get $row over_max]} {
+            set heaviest [expr {[dict get $row load] + max([dict get $row shipped], [dict get $row measured])}]
+            set note [format "The load with the pin (%.2f fF) is above the max_capacitance of %s." \
+                          [expr {$heaviest * 1e15}] [dict get $row driver]]
+        }
+        lappend lines [list [dict get $row driver] [dict get $row edge] \
+            [show [dict get $row slew] %.1f 1e12] [show [dict get $row load] %.2f 1e15] \
+            [show [dict get $row shipped] %.2f 1e15] [show [dict get $row measured] %.2f 1e15] \
+            [show [dict get $row shipped_delay] %.2f 1e12] [show [dict get $row measured_delay] %.2f 1e12] \
+            [show [dict get $row shift] %+.2f 1e12] [show [dict get $row max_capacitance] %.2f 1e15] \
+            $note]
+    }
+    return [join [align $headings $lines "  "] \n]
+}

@@ -37,6 +37,7 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
 | `usecap::findings ?-corner NAME\|-file F? ?-table audit\|dcalc? -format text\|csv\|json ?-output F? ?-histogram F.svg?` | the report of the last audit or of the dcalc rows, read from build/usecap/CORNER/audit.json or dcalc.json |
 | `usecap::dcalc_check -driver sg13g2_inv_8\|sg13g2_buf_2 -load CELL/PIN ?-case NAME? ?-corner NAME? ?-slew {SECONDS ...}? ?-driver_lib FILE?` | OpenSTA's delay and slew of the driver into the pad pin, with the kit's and the project's tables, against ngspice on the deck that write_path_spice writes, on the measured capacitor and on the pin's fitted load side by side |
 | `usecap::characterise ?-corners {...}? ?-cells {...}? ?-output DIR? ?-jobs N? ?-saved?` | the project driver Liberty of each corner, characterised in ngspice |
+| `usecap::pad_shifts CORNER RESULT` | the change of each output pad's c2p to pad delay (first slew, first load index beside the pin) as a pad pin goes from its shipped load to the C1 of a pad measurement, at a corner with a shipped Liberty |
 | `usecap::load_model -cell C -pin P ?-case NAME? ?-corner NAME? -output FILE` | the fitted load of the pin at every released corner (or one), as a file that OpenSTA sources |
 | `usecap::receiver ?-corners {...}? ?-output DIR? ?-jobs N? ?-saved?` | the project receiver Liberty of sg13g2_IOPadIn (pad to p2c) at each corner, characterised in ngspice |
 
