@@ -271,6 +271,7 @@ proc usecap::audit {args} {
             }
         }
         set rows [add_shifts $corner $rows {sg13g2_buf_2 sg13g2_inv_8} $dcalc_rows [dict get $options -jobs]]
+        set rows [add_pad_shifts $corner $rows $results notes]
     } elseif {[dict get $options -shift]} {
         lappend notes "No delay shift is given, because a shift starts from the shipped load and [dict get $corner name] has no shipped Liberty"
     }
@@ -504,6 +505,46 @@ proc usecap::pad_note {result} {
                          [expr {[dict get $figures fall c1] * 1e15}] [expr {[dict get $figures fall c2] * 1e15}]]
     }
     return $text
+}
+
+# The kit's output pads into each pad pin, from the shipped load to C1
+# at each pad's ramps: setup from the range maximum, hold from the range
+# minimum. A load above a pad's max_capacitance is named in a note.
+proc usecap::add_pad_shifts {corner rows results notesVar} {
+    upvar 1 $notesVar notes
+    set shifts [dict create]
+    foreach result $results {
+        if {[dict get $result pin] ne "pad"} continue
+        set key [list [dict get $result cell] pad [dict get $result case]]
+        dict set shifts $key [pad_shifts $corner $result]
+        foreach entry [dict get $shifts $key] {
+            if {[dict get $entry over_max]} {
+                set heaviest [expr {[dict get $entry load] + max([dict get $entry shipped], [dict get $entry measured])}]
+                lappend notes [format "%s into %s/pad %s, %s: its first load index and the pin, %.1f fF, lie above its max_capacitance of %.1f fF" \
+                                   [dict get $entry driver] [dict get $result cell] [dict get $result case] [dict get $entry edge] \
+                                   [expr {$heaviest * 1e15}] [expr {[dict get $entry max_capacitance] * 1e15}]]
+            }
+        }
+    }
+    set shifted {}
+    foreach row $rows {
+        set key [list [dict get $row cell] [dict get $row pin] [dict get $row case]]
+        set edge [dict get {capacitance "" rise_capacitance rise fall_capacitance fall} [dict get $row attribute]]
+        if {$edge ne "" && [dict exists $shifts $key]} {
+            set shift [dict create]
+            set loads [dict create]
+            foreach entry [dict get $shifts $key] {
+                if {[dict get $entry edge] ne $edge} continue
+                dict set shift [dict get $entry driver] [dict create setup [dict get $entry shift] \
+                    hold [dict get $entry hold_shift] kit_setup "" kit_hold "" physical ""]
+                dict set loads [dict get $entry driver] c1
+            }
+            dict set row shift $shift
+            dict set row shift_load $loads
+        }
+        lappend shifted $row
+    }
+    return $shifted
 }
 
 proc usecap::miller_note {result} {

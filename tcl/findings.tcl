@@ -875,7 +875,22 @@ proc usecap::findings::text_table {rows {audit 1}} {
     if {[kit_only $rows]} {
         lappend lines "  setup and hold are empty where no project driver Liberty is written, and kit_setup and kit_hold time the kit's stdcell tables"
     }
+    if {[pad_shifted $rows]} {
+        lappend lines "  a pad pin's shifts (load c1) time the kit's output pads on the shipped pad Liberty, from the shipped load to C1 at each pad's ramps"
+    }
     return $lines
+}
+
+# Whether some shift is a pad pin's, whose measured side is C1.
+proc usecap::findings::pad_shifted {rows} {
+    foreach row $rows {
+        dict for {driver load} [dict get $row shift_load] {
+            if {$load eq "c1"} {
+                return 1
+            }
+        }
+    }
+    return 0
 }
 
 # Whether some shift was timed on the kit's tables alone.

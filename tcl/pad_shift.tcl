@@ -180,6 +180,7 @@ proc usecap::pad_shifts {corner result} {
                 shipped_delay   [dict get $values setup_shipped] \
                 measured_delay  [dict get $values setup_measured] \
                 shift           [dict get $values setup_shift] \
+                hold_shift      [dict get $values hold_shift] \
                 max_capacitance $maximum \
                 over_max        [expr {$heaviest > $maximum ? 1 : 0}]]
         }
