@@ -101,7 +101,27 @@ if {"dcalc" in $row_names} {
         fail $library
     }
 }
-set measured [measure_pins $corner $union]
+# The pad pins are measured on their own first, so that the log gives
+# their CPU time apart from the core-side cases.
+set core_items {}
+set pad_items {}
+foreach item $union {
+    if {[lindex $item 1] eq "pad"} {
+        lappend pad_items $item
+    } else {
+        lappend core_items $item
+    }
+}
+set measured {}
+if {[llength $pad_items]} {
+    set before [usecap::study::cpu_seconds]
+    set measured [measure_pins $corner $pad_items]
+    figure pad_cpu_seconds [expr {[usecap::study::cpu_seconds] - $before}]
+    foreach result $measured {
+        puts "audit: [usecap::result_name $result]: [usecap::pad_note $result]"
+    }
+}
+lappend measured {*}[measure_pins $corner $core_items]
 puts [usecap::table $measured]
 
 proc results_of {measured items} {

@@ -381,7 +381,11 @@ proc usecap::left_out::split_paths {corner rows} {
 # ------------------------------------------------------------------
 
 proc usecap::left_out::methods_row {corner cell pin case ring charge ratio rise fall {apart 0}} {
-    set label [dict get {c2p_en=1 {driver on} c2p=1 {c2p high} c2p_en=0 {driver off} c2p=0 {c2p low} switching switching} $case]
+    set label [dict get {c2p_en=1 {driver on} c2p=1 {c2p high} c2p_en=0 {driver off} c2p=0 {c2p low} switching switching
+                         p2c_open {p2c open}} $case]
+    if {$pin eq "pad"} {
+        set label "pad pin, $label"
+    }
     return [format "%-72s %s: ring %.3f fF, charge %.3f fF, gap ratio %.3f (rise %.3f, fall %.3f)%s" \
                 "left_out:[dict get $corner name]/$cell/$pin/$case" $label [expr {$ring * 1e15}] [expr {$charge * 1e15}] \
                 $ratio $rise $fall [expr {$apart ? ", measured apart" : ""}]]

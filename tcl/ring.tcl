@@ -254,13 +254,12 @@ proc usecap::ring::rung {sessionVar corner rung attempt} {
 # Returns {lo hi low high} with low <= value <= high, or {above TOP}
 # when the value lies above the top rung. Rungs in known, already run,
 # narrow the bracket first at no cost. Each round guesses the lower
-# rung of the bracketing pair and runs it, then its neighbour on the
-# side of the value. A guess extrapolates the slope of the run pair of
-# neighbours nearest the value, or without one interpolates between the
-# bracket's figures: a rung's figure is nearly linear in its
-# capacitance near the pin, but not from rung 0. A second round in a
-# row that leaves more than half of the bracket is followed by a
-# midpoint, which bounds a curved ladder.
+# rung of the bracketing pair by interpolation between the bracket's
+# figures and runs it, then its neighbour on the side of the value. The
+# bracket's ends are used rather than a pair of neighbouring rungs,
+# because where a rung step is small a neighbours' slope is mostly the
+# solver's noise. A second round in a row that leaves more than half of
+# the bracket is followed by a midpoint, which bounds a curved ladder.
 proc usecap::ring::bisect {value figure_of top {known {}}} {
     set low [{*}$figure_of 0]
     if {$value < $low} {
@@ -292,25 +291,11 @@ proc usecap::ring::bisect {value figure_of top {known {}}} {
     set poor 0
     while {$hi - $lo > 1} {
         set width [expr {$hi - $lo}]
-        set pair [nearest_pair $seen $value]
-        set guess ""
-        if {$poor >= 2} {
+        if {$poor >= 2 || !($high > $low)} {
             set guess [expr {($lo + $hi) / 2}]
             set poor 0
-        } elseif {$pair ne ""} {
-            lassign $pair rung figure slope
-            set guess [expr {$rung + int(floor(($value - $figure) / $slope))}]
-
-            # A neighbours' slope can be off by its own solver noise where
-            # a rung step is small, and then points outside the bracket.
-            if {$guess <= $lo || $guess >= $hi} {
-                set guess ""
-            }
-        }
-        if {$guess eq "" && $high > $low} {
+        } else {
             set guess [expr {$lo + int(floor(($value - $low) / ($high - $low) * $width))}]
-        } elseif {$guess eq ""} {
-            set guess [expr {($lo + $hi) / 2}]
         }
         set rung [expr {min(max($guess, $lo + 1), $hi - 1)}]
         foreach probe {guess neighbour} {
@@ -331,25 +316,6 @@ proc usecap::ring::bisect {value figure_of top {known {}}} {
         set poor [expr {2 * ($hi - $lo) > $width ? $poor + 1 : 0}]
     }
     return [list lo $lo hi $hi low $low high $high]
-}
-
-# The pair of neighbouring rungs already run whose figures lie nearest
-# the value, as {rung figure slope}, or "" when there is none.
-proc usecap::ring::nearest_pair {seen value} {
-    set best ""
-    set distance ""
-    dict for {rung figure} $seen {
-        set next [expr {$rung + 1}]
-        if {![dict exists $seen $next]} continue
-        set slope [expr {[dict get $seen $next] - $figure}]
-        if {!($slope > 0)} continue
-        set gap [expr {abs(($figure + [dict get $seen $next]) / 2.0 - $value)}]
-        if {$distance eq "" || $gap < $distance} {
-            set best [list $rung $figure $slope]
-            set distance $gap
-        }
-    }
-    return $best
 }
 
 # Linear interpolation between the bracketing rungs.
