@@ -33,6 +33,43 @@ proc against_baseline {lib cell pin case} {
     puts "$cell/$pin $case matches the baseline"
 }
 
+# A case left out of the methods set has no baseline row, and its
+# left_out row of signoff/pending holds its committed capacitance by
+# each method instead.
+proc against_committed {lib cell pin case} {
+    set corner [usecap::corner_of -lib $lib]
+    set listed {}
+    foreach entry [usecap::left_out::of_kind $corner methods] {
+        if {[lmap key {cell pin case} {dict get $entry $key}] eq [list $cell $pin $case]} {
+            set listed $entry
+        }
+    }
+    if {$listed eq ""} {
+        against_baseline $lib $cell $pin $case
+        return
+    }
+    set outcome [usecap::measure_set $corner [list [list $cell $pin $case]] 1 both {ring charge} 0]
+    if {[llength [dict get $outcome errors]]} {
+        fail [join [dict get $outcome errors] \n]
+    }
+    set result [lindex [dict get $outcome results] 0]
+    puts [format "fault: %.1f CPU-seconds" [usecap::study::cpu_seconds]]
+    set moved 0
+    foreach method {ring charge} {
+        set value [expr {[usecap::value $result $method capacitance] * 1e15}]
+        set old [dict get $listed ${method}_ff]
+        if {[usecap::baseline::moved $old $value]} {
+            puts [format "moved from signoff/pending: %s/%s %s capacitance %s: %.3f fF, now %.3f fF" \
+                      $cell $pin $case $method $old $value]
+            set moved 1
+        }
+    }
+    if {$moved} {
+        exit 1
+    }
+    puts "$cell/$pin $case matches its left_out row"
+}
+
 # sta takes no script arguments, so the fault comes by environment
 if {![info exists ::env(USECAP_FAULT)]} {
     fail "usage: USECAP_FAULT=NAME sta -no_init -no_splash -exit bench/fault.tcl"
@@ -67,6 +104,9 @@ switch -- $::env(USECAP_FAULT) {
     }
     bias_swap {
         against_baseline $kit_lib sg13g2_IOPadInOut30mA c2p c2p_en=0
+    }
+    pad_driver_on {
+        against_committed $kit_lib sg13g2_IOPadInOut30mA pad c2p_en=0
     }
     bias_swap_triout {
         against_baseline $kit_lib sg13g2_IOPadTriOut30mA c2p c2p_en=0

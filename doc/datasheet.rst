@@ -40,7 +40,7 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
 2. Cells, pins and bias cases
 =============================
 
-The audited pins and their bias cases are listed below. A three-state or bidirectional cell is measured with its driver off, which is the Liberty convention, and for c2p also with its driver on, the only state in which a core driver's edge reaches the pad. Every supply is fed from the Liberty's voltage_map, and the pad carries the first load of its own delay table.
+The audited pins and their bias cases are listed below. A three-state or bidirectional cell is measured with its driver off, which is the Liberty convention, and for c2p also with its driver on, the only state in which a core driver's edge reaches the pad. Every supply is fed from the Liberty's voltage_map, and the pad carries the first load of its own delay table. The pad pin of the Out cells is a plain output with no capacitance attribute, so it has no case, and `usecap::measure -pin pad` on such a cell fails and says so.
 
 .. list-table::
    :header-rows: 1
@@ -63,9 +63,13 @@ The audited pins and their bias cases are listed below. A three-state or bidirec
      - c2p=0, c2p=1
      - loaded (first load of its delay table), starting at c2p's level
    * - sg13g2_IOPadIn
-     - none
-     - p2c is an output
-     - the pad pin waits for an iovdd-domain ring
+     - pad
+     - p2c_open
+     - the pin under test, on the hv ring (section 8.1)
+   * - the TriOut and InOut cells
+     - pad
+     - c2p_en=0, with c2p low
+     - the pin under test, on the hv ring (section 8.1)
 
 A pad that floats has no operating point in the kit's diode cards, so it starts from `.ic` at its level before the first edge. The body of the kit's rppd resistor is the CDL global sub!, which the decks tie to 0 V.
 
@@ -224,7 +228,7 @@ A run stops at the rise of n0 that closes its last averaged period (`.options au
      - 20% to 80% of vdd, per edge
      - ramps of the charge method
 
-Each figure is matched over the rung indices of the whole ladder, with no start value from the other method or from the Liberty. The search keeps the rung pair (k, k+1) whose figures bracket the pin's figure, and the value is interpolated linearly between them. Rungs that are already run narrow the bracket first. Each round then guesses the lower rung of the pair and runs it and its neighbour on the side of the figure. The first guess interpolates between the bracket's figures, and later ones extrapolate the slope of the pair of neighbouring rungs whose figures lie nearest, because a rung's figure is nearly linear in its capacitance near the pin but bends near rung 0. Two rounds in a row that each leave more than half of the bracket are followed by a midpoint. On a monotonic ladder the bracketing pair is unique, so the search ends on the pair that bisection would find, in fewer runs because its guesses land near the pin. Each match also gives the delay step of its rung pair in units of t_d (rung 0's period over 82). Rung runs are kept and shared between the figures, the cells and the processes of a corner (section 7), but a pin run is matched only against rungs run at its own settings.
+Each figure is matched over the rung indices of the whole ladder, with no start value from the other method or from the Liberty. The search keeps the rung pair (k, k+1) whose figures bracket the pin's figure, and the value is interpolated linearly between them. Rungs that are already run narrow the bracket first. Each round then guesses the lower rung of the pair by interpolation between the figures of the bracket's ends, and runs it and its neighbour on the side of the figure. The slope of two neighbouring rungs is not used, because on the hv ladder of section 8.1 a rung moves the period by about 6 ps while the solver's noise on one period is about 3 ps. Two rounds in a row that each leave more than half of the bracket are followed by a midpoint. On a monotonic ladder the bracketing pair is unique, so the search ends on the pair that bisection would find, in fewer runs because its guesses land near the pin. Each match also gives the delay step of its rung pair in units of t_d (rung 0's period over 82). Rung runs are kept and shared between the figures, the cells and the processes of a corner (section 7), but a pin run is matched only against rungs run at its own settings.
 
 A pin run must settle: the current into the pin, averaged over one stage delay ending where n2 launches the next edge of n5, must be below 1% of the peak of its edge. The residual is not read later, because by the n3 crossing stage 5's gate-drain capacitance already kicks n5.
 

@@ -251,3 +251,44 @@ At the fourth review signoff's model checks of both project libraries at the two
      - A case of the class takes its measured side per driver and edge from its fitted load where that driver's rows of the edge pass, else from the load that meets dcalc_check's netlist column at the worst row, and the findings report names the load of each driver's shift. The release audit of a pad Liberty corner reads the dcalc rows of its dcalc release run.
      - tests/audit.test (the charge value outside the class, the fitted load, the netlist load by hand, a playback row just past 1, both orders, missing rows), tests/findings.test (a class case's load in text, csv and json, a garbled load), and the release reports of the six pad Liberty corners.
 
+
+7. Review of the release-3 plan
+===============================
+
+Release 2 was complete at every corner when the plan added the seven pad pins in the iovdd domain (section 8.1 of the datasheet) and the receiver path by stage. The review read the requirements, the plan and the project, and ran three short ngspice probes at typ 1.2 V on the tt=0 copy of the kit's pad netlist. The rows below give each fault with what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The pad pin is not one capacitor. The ESD diodes hold most of its junction charge behind the diode cards' series resistance, so sg13g2_IOPadIn draws 28.6 fF over a 50 ps ramp and 111.5 fF settled, and a ring sized for a fast edge would miss the methods bound by about 6.5 times.
+     - high
+     - The hv ring's loaded stage is sized so that the pad node's transition lies within the range of the kit's output pads at their first load index, and the ring dwells long enough for the 1% settle check. C1 and C2 are given at the ring's ramp and at each output pad's ramp, and the shift takes C1 at each pad's ramp.
+     - tests/pad.test (C1 of a pad case against a capacitor of that value on the same ramp, the hv ring on a known capacitor against the ladder), the hv settings study and its report, and the methods row of every corner, where each pad case that misses stands under its own left_out row with its figures.
+   * - R27
+     - The shift's load leaves the kit's tables. sg13g2_IOPadOut30mA's load index starts at 2 pF, so 1 pF of board load and the pin would be extrapolated, and sg13g2_IOPadOut4mA's max_capacitance lies below its first load index and the pin at typ 1.2 V and slow 1.08 V.
+     - medium
+     - Each output pad takes its own first load index beside the pin and its first slew index at c2p. A load outside a pad's table fails by name, and a load above its max_capacitance is named in a note of the findings report.
+     - tests/pad_shift.test (every shift against the slope of its pad's first load interval by hand at three corners, both edge orders, a load outside the table, a load above max_capacitance, a garbled result, a corner without a shipped Liberty).
+   * - R28
+     - The release-3 budget did not close at the core-side rate of about 1,600 CPU-seconds over six corners.
+     - medium
+     - The pad line is 100 CPU-seconds a corner, to be met by the settings of the hv decks, never by dropping a pin or a corner.
+     - The audit bench's pad_cpu_seconds figure at every corner and the CI time on two cores in the datasheet's budget section.
+   * - R29
+     - A split at output pins alone would book the p2c slew that OpenSTA hands on (scaled by 0.75, 0.631 for an exponential edge) to sg13g2_buf_2.
+     - medium
+     - The hand-on term is measured at every load pin of p2c.
+     - Not built yet. The stage split stands in signoff/pending as design:path:stage_split.
+   * - R30
+     - There is no shipped Liberty and no output pad arc at sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C, so a shipped median or a shift cannot be given there.
+     - low
+     - At those corners the pad pins join the methods row only, with no shift.
+     - The corners.toml bench at sf and fs with the pad cases in its methods set, and tests/pad_shift.test (a corner without a shipped Liberty fails by name).
+

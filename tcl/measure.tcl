@@ -330,6 +330,13 @@ proc usecap::calibrate {sessionVar corner folder} {
         set stages [usecap::deck::stage_count $corner]
         dict set corner dC 0.0
         set first [usecap::ring::rung session $corner 0 0]
+        # Every later hv run is guarded by rung 0's own period. A ladder
+        # with 4 pF at n5, the top of the doubled span, ran at 2.2 times
+        # it at typ 1.2 V, within the bound factor, and a ring that a pin
+        # stops then runs to 18 periods rather than to the first guard's.
+        if {[usecap::deck::hv $corner]} {
+            dict set corner guard [dict get $first period]
+        }
         dict set corner ring_step [step_of [dict get $corner settings ring_step] \
                                        [expr {[dict get $first period] / (2.0 * $stages)}]]
         set rung0 [usecap::ring::rung session $corner 0 0]

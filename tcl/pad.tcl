@@ -28,6 +28,7 @@ namespace eval usecap {
     }
 
     variable pad_calibration_keys {dC t_d top period0 rung0 inverter}
+
 }
 
 # ------------------------------------------------------------------
@@ -96,7 +97,7 @@ proc usecap::output_pads {library} {
 # Corner of the hv decks
 # ------------------------------------------------------------------
 
-# The stop guard of the hv ring: a ring whose every stage took the
+# The stop guard of the first hv run: a ring whose every stage took the
 # fastest output pad's first transition. It decides no figure.
 proc usecap::pad_period_estimate {corner} {
     set least ""
