@@ -328,4 +328,75 @@ test audit-shift-load-missing "rows that hold no row of the case or of an edge f
         [catch {loads_of [list [shift_row rise 96.6e-12 fitted 0.2 0.2]]} two] $two
 } -result {1 {audit: the dcalc rows hold no row of sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p switching} 1 {audit: the dcalc rows hold no fall row of sg13g2_inv_8 into sg13g2_IOPadOut30mA/c2p switching}}
 
+
+# ------------------------------------------------------------------
+# Pad pins
+# ------------------------------------------------------------------
+
+test audit-pad-pins "the pad joins the pins where it carries a capacitance" -body {
+    set library [dict get $typical library]
+    lmap cell {sg13g2_IOPadIn sg13g2_IOPadInOut30mA sg13g2_IOPadTriOut4mA sg13g2_IOPadOut30mA} {
+        list [usecap::audit_pins $library $cell] \
+            [expr {"pad" in [usecap::audit_pins $library $cell] ? [usecap::audit_cases $library $cell pad] : "-"}]
+    }
+} -result {{pad p2c_open} {{c2p c2p_en pad} c2p_en=0} {{c2p c2p_en pad} c2p_en=0} {c2p -}}
+
+test audit-pad-out "an Out cell's pad has no case, and says why" -body {
+    usecap::audit_cases [dict get $typical library] sg13g2_IOPadOut30mA pad
+} -returnCodes error -match glob -result {measure: sg13g2_IOPadOut30mA/pad has no capacitance attribute in sg13g2_io_typ_1p2V_3p3V_25C.lib (the pad of a Out cell is a plain output)*}
+
+# usecap::pad_shifts stands in for OpenSTA, with made-up figures that
+# differ by driver and edge
+proc fake_pad_shifts {corner result} {
+    set rows {}
+    foreach driver {sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA} setup {-60e-12 -15e-12} over {1 0} {
+        foreach edge {fall rise} scale {0.5 1.0} {
+            lappend rows [dict create driver $driver edge $edge load 1e-12 shipped 240e-15 measured 90e-15 \
+                              shift [expr {$setup * $scale}] hold_shift [expr {$setup * $scale / 2}] \
+                              max_capacitance 1.1e-12 over_max $over]
+        }
+    }
+    return $rows
+}
+
+proc pad_result {} {
+    set matches [dict create]
+    foreach attribute {capacitance rise_capacitance fall_capacitance} ring {212.3e-15 203.5e-15 217.9e-15} {
+        dict set matches $attribute [dict create capacitance $ring step_td 0.05]
+    }
+    return [dict create cell sg13g2_IOPadInOut30mA pin pad case c2p_en=0 ring [dict create matches $matches] \
+                charge [dict create capacitance 223.2e-15 rise 224.3e-15 fall 222.1e-15 \
+                            settled_rise 235.9e-15 settled_fall 235.9e-15]]
+}
+
+test audit-pad-shifts "each pad row takes its edge's shift of every output pad, with C1 as its load" -setup {
+    rename usecap::pad_shifts real_pad_shifts
+    rename fake_pad_shifts usecap::pad_shifts
+} -body {
+    set result [pad_result]
+    set rows [usecap::compare $typical [dict get $typical library] $result]
+    set notes {}
+    set rows [usecap::add_pad_shifts $typical $rows [list $result] notes]
+    list [dict get [lindex $rows 0] shift] \
+        [lmap row [lrange $rows 1 2] {
+            list [dict get $row attribute] [shifts_ps $row sg13g2_IOPadOut4mA] [shifts_ps $row sg13g2_IOPadOut30mA] \
+                [dict get $row shift_load]
+        }] [llength $notes] [lindex $notes 0]
+} -cleanup {
+    rename usecap::pad_shifts fake_pad_shifts
+    rename real_pad_shifts usecap::pad_shifts
+} -result {{} {{rise_capacitance {-60.00 -30.00 - - -} {-15.00 -7.50 - - -} {sg13g2_IOPadOut4mA c1 sg13g2_IOPadOut30mA c1}} {fall_capacitance {-30.00 -15.00 - - -} {-7.50 -3.75 - - -} {sg13g2_IOPadOut4mA c1 sg13g2_IOPadOut30mA c1}}} 2 {sg13g2_IOPadOut4mA into sg13g2_IOPadInOut30mA/pad c2p_en=0, fall: its first load index and the pin, 1240.0 fF, lie above its max_capacitance of 1100.0 fF}}
+
+test audit-pad-core-shifts "the stdcell drivers' shifts leave a pad row alone" -setup {
+    rename usecap::dcalc::shift real_shift
+    rename fake_shift usecap::dcalc::shift
+    set ::libraries {}
+} -body {
+    set rows [usecap::compare $typical [dict get $typical library] [pad_result]]
+    set rows [usecap::add_shifts $typical $rows sg13g2_buf_2]
+    list [llength $::libraries] [lmap row $rows {dict get $row shift}]
+} -cleanup {
+    rename usecap::dcalc::shift fake_shift
+    rename real_shift usecap::dcalc::shift
+} -result {0 {{} {} {}}}
 cleanupTests

@@ -260,6 +260,17 @@ test left-out-printed "rows printed by the release benches read back with their 
         [dict get [lindex $entries 1] points] [dict get [lindex $entries 2] key] [dict get [lindex $entries 2] ratio]
 } -cleanup use_committed -result {1.509 31.197 1 {{96.6 fall 1.400} {640.8 rise 1.180}} left_out:path:typ_1p2V_3p3V_25C/1700ps/heavy/rise 1.302}
 
+test left-out-printed-pad "a pad case's row names the pad and its bias, and reads back" -body {
+    set lines [list \
+        [usecap::left_out::methods_row $typ sg13g2_IOPadIn pad p2c_open 77.084e-15 92.293e-15 3.296 5.568 2.240] \
+        [usecap::left_out::methods_row $typ sg13g2_IOPadInOut4mA pad c2p_en=0 96.309e-15 110.489e-15 2.567 4.408 1.588]]
+    set path [file join $usecap::build pending_cases printed_pad]
+    usecap::deck::write $path "[join $lines \n]\n"
+    use_file $path
+    set entries [usecap::left_out::entries $typ]
+    list [regsub -all { +} [lindex $lines 0] " "] [lmap entry $entries {list [dict get $entry case] [dict get $entry charge_ff]}]
+} -cleanup use_committed -result {{left_out:typ_1p2V_3p3V_25C/sg13g2_IOPadIn/pad/p2c_open pad pin, p2c open: ring 77.084 fF, charge 92.293 fF, gap ratio 3.296 (rise 5.568, fall 2.240)} {{p2c_open 92.293} {c2p_en=0 110.489}}}
+
 test left-out-fitted-point "a point gated on the fitted load gives both ratios and reads back" -body {
     set line [usecap::left_out::rows_row playback left_out:playback:typ_1p2V_3p3V_25C/sg13g2_inv_8/sg13g2_IOPadOut30mA/c2p/switching \
                   {{640.8 rise 1.0144 3.0140} {96.6 rise 1.2 2.9}}]

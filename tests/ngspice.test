@@ -168,6 +168,18 @@ test ngspice-retry-fails "a meas that never crosses fails after every attempt" -
 } -match glob -result [list 1 [usecap::ngspice::attempts] \
     "ngspice: run failed after [usecap::ngspice::attempts] attempts ($where, deck */never/rc_low.sp): *"]
 
+# A ring stopped by its pin never makes its periods, whatever the step.
+test ngspice-retry-stopped "a run that reaches its stop short of the stop measure is not retried" -setup {
+    open_rc stopped rc_stop.sp
+} -body {
+    usecap::ngspice::load ::session stop [file join [dict get $::session folder] rc_stop.sp]
+    set status [catch {usecap::ngspice::run ::session $base {rc_crossing 0.5}} message]
+    list $status [dict get $::session runs] $message
+} -cleanup {
+    close_rc
+} -match glob -result [list 1 1 \
+    "ngspice: the ring stopped short of its periods within the stop bound of 5e-09 s, so no smaller step is tried ($where, deck */stopped/rc_stop.sp): *measure*stop*out of interval*"]
+
 test ngspice-retry-half "a run refused at the base step passes at half the step" -setup {
     open_rc half rc_low.sp
     set ::seen {}

@@ -20,6 +20,15 @@ proc curved_ladder {k} {
     return [expr {100e-12 + 1.2e-12 * $k + 0.004e-12 * $k * $k}]
 }
 
+# a period ladder like the hv ring's: 6.3 ps a rung near rung 0, bending
+# toward the top, with odd rungs 2.5 ps high and even rungs 2.5 ps low,
+# so that neighbours differ by about 1 ps or 11 ps as the solver's noise
+# makes them
+proc noisy_ladder {k} {
+    lappend ::visited $k
+    return [expr {4600e-12 + 6.3e-12 * $k - 0.005e-12 * $k * $k + ($k % 2 ? 2.5e-12 : -2.5e-12)}]
+}
+
 proc capacitance_of {value figure_of top dC} {
     set ::visited {}
     set bracket [usecap::ring::match $value $figure_of $top $dC test]
@@ -90,6 +99,18 @@ test ring-bisect-known "rungs already run narrow the bracket first" -body {
     set bracket [usecap::ring::bisect $value {linear_ladder 100e-12 1.2e-12} 183 {116 119 40}]
     list [dict get $bracket lo] [dict get $bracket hi] [lsort -integer -unique $::visited]
 } -result {117 118 {0 40 116 117 118 119 183}}
+
+test ring-bisect-noisy "neighbours' noise does not lead the guesses astray" -body {
+    set found {}
+    foreach k {45 51 141 191} {
+        set ::visited {}
+        set value [expr {[noisy_ladder $k] + 0.5e-12}]
+        set ::visited {}
+        set bracket [usecap::ring::bisect $value noisy_ladder 669]
+        lappend found [dict get $bracket lo] [expr {[llength [lsort -unique $::visited]] <= 12}]
+    }
+    set found
+} -result {45 1 51 1 142 1 192 1}
 
 test ring-bisect-exact "a value on a rung brackets from that rung" -body {
     set bracket [usecap::ring::bisect [curved_ladder 20] curved_ladder 64]
