@@ -1,6 +1,6 @@
 # usecapcheck
 
-usecapcheck tells a pad-ring integrator whether the core-side pin capacitances in the IHP SG13G2 pad library (sg13g2_io) are right, and what an error costs in delay. It is a Tcl package sourced in OpenSTA (`sta`). Every pin is measured in ngspice on the kit's own netlists by two methods: a 41-stage inverter ring whose loaded node is matched against a ladder of known capacitors, and charge integration over the edge of an ideal ramp. The design is described in doc/datasheet.rst and the review findings in doc/design_review.rst.
+usecapcheck tells a pad-ring integrator whether the core-side pin capacitances in the IHP SG13G2 pad library (sg13g2_io) are right, and what an error costs in delay. It is a Tcl package sourced in OpenSTA (`sta`). Every pin is measured in ngspice on the kit's own netlists by two methods: a 41-stage inverter ring whose loaded node is matched against a ladder of known capacitors, and charge integration over the edge of an ideal ramp. The pad pin of sg13g2_IOPadIn and of the three-state and bidirectional cells swings to iovdd, so it is measured the same way on a ring of the kit's hv devices (doc/datasheet.rst, section 8.1). The design is described in doc/datasheet.rst and the review findings in doc/design_review.rst.
 
 ## Set-up on a fresh machine
 
@@ -33,7 +33,7 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
 | Command | Purpose |
 |---|---|
 | `usecap::measure -cell C -pin P ?-edge rise\|fall\|both? ?-method ring\|charge\|both? ?-corner NAME\|mos_tt? ?-lib FILE? ?-driver_off\|-driver_on?` | one pin at one corner |
-| `usecap::audit -lib FILE\|-corner NAME -cells {...} ?-jobs N? ?-rows DCALC_JSON?` | every core-side pin and bias case of the cells, in parallel, with findings and delay shifts; with the corner's saved dcalc rows a pin that is not one capacitor shifts from its fitted load |
+| `usecap::audit -lib FILE\|-corner NAME -cells {...} ?-jobs N? ?-rows DCALC_JSON?` | every core-side pin and bias case of the cells and every pad pin with a capacitance, in parallel, with findings and delay shifts; with the corner's saved dcalc rows a pin that is not one capacitor shifts from its fitted load |
 | `usecap::findings ?-corner NAME\|-file F? ?-table audit\|dcalc? -format text\|csv\|json ?-output F? ?-histogram F.svg?` | the report of the last audit or of the dcalc rows, read from build/usecap/CORNER/audit.json or dcalc.json |
 | `usecap::dcalc_check -driver sg13g2_inv_8\|sg13g2_buf_2 -load CELL/PIN ?-case NAME? ?-corner NAME? ?-slew {SECONDS ...}? ?-driver_lib FILE?` | OpenSTA's delay and slew of the driver into the pad pin, with the kit's and the project's tables, against ngspice on the deck that write_path_spice writes, on the measured capacitor and on the pin's fitted load side by side |
 | `usecap::characterise ?-corners {...}? ?-cells {...}? ?-output DIR? ?-jobs N? ?-saved?` | the project driver Liberty of each corner, characterised in ngspice |
@@ -43,7 +43,7 @@ The commands are typed at the `sta` prompt after `source usecap.tcl`.
 
 `help usecap::*` at the `sta` prompt lists the commands with their arguments.
 
-A corner is the pad Liberty's name without its prefix (typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and so on), a Liberty path given with `-lib`, or a MOS model section (`mos_tt` selects the typical 1.2 V file). The kit ships no Liberty of mos_sf and mos_fs, so `sf_1p2V_3p3V_25C` and `fs_1p2V_3p3V_25C` (or `mos_sf`, `mos_fs`) borrow the typical 1.2 V headers and are reported without an audit column. Cells whose core-side netlists are identical are measured once a corner and case (doc/datasheet.rst, section 2.1), except a case that tcl/measured_apart.tcl lists at that corner, which is measured on its own there. c2p of a bidirectional cell needs `-driver_off`, which is the Liberty convention, or `-driver_on`, whose value is marked as not the convention.
+A corner is the pad Liberty's name without its prefix (typ_1p2V_3p3V_25C, slow_1p08V_3p0V_125C and so on), a Liberty path given with `-lib`, or a MOS model section (`mos_tt` selects the typical 1.2 V file). The kit ships no Liberty of mos_sf and mos_fs, so `sf_1p2V_3p3V_25C` and `fs_1p2V_3p3V_25C` (or `mos_sf`, `mos_fs`) borrow the typical 1.2 V headers and are reported without an audit column. Cells whose core-side netlists are identical are measured once a corner and case (doc/datasheet.rst, section 2.1), except a case that tcl/measured_apart.tcl lists at that corner, which is measured on its own there. c2p of a bidirectional cell needs `-driver_off`, which is the Liberty convention, or `-driver_on`, whose value is marked as not the convention. `-pin pad` measures a pad pin on the hv ring with its driver off, and fails on an Out cell, whose pad has no capacitance attribute.
 
 The project driver Liberty of sg13g2_inv_8 and sg13g2_buf_2 at each of the six pad Liberty corners is characterised in ngspice and written to build/liberty/ by `usecap::characterise`, which CI runs as
 
