@@ -39,17 +39,6 @@ proc charge_of {name slews} {
     return $::runs($name)
 }
 
-# "ok", or the value against the hand figure in fF
-proc check_fF {value expected share} {
-    if {![string is double -strict $value]} {
-        return "not a number: $value"
-    }
-    if {abs($value - $expected) <= $share * abs($expected)} {
-        return ok
-    }
-    return [format "%.4f fF, expected %.4f fF" [expr {$value * 1e15}] [expr {$expected * 1e15}]]
-}
-
 proc ps {seconds} {
     return [format %.3f [expr {$seconds * 1e12}]]
 }

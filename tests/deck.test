@@ -46,25 +46,6 @@ proc pad_device {cell pin driver} {
     return [dict create kind pad cell $cell pin $pin bias $case]
 }
 
-# lines of the deck that match, each split into words
-proc deck_lines {text pattern} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp -- $pattern $line]} {
-            lappend found [regexp -all -inline {\S+} $line]
-        }
-    }
-    return $found
-}
-
-proc deck_line {text pattern} {
-    set found [deck_lines $text $pattern]
-    if {![llength $found]} {
-        error "no line matches $pattern"
-    }
-    return [lindex $found 0]
-}
-
 # parameters of a .MODEL card as a dict, names in lower case
 proc card_parameters {card} {
     set parameters [dict create]
@@ -113,10 +94,6 @@ proc temperature_of {text} {
         error "no .temp line"
     }
     return $value
-}
-
-proc placeholders {text} {
-    return [regexp -all -inline {@[A-Z0-9_]+@} $text]
 }
 
 set tt_models [list diode_cards \

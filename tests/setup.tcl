@@ -32,6 +32,40 @@ proc within {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
 
+# "ok", or the value against the hand figure in fF
+proc check_fF {value expected share} {
+    if {![string is double -strict $value]} {
+        return "not a number: $value"
+    }
+    if {abs($value - $expected) <= $share * abs($expected)} {
+        return ok
+    }
+    return [format "%.4f fF, expected %.4f fF" [expr {$value * 1e15}] [expr {$expected * 1e15}]]
+}
+
+# lines of the deck that match, each split into words
+proc deck_lines {text pattern} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -- $pattern $line]} {
+            lappend found [regexp -all -inline {\S+} $line]
+        }
+    }
+    return $found
+}
+
+proc deck_line {text pattern} {
+    set found [deck_lines $text $pattern]
+    if {![llength $found]} {
+        error "no line matches $pattern"
+    }
+    return [lindex $found 0]
+}
+
+proc placeholders {text} {
+    return [regexp -all -inline {@[A-Z0-9_]+@} $text]
+}
+
 # ------------------------------------------------------------------
 # Timing arcs against a second run
 # ------------------------------------------------------------------

@@ -40,16 +40,6 @@ proc split_of {name device ramps edge} {
     error "no $edge waveform in $name"
 }
 
-proc check_fF {value expected share} {
-    if {![string is double -strict $value]} {
-        return "not a number: $value"
-    }
-    if {abs($value - $expected) <= $share * abs($expected)} {
-        return ok
-    }
-    return [format "%.4f fF, expected %.4f fF" [expr {$value * 1e15}] [expr {$expected * 1e15}]]
-}
-
 # A 10 fF capacitor behind a ramp at 1.2 V, sampled by hand
 proc hand_waveform {} {
     set charge [lmap share $::shares {expr {10e-15 * 1.2 * min($share, 1.0)}}]
