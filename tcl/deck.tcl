@@ -109,10 +109,18 @@ proc usecap::deck::subckt_ports {netlist cell} {
     variable port_cache
     if {![info exists port_cache($netlist,$cell)]} {
         set text [read_text $netlist]
-        if {![regexp -line -nocase -- "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        if {![regexp -line -nocase -indices -- "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $text header ports]} {
             error "deck: $netlist has no .subckt $cell"
         }
-        set port_cache($netlist,$cell) [string trim $ports]
+
+        # A copy cut off inside the cell reaches the end of the file, or
+        # the next .subckt, before its .ends. It is caught here because
+        # ngspice then stops without naming the netlist.
+        set body [string range $text [expr {[lindex $header 1] + 1}] end]
+        if {![regexp -line -nocase -- {^\s*\.(subckt|ends)\M} $body -> next] || [string tolower $next] ne "ends"} {
+            error "deck: $netlist has no .ends of $cell"
+        }
+        set port_cache($netlist,$cell) [string trim [string range $text {*}$ports]]
     }
     return $port_cache($netlist,$cell)
 }
@@ -220,7 +228,7 @@ proc usecap::deck::pad_device {corner device} {
     set cell [dict get $device cell]
     set pin [dict get $device pin]
     set bias [dict get $device bias]
-    set netlist [dict get $corner files io_netlist]
+    set netlist [io_netlist $corner]
     set ports [subckt_ports $netlist $cell]
     set lines {}
     if {![hv $corner]} {
