@@ -42,8 +42,7 @@ proc calibrated {} {
 }
 
 proc pad_case {cell} {
-    set library [library]
-    return [lindex [usecap::bias_cases $library $cell pad ""] 0]
+    return [lindex [usecap::bias_cases [library] $cell pad ""] 0]
 }
 
 proc pad_device {cell} {
@@ -95,7 +94,7 @@ proc outputs_library {} {
 proc output_text {found} {
     set lines {}
     dict for {cell entry} $found {
-        set ps [lmap key {slew} {format %.6g [expr {[dict get $entry $key] * 1e12}]}]
+        set ps [list [format %.6g [expr {[dict get $entry slew] * 1e12}]]]
         foreach key {transition ramps} {
             foreach edge {rise fall} {
                 lappend ps [format %.6g [expr {[dict get $entry $key $edge] * 1e12}]]
@@ -107,8 +106,8 @@ proc output_text {found} {
     return $lines
 }
 
-# cell, slew, transition rise and fall, ramp rise and fall (ps), load
-# and max_capacitance (fF); the ramps are the transitions over 0.8
+# cell, slew, transition and ramp by edge in ps, load and
+# max_capacitance in fF. A ramp is its transition over 0.8.
 test pad-outputs-entries "first table point, transitions, ramps and max_capacitance of each output pad" -body {
     output_text [usecap::output_pads [outputs_library]]
 } -result {{usecap_PadOutFast 17 410 530 512.5 662.5 2600 3900} {usecap_PadOutSlow 31 830 970 1037.5 1212.5 1700 1270}}
@@ -200,8 +199,8 @@ proc ring_text {device name} {
     return [usecap::deck::read_text [usecap::deck::ring $::decks [corner] $device $name]]
 }
 
-# hv stages as {stage output input nmos_width pmos_width length}; a
-# stage missing either device, or a device off the iovdd rails, fails
+# hv stages as {stage output input nmos_width pmos_width length}. A
+# stage without both devices, or with one off the iovdd rails, fails.
 proc hv_stages {text} {
     set found [dict create]
     foreach line [split $text \n] {
