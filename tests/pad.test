@@ -453,6 +453,7 @@ proc check_rung {attribute} {
     set dC [dict get $result dC]
     set match [dict get $result ring matches $attribute]
     set offset [expr {[dict get $match capacitance] / $dC - $::rung_index}]
+    puts [format "pad: %s of rung %d, %.5f dC off" $attribute $::rung_index $offset]
     if {abs($offset) <= 0.01} {
         return ok
     }
