@@ -497,6 +497,16 @@ proc usecap::pad_note {result} {
                   [expr {[dict get $split fall c1] * 1e15}] [expr {[dict get $split fall c2] * 1e15}] \
                   [expr {([value $result ring rise_capacitance] - [dict get $split rise c1]) * 1e15}] \
                   [expr {([value $result ring fall_capacitance] - [dict get $split fall c1]) * 1e15}]]
+    set pad_ramps {}
+    dict for {driver figures} [dict get $result drivers] {
+        lappend pad_ramps {*}[dict values [dict get $figures ramps]]
+    }
+    set least [tcl::mathfunc::min {*}$pad_ramps]
+    set most [tcl::mathfunc::max {*}$pad_ramps]
+    set inside [expr {min([dict get $ramp rise], [dict get $ramp fall]) >= $least
+                      && max([dict get $ramp rise], [dict get $ramp fall]) <= $most}]
+    append text [format "; the ring's ramps lie %s the output pads' (%.0f ps to %.0f ps)" \
+                     [expr {$inside ? "within" : "outside"}] [expr {$least * 1e12}] [expr {$most * 1e12}]]
     dict for {driver figures} [dict get $result drivers] {
         set ramps [dict get $figures ramps]
         append text [format "; at the ramps of %s (rise %.0f ps, fall %.0f ps): rise %.1f and %.1f fF, fall %.1f and %.1f fF" \

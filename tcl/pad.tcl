@@ -23,7 +23,7 @@ namespace eval usecap {
         stages  41
         length  0.45e-6
         stage   {2e-6 4e-6}
-        loaded  {1.6e-6 4.8e-6}
+        loaded  {1.5e-6 4.5e-6}
         span    1e-12
     }
 
@@ -140,7 +140,7 @@ proc usecap::pad_cases {library cell kind driver} {
     set pin [usecap::liberty::pin $library $cell pad]
     if {![dict exists $pin capacitance] && ![dict exists $pin rise_capacitance]} {
         error "measure: $cell/pad has no capacitance attribute in [file tail [dict get $library file]]\
-               (the pad of a $kind cell is a plain output), so there is nothing to measure"
+               (an $kind cell's pad is a plain output), so there is nothing to measure"
     }
     if {$driver eq "on"} {
         error "measure: the pad of $cell is measured with its driver off, so -driver_on does not apply"

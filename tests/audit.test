@@ -343,7 +343,7 @@ test audit-pad-pins "the pad joins the pins where it carries a capacitance" -bod
 
 test audit-pad-out "an Out cell's pad has no case, and says why" -body {
     usecap::audit_cases [dict get $typical library] sg13g2_IOPadOut30mA pad
-} -returnCodes error -match glob -result {measure: sg13g2_IOPadOut30mA/pad has no capacitance attribute in sg13g2_io_typ_1p2V_3p3V_25C.lib (the pad of a Out cell is a plain output)*}
+} -returnCodes error -match glob -result {measure: sg13g2_IOPadOut30mA/pad has no capacitance attribute in sg13g2_io_typ_1p2V_3p3V_25C.lib (an Out cell's pad is a plain output)*}
 
 # usecap::pad_shifts stands in for OpenSTA, with made-up figures that
 # differ by driver and edge
