@@ -123,7 +123,7 @@ test pad-outputs-no-arc "an output pad without its c2p arc fails by name" -body 
     set library [outputs_library]
     dict set library cells usecap_PadOutSlow pins pad timing {}
     usecap::output_pads $library
-} -returnCodes error -match glob -result "pad: */pad_outputs.lib has no c2p to pad transition tables for usecap_PadOutSlow"
+} -returnCodes error -match glob -result "pad: */pad_outputs.lib has no c2p to pad arc of usecap_PadOutSlow with rise_transition and fall_transition"
 
 test pad-outputs-one-transition "an arc without its fall transition fails by name" -body {
     set library [outputs_library]
@@ -131,7 +131,7 @@ test pad-outputs-one-transition "an arc without its fall transition fails by nam
     dict unset timing tables fall_transition
     dict set library cells usecap_PadOutFast pins pad timing [list $timing]
     usecap::output_pads $library
-} -returnCodes error -match glob -result "pad: */pad_outputs.lib has no c2p to pad transition tables for usecap_PadOutFast"
+} -returnCodes error -match glob -result "pad: */pad_outputs.lib has no c2p to pad arc of usecap_PadOutFast with rise_transition and fall_transition"
 
 test pad-outputs-no-max "an output pad without max_capacitance fails by name" -body {
     set library [outputs_library]
@@ -496,7 +496,7 @@ proc in_result {} {
 test pad-result-still "a pad case says that no held run applies" -body {
     set result [in_result]
     list [dict get $result case] [dict exists $result miller] [dict get $result still] \
-        [regexp -line {^  no Miller part: no held run applies: } [usecap::table [list $result]]]
+        [regexp -line {^  no Miller part: no held run applies, because the pad is the pin under test\. } [usecap::table [list $result]]]
 } -result [list p2c_open 0 [usecap::pad_still] 1]
 
 # ------------------------------------------------------------------
