@@ -194,6 +194,7 @@ proc usecap::ring::rung {sessionVar corner rung attempt} {
     upvar 1 $sessionVar session
     variable ladder
     variable waiting
+    variable done
     set key [rung_key session $corner $rung $attempt]
     while {[info exists ladder($key)] && [dict get $ladder($key) state] eq "running"} {
         if {[info coroutine] eq ""} {
