@@ -62,9 +62,11 @@ proc usecap::study::runs_of {results} {
 
 # Measures the cases {cell pin case} at a corner with the given
 # settings, with the Miller part, in an empty run folder and rung store
-# of their own. Returns {results RESULTS cpu SECONDS runs COUNT}.
-proc usecap::study::measure_cold {corner_name cases settings folder jobs} {
-    set usecap::settings $settings
+# of their own. target names the settings variable in usecap (settings,
+# or pad_settings for the hv decks). Returns {results RESULTS cpu
+# SECONDS runs COUNT}.
+proc usecap::study::measure_cold {corner_name cases settings folder jobs {target settings}} {
+    set usecap::$target $settings
     file delete -force $folder
     set usecap::build [file join $folder usecap]
     set usecap::store::folder [file join $folder rungs]
@@ -84,8 +86,9 @@ proc usecap::study::measure_cold {corner_name cases settings folder jobs} {
 # ------------------------------------------------------------------
 
 # Every capacitance of a result that the settings can move, in farads:
-# each method's three attributes, the settled charges, and with held
-# runs the held values and the Miller part.
+# each method's three attributes, the settled charges, with held runs
+# the held values and the Miller part, and of a pad pin C1 and C2 of
+# each edge at each output pad's ramp.
 proc usecap::study::figures {result} {
     set figures [dict create]
     set prefix "[dict get $result cell]/[dict get $result pin] [dict get $result case]"
@@ -109,6 +112,14 @@ proc usecap::study::figures {result} {
             dict set figures "$prefix held_$side charge settled_$side" [dict get $held charge settled_$side]
             foreach method {ring charge} {
                 dict set figures "$prefix Miller $method $side" [dict get $miller $method $side]
+            }
+        }
+    }
+    if {[dict exists $result drivers]} {
+        dict for {driver split} [dict get $result drivers] {
+            foreach edge {rise fall} {
+                dict set figures "$prefix $driver $edge C1" [dict get $split $edge c1]
+                dict set figures "$prefix $driver $edge C2" [dict get $split $edge c2]
             }
         }
     }
