@@ -42,6 +42,11 @@ foreach {name ring_step startup averaged ring_reltol charge_step window_step cha
     r3_1_1_c80_w16_t3     0.33 1 1 3e-3 0.0125  0.0625  3e-3 20 41
     r3_1_1_c40_w8_l5_t3   0.33 1 1 3e-3 0.025   0.125   3e-3 5  41
     r3_1_1_c80_w16_s35    0.33 1 1 1e-3 0.0125  0.0625  1e-3 20 35
+    r4_1_1_c160_w32       0.25 1 1 1e-3 0.00625 0.03125 1e-3 20 41
+    r4_1_1_c160_w16       0.25 1 1 1e-3 0.00625 0.0625  1e-3 20 41
+    r4_1_1_c80_w32        0.25 1 1 1e-3 0.0125  0.03125 1e-3 20 41
+    r4_1_1_c160_w32_l5    0.25 1 1 1e-3 0.00625 0.03125 1e-3 5  41
+    r4_1_1_c160_w32_l2    0.25 1 1 1e-3 0.00625 0.03125 1e-3 2  41
 } {
     dict set candidates $name [dict create \
         ring_step [list $ring_step t_d] ring_reltol $ring_reltol startup $startup averaged $averaged \
