@@ -100,7 +100,12 @@ if {[info exists ::env(USECAP_STUDY_RUN)]} {
     } else {
         fail "no settings are named $name"
     }
+    # a failure is kept as the run's result, so that a reused study
+    # reports it without running it again
     if {[catch {measure_one $corner $name $settings} message]} {
+        set f [open [result_path $corner $name] w]
+        puts $f [list corner $corner name $name failed $message commit [usecap::commit_of]]
+        close $f
         fail "$corner $name: $message"
     }
     exit 0
@@ -134,14 +139,11 @@ foreach name [list reference {*}[dict keys $candidates]] {
         lappend names [list $corner $name]
     }
 }
-set failed [dict create]
 foreach outcome [usecap::jobs::run $tasks $jobs] pair $names {
     lassign $outcome status value
-    if {$status eq "ok"} continue
-    if {[lindex $pair 1] eq "reference"} {
+    if {$status ne "ok" && [lindex $pair 1] eq "reference"} {
         fail $value
     }
-    dict set failed $pair [lindex [split [string trim $value] \n] end]
 }
 
 # ------------------------------------------------------------------
@@ -151,8 +153,8 @@ foreach outcome [usecap::jobs::run $tasks $jobs] pair $names {
 proc read_result {corner name} {
     set path [result_path $corner $name]
     if {[catch {usecap::deck::read_text $path} text] || [catch {dict size $text}]
-        || ![dict exists $text figures] || ![dict exists $text cpu]} {
-        return ""
+        || !([dict exists $text failed] || ([dict exists $text figures] && [dict exists $text cpu]))} {
+        fail "$path is missing or garbled"
     }
     return $text
 }
@@ -166,22 +168,22 @@ set totals [dict create]
 set commits {}
 foreach corner $corners {
     set base [read_result $corner reference]
-    if {$base eq ""} {
-        fail "[result_path $corner reference] is missing or garbled"
-    }
     lappend commits [dict get $base commit]
     lappend lines "" "$corner: reference [format %.0f [dict get $base cpu]] CPU-seconds, settle [format %.2f%% [expr {100 * [dict get $base settle]}]]"
     lappend lines [format "  %-20s %7s %5s %7s %7s  %s" settings CPU-s runs settle worst "figure (reference, candidate fF)"]
     dict for {name settings} $candidates {
         set result [read_result $corner $name]
-        if {$result eq ""} {
-            set why [expr {[dict exists $failed [list $corner $name]] ? [dict get $failed [list $corner $name]] : "no result"}]
+        lappend commits [dict get $result commit]
+        if {[dict exists $result failed]} {
+            set why [dict get $result failed]
+            if {[regexp {(\S+)/pad \S+ has not settled.* on the (\S+) edge \(([0-9.]+%) of its peak\)} $why -> cell edge left]} {
+                set why "settle above 1% ($cell, $edge edge, $left as printed)"
+            }
             lappend lines [format "  %-20s failed: %s" $name $why]
             dict set totals $name worst Inf
             dict set totals $name cpu Inf
             continue
         }
-        lappend commits [dict get $result commit]
         set worst [usecap::study::compare [dict get $base figures] [dict get $result figures]]
         lappend lines [format "  %-20s %7.1f %5d %6.2f%% %7.3f  %s (%s, %s)" $name [dict get $result cpu] \
                            [dict get $result runs] [expr {100 * [dict get $result settle]}] [dict get $worst ratio] \
@@ -197,9 +199,9 @@ set chosen [usecap::study::cheapest [dict filter $totals script {name entry} {
 }]]
 
 set report {}
-lappend report "Made by `sta -no_init -no_splash -exit bench/pad_settings.tcl` at commit [usecap::commit_of],\
-    [expr {([clock seconds] - $started) / 60}] minutes with $jobs processes of two workers;\
-    the runs were made at commit [join [lsort -unique $commits] {, }]."
+lappend report "Made by `sta -no_init -no_splash -exit bench/pad_settings.tcl` at commit [usecap::commit_of]\
+    ([llength $tasks] runs in [expr {([clock seconds] - $started) / 60}] minutes with $jobs processes of two workers,\
+    the others reused); the runs were made at commit [join [lsort -unique $commits] {, }]."
 lappend report "" "Each figure of the pad pins is compared with the reference run; worst is the largest\
     abs(candidate - reference) / max(0.05 fF, 0.2% of the reference). CPU-s is the process's own\
     and its ngspice sessions' time with an empty rung store, for both pins. settle is the largest\
