@@ -116,16 +116,12 @@ if {[info exists ::env(USECAP_STUDY_RUN)]} {
 # ------------------------------------------------------------------
 
 proc child {corner name} {
-    usecap::jobs::child [list env USECAP_STUDY_RUN=[list $corner $name] sta -no_init -no_splash -exit $::script] \
-        [file join $::folder $corner $name.log]
+    usecap::study::child $::script [list $corner $name] [file join $::folder $corner $name.log]
     return [result_path $corner $name]
 }
 
-set reuse [expr {[info exists ::env(USECAP_STUDY_REUSE)] && $::env(USECAP_STUDY_REUSE) eq "1"}]
-set jobs [expr {max(1, [usecap::jobs::cores] / 2)}]
-if {[info exists ::env(USECAP_JOBS)]} {
-    set jobs $::env(USECAP_JOBS)
-}
+set reuse [usecap::study::reuse]
+set jobs [usecap::study::jobs 2]
 set started [clock seconds]
 
 # A candidate that fails, such as a ring too short to settle, is

@@ -250,8 +250,7 @@ if {[info exists ::env(USECAP_STUDY_RUN)]} {
 # ------------------------------------------------------------------
 
 proc child {kind corner name} {
-    usecap::jobs::child [list env USECAP_STUDY_RUN=[list $kind $corner $name] sta -no_init -no_splash -exit $::script] \
-        [file join $::folder $corner $kind$name.log]
+    usecap::study::child $::script [list $kind $corner $name] [file join $::folder $corner $kind$name.log]
 }
 
 proc run_children {tasks jobs} {
@@ -263,11 +262,8 @@ proc run_children {tasks jobs} {
     }
 }
 
-set reuse [expr {[info exists ::env(USECAP_STUDY_REUSE)] && $::env(USECAP_STUDY_REUSE) eq "1"}]
-set jobs [usecap::jobs::cores]
-if {[info exists ::env(USECAP_JOBS)]} {
-    set jobs $::env(USECAP_JOBS)
-}
+set reuse [usecap::study::reuse]
+set jobs [usecap::study::jobs 1]
 set started [clock seconds]
 
 # the pins, once a corner

@@ -82,6 +82,31 @@ proc usecap::study::measure_cold {corner_name cases settings folder jobs {target
 }
 
 # ------------------------------------------------------------------
+# Runs of a study, a process each
+# ------------------------------------------------------------------
+
+# The study's script again, with USECAP_STUDY_RUN set to the words that
+# name one run, and its output in the log.
+proc usecap::study::child {script words log} {
+    return [usecap::jobs::child [list env USECAP_STUDY_RUN=$words sta -no_init -no_splash -exit $script] $log]
+}
+
+# Processes of a study at a time, workers: the workers of each.
+# USECAP_JOBS overrides.
+proc usecap::study::jobs {workers} {
+    if {[info exists ::env(USECAP_JOBS)]} {
+        return $::env(USECAP_JOBS)
+    }
+    return [expr {max(1, [usecap::jobs::cores] / $workers)}]
+}
+
+# With USECAP_STUDY_REUSE at 1, a run whose result is saved is not run
+# again.
+proc usecap::study::reuse {} {
+    return [expr {[info exists ::env(USECAP_STUDY_REUSE)] && $::env(USECAP_STUDY_REUSE) eq "1"}]
+}
+
+# ------------------------------------------------------------------
 # Figures of a measured case
 # ------------------------------------------------------------------
 
