@@ -93,12 +93,8 @@ proc measure_one {corner name settings} {
 
 if {[info exists ::env(USECAP_STUDY_RUN)]} {
     lassign $::env(USECAP_STUDY_RUN) corner name
-    if {$name eq "reference"} {
-        set settings $reference
-    } elseif {[dict exists $candidates $name]} {
-        set settings [dict get $candidates $name]
-    } else {
-        fail "no settings are named $name"
+    if {[catch {usecap::study::named $name $reference $candidates} settings]} {
+        fail $settings
     }
     # a failure is kept as the run's result, so that a reused study
     # reports it without running it again
@@ -115,27 +111,13 @@ if {[info exists ::env(USECAP_STUDY_RUN)]} {
 # Every corner and settings, two workers a process
 # ------------------------------------------------------------------
 
-proc child {corner name} {
-    usecap::study::child $::script [list $corner $name] [file join $::folder $corner $name.log]
-    return [result_path $corner $name]
-}
-
-set reuse [usecap::study::reuse]
 set jobs [usecap::study::jobs 2]
 set started [clock seconds]
 
 # A candidate that fails, such as a ring too short to settle, is
 # reported and left out of the choice. A failed reference ends the study.
-set tasks {}
-set names {}
-foreach name [list reference {*}[dict keys $candidates]] {
-    foreach corner $corners {
-        if {$reuse && [file exists [result_path $corner $name]]} continue
-        lappend tasks [list child $corner $name]
-        lappend names [list $corner $name]
-    }
-}
-foreach outcome [usecap::jobs::run $tasks $jobs] pair $names {
+set tasks [usecap::study::tasks $script $folder $corners [list reference {*}[dict keys $candidates]]]
+foreach outcome [usecap::jobs::run [dict values $tasks] $jobs] pair [dict keys $tasks] {
     lassign $outcome status value
     if {$status ne "ok" && [lindex $pair 1] eq "reference"} {
         fail $value
@@ -196,7 +178,7 @@ set chosen [usecap::study::cheapest [dict filter $totals script {name entry} {
 
 set report {}
 lappend report "Made by `sta -no_init -no_splash -exit bench/pad_settings.tcl` at commit [usecap::commit_of]\
-    ([llength $tasks] runs in [expr {([clock seconds] - $started) / 60}] minutes with $jobs processes of two workers,\
+    ([dict size $tasks] runs in [expr {([clock seconds] - $started) / 60}] minutes with $jobs processes of two workers,\
     the others reused); the runs were made at commit [join [lsort -unique $commits] {, }]."
 lappend report "" "Each figure of the pad pins is compared with the reference run; worst is the largest\
     abs(candidate - reference) / max(0.05 fF, 0.2% of the reference). CPU-s is the process's own\

@@ -83,12 +83,8 @@ proc measure_one {corner name settings} {
 
 if {[info exists ::env(USECAP_STUDY_RUN)]} {
     lassign $::env(USECAP_STUDY_RUN) corner name
-    if {$name eq "reference"} {
-        set settings $reference
-    } elseif {[dict exists $candidates $name]} {
-        set settings [dict get $candidates $name]
-    } else {
-        fail "no settings are named $name"
+    if {[catch {usecap::study::named $name $reference $candidates} settings]} {
+        fail $settings
     }
     if {[catch {measure_one $corner $name $settings} message]} {
         fail "$corner $name: $message"
@@ -100,23 +96,11 @@ if {[info exists ::env(USECAP_STUDY_RUN)]} {
 # Every corner and settings, two workers a process
 # ------------------------------------------------------------------
 
-proc child {corner name} {
-    usecap::study::child $::script [list $corner $name] [file join $::folder $corner $name.log]
-    return [result_path $corner $name]
-}
-
-set reuse [usecap::study::reuse]
 set jobs [usecap::study::jobs 2]
 set started [clock seconds]
 # the references take longest, so they start first
-set tasks {}
-foreach name [list reference {*}[dict keys $candidates]] {
-    foreach corner $corners {
-        if {$reuse && [file exists [result_path $corner $name]]} continue
-        lappend tasks [list child $corner $name]
-    }
-}
-foreach outcome [usecap::jobs::run $tasks $jobs] task $tasks {
+set tasks [usecap::study::tasks $script $folder $corners [list reference {*}[dict keys $candidates]]]
+foreach outcome [usecap::jobs::run [dict values $tasks] $jobs] {
     lassign $outcome status value
     if {$status ne "ok"} {
         fail $value

@@ -106,6 +106,32 @@ proc usecap::study::reuse {} {
     return [expr {[info exists ::env(USECAP_STUDY_REUSE)] && $::env(USECAP_STUDY_REUSE) eq "1"}]
 }
 
+# The settings of a run: the reference's or a candidate's.
+proc usecap::study::named {name reference candidates} {
+    if {$name eq "reference"} {
+        return $reference
+    }
+    if {![dict exists $candidates $name]} {
+        error "no settings are named $name"
+    }
+    return [dict get $candidates $name]
+}
+
+# A child task each name and corner, in the order of the names, keyed
+# by {corner name}. The run's result is folder/CORNER/NAME.txt and its
+# log beside it.
+proc usecap::study::tasks {script folder corners names} {
+    set tasks [dict create]
+    foreach name $names {
+        foreach corner $corners {
+            if {[reuse] && [file exists [file join $folder $corner $name.txt]]} continue
+            dict set tasks [list $corner $name] \
+                [list usecap::study::child $script [list $corner $name] [file join $folder $corner $name.log]]
+        }
+    }
+    return $tasks
+}
+
 # ------------------------------------------------------------------
 # Figures of a measured case
 # ------------------------------------------------------------------
