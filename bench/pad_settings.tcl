@@ -4,6 +4,8 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. usecap.tcl]
+source [file join $here common.tcl]
+set bench_name pad_settings
 
 # ------------------------------------------------------------------
 # Corners, cases and settings
@@ -58,11 +60,6 @@ dict set stage_counts reference 41
 
 set folder [file join [pwd] build pad_settings]
 set script [file normalize [info script]]
-
-proc fail {message} {
-    puts stderr "pad_settings: $message"
-    exit 1
-}
 
 proc result_path {corner name} {
     return [file join $::folder $corner $name.txt]
