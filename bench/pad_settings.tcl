@@ -186,7 +186,8 @@ dict for {name settings} $candidates {
     lappend report "$name ([dict get $stage_counts $name] stages): $settings"
 }
 lappend report {*}$lines
-lappend report "" "cheapest within the bound at both corners: $chosen, [format %.0f [dict get $totals $chosen cpu]] CPU-seconds in all"
+lappend report "" "cheapest within the bound at both corners: $chosen, [format %.0f [dict get $totals $chosen cpu]] CPU-seconds in all\
+    ([dict get $candidates $chosen])"
 set text [join $report \n]
 puts $text
 set f [open [file join $folder pad_settings.txt] w]
