@@ -3,22 +3,27 @@
 # ------------------------------------------------------------------
 
 namespace eval usecap {
-    # solver settings of the hv ring, ladder and charge decks, as in
-    # usecap::settings
+    # Solver settings of the hv ring, ladder and charge decks, from the
+    # pad settings study. The steps are finer than the core ring's,
+    # because at 0.33 t_d the ring and at 0.0625 ramp the window left
+    # the pads' ring capacitance and C2 beyond the study's bound.
     variable pad_settings {
-        ring_step          {0.33 t_d}
+        ring_step          {0.25 t_d}
         ring_reltol        1e-3
         startup            1
         averaged           1
-        charge_step        {0.0125 ramp}
-        charge_window_step {0.0625 ramp}
+        charge_step        {0.00625 ramp}
+        charge_window_step {0.03125 ramp}
         charge_reltol      1e-3
         charge_lead        20
     }
 
     # The loaded stage drives the pad pins at the edge rate of the
     # kit's output pads, and 41 stages give the pad's tail its 1% settle
-    # before the next edge. Widths and length in metres, span in farads.
+    # before the next edge. The margin is thin at slow_1p08V_3p0V_125C
+    # (0.9% on sg13g2_IOPadInOut30mA), where 35 stages, a step of 0.5 t_d
+    # or reltol 3e-3 fail the check. Widths and length in metres, span in
+    # farads.
     variable pad_ring {
         stages  41
         length  0.45e-6
