@@ -130,6 +130,47 @@ test study-figures "every capacitance of a result with held runs is a figure" -b
         [format %.1f [expr {[dict get $figures "sg13g2_IOPadOut30mA/c2p switching Miller charge rise"] * 1e15}]]
 } -result {26 34.0 30.0 1.5}
 
+test study-figures-drivers "a pad pin's C1 and C2 at each output pad's ramp are figures" -body {
+    set result [synthetic 90]
+    dict set result cell sg13g2_IOPadIn
+    dict set result pin pad
+    dict set result case p2c_open
+    foreach driver {sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA} c1 {95e-15 96e-15} {
+        dict set result drivers $driver [dict create ramps {rise 1e-9 fall 1e-9} \
+                                             rise [dict create c1 $c1 c2 128e-15] fall [dict create c1 $c1 c2 127e-15]]
+    }
+    set figures [usecap::study::figures $result]
+    list [dict size $figures] \
+        [format %.1f [expr {[dict get $figures "sg13g2_IOPadIn/pad p2c_open sg13g2_IOPadOut30mA rise C1"] * 1e15}]] \
+        [format %.1f [expr {[dict get $figures "sg13g2_IOPadIn/pad p2c_open sg13g2_IOPadOut4mA fall C2"] * 1e15}]]
+} -result {16 96.0 127.0}
+
+# ------------------------------------------------------------------
+# Runs of a study
+# ------------------------------------------------------------------
+
+test study-named "a run's settings are the reference's or a candidate's" -body {
+    list [usecap::study::named reference {r 1} {a {c 2}}] [usecap::study::named a {r 1} {a {c 2}}] \
+        [catch {usecap::study::named b {r 1} {a {c 2}}} message] $message
+} -result {{r 1} {c 2} 1 {no settings are named b}}
+
+test study-tasks-reuse "a saved result is run again only without USECAP_STUDY_REUSE" -setup {
+    set folder [file join [pwd] study_tasks]
+    file delete -force $folder
+    file mkdir [file join $folder typ]
+    close [open [file join $folder typ reference.txt] w]
+    set saved [expr {[info exists ::env(USECAP_STUDY_REUSE)] ? $::env(USECAP_STUDY_REUSE) : ""}]
+} -body {
+    set ::env(USECAP_STUDY_REUSE) 0
+    set all [dict keys [usecap::study::tasks script.tcl $folder {typ slow} {reference a}]]
+    set ::env(USECAP_STUDY_REUSE) 1
+    set left [dict keys [usecap::study::tasks script.tcl $folder {typ slow} {reference a}]]
+    list $all $left
+} -cleanup {
+    set ::env(USECAP_STUDY_REUSE) $saved
+    file delete -force $folder
+} -result {{{typ reference} {slow reference} {typ a} {slow a}} {{slow reference} {typ a} {slow a}}}
+
 # ------------------------------------------------------------------
 # CPU time
 # ------------------------------------------------------------------
