@@ -62,9 +62,11 @@ proc usecap::study::runs_of {results} {
 
 # Measures the cases {cell pin case} at a corner with the given
 # settings, with the Miller part, in an empty run folder and rung store
-# of their own. Returns {results RESULTS cpu SECONDS runs COUNT}.
-proc usecap::study::measure_cold {corner_name cases settings folder jobs} {
-    set usecap::settings $settings
+# of their own. target names the settings variable in usecap (settings,
+# or pad_settings for the hv decks). Returns {results RESULTS cpu
+# SECONDS runs COUNT}.
+proc usecap::study::measure_cold {corner_name cases settings folder jobs {target settings}} {
+    set usecap::$target $settings
     file delete -force $folder
     set usecap::build [file join $folder usecap]
     set usecap::store::folder [file join $folder rungs]
@@ -80,12 +82,64 @@ proc usecap::study::measure_cold {corner_name cases settings folder jobs} {
 }
 
 # ------------------------------------------------------------------
+# Runs of a study, a process each
+# ------------------------------------------------------------------
+
+# The study's script again, with USECAP_STUDY_RUN set to the words that
+# name one run, and its output in the log.
+proc usecap::study::child {script words log} {
+    return [usecap::jobs::child [list env USECAP_STUDY_RUN=$words sta -no_init -no_splash -exit $script] $log]
+}
+
+# Processes of a study at a time, workers: the workers of each.
+# USECAP_JOBS overrides.
+proc usecap::study::jobs {workers} {
+    if {[info exists ::env(USECAP_JOBS)]} {
+        return $::env(USECAP_JOBS)
+    }
+    return [expr {max(1, [usecap::jobs::cores] / $workers)}]
+}
+
+# With USECAP_STUDY_REUSE at 1, a run whose result is saved is not run
+# again.
+proc usecap::study::reuse {} {
+    return [expr {[info exists ::env(USECAP_STUDY_REUSE)] && $::env(USECAP_STUDY_REUSE) eq "1"}]
+}
+
+# The settings of a run: the reference's or a candidate's.
+proc usecap::study::named {name reference candidates} {
+    if {$name eq "reference"} {
+        return $reference
+    }
+    if {![dict exists $candidates $name]} {
+        error "no settings are named $name"
+    }
+    return [dict get $candidates $name]
+}
+
+# A child task each name and corner, in the order of the names, keyed
+# by {corner name}. The run's result is folder/CORNER/NAME.txt and its
+# log beside it.
+proc usecap::study::tasks {script folder corners names} {
+    set tasks [dict create]
+    foreach name $names {
+        foreach corner $corners {
+            if {[reuse] && [file exists [file join $folder $corner $name.txt]]} continue
+            dict set tasks [list $corner $name] \
+                [list usecap::study::child $script [list $corner $name] [file join $folder $corner $name.log]]
+        }
+    }
+    return $tasks
+}
+
+# ------------------------------------------------------------------
 # Figures of a measured case
 # ------------------------------------------------------------------
 
 # Every capacitance of a result that the settings can move, in farads:
-# each method's three attributes, the settled charges, and with held
-# runs the held values and the Miller part.
+# each method's three attributes, the settled charges, with held runs
+# the held values and the Miller part, and of a pad pin C1 and C2 of
+# each edge at each output pad's ramp.
 proc usecap::study::figures {result} {
     set figures [dict create]
     set prefix "[dict get $result cell]/[dict get $result pin] [dict get $result case]"
@@ -109,6 +163,14 @@ proc usecap::study::figures {result} {
             dict set figures "$prefix held_$side charge settled_$side" [dict get $held charge settled_$side]
             foreach method {ring charge} {
                 dict set figures "$prefix Miller $method $side" [dict get $miller $method $side]
+            }
+        }
+    }
+    if {[dict exists $result drivers]} {
+        dict for {driver split} [dict get $result drivers] {
+            foreach edge {rise fall} {
+                dict set figures "$prefix $driver $edge C1" [dict get $split $edge c1]
+                dict set figures "$prefix $driver $edge C2" [dict get $split $edge c2]
             }
         }
     }
