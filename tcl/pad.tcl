@@ -18,14 +18,12 @@ namespace eval usecap {
         charge_lead        20
     }
 
-    # The loaded stage drives the pad pins at the edge rate of the
-    # kit's output pads, and 41 stages give the pad's tail its 1% settle
-    # before the next edge. The margin is thin at slow_1p08V_3p0V_125C
-    # (0.9% on sg13g2_IOPadInOut30mA), where 35 stages, a step of 0.5 t_d
-    # or reltol 3e-3 fail the check. Widths and length in metres, span in
-    # farads.
+    # The loaded stage drives n5 with every pad pin at a transition
+    # within the output pads' first-index range, and 45 stages leave the
+    # pad's tail its 1% settle before the next edge at every corner
+    # (bench/pad_sizing.tcl). Widths and length in metres, span in farads.
     variable pad_ring {
-        stages  41
+        stages  45
         length  0.45e-6
         stage   {2e-6 4e-6}
         loaded  {1.5e-6 4.5e-6}
