@@ -356,11 +356,11 @@ The shifts run on the audit's workers (`-jobs`) once every pin is measured. Each
 8.1 Pad pins
 ------------
 
-The pad pin of sg13g2_IOPadIn and of the three TriOut and three InOut cells swings between iovss and iovdd, so it is measured by both methods on a ring, a ladder and a charge deck of its own in the iovdd domain (spice/ring_hv.sp, ladder_hv.sp and charge_hv.sp). The ring has 41 inverters built from the kit's sg13_hv_nmos and sg13_hv_pmos at the minimum hv length of 0.45 um, 2 um and 4 um wide, supplied from iovdd and started from `.ic v(n0)=0`. The pad pin is tied through the sense source to n5, and stage 5, which drives it, is 1.5 um and 4.5 um wide. The figures and the matching are those of section 4, with iovdd as the swing and the pad Liberty's thresholds (50% for delays, 10% and 90% for slews), and the rung store's key carries both. The ladder spans 0 pF to 1 pF and doubles at most twice, and its rung step dC is one eighth of the input capacitance of a 2 um and 4 um stage, measured by the charge method at the same corner. Only rung 0's slews are measured, because a heavy rung leaves n5 short of the far slew threshold.
+The pad pin of sg13g2_IOPadIn and of the three TriOut and three InOut cells swings between iovss and iovdd, so it is measured by both methods on a ring, a ladder and a charge deck of its own in the iovdd domain (spice/ring_hv.sp, ladder_hv.sp and charge_hv.sp). The ring has 45 inverters built from the kit's sg13_hv_nmos and sg13_hv_pmos at the minimum hv length of 0.45 um, 2 um and 4 um wide, supplied from iovdd and started from `.ic v(n0)=0`. The pad pin is tied through the sense source to n5, and stage 5, which drives it, is 1.5 um and 4.5 um wide. The figures and the matching are those of section 4, with iovdd as the swing and the pad Liberty's thresholds (50% for delays, 10% and 90% for slews), and the rung store's key carries both. The ladder spans 0 pF to 1 pF and doubles at most twice, and its rung step dC is one eighth of the input capacitance of a 2 um and 4 um stage, measured by the charge method at the same corner. Only rung 0's slews are measured, because a heavy rung leaves n5 short of the far slew threshold.
 
 The bias holds the driver of a three-state or bidirectional cell off, with c2p_en and c2p low, and leaves p2c of sg13g2_IOPadIn and of the InOut cells open. The pad is the pin under test, so no held run applies and the report says so. The Out cells' pad has no capacitance attribute, and `usecap::measure -pin pad` on one of them fails with an error that says so.
 
-The pad pin is not one capacitor. Most of its junction charge sits in the ESD diodes behind the diode cards' series resistance, so the charge that a ramp draws grows with the ramp's length. The loaded stage is sized so that the transition of n5 from 10% to 90% lies within the range of the kit's output pads at their first load index (0.51 ns to 1.10 ns at typ 1.2 V), and 41 stages leave the pad's tail the dwell that the 1% settle check of section 4 asks for. The charge method drives the pin with a ramp at the ring's slew at n5, as in section 5. C1 and C2 of section 10.2 are given at that ramp and again at each output pad's ramp, the first-index transition of its c2p to pad arc over the 10% to 90% share, each from one more charge run.
+The pad pin is not one capacitor. Most of its junction charge sits in the ESD diodes behind the diode cards' series resistance, so the charge that a ramp draws grows with the ramp's length. The loaded stage is sized so that the transition of n5 from 10% to 90% lies within the range of the kit's output pads at their first load index (0.51 ns to 1.10 ns at typ 1.2 V), and 45 stages leave the pad's tail the dwell that the 1% settle check of section 4 asks for. The charge method drives the pin with a ramp at the ring's slew at n5, as in section 5. C1 and C2 of section 10.2 are given at that ramp and again at each output pad's ramp, the first-index transition of its c2p to pad arc over the 10% to 90% share, each from one more charge run.
 
 The kit's pad netlist ends at the ESD devices, while the shipped value includes the bond pad, so every pad note of the findings report says that the netlist has no bond pad. A shipped error of a pad pin is reported like any other.
 

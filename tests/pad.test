@@ -238,14 +238,14 @@ test pad-deck-ring-filled "no placeholder left" -body {
 } -result {}
 
 # The loaded stage drives n5 at 1.5 um and 4.5 um against 2 um and 4 um
-test pad-deck-ring-stages "41 hv stages closing on n0, the loaded stage at n5" -body {
+test pad-deck-ring-stages "45 hv stages closing on n0, the loaded stage at n5" -body {
     set stages [hv_stages [ring_text $capacitor_device deck_capacitor]]
     set others [lsort -unique [lmap stage $stages {
         if {[lindex $stage 0] == 5} continue
         lrange $stage 3 5
     }]]
     list [llength $stages] [lindex $stages 4] [lindex $stages 5] [lindex $stages end] $others
-} -result {41 {5 n5 n4 1.5 4.5 0.45} {6 n6 n5 2 4 0.45} {41 n0 n40 2 4 0.45} {{2 4 0.45}}}
+} -result {45 {5 n5 n4 1.5 4.5 0.45} {6 n6 n5 2 4 0.45} {45 n0 n44 2 4 0.45} {{2 4 0.45}}}
 
 test pad-deck-ring-pin "the pin hangs from n5 behind the sense source, rails from the corner" -body {
     set text [ring_text $capacitor_device deck_capacitor]
