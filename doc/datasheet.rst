@@ -360,7 +360,30 @@ The pad pin of sg13g2_IOPadIn and of the three TriOut and three InOut cells swin
 
 The bias holds the driver of a three-state or bidirectional cell off, with c2p_en and c2p low, and leaves p2c of sg13g2_IOPadIn and of the InOut cells open. The pad is the pin under test, so no held run applies and the report says so. The Out cells' pad has no capacitance attribute, and `usecap::measure -pin pad` on one of them fails with an error that says so.
 
-The pad pin is not one capacitor. Most of its junction charge sits in the ESD diodes behind the diode cards' series resistance, so the charge that a ramp draws grows with the ramp's length. The loaded stage is sized so that the transition of n5 from 10% to 90% lies within the range of the kit's output pads at their first load index (0.51 ns to 1.10 ns at typ 1.2 V), and 45 stages leave the pad's tail the dwell that the 1% settle check of section 4 asks for. The charge method drives the pin with a ramp at the ring's slew at n5, as in section 5. C1 and C2 of section 10.2 are given at that ramp and again at each output pad's ramp, the first-index transition of its c2p to pad arc over the 10% to 90% share, each from one more charge run.
+The pad pin is not one capacitor. Most of its junction charge sits in the ESD diodes behind the diode cards' series resistance, so the charge that a ramp draws grows with the ramp's length. The loaded stage is sized so that the transition of n5 from 10% to 90% lies within the range of the kit's output pads at their first load index (0.51 ns to 1.10 ns at typ 1.2 V), and 45 stages leave the pad's tail the dwell that the 1% settle check of section 4 asks for. Both were checked on the lightest and the heaviest pad of the netlist (sg13g2_IOPadIn and sg13g2_IOPadInOut30mA) at every corner by `sta -no_init -no_splash -exit bench/pad_sizing.tcl` (reports/pad_sizing.txt, run at commit 0620154). The sizes tried gave the figures below, as full-swing ramps of n5 against the range of the output pads' ramps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 30 30
+
+   * - Loaded stage, stages
+     - Ramps outside the range
+     - Worst settle
+     - Result
+   * - 1.6 um, 41
+     - sg13g2_IOPadIn at seven corners (626 ps against 639 ps at typ 1.2 V, 449 ps against 466 ps at fast 1.32 V)
+     - 1.09% (fs), 0.90% (slow 1.08 V)
+     - transition too fast
+   * - 1.5 um, 41
+     - fs only
+     - 1.28% (slow 1.08 V), 1.44% (fs)
+     - settle check missed
+   * - 1.5 um, 45 (chosen)
+     - fs only (sg13g2_IOPadIn fall 637 ps against 639 ps, sg13g2_IOPadInOut30mA rise 1439 ps against 1376 ps)
+     - 0.84% (fs), 0.82% (slow 1.08 V)
+     - within the range and the check at the seven other corners
+
+The fs corner is timed against the range of the typical 1.2 V pad Liberty that it borrows, because the kit ships no Liberty of mos_fs. Its pmos is slow and its nmos fast, so no one loaded stage of the ring's pmos-to-nmos ratio of 3 puts both edges of both pads inside that range. The charge method drives the pin with a ramp at the ring's slew at n5, as in section 5. C1 and C2 of section 10.2 are given at that ramp and again at each output pad's ramp, the first-index transition of its c2p to pad arc over the 10% to 90% share, each from one more charge run.
 
 The kit's pad netlist ends at the ESD devices, while the shipped value includes the bond pad, so every pad note of the findings report says that the netlist has no bond pad. A shipped error of a pad pin is reported like any other.
 

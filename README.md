@@ -16,10 +16,11 @@ Tests:
 
 Run folders and logs go to `build/`. Ladder rungs are kept in build/usecap/rungs and read by every later run of the same build.
 
-The solver settings of the ring and charge decks come from a study, and a benchmark compares their cost with the release-1 settings. The hv decks of the pad pins have settings of their own (`usecap::pad_settings`), chosen by the same kind of study on the pads of sg13g2_IOPadIn and sg13g2_IOPadInOut30mA, whose report is reports/pad_settings.txt. The settings of the decks that write_path_spice writes (dcalc, playback and the receiver path) come from a study of their own. None of these is a test, and CI runs none:
+The solver settings of the ring and charge decks come from a study, and a benchmark compares their cost with the release-1 settings. The hv decks of the pad pins have settings of their own (`usecap::pad_settings`), chosen by the same kind of study on the pads of sg13g2_IOPadIn and sg13g2_IOPadInOut30mA, whose report is reports/pad_settings.txt. The hv ring's loaded stage and stage count are checked at every corner by bench/pad_sizing.tcl (reports/pad_sizing.txt). The settings of the decks that write_path_spice writes (dcalc, playback and the receiver path) come from a study of their own. None of these is a test, and CI runs none:
 
     sta -no_init -no_splash -exit bench/settings.tcl
     sta -no_init -no_splash -exit bench/pad_settings.tcl
+    sta -no_init -no_splash -exit bench/pad_sizing.tcl
     sta -no_init -no_splash -exit bench/cost.tcl
     sta -no_init -no_splash -exit bench/written_settings.tcl
 
