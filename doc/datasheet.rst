@@ -228,7 +228,7 @@ A run stops at the rise of n0 that closes its last averaged period (`.options au
      - 20% to 80% of vdd, per edge
      - ramps of the charge method
 
-Each figure is matched over the rung indices of the whole ladder, with no start value from the other method or from the Liberty. The search keeps the rung pair (k, k+1) whose figures bracket the pin's figure, and the value is interpolated linearly between them. Rungs that are already run narrow the bracket first. Each round then guesses the lower rung of the pair by interpolation between the figures of the bracket's ends, and runs it and its neighbour on the side of the figure. The slope of two neighbouring rungs is not used, because on the hv ladder of section 8.1 a rung moves the period by about 6 ps while the solver's noise on one period is about 3 ps. Two rounds in a row that each leave more than half of the bracket are followed by a midpoint. On a monotonic ladder the bracketing pair is unique, so the search ends on the pair that bisection would find, in fewer runs because its guesses land near the pin. Each match also gives the delay step of its rung pair in units of t_d (rung 0's period over 82). Rung runs are kept and shared between the figures, the cells and the processes of a corner (section 7), but a pin run is matched only against rungs run at its own settings.
+Each figure is matched over the rung indices of the whole ladder, with no start value from the other method or from the Liberty. The search keeps the rung pair (k, k+1) whose figures bracket the pin's figure, and the value is interpolated linearly between them. The rungs that the pin's earlier figures looked at narrow the bracket first. Rungs of other pins are read from the store all the same, but they do not steer the search, so a pin's bracket does not depend on the order in which the workers meet the pins. Each round then guesses the lower rung of the pair by interpolation between the figures of the bracket's ends, and runs it and its neighbour on the side of the figure. The slope of two neighbouring rungs is not used, because on the hv ladder of section 8.1 a rung moves the period by about 6 ps while the solver's noise on one period is about 3 ps. Two rounds in a row that each leave more than half of the bracket are followed by a midpoint. On a monotonic ladder the bracketing pair is unique, so the search ends on the pair that bisection would find, in fewer runs because its guesses land near the pin. Where neighbouring rungs' periods lie out of order, more than one pair can bracket a value, and the search then ends on one that depends only on the pin's own figures. Each match also gives the delay step of its rung pair in units of t_d (rung 0's period over 82). Rung runs are kept and shared between the figures, the cells and the processes of a corner (section 7), but a pin run is matched only against rungs run at its own settings.
 
 A pin run must settle: the current into the pin, averaged over one stage delay ending where n2 launches the next edge of n5, must be below 1% of the peak of its edge. The residual is not read later, because by the n3 crossing stage 5's gate-drain capacitance already kicks n5.
 

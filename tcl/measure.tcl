@@ -498,17 +498,24 @@ proc usecap::ring_match {sessionVar corner name pin settings edge} {
     return [dict create figures $pin settings $settings matches $matches]
 }
 
+# The figures of a pin share the rungs that its earlier matches looked
+# at, and no others. Rungs of another pin are read from the store all
+# the same, but they never steer the search, so that a pin's bracket
+# does not depend on the order in which the workers met the pins: on
+# the hv ladder neighbouring rungs' periods can lie out of order.
 proc usecap::match_figures {sessionVar corner attempt pin edge} {
     set matches [dict create]
     set t_d [dict get $corner t_d]
-    set rungs {}
+    set known {}
     foreach {attribute figure} [attribute_figures $edge] {
         set value [dict get $pin $figure]
         set context [dict get [set $sessionVar] context]
         set what "$figure of [dict get $context [expr {[dict exists $context pin] ? "pin" : "cell"}]]"
         set bracket [usecap::ring::match $value \
                          [list usecap::rung_figure $sessionVar $corner $attempt $figure] \
-                         [dict get $corner top] [dict get $corner dC] $what [usecap::ring::known $corner $attempt]]
+                         [dict get $corner top] [dict get $corner dC] $what $known]
+        lappend known {*}[dict get $bracket rungs]
+        dict unset bracket rungs
         set step [expr {[dict get $bracket high] - [dict get $bracket low]}]
         if {$figure eq "period"} {
             # pair-delay share of a period step, as d_t = (1/f2 - 1/f1)/2

@@ -10,10 +10,9 @@ namespace eval usecap::ring {
     variable doublings 2
     variable settle_ratio 0.01
 
-    # ladder runs of this process by key, and the rungs done by ladder
+    # ladder runs of this process by key
     variable ladder
     variable waiting
-    variable done
 }
 
 # ------------------------------------------------------------------
@@ -170,19 +169,6 @@ proc usecap::ring::rung_key {sessionVar corner rung attempt} {
     return [usecap::store::key [dict get $session circuits ladder deck] $commands $extra]
 }
 
-# A ladder of one corner, settings, rung step and attempt, within this
-# process, and the rungs of it that are done.
-proc usecap::ring::ladder_id {corner attempt} {
-    return [list [dict get $corner name] [usecap::deck::hv $corner] [dict get $corner settings] [dict get $corner ring_step] \
-                [dict get $corner dC] $attempt $usecap::deck::header]
-}
-
-proc usecap::ring::known {corner attempt} {
-    variable done
-    set id [ladder_id $corner $attempt]
-    return [expr {[info exists done($id)] ? $done($id) : {}}]
-}
-
 proc usecap::ring::alter_command {corner rung} {
     return [format "alter crung = %.6g" [expr {$rung * [dict get $corner dC]}]]
 }
@@ -194,7 +180,6 @@ proc usecap::ring::rung {sessionVar corner rung attempt} {
     upvar 1 $sessionVar session
     variable ladder
     variable waiting
-    variable done
     set key [rung_key session $corner $rung $attempt]
     while {[info exists ladder($key)] && [dict get $ladder($key) state] eq "running"} {
         if {[info coroutine] eq ""} {
@@ -233,7 +218,6 @@ proc usecap::ring::rung {sessionVar corner rung attempt} {
         set ladder($key) [dict create state failed error $result]
     } else {
         set ladder($key) [dict create state done result $result]
-        lappend done([ladder_id $corner $attempt]) $rung
     }
     if {[info exists waiting($key)]} {
         foreach coroutine $waiting($key) {
@@ -252,7 +236,8 @@ proc usecap::ring::rung {sessionVar corner rung attempt} {
 # ------------------------------------------------------------------
 
 # figure_of is called with a rung index and returns the figure there.
-# Returns {lo hi low high} with low <= value <= high, or {above TOP}
+# Returns {lo hi low high rungs} with low <= value <= high and the rungs
+# it looked at, or {above TOP}
 # when the value lies above the top rung. Rungs in known, already run,
 # narrow the bracket first at no cost. Each round guesses the lower
 # rung of the bracketing pair by interpolation between the bracket's
@@ -316,7 +301,7 @@ proc usecap::ring::bisect {value figure_of top {known {}}} {
         }
         set poor [expr {2 * ($hi - $lo) > $width ? $poor + 1 : 0}]
     }
-    return [list lo $lo hi $hi low $low high $high]
+    return [list lo $lo hi $hi low $low high $high rungs [dict keys $seen]]
 }
 
 # Linear interpolation between the bracketing rungs.

@@ -73,6 +73,48 @@ test match-exhausted "rungs failing at every settings fail the pin" -body {
     match_at 0 {0 1 2 3}
 } -returnCodes error -match glob -result "ngspice: Timestep too small*"
 
+# ------------------------------------------------------------------
+# Rungs shared between the figures of one pin
+# ------------------------------------------------------------------
+
+proc asked_rungs {figures} {
+    set ::asked_rungs {}
+    set ::failing {}
+    set settings [dict create step 10e-12 method trap attempt 0]
+    usecap::ring_match ::session $::corner test $figures $settings both
+    return $::asked_rungs
+}
+
+test match-pin-shares "a pin's later figures search among the rungs of its earlier ones" -setup {
+    rename usecap::ring::rung counted_rung
+    proc usecap::ring::rung {sessionVar corner rung attempt} {
+        lappend ::asked_rungs $rung
+        counted_rung $sessionVar $corner $rung $attempt
+    }
+} -body {
+    lsort -integer -unique [asked_rungs $::pin_figures]
+} -cleanup {
+    rename usecap::ring::rung {}
+    rename counted_rung usecap::ring::rung
+} -result {0 20 21 50 51 64}
+
+test match-pin-alone "a pin's search does not depend on the pins matched before it" -setup {
+    rename usecap::ring::rung counted_rung
+    proc usecap::ring::rung {sessionVar corner rung attempt} {
+        lappend ::asked_rungs $rung
+        counted_rung $sessionVar $corner $rung $attempt
+    }
+} -body {
+    set other {period 2.31e-9 rise 131.5e-12 fall 104.5e-12 settle {ratio 0.001 edge rise current 1e-7}}
+    set alone [asked_rungs $::pin_figures]
+    asked_rungs $other
+    set after [asked_rungs $::pin_figures]
+    expr {$alone eq $after}
+} -cleanup {
+    rename usecap::ring::rung {}
+    rename counted_rung usecap::ring::rung
+} -result 1
+
 rename usecap::ring::rung {}
 rename usecap::ring::run {}
 rename usecap::ngspice::select {}

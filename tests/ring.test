@@ -112,29 +112,11 @@ test ring-bisect-noisy "neighbours' noise does not lead the guesses astray" -bod
     set found
 } -result {45 1 51 1 142 1 192 1}
 
-# A rung served from the build's store, which needs no ngspice, counts
-# as known for the matches that follow, as one that is run does.
-test ring-known-after-rung "rungs returned by ring::rung are known to later matches" -body {
-    set folder [file join [pwd] known]
-    file mkdir $folder
-    set deck [file join $folder ladder.sp]
-    set channel [open $deck w]
-    puts $channel "* usecap test ladder\n.end"
-    close $channel
-    set ::known_session [dict create circuits [dict create ladder [dict create deck $deck]] ladder_runs 0]
-    set corner [dict create name known_test settings {ring_reltol 1e-3 startup 1 averaged 1} ring_step 1e-11 \
-                    guard 1e-9 dC 1e-15 vdd 1.2 stdcell {thresholds {input_threshold_pct_rise 50.0}}]
-    set saved $usecap::store::folder
-    set usecap::store::folder [file join [pwd] known_store]
-    foreach rung {3 4} {
-        set key [usecap::ring::rung_key ::known_session $corner $rung 0]
-        usecap::store::put [usecap::store::path known_test rung_$rung $key] $key [dict create period [expr {$rung * 1e-12}]]
-    }
-    set before [usecap::ring::known $corner 0]
-    set periods [lmap rung {3 4} {dict get [usecap::ring::rung ::known_session $corner $rung 0] period}]
-    set usecap::store::folder $saved
-    list $before $periods [lsort -integer [usecap::ring::known $corner 0]]
-} -result {{} {3e-12 4e-12} {3 4}}
+test ring-bisect-rungs "the bracket names the rungs that the search looked at" -body {
+    set ::visited {}
+    set bracket [usecap::ring::bisect [expr {100e-12 + 1.2e-12 * 117.3}] {linear_ladder 100e-12 1.2e-12} 183 {40 150}]
+    list [lsort -integer [dict get $bracket rungs]] [lsort -integer -unique $::visited]
+} -result {{0 40 117 118 150 183} {0 40 117 118 150 183}}
 
 test ring-bisect-exact "a value on a rung brackets from that rung" -body {
     set bracket [usecap::ring::bisect [curved_ladder 20] curved_ladder 64]
