@@ -802,6 +802,57 @@ The figures of each corner are summarised below. The methods ratio is the larges
 
 The delay shifts of every corner with a shipped Liberty are timed on the project driver Liberty of that corner, with the kit's stdcell tables beside it. The worst methods ratio is c2p_en with c2p low of the cells that share the core side of sg13g2_IOPadInOut16mA, at every corner. sf and fs have no audit column. At every corner the same two cases of each three-state and bidirectional cell are left out, and their gaps stand in signoff/pending.
 
+The pad pins are reported at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, from the release runs at commit dd9a639 (three workers each). The pads of sg13g2_IOPadIn, sg13g2_IOPadTriOut4mA and sg13g2_IOPadInOut4mA miss the methods row at both corners, and those of sg13g2_IOPadInOut16mA and sg13g2_IOPadTriOut16mA at typ 1.2 V, because the ring value follows C1 while the charge value takes the charge of the whole ramp (section 8.1). They stand in signoff/pending with their figures. Every reported pad value is a finding, since the kit's netlist has no bond pad and the shipped values lie 54% to 61% above the charge values. The reported pads and their setup shifts from the shipped range maximum to C1 are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Pad pin, corner
+     - shipped (fF)
+     - charge (fF)
+     - 4 mA pad, rise and fall (ps)
+     - 16 mA pad (ps)
+     - 30 mA pad (ps)
+   * - sg13g2_IOPadInOut30mA, typ 1.2 V
+     - 354.2
+     - 223.9
+     - -69.8, -65.6
+     - -26.4, -19.4
+     - -16.8, -10.9
+   * - sg13g2_IOPadTriOut30mA, typ 1.2 V
+     - 331.7
+     - 206.1
+     - -58.7, -55.7
+     - -22.5, -16.6
+     - -14.3, -9.3
+   * - sg13g2_IOPadInOut16mA, slow 1.08 V
+     - 271.6
+     - 175.6
+     - -81.7, -73.5
+     - -30.6, -21.8
+     - -19.2, -12.2
+   * - sg13g2_IOPadInOut30mA, slow 1.08 V
+     - 366.3
+     - 238.3
+     - -105.2, -98.3
+     - -38.6, -28.8
+     - -24.4, -16.3
+   * - sg13g2_IOPadTriOut16mA, slow 1.08 V
+     - 248.8
+     - 158.2
+     - -64.4, -58.3
+     - -24.6, -17.6
+     - -15.3, -9.7
+   * - sg13g2_IOPadTriOut30mA, slow 1.08 V
+     - 344.9
+     - 221.0
+     - -87.8, -83.0
+     - -32.5, -24.5
+     - -20.5, -13.7
+
+The 4 mA pad's first load index with the pin lies above its max_capacitance at both corners, and the reports name each such shift. The other six corners' pad figures were measured by bench/pad_cost.tcl's measurement at commit 11f60d3 and are not reported (signoff/pending).
+
 The capacitance attribute of every reported pin and case by corner is given below, with the shipped value and its error (shipped - measured) / measured against each method.
 
 .. include:: cross_corner.rst
@@ -897,6 +948,8 @@ A whole release corner was timed at slow_1p08V_3p0V_125C, bench/dcalc_release.tc
      - 3 minutes
 
 The shifts of the release run took about 240 s of one ngspice session at 6421f57, with the other workers idle, and 11 s on eight workers at 8f8822c. Side by side after both runs, one core each, `bench/shift_cost.tcl` timed the corner's shift set (54 shifts, 216 ngspice runs, 108 OpenSTA runs) on one worker at 213.6 CPU-seconds at 6421f57 and 47.7 at 8f8822c, a ratio of 0.223 against the goal of a quarter. The whole corner misses its goal of 3 minutes, and the miss stands in signoff/pending. By the times of the run folders, the pin measurements, fitted loads and merge-check measurements of the two runs take about 3.8 of the 4.85 minutes, because each cell is one task and each phase ends with its longest cell, the 54 dcalc and playback tasks about 50 s and the shifts 11 s.
+
+The seven pad cases of a corner with their C1 and C2 runs were timed by the measurement that bench/pad_cost.tcl makes (one worker, empty rung store), run at commit 11f60d3 from a script outside the repository before the bench was committed, with eight corners side by side on six cores. They took 512 (typ 1.2 V), 496 (typ 1.5 V), 509 (slow 1.08 V), 506 (slow 1.35 V), 494 (fast 1.32 V), 476 (fast 1.65 V), 513 (sf) and 503 (fs) CPU-seconds, against the pad line of 100. At slow 1.08 V the 52 ladder runs took 281 s of ngspice time, the 29 charge runs 131 s and the seven pin runs 64 s. The line is missed, and the miss stands in signoff/pending, with the pad cases of the six corners that the benches therefore leave out.
 
 The fitted load of section 10.2 and its rows were timed side by side with the rows before it, one core each, on the dcalc set of typ_1p2V_3p3V_25C (`USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/dcalc_release.tcl`, one worker, every pin measurement kept in the build). The run at b9a4861 took 209.3 CPU-seconds and the run at 1e7336a 246.4, so the fitted loads and their OpenSTA and ngspice rows add 37 CPU-seconds a pad Liberty corner to the audit bench, against the 75 that the plan allows.
 
