@@ -105,17 +105,10 @@ if {"dcalc" in $row_names} {
         fail $library
     }
 }
+
 # The pad pins are measured on their own first, so that the log gives
 # their CPU time apart from the core-side cases.
-set core_items {}
-set pad_items {}
-foreach item $union {
-    if {[lindex $item 1] eq "pad"} {
-        lappend pad_items $item
-    } else {
-        lappend core_items $item
-    }
-}
+lassign [usecap::split_pads $union] core_items pad_items
 set measured {}
 if {[llength $pad_items]} {
     set before [usecap::study::cpu_seconds]

@@ -840,6 +840,20 @@ proc usecap::merged_result {result cell} {
     return $result
 }
 
+# Items {cell pin case} as {CORE PADS}, the pad pins apart.
+proc usecap::split_pads {items} {
+    set core {}
+    set pads {}
+    foreach item $items {
+        if {[lindex $item 1] eq "pad"} {
+            lappend pads $item
+        } else {
+            lappend core $item
+        }
+    }
+    return [list $core $pads]
+}
+
 # items: {cell pin case} triples. Cells whose core-side subcircuits of
 # the pin are identical (usecap::netlist) are measured once a case, as
 # the first of them in the list, unless merge is 0. A case on the list
@@ -852,15 +866,7 @@ proc usecap::measure_set {corner items jobs {edge both} {methods {ring charge}} 
     set listed [dict create]
 
     # pad sides all differ, so a pad pin is never merged
-    set core {}
-    set pads {}
-    foreach item $items {
-        if {[lindex $item 1] eq "pad"} {
-            lappend pads $item
-        } else {
-            lappend core $item
-        }
-    }
+    lassign [split_pads $items] core pads
     set groups [lmap item $pads {dict create representative $item members [list $item] reason "" apart 0}]
     if {$merge} {
         foreach entry [usecap::netlist::apart $corner] {
