@@ -28,35 +28,48 @@ set reference {
 # Ring and ladder step as a share of t_d, periods of start-up and
 # averaged, reltol; charge ramp pieces and maximum step in the window
 # as shares of the ramp, reltol, the start before the first edge in
-# ramps; stages of the hv ring.
+# ramps; stages of the hv ring, where ring is usecap::pad_ring's own.
+set ring_stages [dict get $usecap::pad_ring stages]
 set candidates [dict create]
 set stage_counts [dict create]
 foreach {name ring_step startup averaged ring_reltol charge_step window_step charge_reltol charge_lead stages} {
-    r3_1_1_c80_w16        0.33 1 1 1e-3 0.0125  0.0625  1e-3 20 41
-    r4_1_1_c80_w16        0.25 1 1 1e-3 0.0125  0.0625  1e-3 20 41
-    r2_1_1_c80_w16        0.5  1 1 1e-3 0.0125  0.0625  1e-3 20 41
-    r3_1_2_c80_w16        0.33 1 2 1e-3 0.0125  0.0625  1e-3 20 41
-    r3_1_1_c40_w8         0.33 1 1 1e-3 0.025   0.125   1e-3 20 41
-    r3_1_1_c160_w32       0.33 1 1 1e-3 0.00625 0.03125 1e-3 20 41
-    r3_1_1_c80_w16_l10    0.33 1 1 1e-3 0.0125  0.0625  1e-3 10 41
-    r3_1_1_c80_w16_l5     0.33 1 1 1e-3 0.0125  0.0625  1e-3 5  41
-    r3_1_1_c80_w16_l2     0.33 1 1 1e-3 0.0125  0.0625  1e-3 2  41
-    r3_1_1_c80_w16_t3     0.33 1 1 3e-3 0.0125  0.0625  3e-3 20 41
-    r3_1_1_c40_w8_l5_t3   0.33 1 1 3e-3 0.025   0.125   3e-3 5  41
+    r3_1_1_c80_w16        0.33 1 1 1e-3 0.0125  0.0625  1e-3 20 ring
+    r4_1_1_c80_w16        0.25 1 1 1e-3 0.0125  0.0625  1e-3 20 ring
+    r2_1_1_c80_w16        0.5  1 1 1e-3 0.0125  0.0625  1e-3 20 ring
+    r3_1_2_c80_w16        0.33 1 2 1e-3 0.0125  0.0625  1e-3 20 ring
+    r3_1_1_c40_w8         0.33 1 1 1e-3 0.025   0.125   1e-3 20 ring
+    r3_1_1_c160_w32       0.33 1 1 1e-3 0.00625 0.03125 1e-3 20 ring
+    r3_1_1_c80_w16_l10    0.33 1 1 1e-3 0.0125  0.0625  1e-3 10 ring
+    r3_1_1_c80_w16_l5     0.33 1 1 1e-3 0.0125  0.0625  1e-3 5  ring
+    r3_1_1_c80_w16_l2     0.33 1 1 1e-3 0.0125  0.0625  1e-3 2  ring
+    r3_1_1_c80_w16_t3     0.33 1 1 3e-3 0.0125  0.0625  3e-3 20 ring
+    r3_1_1_c40_w8_l5_t3   0.33 1 1 3e-3 0.025   0.125   3e-3 5  ring
     r3_1_1_c80_w16_s35    0.33 1 1 1e-3 0.0125  0.0625  1e-3 20 35
-    r4_1_1_c160_w32       0.25 1 1 1e-3 0.00625 0.03125 1e-3 20 41
-    r4_1_1_c160_w16       0.25 1 1 1e-3 0.00625 0.0625  1e-3 20 41
-    r4_1_1_c80_w32        0.25 1 1 1e-3 0.0125  0.03125 1e-3 20 41
-    r4_1_1_c160_w32_l5    0.25 1 1 1e-3 0.00625 0.03125 1e-3 5  41
-    r4_1_1_c160_w32_l2    0.25 1 1 1e-3 0.00625 0.03125 1e-3 2  41
+    r4_1_1_c160_w32       0.25 1 1 1e-3 0.00625 0.03125 1e-3 20 ring
+    r4_1_1_c160_w16       0.25 1 1 1e-3 0.00625 0.0625  1e-3 20 ring
+    r4_1_1_c80_w32        0.25 1 1 1e-3 0.0125  0.03125 1e-3 20 ring
+    r4_1_1_c160_w32_l5    0.25 1 1 1e-3 0.00625 0.03125 1e-3 5  ring
+    r4_1_1_c160_w32_l2    0.25 1 1 1e-3 0.00625 0.03125 1e-3 2  ring
 } {
     dict set candidates $name [dict create \
         ring_step [list $ring_step t_d] ring_reltol $ring_reltol startup $startup averaged $averaged \
         charge_step [list $charge_step ramp] charge_window_step [list $window_step ramp] \
         charge_reltol $charge_reltol charge_lead $charge_lead]
-    dict set stage_counts $name $stages
+    dict set stage_counts $name [expr {$stages eq "ring" ? $ring_stages : $stages}]
 }
-dict set stage_counts reference 41
+dict set stage_counts reference $ring_stages
+
+# USECAP_STUDY_NAMES, when set, keeps only the candidates it names
+if {[info exists ::env(USECAP_STUDY_NAMES)] && [string trim $::env(USECAP_STUDY_NAMES)] ne ""} {
+    foreach name $::env(USECAP_STUDY_NAMES) {
+        if {![dict exists $candidates $name]} {
+            fail "USECAP_STUDY_NAMES: no candidate is named $name"
+        }
+    }
+    set candidates [dict filter $candidates script {name settings} {
+        expr {$name in $::env(USECAP_STUDY_NAMES)}
+    }]
+}
 
 set folder [file join [pwd] build pad_settings]
 set script [file normalize [info script]]
@@ -181,7 +194,7 @@ lappend report "" "Each figure of the pad pins is compared with the reference ru
     abs(candidate - reference) / max(0.05 fF, 0.2% of the reference). CPU-s is the process's own\
     and its ngspice sessions' time with an empty rung store, for both pins. settle is the largest\
     current left before the next edge, as a share of its peak (at most 1%)."
-lappend report "" "reference (41 stages): $reference"
+lappend report "" "reference ([dict get $stage_counts reference] stages): $reference"
 dict for {name settings} $candidates {
     lappend report "$name ([dict get $stage_counts $name] stages): $settings"
 }
