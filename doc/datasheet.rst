@@ -385,7 +385,7 @@ The pad pin is not one capacitor. Most of its junction charge sits in the ESD di
 
 The fs corner is timed against the range of the typical 1.2 V pad Liberty that it borrows, because the kit ships no Liberty of mos_fs. Its pmos is slow and its nmos fast, so no one loaded stage of the ring's pmos-to-nmos ratio of 3 puts both edges of both pads inside that range. The charge method drives the pin with a ramp at the ring's slew at n5, as in section 5. C1 and C2 of section 10.2 are given at that ramp and again at each output pad's ramp, the first-index transition of its c2p to pad arc over the 10% to 90% share, each from one more charge run.
 
-The solver settings of the hv decks come from a study of their own (`sta -no_init -no_splash -exit bench/pad_settings.tcl`, report in reports/pad_settings.txt) on the pads of sg13g2_IOPadIn and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, against a reference at a quarter of the steps and reltol 1e-5, with the bound of section 7 fixed beforehand. The core ring's settings missed it on the pads: a ring step of 0.33 t_d left sg13g2_IOPadIn's ring capacitance at 1.51 times the bound, and a window step of a sixteenth of the ramp left C2 at the 4 mA pad's ramp at 1.42 times it. The hv decks therefore run at a ring step of 0.25 t_d, ramps drawn in 160 pieces and a window step of a 32nd of the ramp, at reltol 1e-3, one period of start-up, one averaged and a lead of 20 ramps.
+The solver settings of the hv decks come from a study of their own (`USECAP_STUDY_NAMES=... sta -no_init -no_splash -exit bench/pad_settings.tcl`, report in reports/pad_settings.txt, runs at commit f3a055b on the 45-stage ring) on the pads of sg13g2_IOPadIn and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, against a reference at a quarter of the steps and reltol 1e-5, with the bound of section 7 fixed beforehand. The core ring's settings missed it on the pads, because a window step of a sixteenth of the ramp left C2 at the 4 mA pad's ramp at 1.30 (typ 1.2 V) and 1.42 (slow 1.08 V) times the bound. The hv decks run at a ring step of 0.25 t_d, ramps drawn in 160 pieces and a window step of a 32nd of the ramp, at reltol 1e-3, one period of start-up, one averaged and a lead of 20 ramps, within 0.56 and 0.70 times the bound. A ring step of 0.33 t_d at the same charge steps also held it (0.76 and 0.70) at the same CPU time within the study's noise, while on the earlier 41-stage ring it had left sg13g2_IOPadIn's ring capacitance at 1.23 times the bound.
 
 The seven pad cases of a corner cost about 500 CPU-seconds with these settings, five times the pad line of the budget (section 13), and at every corner they would take CI past 60 minutes on two cores. The audit bench and the release reports therefore hold them at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, the corners of the study, and the other six corners' pad cases stand in signoff/pending. `usecap::measure -pin pad` and `usecap::audit` measure them at every corner.
 

@@ -4,9 +4,9 @@
 
 namespace eval usecap {
     # Solver settings of the hv ring, ladder and charge decks, from the
-    # pad settings study. The steps are finer than the core ring's,
-    # because at 0.33 t_d the ring and at 0.0625 ramp the window left
-    # the pads' ring capacitance and C2 beyond the study's bound.
+    # pad settings study. The charge window is finer than the core's,
+    # because at a sixteenth of the ramp C2 at the 4 mA pad's ramp left
+    # the study's bound.
     variable pad_settings {
         ring_step          {0.25 t_d}
         ring_reltol        1e-3
