@@ -36,11 +36,7 @@ if {$corner_name ni [concat $liberty_corners $skewed]} {
 }
 
 # the methods set less the cases that signoff/pending leaves out here
-set corner_pins $pins
-if {$corner_name in $pad_corners} {
-    lappend corner_pins {*}$pad_pins
-}
-if {[catch {usecap::left_out::split_methods $corner $corner_pins} split]} {
+if {[catch {usecap::left_out::split_methods $corner [concat $pins $pad_pins]} split]} {
     fail $split
 }
 foreach pair [dict get $split left] {

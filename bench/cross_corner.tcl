@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] .. usecap.tcl]
-source [file join [file dirname [file normalize [info script]]] sets.tcl]
 
 set corners {
     typ_1p2V_3p3V_25C typ_1p5V_3p3V_25C slow_1p08V_3p0V_125C slow_1p35V_3p0V_125C
@@ -61,11 +60,6 @@ if {[catch {
     dict for {key by_corner} $table {
         lassign $key cell pin case
         foreach corner $corners {
-            if {![dict exists $by_corner $corner] && $pin eq "pad" && $corner ni $pad_corners} {
-                lappend lines "   * - $cell/$pin $case" "     - $corner" \
-                    "     - not measured here, on the pending list" "     -" "     -" "     -" "     -"
-                continue
-            }
             if {![dict exists $by_corner $corner]} {
                 if {[usecap::left_out::methods_key [dict get $corner_dicts $corner] $cell $pin $case] eq ""} {
                     error "$cell/$pin $case has no baseline row at $corner"

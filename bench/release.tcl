@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] .. usecap.tcl]
-source [file join [file dirname [file normalize [info script]]] sets.tcl]
 
 set cells {
     sg13g2_IOPadIn sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadInOut16mA sg13g2_IOPadInOut30mA
@@ -40,8 +39,7 @@ if {[catch {
         set rows_option [list -rows $rows_path]
     }
     set started [clock seconds]
-    set all [usecap::audit -corner $corner_name -cells $cells -jobs $jobs {*}$rows_option \
-                 -pads [expr {$corner_name in $pad_corners}]]
+    set all [usecap::audit -corner $corner_name -cells $cells -jobs $jobs {*}$rows_option]
     set reports [file join $usecap::root reports]
 
     # Each cell that shares its representative's core-side netlist is

@@ -33,11 +33,7 @@ set pins {
 }
 
 # The pad pins swing to iovdd and are measured on the hv ring. The Out
-# cells' pad carries no capacitance and has no case. At the hv decks'
-# settings the seven pad cases cost about five times the pad line of the
-# budget, so they join the sets at the two corners of the settings study
-# alone, and the other six corners' pad cases stand in signoff/pending.
-set pad_corners {typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C}
+# cells' pad carries no capacitance and has no case.
 set pad_pins {
     {sg13g2_IOPadIn         pad    p2c_open}
     {sg13g2_IOPadInOut16mA  pad    c2p_en=0}
@@ -49,8 +45,7 @@ set pad_pins {
 }
 
 # The methods and shipped rows take every core-side pin and bias case of
-# the nine signal pads that have one, and at the pad corners the seven
-# pad pins, less those that a left_out row of
+# the nine signal pads that have one and the seven pad pins, less those that a left_out row of
 # signoff/pending names at the corner. The dcalc and playback sets hold at every corner
 # with a shipped Liberty, where the project driver Liberty is written.
 # They are written on their own and take every case, both drivers, both

@@ -194,7 +194,7 @@ proc usecap::compare {corner library result} {
 # ------------------------------------------------------------------
 
 usecap::define_command usecap::audit \
-    {-lib liberty_file|-corner corner -cells cells [-kit kit] [-jobs count] [-shift 0|1] [-pads 0|1] [-rows dcalc_json] [-quiet]}
+    {-lib liberty_file|-corner corner -cells cells [-kit kit] [-jobs count] [-shift 0|1] [-rows dcalc_json] [-quiet]}
 
 proc usecap::audit {args} {
     variable build
@@ -202,7 +202,7 @@ proc usecap::audit {args} {
     # the commit that the run starts from, not the one it ends at
     set commit [commit_of]
     set options [parse_options usecap::audit [list -lib "" -cells "" -corner "" -kit ihp-sg13g2 \
-                                    -jobs [usecap::jobs::cores] -shift 1 -pads 1 -rows "" -quiet flag] $args]
+                                    -jobs [usecap::jobs::cores] -shift 1 -rows "" -quiet flag] $args]
     if {[dict get $options -corner] eq "" && [dict get $options -lib] eq ""} {
         error "usecap::audit: give -lib or -corner"
     }
@@ -226,7 +226,7 @@ proc usecap::audit {args} {
                 lappend items [list $cell $pin $name]
             }
         }
-        if {"pad" in [audit_pins $library $cell] && [dict get $options -pads]} {
+        if {"pad" in [audit_pins $library $cell]} {
             foreach name [audit_cases $library $cell pad] {
                 lappend items [list $cell pad $name]
             }

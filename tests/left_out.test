@@ -294,10 +294,7 @@ test left-out-committed "the committed rows read and each names a case of its se
     set counts {}
     foreach name [concat $liberty_corners $skewed] {
         set corner [usecap::corner_of -corner $name]
-        set methods_set $pins
-        if {$name in $pad_corners} {
-            lappend methods_set {*}$pad_pins
-        }
+        set methods_set [concat $pins $pad_pins]
         set methods [dict get [usecap::left_out::split_methods $corner $methods_set] left]
         if {$name in $skewed} {
             lappend counts [llength $methods]
