@@ -387,7 +387,7 @@ The fs corner is timed against the range of the typical 1.2 V pad Liberty that i
 
 The solver settings of the hv decks come from a study of their own (`USECAP_STUDY_NAMES=... sta -no_init -no_splash -exit bench/pad_settings.tcl`, report in reports/pad_settings.txt, runs at commit f3a055b on the 45-stage ring) on the pads of sg13g2_IOPadIn and sg13g2_IOPadInOut30mA at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, against a reference at a quarter of the steps and reltol 1e-5, with the bound of section 7 fixed beforehand. The core ring's settings missed it on the pads, because a window step of a sixteenth of the ramp left C2 at the 4 mA pad's ramp at 1.30 (typ 1.2 V) and 1.42 (slow 1.08 V) times the bound. The hv decks run at a ring step of 0.25 t_d, ramps drawn in 160 pieces and a window step of a 32nd of the ramp, at reltol 1e-3, one period of start-up, one averaged and a lead of 20 ramps, within 0.56 and 0.70 times the bound. A ring step of 0.33 t_d at the same charge steps also held it (0.76 and 0.70) at the same CPU time within the study's noise, while on the earlier 41-stage ring it had left sg13g2_IOPadIn's ring capacitance at 1.23 times the bound.
 
-The seven pad cases of a corner cost about 500 CPU-seconds with these settings, five times the pad line of the budget (section 13), and at every corner they would take CI past 60 minutes on two cores. The audit bench and the release reports therefore hold them at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, the corners of the study, and the other six corners' pad cases stand in signoff/pending. `usecap::measure -pin pad` and `usecap::audit` measure them at every corner.
+The seven pad cases of a corner cost about 500 CPU-seconds with these settings, five times the pad line of the budget (section 13). They join the methods and shipped rows at every corner. The pad cases that miss the methods row stand in signoff/pending with their figures, as any left-out case does, so the audit bench measures the 15 of 56 that it keeps.
 
 The kit's pad netlist ends at the ESD devices, while the shipped value includes the bond pad, so every pad note of the findings report says that the netlist has no bond pad. A shipped error of a pad pin is reported like any other.
 
@@ -802,7 +802,7 @@ The figures of each corner are summarised below. The methods ratio is the larges
 
 The delay shifts of every corner with a shipped Liberty are timed on the project driver Liberty of that corner, with the kit's stdcell tables beside it. The worst methods ratio is c2p_en with c2p low of the cells that share the core side of sg13g2_IOPadInOut16mA, at every corner. sf and fs have no audit column. At every corner the same two cases of each three-state and bidirectional cell are left out, and their gaps stand in signoff/pending.
 
-The pad pins are reported at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, from the release runs at commit dd9a639 (three workers each). The pads of sg13g2_IOPadIn, sg13g2_IOPadTriOut4mA and sg13g2_IOPadInOut4mA miss the methods row at both corners, and those of sg13g2_IOPadInOut16mA and sg13g2_IOPadTriOut16mA at typ 1.2 V, because the ring value follows C1 while the charge value takes the charge of the whole ramp (section 8.1). They stand in signoff/pending with their figures. Every reported pad value is a finding, since the kit's netlist has no bond pad and the shipped values lie 54% to 61% above the charge values. The reported pads and their setup shifts from the shipped range maximum to C1 are given below.
+The pad pins are reported at every corner, from the release runs at commit dd9a639 (typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, three workers each) and 3df681b (the other six, two workers each). 41 of the 56 pad cases miss the methods row, because the ring value follows C1 while the charge value takes the charge of the whole ramp (section 8.1), and they stand in signoff/pending with their figures. Every pad of the fast corners misses, and at the typical and slow corners the pads of sg13g2_IOPadIn, sg13g2_IOPadTriOut4mA and sg13g2_IOPadInOut4mA miss. Every reported pad value is a finding, since the kit's netlist has no bond pad and the shipped values lie 54% to 61% above the charge values. The reported pads of the two corners of the settings study and their setup shifts from the shipped range maximum to C1 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -851,7 +851,7 @@ The pad pins are reported at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, from th
      - -32.5, -24.5
      - -20.5, -13.7
 
-The 4 mA pad's first load index with the pin lies above its max_capacitance at both corners, and the reports name each such shift. The other six corners' pad figures were measured by bench/pad_cost.tcl's measurement at commit 11f60d3 and are not reported (signoff/pending).
+The 4 mA pad's first load index with the pin lies above its max_capacitance at both corners, and the reports name each such shift.
 
 The capacitance attribute of every reported pin and case by corner is given below, with the shipped value and its error (shipped - measured) / measured against each method.
 
@@ -949,7 +949,7 @@ A whole release corner was timed at slow_1p08V_3p0V_125C, bench/dcalc_release.tc
 
 The shifts of the release run took about 240 s of one ngspice session at 6421f57, with the other workers idle, and 11 s on eight workers at 8f8822c. Side by side after both runs, one core each, `bench/shift_cost.tcl` timed the corner's shift set (54 shifts, 216 ngspice runs, 108 OpenSTA runs) on one worker at 213.6 CPU-seconds at 6421f57 and 47.7 at 8f8822c, a ratio of 0.223 against the goal of a quarter. The whole corner misses its goal of 3 minutes, and the miss stands in signoff/pending. By the times of the run folders, the pin measurements, fitted loads and merge-check measurements of the two runs take about 3.8 of the 4.85 minutes, because each cell is one task and each phase ends with its longest cell, the 54 dcalc and playback tasks about 50 s and the shifts 11 s.
 
-The seven pad cases of a corner with their C1 and C2 runs were timed by the measurement that bench/pad_cost.tcl makes (one worker, empty rung store), run at commit 11f60d3 from a script outside the repository before the bench was committed, with eight corners side by side on six cores. They took 512 (typ 1.2 V), 496 (typ 1.5 V), 509 (slow 1.08 V), 506 (slow 1.35 V), 494 (fast 1.32 V), 476 (fast 1.65 V), 513 (sf) and 503 (fs) CPU-seconds, against the pad line of 100. At slow 1.08 V the 52 ladder runs took 281 s of ngspice time, the 29 charge runs 131 s and the seven pin runs 64 s. The line is missed, and the miss stands in signoff/pending, with the pad cases of the six corners that the benches therefore leave out.
+The seven pad cases of a corner with their C1 and C2 runs were timed by the measurement that bench/pad_cost.tcl makes (one worker, empty rung store), run at commit 11f60d3 from a script outside the repository before the bench was committed, with eight corners side by side on six cores. They took 512 (typ 1.2 V), 496 (typ 1.5 V), 509 (slow 1.08 V), 506 (slow 1.35 V), 494 (fast 1.32 V), 476 (fast 1.65 V), 513 (sf) and 503 (fs) CPU-seconds, against the pad line of 100. At slow 1.08 V the 52 ladder runs took 281 s of ngspice time, the 29 charge runs 131 s and the seven pin runs 64 s. The line is missed, and the miss stands in signoff/pending. The audit bench measures only the pad cases that the left_out rows leave in its sets, 15 of 56 over the eight corners.
 
 The fitted load of section 10.2 and its rows were timed side by side with the rows before it, one core each, on the dcalc set of typ_1p2V_3p3V_25C (`USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/dcalc_release.tcl`, one worker, every pin measurement kept in the build). The run at b9a4861 took 209.3 CPU-seconds and the run at 1e7336a 246.4, so the fitted loads and their OpenSTA and ngspice rows add 37 CPU-seconds a pad Liberty corner to the audit bench, against the 75 that the plan allows.
 

@@ -270,7 +270,7 @@ Release 2 was complete at every corner when the plan added the seven pad pins in
      - The pad pin is not one capacitor. The ESD diodes hold most of its junction charge behind the diode cards' series resistance, so sg13g2_IOPadIn draws 28.6 fF over a 50 ps ramp and 111.5 fF settled, and a ring sized for a fast edge would miss the methods bound by about 6.5 times.
      - high
      - The hv ring's loaded stage is sized so that the pad node's transition lies within the range of the kit's output pads at their first load index, and the ring dwells long enough for the 1% settle check. C1 and C2 are given at the ring's ramp and at each output pad's ramp, and the shift takes C1 at each pad's ramp.
-     - tests/pad.test (C1 of a pad case against a capacitor of that value on the same ramp, the hv ring on a known capacitor against the ladder), the hv settings study and its report, bench/pad_sizing.tcl and its report, and the methods row at typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, where each pad case that misses stands under its own left_out row with its figures.
+     - tests/pad.test (C1 of a pad case against a capacitor of that value on the same ramp, the hv ring on a known capacitor against the ladder), the hv settings study and its report, bench/pad_sizing.tcl and its report, and the methods row at every corner, where each pad case that misses stands under its own left_out row with its figures.
    * - R27
      - The shift's load leaves the kit's tables. sg13g2_IOPadOut30mA's load index starts at 2 pF, so 1 pF of board load and the pin would be extrapolated, and sg13g2_IOPadOut4mA's max_capacitance lies below its first load index and the pin at typ 1.2 V and slow 1.08 V.
      - medium
@@ -280,7 +280,7 @@ Release 2 was complete at every corner when the plan added the seven pad pins in
      - The release-3 budget did not close at the core-side rate of about 1,600 CPU-seconds over six corners.
      - medium
      - The pad line is 100 CPU-seconds a corner, to be met by the settings of the hv decks, never by dropping a pin or a corner.
-     - Not met. The seven pad cases cost about 500 CPU-seconds a corner at the settings that the hv study requires (ring step 0.25 t_d, window step a 32nd of the ramp), so they join the audit bench at the study's two corners only. The audit bench's pad_cpu_seconds figure there, bench/pad_cost.tcl at every corner, and the design:time:pad and design:pad rows of signoff/pending.
+     - Not met. The seven pad cases cost about 500 CPU-seconds a corner at the settings that the hv study requires (ring step 0.25 t_d, window step a 32nd of the ramp). The audit bench measures only the 15 of 56 pad cases that pass the methods row, and the rest stand as left_out rows. Covered by the audit bench's pad_cpu_seconds figure, bench/pad_cost.tcl at every corner, and the design:time:pad row of signoff/pending.
    * - R29
      - A split at output pins alone would book the p2c slew that OpenSTA hands on (scaled by 0.75, 0.631 for an exponential edge) to sg13g2_buf_2.
      - medium
@@ -290,5 +290,5 @@ Release 2 was complete at every corner when the plan added the seven pad pins in
      - There is no shipped Liberty and no output pad arc at sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C, so a shipped median or a shift cannot be given there.
      - low
      - At those corners the pad pins join the methods row only, with no shift.
-     - tests/pad_shift.test (a corner without a shipped Liberty fails by name). The pad cases at sf and fs stand in signoff/pending with those of four more corners (R28).
+     - The corners.toml bench at sf and fs with the pad cases in its methods set, and tests/pad_shift.test (a corner without a shipped Liberty fails by name).
 
