@@ -866,18 +866,20 @@ proc usecap::measure_set {corner items jobs {edge both} {methods {ring charge}} 
     set listed [dict create]
 
     # pad sides all differ, so a pad pin is never merged
-    lassign [split_pads $items] core pads
-    set groups [lmap item $pads {dict create representative $item members [list $item] reason "" apart 0}]
+    lassign [split_pads $items] core alone
+    set merged {}
     if {$merge} {
         foreach entry [usecap::netlist::apart $corner] {
             dict set listed [lrange $entry 1 3] $entry
         }
         if {[llength $core]} {
-            lappend groups {*}[usecap::netlist::groups [usecap::deck::io_netlist $corner] $core [dict keys $listed]]
+            set merged [usecap::netlist::groups [usecap::deck::io_netlist $corner] $core [dict keys $listed]]
         }
     } else {
-        lappend groups {*}[lmap item $core {dict create representative $item members [list $item] reason "" apart 0}]
+        lappend alone {*}$core
     }
+    set groups [lmap item $alone {dict create representative $item members [list $item] reason "" apart 0}]
+    lappend groups {*}$merged
 
     # one task a cell on the core ring, and one a pad pin on the hv ring
     set cells [dict create]

@@ -147,10 +147,10 @@ proc usecap::ring::base {corner} {
 
 # One ring run in the session's current circuit, through the retry
 # sequence from attempt first to attempt last.
-proc usecap::ring::run {sessionVar corner settle {first 0} {last end}} {
+proc usecap::ring::run {sessionVar corner settle {first 0} {last end} {slews 1}} {
     upvar 1 $sessionVar session
     return [usecap::ngspice::run session [base $corner] \
-                [list usecap::ring::figures $corner $settle 1] $first $last]
+                [list usecap::ring::figures $corner $settle $slews] $first $last]
 }
 
 # ------------------------------------------------------------------
@@ -203,8 +203,7 @@ proc usecap::ring::rung {sessionVar corner rung attempt} {
         if {$result eq ""} {
             usecap::ngspice::select session ladder
             usecap::ngspice::checked session [alter_command $corner $rung]
-            set outcome [usecap::ngspice::run session [base $corner] \
-                             [list usecap::ring::figures $corner 0 [expr {$rung == 0}]] $attempt $attempt]
+            set outcome [run session $corner 0 $attempt $attempt [expr {$rung == 0}]]
             set result [dict get $outcome values]
             dict set result settings [dict get $outcome settings]
             dict set result rung $rung
