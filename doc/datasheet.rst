@@ -541,6 +541,8 @@ Near the zero crossing of the rise delay the 2 ps floor governs, and seven paths
 
 Where the gates behind a pin switch with it, part of the pin's charge arrives after the driver's 50% point, so a fast driver sees less than the charge value and no single capacitance times every driver. Such a case is of the class of pins that are not one capacitor when any of its dcalc or playback rows misses on the charge method's edge value. Every row of a case of the class is gated on the case's fitted load, and every other case keeps the capacitor. The rows give both loads side by side, and each row names the load that gates it.
 
+The dcalc release run decides the class over the rows of both drivers. `usecap::dcalc_check` runs one driver, and takes the class of its case from the dcalc rows saved for its corner (build/usecap/CORNER/dcalc.json) where they hold that case for both drivers, as the release run saves them. Only rows of the same corner and case count, and they decide even where the rows just run would not, so that dcalc_check and the release run gate a case alike. Where the saved rows lack the case, or hold it for one driver only, the other driver is run on the same measurement and slews, and the class is decided over the rows of both. The asked driver's rows alone are returned and saved, so a second dcalc_check of the other driver finds the case incomplete and runs both again. A saved file that cannot be read stops the command before any run.
+
 The fitted load is a capacitor of C1 on each edge, the charge that the pin takes from an ideal ramp up to its 50% crossing over half the swing, as Liberty defines receiver_capacitance1. The ramp is the ring's own at n5, the edge rate of the methods, and the charge deck of section 5 runs it once more with the charge sampled at fixed shares of the ramp (0.125 to 20 ramps). C2, the charge from the 50% crossing to the settled point over half the swing, is reported beside it. The fit takes the charge waveforms alone, and the drivers and slews of the rows never enter it. OpenSTA is given the fitted load as set_load -rise and -fall on the output port, as it is given the capacitor, and ngspice puts a capacitor of C1 in place of the pin in the written deck. A plain capacitor gives C1 = C2 = C within 1%, and a capacitor behind a resistor gives the C1 and C2 of the hand formula for that RC and ramp (tests/waveform.test).
 
 A probe of OpenSTA 3.1 (`sta -no_init -no_splash -exit bench/load_probe.tcl`, reports/load_probe.txt at commit dabf3fc) decided which load inputs report_dcalc honours. Its findings are given below, each held by a test of tests/load_probe.test with two values of the input.

@@ -563,6 +563,10 @@ proc usecap::playback::check {corner driver library measured slews} {
     return $rows
 }
 
+proc usecap::playback::case_key {row} {
+    return [lmap key {corner cell pin case} {dict get $row $key}]
+}
+
 # The load that gates each row. A case whose rows miss on its measured
 # capacitor (any driver, slew, edge, dcalc or playback) is of the class
 # of pins that are not one capacitor, and every row of it is gated on
@@ -571,17 +575,22 @@ proc usecap::playback::class_of {rows} {
     set class {}
     foreach row $rows {
         if {[dict get $row delay_ratio] > 1 || [dict get $row playback_ratio] > 1} {
-            lappend class [lmap key {corner cell pin case} {dict get $row $key}]
+            lappend class [case_key $row]
         }
     }
     return [lsort -unique $class]
 }
 
-proc usecap::playback::gate {rows} {
-    set class [class_of $rows]
+# class: case keys, by default the class of the rows themselves
+proc usecap::playback::gate {rows args} {
+    switch -- [llength $args] {
+        0       { set class [class_of $rows] }
+        1       { set class [lindex $args 0] }
+        default { error "playback: gate takes the rows and at most one class" }
+    }
     set gated {}
     foreach row $rows {
-        if {[lmap key {corner cell pin case} {dict get $row $key}] in $class} {
+        if {[case_key $row] in $class} {
             dict set row load_model fitted
             dict set row gated_delay_ratio [dict get $row fitted_delay_ratio]
             dict set row gated_playback_ratio [dict get $row fitted_playback_ratio]
@@ -593,6 +602,65 @@ proc usecap::playback::gate {rows} {
         lappend gated $row
     }
     return $gated
+}
+
+# ------------------------------------------------------------------
+# Class of a dcalc_check case
+# ------------------------------------------------------------------
+
+# The saved dcalc rows of a corner, none where no file is saved. A file
+# that can't be read fails rather than fall back.
+proc usecap::playback::saved_rows {corner_name} {
+    set path [usecap::findings::dcalc_file $corner_name]
+    if {![file exists $path]} {
+        return {}
+    }
+    return [usecap::findings::load_dcalc $path]
+}
+
+# The saved rows of a case, or none unless they hold it for both
+# drivers. dcalc_check saves the asked driver alone, so the rows of one
+# driver would drop a miss that only the other driver shows.
+proc usecap::playback::saved_case {saved key} {
+    set found {}
+    foreach row $saved {
+        if {[case_key $row] eq $key} {
+            lappend found $row
+        }
+    }
+    set drivers [lsort -unique [lmap row $found {dict get $row driver}]]
+    if {$drivers ne [lsort [dict keys $usecap::dcalc::drivers]]} {
+        return {}
+    }
+    return $found
+}
+
+# The class of the case of one driver's rows. The corner's saved rows
+# of the case decide where they hold both drivers, as the dcalc release
+# run saves them, so that dcalc_check gates on the load of the bench.
+# Otherwise the rows and the other driver's rows decide together.
+proc usecap::playback::case_class {rows saved other} {
+    set keys [lsort -unique [lmap row $rows {case_key $row}]]
+    if {[llength $keys] != 1} {
+        error "playback: the asked driver's rows hold [llength $keys] cases, not 1"
+    }
+    set key [lindex $keys 0]
+    set kept [saved_case $saved $key]
+    if {[llength $kept]} {
+        return [class_of $kept]
+    }
+
+    set both [concat $rows $other]
+    foreach row $other {
+        if {[case_key $row] ne $key} {
+            error "playback: a row of the other driver is of [join [case_key $row] /], not [join $key /]"
+        }
+    }
+    set drivers [lsort -unique [lmap row $both {dict get $row driver}]]
+    if {$drivers ne [lsort [dict keys $usecap::dcalc::drivers]]} {
+        error "playback: [join $key /] has no saved rows of both drivers, and the rows given are of [join $drivers {, }] alone"
+    }
+    return [class_of $both]
 }
 
 # Every driver into every measured result, jobs at a time: one row a
@@ -724,8 +792,23 @@ proc usecap::dcalc_check {args} {
     }
     set slews [check_slews [dict get $options -slew] $driver_lib $driver]
 
+    # Saved rows are read ahead of the runs, so that a garbled file
+    # fails before minutes of ngspice are spent.
+    set saved [usecap::playback::saved_rows [dict get $corner name]]
+    set other_driver ""
+    if {![llength [usecap::playback::saved_case $saved [list [dict get $corner name] $cell $pin $name]]]} {
+        set other_driver [lsearch -inline -not -exact [dict keys $usecap::dcalc::drivers] $driver]
+        check_slews $slews $driver_lib $other_driver
+    }
+
     set measured [case_measurement $corner $cell $pin $name]
-    set rows [usecap::playback::gate [usecap::playback::check $corner $driver $driver_lib $measured $slews]]
+    set rows [usecap::playback::check $corner $driver $driver_lib $measured $slews]
+    set other {}
+    if {$other_driver ne ""} {
+        progress "$cell/$pin $name: no saved rows of both drivers, so $other_driver runs too for the class"
+        set other [usecap::playback::check $corner $other_driver $driver_lib $measured $slews]
+    }
+    set rows [usecap::playback::gate $rows [usecap::playback::case_class $rows $saved $other]]
     usecap::findings::save_dcalc $rows
     if {![dict get $options -quiet]} {
         puts [usecap::findings::dcalc_text $rows]

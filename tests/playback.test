@@ -441,4 +441,140 @@ test playback-gate-class "a case with one capacitor row past 1 is gated on the f
     list [lindex $found 0] [expr {[lreverse [lindex $found 1]] eq [lindex $found 0]}]
 } -result {{{switching rise fitted 0.25 0.5} {switching fall fitted 0.25 0.5} {c2p_en=1 rise fitted 0.25 0.5} {c2p_en=0 rise capacitor 1.0 0.999}} 1}
 
+# ------------------------------------------------------------------
+# Class of a dcalc_check case
+# ------------------------------------------------------------------
+
+# Saved files of these rows go under a corner of their own, apart from
+# the rows of the command tests.
+set class_corner class_test
+
+proc class_row {driver edge delay playback {cell sg13g2_IOPadOut30mA}} {
+    return [dict create corner $::class_corner driver $driver cell $cell pin c2p case switching \
+                slew 96.6e-12 edge $edge kit_load 40.59e-15 charge_load 37.36e-15 ring_load 34.75e-15 \
+                kit_delay 61.2e-12 project_delay 58.1e-12 netlist_delay 45.3e-12 capacitor_delay 58.0e-12 \
+                kit_slew 80.4e-12 project_slew 77.9e-12 netlist_slew 96.2e-12 capacitor_slew 77.5e-12 \
+                netlist_slew_other 128.3e-12 delay_ratio $delay playback_ratio $playback kit_ratio 0.5 \
+                slew_ratio 0.5 playback_slew_ratio 0.5 \
+                fitted_load 26.5e-15 fitted_delay 45.9e-12 fitted_capacitor_delay 45.8e-12 fitted_slew 60.1e-12 \
+                fitted_capacitor_slew 59.8e-12 fitted_delay_ratio 0.25 fitted_playback_ratio 0.5 \
+                load_model capacitor gated_delay_ratio $delay gated_playback_ratio $playback \
+                deck /build/written_96600fs_rise_1.sp left_out {}]
+}
+
+proc pass_rows {driver {cell sg13g2_IOPadOut30mA}} {
+    return [list [class_row $driver rise 0.4 0.3 $cell] [class_row $driver fall 0.5 0.2 $cell]]
+}
+
+proc miss_rows {driver {cell sg13g2_IOPadOut30mA}} {
+    return [list [class_row $driver rise 0.6 0.4 $cell] [class_row $driver fall 1.001 0.2 $cell]]
+}
+
+# the saved file of the class corner, read back as dcalc_check reads it
+proc saved {rows} {
+    set path [usecap::findings::dcalc_file $::class_corner]
+    file delete $path
+    if {[llength $rows]} {
+        usecap::findings::write_file $path [usecap::findings::dcalc_json $rows]
+    }
+    return [usecap::playback::saved_rows $::class_corner]
+}
+
+proc gated {rows class} {
+    lmap row [usecap::playback::gate $rows $class] {
+        list [dict get $row edge] [dict get $row load_model] [dict get $row gated_delay_ratio]
+    }
+}
+
+test playback-class-inv-8-miss "a miss of inv_8 alone puts the buf_2 rows of dcalc_check on the fitted load" -body {
+    set rows [pass_rows sg13g2_buf_2]
+    set found [list [lmap row [usecap::playback::gate $rows] {dict get $row load_model}]]
+    foreach other [list [miss_rows sg13g2_inv_8] [lreverse [miss_rows sg13g2_inv_8]]] {
+        lappend found [gated $rows [usecap::playback::case_class $rows [saved {}] $other]]
+    }
+    set found
+} -result {{capacitor capacitor} {{rise fitted 0.25} {fall fitted 0.25}} {{rise fitted 0.25} {fall fitted 0.25}}}
+
+test playback-class-buf-2-miss "a miss of buf_2 alone puts the inv_8 rows of dcalc_check on the fitted load" -body {
+    set rows [pass_rows sg13g2_inv_8]
+    set found [list [lmap row [usecap::playback::gate $rows] {dict get $row load_model}]]
+    foreach other [list [miss_rows sg13g2_buf_2] [lreverse [miss_rows sg13g2_buf_2]]] {
+        lappend found [gated $rows [usecap::playback::case_class $rows [saved {}] $other]]
+    }
+    set found
+} -result {{capacitor capacitor} {{rise fitted 0.25} {fall fitted 0.25}} {{rise fitted 0.25} {fall fitted 0.25}}}
+
+test playback-class-neither "a case that passes with both drivers keeps the capacitor" -body {
+    set rows [pass_rows sg13g2_buf_2]
+    gated $rows [usecap::playback::case_class $rows [saved {}] [pass_rows sg13g2_inv_8]]
+} -result {{rise capacitor 0.4} {fall capacitor 0.5}}
+
+test playback-class-saved-fitted "saved rows with a miss put rows that pass on the fitted load" -body {
+    set rows [pass_rows sg13g2_buf_2]
+    set file [saved [concat [pass_rows sg13g2_buf_2] [miss_rows sg13g2_inv_8]]]
+    list [gated $rows [usecap::playback::case_class $rows $file {}]] \
+        [gated $rows [usecap::playback::case_class $rows $file [pass_rows sg13g2_inv_8]]]
+} -result {{{rise fitted 0.25} {fall fitted 0.25}} {{rise fitted 0.25} {fall fitted 0.25}}}
+
+test playback-class-saved-capacitor "saved rows without a miss keep rows that miss on the capacitor" -body {
+    set rows [miss_rows sg13g2_inv_8]
+    set file [saved [concat [pass_rows sg13g2_buf_2] [pass_rows sg13g2_inv_8]]]
+    list [gated $rows [usecap::playback::case_class $rows $file {}]] \
+        [gated $rows [usecap::playback::case_class $rows $file [miss_rows sg13g2_buf_2]]]
+} -result {{{rise capacitor 0.6} {fall capacitor 1.001}} {{rise capacitor 0.6} {fall capacitor 1.001}}}
+
+test playback-class-saved-other-case "saved rows of other cases alone fall back to both drivers' rows" -body {
+    set rows [pass_rows sg13g2_buf_2]
+    set file [saved [concat [miss_rows sg13g2_buf_2 sg13g2_IOPadOut4mA] [miss_rows sg13g2_inv_8 sg13g2_IOPadOut4mA]]]
+    list [gated $rows [usecap::playback::case_class $rows $file [pass_rows sg13g2_inv_8]]] \
+        [gated $rows [usecap::playback::case_class $rows $file [miss_rows sg13g2_inv_8]]]
+} -result {{{rise capacitor 0.4} {fall capacitor 0.5}} {{rise fitted 0.25} {fall fitted 0.25}}}
+
+test playback-class-saved-one-driver "saved rows of the case for one driver fall back to both drivers' rows" -body {
+    set rows [pass_rows sg13g2_inv_8]
+    set file [saved [pass_rows sg13g2_buf_2]]
+    list [llength [usecap::playback::saved_case $file [list $::class_corner sg13g2_IOPadOut30mA c2p switching]]] \
+        [gated $rows [usecap::playback::case_class $rows $file [miss_rows sg13g2_buf_2]]]
+} -result {0 {{rise fitted 0.25} {fall fitted 0.25}}}
+
+test playback-class-no-other "without saved rows of the case, the asked driver alone fails" -body {
+    set rows [miss_rows sg13g2_buf_2]
+    list [catch {usecap::playback::case_class $rows [saved {}] {}} one] $one \
+        [catch {usecap::playback::case_class $rows {} [pass_rows sg13g2_buf_2]} two] $two
+} -result {1 {playback: class_test/sg13g2_IOPadOut30mA/c2p/switching has no saved rows of both drivers, and the rows given are of sg13g2_buf_2 alone} 1 {playback: class_test/sg13g2_IOPadOut30mA/c2p/switching has no saved rows of both drivers, and the rows given are of sg13g2_buf_2 alone}}
+
+test playback-class-other-wrong-case "rows of the other driver from another case fail" -body {
+    usecap::playback::case_class [pass_rows sg13g2_buf_2] {} [pass_rows sg13g2_inv_8 sg13g2_IOPadOut4mA]
+} -returnCodes error -result {playback: a row of the other driver is of class_test/sg13g2_IOPadOut4mA/c2p/switching, not class_test/sg13g2_IOPadOut30mA/c2p/switching}
+
+test playback-saved-none "a corner with no saved file has no saved rows" -body {
+    file delete [usecap::findings::dcalc_file $::class_corner]
+    usecap::playback::saved_rows $::class_corner
+} -result {}
+
+test playback-saved-garbled "a saved file that is no JSON fails naming it" -body {
+    set path [usecap::findings::dcalc_file $::class_corner]
+    usecap::findings::write_file $path "\[\"corner\", cut short\n"
+    usecap::playback::saved_rows $::class_corner
+} -returnCodes error -match glob -result {findings: */class_test/dcalc.json is no JSON*}
+
+test playback-saved-short "a saved row without a column fails" -body {
+    set path [usecap::findings::dcalc_file $::class_corner]
+    set text [usecap::findings::dcalc_json [list [class_row sg13g2_buf_2 rise 0.4 0.3]]]
+    usecap::findings::write_file $path [regsub {"delay_ratio"\s*:\s*[^,]+,} $text {}]
+    usecap::playback::saved_rows $::class_corner
+} -returnCodes error -match glob -result {findings: a row of */class_test/dcalc.json has no delay_ratio}
+
+test playback-saved-garbled-command "dcalc_check fails on a garbled saved file before any run" -setup {
+    set path [usecap::findings::dcalc_file $::corner_name]
+    set runs $usecap::ngspice::runs
+} -body {
+    usecap::findings::write_file $path "garbled\n"
+    list [catch {usecap::dcalc_check -driver sg13g2_buf_2 -load sg13g2_IOPadOut30mA/c2p -quiet} message] \
+        [string match "findings: */$::corner_name/dcalc.json is no JSON*" $message] \
+        [expr {$usecap::ngspice::runs - $runs}]
+} -cleanup {
+    file delete $path
+} -result {1 1 0}
+
 cleanupTests
