@@ -77,6 +77,18 @@ if {[catch {usecap::findings::save_path $corner_name $rows} saved]} {
     fail $saved
 }
 puts [usecap::findings::path_text $rows]
+foreach column [dict keys $columns] {
+    set of_column [lmap row $rows {expr {[dict get $row column] eq $column ? $row : [continue]}}]
+    if {[catch {usecap::path::stage_summary $of_column} summary]} {
+        fail $summary
+    }
+    dict for {key error} [dict get $summary worst] {
+        puts [format "path: %s column, worst %s stage error of %s: %.2f ps" $column [lindex $key 1] [lindex $key 0] \
+                  [expr {$error * 1e12}]]
+    }
+    puts [format "path: %s column, hand-on term from %.2f ps to %.2f ps" $column \
+              {*}[lmap value [dict get $summary hand_on] {expr {$value * 1e12}}]]
+}
 
 # ------------------------------------------------------------------
 # Figures

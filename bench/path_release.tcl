@@ -55,6 +55,20 @@ if {[catch {
     }
     lappend lines "" [usecap::findings::path_text $rows] ""
 
+    # the project column by stage
+    set of_project [lmap row $rows {expr {[dict get $row column] eq "project" ? $row : [continue]}}]
+    set summary [usecap::path::stage_summary $of_project]
+    lappend lines "Project column by stage: OpenSTA's delay of each stage less the written deck's, in ps, with the p2c" \
+        "slew of both tools (10% to 90%) and the hand-on term at buf_2's input (OpenSTA's slew there less the" \
+        "deck's, both 20% to 80%). The stages add up to the path error." ""
+    lappend lines [format "hand-on term from %.2f ps to %.2f ps at every load pin of p2c" \
+                       {*}[lmap value [dict get $summary hand_on] {expr {$value * 1e12}}]]
+    dict for {key error} [dict get $summary worst] {
+        lassign $key stage edge
+        lappend lines [format "  worst %-4s %-14s %8.2f ps" $edge $stage [expr {$error * 1e12}]]
+    }
+    lappend lines "" [usecap::path::stage_text $of_project] ""
+
     # the shipped arc against the project's, a finding about the kit
     lappend lines "Shipped pad-to-p2c tables against the project's at its grid points (error = (shipped - project) / abs(project)):" ""
     lappend lines [format "  %-5s %-10s %8s %8s %12s %12s %9s" edge table "slew ps" "load fF" "shipped ps" "project ps" "error %"]

@@ -173,6 +173,8 @@ proc usecap::deck::template {corner kind} {
 #         {kind capacitor value FARADS} for a test capacitor,
 #         {kind rc value FARADS resistance OHMS} for one behind a resistor,
 #         {kind inverter} for the sg13g2_inv_1 input with a fanout of one,
+#         {kind cell name CELL pin PIN} for a standard cell's input pin,
+#         the other ports on the rails and the output open,
 #         {kind pi near FARADS resistance OHMS far FARADS} for a known pi
 proc usecap::deck::device {corner device} {
     switch -- [dict get $device kind] {
@@ -189,6 +191,9 @@ proc usecap::deck::device {corner device} {
         hv_inverter {
             return [join [list [hv_inverter $corner stage dut pin out] [hv_inverter $corner stage load out out2]] \n]
         }
+        cell {
+            return [cell_device $corner [dict get $device name] [dict get $device pin]]
+        }
         pi {
             return [format "cnear pin 0 %.6g\nrpi   pin far %.6g\ncfar  far 0 %.6g" [dict get $device near] \
                         [dict get $device resistance] [dict get $device far]]
@@ -203,6 +208,33 @@ proc usecap::deck::device {corner device} {
             error "deck: unknown device kind [dict get $device kind]"
         }
     }
+}
+
+# A standard cell with its one input at the pin node. Only
+# single-input cells are taken, so that no other input needs a level.
+proc usecap::deck::cell_device {corner cell pin} {
+    set ports {}
+    set inputs 0
+    foreach port [subckt_ports [dict get $corner files std_netlist] $cell] {
+        switch -- [string toupper $port] {
+            VDD     { lappend ports vdd }
+            VSS     { lappend ports vss }
+            default {
+                if {$port eq $pin} {
+                    lappend ports pin
+                    incr inputs
+                } elseif {[string toupper $port] in {X Y}} {
+                    lappend ports out
+                } else {
+                    error "deck: $cell has the port $port besides its input $pin and output"
+                }
+            }
+        }
+    }
+    if {$inputs != 1} {
+        error "deck: $cell has no input pin $pin"
+    }
+    return "xdut  [join $ports] $cell"
 }
 
 # A known capacitor from the pin to a node that swings against the pin

@@ -22,6 +22,10 @@ namespace eval usecap::path {
     variable power  iovdd
     variable ground iovss
 
+    # fitted load of each p2c net in farads, by load name, which OpenSTA
+    # takes in place of its pins' capacitance; empty for the pins alone
+    variable p2c_fitted {}
+
     # report_checks decimals, in ps
     variable digits 4
 
@@ -106,6 +110,7 @@ proc usecap::path::written_prefix {folder column slew load edge} {
 # from it. Commands are in ps and fF whatever the libraries' units.
 proc usecap::path::script {column pad_lib driver_lib folder slews loads} {
     variable output_load
+    variable p2c_fitted
     variable digits
     variable power
     variable ground
@@ -119,6 +124,9 @@ proc usecap::path::script {column pad_lib driver_lib folder slews loads} {
         "link_design usecap_path" \
         "set_cmd_units -time ps -capacitance fF" \
         [format "set_load -pin_load %.6g \[get_ports {%s}\]" [expr {$output_load * 1e15}] $outputs]]
+    dict for {load value} $p2c_fitted {
+        lappend lines [format "set_load -subtract_pin_load %.6g \[get_nets p2c_%s\]" [expr {$value * 1e15}] $load]
+    }
     foreach slew $slews {
         lappend lines "" [format "set_input_transition %.6g \[get_ports {%s}\]" [expr {$slew * 1e12}] $inputs]
         foreach load [dict keys $loads] {
@@ -126,7 +134,11 @@ proc usecap::path::script {column pad_lib driver_lib folder slews loads} {
                 set path_args [list -${edge}_from a_$load -to y_$load -unconstrained]
                 lappend lines \
                     "puts {@@usecap [key $slew $load $edge]}" \
-                    "report_checks $path_args -digits $digits -fields {slew}" \
+                    "report_checks $path_args -digits $digits -fields {slew input_pins}"
+                foreach pin [side_pins $load [dict get $loads $load]] {
+                    lappend lines "report_slews -digits $digits \[get_pins $pin\]"
+                }
+                lappend lines \
                     [list write_path_spice -path_args $path_args \
                          -spice_file [written_prefix $folder $column $slew $load $edge] \
                          -lib_subckt_file [file join $folder ports.subckt] \
@@ -161,6 +173,7 @@ proc usecap::path::parse_report {lines source} {
     set state head
     set head {}
     set points {}
+    set slews {}
     set arrival ""
     foreach entry $lines {
         lassign $entry number line
@@ -220,7 +233,13 @@ proc usecap::path::parse_report {lines source} {
                 set state done
             }
             done {
-                error "path: $where follows the end of the path: '$text'"
+                if {![regexp "^(\\S+) \\^ ($n):($n) v ($n):($n)\$" $text -> pin rise_min rise_max fall_min fall_max]} {
+                    error "path: $where follows the end of the path: '$text'"
+                }
+                if {$rise_min != $rise_max || $fall_min != $fall_max} {
+                    error "path: $where gives $pin a slew range, where one analysis gives one slew"
+                }
+                dict set slews $pin [dict create rise $rise_max fall $fall_max]
             }
         }
     }
@@ -257,7 +276,7 @@ proc usecap::path::parse_report {lines source} {
         error "path: $source gives an arrival of $arrival, but its last point is at [dict get $last time]"
     }
     return [dict create start $start end $end start_edge [dict get $first edge] \
-                end_edge [dict get $last edge] arrival $arrival points $points]
+                end_edge [dict get $last edge] arrival $arrival points $points slews $slews]
 }
 
 # The arrival at the output port of each report, checked against the
@@ -287,7 +306,8 @@ proc usecap::path::arrival {reports slew load edge source} {
         error "path: report $name of $source does not pass pad_$load/p2c"
     }
     return [dict create arrival [expr {[dict get $report arrival] * 1e-12}] p2c $p2c \
-                end_edge [dict get $report end_edge] fastest [tcl::mathfunc::min $slew {*}$slews]]
+                end_edge [dict get $report end_edge] fastest [tcl::mathfunc::min $slew {*}$slews] \
+                split [opensta_points $report $load "report $name of $source"]]
 }
 
 # ------------------------------------------------------------------
@@ -385,7 +405,7 @@ proc usecap::path::supplies {written corner} {
 # of the pad cell (checked by usecap::path::supplies), but leaves out
 # the output port's load and the substrate node of the kit's pad
 # resistors, which are added.
-proc usecap::path::run_deck {written path corner label load levels} {
+proc usecap::path::run_deck {written path corner label load levels split} {
     set lines [list "* usecapcheck path $label" \
                    "* written by write_path_spice as [file tail [dict get $written path]]"]
     lappend lines {*}[usecap::playback::written_body $written $corner]
@@ -401,8 +421,13 @@ proc usecap::path::run_deck {written path corner label load levels} {
         "* and the output are past their far slew thresholds." \
         ".options autostop" \
         [format ".meas tran usecap_ramp when v(%s)=%.6g %s=1" $start [dict get $levels start_far] [dict get $written start_edge]] \
-        [format ".meas tran usecap_done when v(%s)=%.6g %s=1" $end [dict get $levels end_far] [dict get $written end_edge]] \
-        ".end"
+        [format ".meas tran usecap_done when v(%s)=%.6g %s=1" $end [dict get $levels end_far] [dict get $written end_edge]]
+    set index 0
+    dict for {pin entry} [dict get $split levels] {
+        lappend lines [format ".meas tran usecap_far%d when v(%s)=%.6g %s=1" [incr index] \
+                           [dict get $split nodes $pin] [dict get $entry far] [dict get $entry edge]]
+    }
+    lappend lines ".end"
     usecap::deck::write $path "[join $lines \n]\n"
     return $path
 }
@@ -426,26 +451,43 @@ proc usecap::path::levels {corner pad_thresholds driver_thresholds start_edge en
     return $result
 }
 
-# Called inside a transient: input port to output port and to p2c.
-proc usecap::path::figures {written p2c levels sessionVar} {
+# Called inside a transient: input port to output port and to p2c, then
+# the time and slew at each point of the split and the slew at each
+# load pin of p2c.
+proc usecap::path::figures {written p2c levels split sessionVar} {
     upvar 1 $sessionVar session
     set start [dict get $written start]
     set start_edge [dict get $written start_edge]
     set trig [format "trig v(%s) val=%.6g %s=1" $start [dict get $levels start] $start_edge]
-    return [dict create \
+    set values [dict create \
         delay [usecap::ngspice::meas session delay [format "%s targ v(%s) val=%.6g %s=1" \
                    $trig [dict get $written end] [dict get $levels end] [dict get $written end_edge]]] \
         p2c [usecap::ngspice::meas session p2c_delay [format "%s targ v(%s) val=%.6g %s=1" \
                  $trig $p2c [dict get $levels p2c] $start_edge]]]
+
+    set index 0
+    dict for {pin entry} [dict get $split levels] {
+        set node [dict get $split nodes $pin]
+        incr index
+        set slew [usecap::ngspice::meas session split_slew$index [slew_spec $node $entry]]
+        if {[dict exists $entry level]} {
+            set time [usecap::ngspice::meas session split_time$index [format "%s targ v(%s) val=%.6g %s=1" \
+                          $trig $node [dict get $entry level] [dict get $entry edge]]]
+            dict set values points $pin [dict create time $time slew $slew]
+        } else {
+            dict set values loads $pin $slew
+        }
+    }
+    return $values
 }
 
-proc usecap::path::simulate {sessionVar name deck written p2c levels stop fastest} {
+proc usecap::path::simulate {sessionVar name deck written p2c levels split stop fastest} {
     upvar 1 $sessionVar session
     if {[catch {
         usecap::ngspice::load session $name $deck
         usecap::ngspice::select session $name
         set base [usecap::playback::run_settings path $fastest $stop]
-        set outcome [usecap::ngspice::run session $base [list usecap::path::figures $written $p2c $levels]]
+        set outcome [usecap::ngspice::run session $base [list usecap::path::figures $written $p2c $levels $split]]
         usecap::ngspice::checked session remcirc
         dict unset session circuits $name
     } message]} {
@@ -473,6 +515,189 @@ proc usecap::path::circuit {deck} {
         lappend kept $line
     }
     return [join $kept \n]
+}
+
+# ------------------------------------------------------------------
+# Stage split
+# ------------------------------------------------------------------
+
+proc usecap::path::side_pins {load count} {
+    set pins {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend pins side_${load}_$i/A
+    }
+    return $pins
+}
+
+# Points of the split in path order, from the input port to the output
+# port, and the load pins of p2c, to which OpenSTA hands the p2c slew
+# on in the driver library's thresholds.
+proc usecap::path::split_pins {load} {
+    return [list a_$load pad_$load/pad pad_$load/p2c buf_$load/X inv_$load/Y y_$load]
+}
+
+proc usecap::path::load_pins {load count} {
+    return [list buf_$load/A {*}[side_pins $load $count]]
+}
+
+# OpenSTA's time and slew at each point of the split, and its slew at
+# each load pin of p2c, in seconds. The side pins are off the path, so
+# their slews come from report_slews.
+proc usecap::path::opensta_points {report load source} {
+    set found [dict create]
+    foreach point [dict get $report points] {
+        if {[dict get $point pin] ne ""} {
+            dict set found [dict get $point pin] [dict create time [expr {[dict get $point time] * 1e-12}] \
+                slew [expr {[dict get $point slew] * 1e-12}] edge [dict get $point edge]]
+        }
+    }
+    set points [dict create]
+    foreach pin [split_pins $load] {
+        if {![dict exists $found $pin]} {
+            error "path: $source does not pass $pin"
+        }
+        dict set points $pin [dict get $found $pin]
+    }
+    if {![dict exists $found buf_$load/A]} {
+        error "path: $source does not pass buf_$load/A"
+    }
+    set loads [dict create buf_$load/A [dict get $found buf_$load/A slew]]
+    set edge [dict get $found pad_$load/p2c edge]
+    dict for {pin slews} [dict get $report slews] {
+        if {[string match side_${load}_*/A $pin]} {
+            dict set loads $pin [expr {[dict get $slews $edge] * 1e-12}]
+        }
+    }
+    return [dict create points $points loads $loads]
+}
+
+# The spice node of each point and load pin in a written deck. Path
+# pins are ports of the stage instances, and a side pin lies inside the
+# stage that holds p2c's net. A pin the deck lacks fails by name.
+proc usecap::path::deck_nodes {written load count} {
+    set top {}
+    set instances [dict create]
+    set inside [dict create]
+    set stage ""
+    foreach line [dict get $written lines] {
+        if {[regexp {^(xstage\d+) (.*) (stage\d+)$} $line -> instance ports subckt]} {
+            lappend top {*}$ports
+            dict set instances $subckt $instance
+        } elseif {[regexp {^\.subckt (stage\d+) } $line -> name]} {
+            set stage $name
+        } elseif {[regexp {^\.ends} $line]} {
+            set stage ""
+        } elseif {$stage ne "" && ![string match {\**} $line]} {
+            foreach token [lrange $line 1 end] {
+                dict lappend inside $token $stage
+            }
+        }
+    }
+    set nodes [dict create]
+    foreach pin [list {*}[split_pins $load] buf_$load/A] {
+        if {$pin ni $top} {
+            error "path: written deck [dict get $written path] has no node $pin of the path"
+        }
+        dict set nodes $pin $pin
+    }
+    foreach pin [side_pins $load $count] {
+        if {![dict exists $inside $pin] || ![dict exists $instances [lindex [dict get $inside $pin] 0]]} {
+            error "path: written deck [dict get $written path] has no node $pin of the path"
+        }
+        dict set nodes $pin [dict get $instances [lindex [dict get $inside $pin] 0]].$pin
+    }
+    return $nodes
+}
+
+# What the deck measures at each pin: the level of its crossing, if it
+# is a point of the split, and its slew thresholds, in volts, with the
+# edge. The input port and pad pin are timed at the pad library's input
+# threshold of iovdd and p2c at its output threshold of vdd, the cells
+# after it at the driver library's, and every load pin of p2c at the
+# driver library's slew thresholds. The output port is timed as the
+# path's end and its slew taken at the default library's thresholds,
+# the pad library's, as OpenSTA reports it.
+proc usecap::path::split_levels {corner pad_thresholds driver_thresholds start_edge end_edge load count} {
+    set vdd [dict get $corner vdd]
+    set iovdd [dict get $corner iovdd]
+    set items [list \
+        a_$load         [list $pad_thresholds input  $iovdd $start_edge $pad_thresholds] \
+        pad_$load/pad   [list $pad_thresholds input  $iovdd $start_edge $pad_thresholds] \
+        pad_$load/p2c   [list $pad_thresholds output $vdd   $start_edge $pad_thresholds] \
+        buf_$load/X     [list $driver_thresholds output $vdd $start_edge $driver_thresholds] \
+        inv_$load/Y     [list $driver_thresholds output $vdd $end_edge $driver_thresholds] \
+        y_$load         [list $driver_thresholds output $vdd $end_edge $pad_thresholds]]
+    foreach pin [load_pins $load $count] {
+        lappend items $pin [list "" "" $vdd $start_edge $driver_thresholds]
+    }
+    set levels [dict create]
+    foreach {pin item} $items {
+        lassign $item timed kind swing edge slewed
+        set entry [dict create edge $edge]
+        if {$timed ne ""} {
+            dict set entry level [expr {[dict get $timed ${kind}_threshold_pct_$edge] / 100.0 * $swing}]
+        }
+        dict set entry low [expr {[dict get $slewed slew_lower_threshold_pct_$edge] / 100.0 * $swing}]
+        dict set entry high [expr {[dict get $slewed slew_upper_threshold_pct_$edge] / 100.0 * $swing}]
+        dict set entry far [expr {[usecap::playback::far_percent $edge [list $slewed]] / 100.0 * $swing}]
+        dict set levels $pin $entry
+    }
+    return $levels
+}
+
+# The measure of an edge's time between its slew thresholds.
+proc usecap::path::slew_spec {node entry} {
+    set edge [dict get $entry edge]
+    lassign [expr {$edge eq "rise" ? [list low high] : [list high low]}] first second
+    return [format "trig v(%s) val=%.6g %s=1 targ v(%s) val=%.6g %s=1" \
+                $node [dict get $entry $first] $edge $node [dict get $entry $second] $edge]
+}
+
+# OpenSTA's slew at a load pin whose library states other slew
+# thresholds than the driver's: the driver's slew scaled by the ratio
+# of the thresholds' spans, each over its slew derate, which is exact
+# for a straight ramp only.
+proc usecap::path::converted_slew {slew edge from to} {
+    set span_from [expr {([dict get $from slew_upper_threshold_pct_$edge] - [dict get $from slew_lower_threshold_pct_$edge])
+                         / [dict get $from slew_derate_from_library]}]
+    set span_to [expr {([dict get $to slew_upper_threshold_pct_$edge] - [dict get $to slew_lower_threshold_pct_$edge])
+                       / [dict get $to slew_derate_from_library]}]
+    return [expr {$slew * $span_to / $span_from}]
+}
+
+# Stage errors of one path: at each point after the first, OpenSTA's
+# delay from the point before less ngspice's. They add up to the path
+# error, since both tools start at the input port at 0.
+proc usecap::path::stages {opensta ngspice pins} {
+    set stages {}
+    foreach from [lrange $pins 0 end-1] to [lrange $pins 1 end] {
+        foreach tool {opensta ngspice} {
+            foreach pin [list $from $to] {
+                if {![dict exists [set $tool] $pin time]} {
+                    error "path: the $tool side of the split has no time at $pin"
+                }
+            }
+            set delay($tool) [expr {[dict get [set $tool] $to time] - [dict get [set $tool] $from time]}]
+        }
+        lappend stages [dict create from $from to $to opensta $delay(opensta) ngspice $delay(ngspice) \
+                            error [expr {$delay(opensta) - $delay(ngspice)}] \
+                            opensta_slew [dict get $opensta $to slew] ngspice_slew [dict get $ngspice $to slew]]
+    }
+    return $stages
+}
+
+# The hand-on term at each load pin of p2c: OpenSTA's slew there less
+# the deck's, both between the load pin's own library thresholds.
+proc usecap::path::hand_on {opensta ngspice} {
+    set terms [dict create]
+    dict for {pin slew} $opensta {
+        if {![dict exists $ngspice $pin]} {
+            error "path: the deck measured no slew at load pin $pin"
+        }
+        dict set terms $pin [dict create opensta $slew ngspice [dict get $ngspice $pin] \
+                                 term [expr {$slew - [dict get $ngspice $pin]}]]
+    }
+    return $terms
 }
 
 # ------------------------------------------------------------------
@@ -574,7 +799,14 @@ proc usecap::path::timed {corner column pad_lib driver_lib folder slews loads} {
             }
         }
     }
-    return [dict create paths $paths thresholds [dict get $pad_header thresholds] script $script]
+    return [dict create paths $paths thresholds [thresholds_of $pad_lib] script $script]
+}
+
+# A library's thresholds with its slew derate.
+proc usecap::path::thresholds_of {library} {
+    set header [dict get [usecap::liberty::read $library -header_only] header]
+    return [dict merge [dict get $header thresholds] \
+                [dict create slew_derate_from_library [dict get $header slew_derate_from_library]]]
 }
 
 # columns: {NAME LIBERTY ...}, each an sg13g2_IOPadIn Liberty.
@@ -593,7 +825,7 @@ proc usecap::path::check {corner columns driver_lib {slews ""}} {
     file delete -force $folder
     file mkdir $folder
     prepare $corner $driver_lib $folder $loads
-    set driver_thresholds [dict get [usecap::liberty::read $driver_lib -header_only] header thresholds]
+    set driver_thresholds [thresholds_of $driver_lib]
     set p2c_loads [p2c_loads $driver_lib $loads]
 
     # OpenSTA and the run decks of every column
@@ -606,15 +838,31 @@ proc usecap::path::check {corner columns driver_lib {slews ""}} {
             set name "$column [key [dict get $path slew] [dict get $path load] [dict get $path edge]]"
             set levels [levels $corner [dict get $timed thresholds] $driver_thresholds \
                             [dict get $written start_edge] [dict get $written end_edge]]
+            set load [dict get $path load]
+            set count [dict get $loads $load]
+            set split [dict create nodes [deck_nodes $written $load $count] \
+                           levels [split_levels $corner [dict get $timed thresholds] $driver_thresholds \
+                                       [dict get $written start_edge] [dict get $written end_edge] $load $count]]
             set deck [run_deck $written "[file rootname [dict get $written path]]_run.sp" $corner \
-                          "$name at [dict get $corner name]" $output_load $levels]
+                          "$name at [dict get $corner name]" $output_load $levels $split]
+
+            # OpenSTA hands the p2c slew on to every load pin scaled by
+            # the two libraries' slew spans
+            set handed [converted_slew [dict get $path split points pad_$load/p2c slew] [dict get $written start_edge] \
+                            [dict get $timed thresholds] $driver_thresholds]
+            dict for {pin slew} [dict get $path split loads] {
+                if {abs($slew - $handed) > 2e-16 + 1e-4 * $handed} {
+                    error [format "path: %s gives %s a slew of %.4f ps, where the p2c slew converts to %.4f ps" \
+                               $name $pin [expr {$slew * 1e12}] [expr {$handed * 1e12}]]
+                }
+            }
 
             # Columns whose decks hold the same circuit and measures share
             # one run, at the later of their stops and the step of the
             # faster of their slews. Their decks differ only in OpenSTA's
             # arrival, from which write_path_spice sets a stop.
-            set p2c pad_[dict get $path load]/p2c
-            set run [list [circuit $deck] $p2c $levels]
+            set p2c pad_$load/p2c
+            set run [list [circuit $deck] $p2c $levels $split]
             set stop [expr {$stop_count * [dict get $written stop]}]
             set fastest [dict get $path fastest]
             if {![dict exists $runs $run]} {
@@ -632,9 +880,9 @@ proc usecap::path::check {corner columns driver_lib {slews ""}} {
                      cell "sg13g2_IOPadIn path" corner [dict get $corner name]]]
     set status [catch {
         dict for {run entry} $runs {
-            lassign $run - p2c levels
+            lassign $run - p2c levels split
             dict set runs $run values [simulate session [dict get $entry name] [dict get $entry deck] \
-                                           [dict get $entry written] $p2c $levels [dict get $entry stop] \
+                                           [dict get $entry written] $p2c $levels $split [dict get $entry stop] \
                                            [dict get $entry fastest]]
         }
     } message options]
@@ -655,6 +903,20 @@ proc usecap::path::check {corner columns driver_lib {slews ""}} {
             opensta_p2c [dict get $path p2c] ngspice_p2c [dict get $run values p2c] \
             deck [dict get $path deck] simulated [dict get $run deck]]
         dict set row error_ratio [ratio [dict get $row opensta] [dict get $row ngspice]]
+
+        # stage errors, which must add up to the path error
+        set stages [stages [dict get $path split points] [dict get $run values points] [split_pins $load]]
+        set sum 0.0
+        foreach stage $stages {
+            set sum [expr {$sum + [dict get $stage error]}]
+        }
+        set error [expr {[dict get $row opensta] - [dict get $row ngspice]}]
+        if {abs($sum - $error) > 1e-15} {
+            error [format "path: the stage errors of %s add up to %.4f ps, where the path error is %.4f ps" \
+                       [dict get $row deck] [expr {$sum * 1e12}] [expr {$error * 1e12}]]
+        }
+        dict set row stages $stages
+        dict set row hand_on [hand_on [dict get $path split loads] [dict get $run values loads]]
         lappend rows $row
     }
     return $rows
@@ -676,3 +938,62 @@ proc usecap::path::table {rows} {
     }
     return [join $lines \n]
 }
+
+# ------------------------------------------------------------------
+# Stage report
+# ------------------------------------------------------------------
+
+# Names of the stages of the split, by the point each ends at.
+proc usecap::path::stage_name {pin} {
+    switch -glob -- $pin {
+        pad_*/pad { return "input port" }
+        pad_*/p2c { return sg13g2_IOPadIn }
+        buf_*/X   { return sg13g2_buf_2 }
+        inv_*/Y   { return sg13g2_inv_8 }
+        y_*       { return "output port" }
+    }
+    error "path: $pin ends no stage of the split"
+}
+
+# The worst stage error of each stage and edge, and the range of the
+# hand-on term, over the rows given.
+proc usecap::path::stage_summary {rows} {
+    set worst [dict create]
+    set terms {}
+    foreach row $rows {
+        foreach stage [dict get $row stages] {
+            set key [list [stage_name [dict get $stage to]] [dict get $row edge]]
+            if {![dict exists $worst $key] || abs([dict get $stage error]) > abs([dict get $worst $key])} {
+                dict set worst $key [dict get $stage error]
+            }
+        }
+        dict for {pin term} [dict get $row hand_on] {
+            lappend terms [dict get $term term]
+        }
+    }
+    if {![llength $terms]} {
+        error "path: no row holds a stage split"
+    }
+    return [dict create worst $worst hand_on [list [tcl::mathfunc::min {*}$terms] [tcl::mathfunc::max {*}$terms]]]
+}
+
+# One line a path: the error of each stage, the p2c slew of both tools
+# and the hand-on term at buf_2's input, in ps.
+proc usecap::path::stage_text {rows} {
+    set lines [list [format "  %-8s %7s  %-5s %-4s %8s %8s %8s %8s %8s %8s   %8s %8s %8s" \
+                         column "slew" load edge input pad buf_2 inv_8 output path \
+                         "p2c sta" "p2c spi" hand-on]]
+    foreach row $rows {
+        set errors [lmap stage [dict get $row stages] {expr {[dict get $stage error] * 1e12}}]
+        set p2c [lindex [dict get $row stages] 1]
+        set handed [dict get $row hand_on buf_[dict get $row load]/A term]
+        lappend lines [format "  %-8s %7.1f  %-5s %-4s %8.2f %8.2f %8.2f %8.2f %8.2f %8.2f   %8.2f %8.2f %8.2f" \
+                           [dict get $row column] [expr {[dict get $row slew] * 1e12}] [dict get $row load] \
+                           [dict get $row edge] {*}$errors \
+                           [expr {([dict get $row opensta] - [dict get $row ngspice]) * 1e12}] \
+                           [expr {[dict get $p2c opensta_slew] * 1e12}] [expr {[dict get $p2c ngspice_slew] * 1e12}] \
+                           [expr {$handed * 1e12}]]
+    }
+    return [join $lines \n]
+}
+

@@ -55,6 +55,14 @@ proc edited_deck {load edge name map} {
     return [usecap::playback::read_written $path]
 }
 
+# The split's nodes and levels of a written deck of one light or heavy path
+proc split_of {written load start_edge end_edge} {
+    set count [dict get $usecap::path::loads $load]
+    return [dict create nodes [usecap::path::deck_nodes $written $load $count] \
+                levels [usecap::path::split_levels [corner] [dict get [timed] thresholds] \
+                            [usecap::path::thresholds_of [driver_lib]] $start_edge $end_edge $load $count]]
+}
+
 proc ps {value} {
     return [format %.2f [expr {$value * 1e12}]]
 }
@@ -175,6 +183,152 @@ test path-report-other-path "a report of another path fails" -body {
     usecap::path::arrival [dict create {120ps heavy rise} [dict get $reports {120ps light rise}]] 120e-12 heavy rise path_report.txt
 } -returnCodes error -result {path: report 120ps heavy rise of path_report.txt gives start a_light, not a_heavy}
 
+test path-report-split "OpenSTA's points of the split and its slews at the load pins of p2c" -body {
+    set reports [usecap::path::parse_output [usecap::deck::read_text [case_file path_report.txt]] path_report.txt]
+    set split [dict get [usecap::path::arrival $reports 120e-12 light rise path_report.txt] split]
+    list [lmap pin [dict keys [dict get $split points]] {list $pin [ps [dict get $split points $pin time]] \
+                                                              [ps [dict get $split points $pin slew]]}] \
+        [lmap {pin value} [dict get $split loads] {list $pin [ps $value]}]
+} -result {{{a_light 0.00 120.00} {pad_light/pad 0.00 120.00} {pad_light/p2c 76.87 62.01} {buf_light/X 174.55 57.62} {inv_light/Y 224.30 30.35} {y_light 224.30 40.47}} {{buf_light/A 46.51} {side_light_1/A 46.51}}}
+
+test path-report-slews-garbled "a report_slews line that does not parse fails naming its line" -body {
+    set text [string map {"side_light_1/A ^ 46.5080:46.5080 v 95.3061:95.3061" "side_light_1/A ^ 46.5080:46.5080 v 95.3061"} \
+                  [usecap::deck::read_text [case_file path_report.txt]]]
+    usecap::path::parse_output $text edited
+} -returnCodes error -result {path: edited, report 120ps light rise line 23 follows the end of the path: 'side_light_1/A ^ 46.5080:46.5080 v 95.3061'}
+
+test path-report-slews-range "a slew range at a load pin fails, since one analysis gives one slew" -body {
+    set text [string map {"^ 46.5080:46.5080" "^ 46.5080:47.5080"} [usecap::deck::read_text [case_file path_report.txt]]]
+    usecap::path::parse_output $text edited
+} -returnCodes error -result {path: edited, report 120ps light rise line 23 gives side_light_1/A a slew range, where one analysis gives one slew}
+
+test path-report-no-load-pin "a report that skips buf_2's input pin fails by name" -body {
+    set text [string map {"  46.5080    0.0000   76.8699 ^ buf_light/A (sg13g2_buf_2)\n" ""} \
+                  [usecap::deck::read_text [case_file path_report.txt]]]
+    set reports [usecap::path::parse_output $text edited]
+    usecap::path::arrival $reports 120e-12 light rise edited
+} -returnCodes error -result {path: report 120ps light rise of edited does not pass buf_light/A}
+
+# ------------------------------------------------------------------
+# Stage split
+# ------------------------------------------------------------------
+
+# points {pin {time S slew S}} from times and slews in ps
+proc points {pins times slews} {
+    set points [dict create]
+    foreach pin $pins time $times slew $slews {
+        dict set points $pin [dict create time [expr {$time * 1e-12}] slew [expr {$slew * 1e-12}]]
+    }
+    return $points
+}
+
+test path-stages-sum "stage errors of a path add up to its path error" -body {
+    set pins [usecap::path::split_pins light]
+    set opensta [points $pins {0 0 434.91 554.84 604.48 604.48} {120 120 127.07 47.50 38.75 51.66}]
+    set ngspice [points $pins {0 0.01 426.85 545.38 597.38 597.38} {120 120 136.87 40.72 44.30 66.15}]
+    set stages [usecap::path::stages $opensta $ngspice $pins]
+    set sum 0.0
+    foreach stage $stages {
+        set sum [expr {$sum + [dict get $stage error]}]
+    }
+    list [lmap stage $stages {ps [dict get $stage error]}] [ps $sum] [ps [expr {604.48e-12 - 597.38e-12}]] \
+        [lmap stage $stages {usecap::path::stage_name [dict get $stage to]}]
+} -result {{-0.01 8.07 1.40 -2.36 0.00} 7.10 7.10 {{input port} sg13g2_IOPadIn sg13g2_buf_2 sg13g2_inv_8 {output port}}}
+
+test path-stages-missing "a point without a time fails by name" -body {
+    set pins [usecap::path::split_pins light]
+    set opensta [points $pins {0 0 434.91 554.84 604.48 604.48} {120 120 127.07 47.50 38.75 51.66}]
+    set ngspice [dict remove [points $pins {0 0 426.85 545.38 597.38 597.38} {120 120 136.87 40.72 44.30 66.15}] buf_light/X]
+    usecap::path::stages $opensta $ngspice $pins
+} -returnCodes error -result {path: the ngspice side of the split has no time at buf_light/X}
+
+test path-stage-worst-order "the worst stage error and the hand-on range, rows in both orders" -body {
+    set pins [usecap::path::split_pins light]
+    set zero [points $pins {0 0 100 200 300 300} {120 120 80 50 40 50}]
+    set small [dict create edge fall stages [usecap::path::stages [points $pins {0 0 103 203 303 303} {120 120 80 50 40 50}] $zero $pins] \
+                   hand_on [dict create buf_light/A [dict create term -2e-12]]]
+    set large [dict create edge fall stages [usecap::path::stages [points $pins {0 0 95 195 295 295} {120 120 80 50 40 50}] $zero $pins] \
+                   hand_on [dict create buf_light/A [dict create term -7e-12]]]
+    lmap rows [list [list $small $large] [list $large $small]] {
+        set summary [usecap::path::stage_summary $rows]
+        list [ps [dict get $summary worst [list sg13g2_IOPadIn fall]]] [lmap value [dict get $summary hand_on] {ps $value}]
+    }
+} -result {{-5.00 {-7.00 -2.00}} {-5.00 {-7.00 -2.00}}}
+
+test path-stage-summary-empty "no row with a split fails" -body {
+    usecap::path::stage_summary {}
+} -returnCodes error -result {path: no row holds a stage split}
+
+test path-converted-slew "OpenSTA's conversion from 10-90% to 20-80%, and with a derate" -body {
+    set from {slew_lower_threshold_pct_rise 10 slew_upper_threshold_pct_rise 90 slew_derate_from_library 1}
+    set to {slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80 slew_derate_from_library 1}
+    set derated {slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80 slew_derate_from_library 0.5}
+    list [ps [usecap::path::converted_slew 100e-12 rise $from $to]] [ps [usecap::path::converted_slew 100e-12 rise $to $from]] \
+        [ps [usecap::path::converted_slew 100e-12 rise $from $derated]]
+} -result {75.00 133.33 150.00}
+
+# The hand-on term on two edges with known shapes: a straight ramp,
+# where 20-80% is 0.75 of 10-90%, and an RC step, where it is
+# ln(4) / ln(9) = 0.631, against OpenSTA's 0.75.
+proc hand_on_edge {name source resistance} {
+    set folder [file join $usecap::build path_hand_on_$name]
+    file delete -force $folder
+    file mkdir $folder
+    set deck [file join $folder edge.sp]
+    usecap::deck::write $deck [join [list "* usecapcheck hand-on edge $name" $source "rin in out $resistance" "cout out 0 100f" ".end"] \n]\n
+    set session [usecap::ngspice::start $folder [dict create cell "hand-on $name"]]
+    set status [catch {
+        usecap::ngspice::load session edge $deck
+        set entries [dict create \
+            wide   [dict create edge rise low 0.1 high 0.9] \
+            narrow [dict create edge rise low 0.2 high 0.8]]
+        set outcome [usecap::ngspice::run session {step 1e-12 stop 3e-9} [list apply {{entries sessionVar} {
+            upvar 1 $sessionVar session
+            set values {}
+            dict for {name entry} $entries {
+                dict set values $name [usecap::ngspice::meas session $name [usecap::path::slew_spec out $entry]]
+            }
+            return $values
+        }} $entries]]
+    } message options]
+    usecap::ngspice::stop session
+    if {$status} {
+        return -options $options $message
+    }
+    set wide [dict get $outcome values wide]
+    set narrow [dict get $outcome values narrow]
+    set handed [usecap::path::converted_slew $wide rise \
+                    {slew_lower_threshold_pct_rise 10 slew_upper_threshold_pct_rise 90 slew_derate_from_library 1} \
+                    {slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80 slew_derate_from_library 1}]
+    set term [dict get [usecap::path::hand_on [dict create pin $handed] [dict create pin $narrow]] pin term]
+    return [list [format %.4f [expr {$narrow / $wide}]] [format %.4f [expr {$term / $wide}]]]
+}
+
+test path-hand-on-ramp "the hand-on term of a straight ramp is zero" -body {
+    # a 1 V ramp of 2 ns behind 1 ps of RC
+    hand_on_edge ramp "vin in 0 pwl(0 0 0.1n 0 2.1n 1 3n 1)" 10
+} -result {0.7500 0.0000}
+
+test path-hand-on-rc "the hand-on term of an RC edge matches the hand value" -body {
+    set hand [expr {log(4) / log(9)}]
+    lassign [hand_on_edge rc "vin in 0 pwl(0 0 0.1n 0 0.1001n 1 3n 1)" 1k] ratio term
+    list [expr {abs($ratio - $hand) < 2e-3}] [expr {abs($term - (0.75 - $hand)) < 2e-3}] [format %.3f $hand]
+} -result {1 1 0.631}
+
+test path-deck-no-side-node "a written deck without a side load of the path fails by name" -body {
+    set written [edited_deck heavy rise no_side.sp {"xside_heavy_4 " "* xside_heavy_4 " "R5 pad_heavy/p2c side_heavy_4/A" "* R5"}]
+    usecap::path::deck_nodes $written heavy 4
+} -returnCodes error -match glob -result {path: written deck */no_side.sp has no node side_heavy_4/A of the path}
+
+test path-deck-no-path-node "a written deck without a point of the split fails by name" -body {
+    set written [edited_deck light rise no_mid.sp {"buf_light/X" "buf_light/Z"}]
+    usecap::path::deck_nodes $written light 1
+} -returnCodes error -match glob -result {path: written deck */no_mid.sp has no node buf_light/X of the path}
+
+test path-deck-nodes "the spice node of each point and load pin" -body {
+    usecap::path::deck_nodes [dict get [path_of heavy rise] written] heavy 4
+} -result {a_heavy a_heavy pad_heavy/pad pad_heavy/pad pad_heavy/p2c pad_heavy/p2c buf_heavy/X buf_heavy/X inv_heavy/Y inv_heavy/Y y_heavy y_heavy buf_heavy/A buf_heavy/A side_heavy_1/A xstage2.side_heavy_1/A side_heavy_2/A xstage2.side_heavy_2/A side_heavy_3/A xstage2.side_heavy_3/A side_heavy_4/A xstage2.side_heavy_4/A}
+
 # ------------------------------------------------------------------
 # Written decks
 # ------------------------------------------------------------------
@@ -245,14 +399,17 @@ test path-run-deck "the run deck takes the kit's netlists, loads the output and 
     set written [dict get $path written]
     set levels [usecap::path::levels [corner] [dict get [timed] thresholds] \
                     [dict get [usecap::liberty::read [driver_lib] -header_only] header thresholds] rise fall]
-    set deck [usecap::path::run_deck $written [file join [dict get [timed] folder] run_deck.sp] [corner] test 64e-15 $levels]
+    set split [split_of $written light rise fall]
+    set deck [usecap::path::run_deck $written [file join [dict get [timed] folder] run_deck.sp] [corner] test 64e-15 $levels $split]
     set text [usecap::deck::read_text $deck]
     list [regexp {\.subckt"} $text] [regexp {\.include "[^"]*sg13g2_stdcell\.spice"} $text] \
         [regexp {\.include "[^"]*sg13g2_io\.spi"} $text] [regexp {(?n)^\* \.print tran} $text] \
         [regexp {(?n)^vsub sub! 0 0$} $text] [regexp {(?n)^cload y_light 0 6\.4e-14$} $text] \
         [regexp {(?n)^\.meas tran usecap_ramp when v\(a_light\)=3\.135 rise=1$} $text] \
-        [regexp {(?n)^\.meas tran usecap_done when v\(y_light\)=0\.18 fall=1$} $text]
-} -result {0 1 1 1 1 1 1 1}
+        [regexp {(?n)^\.meas tran usecap_done when v\(y_light\)=0\.18 fall=1$} $text] \
+        [regexp {(?n)^\.meas tran usecap_far\d+ when v\(xstage2\.side_light_1/A\)=1\.02 rise=1$} $text] \
+        [regexp {(?n)^\.meas tran usecap_far\d+ when v\(y_light\)=0\.06 fall=1$} $text]
+} -result {0 1 1 1 1 1 1 1 1 1}
 
 test path-deck-fails "a path deck that fails in ngspice names the deck" -body {
     set folder [file join $usecap::build path_cases]
@@ -262,9 +419,10 @@ test path-deck-fails "a path deck that fails in ngspice names the deck" -body {
     set written [usecap::playback::read_written [file join $folder path_unknown_cell_1.sp]]
     set levels [usecap::path::levels [corner] [dict get [timed] thresholds] \
                     [dict get [usecap::liberty::read [driver_lib] -header_only] header thresholds] rise fall]
-    set deck [usecap::path::run_deck $written [file join $folder unknown_run.sp] [corner] unknown 64e-15 $levels]
+    set split [split_of $written light rise fall]
+    set deck [usecap::path::run_deck $written [file join $folder unknown_run.sp] [corner] unknown 64e-15 $levels $split]
     set session [usecap::ngspice::start $folder {kit ihp-sg13g2 cell unknown}]
-    set status [catch {usecap::path::simulate session unknown $deck $written pad_light/p2c $levels 30e-9 30e-12} message]
+    set status [catch {usecap::path::simulate session unknown $deck $written pad_light/p2c $levels $split 30e-9 30e-12} message]
     usecap::ngspice::stop session
     list $status $message
 } -match glob -result {1 {path: deck */unknown_run.sp failed: *sg13g2_nocell_in*}}
