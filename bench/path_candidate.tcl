@@ -9,6 +9,7 @@ if {![info exists ::env(USECAP_CORNER)]} {
     exit 2
 }
 set corner_name $::env(USECAP_CORNER)
+set usecap::build [file join [pwd] build path_candidate $corner_name]
 
 # Each path of the project column twice: with p2c loaded by its pins'
 # capacitance, then by the sum of their C1 at p2c's own ramp.
