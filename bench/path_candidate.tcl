@@ -19,6 +19,28 @@ if {[catch {
     set columns [dict create project [usecap::receiver::library_path $corner]]
     set rows(pins) [usecap::path::check $corner $columns $driver_lib]
 
+    # The receiver stage at the first pad slew with the side inverters
+    # replaced by capacitors of their Liberty pin capacitance, beside the
+    # deck with the gates and OpenSTA
+    set library [usecap::liberty::read $driver_lib -cells sg13g2_inv_8]
+    set first [lindex $usecap::path::slews 0]
+    set diagnosis {}
+    foreach row $rows(pins) {
+        if {[dict get $row slew] != $first} continue
+        set load [dict get $row load]
+        set edge [dict get $row edge]
+        set value [dict get $library cells sg13g2_inv_8 pins A ${edge}_capacitance]
+        set values [usecap::path::variant $corner $row "capacitors $load $edge" \
+                        [list "^xside_${load}_(\\d+) .*\$" [format "cside\\1 side_${load}_\\1/A 0 %.6g" $value]]]
+        set stage [lindex [dict get $row stages] 1]
+        set receiver [expr {[dict get $values points pad_$load/p2c time] - [dict get $values points pad_$load/pad time]}]
+        lappend diagnosis [format "  %-5s %-4s %9.2f %9.2f %9.2f   %9.2f %9.2f %9.2f" $load $edge \
+                               [expr {[dict get $stage opensta] * 1e12}] [expr {$receiver * 1e12}] \
+                               [expr {[dict get $stage ngspice] * 1e12}] [expr {[dict get $stage opensta_slew] * 1e12}] \
+                               [expr {[dict get $values points pad_$load/p2c slew] * 1e12}] \
+                               [expr {[dict get $stage ngspice_slew] * 1e12}]]
+    }
+
     # p2c's 0-100% ramp of each load and edge, from OpenSTA's median slew
     set share [expr {([dict get [usecap::path::thresholds_of [dict get $columns project]] slew_upper_threshold_pct_rise]
                       - [dict get [usecap::path::thresholds_of [dict get $columns project]] slew_lower_threshold_pct_rise]) / 100.0}]
@@ -67,6 +89,12 @@ if {[catch {
                   [expr {[dict get $ramp rise] * 1e12}] [expr {[dict get $ramp fall] * 1e12}] \
                   [expr {[dict get $fitted $load] * 1e15}]]
     }
+    puts ""
+    puts [format "The receiver stage at %.0f ps (delay from the pad to p2c and p2c slew, in ps), OpenSTA and the deck" [expr {$first * 1e12}]]
+    puts "with the side inverters as capacitors of their pin capacitance and as gates:"
+    puts [format "  %-5s %-4s %9s %9s %9s   %9s %9s %9s" load edge "sta" "spi cap" "spi gate" "slew sta" "slew cap" "slew gate"]
+    puts [join $diagnosis \n]
+    puts ""
     foreach model {pins fitted} {
         set worst [usecap::path::worst $rows($model)]
         set summary [usecap::path::stage_summary $rows($model)]

@@ -901,7 +901,9 @@ proc usecap::path::check {corner columns driver_lib {slews ""}} {
             end_edge [dict get $path end_edge] p2c_load [dict get $p2c_loads $load [dict get $path edge]] \
             opensta [dict get $path arrival] ngspice [dict get $run values delay] \
             opensta_p2c [dict get $path p2c] ngspice_p2c [dict get $run values p2c] \
-            deck [dict get $path deck] simulated [dict get $run deck]]
+            deck [dict get $path deck] simulated [dict get $run deck] \
+            rerun [dict create written [dict get $run written] p2c pad_$load/p2c levels [lindex [dict get $path run] 2] \
+                       split [lindex [dict get $path run] 3] stop [dict get $run stop] fastest [dict get $run fastest]]]
         dict set row error_ratio [ratio [dict get $row opensta] [dict get $row ngspice]]
 
         # stage errors, which must add up to the path error
@@ -937,6 +939,34 @@ proc usecap::path::table {rows} {
         lappend lines [row_text $row]
     }
     return [join $lines \n]
+}
+
+# A row's simulated deck with lines replaced, run with the row's own
+# measures in a folder of its own. edits: {pattern replacement ...},
+# regsub patterns on whole lines, each of which must match.
+proc usecap::path::variant {corner row name edits} {
+    set folder [usecap::run_folder $corner path_variant]
+    usecap::deck::prepare $folder $corner
+    set text [usecap::deck::read_text [dict get $row simulated]]
+    foreach {pattern replacement} $edits {
+        if {![regsub -all -line -- $pattern $text $replacement text]} {
+            error "path: the deck [dict get $row simulated] has no line like '$pattern'"
+        }
+    }
+    set deck [file join $folder [usecap::deck::file_name $name].sp]
+    usecap::deck::write $deck $text
+    set rerun [dict get $row rerun]
+    set session [usecap::ngspice::start $folder [dict create kit [dict get $corner kit] cell "path variant $name" \
+                                                    corner [dict get $corner name]]]
+    set status [catch {
+        simulate session $name $deck [dict get $rerun written] [dict get $rerun p2c] [dict get $rerun levels] \
+            [dict get $rerun split] [dict get $rerun stop] [dict get $rerun fastest]
+    } values options]
+    usecap::ngspice::stop session
+    if {$status} {
+        return -options $options $values
+    }
+    return $values
 }
 
 # ------------------------------------------------------------------
