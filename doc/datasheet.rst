@@ -506,7 +506,7 @@ A row that signoff/pending leaves out of the dcalc or the playback set carries t
 
 The kit column's ratio is a finding about the kit's tables, which load the range maximum and interpolate over a load grid of 1 fF to 187 fF (sg13g2_inv_8). It is printed and never gated.
 
-The dcalc and playback sets hold at the six pad Liberty corners, each on the project driver Liberty of its corner, and each holds 27 pin cases, both drivers, two slews and both edges, 216 rows a corner. Their figures are given below, with those of the receiver path (section 10.1). They come from the committed reports of each corner (reports/dcalc_CORNER.txt by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/dcalc_release.tcl`, and reports/path_CORNER.txt), made with the settings of sections 7 and 7.1 and the fitted loads of section 10.2, the dcalc reports at commit e1c5b7c and the path reports at commit 2377787. The audit bench under signoff gives the same figures from the same code.
+The dcalc and playback sets hold at the six pad Liberty corners, each on the project driver Liberty of its corner, and each holds 27 pin cases, both drivers, two slews and both edges, 216 rows a corner. Their figures are given below, with those of the receiver path (section 10.1). They come from the committed reports of each corner (reports/dcalc_CORNER.txt by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/dcalc_release.tcl`, and reports/path_CORNER.txt), made with the settings of sections 7 and 7.1 and the fitted loads of section 10.2, the dcalc reports at commit e1c5b7c and the path reports at commit c53f6d1, whose path figures equal those of the reports at 2377787. The audit bench under signoff gives the same figures from the same code.
 
 .. include:: cross_corner_timing.rst
 
@@ -534,7 +534,7 @@ The fixed set is listed below. The p2c load is the path's sg13g2_buf_2 with one 
 
 The figure is the worst, not the median, of abs(OpenSTA - ngspice) / max(0.10 * abs(ngspice), 2 ps) over the project column, because the path delay passes through zero at slow pad slews, where a bare percentage either explodes or can never fail with a negative delay. The row holds at the six pad Liberty corners, each on the receiver and driver Liberty of its corner. `usecap::findings -table path` prints every point with both columns beside ngspice. Where the two columns' decks differ only in the stop that write_path_spice sets from OpenSTA's arrival, they share one ngspice run, at the later stop and the step of the faster of their slews.
 
-Near the zero crossing of the rise delay the 2 ps floor governs, and seven paths miss it, all of them rising pads: four at typ 1.2 V (1.2 ns and 1.3 ns into the light load, 1.5 ns and 1.7 ns into the heavy one), one at typ 1.5 V (1.3 ns, heavy), one at slow 1.08 V (2.4 ns, light) and one at slow 1.35 V (1.7 ns, light). The receiver arc is characterised into a capacitor, and the gates on p2c take less charge up to p2c's 50% point than their Liberty pin capacitance, so p2c crosses 4 ps to 15 ps earlier in the path than the table gives (at 1.2 ns into the light load at typ 1.2 V, -144.74 ps against the table's -138.23 ps). Those paths stand in signoff/pending with their ratios (1.069 to 1.820), which leaves them out of the path row. The 1.2 ns light rise at typ 1.5 V, left out at 1.001 before the settings of section 7.1, came back into the set at 0.998. The shipped column misses by up to 190 times, because its flat cell_rise lies hundreds of picoseconds late at slow pad slews. Its fall delays lie within 5.1% of the project's at every grid point of every corner. The worst kept path of each corner is given in the table of section 10.
+Near the zero crossing of the rise delay the 2 ps floor governs, and seven paths miss it, all of them rising pads: four at typ 1.2 V (1.2 ns and 1.3 ns into the light load, 1.5 ns and 1.7 ns into the heavy one), one at typ 1.5 V (1.3 ns, heavy), one at slow 1.08 V (2.4 ns, light) and one at slow 1.35 V (1.7 ns, light). Section 10.3 gives the stage that carries their error. Those paths stand in signoff/pending with their ratios (1.069 to 1.820), which leaves them out of the path row. The 1.2 ns light rise at typ 1.5 V, left out at 1.001 before the settings of section 7.1, came back into the set at 0.998. The shipped column misses by up to 190 times, because its flat cell_rise lies hundreds of picoseconds late at slow pad slews. Its fall delays lie within 5.1% of the project's at every grid point of every corner. The worst kept path of each corner is given in the table of section 10.
 
 10.2 Pins that are not one capacitor
 ------------------------------------
@@ -635,6 +635,147 @@ The pi fits the waveforms to within 6.5% to 11.3% of the settled charge at best,
 The dcalc release runs of the committed reports (commit e1c5b7c) gate 21 cases of 27 at each corner on the fitted load, the c2p of the three Out cells and the enabled cases of the six InOut and TriOut cells (c2p with the driver on, c2p_en with c2p low and high). Of their 168 rows a corner, 90 to 147 miss on the capacitor, and on the fitted load every row lies within at five corners, the worst at 0.540 (dcalc) and 0.576 (playback) at typ 1.2 V and 0.799 and 0.833 at slow 1.35 V. At fast_1p65V_3p6V_m40C six rows miss, sg13g2_inv_8 at 640.8 ps into c2p with the driver on of each InOut and TriOut cell, rising, at 1.014 and 1.015 on the fitted load against 0.907 on the capacitor. They stand in signoff/pending with both figures. The project column on the fitted load agrees with ngspice on the same capacitor within 0.52 ps on every row.
 
 The delay shift of a finding of the class takes its measured side per driver and edge from the fitted load where every row of that driver and edge passes on it. An edge with a row that misses takes the load at which the project driver Liberty meets dcalc_check's netlist column at its worst row, found on the line through the capacitor and the fitted load of that row. The findings report names the load of each driver's shift (charge, fitted or netlist), and the release audit reads the dcalc rows that the dcalc release run of its corner saved. `usecap::load_model -cell C -pin P ?-case NAME? ?-corner NAME? -output FILE` writes the fitted load of a pin and case at every released corner (the six pad Liberty corners) as a Tcl file for OpenSTA. It holds the two values of each corner and a proc, `usecap_fitted_load CELL/PIN CASE CORNER PORTS`, that sets them with set_load -rise and -fall -pin_load on the given ports, the per-edge input that the probe found honoured. OpenSTA reads the file with no warning, and report_dcalc then loads each edge of the port with its own value (tests/load_model.test). The file serves timing at the core's boundary, where the pad pin is an output port. Inside a netlist that instantiates the pad cell, the pin takes its shipped capacitance from the pad Liberty, and of the inputs above only a load on the net that replaces its pins can lower it, for both edges alike, while the fitted load differs by edge (27.9 fF and 29.8 fF for sg13g2_IOPadOut30mA/c2p at typ 1.2 V). On the rows of the cases outside the class the fitted load lies within as well, at 0.83 at worst (fast 1.65 V), but there it is reported and the capacitor gates.
+
+10.3 Receiver path by stage
+---------------------------
+
+Every path of the path row is also split by stage. In the run that gives its path delay, the written deck is measured at the pad pin, at p2c, at the outputs of sg13g2_buf_2 and sg13g2_inv_8 and at the output port: the time of each crossing after the input port's, and the slew there. Each pin is measured at the thresholds of the library that OpenSTA times it by, which is the pad library's at the pad pin and p2c and the driver library's after it. The output port's slew is taken at the pad library's thresholds, as OpenSTA reports a port's slew by its default library. OpenSTA's arrival and slew at the same pins come from report_checks with its input pins. A stage's error is OpenSTA's delay across it less the deck's, so the stage errors of a path add up to its path error, and usecap::path::check fails a path where they do not.
+
+OpenSTA hands the p2c slew on to every load pin of p2c (sg13g2_buf_2's input and the side inverters) scaled by the ratio of the two libraries' slew spans, 0.75 from the receiver's 10% to 90% to the driver library's 20% to 80%. The check holds OpenSTA's slew at every load pin to that conversion, and the deck measures each load pin's slew between the driver library's thresholds. OpenSTA's slew less the deck's is the hand-on term of the p2c stage. tests/path.test runs it on a straight ramp, where it is zero, and on an RC edge, where it is 0.75 - 0.631 of the 10% to 90% slew (ln 4 / ln 9 = 0.631 by hand).
+
+The worst stage error of each corner and edge is given below, from reports/path_CORNER.txt at commit c53f6d1, where every path is listed. The wires at the two ports carry no error (below 0.01 ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13 20
+
+   * - Corner
+     - sg13g2_IOPadIn rise (ps)
+     - sg13g2_IOPadIn fall (ps)
+     - sg13g2_buf_2 rise (ps)
+     - sg13g2_buf_2 fall (ps)
+     - sg13g2_inv_8 rise (ps)
+     - sg13g2_inv_8 fall (ps)
+     - hand-on term (ps)
+   * - typ_1p2V_3p3V_25C
+     - 16.40
+     - 17.52
+     - -16.78
+     - -9.79
+     - -4.33
+     - -2.25
+     - -13.25 to -2.81
+   * - typ_1p5V_3p3V_25C
+     - 9.40
+     - 10.76
+     - -9.00
+     - -6.88
+     - -3.12
+     - -1.35
+     - -10.00 to -0.83
+   * - slow_1p08V_3p0V_125C
+     - 25.35
+     - 29.57
+     - -25.77
+     - -16.24
+     - -7.04
+     - -3.63
+     - -20.47 to -4.37
+   * - slow_1p35V_3p0V_125C
+     - 15.05
+     - 17.35
+     - -13.81
+     - -9.27
+     - -4.08
+     - -1.59
+     - -14.08 to -2.33
+   * - fast_1p32V_3p6V_m40C
+     - 10.36
+     - 10.44
+     - -10.24
+     - -6.37
+     - -3.22
+     - -1.92
+     - -8.98 to -1.74
+   * - fast_1p65V_3p6V_m40C
+     - 6.10
+     - 6.89
+     - -5.87
+     - -5.49
+     - -2.45
+     - -1.39
+     - -6.27 to 2.30
+
+The error arises in the receiver stage. OpenSTA is late there on every path, and the deck's p2c edge is slower than OpenSTA's, so the hand-on term is negative on every path but a few at fast 1.65 V. The receiver Liberty is right for the capacitor that it is characterised into. `bench/path_candidate.tcl` runs the paths at the first pad slew again with the side inverters replaced by capacitors of their Liberty pin capacitance (reports/path_candidate_typ_1p2V_3p3V_25C.txt and reports/path_candidate_slow_1p08V_3p0V_125C.txt, at commit 105892b). At typ 1.2 V the deck's receiver delay then lies within 0.6 ps of OpenSTA's and its p2c slew within 0.9 ps, while with the gates p2c crosses 6.3 ps (light, rise) to 17.3 ps (heavy, fall) earlier and its slew is 4.3 ps to 16.6 ps longer. The gates on p2c take less charge than their pin capacitance up to p2c's 50% crossing and more after it, as the pins of section 10.2 do, and every sg13g2_inv_8 added to p2c adds about 3 ps to the receiver stage's error.
+
+The falling offset at typ 1.2 V is that stage's error less part of sg13g2_buf_2's. Into the light load the falling paths are 7.10 ps to 8.76 ps late, the receiver stage 7.92 ps to 8.30 ps, sg13g2_buf_2 1.26 ps to 3.03 ps and sg13g2_inv_8 -2.25 ps to -2.20 ps. Into the heavy load they are 5.47 ps to 6.26 ps late, the receiver stage 17.10 ps to 17.52 ps, sg13g2_buf_2 -9.79 ps to -8.86 ps and sg13g2_inv_8 about -2 ps. The slower real p2c edge delays sg13g2_buf_2 in the deck, which OpenSTA, handed a faster slew, does not see.
+
+The seven listed paths are split as follows (errors in ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 12 12 12 12 14
+
+   * - Corner
+     - Path
+     - Path error
+     - sg13g2_IOPadIn
+     - sg13g2_buf_2
+     - sg13g2_inv_8
+     - hand-on term
+   * - typ_1p2V_3p3V_25C
+     - 1.2 ns, light, rise
+     - 3.64
+     - 6.50
+     - 1.46
+     - -4.32
+     - -3.04
+   * - typ_1p2V_3p3V_25C
+     - 1.3 ns, light, rise
+     - 2.84
+     - 5.61
+     - 1.53
+     - -4.31
+     - -3.11
+   * - typ_1p2V_3p3V_25C
+     - 1.5 ns, heavy, rise
+     - -3.92
+     - 14.23
+     - -13.97
+     - -4.19
+     - -5.99
+   * - typ_1p2V_3p3V_25C
+     - 1.7 ns, heavy, rise
+     - -2.95
+     - 14.92
+     - -13.70
+     - -4.18
+     - -5.92
+   * - typ_1p5V_3p3V_25C
+     - 1.3 ns, heavy, rise
+     - -2.66
+     - 7.53
+     - -7.35
+     - -2.84
+     - -3.66
+   * - slow_1p08V_3p0V_125C
+     - 2.4 ns, light, rise
+     - 5.91
+     - 10.86
+     - 2.00
+     - -6.94
+     - -5.28
+   * - slow_1p35V_3p0V_125C
+     - 1.7 ns, light, rise
+     - 4.20
+     - 5.30
+     - 2.92
+     - -4.02
+     - -2.61
+
+Into the light load the receiver stage's error carries each listed path. Into the heavy load it is cancelled by sg13g2_buf_2's, and sg13g2_inv_8's own -4 ps, the driver Liberty against a driving edge that is not a straight ramp, leaves the miss.
+
+The fix is not found. bench/path_candidate.tcl tried the fitted load of section 10.2 on p2c, the sum of C1 of the load pins at p2c's own ramp, as `set_load -subtract_pin_load` on each p2c net (OpenSTA takes no per-edge load on a net). At typ 1.2 V (20.60 fF light and 77.64 fF heavy, against 27.84 fF and 101.46 fF of pins) the receiver stage comes within 3.51 ps on every path, but OpenSTA's p2c slew falls further short of the deck's (hand-on term -32.87 ps to -9.65 ps), sg13g2_buf_2's error grows to -26.30 ps and the worst path ratio goes from 1.820 to 12.845. At slow 1.08 V the receiver stage comes within 4.23 ps and the worst ratio goes from 1.789 to 4.128. It was therefore not taken. A pi on p2c (set_pi_model_cmd) is no candidate, because write_path_spice writes the pi into the deck as the net's parasitics beside the gates, which changes the path. One load on a net cannot give OpenSTA both the early charge that times p2c's crossing and the late charge that sets its slew, and OpenSTA 3.1 loads a pin by its capacitance alone (section 10.2). The fix stands open in signoff/pending as design:path:stage_fix, and the seven paths keep their rows with unchanged figures. The stage split adds about 3% to 7% to a corner's path check (96.3 against 93.5 CPU-seconds at typ 1.2 V and 88.3 against 82.5 at slow 1.08 V, old and new side by side, one core each).
 
 11. Sign-off
 ============

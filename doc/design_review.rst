@@ -285,7 +285,7 @@ Release 2 was complete at every corner when the plan added the seven pad pins in
      - A split at output pins alone would book the p2c slew that OpenSTA hands on (scaled by 0.75, 0.631 for an exponential edge) to sg13g2_buf_2.
      - medium
      - The hand-on term is measured at every load pin of p2c.
-     - Not built yet. The stage split stands in signoff/pending as design:path:stage_split.
+     - The stage split of every path at the six pad Liberty corners in reports/path_CORNER.txt, and tests/path.test (the stage errors of a path add up to its error, the hand-on term of a straight ramp and of an RC edge by hand, a deck without a node of the path, a report line that does not parse). The term is negative on nearly every path (-20.47 ps to 2.30 ps over the six corners), because the gates on p2c slow its edge, and not 0.631 against 0.75. The fix of the receiver stage is not found, and stands in signoff/pending as design:path:stage_fix (datasheet section 10.3).
    * - R30
      - There is no shipped Liberty and no output pad arc at sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C, so a shipped median or a shift cannot be given there.
      - low

@@ -417,8 +417,9 @@ proc usecap::path::run_deck {written path corner label load levels split} {
         "* load of the output port, which write_path_spice does not write" \
         [format "cload %s 0 %.9g" $end $load] "" \
         "* The receiver can switch the output before the pad source passes" \
-        "* its own 50% point, so the run stops only when both the source" \
-        "* and the output are past their far slew thresholds." \
+        "* its own 50% point, so the run stops only when the source, the" \
+        "* output and every node of the stage split are past their far" \
+        "* slew thresholds." \
         ".options autostop" \
         [format ".meas tran usecap_ramp when v(%s)=%.6g %s=1" $start [dict get $levels start_far] [dict get $written start_edge]] \
         [format ".meas tran usecap_done when v(%s)=%.6g %s=1" $end [dict get $levels end_far] [dict get $written end_edge]]
