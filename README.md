@@ -64,6 +64,10 @@ The dcalc and playback reports (reports/dcalc_CORNER.txt) and the receiver path 
     USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/dcalc_release.tcl
     USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/path_release.tcl
 
+Each path report also splits every path of the project column by stage (doc/datasheet.rst, section 10.3). The fitted p2c load that was tried at the receiver stage, and the same stage with the side inverters as capacitors, are run by
+
+    USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/path_candidate.tcl > reports/path_candidate_typ_1p2V_3p3V_25C.txt
+
 The committed reports and baselines in reports/ are made by the release audit, one corner a run, for each of the eight corners, and the datasheet's cross-corner table (doc/cross_corner.rst) is written from the baselines. At a pad Liberty corner the release audit reads the dcalc rows that bench/dcalc_release.tcl saved there (build/usecap/CORNER/dcalc.json), which set the measured side of the delay shifts of the pins that are not one capacitor, so it runs after it:
 
     USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/release.tcl
