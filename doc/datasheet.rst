@@ -706,7 +706,7 @@ The worst stage error of each corner and edge is given below, from reports/path_
      - -1.39
      - -6.27 to 2.30
 
-The error arises in the receiver stage. OpenSTA is late there on every path, and the deck's p2c edge is slower than OpenSTA's, so the hand-on term is negative on every path but a few at fast 1.65 V. The receiver Liberty is right for the capacitor that it is characterised into. `bench/path_candidate.tcl` runs the paths at the first pad slew again with the side inverters replaced by capacitors of their Liberty pin capacitance (reports/path_candidate_typ_1p2V_3p3V_25C.txt and reports/path_candidate_slow_1p08V_3p0V_125C.txt, at commit 105892b). At typ 1.2 V the deck's receiver delay then lies within 0.6 ps of OpenSTA's and its p2c slew within 0.9 ps, while with the gates p2c crosses 6.3 ps (light, rise) to 17.3 ps (heavy, fall) earlier and its slew is 4.3 ps to 16.6 ps longer. The gates on p2c take less charge than their pin capacitance up to p2c's 50% crossing and more after it, as the pins of section 10.2 do, and every sg13g2_inv_8 added to p2c adds about 3 ps to the receiver stage's error.
+The error arises in the receiver stage. OpenSTA is late there on every path, and the deck's p2c edge is slower than OpenSTA's, so the hand-on term is negative on every path but a few at fast 1.65 V. The receiver Liberty is right for the capacitor that it is characterised into. `bench/path_candidate.tcl` runs the paths at the first pad slew again with the side inverters replaced by capacitors of their Liberty pin capacitance (reports/path_candidate_typ_1p2V_3p3V_25C.txt and reports/path_candidate_slow_1p08V_3p0V_125C.txt, at commit 0e29088). At typ 1.2 V the deck's receiver delay then lies within 0.6 ps of OpenSTA's and its p2c slew within 0.9 ps, while with the gates p2c crosses 6.3 ps (light, rise) to 17.3 ps (heavy, fall) earlier and its slew is 4.3 ps to 16.6 ps longer. The gates on p2c take less charge than their pin capacitance up to p2c's 50% crossing and more after it, as the pins of section 10.2 do, and every sg13g2_inv_8 added to p2c adds about 3 ps to the receiver stage's error.
 
 The falling offset at typ 1.2 V is that stage's error less part of sg13g2_buf_2's. Into the light load the falling paths are 7.10 ps to 8.76 ps late, the receiver stage 7.92 ps to 8.30 ps, sg13g2_buf_2 1.26 ps to 3.03 ps and sg13g2_inv_8 -2.25 ps to -2.20 ps. Into the heavy load they are 5.47 ps to 6.26 ps late, the receiver stage 17.10 ps to 17.52 ps, sg13g2_buf_2 -9.79 ps to -8.86 ps and sg13g2_inv_8 about -2 ps. The slower real p2c edge delays sg13g2_buf_2 in the deck, which OpenSTA, handed a faster slew, does not see.
 
