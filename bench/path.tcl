@@ -78,8 +78,7 @@ if {[catch {usecap::findings::save_path $corner_name $rows} saved]} {
 }
 puts [usecap::findings::path_text $rows]
 foreach column [dict keys $columns] {
-    set of_column [lmap row $rows {expr {[dict get $row column] eq $column ? $row : [continue]}}]
-    if {[catch {usecap::path::stage_summary $of_column} summary]} {
+    if {[catch {usecap::path::stage_summary [usecap::path::of_column $rows $column]} summary]} {
         fail $summary
     }
     dict for {key error} [dict get $summary worst] {
@@ -96,12 +95,7 @@ foreach column [dict keys $columns] {
 
 # Paths that signoff/pending leaves out leave the gated column's set.
 dict for {column library} $columns {
-    set rows_of_column {}
-    foreach row $rows {
-        if {[dict get $row column] eq $column} {
-            lappend rows_of_column $row
-        }
-    }
+    set rows_of_column [usecap::path::of_column $rows $column]
     set kept $rows_of_column
     if {$column eq $gated} {
         if {[catch {usecap::left_out::split_paths $corner $rows_of_column} split]} {

@@ -42,11 +42,12 @@ if {[catch {
     }
 
     # p2c's 0-100% ramp of each load and edge, from OpenSTA's median slew
-    set share [expr {([dict get [usecap::path::thresholds_of [dict get $columns project]] slew_upper_threshold_pct_rise]
-                      - [dict get [usecap::path::thresholds_of [dict get $columns project]] slew_lower_threshold_pct_rise]) / 100.0}]
+    set thresholds [usecap::path::thresholds_of [dict get $columns project]]
     set ramps [dict create]
     foreach load [dict keys $usecap::path::loads] {
         foreach edge {rise fall} {
+            set share [expr {([dict get $thresholds slew_upper_threshold_pct_$edge]
+                              - [dict get $thresholds slew_lower_threshold_pct_$edge]) / 100.0}]
             set slews [lsort -real [lmap row $rows(pins) {
                 if {[dict get $row load] ne $load || [dict get $row edge] ne $edge} continue
                 dict get [lindex [dict get $row stages] 1] opensta_slew

@@ -29,12 +29,7 @@ if {[catch {
 
     # the project column less the paths that signoff/pending leaves out
     foreach column {shipped project} {
-        set of_column {}
-        foreach row $rows {
-            if {[dict get $row column] eq $column} {
-                lappend of_column $row
-            }
-        }
+        set of_column [usecap::path::of_column $rows $column]
         if {$column eq "project"} {
             set split [usecap::left_out::split_paths $corner $of_column]
             set worst [usecap::path::worst [dict get $split kept]]
@@ -56,7 +51,7 @@ if {[catch {
     lappend lines "" [usecap::findings::path_text $rows] ""
 
     # the project column by stage
-    set of_project [lmap row $rows {expr {[dict get $row column] eq "project" ? $row : [continue]}}]
+    set of_project [usecap::path::of_column $rows project]
     set summary [usecap::path::stage_summary $of_project]
     lappend lines "Project column by stage: OpenSTA's delay of each stage less the written deck's, in ps, with the p2c" \
         "slew of both tools (10% to 90%) and the hand-on term at buf_2's input (OpenSTA's slew there less the" \

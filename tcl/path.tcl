@@ -716,6 +716,17 @@ proc usecap::path::ratio {opensta ngspice} {
     return [expr {abs($opensta - $ngspice) / max($ratio_share * abs($ngspice), $ratio_floor)}]
 }
 
+# The rows of one column, in their order.
+proc usecap::path::of_column {rows column} {
+    set found {}
+    foreach row $rows {
+        if {[dict get $row column] eq $column} {
+            lappend found $row
+        }
+    }
+    return $found
+}
+
 # The row with the largest error ratio; an empty set fails.
 proc usecap::path::worst {rows} {
     if {![llength $rows]} {

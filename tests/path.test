@@ -138,6 +138,12 @@ test path-worst-order "the worst row, given in both orders" -body {
         [dict get [usecap::path::worst [list $high $low]] name]
 } -result {high high}
 
+test path-of-column "the rows of one column keep their order, the others are dropped" -body {
+    set rows [list {column shipped name a} {column project name b} {column shipped name c} {column project name d}]
+    list [lmap row [usecap::path::of_column $rows project] {dict get $row name}] \
+        [lmap row [usecap::path::of_column $rows shipped] {dict get $row name}] [usecap::path::of_column $rows other]
+} -result {{b d} {a c} {}}
+
 test path-worst-empty "an empty set fails" -body {
     usecap::path::worst {}
 } -returnCodes error -match glob -result {*holds no row*}
