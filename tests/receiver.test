@@ -209,6 +209,14 @@ foreach name $outer_corners {
     } -result {ok ok ok ok}
 }
 
+# At both slow corners cell_rise crosses zero between 1.2 ns and 1.8 ns,
+# and the point lies between grid points in both axes there
+foreach name {slow_1p08V_3p0V_125C slow_1p35V_3p0V_125C} {
+    test receiver-second-zero-$name "each table at 1.5 ns and 72 fF against a second run" -body {
+        against_second $name 1.5e-9 72e-15
+    } -result {ok ok ok ok}
+}
+
 # OpenSTA 3.1.0 keeps a negative table value: report_dcalc prints it,
 # and a path's arrival time goes back by it.
 test receiver-negative-opensta "a negative cell_rise is timed as it stands" -body {
