@@ -21,12 +21,14 @@ namespace eval usecap::receiver {
     # cell (signoff/pending), so kit_check stands in for it.
     variable kit_bar 25.0
 
-    # The axes are the shipped arc's index_1 and index_2, with each slew
-    # interval split in two. On the shipped slews alone the midpoint
-    # probe (probe below) missed cell_rise by 1.81 times 5% or 2 ps at
-    # 0.9 ns and 72 fF at typ 1.5 V, where the delay bends through zero.
-    # Split, the worst is 0.70 times, at 0.75 ns at both typical corners.
-    variable slew_splits 1
+    # The axes are the shipped arc's index_1 and index_2. Each of the six
+    # shipped slew intervals gains the number of evenly spaced slews
+    # below. cell_rise crosses zero from 0.6 ns to 2.4 ns at the typical
+    # and slow corners and bends there, so those two intervals are split
+    # in four and the others in two. With 0.6 ns to 2.4 ns split in two,
+    # cell_rise missed at 1.5 ns and 72 fF by 1.34 times 5% or 2 ps at
+    # slow 1.08 V and 1.40 times at slow 1.35 V.
+    variable slew_splits {1 1 1 3 3 1}
 
     # settle time after each pad ramp, as for the driver cells
     variable hold_ramps 20
@@ -128,13 +130,17 @@ proc usecap::receiver::axes {corner} {
             indexed by input_net_transition and total_output_net_capacitance"
     }
     set shipped [lmap value [dict get $table index_1] {expr {$value * [dict get $header time_scale]}}]
+    if {[llength $slew_splits] != [llength $shipped] - 1} {
+        error "receiver: [llength $slew_splits] slew splits for the [expr {[llength $shipped] - 1}]\
+            intervals of the shipped slew index of $cell"
+    }
     set slews [list [lindex $shipped 0]]
-    foreach low [lrange $shipped 0 end-1] high [lrange $shipped 1 end] {
+    foreach low [lrange $shipped 0 end-1] high [lrange $shipped 1 end] splits $slew_splits {
         if {!($high > $low)} {
             error "receiver: the shipped slew index of $cell does not rise ($low, $high)"
         }
-        for {set part 1} {$part <= $slew_splits} {incr part} {
-            lappend slews [expr {$low + ($high - $low) * $part / ($slew_splits + 1.0)}]
+        for {set part 1} {$part <= $splits} {incr part} {
+            lappend slews [expr {$low + ($high - $low) * $part / ($splits + 1.0)}]
         }
         lappend slews $high
     }
