@@ -435,20 +435,58 @@ proc usecap::receiver::kit_check {kit project} {
     return $result
 }
 
-# Midpoint probe of a grid: every interval's centre of both axes run
-# again, against the mean of the four grid entries around it. Returns
-# rows {table slew load interpolated simulated ratio}, ratio being the
-# miss over 5% or 2 ps, whichever is larger.
-proc usecap::receiver::probe {corner grid} {
+# ------------------------------------------------------------------
+# Probe between grid points
+# ------------------------------------------------------------------
+
+# The points at each share of every interval of an axis.
+proc usecap::receiver::between {axis shares} {
+    set points {}
+    foreach low [lrange $axis 0 end-1] high [lrange $axis 1 end] {
+        foreach share $shares {
+            lappend points [expr {$low + ($high - $low) * $share}]
+        }
+    }
+    return $points
+}
+
+# The four tables of a receiver Liberty on their one pair of axes.
+proc usecap::receiver::library_tables {path} {
+    set axes {}
+    set tables [dict create]
+    foreach name {cell_rise cell_fall rise_transition fall_transition} {
+        set table [liberty_table $path $name]
+        set these [list [dict get $table index_1] [dict get $table index_2]]
+        if {$axes eq ""} {
+            set axes $these
+        } elseif {$these ne $axes} {
+            error "receiver: $name of $path has other axes than cell_rise"
+        }
+        dict set tables $name [dict get $table values]
+    }
+    lassign $axes slews loads
+    if {[llength $slews] < 2 || [llength $loads] < 2} {
+        error "receiver: an axis of $path has no interval"
+    }
+    return [dict create slews $slews loads $loads tables $tables]
+}
+
+# A written receiver Liberty between its grid points: the cell run
+# again at each share of every interval of both axes, against the
+# bilinear interpolation of each table. Returns rows {table slew load
+# interpolated simulated ratio}, worst first, ratio being the miss over
+# 5% or 2 ps, whichever is larger.
+proc usecap::receiver::probe {corner library {shares {0.25 0.5 0.75}}} {
+    set grid [library_tables $library]
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
-    set middle_slews [lmap low [lrange $slews 0 end-1] high [lrange $slews 1 end] {expr {($low + $high) / 2.0}}]
-    set middle_loads [lmap low [lrange $loads 0 end-1] high [lrange $loads 1 end] {expr {($low + $high) / 2.0}}]
-    set middle [cell $corner -slews $middle_slews -loads $middle_loads]
+    set probe_slews [between $slews $shares]
+    set probe_loads [between $loads $shares]
+    set simulated [cell $corner -slews $probe_slews -loads $probe_loads]
     set rows {}
-    dict for {name table} [dict get $middle tables] {
-        foreach slew $middle_slews row $table {
-            foreach load $middle_loads value $row {
+    dict for {name table} [dict get $simulated tables] {
+        foreach slew $probe_slews row $table {
+            foreach load $probe_loads value $row {
                 set guess [interpolate $slews $loads [dict get $grid tables $name] $slew $load]
                 set ratio [expr {abs($guess - $value) / max(0.05 * abs($value), 2e-12)}]
                 lappend rows [list $name $slew $load $guess $value $ratio]
@@ -456,6 +494,40 @@ proc usecap::receiver::probe {corner grid} {
         }
     }
     return [lsort -real -decreasing -index 5 $rows]
+}
+
+# The row of the greatest ratio of each table, in table order.
+proc usecap::receiver::probe_worst {rows} {
+    set worst [dict create]
+    foreach row $rows {
+        set name [lindex $row 0]
+        if {![dict exists $worst $name] || [lindex $row 5] > [lindex [dict get $worst $name] 5]} {
+            dict set worst $name $row
+        }
+    }
+    if {![dict size $worst]} {
+        error "receiver: the probe has no rows"
+    }
+    return [lmap name {cell_rise cell_fall rise_transition fall_transition} {
+        if {![dict exists $worst $name]} continue
+        dict get $worst $name
+    }]
+}
+
+# The slew intervals of a table where it changes sign along the slew
+# axis: rows {load low high}, a row a load and interval.
+proc usecap::receiver::sign_changes {slews loads rows} {
+    set found {}
+    for {set j 0} {$j < [llength $loads]} {incr j} {
+        for {set i 0} {$i < [llength $slews] - 1} {incr i} {
+            set before [lindex $rows $i $j]
+            set after [lindex $rows $i+1 $j]
+            if {($before > 0) != ($after > 0)} {
+                lappend found [list [lindex $loads $j] [lindex $slews $i] [lindex $slews $i+1]]
+            }
+        }
+    }
+    return $found
 }
 
 # ------------------------------------------------------------------

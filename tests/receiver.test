@@ -94,10 +94,19 @@ proc made_table {} {
 # Axes and kit inputs
 # ------------------------------------------------------------------
 
-test receiver-axes "the shipped index with each slew interval split in two" -body {
+test receiver-axes "the shipped index with 0.6 ns to 2.4 ns split in four, the rest in two" -body {
     lassign [usecap::receiver::axes [corner]] slews loads
     list [lmap slew $slews {ps $slew}] [lmap load $loads {format %.4g [expr {$load * 1e15}]}]
-} -result {{120.00 180.00 240.00 360.00 480.00 540.00 600.00 900.00 1200.00 1800.00 2400.00 2950.00 3500.00} {24 48 96 144 192 240}}
+} -result {{120.00 180.00 240.00 360.00 480.00 540.00 600.00 750.00 900.00 1050.00 1200.00 1500.00 1800.00 2100.00 2400.00 2950.00 3500.00} {24 48 96 144 192 240}}
+
+test receiver-axes-splits "a split count short of the shipped intervals fails" -setup {
+    set saved_splits $usecap::receiver::slew_splits
+} -body {
+    set usecap::receiver::slew_splits {1 1}
+    usecap::receiver::axes [corner]
+} -cleanup {
+    set usecap::receiver::slew_splits $saved_splits
+} -returnCodes error -result {receiver: 2 slew splits for the 6 intervals of the shipped slew index of sg13g2_IOPadIn}
 
 test receiver-kit-view "pins, ports, rails, function and area of the kit's cell" -body {
     set kit [usecap::receiver::kit_view [corner]]
@@ -221,7 +230,7 @@ foreach name {slow_1p08V_3p0V_125C slow_1p35V_3p0V_125C} {
 # and a path's arrival time goes back by it.
 test receiver-negative-opensta "a negative cell_rise is timed as it stands" -body {
     set table [opensta [sample $corner_name] 1.2e-9 24e-15]
-    set values [lindex [dict get [usecap::receiver::liberty_table [sample $corner_name] cell_rise] values] 8]
+    set values [lindex [dict get [usecap::receiver::liberty_table [sample $corner_name] cell_rise] values] 10]
     list [regexp -nocase {warning|error} [dict get $table output]] \
         [expr {abs([dict get $table cell_rise] - [lindex $values 0]) < 1e-15}] \
         [expr {[dict get $table cell_rise] < 0}]
@@ -268,6 +277,59 @@ test receiver-interpolate-outside "a point off the axis fails" -body {
 } -returnCodes error -result {receiver: 4.5 lies outside the axis 1 to 4}
 
 # ------------------------------------------------------------------
+# Probe between grid points
+# ------------------------------------------------------------------
+
+test receiver-between "a quarter, a half and three quarters of each interval" -body {
+    usecap::receiver::between {1.0 2.0 4.0} {0.25 0.5 0.75}
+} -result {1.25 1.5 1.75 2.5 3.0 3.5}
+
+test receiver-sign-changes "each load's slew intervals where a table changes sign, either way" -body {
+    usecap::receiver::sign_changes {1 2 4} {10 20} {{3 -5} {-1 2} {-4 -2}}
+} -result {{10 1 2} {20 1 2} {20 2 4}}
+
+# The review's case: the 2 by 2 grid around 1.5 ns and 72 fF of the
+# samples before the slew axis was split in four there
+test receiver-probe-second "the probe's point against the mean of its grid and a second run" -body {
+    set corner [corner slow_1p35V_3p0V_125C]
+    set grid [usecap::receiver::cell $corner -slews {1.2e-9 1.8e-9} -loads {48e-15 96e-15}]
+    set path [file join $usecap::build probe_grid.lib]
+    usecap::deck::write $path [usecap::libwrite::receiver_library [dict get $corner library header] \
+                                   [dict get $corner liberty] $grid]
+    set rows [usecap::receiver::probe $corner $path 0.5]
+    set rise [lsearch -inline -index 0 $rows cell_rise]
+    lassign $rise table slew load guess value ratio
+    set entries [concat {*}[dict get [usecap::receiver::liberty_table $path cell_rise] values]]
+    set mean [expr {([lindex $entries 0] + [lindex $entries 1] + [lindex $entries 2] + [lindex $entries 3]) / 4.0}]
+    set second [dict get [second_run slow_1p35V_3p0V_125C 1.5e-9 72e-15] cell_rise]
+    puts [format "probe at 1.5 ns and 72 fF: table %.2f ps, mean of the grid %.2f ps, probe run %.2f ps, second run %.2f ps, ratio %.3f" \
+              [expr {$guess * 1e12}] [expr {$mean * 1e12}] [expr {$value * 1e12}] [expr {$second * 1e12}] $ratio]
+    list [llength $rows] [ps $slew] [format %.0f [expr {$load * 1e15}]] [expr {abs($guess - $mean) < 1e-16}] \
+        [expr {abs($value - $second) < 0.3e-12}] [expr {$ratio > 1}]
+} -result {4 1500.00 72 1 1 1}
+
+test receiver-probe-worst "the worst row of each table, with the rows in either order" -body {
+    set rows {{cell_rise 1 1 0 0 0.4} {cell_rise 2 1 0 0 0.9} {cell_fall 1 1 0 0 0.2} {cell_fall 2 2 0 0 0.1}}
+    list [usecap::receiver::probe_worst $rows] [usecap::receiver::probe_worst [lreverse $rows]]
+} -result {{{cell_rise 2 1 0 0 0.9} {cell_fall 1 1 0 0 0.2}} {{cell_rise 2 1 0 0 0.9} {cell_fall 1 1 0 0 0.2}}}
+
+test receiver-probe-no-rows "a probe without rows fails" -body {
+    usecap::receiver::probe_worst {}
+} -returnCodes error -result {receiver: the probe has no rows}
+
+test receiver-probe-one-slew "a Liberty with one slew has no interval to probe" -body {
+    usecap::receiver::probe [corner] [short_liberty]
+} -returnCodes error -match glob -result {receiver: an axis of */short_receiver.lib has no interval}
+
+test receiver-probe-garbled "a garbled table fails at its line before any run" -body {
+    usecap::receiver::probe [corner] [garbled_sample probe_garbled]
+} -returnCodes error -match glob -result {liberty: */probe_garbled.lib:*: values is not a number: '0.07x3'}
+
+test receiver-probe-missing "a missing Liberty fails and names it" -body {
+    usecap::receiver::probe [corner] [file join [pwd] missing receiver.lib]
+} -returnCodes error -match glob -result {liberty: cannot read */missing/receiver.lib*}
+
+# ------------------------------------------------------------------
 # The shipped table's error
 # ------------------------------------------------------------------
 
@@ -278,7 +340,7 @@ test receiver-shipped-error "rows at every project grid point, off the shipped g
     list [llength $rows] [lindex $first 0] [ps [lindex $first 1]] [ps [lindex $first 3]] \
         [ps [lindex $between 1]] [format %.4g [expr {[lindex $between 2] * 1e15}]] [ps [lindex $between 3]] \
         [expr {abs([lindex $first 5] - ([lindex $first 3] - [lindex $first 4]) / abs([lindex $first 4])) < 1e-12}]
-} -result {156 rise 120.00 82.93 180.00 24 82.93 1}
+} -result {204 rise 120.00 82.93 180.00 24 82.93 1}
 
 test receiver-shipped-kind "an unknown kind of table fails" -body {
     usecap::receiver::shipped_error [pad_lib $corner_name] [sample $corner_name] power
