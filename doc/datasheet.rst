@@ -455,11 +455,71 @@ ABC refuses a library of fewer than three cell classes, so tests/yosys.test maps
 
 The shipped pad-to-p2c cell_rise of sg13g2_IOPadIn is flat over pad slew (82.9 ps at every slew at typ 1.2 V), but the receiver trips on a rising pad near 1.3 V, well before the pad's 50% point at 1.65 V, so its rise delay falls with the pad slew and turns negative above about 0.6 ns into 24 fF. The project therefore characterises that arc into a Liberty of its own at each of the six pad Liberty corners (usecap_io_in_typ_1p2V_3p3V_25C to usecap_io_in_fast_1p65V_3p6V_m40C), from ngspice runs of the kit's netlist with the models and diode cards of section 3. The header, units and thresholds are the pad library's (50% delay, 10% and 90% slew), and the pad pin takes iovdd and iovss as its related supplies.
 
-The pad is driven by a straight ramp from 0 V to iovdd lasting the slew divided by 0.8, and p2c drives a capacitor. The slew axis is the shipped index_1 (0.12 ns to 3.5 ns) with every interval split in two, 13 slews, and the load axis the shipped index_2 (24 fF to 240 fF), 6 loads. On the shipped slews alone a midpoint probe missed cell_rise by 1.81 times 5% or 2 ps at 0.9 ns and 72 fF at typ 1.5 V, where the delay bends through zero. With the split the worst was 0.70 times, at 0.75 ns at both corners. The runs use reltol=1e-5 and a 5 ps maximum step. Negative delays are written as measured, and OpenSTA reads and times with them (the p2c arrival of the path at 1.2 ns into 27.8 fF is the table's -138.23 ps).
+The pad is driven by a straight ramp from 0 V to iovdd lasting the slew divided by 0.8, and p2c drives a capacitor. The runs use reltol=1e-5 and a 5 ps maximum step. The tables are indexed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Index
+     - Points
+   * - index_1, pad slew
+     - the shipped index_1 (0.12 ns to 3.5 ns), its intervals from 0.6 ns to 2.4 ns split in four and the others in two, 17 points: 0.12, 0.18, 0.24, 0.36, 0.48, 0.54, 0.6, 0.75, 0.9, 1.05, 1.2, 1.5, 1.8, 2.1, 2.4, 2.95 and 3.5 ns
+   * - index_2, load
+     - the shipped index_2, 6 points from 24 fF to 240 fF
+
+At the typical and slow corners cell_rise crosses zero between 0.54 ns and 2.4 ns, depending on the load, and bends where it does, so the two shipped intervals from 0.6 ns to 2.4 ns are split finer. At the fast corners it crosses between 0.24 ns and 0.75 ns. `sta -no_init -no_splash -exit bench/receiver_probe.tcl` checks the written tables between grid points at all six corners. It runs the cell again at a quarter, a half and three quarters of every slew and load interval (48 slews by 15 loads) and compares each table's bilinear interpolation with it. Every interval where cell_rise changes sign is among them. The worst point of each corner is given below, from reports/receiver_probe.txt at commit 0f7b358. It is cell_rise at every corner, and cell_fall and both transitions lie within 0.14 times the tolerance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 16 16 12
+
+   * - Corner
+     - Pad slew (ns)
+     - Load (fF)
+     - Table (ps)
+     - ngspice (ps)
+     - Ratio to 5% or 2 ps
+   * - typ_1p2V_3p3V_25C
+     - 0.675
+     - 36
+     - -8.46
+     - -7.79
+     - 0.331
+   * - typ_1p5V_3p3V_25C
+     - 0.42
+     - 36
+     - 35.62
+     - 36.28
+     - 0.333
+   * - slow_1p08V_3p0V_125C
+     - 1.35
+     - 36
+     - -31.40
+     - -30.12
+     - 0.641
+   * - slow_1p35V_3p0V_125C
+     - 1.35
+     - 72
+     - -8.12
+     - -6.77
+     - 0.674
+   * - fast_1p32V_3p6V_m40C
+     - 0.3
+     - 36
+     - 15.99
+     - 16.66
+     - 0.337
+   * - fast_1p65V_3p6V_m40C
+     - 0.3
+     - 36
+     - 14.47
+     - 15.16
+     - 0.346 Negative delays are written as measured, and OpenSTA reads and times with them (the p2c arrival of the path at 1.2 ns into 27.8 fF is the table's -138.23 ps).
 
 `sta -no_init -no_splash -exit bench/receiver.tcl` writes the six files to build/liberty, together with sg13g2_io_tt0.spi, the netlist that signoff simulates the cell on. signoff's own decks put the kit's sections first, where the kit's antenna diode cards (tt 7e-7 s) stop ngspice-45 in the secondary protection's diode ("Timestep too small") and the logic and arcs runs of sg13g2_IOPadIn did not finish in 30 minutes. The copy points every dantenna and dpantenna instance at renamed copies whose area and perimeter diodes take the tt=0 cards, and ties sub! to 0 V, as the project's own decks do. signoff then judges the receiver Liberty with the driver Liberty, with the cell's bias (iovdd from the corner) and levels (the pad from 0 V to iovdd) in signoff/usecap.toml. Its reference check compares no table of the cell at any corner, with the note "not compared, for want of a shipped table of the same arc and range", though the kit's sg13g2_io Liberty of each corner holds the pad to p2c arc on a grid that the receiver Liberty's contains. That item stands open in signoff/pending with a reason that starts with 'tool:', and usecap::receiver::kit_check stands in for it: the median of abs(project - kit) / abs(kit) over the 168 entries of the kit's four tables (cell_rise, cell_fall and both transitions at every kit grid point), against the reference check's 25%. tests/receiver.test (receiver-kit-corners) runs it on the committed samples of the six corners; in its run at commit 1eb5d57 the medians are 6.19% (typ 1.2 V), 5.73% (typ 1.5 V), 5.15% (slow 1.08 V), 5.20% (slow 1.35 V), 6.68% (fast 1.32 V) and 6.10% (fast 1.65 V), and the furthest entry at every corner is cell_rise at 3.5 ns into 24 fF, where the kit gives 82.93 ps at typ 1.2 V and the project -788.83 ps.
 
-At slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C the committed samples are compared with a second ngspice run of their own in the middle of the last interval of both axes (3225 ps and 216 fF, tests/receiver.test). Every delay and slew lies within 5% or 2 ps, the largest difference being 0.61 ps on a cell_rise of -245.57 ps at slow 1.08 V. At the typical corners the samples are compared the same way at a grid point and between grid points.
+The committed samples are also compared with a second ngspice run of their own (tests/receiver.test), at a 1 ps step and reltol=1e-4. At slow_1p08V_3p0V_125C and fast_1p65V_3p6V_m40C the point lies in the middle of the last interval of both axes (3225 ps and 216 fF). At both slow corners a second point lies at 1.5 ns and 72 fF, where cell_rise crosses zero, and at the typical corners the samples are compared at a grid point and between grid points. Every delay and slew lies within 5% or 2 ps. In the run at commit 0f7b358 the largest differences were 0.70 ps on a cell_rise of -15.43 ps (slow 1.08 V, 1.5 ns) and 2.20 ps on a cell_fall of 1396.22 ps at the same point.
 
 The shipped table's error against the project's at each grid point is a finding about the kit. It is printed in reports/path_CORNER.txt and never gated.
 
@@ -506,7 +566,7 @@ A row that signoff/pending leaves out of the dcalc or the playback set carries t
 
 The kit column's ratio is a finding about the kit's tables, which load the range maximum and interpolate over a load grid of 1 fF to 187 fF (sg13g2_inv_8). It is printed and never gated.
 
-The dcalc and playback sets hold at the six pad Liberty corners, each on the project driver Liberty of its corner, and each holds 27 pin cases, both drivers, two slews and both edges, 216 rows a corner. Their figures are given below, with those of the receiver path (section 10.1). They come from the committed reports of each corner (reports/dcalc_CORNER.txt by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/dcalc_release.tcl`, and reports/path_CORNER.txt), made with the settings of sections 7 and 7.1 and the fitted loads of section 10.2, the dcalc reports at commit e1c5b7c and the path reports at commit c53f6d1, whose path figures equal those of the reports at 2377787. The audit bench under signoff gives the same figures from the same code.
+The dcalc and playback sets hold at the six pad Liberty corners, each on the project driver Liberty of its corner, and each holds 27 pin cases, both drivers, two slews and both edges, 216 rows a corner. Their figures are given below, with those of the receiver path (section 10.1). They come from the committed reports of each corner (reports/dcalc_CORNER.txt by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/dcalc_release.tcl`, and reports/path_CORNER.txt), made with the settings of sections 7 and 7.1 and the fitted loads of section 10.2, the dcalc reports at commit e1c5b7c and the path reports at commit 94c61d9 (6c31437 at typ 1.2 V, after the pending edit that brought one path back). The audit bench under signoff gives the same figures from the same code.
 
 .. include:: cross_corner_timing.rst
 
@@ -534,7 +594,7 @@ The fixed set is listed below. The p2c load is the path's sg13g2_buf_2 with one 
 
 The figure is the worst, not the median, of abs(OpenSTA - ngspice) / max(0.10 * abs(ngspice), 2 ps) over the project column, because the path delay passes through zero at slow pad slews, where a bare percentage either explodes or can never fail with a negative delay. The row holds at the six pad Liberty corners, each on the receiver and driver Liberty of its corner. `usecap::findings -table path` prints every point with both columns beside ngspice. Where the two columns' decks differ only in the stop that write_path_spice sets from OpenSTA's arrival, they share one ngspice run, at the later stop and the step of the faster of their slews.
 
-Near the zero crossing of the rise delay the 2 ps floor governs, and seven paths miss it, all of them rising pads: four at typ 1.2 V (1.2 ns and 1.3 ns into the light load, 1.5 ns and 1.7 ns into the heavy one), one at typ 1.5 V (1.3 ns, heavy), one at slow 1.08 V (2.4 ns, light) and one at slow 1.35 V (1.7 ns, light). Section 10.3 gives the stage that carries their error. Those paths stand in signoff/pending with their ratios (1.069 to 1.820), which leaves them out of the path row. The 1.2 ns light rise at typ 1.5 V, left out at 1.001 before the settings of section 7.1, came back into the set at 0.998. The shipped column misses by up to 190 times, because its flat cell_rise lies hundreds of picoseconds late at slow pad slews. Its fall delays lie within 5.1% of the project's at every grid point of every corner. The worst kept path of each corner is given in the table of section 10.
+Near the zero crossing of the rise delay the 2 ps floor governs, and six paths miss it, all of them rising pads: three at typ 1.2 V (1.2 ns and 1.3 ns into the light load, 1.7 ns into the heavy one), one at typ 1.5 V (1.3 ns, heavy), one at slow 1.08 V (2.4 ns, light) and one at slow 1.35 V (1.7 ns, light). Section 10.3 gives the stage that carries their error. Those paths stand in signoff/pending with their ratios (1.074 to 1.820), which leaves them out of the path row. The 1.2 ns light rise at typ 1.5 V, left out at 1.001 before the settings of section 7.1, came back into the set at 0.998. The shipped column misses by up to 190 times, because its flat cell_rise lies hundreds of picoseconds late at slow pad slews. Its fall delays lie within 5.1% of the project's at every grid point of every corner. The worst kept path of each corner is given in the table of section 10.
 
 10.2 Pins that are not one capacitor
 ------------------------------------
@@ -643,7 +703,7 @@ Every path of the path row is also split by stage. In the run that gives its pat
 
 OpenSTA hands the p2c slew on to every load pin of p2c (sg13g2_buf_2's input and the side inverters) scaled by the ratio of the two libraries' slew spans, 0.75 from the receiver's 10% to 90% to the driver library's 20% to 80%. The check holds OpenSTA's slew at every load pin to that conversion, and the deck measures each load pin's slew between the driver library's thresholds. OpenSTA's slew less the deck's is the hand-on term of the p2c stage. tests/path.test runs it on a straight ramp, where it is zero, and on an RC edge, where it is 0.75 - 0.631 of the 10% to 90% slew (ln 4 / ln 9 = 0.631 by hand).
 
-The worst stage error of each corner and edge is given below, from reports/path_CORNER.txt at commit c53f6d1, where every path is listed. The wires at the two ports carry no error (below 0.01 ps).
+The worst stage error of each corner and edge is given below, from reports/path_CORNER.txt at commit 94c61d9 (6c31437 at typ 1.2 V), where every path is listed. The wires at the two ports carry no error (below 0.01 ps).
 
 .. list-table::
    :header-rows: 1
@@ -659,7 +719,7 @@ The worst stage error of each corner and edge is given below, from reports/path_
      - hand-on term (ps)
    * - typ_1p2V_3p3V_25C
      - 16.40
-     - 17.52
+     - 17.33
      - -16.78
      - -9.79
      - -4.33
@@ -675,7 +735,7 @@ The worst stage error of each corner and edge is given below, from reports/path_
      - -10.00 to -0.83
    * - slow_1p08V_3p0V_125C
      - 25.35
-     - 29.57
+     - 29.25
      - -25.77
      - -16.24
      - -7.04
@@ -706,11 +766,11 @@ The worst stage error of each corner and edge is given below, from reports/path_
      - -1.39
      - -6.27 to 2.30
 
-The error arises in the receiver stage. OpenSTA is late there on every path, and the deck's p2c edge is slower than OpenSTA's, so the hand-on term is negative on every path but a few at fast 1.65 V. The receiver Liberty is right for the capacitor that it is characterised into. `bench/path_candidate.tcl` runs the paths at the first pad slew again with the side inverters replaced by capacitors of their Liberty pin capacitance (reports/path_candidate_typ_1p2V_3p3V_25C.txt and reports/path_candidate_slow_1p08V_3p0V_125C.txt, at commit 0e29088). At typ 1.2 V the deck's receiver delay then lies within 0.6 ps of OpenSTA's and its p2c slew within 0.9 ps, while with the gates p2c crosses 6.3 ps (light, rise) to 17.3 ps (heavy, fall) earlier and its slew is 4.3 ps to 16.6 ps longer. The gates on p2c take less charge than their pin capacitance up to p2c's 50% crossing and more after it, as the pins of section 10.2 do, and every sg13g2_inv_8 added to p2c adds about 3 ps to the receiver stage's error.
+The error arises in the receiver stage. OpenSTA is late there on every path, and the deck's p2c edge is slower than OpenSTA's, so the hand-on term is negative on every path but a few at fast 1.65 V. The receiver Liberty is right for the capacitor that it is characterised into. `bench/path_candidate.tcl` runs the paths at the first pad slew again with the side inverters replaced by capacitors of their Liberty pin capacitance (reports/path_candidate_typ_1p2V_3p3V_25C.txt and reports/path_candidate_slow_1p08V_3p0V_125C.txt, at commit 94c61d9). At typ 1.2 V the deck's receiver delay then lies within 0.6 ps of OpenSTA's and its p2c slew within 0.9 ps, while with the gates p2c crosses 6.3 ps (light, rise) to 17.3 ps (heavy, fall) earlier and its slew is 4.3 ps to 16.6 ps longer. The gates on p2c take less charge than their pin capacitance up to p2c's 50% crossing and more after it, as the pins of section 10.2 do, and every sg13g2_inv_8 added to p2c adds about 3 ps to the receiver stage's error.
 
-The falling offset at typ 1.2 V is that stage's error less part of sg13g2_buf_2's. Into the light load the falling paths are 7.10 ps to 8.76 ps late, the receiver stage 7.92 ps to 8.30 ps, sg13g2_buf_2 1.26 ps to 3.03 ps and sg13g2_inv_8 -2.25 ps to -2.20 ps. Into the heavy load they are 5.47 ps to 6.26 ps late, the receiver stage 17.10 ps to 17.52 ps, sg13g2_buf_2 -9.79 ps to -8.86 ps and sg13g2_inv_8 about -2 ps. The slower real p2c edge delays sg13g2_buf_2 in the deck, which OpenSTA, handed a faster slew, does not see.
+The falling offset at typ 1.2 V is that stage's error less part of sg13g2_buf_2's. Into the light load the falling paths are 7.10 ps to 8.76 ps late, the receiver stage 7.92 ps to 8.14 ps, sg13g2_buf_2 1.26 ps to 3.03 ps and sg13g2_inv_8 -2.25 ps to -2.20 ps. Into the heavy load they are 5.47 ps to 6.26 ps late, the receiver stage 17.10 ps to 17.33 ps, sg13g2_buf_2 -9.79 ps to -8.86 ps and sg13g2_inv_8 about -2 ps. The slower real p2c edge delays sg13g2_buf_2 in the deck, which OpenSTA, handed a faster slew, does not see.
 
-The seven listed paths are split as follows (errors in ps).
+The six listed paths are split as follows (errors in ps).
 
 .. list-table::
    :header-rows: 1
@@ -732,32 +792,25 @@ The seven listed paths are split as follows (errors in ps).
      - -3.04
    * - typ_1p2V_3p3V_25C
      - 1.3 ns, light, rise
-     - 2.84
-     - 5.61
-     - 1.53
+     - 3.37
+     - 6.13
+     - 1.55
      - -4.31
-     - -3.11
-   * - typ_1p2V_3p3V_25C
-     - 1.5 ns, heavy, rise
-     - -3.92
-     - 14.23
-     - -13.97
-     - -4.19
-     - -5.99
+     - -3.06
    * - typ_1p2V_3p3V_25C
      - 1.7 ns, heavy, rise
-     - -2.95
-     - 14.92
+     - -2.45
+     - 15.43
      - -13.70
      - -4.18
      - -5.92
    * - typ_1p5V_3p3V_25C
      - 1.3 ns, heavy, rise
-     - -2.66
-     - 7.53
-     - -7.35
+     - -2.15
+     - 8.04
+     - -7.34
      - -2.84
-     - -3.66
+     - -3.64
    * - slow_1p08V_3p0V_125C
      - 2.4 ns, light, rise
      - 5.91
@@ -767,15 +820,15 @@ The seven listed paths are split as follows (errors in ps).
      - -5.28
    * - slow_1p35V_3p0V_125C
      - 1.7 ns, light, rise
-     - 4.20
-     - 5.30
-     - 2.92
+     - 4.87
+     - 5.95
+     - 2.94
      - -4.02
-     - -2.61
+     - -2.55
 
 Into the light load the receiver stage's error carries each listed path. Into the heavy load it is cancelled by sg13g2_buf_2's, and sg13g2_inv_8's own -4 ps, the driver Liberty against a driving edge that is not a straight ramp, leaves the miss.
 
-The fix is not found. bench/path_candidate.tcl tried the fitted load of section 10.2 on p2c, the sum of C1 of the load pins at p2c's own ramp, as `set_load -subtract_pin_load` on each p2c net (OpenSTA takes no per-edge load on a net). At typ 1.2 V (20.60 fF light and 77.64 fF heavy, against 27.84 fF and 101.46 fF of pins) the receiver stage comes within 3.51 ps on every path, but OpenSTA's p2c slew falls further short of the deck's (hand-on term -32.87 ps to -9.65 ps), sg13g2_buf_2's error grows to -26.30 ps and the worst path ratio goes from 1.820 to 12.845. At slow 1.08 V the receiver stage comes within 4.23 ps and the worst ratio goes from 1.789 to 4.128. It was therefore not taken. A pi on p2c (set_pi_model_cmd) is no candidate, because write_path_spice writes the pi into the deck as the net's parasitics beside the gates, which changes the path. One load on a net cannot give OpenSTA both the early charge that times p2c's crossing and the late charge that sets its slew, and OpenSTA 3.1 loads a pin by its capacitance alone (section 10.2). The fix stands open in signoff/pending as design:path:stage_fix, and the seven paths keep their rows with unchanged figures. The stage split adds about 3% to 7% to a corner's path check (96.3 against 93.5 CPU-seconds at typ 1.2 V and 88.3 against 82.5 at slow 1.08 V, old and new side by side, one core each).
+The fix is not found. bench/path_candidate.tcl tried the fitted load of section 10.2 on p2c, the sum of C1 of the load pins at p2c's own ramp, as `set_load -subtract_pin_load` on each p2c net (OpenSTA takes no per-edge load on a net). At typ 1.2 V (20.60 fF light and 77.66 fF heavy, against 27.84 fF and 101.46 fF of pins) the receiver stage comes within 3.49 ps on every path, but OpenSTA's p2c slew falls further short of the deck's (hand-on term -32.85 ps to -9.56 ps), sg13g2_buf_2's error grows to -26.29 ps and the worst path ratio goes from 1.820 to 12.613. At slow 1.08 V the receiver stage comes within 4.00 ps and the worst ratio goes from 1.789 to 4.136. It was therefore not taken. A pi on p2c (set_pi_model_cmd) is no candidate, because write_path_spice writes the pi into the deck as the net's parasitics beside the gates, which changes the path. One load on a net cannot give OpenSTA both the early charge that times p2c's crossing and the late charge that sets its slew, and OpenSTA 3.1 loads a pin by its capacitance alone (section 10.2). The fix stands open in signoff/pending as design:path:stage_fix, and the six listed paths keep their rows. The stage split adds about 3% to 7% to a corner's path check (96.3 against 93.5 CPU-seconds at typ 1.2 V and 88.3 against 82.5 at slow 1.08 V, old and new side by side, one core each).
 
 11. Sign-off
 ============

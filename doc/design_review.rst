@@ -292,3 +292,23 @@ Release 2 was complete at every corner when the plan added the seven pad pins in
      - At those corners the pad pins join the methods row only, with no shift.
      - The corners.toml bench at sf and fs with the pad cases in its methods set, and tests/pad_shift.test (a corner without a shipped Liberty fails by name).
 
+
+8. Faults found after the reviews
+=================================
+
+Each row below is a fault that a later check found in built work, with its fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Receiver cell_rise at 1.5 ns and 72 fF missed 1.40 times (slow corners).
+     - high
+     - Slews 0.6 ns to 2.4 ns split in four.
+     - bench/receiver_probe.tcl at six corners, and tests/receiver.test at both slow corners.

@@ -23,11 +23,10 @@ namespace eval usecap::receiver {
 
     # The axes are the shipped arc's index_1 and index_2. Each of the six
     # shipped slew intervals gains the number of evenly spaced slews
-    # below. cell_rise crosses zero from 0.6 ns to 2.4 ns at the typical
-    # and slow corners and bends there, so those two intervals are split
-    # in four and the others in two. With 0.6 ns to 2.4 ns split in two,
-    # cell_rise missed at 1.5 ns and 72 fF by 1.34 times 5% or 2 ps at
-    # slow 1.08 V and 1.40 times at slow 1.35 V.
+    # below. At the typical and slow corners cell_rise crosses zero and
+    # bends between 0.6 ns and 2.4 ns, where halves of the shipped
+    # intervals leave more than 5% or 2 ps between grid points, so those
+    # two intervals are split in four.
     variable slew_splits {1 1 1 3 3 1}
 
     # settle time after each pad ramp, as for the driver cells

@@ -288,8 +288,8 @@ test receiver-sign-changes "each load's slew intervals where a table changes sig
     usecap::receiver::sign_changes {1 2 4} {10 20} {{3 -5} {-1 2} {-4 -2}}
 } -result {{10 1 2} {20 1 2} {20 2 4}}
 
-# The review's case: the 2 by 2 grid around 1.5 ns and 72 fF of the
-# samples before the slew axis was split in four there
+# The 2 by 2 grid around 1.5 ns and 72 fF at slow 1.35 V, without the
+# 1.5 ns row, misses there
 test receiver-probe-second "the probe's point against the mean of its grid and a second run" -body {
     set corner [corner slow_1p35V_3p0V_125C]
     set grid [usecap::receiver::cell $corner -slews {1.2e-9 1.8e-9} -loads {48e-15 96e-15}]
@@ -455,7 +455,9 @@ test receiver-kit-corners "each corner's receiver Liberty within the bar against
 test receiver-cut-liberty "a written Liberty cut inside a table fails at its end" -body {
     set text [usecap::deck::read_text [sample $corner_name]]
     set path [file join $usecap::build receiver_cut.lib]
-    usecap::deck::write $path [string range $text 0 [string first "cell_fall" $text]+200]
+    set values [string first "values" $text [string first "cell_fall" $text]]
+    set first_row [string first \n $text [string first \n $text $values]+1]
+    usecap::deck::write $path [string range $text 0 $first_row]
     usecap::receiver::shipped_error [pad_lib $corner_name] $path
 } -returnCodes error -match glob -result {liberty: */receiver_cut.lib:*: end of file inside*}
 

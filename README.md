@@ -59,6 +59,10 @@ The pad to p2c arc of sg13g2_IOPadIn is characterised the same way from the kit'
 
 cell_rise is negative at slow pad slews and is written as measured. OpenSTA keeps such a value, in report_dcalc and in a path's arrival time.
 
+Its tables are checked between grid points at all six corners by running the cell again at a quarter, a half and three quarters of every slew and load interval (reports/receiver_probe.txt):
+
+    sta -no_init -no_splash -exit bench/receiver_probe.tcl
+
 The dcalc and playback reports (reports/dcalc_CORNER.txt) and the receiver path reports (reports/path_CORNER.txt) are made at each of the six pad Liberty corners by
 
     USECAP_CORNER=typ_1p2V_3p3V_25C sta -no_init -no_splash -exit bench/dcalc_release.tcl
