@@ -197,15 +197,15 @@ foreach name $usecap::receiver::corners {
 }
 
 # A grid point where cell_rise is negative, and a point between grid
-# points in both axes. This stands in for signoff's arcs check, which
-# cannot simulate the cell with the kit's diode cards.
+# points in both axes, beside the one point of each that signoff's arcs
+# check takes
 foreach name $corners {
     test receiver-second-grid-$name "each table at 1.2 ns and 96 fF against a second run" -body {
         against_second $name 1.2e-9 96e-15
     } -result {ok ok ok ok}
 
-    test receiver-second-between-$name "each table at 0.75 ns and 120 fF against a second run" -body {
-        against_second $name 0.75e-9 120e-15
+    test receiver-second-between-$name "each table at 0.675 ns and 120 fF against a second run" -body {
+        against_second $name 0.675e-9 120e-15
     } -result {ok ok ok ok}
 }
 
