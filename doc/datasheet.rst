@@ -9,7 +9,7 @@ usecapcheck datasheet
 1. Design
 =========
 
-usecapcheck checks the core-side pin capacitances of the IHP SG13G2 pad library (sg13g2_io) against the kit's own transistor netlists, and states what an error costs in delay. It is a Tcl package sourced in OpenSTA. Each pin is measured in ngspice by two methods that share nothing but the edge rate:
+usecapcheck checks the core-side pin capacitances of the IHP SG13G2 pad library (sg13g2_io) against the kit's own transistor netlists, which are pre-layout (no wiring of the pads' layouts and no bond pad), and states what an error costs in delay. It is a Tcl package sourced in OpenSTA. Each pin is measured in ngspice by two methods that share nothing but the edge rate:
 
 * the ring method, after "On-Chip structures for Timing Measurement and Test" (section 2, Figures 3 and 4), matches the delay of a loaded inverter pair in a 41-stage ring of sg13g2_inv_1 against a ladder of known capacitors;
 * the charge method integrates the current of an ideal ramp source into the pin, per edge.
@@ -694,7 +694,7 @@ The pi fits the waveforms to within 6.5% to 11.3% of the settled charge at best,
 
 The dcalc release runs of the committed reports (commit e1c5b7c) gate 21 cases of 27 at each corner on the fitted load, the c2p of the three Out cells and the enabled cases of the six InOut and TriOut cells (c2p with the driver on, c2p_en with c2p low and high). Of their 168 rows a corner, 90 to 147 miss on the capacitor, and on the fitted load every row lies within at five corners, the worst at 0.540 (dcalc) and 0.576 (playback) at typ 1.2 V and 0.799 and 0.833 at slow 1.35 V. At fast_1p65V_3p6V_m40C six rows miss, sg13g2_inv_8 at 640.8 ps into c2p with the driver on of each InOut and TriOut cell, rising, at 1.014 and 1.015 on the fitted load against 0.907 on the capacitor. They stand in signoff/pending with both figures. The project column on the fitted load agrees with ngspice on the same capacitor within 0.52 ps on every row.
 
-The delay shift of a finding of the class takes its measured side per driver and edge from the fitted load where every row of that driver and edge passes on it. An edge with a row that misses takes the load at which the project driver Liberty meets dcalc_check's netlist column at its worst row, found on the line through the capacitor and the fitted load of that row. The findings report names the load of each driver's shift (charge, fitted or netlist), and the release audit reads the dcalc rows that the dcalc release run of its corner saved. `usecap::load_model -cell C -pin P ?-case NAME? ?-corner NAME? -output FILE` writes the fitted load of a pin and case at every released corner (the six pad Liberty corners) as a Tcl file for OpenSTA. It holds the two values of each corner and a proc, `usecap_fitted_load CELL/PIN CASE CORNER PORTS`, that sets them with set_load -rise and -fall -pin_load on the given ports, the per-edge input that the probe found honoured. OpenSTA reads the file with no warning, and report_dcalc then loads each edge of the port with its own value (tests/load_model.test). The file serves timing at the core's boundary, where the pad pin is an output port. Inside a netlist that instantiates the pad cell, the pin takes its shipped capacitance from the pad Liberty, and of the inputs above only a load on the net that replaces its pins can lower it, for both edges alike, while the fitted load differs by edge (27.9 fF and 29.8 fF for sg13g2_IOPadOut30mA/c2p at typ 1.2 V). On the rows of the cases outside the class the fitted load lies within as well, at 0.83 at worst (fast 1.65 V), but there it is reported and the capacitor gates.
+The delay shift of a finding of the class takes its measured side per driver and edge from the fitted load where every row of that driver and edge passes on it. An edge with a row that misses takes the load at which the project driver Liberty meets dcalc_check's netlist column at its worst row, found on the line through the capacitor and the fitted load of that row. The findings report names the load of each driver's shift (charge, fitted or netlist), and the release audit reads the dcalc rows that the dcalc release run of its corner saved. `usecap::load_model -cell C -pin P ?-case NAME? ?-corner NAME? -output FILE` writes the fitted load of a pin and case at every released corner (the six pad Liberty corners) as a Tcl file for OpenSTA. It holds the two values of each corner and a proc, `usecap_fitted_load CELL/PIN CASE CORNER PORTS`, that sets them with set_load -rise and -fall -pin_load on the given ports, the per-edge input that the probe found honoured. OpenSTA reads the file with no warning, and report_dcalc then loads each edge of the port with its own value (tests/load_model.test). The file serves timing at the core's boundary, where the pad pin is an output port. The fitted loads are those of the pre-layout netlist and leave out the wiring of the pad's layout on the pin. Inside a netlist that instantiates the pad cell, the pin takes its shipped capacitance from the pad Liberty, and of the inputs above only a load on the net that replaces its pins can lower it, for both edges alike, while the fitted load differs by edge (27.9 fF and 29.8 fF for sg13g2_IOPadOut30mA/c2p at typ 1.2 V). On the rows of the cases outside the class the fitted load lies within as well, at 0.83 at worst (fast 1.65 V), but there it is reported and the capacitor gates.
 
 10.3 Receiver path by stage
 ---------------------------
@@ -935,7 +935,7 @@ The text report puts the findings ahead of everything that explains them. Its pa
 
 They are made one corner a run by `USECAP_CORNER=CORNER sta -no_init -no_splash -exit bench/release.tcl`. The findings and baselines committed now were made at commit 9ba9959 with the settings of section 7 and the shift decks' settings of section 7.1, one corner after another with four workers each. The six dcalc release runs at commit 2554b8f (three workers each) ran ahead of them in the same build, because the shifts of the pins that are not one capacitor take their measured side from the dcalc rows, and every figure of their reports equals that of the committed dcalc reports of e1c5b7c. Every capacitance, baseline value and OpenSTA shift equals that of the runs before (e1c5b7c at the six pad Liberty corners, 2377787 at sf_1p2V_3p3V_25C and fs_1p2V_3p3V_25C), and every physical shift moved by 0.04 ps at most, 0.40 times the written decks' bound of 0.1 ps (sg13g2_buf_2 rise into sg13g2_IOPadOut30mA/c2p at slow 1.08 V, -21.76 ps to -21.72 ps, and sg13g2_inv_8 fall into the c2p of the cells that share sg13g2_IOPadInOut16mA's core side with c2p_en low at typ 1.2 V, -2.57 ps to -2.61 ps). The path release runs are those at commit 2377787. Each report holds 15 pin cases of ten cells (45 rows). Every run measured each merged case once more in full at its own corner.
 
-The figures of each corner are summarised below. The methods ratio is the largest over the corner's set, and the minutes are those of the release run while the runs named above shared the machine.
+The figures of each corner are summarised below. The shipped medians are the shipped values' errors against the pre-layout netlist. The methods ratio is the largest over the corner's set, and the minutes are those of the release run while the runs named above shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -998,7 +998,7 @@ The figures of each corner are summarised below. The methods ratio is the larges
 
 The delay shifts of every corner with a shipped Liberty are timed on the project driver Liberty of that corner, with the kit's stdcell tables beside it. The worst methods ratio is c2p_en with c2p low of the cells that share the core side of sg13g2_IOPadInOut16mA, at every corner. sf and fs have no audit column. At every corner the same two cases of each three-state and bidirectional cell are left out, and their gaps stand in signoff/pending.
 
-The pad pins are reported at every corner, from the release runs at commit dd9a639 (typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, three workers each) and 3df681b (the other six, two workers each). 41 of the 56 pad cases miss the methods row, because the ring value follows C1 while the charge value takes the charge of the whole ramp (section 8.1), and they stand in signoff/pending with their figures. Every pad of the fast corners misses, and at the typical and slow corners the pads of sg13g2_IOPadIn, sg13g2_IOPadTriOut4mA and sg13g2_IOPadInOut4mA miss. Every reported pad value is a finding, since the kit's netlist has no bond pad and the shipped values lie 54% to 61% above the charge values. The reported pads of the two corners of the settings study and their setup shifts from the shipped range maximum to C1 are given below.
+The pad pins are reported at every corner, from the release runs at commit dd9a639 (typ_1p2V_3p3V_25C and slow_1p08V_3p0V_125C, three workers each) and 3df681b (the other six, two workers each). 41 of the 56 pad cases miss the methods row, because the ring value follows C1 while the charge value takes the charge of the whole ramp (section 8.1), and they stand in signoff/pending with their figures. Every pad of the fast corners misses, and at the typical and slow corners the pads of sg13g2_IOPadIn, sg13g2_IOPadTriOut4mA and sg13g2_IOPadInOut4mA miss. Every reported pad value is a finding against the pre-layout netlist, which has no bond pad and no wiring of the pad's layout, and the shipped values lie 54% to 61% above the charge values. The reported pads of the two corners of the settings study and their setup shifts from the shipped range maximum to C1 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1049,7 +1049,7 @@ The pad pins are reported at every corner, from the release runs at commit dd9a6
 
 The 4 mA pad's first load index with the pin lies above its max_capacitance at both corners, and the reports name each such shift.
 
-The capacitance attribute of every reported pin and case by corner is given below, with the shipped value and its error (shipped - measured) / measured against each method.
+The capacitance attribute of every reported pin and case by corner is given below, with the shipped value and its error (shipped - measured) / measured against each method, which is its error against the pre-layout netlist.
 
 .. include:: cross_corner.rst
 

@@ -296,7 +296,7 @@ Release 2 was complete at every corner when the plan added the seven pad pins in
 8. Faults found after the reviews
 =================================
 
-Each row below is a fault that a later check found in built work, with its fix and what covers it now.
+Each row below is a fault found in built work after the reviews, with its fix and what covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -312,3 +312,8 @@ Each row below is a fault that a later check found in built work, with its fix a
      - high
      - Slews 0.6 ns to 2.4 ns split in four.
      - bench/receiver_probe.tcl at six corners, and tests/receiver.test at both slow corners.
+   * - F2
+     - The documents gave netlist figures as facts about the pads, whose layout wiring the netlists lack.
+     - medium
+     - The documents say every figure is pre-layout.
+     - README, datasheet sections 1, 10.2 and 12.

@@ -1,6 +1,6 @@
 # usecapcheck
 
-usecapcheck tells a pad-ring integrator whether the core-side pin capacitances in the IHP SG13G2 pad library (sg13g2_io) are right, and what an error costs in delay. It is a Tcl package sourced in OpenSTA (`sta`). Every pin is measured in ngspice on the kit's own netlists by two methods: a 41-stage inverter ring whose loaded node is matched against a ladder of known capacitors, and charge integration over the edge of an ideal ramp. The pad pin of sg13g2_IOPadIn and of the three-state and bidirectional cells swings to iovdd, so it is measured the same way on a ring of the kit's hv devices (doc/datasheet.rst, section 8.1). The design is described in doc/datasheet.rst and the review findings in doc/design_review.rst.
+usecapcheck tells a pad-ring integrator whether the core-side pin capacitances in the IHP SG13G2 pad library (sg13g2_io) are right, and what an error costs in delay. It is a Tcl package sourced in OpenSTA (`sta`). Every pin is measured in ngspice on the kit's own netlists by two methods: a 41-stage inverter ring whose loaded node is matched against a ladder of known capacitors, and charge integration over the edge of an ideal ramp. These netlists are pre-layout. They hold no wiring of the pads' layouts and no bond pad, so every value, finding, fitted load and delay shift is that of the netlist, and a laid-out pin can take more. The pad pin of sg13g2_IOPadIn and of the three-state and bidirectional cells swings to iovdd, so it is measured the same way on a ring of the kit's hv devices (doc/datasheet.rst, section 8.1). The design is described in doc/datasheet.rst and the review findings in doc/design_review.rst.
 
 ## Set-up on a fresh machine
 
@@ -94,7 +94,7 @@ and then, in the core's own OpenSTA session after link_design,
     source build/fitted_Out30mA.tcl
     usecap_fitted_load sg13g2_IOPadOut30mA/c2p switching typ_1p2V_3p3V_25C [get_ports pad_c2p]
 
-which sets the rise and fall load of the port to the pin's fitted load of each edge at that corner.
+which sets the rise and fall load of the port to the pin's fitted load of each edge at that corner. The fitted loads are those of the pre-layout netlist and leave out the wiring of the pad's layout on the pin.
 
 ## Sign-off
 
