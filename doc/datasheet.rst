@@ -1118,7 +1118,7 @@ CI must end within 60 minutes on two cores. The plan holds a run on a quiet mach
 
 Run alone (`signoff run signoff/usecap.toml --only liberty,logic,arcs,reference`), signoff's checks of both libraries at the six corners took 6 s (25 CPU-seconds). In the run above they took as long as the spec check only because they share the two cores with its benches. The driver and receiver Liberty together stand within the 4-minute cap.
 
-Signoff sets nproc to 1 for its benches, so each bench runs one worker, and it runs two of them at a time on two cores. The audit and path benches of usecap.toml used 1,971 CPU-seconds together (1,653 and 318), and signoff's own checks about 25 more, so 998 s on two cores. With the pad pins, the CI run at commit d103cd9 (42 minutes on two cores) gave 3,212 CPU-seconds to the audit and path benches of usecap.toml (2,793 and 419, of which the pad cases 747), which set each bench's `minutes` at 26.8 times 1.6, 43. A bench's `minutes` bound each run of it alone, and a run has about one core, so 43 minutes is more than three times the dearest run of the CI run at 584c441 (730 s, the audit bench at slow 1.08 V). The two corners of corners.toml run at once, and in the CI run at 4a050db the sf run took 256 s and the fs run 172 s, so its audit bench has 9 minutes, twice the dearer run. It had 5 minutes, from the CPU sum of both corners on two cores at d103cd9. The project's CI at 4a050db failed corners.toml's spec check, and the kept part of its log does not say why. A run past 5 minutes is the likely cause, since here the sf run took 256 of its 300 seconds. CI now prints the failed items of a configuration that does not pass at the end of its log. The CI run at 584c441 took 48 minutes on two cores (install 0 s, driver Liberty 185 s, receiver Liberty 68 s, tests 253 s, usecap.toml 2,088 s, corners.toml 304 s), with its sf run at 303 s, past the old 5 minutes. Its audit benches used 3,121 CPU-seconds, against 2,793 at d103cd9 for the same work, so the machine ran slower. The miss of 37 minutes stands in signoff/pending as design:time:ci. The run at ac57da9, the first with the fitted load, gave 1,925 CPU-seconds (1,686 and 239, 26 minutes), and the first with the path row at six corners (ee04a12) 1,901 (1,628 and 273, 26 minutes). The audit bench at slow_1p08V_3p0V_125C is the dearest, since it measures nine distinct cases where the others measure five (section 2.1). Each corner starts with an empty rung store. Runs on this machine vary by up to half, so the datasheet compares no item across runs.
+Signoff sets nproc to 1 for its benches, so each bench runs one worker, and it runs two of them at a time on two cores. The audit and path benches of usecap.toml used 1,971 CPU-seconds together (1,653 and 318), and signoff's own checks about 25 more, so 998 s on two cores. With the pad pins, the CI run at commit d103cd9 (42 minutes on two cores) gave 3,212 CPU-seconds to the audit and path benches of usecap.toml (2,793 and 419, of which the pad cases 747), which set each bench's `minutes` at 26.8 times 1.6, 43. A bench's `minutes` bound each run of it alone, and a run has about one core, so 43 minutes is more than three times the dearest run of the CI run at 584c441 (730 s, the audit bench at slow 1.08 V). The two corners of corners.toml run at once, and in the CI run at 4a050db the sf run took 256 s and the fs run 172 s, so its audit bench has 9 minutes, twice the dearer run. It had 5 minutes, from the CPU sum of both corners on two cores at d103cd9. The project's CI at 4a050db failed corners.toml's spec check, and the kept part of its log does not say why. A run past 5 minutes is the likely cause, since here the sf run took 256 of its 300 seconds. CI now prints the failed items of a configuration that does not pass at the end of its log. The CI run at 584c441 took 48 minutes on two cores (install 0 s, driver Liberty 185 s, receiver Liberty 68 s, tests 253 s, usecap.toml 2,088 s, corners.toml 304 s), with its sf run at 303 s, past the old 5 minutes. Its audit benches used 3,121 CPU-seconds, against 2,793 at d103cd9 for the same work, so the machine ran slower. The CI run at e4f148f, the first with the receiver Liberty of 17 slews, took 26 minutes on two cores with nothing else on the machine (install 0 s, driver Liberty 112 s, receiver Liberty 53 s, tests 155 s, usecap.toml 1,135 s, corners.toml 135 s), within the 37 minutes. Its audit benches used 1,686 CPU-seconds and its path benches 238. The receiver probe of section 9.1 is not part of CI (2.5 minutes on eight cores). The run at ac57da9, the first with the fitted load, gave 1,925 CPU-seconds (1,686 and 239, 26 minutes), and the first with the path row at six corners (ee04a12) 1,901 (1,628 and 273, 26 minutes). The audit bench at slow_1p08V_3p0V_125C is the dearest, since it measures nine distinct cases where the others measure five (section 2.1). Each corner starts with an empty rung store. Runs on this machine vary by up to half, so the datasheet compares no item across runs.
 
 A whole release corner was timed at slow_1p08V_3p0V_125C, bench/dcalc_release.tcl then bench/release.tcl with eight workers (`USECAP_JOBS=8`) on an empty build, at commit 6421f57 before the shift decks took the settings of section 7.1 and at 8f8822c after, one run after the other on a quiet machine. The table below gives the wall times.
 
