@@ -71,20 +71,10 @@ if {[catch {
         set grid [usecap::receiver::library_tables $library($name)]
         set changes [usecap::receiver::sign_changes [dict get $grid slews] [dict get $grid loads] \
                          [dict get $grid tables cell_rise]]
-        set worst {}
-        foreach row $rows($name) {
-            lassign $row table slew
-            if {$table ne "cell_rise"} continue
-            foreach change $changes {
-                lassign $change load low high
-                if {$slew > $low && $slew < $high && (![llength $worst] || [lindex $row 5] > [lindex $worst 5])} {
-                    set worst $row
-                }
-            }
-        }
         if {![llength $changes]} {
             error "cell_rise of $library($name) changes sign nowhere"
         }
+        set worst [usecap::receiver::worst_at_sign_change $rows($name) $changes]
         lappend lines "  $name: [join [lmap change $changes {format "%s: %s-%s" [ff [lindex $change 0]] [ps [lindex $change 1]] [ps [lindex $change 2]]}] {, }]"
         lappend lines [format "    worst %.3f at %s ps and %.1f fF (table %.2f ps, ngspice %.2f ps)" [lindex $worst 5] \
                            [ps [lindex $worst 1]] [expr {[lindex $worst 2] * 1e15}] \

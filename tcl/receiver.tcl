@@ -529,6 +529,26 @@ proc usecap::receiver::sign_changes {slews loads rows} {
     return $found
 }
 
+# The probe row of cell_rise of the greatest ratio whose slew lies
+# inside one of the sign_changes intervals.
+proc usecap::receiver::worst_at_sign_change {rows changes} {
+    set worst {}
+    foreach row $rows {
+        lassign $row table slew
+        if {$table ne "cell_rise"} continue
+        foreach change $changes {
+            lassign $change load low high
+            if {$slew > $low && $slew < $high && (![llength $worst] || [lindex $row 5] > [lindex $worst 5])} {
+                set worst $row
+            }
+        }
+    }
+    if {![llength $worst]} {
+        error "receiver: no cell_rise row of the probe lies where cell_rise changes sign"
+    }
+    return $worst
+}
+
 # ------------------------------------------------------------------
 # usecap::receiver
 # ------------------------------------------------------------------

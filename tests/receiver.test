@@ -313,6 +313,23 @@ test receiver-probe-worst "the worst row of each table, with the rows in either 
     list [usecap::receiver::probe_worst $rows] [usecap::receiver::probe_worst [lreverse $rows]]
 } -result {{{cell_rise 2 1 0 0 0.9} {cell_fall 1 1 0 0 0.2}} {{cell_rise 2 1 0 0 0.9} {cell_fall 1 1 0 0 0.2}}}
 
+# Rows {table slew load interpolated simulated ratio}, two cell_rise
+# rows inside the interval 1 to 2, one outside it with the greatest
+# ratio, and a cell_fall row inside it
+proc sign_change_rows {} {
+    return {{cell_rise 1.5 10 0 0 0.3} {cell_rise 1.25 20 0 0 0.6} {cell_rise 3.0 10 0 0 0.9} {cell_fall 1.5 10 0 0 0.8}}
+}
+
+test receiver-sign-change-worst "the worst cell_rise row inside an interval, with the rows in either order" -body {
+    set changes {{10 1 2} {20 1 2}}
+    list [usecap::receiver::worst_at_sign_change [sign_change_rows] $changes] \
+        [usecap::receiver::worst_at_sign_change [lreverse [sign_change_rows]] $changes]
+} -result {{cell_rise 1.25 20 0 0 0.6} {cell_rise 1.25 20 0 0 0.6}}
+
+test receiver-sign-change-none "no cell_rise row inside any interval fails" -body {
+    usecap::receiver::worst_at_sign_change [sign_change_rows] {{10 4 5}}
+} -returnCodes error -result {receiver: no cell_rise row of the probe lies where cell_rise changes sign}
+
 test receiver-probe-no-rows "a probe without rows fails" -body {
     usecap::receiver::probe_worst {}
 } -returnCodes error -result {receiver: the probe has no rows}
